@@ -1,0 +1,392 @@
+"""Cell descriptions: pins, storage group, events and states; Liberty boolean expressions parsed and evaluated.
+
+A description (cells/CELL.toml) names the pins, the storage group and the index values. From it this module
+derives every event the characteriser runs: a moving input pin, its edge, and the state of every other input and
+of the stored value before the edge. An event whose outputs all hold is hidden power; one that switches an output
+belongs to that output's arc.
+"""
+
+from __future__ import annotations
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+from . import UchargeError
+
+# ---------------------------------------------------------------------------------------------------------------
+# Liberty boolean expressions: ! and ' (not), & * and juxtaposition (and), | + (or), ^ (xor), parentheses, 0 1.
+
+_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]\.]*)|(?P<const>[01])|(?P<op>[!'&*|+^()]))")
+
+
+class Expr:
+    """A parsed Liberty boolean expression."""
+
+    def __init__(self, text: str):
+        self.text = text
+        self._tokens = self._lex(text)
+        self._pos = 0
+        self.tree = self._or()
+        if self._pos != len(self._tokens):
+            raise UchargeError(f"expression {text!r}: unexpected {self._tokens[self._pos][1]!r}")
+
+    @staticmethod
+    def _lex(text):
+        out, pos = [], 0
+        text = text.strip()
+        while pos < len(text):
+            m = _TOKEN.match(text, pos)
+            if not m or m.end() == pos:
+                raise UchargeError(f"expression {text!r}: cannot read from {text[pos:]!r}")
+            kind = m.lastgroup
+            out.append((kind, m.group(kind)))
+            pos = m.end()
+            while pos < len(text) and text[pos].isspace():
+                pos += 1
+        return out
+
+    def _peek(self):
+        return self._tokens[self._pos] if self._pos < len(self._tokens) else (None, None)
+
+    def _or(self):
+        node = self._xor()
+        while self._peek()[1] in ("|", "+"):
+            self._pos += 1
+            node = ("or", node, self._xor())
+        return node
+
+    def _xor(self):
+        node = self._and()
+        while self._peek()[1] == "^":
+            self._pos += 1
+            node = ("xor", node, self._and())
+        return node
+
+    def _and(self):
+        node = self._unary()
+        while True:
+            kind, val = self._peek()
+            if val in ("&", "*"):
+                self._pos += 1
+                node = ("and", node, self._unary())
+            elif kind in ("name", "const") or val in ("!", "("):
+                node = ("and", node, self._unary())  # juxtaposition
+            else:
+                return node
+
+    def _unary(self):
+        kind, val = self._peek()
+        if val == "!":
+            self._pos += 1
+            return ("not", self._unary())
+        node = self._atom()
+        while self._peek()[1] == "'":
+            self._pos += 1
+            node = ("not", node)
+        return node
+
+    def _atom(self):
+        kind, val = self._peek()
+        if kind is None:
+            raise UchargeError(f"expression {self.text!r}: ends early")
+        self._pos += 1
+        if kind == "name":
+            return ("var", val)
+        if kind == "const":
+            return ("const", int(val))
+        if val == "(":
+            node = self._or()
+            if self._peek()[1] != ")":
+                raise UchargeError(f"expression {self.text!r}: missing ')'")
+            self._pos += 1
+            return node
+        raise UchargeError(f"expression {self.text!r}: unexpected {val!r}")
+
+    def names(self) -> set[str]:
+        out: set[str] = set()
+
+        def walk(n):
+            if n[0] == "var":
+                out.add(n[1])
+            elif n[0] in ("and", "or", "xor"):
+                walk(n[1]), walk(n[2])
+            elif n[0] == "not":
+                walk(n[1])
+
+        walk(self.tree)
+        return out
+
+    def __call__(self, values: dict[str, int]) -> int:
+        def ev(n):
+            op = n[0]
+            if op == "var":
+                if n[1] not in values:
+                    raise UchargeError(f"expression {self.text!r}: no value for {n[1]}")
+                return 1 if values[n[1]] else 0
+            if op == "const":
+                return n[1]
+            if op == "not":
+                return 1 - ev(n[1])
+            a, b = ev(n[1]), ev(n[2])
+            return {"and": a & b, "or": a | b, "xor": a ^ b}[op]
+
+        return ev(self.tree)
+
+
+def when_of(values: dict[str, int], order: list[str]) -> str:
+    """The `when` product term of one state, in the given pin order: 'CLK&!D&Q'."""
+    return "&".join(("" if values[p] else "!") + p for p in order)
+
+
+def when_or(terms: list[str]) -> str:
+    """OR of product terms, each in parentheses when it has more than one literal."""
+    if len(terms) == 1:
+        return terms[0]
+    return " | ".join(f"({t})" if "&" in t else t for t in terms)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+
+
+@dataclass(frozen=True)
+class Event:
+    """One input edge in one state: `state` holds every input and every output before the edge."""
+
+    pin: str
+    edge: str  # 'rise' | 'fall'
+    state: tuple[tuple[str, int], ...]  # before the edge, inputs and outputs, in the cell's variable order
+    switching: tuple[tuple[str, str], ...]  # (output, 'rise'|'fall') for each output that switches
+
+    @property
+    def values(self) -> dict[str, int]:
+        return dict(self.state)
+
+    @property
+    def hidden(self) -> bool:
+        return not self.switching
+
+    def when(self, order: list[str]) -> str:
+        """`when` over every variable but the moving pin."""
+        v = self.values
+        return when_of(v, [p for p in order if p != self.pin])
+
+    @property
+    def key(self) -> str:
+        v = self.values
+        st = "".join(f"{p}{v[p]}" for p, _ in self.state if p != self.pin)
+        return f"{self.pin}_{self.edge}_{st}"
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    path: Path
+    pins: dict[str, dict]
+    supplies: dict[str, str]
+    storage: dict
+    index: dict
+    footprint: str = ""
+    raw: dict = field(default_factory=dict)
+
+    @property
+    def short(self) -> str:
+        return self.name.split("__", 1)[-1]
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p for p, d in self.pins.items() if d["direction"] == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p for p, d in self.pins.items() if d["direction"] == "output"]
+
+    @property
+    def clock_pins(self) -> list[str]:
+        return [p for p in self.inputs if self.pins[p].get("clock")]
+
+    @property
+    def variables(self) -> list[str]:
+        """The order of variables in `when`: inputs then outputs, as listed in the description."""
+        return self.inputs + self.outputs
+
+    @property
+    def power_pins(self) -> list[str]:
+        return [p for p, k in self.supplies.items() if k in ("primary_power", "nwell")]
+
+    @property
+    def ground_pins(self) -> list[str]:
+        return [p for p, k in self.supplies.items() if k in ("primary_ground", "pwell")]
+
+    # -- logic -----------------------------------------------------------------------------------------------
+    def outputs_of(self, stored: int) -> dict[str, int]:
+        names = self.storage["names"]
+        vals = {names[0]: stored, names[1]: 1 - stored}
+        return {o: Expr(self.pins[o]["function"])(vals) for o in self.outputs}
+
+    def next_stored(self, before: dict[str, int], after: dict[str, int], stored: int) -> int:
+        """Stored value after the inputs move from `before` to `after` (one pin moves at a time)."""
+        if self.kind != "ff":
+            raise UchargeError(f"{self.path}: kind {self.kind!r} has no logic here yet")
+        clk = Expr(self.storage["clocked_on"])
+        if clk(before) == 0 and clk(after) == 1:
+            return Expr(self.storage["next_state"])(before)
+        return stored
+
+    def stored_of(self, outputs: dict[str, int]) -> int:
+        for s in (0, 1):
+            if all(self.outputs_of(s)[o] == outputs[o] for o in self.outputs):
+                return s
+        raise UchargeError(f"{self.name}: no stored value gives outputs {outputs}")
+
+    def events(self) -> list[Event]:
+        """Every edge of every input in every state of the other inputs and the stored value."""
+        out = []
+        for pin in self.inputs:
+            others = [p for p in self.inputs if p != pin]
+            for edge in ("rise", "fall"):
+                for combo in itertools.product((0, 1), repeat=len(others) + 1):
+                    before = dict(zip(others, combo[:-1]))
+                    before[pin] = 0 if edge == "rise" else 1
+                    stored = combo[-1]
+                    after = dict(before)
+                    after[pin] = 1 - before[pin]
+                    new = self.next_stored(before, after, stored)
+                    o_before, o_after = self.outputs_of(stored), self.outputs_of(new)
+                    switching = tuple(
+                        (o, "rise" if o_after[o] else "fall") for o in self.outputs if o_after[o] != o_before[o]
+                    )
+                    state = {**before, **o_before}
+                    out.append(
+                        Event(pin, edge, tuple((v, state[v]) for v in self.variables), switching)
+                    )
+        return out
+
+    def hidden_events(self) -> list[Event]:
+        return [e for e in self.events() if e.hidden]
+
+    def output_arcs(self) -> dict[tuple[str, str, str], list[Event]]:
+        """(output, related pin, output edge) -> the events that make that output edge."""
+        arcs: dict[tuple[str, str, str], list[Event]] = {}
+        for e in self.events():
+            for o, oedge in e.switching:
+                arcs.setdefault((o, e.pin, oedge), []).append(e)
+        return arcs
+
+    def leakage_states(self) -> list[dict[str, int]]:
+        """Every input vector with every stored value: values of inputs and outputs."""
+        out = []
+        for combo in itertools.product((0, 1), repeat=len(self.inputs) + 1):
+            v = dict(zip(self.inputs, combo[:-1]))
+            v.update(self.outputs_of(combo[-1]))
+            out.append(v)
+        return out
+
+    # -- stimulus --------------------------------------------------------------------------------------------
+    def preamble(self, target: dict[str, int]) -> tuple[dict[str, int], list[tuple[str, int]]]:
+        """Initial input values and the ordered input changes that bring the cell into `target`
+        (inputs and outputs), from any power-up state. Each change is applied one step apart."""
+        if self.kind != "ff":
+            raise UchargeError(f"{self.path}: kind {self.kind!r} has no stimulus here yet")
+        clk_pin = self.storage["clocked_on"]
+        if clk_pin not in self.inputs:
+            raise UchargeError(f"{self.path}: clocked_on must name one input pin, found {clk_pin!r}")
+        q = self.stored_of({o: target[o] for o in self.outputs})
+        data = [p for p in self.inputs if p != clk_pin]
+        nxt = Expr(self.storage["next_state"])
+        # data values that store q, closest to the target's
+        cands = []
+        for combo in itertools.product((0, 1), repeat=len(data)):
+            v = dict(zip(data, combo))
+            v[clk_pin] = 0
+            if nxt(v) == q:
+                cands.append((sum(v[p] != target[p] for p in data), combo, v))
+        if not cands:
+            raise UchargeError(f"{self.name}: no data inputs store {q}")
+        init = min(cands)[2]
+        steps = [(clk_pin, 1), (clk_pin, 0)]
+        if target[clk_pin]:
+            steps.append((clk_pin, 1))
+        cur = dict(init)
+        cur[clk_pin] = target[clk_pin]
+        for p in data:
+            if cur[p] != target[p]:
+                steps.append((p, target[p]))
+                cur[p] = target[p]
+        return init, steps
+
+
+def _load_toml(path: Path) -> dict:
+    try:
+        with open(path, "rb") as f:
+            return tomllib.load(f)
+    except FileNotFoundError:
+        raise UchargeError(f"cell description {path} not found") from None
+    except tomllib.TOMLDecodeError as e:
+        raise UchargeError(f"cell description {path}: not TOML: {e}") from None
+
+
+def cell_path(short: str) -> Path:
+    return Path(str(resources.files("ucharge") / "cells" / f"{short}.toml"))
+
+
+def load_cell(name_or_path: str | Path, kit_ports: list[str] | None = None) -> Cell:
+    """Read a cell description by short name ('dfxtp_1') or path. With `kit_ports` (the kit subcircuit's port list),
+    every pin and supply of the description must be a port of the subcircuit and every port must be described."""
+    p = Path(name_or_path)
+    if p.suffix != ".toml":
+        p = cell_path(str(name_or_path).split("__")[-1])
+    d = _load_toml(p)
+    for key in ("name", "kind", "pins", "supplies", "index"):
+        if key not in d:
+            raise UchargeError(f"cell description {p}: missing '{key}'")
+    kind = d["kind"]
+    storage = d.get(kind)
+    if kind == "ff":
+        if not isinstance(storage, dict):
+            raise UchargeError(f"cell description {p}: kind 'ff' needs an [ff] group")
+        for key in ("names", "clocked_on", "next_state"):
+            if key not in storage:
+                raise UchargeError(f"cell description {p}: [ff] is missing '{key}'")
+    else:
+        raise UchargeError(f"cell description {p}: kind {kind!r} is not built yet (only 'ff')")
+    for pin, pd in d["pins"].items():
+        if pd.get("direction") not in ("input", "output"):
+            raise UchargeError(f"cell description {p}: pin {pin} needs direction input or output")
+        if pd["direction"] == "output" and "function" not in pd:
+            raise UchargeError(f"cell description {p}: output {pin} needs a function")
+    for key in ("slew_ns", "load_pf", "hold_load_pf"):
+        if key not in d["index"]:
+            raise UchargeError(f"cell description {p}: [index] is missing '{key}'")
+    for key in ("slew_ns", "load_pf"):
+        ax = d["index"][key]
+        if len(ax) < 2 or any(b <= a for a, b in zip(ax, ax[1:])) or ax[0] <= 0:
+            raise UchargeError(f"cell description {p}: [index] {key} must be positive and increasing")
+    cell = Cell(
+        name=d["name"],
+        kind=kind,
+        path=p,
+        pins=d["pins"],
+        supplies=d["supplies"],
+        storage=storage,
+        index=d["index"],
+        footprint=d.get("footprint", ""),
+        raw=d,
+    )
+    for o in cell.outputs:
+        for n in Expr(cell.pins[o]["function"]).names():
+            if n not in storage["names"] and n not in cell.inputs:
+                raise UchargeError(f"cell description {p}: function of {o} names unknown {n}")
+    if kit_ports is not None:
+        described = set(cell.pins) | set(cell.supplies)
+        missing = described - set(kit_ports)
+        if missing:
+            raise UchargeError(f"cell description {p}: pins {sorted(missing)} are not ports of the kit subcircuit {cell.name}")
+        extra = set(kit_ports) - described
+        if extra:
+            raise UchargeError(f"cell description {p}: kit ports {sorted(extra)} of {cell.name} are not described")
+    return cell

@@ -1,0 +1,326 @@
+"""Plans a cell at a corner, runs its decks, and assembles the measured tables (architecture sections 1, 4, 6, 8).
+
+The assembled result (build/results/LIB/CELL.json) is what every writer and report reads: a change in a writer runs
+no simulation (design review B4).
+"""
+
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import UchargeError
+from .cell import Cell, Event, load_cell, when_or
+from .deck import (
+    BASELINE, TMAX_EVENT, Point, deck_text, event_vectors, setup_lines, stimulus,
+)
+from .ngspice import Job, run_jobs
+
+MERGE_FJ = 0.5  # design review B6: hidden states within 0.5 fJ at the reference point share one group
+LEAK_HOLD = 1e-3  # leakage: held 1 ms after the preamble; gear steps of up to LEAK_TMAX reach the DC state
+LEAK_AVG = 300e-6  # leakage: averaged over the last 300 us (tails of the preamble decay over ~100 us)
+LEAK_SETTLE_FRAC = 0.01  # leakage: the two halves of that stretch agree within 1 %
+LEAK_TMAX = 1e-4
+
+
+def unit_seconds(unit: str) -> float:
+    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*(fs|ps|ns|us|ms|s)\s*", unit)
+    if not m:
+        raise UchargeError(f"time_unit {unit!r} not understood")
+    k = float(m.group(1) or 1)
+    return k * {"fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3, "s": 1.0}[m.group(2)]
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    text = netlist.read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise UchargeError(f"{netlist}: no .subckt {cell}")
+    return m.group(1).split()
+
+
+@dataclass
+class Setup:
+    """Everything a deck needs that is not the cell: header, corner, models, netlist."""
+
+    header: object
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    netlist: Path
+    models_lib: str | None = None
+    signoff_header: str | None = None
+
+    @property
+    def time_scale(self) -> float:
+        return unit_seconds(self.header.time_unit)
+
+    def setup_text(self) -> str:
+        return setup_lines(self.models_lib, self.process, self.temp, self.signoff_header)
+
+    def context(self, cell: Cell) -> dict:
+        return {
+            "vdd": self.vdd,
+            "thresholds": dict(self.header.thresholds),
+            "slew_derate": float(self.header.slew_derate),
+            "baseline": BASELINE,
+            "leak_avg": LEAK_AVG,
+            "leak_settle_frac": LEAK_SETTLE_FRAC,
+        }
+
+
+class _HeaderTime:
+    """Adapter giving deck.ramp_points the header's driver waveform with its time scale."""
+
+    def __init__(self, header, scale):
+        self.driver_waveform = header.driver_waveform
+        self.time_scale = scale
+
+
+def plan_event(cell: Cell, st: Setup, ev: Event, slew: float, loads: dict, name: str, tags: dict) -> Point:
+    hdr = _HeaderTime(st.header, st.time_scale)
+    fast = cell.index["slew_ns"][0] * 1e-9
+    pwl, t_ev, ramp, tstop = stimulus(cell, hdr, st.vdd, ev.values, (ev.pin, ev.edge), slew, loads, fast)
+    return Point(
+        name=name, kind="event", pin=ev.pin, edge=ev.edge, state=ev.values, slew=slew, loads=loads, pwl=pwl,
+        t_ev=t_ev, ramp=ramp, tstop=tstop, tmax=TMAX_EVENT, switching=[list(s) for s in ev.switching],
+        vectors=event_vectors(cell), tags=tags,
+    )
+
+
+def add_refs(cell: Cell, st: Setup, points: list[Point]) -> list[Point]:
+    """Reference runs: one per (state, loads) with the events' preamble and no event, as long as the longest
+    event run it serves; each event point names its reference. References come first in the deck."""
+    hdr = _HeaderTime(st.header, st.time_scale)
+    fast = cell.index["slew_ns"][0] * 1e-9
+    groups: dict = {}
+    for p in points:
+        key = (tuple(sorted(p.state.items())), tuple(sorted(p.loads.items())), p.t_ev)
+        groups.setdefault(key, []).append(p)
+    refs = []
+    for k, (key, pts) in enumerate(groups.items()):
+        tstop = max(p.tstop for p in pts)
+        p0 = pts[0]
+        pwl, t_end, _, tst = stimulus(cell, hdr, st.vdd, p0.state, None, 0.0, p0.loads, fast, hold_after=tstop - p0.t_ev)
+        if abs(t_end - p0.t_ev) > 1e-15 or tst < tstop:
+            raise UchargeError(f"{cell.name}: reference preamble does not match its events")
+        name = f"r{k}"
+        refs.append(Point(name=name, kind="reference", pin=None, edge=None, state=p0.state, slew=0.0, loads=p0.loads,
+                          pwl=pwl, t_ev=t_end, ramp=0.0, tstop=tst, tmax=p0.tmax, switching=[],
+                          vectors=p0.vectors, tags={}))
+        for p in pts:
+            p.ref = name
+    return refs + points
+
+
+def plan_leakage(cell: Cell, st: Setup, state: dict, name: str) -> Point:
+    hdr = _HeaderTime(st.header, st.time_scale)
+    fast = cell.index["slew_ns"][0] * 1e-9
+    loads = {o: cell.index["hold_load_pf"] * 1e-12 for o in cell.outputs}
+    pwl, t_end, _, tstop = stimulus(cell, hdr, st.vdd, state, None, 0.0, loads, fast, hold_after=LEAK_HOLD)
+    return Point(
+        name=name, kind="leakage", pin=None, edge=None, state=state, slew=0.0, loads=loads, pwl=pwl, t_ev=t_end,
+        ramp=0.0, tstop=tstop, tmax=LEAK_TMAX, switching=[],
+        vectors=event_vectors(cell), tags={"when": "&".join(("" if state[p] else "!") + p for p in cell.variables)},
+    )
+
+
+def _job(template, title, cell, ports, st, points, root) -> Job:
+    if any(p.kind == "event" for p in points):
+        points = add_refs(cell, st, points)
+    text = deck_text(template, title, cell, ports, st.setup_text(), str(st.netlist), st.vdd, points)
+    pts = []
+    for p in points:
+        d = p.as_dict()
+        d["outputs"] = cell.outputs
+        d["power_pins"] = cell.power_pins
+        d["ground_pins"] = cell.ground_pins
+        pts.append(d)
+    return Job(title=title, text=text, points=pts, context=st.context(cell), root=root)
+
+
+def _hold_loads(cell):
+    return {o: cell.index["hold_load_pf"] * 1e-12 for o in cell.outputs}
+
+
+def ref_slew(cell) -> float:
+    """The reference point of the hidden-state merge (design review B6): the middle slew of the index."""
+    s = cell.index["slew_ns"]
+    return s[len(s) // 2] * 1e-9
+
+
+def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
+    slews = [s * 1e-9 for s in cell.index["slew_ns"]]
+    loads = [c * 1e-12 for c in cell.index["load_pf"]]
+    jobs: dict[str, Job] = {}
+    for (o, rel, oedge), evs in sorted(cell.output_arcs().items()):
+        for ev in evs:
+            pts = []
+            for i, s in enumerate(slews):
+                for j, c in enumerate(loads):
+                    ld = _hold_loads(cell)
+                    ld[o] = c
+                    pts.append(plan_event(cell, st, ev, s, ld, f"p{i}_{j}", {"i": i, "j": j}))
+            jobs[f"arc:{o}:{rel}:{oedge}:{ev.key}"] = _job(
+                "arc.sp", f"{cell.short} {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, root)
+    hidden = cell.hidden_events()
+    pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key}) for ev in hidden]
+    jobs["hidden_ref"] = _job("arc.sp", f"{cell.short} hidden states at the reference slew", cell, ports, st, pts, root)
+    pts = []
+    for pin in cell.inputs:
+        for edge in ("rise", "fall"):
+            ev = next(e for e in hidden if e.pin == pin and e.edge == edge)
+            for i, s in enumerate(slews):
+                pts.append(plan_event(cell, st, ev, s, _hold_loads(cell), f"c_{pin}_{edge}_{i}",
+                                      {"pin": pin, "edge": edge, "i": i, "key": ev.key}))
+    jobs["capacitance"] = _job("capacitance.sp", f"{cell.short} input capacitance", cell, ports, st, pts, root)
+    pts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
+    jobs["leakage"] = _job("leakage.sp", f"{cell.short} leakage per state", cell, ports, st, pts, root)
+    return jobs
+
+
+def merge_hidden(energies: dict[str, float], tol: float = MERGE_FJ * 1e-15) -> list[list[str]]:
+    """Groups of state keys whose energies all lie within `tol` of each other (design review B6): sorted by energy
+    (ties by key), a group grows while its newest member is within tol of its first."""
+    if not energies:
+        return []
+    order = sorted(energies, key=lambda k: (energies[k], k))
+    groups, cur = [], [order[0]]
+    for k in order[1:]:
+        if energies[k] - energies[cur[0]] <= tol:
+            cur.append(k)
+        else:
+            groups.append(cur)
+            cur = [k]
+    groups.append(cur)
+    return groups
+
+
+def _need(results: list[dict], what: str) -> list[dict]:
+    bad = [r for r in results if "error" in r]
+    if bad:
+        raise UchargeError(f"{what}: {len(bad)} of {len(results)} points failed; first: {bad[0]['name']}: {bad[0]['error']}")
+    return [r for r in results if not r.get("reference")]
+
+
+def characterize(cell_name: str, st: Setup, root: str, workers: int | None = None, keep_raw: bool = False) -> dict:
+    """Run and assemble one cell. Raises UchargeError when any point fails (nothing is defaulted)."""
+    ports = subckt_ports(st.netlist, load_cell(cell_name).name)
+    cell = load_cell(cell_name, kit_ports=ports)
+    print(f"{cell.short} ({st.netlist}): phase 1", file=sys.stderr, flush=True)
+    jobs1 = plan_phase1(cell, st, ports, root)
+    keys = list(jobs1)
+    res1 = dict(zip(keys, run_jobs([jobs1[k] for k in keys], workers, keep_raw)))
+    # hidden-state merge at the reference point
+    href = _need(res1["hidden_ref"]["results"], f"{cell.short} hidden reference")
+    ref_e = {r["name"][2:]: r["energy"] for r in href}
+    hidden = {e.key: e for e in cell.hidden_events()}
+    groups = []
+    for pin in cell.inputs:
+        for edge in ("rise", "fall"):
+            keys_pe = [k for k, e in hidden.items() if e.pin == pin and e.edge == edge]
+            for g in merge_hidden({k: ref_e[k] for k in keys_pe}):
+                rep = g[len(g) // 2]
+                groups.append({"pin": pin, "edge": edge, "states": g, "rep": rep,
+                               "when": when_or([hidden[k].when(cell.variables) for k in sorted(g)])})
+    slews = [s * 1e-9 for s in cell.index["slew_ns"]]
+    pts = []
+    for gi, g in enumerate(groups):
+        for i, s in enumerate(slews):
+            pts.append(plan_event(cell, st, hidden[g["rep"]], s, _hold_loads(cell), f"g{gi}_{i}", {"g": gi, "i": i}))
+    print(f"{cell.short}: phase 2 ({len(groups)} hidden groups from {len(hidden)} states)", file=sys.stderr, flush=True)
+    job2 = _job("arc.sp", f"{cell.short} hidden groups over the slew index", cell, ports, st, pts, root)
+    res2 = run_jobs([job2], workers, keep_raw)[0]
+    gres = _need(res2["results"], f"{cell.short} hidden groups")
+    for gi, g in enumerate(groups):
+        rows = sorted((r for r in gres if r["name"].startswith(f"g{gi}_")), key=lambda r: int(r["name"].split("_")[1]))
+        g["energy_j"] = [r["energy"] for r in rows]
+        g["pulses"] = [r["pulses"] for r in rows]
+        g["ref_energy_j"] = {k: ref_e[k] for k in g["states"]}
+
+    arcs = []
+    for key in keys:
+        if not key.startswith("arc:"):
+            continue
+        _, o, rel, oedge, evkey = key.split(":")
+        rows = _need(res1[key]["results"], jobs1[key].title)
+        n_s, n_c = len(cell.index["slew_ns"]), len(cell.index["load_pf"])
+        grid = {(r["name"]): r for r in rows}
+        def table(f):
+            return [[f(grid[f"p{i}_{j}"]) for j in range(n_c)] for i in range(n_s)]
+        arcs.append({
+            "output": o, "related_pin": rel, "edge": oedge, "state": evkey,
+            "when": next(e for e in cell.events() if e.key == evkey).when(cell.variables),
+            "delay_s": table(lambda r: r["outputs"][o]["delay"]),
+            "slew_s": table(lambda r: r["outputs"][o]["slew"]),
+            "energy_j": table(lambda r: r["energy"]),
+            "charge_c": table(lambda r: r["charge"]),
+            "pulses": table(lambda r: r["pulses"]),
+            "peak_a": table(lambda r: r["peak_a"]),
+            "model_peak_a": table(lambda r: r["model_peak_a"]),
+            "t_peak_s": table(lambda r: r["t_peak"]),
+            "model_t_peak_s": table(lambda r: r["model_t_peak"]),
+        })
+    cap_rows = _need(res1["capacitance"]["results"], f"{cell.short} capacitance")
+    caps = {}
+    for pin in cell.inputs:
+        caps[pin] = {}
+        for edge in ("rise", "fall"):
+            vals = [r["pin_cap"] for r in cap_rows if r["name"].startswith(f"c_{pin}_{edge}_")]
+            caps[pin][edge] = {"per_slew_f": vals, "value_f": float(np.median(vals))}
+    leak_rows = _need(res1["leakage"]["results"], f"{cell.short} leakage")
+    leak = []
+    for k, s in enumerate(cell.leakage_states()):
+        r = next(x for x in leak_rows if x["name"] == f"l{k}")
+        leak.append({"when": "&".join(("" if s[p] else "!") + p for p in cell.variables), "leakage_w": r["leakage_w"]})
+    return {
+        "cell": cell.name, "short": cell.short, "corner": st.corner, "vdd": st.vdd, "netlist": str(st.netlist),
+        "index": cell.index, "ref_slew_s": ref_slew(cell), "arcs": arcs, "hidden_groups": groups,
+        "hidden_ref": {k: {"energy_j": ref_e[k], "when": hidden[k].when(cell.variables), "pin": hidden[k].pin,
+                           "edge": hidden[k].edge} for k in hidden},
+        "capacitance": caps, "leakage": leak,
+        "decks": {k: {"hash": v["hash"][:24], "points": len(v["results"])} for k, v in res1.items()}
+        | {"hidden_groups": {"hash": res2["hash"][:24], "points": len(res2["results"])}},
+    }
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Netlists
+
+
+def stage_plain(kit, cell_name: str, out_dir: Path) -> Path:
+    out_dir.mkdir(parents=True, exist_ok=True)
+    p = out_dir / f"{cell_name}.spice"
+    text = f"* {cell_name}: the kit's SPICE subcircuit, staged by ucharge from {kit.spice_netlist}\n" + kit.subckt(cell_name) + "\n"
+    if not p.is_file() or p.read_text() != text:
+        p.write_text(text)
+    return p
+
+
+def stage_extracted(cell_name: str, config: str = "signoff/sky130hd_extracted.toml") -> Path:
+    """The Magic C-only extraction that signoff simulates for parasitics = "c": `signoff extract CONFIG CELL`."""
+    p = Path("build/extracted") / f"{cell_name}.spice"
+    if p.is_file():
+        return p
+    exe = shutil.which("signoff")
+    if not exe:
+        raise UchargeError("signoff not found on PATH (it writes the extracted netlists)")
+    proc = subprocess.run([exe, "extract", config, cell_name], capture_output=True, text=True)
+    if proc.returncode != 0 or not p.is_file():
+        raise UchargeError(f"signoff extract {config} {cell_name} failed: {proc.stdout[-400:]}{proc.stderr[-400:]}")
+    return p
+
+
+def write_result(result: dict, path: Path) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(result, indent=1, sort_keys=True))
+    tmp.replace(path)

@@ -1,0 +1,123 @@
+"""ucharge command line: `ucharge lib` characterises the cells of a signoff configuration and writes their Liberty,
+pulse table and results; `ucharge write` rewrites Liberty and pulse table from results alone (no simulation)."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import UchargeError
+from .cell import load_cell
+from .characterize import Setup, characterize, stage_extracted, stage_plain, write_result
+from .kit import CORNERS, Kit
+from .liberty import write_library
+from .ngspice import cores
+from .pulsetable import write_pulses
+
+KIT_TAG = "sky130hd"
+
+
+def lib_name(netlist: str, corner: str) -> str:
+    return f"ucharge_{KIT_TAG}_{netlist}_{corner}"
+
+
+def config_cells(netlist: str) -> list[str]:
+    """The cells of signoff/sky130hd_NETLIST.toml: the one list that both the build and signoff read."""
+    p = Path(f"signoff/{KIT_TAG}_{netlist}.toml")
+    try:
+        d = tomllib.loads(p.read_text())
+    except FileNotFoundError:
+        raise UchargeError(f"{p} not found (run from the project's root)") from None
+    cells = d.get("library", {}).get("cells")
+    if not cells:
+        raise UchargeError(f"{p}: [library] cells is empty or missing")
+    return cells
+
+
+def paths(netlist: str, corner: str) -> dict:
+    name = lib_name(netlist, corner)
+    return {
+        "name": name,
+        "results": Path("build/results") / name,
+        "liberty": Path("build/liberty") / f"{name}.lib",
+        "pulses": Path("build/pulses") / f"{name}.csv",
+        "runs": Path("build/runs"),
+    }
+
+
+def setup_for(kit: Kit, netlist: str, corner: str, cell: str) -> Setup:
+    c = CORNERS[corner]
+    header = kit.header(corner)
+    if netlist == "plain":
+        net = stage_plain(kit, cell, Path("build/netlists/plain"))
+    elif netlist == "extracted":
+        net = stage_extracted(cell)
+    else:
+        raise UchargeError(f"netlist kind {netlist!r}: plain or extracted")
+    return Setup(header=header, corner=corner, process=c["process"], vdd=c["vdd"], temp=c["temp"], netlist=net,
+                 models_lib=str(kit.models_lib))
+
+
+def write_outputs(netlist: str, corner: str, cells: list[str], command: str) -> None:
+    kit = Kit()
+    p = paths(netlist, corner)
+    results = []
+    for c in cells:
+        f = p["results"] / f"{c}.json"
+        if not f.is_file():
+            raise UchargeError(f"{f} not found: run `ucharge lib --netlist {netlist}` first")
+        results.append(json.loads(f.read_text()))
+    descs = {r["cell"]: load_cell(r["cell"]) for r in results}
+    write_library(results, kit.header(corner), kit, descs, p["name"], p["liberty"], command)
+    write_pulses(results, p["pulses"], command)
+    print(f"wrote {p['liberty']} and {p['pulses']}", file=sys.stderr)
+
+
+def cmd_lib(args) -> int:
+    kit = Kit()
+    cells = args.cells or config_cells(args.netlist)
+    p = paths(args.netlist, args.corner)
+    t0 = time.time()
+    for c in cells:
+        st = setup_for(kit, args.netlist, args.corner, c)
+        res = characterize(c, st, str(p["runs"]), args.jobs, args.keep_raw)
+        write_result(res, p["results"] / f"{c}.json")
+    print(f"characterised {len(cells)} cells ({args.netlist}) in {time.time() - t0:.0f} s", file=sys.stderr)
+    write_outputs(args.netlist, args.corner, cells, f"ucharge lib --netlist {args.netlist}")
+    return 0
+
+
+def cmd_write(args) -> int:
+    cells = args.cells or config_cells(args.netlist)
+    write_outputs(args.netlist, args.corner, cells, f"ucharge lib --netlist {args.netlist}")
+    return 0
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="ucharge", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name, fn in (("lib", cmd_lib), ("write", cmd_write)):
+        s = sub.add_parser(name)
+        s.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
+        s.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))
+        s.add_argument("--cells", nargs="*", help="short or full cell names (default: the signoff configuration's)")
+        s.set_defaults(fn=fn)
+        if name == "lib":
+            s.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores this process may use)")
+            s.add_argument("--keep-raw", action="store_true", help="keep raw files after measuring them")
+    args = ap.parse_args(argv)
+    if getattr(args, "jobs", None) is None and args.cmd == "lib":
+        args.jobs = cores()
+    try:
+        return args.fn(args)
+    except UchargeError as e:
+        print(f"ucharge: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,162 @@
+"""Liberty writer (architecture sections 6 and 8). Reads only assembled results (build/results/LIB/CELL.json), never
+runs a simulation, and writes deterministically: sorted groups, a fixed number format, no dates; to a temporary file
+that is renamed, so a build leaves a whole library or none.
+
+Energy convention (section 6): for every event, what a power tool adds equals what ngspice drew:
+  E(event) = sum of the moving pin's internal_power groups whose `when` holds in the state before the event
+           + the output arc (related_pin = moving pin) of each switching output + 1/2 C_load VDD^2 per switching output.
+Output arcs hold the whole switching event less 1/2 C_load VDD^2; input pins hold the hidden events, one group per
+merged set of states (design review B6) with `when`, and only the edge that the group holds.
+"""
+
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+from . import UchargeError
+
+FMT = "{:.10f}"
+
+
+def _num(x: float) -> str:
+    s = FMT.format(x)
+    return "0.0000000000" if s == "-0.0000000000" else s
+
+
+def _row(vals) -> str:
+    return '"' + ", ".join(_num(v) for v in vals) + '"'
+
+
+def _table(name: str, template: str, index_1, values, index_2=None, ind: str = "            ") -> list[str]:
+    out = [f'{ind}{name} ("{template}") {{', f"{ind}    index_1({_row(index_1)});"]
+    if index_2 is not None:
+        out.append(f"{ind}    index_2({_row(index_2)});")
+        rows = [_row(r) for r in values]
+        out.append(f"{ind}    values(" + (", \\\n" + ind + "        ").join(rows) + ");")
+    else:
+        out.append(f"{ind}    values({_row(values)});")
+    out.append(f"{ind}}}")
+    return out
+
+
+def check_templates(header, need: dict[str, int]) -> None:
+    for name, dims in need.items():
+        t = header.templates.get(name)
+        if t is None:
+            raise UchargeError(f"{header.path}: the header has no template {name!r}")
+
+
+def cell_group(res: dict, header, area: float, cell) -> list[str]:
+    """Liberty lines of one cell from its assembled result."""
+    ts, cs = header.scale("time"), header.scale("capacitance")
+    es = header.energy_scale
+    ls = header.scale("leakage_power")
+    vdd = res["vdd"]
+    slews_ns = [s * 1e-9 / ts for s in res["index"]["slew_ns"]]
+    loads = [c * 1e-12 for c in res["index"]["load_pf"]]
+    loads_u = [c / cs for c in loads]
+    check_templates(header, {"del_1_7_7": 2, "power_outputs_1": 2, "power_inputs_1": 1})
+    L = [f'    cell ("{res["cell"]}") {{']
+    L.append(f"        area : {_num(area)};")
+    if cell.footprint:
+        L.append(f'        cell_footprint : "{cell.footprint}";')
+    leak = sorted(res["leakage"], key=lambda r: r["when"])
+    mean_leak = sum(r["leakage_w"] for r in leak) / len(leak)
+    L.append(f"        cell_leakage_power : {_num(mean_leak / ls)};")
+    for r in leak:
+        L += ["        leakage_power () {", '            related_pg_pin : "VPWR";',
+              f"            value : {_num(r['leakage_w'] / ls)};", f'            when : "{r["when"]}";', "        }"]
+    st = cell.storage
+    L += [f'        ff ("{st["names"][0]}","{st["names"][1]}") {{', f'            clocked_on : "{st["clocked_on"]}";',
+          f'            next_state : "{st["next_state"]}";', "        }"]
+    for pg in sorted(cell.supplies):
+        kind = cell.supplies[pg]
+        L += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pg}";']
+        if kind in ("nwell", "pwell"):
+            L.append('            physical_connection : "device_layer";')
+        elif kind == "primary_power":
+            L.append('            related_bias_pin : "VPB";')
+        elif kind == "primary_ground":
+            L.append('            related_bias_pin : "VNB";')
+        L.append("        }")
+    power = next(p for p, k in cell.supplies.items() if k == "primary_power")
+    ground = next(p for p, k in cell.supplies.items() if k == "primary_ground")
+    for pin in sorted(cell.pins):
+        pd = cell.pins[pin]
+        L.append(f'        pin ("{pin}") {{')
+        if pd["direction"] == "input":
+            cap = res["capacitance"][pin]
+            rc, fc = cap["rise"]["value_f"] / cs, cap["fall"]["value_f"] / cs
+            L.append(f"            capacitance : {_num((rc + fc) / 2)};")
+            if pd.get("clock"):
+                L.append('            clock : "true";')
+            L.append('            direction : "input";')
+            L.append(f"            fall_capacitance : {_num(fc)};")
+            groups = sorted((g for g in res["hidden_groups"] if g["pin"] == pin),
+                            key=lambda g: (g["edge"] != "rise", g["when"]))
+            for g in groups:
+                vals = [e / es for e in g["energy_j"]]
+                L += ["            internal_power () {", f'                related_pg_pin : "{power}";']
+                L += _table(f'{g["edge"]}_power', "power_inputs_1", slews_ns, vals, ind="                ")
+                L += [f'                when : "{g["when"]}";', "            }"]
+            L.append(f"            max_transition : {_num(slews_ns[-1])};")
+            L.append(f'            related_ground_pin : "{ground}";')
+            L.append(f'            related_power_pin : "{power}";')
+            L.append(f"            rise_capacitance : {_num(rc)};")
+        else:
+            L.append('            direction : "output";')
+            L.append(f'            function : "{pd["function"]}";')
+            arcs = [a for a in res["arcs"] if a["output"] == pin]
+            for rel in sorted({a["related_pin"] for a in arcs}):
+                by_edge = {a["edge"]: a for a in arcs if a["related_pin"] == rel}
+                L += ["            internal_power () {"]
+                for edge in ("fall", "rise"):
+                    a = by_edge.get(edge)
+                    if a is None:
+                        continue
+                    vals = [[(a["energy_j"][i][j] - 0.5 * loads[j] * vdd * vdd) / es for j in range(len(loads))]
+                            for i in range(len(slews_ns))]
+                    L += _table(f"{edge}_power", "power_outputs_1", slews_ns, vals, loads_u, "                ")
+                L += [f'                related_pg_pin : "{power}";', f'                related_pin : "{rel}";', "            }"]
+            L.append(f"            max_capacitance : {_num(loads_u[-1])};")
+            L.append(f"            max_transition : {_num(slews_ns[-1])};")
+            L.append(f'            related_ground_pin : "{ground}";')
+            L.append(f'            related_power_pin : "{power}";')
+            for rel in sorted({a["related_pin"] for a in arcs}):
+                by_edge = {a["edge"]: a for a in arcs if a["related_pin"] == rel}
+                L.append("            timing () {")
+                for edge in ("fall", "rise"):
+                    a = by_edge.get(edge)
+                    if a is None:
+                        continue
+                    d = [[x / ts for x in row] for row in a["delay_s"]]
+                    s = [[x / ts for x in row] for row in a["slew_s"]]
+                    L += _table(f"cell_{edge}", "del_1_7_7", slews_ns, d, loads_u, "                ")
+                    L += _table(f"{edge}_transition", "del_1_7_7", slews_ns, s, loads_u, "                ")
+                L += [f'                related_pin : "{rel}";', '                timing_sense : "non_unate";',
+                      '                timing_type : "rising_edge";', "            }"]
+        L.append("        }")
+    L.append("    }")
+    return L
+
+
+def write_library(results: list[dict], header, kit, cells: dict, lib_name: str, path: Path, command: str) -> Path:
+    """Write one library of the given cells' results; `cells` maps cell name -> Cell."""
+    lines = [
+        "/* Generated by ucharge; do not edit. Command: " + command + " */",
+        "/* Every table comes from ucharge's own ngspice runs; the header (units, operating conditions, thresholds,",
+        "   driver waveform, templates, defaults) is read from the kit's shipped Liberty of this corner and written",
+        "   back unchanged. Energies are in (voltage unit)^2 x (capacitive load unit) = pJ. */",
+        f'library ("{lib_name}") {{',
+    ]
+    lines.append(header.text.rstrip("\n"))
+    for res in sorted(results, key=lambda r: r["cell"]):
+        lines += cell_group(res, header, kit.area(res["cell"]), cells[res["cell"]])
+    lines.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    os.replace(tmp, path)
+    return path

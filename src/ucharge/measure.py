@@ -1,0 +1,254 @@
+"""Measurements on one checked raw file (architecture section 5), all in SI units.
+
+Crossings are linear interpolations between raw samples on the raw time axis. Delay runs from the moving input's
+input threshold to the output's output threshold; slew is the time between the slew thresholds, divided by
+slew_derate_from_library. Supply charge is the integral of the current drawn from every supply at VDD (VPWR and VPB)
+less the leakage baseline, the mean current over a quiet stretch just before the event.
+
+Windows (the paper's section 3: an input event draws the capacitor differential current; an output event the
+charging and short-circuit currents):
+- input-event window: from the start of the input ramp to the time an output leaves its rail by 2 % of VDD; where
+  every output holds, to settling;
+- output-event window: from there to settling, the last time the supply current lies outside the baseline by more
+  than 0.1 % of the event's peak; after it the current stays inside that band to the end of the analysis.
+
+Components of an output-rise event: the charging charge is the net charge left in the cell and its load over the
+output window (drawn from VDD less returned to ground); the short-circuit charge is what passes through to ground
+over that window. For an output fall the short-circuit charge is the VDD charge of the output window. So the
+charging charge is measured, and the charging check (its slope against load equal to VDD) can fail.
+"""
+
+from __future__ import annotations
+
+import numpy as np
+
+from . import UchargeError
+from .pulse import fit_triangle, Triangle
+
+LEAVE_FRAC = 0.02  # "begins to change": the output leaves its rail by 2 % of VDD
+SETTLE_FRAC = 1e-3  # settling band: 0.1 % of the event's peak
+HOLD_FRAC = 0.10  # an output that should hold may not move by more than 10 % of VDD
+MIN_TAIL = 0.2e-9  # the settled tail that must close every analysis
+
+
+class MeasureError(UchargeError):
+    pass
+
+
+def crossing(t: np.ndarray, v: np.ndarray, level: float, direction: str, t_from: float = -np.inf, nth: int = 1) -> float:
+    """Time of the nth crossing of `level` in `direction` ('rise' or 'fall') at or after t_from."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"crossing direction {direction!r}")
+    k0 = int(np.searchsorted(t, t_from, side="left"))
+    k0 = max(k0, 1)
+    a, b = v[k0 - 1 : -1], v[k0:]
+    if direction == "rise":
+        idx = np.nonzero((a < level) & (b >= level))[0]
+    else:
+        idx = np.nonzero((a > level) & (b <= level))[0]
+    if len(idx) < nth:
+        raise MeasureError(f"no {direction} crossing {nth} of {level:.4g} after t={t_from:.4g}")
+    j = idx[nth - 1] + k0
+    t0, t1, v0, v1 = t[j - 1], t[j], v[j - 1], v[j]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
+
+def integrate(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
+    """Trapezoidal integral of the piecewise-linear y(t) over [a, b], with the ends interpolated."""
+    if b < a:
+        raise MeasureError(f"integral over [{a}, {b}]: end before start")
+    if a < t[0] or b > t[-1]:
+        raise MeasureError(f"integral over [{a}, {b}] leaves the analysis [{t[0]}, {t[-1]}]")
+    inner = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[inner], [b]))
+    yy = np.concatenate(([np.interp(a, t, y)], y[inner], [np.interp(b, t, y)]))
+    return float(np.trapezoid(yy, tt))
+
+
+def mean_over(t, y, a, b) -> float:
+    if b <= a:
+        raise MeasureError(f"mean over [{a}, {b}]: empty stretch")
+    return integrate(t, y, a, b) / (b - a)
+
+
+def settle_time(t: np.ndarray, i: np.ndarray, base: float, t_from: float, tstop: float) -> tuple[float, float]:
+    """(settling time, peak |i - base| after t_from). Fails if the current is outside the band within the last
+    MIN_TAIL of the analysis."""
+    sel = t >= t_from
+    dev = np.abs(i[sel] - base)
+    ts = t[sel]
+    if len(dev) == 0:
+        raise MeasureError("no samples after the event start")
+    peak = float(dev.max())
+    if peak <= 0:
+        raise MeasureError("no supply current after the event start")
+    out = np.nonzero(dev > SETTLE_FRAC * peak)[0]
+    t_settle = float(ts[out[-1] + 1]) if out[-1] + 1 < len(ts) else float(ts[-1])
+    if tstop - t_settle < MIN_TAIL:
+        raise MeasureError(
+            f"supply current not settled: outside {SETTLE_FRAC:.1%} of its peak until {t_settle:.4g} s, "
+            f"analysis ends at {tstop:.4g} s"
+        )
+    return t_settle, peak
+
+
+def _supply_currents(raw, pt):
+    pw = [n for n in pt["vectors"] if n.startswith("i(v") and n[3:-1].upper() in pt["power_pins"]]
+    gd = [n for n in pt["vectors"] if n.startswith("i(v") and n[3:-1].upper() in pt["ground_pins"]]
+    if not pw or not gd:
+        raise MeasureError("the point names no power or ground supply vectors")
+    i_vdd = -np.sum([raw[n] for n in pw], axis=0)  # drawn from the supplies at VDD
+    i_gnd = np.sum([raw[n] for n in gd], axis=0)  # returned into the ground supplies
+    return i_vdd, i_gnd
+
+
+def _tri(t, y, a, b, dq) -> Triangle:
+    return fit_triangle(t, y, a, b, dq)
+
+
+def measure_point(raw, pt: dict, ctx: dict, ref=None) -> dict:
+    if pt["kind"] == "leakage":
+        return measure_leakage(raw, pt, ctx)
+    if pt["kind"] == "reference":
+        return {"reference": True}
+    return measure_event(raw, pt, ctx, ref)
+
+
+def measure_leakage(raw, pt: dict, ctx: dict) -> dict:
+    t = raw.time
+    i_vdd, _ = _supply_currents(raw, pt)
+    vdd = ctx["vdd"]
+    a, b = pt["tstop"] - ctx["leak_avg"], pt["tstop"]
+    if a <= pt["t_ev"]:
+        raise MeasureError("leakage stretch starts before the preamble ends")
+    m = mean_over(t, i_vdd, a, b)
+    h1 = mean_over(t, i_vdd, a, (a + b) / 2)
+    h2 = mean_over(t, i_vdd, (a + b) / 2, b)
+    if abs(h1 - h2) > ctx["leak_settle_frac"] * abs(m):
+        raise MeasureError(f"leakage not settled: {h1:.4g} A then {h2:.4g} A over the stretch")
+    for o in pt["outputs"]:
+        v = float(np.interp(b, t, raw[f"v({o.lower()})"]))
+        want = pt["state"][o] * vdd
+        if abs(v - want) > HOLD_FRAC * vdd:
+            raise MeasureError(f"output {o} at {v:.3f} V in leakage state {pt['state']}, expected {want:.2f} V")
+    return {"leakage_w": float(m * vdd), "current_a": float(m)}
+
+
+def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
+    """One event. With `ref` (the run with the same preamble and no event) its supply, ground and source currents
+    are subtracted sample by sample (interpolated onto this run's time axis): the slow tails of the preamble's
+    edges (seen on dfxtp_1: hundreds of nA decaying over nanoseconds) and the leakage then drop out exactly, and
+    the difference must be quiet over the stretch before the event. Without `ref`, the baseline is the mean
+    current over that stretch."""
+    t = raw.time
+    vdd = ctx["vdd"]
+    th = ctx["thresholds"]
+    derate = ctx["slew_derate"]
+    i_vdd, i_gnd = _supply_currents(raw, pt)
+    t_ev, tstop = pt["t_ev"], pt["tstop"]
+    pin, edge = pt["pin"], pt["edge"]
+    isrc = -raw[f"i(v{pin.lower()})"]
+    if ref is not None:
+        tr = ref.time
+        if tr[-1] < tstop * (1 - 1e-9):
+            raise MeasureError("the reference run ends before this event's analysis")
+        r_vdd, r_gnd = _supply_currents(ref, pt)
+        i_vdd = i_vdd - np.interp(t, tr, r_vdd)
+        i_gnd = i_gnd - np.interp(t, tr, r_gnd)
+        isrc = isrc + np.interp(t, tr, ref[f"i(v{pin.lower()})"])
+    if t_ev - ctx["baseline"] < t[0]:
+        raise MeasureError("no quiet stretch before the event")
+    base = mean_over(t, i_vdd, t_ev - ctx["baseline"], t_ev)
+    base_g = mean_over(t, i_gnd, t_ev - ctx["baseline"], t_ev)
+    vin = raw[f"v({pin.lower()})"]
+    t_in = crossing(t, vin, th[f"input_threshold_pct_{edge}"] / 100 * vdd, edge, t_ev)
+    t_settle, peak = settle_time(t, i_vdd, base, t_ev, tstop)
+    if ref is not None and abs(base) > SETTLE_FRAC * peak:
+        raise MeasureError(f"run and reference differ by {base:.3g} A before the event (peak {peak:.3g} A)")
+    res: dict = {"t_in": t_in, "baseline_a": base, "t_settle": t_settle, "outputs": {}}
+
+    # outputs: those that switch must arrive; the others must hold within HOLD_FRAC of VDD over the whole event
+    switching = dict(pt["switching"])
+    t_leave = None
+    for o in pt["outputs"]:
+        vo = raw[f"v({o.lower()})"]
+        if o not in switching:
+            want = pt["state"][o] * vdd
+            sel = t >= t_ev
+            dev = float(np.max(np.abs(vo[sel] - want)))
+            if dev > HOLD_FRAC * vdd:
+                raise MeasureError(f"output {o} should hold at {want:.2f} V but moves by {dev:.3f} V")
+            res["outputs"][o] = {"hold_dev_v": dev}
+            continue
+        oe = switching[o]
+        lo, hi = (LEAVE_FRAC * vdd, (1 - LEAVE_FRAC) * vdd)
+        leave_lvl, arrive_lvl = (lo, hi) if oe == "rise" else (hi, lo)
+        t_lv = crossing(t, vo, leave_lvl, oe, t_ev)
+        t50 = crossing(t, vo, th[f"output_threshold_pct_{oe}"] / 100 * vdd, oe, t_lv)
+        s_lo = crossing(t, vo, th[f"slew_lower_threshold_pct_{oe}"] / 100 * vdd, oe, t_lv)
+        s_hi = crossing(t, vo, th[f"slew_upper_threshold_pct_{oe}"] / 100 * vdd, oe, t_lv)
+        t_ar = crossing(t, vo, arrive_lvl, oe, t_lv)
+        slew = (s_hi - s_lo) if oe == "rise" else (s_lo - s_hi)
+        final = float(vo[-1])
+        if abs(final - (vdd if oe == "rise" else 0.0)) > HOLD_FRAC * vdd:
+            raise MeasureError(f"output {o} ends at {final:.3f} V after its {oe}")
+        if t_ar > t_settle:
+            raise MeasureError(f"output {o} arrives at {t_ar:.4g} s after the supply current settled")
+        res["outputs"][o] = {
+            "edge": oe, "delay": t50 - t_in, "slew": slew / derate, "t_leave": t_lv, "t50": t50, "t_arrive": t_ar,
+        }
+        t_leave = t_lv if t_leave is None else min(t_leave, t_lv)
+
+    y = i_vdd - base
+    yg = i_gnd - base_g
+    if t_leave is not None:
+        if not (t_ev < t_leave < t_settle):
+            raise MeasureError("output leaves its rail outside the event")
+        q_in = integrate(t, y, t_ev, t_leave)
+        q_out = integrate(t, y, t_leave, t_settle)
+        q_gnd_out = integrate(t, yg, t_leave, t_settle)
+    else:
+        q_in = integrate(t, y, t_ev, t_settle)
+        q_out = 0.0
+        q_gnd_out = 0.0
+    res.update(
+        q_in=q_in, q_out=q_out, q_gnd_out=q_gnd_out, charge=q_in + q_out, energy=vdd * (q_in + q_out),
+        peak_a=float(np.max(np.abs(y[t >= t_ev]))),
+    )
+    k = int(np.argmax(np.abs(np.where(t >= t_ev, y, 0.0))))
+    res["t_peak"] = float(t[k]) - t_in
+    # charge delivered by the moving pin's source over the event (input capacitance = charge over swing)
+    q_src = integrate(t, isrc, t_ev, t_settle)
+    swing = vdd if edge == "rise" else -vdd
+    res["q_source"] = q_src
+    res["pin_cap"] = q_src / swing
+
+    # pulses: triangles of the charge-based model, times relative to the moving pin's 50 % crossing
+    tris = {}
+    win_end = t_leave if t_leave is not None else t_settle
+    tris["differential"] = _tri(t, y, t_ev, win_end, q_in)
+    if t_leave is not None:
+        (o, od), = [(o, d["edge"]) for o, d in res["outputs"].items() if "edge" in d][:1]
+        if od == "rise":
+            q_ch = q_out - q_gnd_out
+            d = res["outputs"][o]
+            tris["charging"] = Triangle(d["t_leave"], d["t50"], d["t_arrive"], d["t_arrive"], q_ch)
+            tris["short_circuit"] = _tri(t, yg, t_leave, t_settle, q_gnd_out)
+        else:
+            tris["short_circuit"] = _tri(t, y, t_leave, t_settle, q_out)
+    total = sum(tr.dq for tr in tris.values())
+    if abs(total - (q_in + q_out)) > 1e-9 * max(abs(q_in) + abs(q_out), 1e-18):
+        raise MeasureError("pulse components do not add up to the integrated charge")
+    # peak of the summed triangles against the raw waveform
+    sel = (t >= t_ev) & (t <= t_settle)
+    model = np.zeros(int(sel.sum()))
+    for tr in tris.values():
+        model += tr.current(t[sel])
+    kk = int(np.argmax(np.abs(model)))
+    res["model_peak_a"] = float(model[kk])
+    res["model_t_peak"] = float(t[sel][kk]) - t_in
+    res["pulses"] = {
+        name: {"ts": tr.ts - t_in, "tp": tr.tp - t_in, "te": tr.te - t_in, "tcut": tr.tcut - t_in, "dq": tr.dq}
+        for name, tr in tris.items()
+    }
+    return res

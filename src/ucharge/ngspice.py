@@ -1,0 +1,158 @@
+"""Running decks: one folder per deck under build/runs/HASH/, a pool of workers, results cached by deck hash and
+measurement-code hash (design review B4), every raw file checked before it is measured (design review L1).
+
+A folder holds deck.sp, .spiceinit (set num_threads=1), ngspice.log, `done` (the raw files ngspice wrote) and
+results.json. Raw files are deleted once measured unless keep_raw is set.
+"""
+
+from __future__ import annotations
+
+import concurrent.futures as cf
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from . import UchargeError
+from .deck import deck_hash
+
+SPICEINIT = "set num_threads=1\n"
+MEASURE_FILES = ("measure.py", "pulse.py", "raw.py")
+
+
+def measure_code_hash() -> str:
+    h = hashlib.sha256()
+    for name in MEASURE_FILES:
+        h.update(name.encode())
+        p = resources.files("ucharge") / name
+        h.update(p.read_bytes() if p.is_file() else b"")
+    return h.hexdigest()[:16]
+
+
+def cores() -> int:
+    """Cores this process may use: its CPU affinity, further bounded by OMP_NUM_THREADS when a caller (signoff's
+    grant to a bench) sets it."""
+    n = len(os.sched_getaffinity(0))
+    omp = os.environ.get("OMP_NUM_THREADS", "")
+    if omp.isdigit() and int(omp) > 0:
+        n = min(n, int(omp))
+    return max(1, n)
+
+
+@dataclass
+class Job:
+    """A deck, the points it writes, and how to measure them."""
+
+    title: str
+    text: str
+    points: list  # list[dict] of Point.as_dict()
+    context: dict  # vdd, thresholds, ... passed to measure
+    root: str  # build/runs
+
+
+def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]:
+    from .measure import measure_point
+    from .raw import RawError, check_raw, read_raw
+
+    out = []
+    raws: dict = {}
+
+    def load(name, p):
+        if name not in raws:
+            raws[name] = read_raw(str(folder / f"{name}.raw"))
+            check_raw(raws[name], p["tstop"], p["vectors"], p["tmax"])
+        return raws[name]
+
+    by_name = {p["name"]: p for p in job_points}
+    for pt in job_points:
+        try:
+            raw = load(pt["name"], pt)
+            ref = load(pt["ref"], by_name[pt["ref"]]) if pt.get("ref") else None
+            res = measure_point(raw, pt, context, ref)
+            res["name"] = pt["name"]
+        except (UchargeError, RawError) as e:
+            res = {"name": pt["name"], "error": str(e)}
+        out.append(res)
+    return out
+
+
+def run_job(job: Job, keep_raw: bool = False) -> dict:
+    """Run one deck (or take its cached results) and return {'hash', 'folder', 'results', 'cached', 'seconds'}."""
+    h = deck_hash(job.text)
+    mh = measure_code_hash()
+    folder = Path(job.root) / h[:24]
+    res_file = folder / "results.json"
+    if res_file.is_file():
+        try:
+            cached = json.loads(res_file.read_text())
+        except json.JSONDecodeError:
+            cached = None
+        ok = cached and not any("error" in r for r in cached.get("results", []))
+        if ok and cached.get("measure_hash") == mh and cached.get("deck_hash") == h:
+            return {"hash": h, "folder": str(folder), "results": cached["results"], "cached": True, "seconds": 0.0}
+    t0 = time.time()
+    done = folder / "done"
+    # a folder whose run failed is run again (nothing failed is kept as a result)
+    raws_kept = done.is_file() and all((folder / f"{p['name']}.raw").is_file() for p in job.points)
+    log = ""
+    if not raws_kept:
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / "deck.sp").write_text(job.text)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        exe = shutil.which("ngspice")
+        if not exe:
+            raise UchargeError("ngspice not found on PATH")
+        proc = subprocess.run(
+            [exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
+        )
+        log = proc.stdout + proc.stderr
+        (folder / "ngspice.log").write_text(log)
+        if proc.returncode != 0:
+            tail = "\n".join(log.strip().splitlines()[-8:])
+            results = [{"name": p["name"], "error": f"ngspice exited {proc.returncode}: {tail}"} for p in job.points]
+            _write_results(folder, h, mh, job, results)
+            return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0}
+        done.write_text("\n".join(sorted(p.name for p in folder.glob("*.raw"))) + "\n")
+    results = _measure_folder(folder, job.points, job.context)
+    _write_results(folder, h, mh, job, results)
+    if not keep_raw:
+        for p in folder.glob("*.raw"):
+            p.unlink()
+    return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0}
+
+
+def _write_results(folder: Path, h: str, mh: str, job: Job, results: list) -> None:
+    tmp = folder / "results.json.tmp"
+    tmp.write_text(json.dumps({"deck_hash": h, "measure_hash": mh, "title": job.title, "results": results}))
+    tmp.replace(folder / "results.json")
+
+
+def run_jobs(jobs: list[Job], workers: int | None = None, keep_raw: bool = False, progress=True) -> list[dict]:
+    """Run decks on a pool of `workers` processes (default: the cores this process may use); results in job order."""
+    workers = workers or cores()
+    out: list = [None] * len(jobs)
+    if not jobs:
+        return out
+    with cf.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        futs = {pool.submit(run_job, j, keep_raw): k for k, j in enumerate(jobs)}
+        for n, fut in enumerate(cf.as_completed(futs), 1):
+            k = futs[fut]
+            r = fut.result()
+            out[k] = r
+            if progress:
+                bad = sum(1 for x in r["results"] if "error" in x)
+                how = "cached" if r["cached"] else f"{r['seconds']:.1f} s"
+                print(
+                    f"  deck {n}/{len(jobs)}: {jobs[k].title}: {len(r['results'])} points, {bad} failed, {how}",
+                    file=sys.stderr,
+                    flush=True,
+                )
+    return out

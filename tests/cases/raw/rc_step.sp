@@ -1,0 +1,15 @@
+rc step
+* RC step response for the raw reader tests: R = 1k, C = 1p (tau = 1 ns), 0 -> 1 V ramp from 1 ns to 1.001 ns.
+* One transient written twice, binary and ascii.
+V1 in 0 PWL(0 0 1n 0 1.001n 1)
+R1 in out 1k
+C1 out 0 1p
+.control
+tran 5p 6n 0 5p
+set filetype=binary
+write rc_bin.raw v(out) v(in) i(v1)
+set filetype=ascii
+write rc_asc.raw v(out) v(in) i(v1)
+quit
+.endc
+.end
