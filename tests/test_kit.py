@@ -313,7 +313,8 @@ def test_parse_unit(text, quantity, si):
 
 
 @pytest.mark.parametrize("text, quantity", [("1xs", "time"), ("1ns", "voltage"), ("", "time"), ("ns1", "time"),
-                                            ("1 n s", "time"), ("1qf", "capacitance")])
+                                            ("1 n s", "time"), ("1qf", "capacitance"),
+                                            ("0ns", "time"), ("1nohms", "time")])
 def test_parse_unit_garbled_raises(text, quantity):
     with pytest.raises(UchargeError):
         parse_unit(text, quantity, "x.lib")
@@ -480,6 +481,8 @@ def _edit(text: str, old: str, new: str) -> str:
     ("slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 0.0;", "slew_derate"),
     ("voltage : 1.8000000000;", "voltage : 1.7000000000;", "operating_conditions"),
     ('"0.0000000000, 1.2500000000, 2.5000000000");', '"0.0000000000, 1.2500000000");', "values"),
+    ('lu_table_template ("vio_3_3_1")', 'lu_table_template ("del_1_7_7")', "defined twice"),
+    ('variable_1 : "input_transition_time";', 'variable_7 : "input_transition_time";', "variable_1"),
 ])
 def test_wrong_header_value_raises(shipped_header_text, tmp_path, old, new, match):
     path = tmp_path / "wrong.lib"

@@ -267,6 +267,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
             "peak_a": table(lambda r: r["peak_a"]),
             "model_peak_a": table(lambda r: r["model_peak_a"]),
             "t_peak_s": table(lambda r: r["t_peak"]),
+            "c_out_f": grid["p0_0"].get("c_out_f"),
             "model_t_peak_s": table(lambda r: r["model_t_peak"]),
         })
     cap_rows = _need(res1["capacitance"]["results"], f"{cell.short} capacitance")

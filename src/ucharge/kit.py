@@ -92,6 +92,8 @@ def parse_unit(text: str, quantity: str, where: str = "") -> float:
         else:
             raise UchargeError(f"{where}: {quantity} unit '{text}' has unknown prefix '{prefix}'")
     number = float(m.group(1)) if m.group(1) else 1.0
+    if not number > 0.0:
+        raise UchargeError(f"{where}: {quantity} unit '{text}' has a factor that is not positive")
     return number * _PREFIX[prefix]
 
 
@@ -135,14 +137,15 @@ def _table_array(group: Group, name: str, where: str) -> np.ndarray:
     return arr
 
 
-def group_to_dict(group: Group) -> dict:
+def group_to_dict(group: Group, source: str = "") -> dict:
     """A parsed Liberty group as plain data.
 
     ``{"group": kind, "args": [...], "attributes": {name: value}, "groups": [child dicts]}``; quoted strings lose
-    their quotes, ``index_1``/``index_2``/``index_3``/``values`` become float arrays (``values`` 2-D when written as
-    rows). An attribute name written twice in one group is kept as the list of its values.
+    their quotes, ``index_1``/``index_2``/``index_3``/``values`` become read-only float arrays (``values`` 2-D when
+    written as rows). An attribute name written twice in one group is kept as the list of its values. ``source``
+    (the file) starts every error message.
     """
-    where = f"{group.group_name} ({', '.join(str(_plain(a)) for a in group.args)})"
+    where = f"{source}: {group.group_name} ({', '.join(str(_plain(a)) for a in group.args)})"
     collected: dict[str, list] = {}
     for attr in group.attributes:
         if attr.name in ("index_1", "index_2", "index_3", "values"):
@@ -154,7 +157,7 @@ def group_to_dict(group: Group) -> dict:
         "group": group.group_name,
         "args": [_plain(a) for a in group.args],
         "attributes": {name: (vals[0] if len(vals) == 1 else vals) for name, vals in collected.items()},
-        "groups": [group_to_dict(g) for g in group.groups],
+        "groups": [group_to_dict(g, source) for g in group.groups],
     }
 
 
@@ -165,7 +168,7 @@ def find_groups(tree: dict, kind: str, arg: str | None = None) -> list[dict]:
 
 # ---------------------------------------------------------------- header
 
-@dataclass(frozen=True)
+@dataclass(frozen=True, eq=False)
 class Header:
     """The library header of one shipped Liberty file (one corner)."""
 
@@ -336,7 +339,10 @@ def _build_header(text: str, path: str, corner: str) -> Header:
             raise UchargeError(f"{path}: library header has no '{kind}' group")
         for g in groups:
             t = _template(g, path)
-            templates[str(_plain(g.args[0]))] = t
+            name = str(_plain(g.args[0]))
+            if name in templates:
+                raise UchargeError(f"{path}: template '{name}' is defined twice; expected one definition")
+            templates[name] = t
     if driver_waveform["template"] not in templates:
         raise UchargeError(f"{where}: template '{driver_waveform['template']}' is not defined in the header")
 
@@ -358,15 +364,15 @@ def _read_text(path: Path) -> str:
     try:
         return path.read_text()
     except (OSError, UnicodeDecodeError) as exc:
-        raise UchargeError(f"{path}: cannot read ({exc}); expected a Liberty text file") from exc
+        raise UchargeError(f"{path}: cannot read ({exc}); expected a text file") from exc
 
 
-def _file_key(path: str | os.PathLike) -> tuple[str, int, int]:
+def _file_key(path: str | os.PathLike, what: str = "a Liberty file") -> tuple[str, int, int]:
     p = Path(path)
     try:
         st = p.stat()
     except OSError as exc:
-        raise UchargeError(f"{p}: no such file; expected a Liberty file") from exc
+        raise UchargeError(f"{p}: no such file; expected {what}") from exc
     return str(p.resolve()), st.st_mtime_ns, st.st_size
 
 
@@ -485,7 +491,7 @@ class Kit:
         return short if short.startswith(prefix) else prefix + short
 
     def _netlist_text(self) -> str:
-        return _text_cached(_file_key(self.spice_netlist))
+        return _text_cached(_file_key(self.spice_netlist, "the kit SPICE netlist"))
 
     def subckt(self, cell: str) -> str:
         """The ``.subckt CELL ... .ends`` text of the cell in the kit netlist (continuation lines included)."""
@@ -519,7 +525,7 @@ class Kit:
     def area(self, cell: str) -> float:
         """Cell area in um^2 from the kit LEF: ``SIZE w BY h`` of ``MACRO CELL``."""
         name = self.cell_name(cell)
-        text = _text_cached(_file_key(self.lef))
+        text = _text_cached(_file_key(self.lef, "the kit LEF"))
         m = re.search(r"^MACRO[ \t]+" + re.escape(name) + r"[ \t]*$(.*?)^END[ \t]+" + re.escape(name) + r"[ \t]*$",
                       text, re.M | re.S)
         if m is None:
@@ -545,4 +551,4 @@ class Kit:
         cells = lib.get_groups("cell")
         if len(cells) != 1 or _plain(cells[0].args[0]) != name:
             raise UchargeError(f"{path}: cell group '{name}' did not parse as one cell")
-        return group_to_dict(cells[0])
+        return group_to_dict(cells[0], str(path))

@@ -12,10 +12,17 @@ charging and short-circuit currents):
 - output-event window: from there to settling, the last time the supply current lies outside the baseline by more
   than 0.1 % of the event's peak; after it the current stays inside that band to the end of the analysis.
 
-Components of an output-rise event: the charging charge is the net charge left in the cell and its load over the
-output window (drawn from VDD less returned to ground); the short-circuit charge is what passes through to ground
-over that window. For an output fall the short-circuit charge is the VDD charge of the output window. So the
-charging charge is measured, and the charging check (its slope against load equal to VDD) can fail.
+Pulses (the paper's sections 3.2 to 3.4), fitted per deck once every point is measured (`deck_pulses`):
+- differential: the input-event window's charge; Ts at the ramp's start, Tp and Te fitted to the measured supply
+  current over the whole window (not tied to the end of the input ramp: a review case of the plan showed a triangle
+  squeezed into a 17 ps clock ramp has a peak ten times too high where the flip-flop switches for ~200 ps);
+- charging (output rising only): dQ = VDD x (C_load + C_out); Ts, Tp, Te at the output's 2 %, 50 % and 98 %
+  crossings. C_out is fitted once per arc and state: the intercept over VDD of the net charge left in the cell and
+  its load over the output window (VDD charge less the charge returned to ground) against load, at the fastest slew
+  of the deck, clipped at zero;
+- short-circuit: the rest of the output window's charge, fitted to the supply current less the charging triangle.
+The charging check does not use these components (they are VDD x C by construction): the pulses gate takes the
+slope of the whole integrated charge of output-rise events against load in its own runs and compares it with VDD.
 """
 
 from __future__ import annotations
@@ -223,32 +230,92 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
     res["q_source"] = q_src
     res["pin_cap"] = q_src / swing
 
-    # pulses: triangles of the charge-based model, times relative to the moving pin's 50 % crossing
-    tris = {}
-    win_end = t_leave if t_leave is not None else t_settle
-    tris["differential"] = _tri(t, y, t_ev, win_end, q_in)
-    if t_leave is not None:
-        (o, od), = [(o, d["edge"]) for o, d in res["outputs"].items() if "edge" in d][:1]
-        if od == "rise":
-            q_ch = q_out - q_gnd_out
-            d = res["outputs"][o]
-            tris["charging"] = Triangle(d["t_leave"], d["t50"], d["t_arrive"], d["t_arrive"], q_ch)
-            tris["short_circuit"] = _tri(t, yg, t_leave, t_settle, q_gnd_out)
+    res["_pulse_inputs"] = {"t_ev": t_ev, "t_leave": t_leave, "win_end": t_leave if t_leave is not None else t_settle}
+    return res
+
+
+def fit_c_out(loads, net_charges, vdd: float) -> float:
+    """C_out of one arc and state: intercept / VDD of the least-squares line of net output-window charge against
+    load, clipped at zero. Needs at least three distinct loads."""
+    from .pulse import charging_slope
+
+    _, b = charging_slope(loads, net_charges)
+    return max(0.0, b / vdd)
+
+
+def event_pulses(raw, ref, pt: dict, res: dict, vdd: float, c_out: float | None) -> dict:
+    """Triangles of one measured event; times relative to the moving pin's 50 % crossing."""
+    t = raw.time
+    i_vdd, i_gnd = _supply_currents(raw, pt)
+    if ref is not None:
+        r_vdd, _ = _supply_currents(ref, pt)
+        i_vdd = i_vdd - np.interp(t, ref.time, r_vdd)
+    y = i_vdd - res["baseline_a"]
+    pi = res["_pulse_inputs"]
+    t_in, t_settle = res["t_in"], res["t_settle"]
+    tris: dict = {"differential": _tri(t, y, pi["t_ev"], pi["win_end"], res["q_in"])}
+    if pi["t_leave"] is not None:
+        (o, d), = [(o, d) for o, d in res["outputs"].items() if "edge" in d][:1]
+        if d["edge"] == "rise":
+            if c_out is None:
+                raise MeasureError("a rising output needs C_out for its charging pulse")
+            load = pt["loads"][o]
+            ch = Triangle(d["t_leave"], d["t50"], d["t_arrive"], d["t_arrive"], vdd * (load + c_out))
+            tris["charging"] = ch
+            rest = y - ch.current(t)
+            tris["short_circuit"] = _tri(t, rest, pi["t_leave"], t_settle, res["q_out"] - ch.dq)
         else:
-            tris["short_circuit"] = _tri(t, y, t_leave, t_settle, q_out)
+            tris["short_circuit"] = _tri(t, y, pi["t_leave"], t_settle, res["q_out"])
     total = sum(tr.dq for tr in tris.values())
-    if abs(total - (q_in + q_out)) > 1e-9 * max(abs(q_in) + abs(q_out), 1e-18):
+    if abs(total - res["charge"]) > 1e-12 * max(abs(res["q_in"]) + abs(res["q_out"]), 1e-18):
         raise MeasureError("pulse components do not add up to the integrated charge")
-    # peak of the summed triangles against the raw waveform
-    sel = (t >= t_ev) & (t <= t_settle)
+    sel = (t >= pi["t_ev"]) & (t <= t_settle)
     model = np.zeros(int(sel.sum()))
     for tr in tris.values():
         model += tr.current(t[sel])
     kk = int(np.argmax(np.abs(model)))
-    res["model_peak_a"] = float(model[kk])
-    res["model_t_peak"] = float(t[sel][kk]) - t_in
-    res["pulses"] = {
-        name: {"ts": tr.ts - t_in, "tp": tr.tp - t_in, "te": tr.te - t_in, "tcut": tr.tcut - t_in, "dq": tr.dq}
-        for name, tr in tris.items()
+    return {
+        "pulses": {n: {"ts": tr.ts - t_in, "tp": tr.tp - t_in, "te": tr.te - t_in, "tcut": tr.tcut - t_in, "dq": tr.dq}
+                   for n, tr in tris.items()},
+        "model_peak_a": float(model[kk]),
+        "model_t_peak": float(t[sel][kk]) - t_in,
+        "c_out_f": c_out,
     }
-    return res
+
+
+def deck_pulses(points: list[dict], results: list[dict], raws: dict, vdd: float) -> None:
+    """Second pass over a measured deck: C_out per (moving pin, edge, state, output) from the points at the deck's
+    fastest slew, then the triangles of every event point, added to its result in place. Events of a rising output
+    with fewer than three loads at the fastest slew (a gate's scattered points) get no pulses."""
+    by = {r["name"]: r for r in results}
+    groups: dict = {}
+    for pt in points:
+        r = by[pt["name"]]
+        if pt["kind"] != "event" or "error" in r:
+            continue
+        rising = [o for o, d in r["outputs"].items() if d.get("edge") == "rise"]
+        key = (pt["pin"], pt["edge"], tuple(sorted(pt["state"].items())), tuple(rising))
+        groups.setdefault(key, []).append(pt)
+    for key, pts in groups.items():
+        c_out = None
+        if key[3]:
+            o = key[3][0]
+            smin = min(p["slew"] for p in pts)
+            fast = sorted((p for p in pts if p["slew"] == smin), key=lambda p: p["loads"][o])
+            if len({p["loads"][o] for p in fast}) >= 3:
+                loads = [p["loads"][o] for p in fast]
+                net = [by[p["name"]]["q_out"] - by[p["name"]]["q_gnd_out"] for p in fast]
+                c_out = fit_c_out(loads, net, vdd)
+            else:
+                for p in pts:
+                    by[p["name"]]["pulses"] = None
+                continue
+        for p in pts:
+            r = by[p["name"]]
+            try:
+                r.update(event_pulses(raws[p["name"]], raws.get(p.get("ref")), p, r, vdd, c_out))
+            except UchargeError as e:
+                r.clear()
+                r.update({"name": p["name"], "error": f"pulses: {e}"})
+    for r in results:
+        r.pop("_pulse_inputs", None)

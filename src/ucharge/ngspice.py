@@ -57,7 +57,7 @@ class Job:
 
 
 def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]:
-    from .measure import measure_point
+    from .measure import deck_pulses, measure_point
     from .raw import RawError, check_raw, read_raw
 
     out = []
@@ -79,6 +79,11 @@ def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]
         except (UchargeError, RawError) as e:
             res = {"name": pt["name"], "error": str(e)}
         out.append(res)
+    if context.get("pulses", True):
+        deck_pulses(job_points, out, raws, context["vdd"])
+    else:
+        for r in out:
+            r.pop("_pulse_inputs", None)
     return out
 
 

@@ -1,0 +1,149 @@
+"""What the gates share: signoff's environment, the fixed unseen points, and the energy a power tool adds for one
+event from the written Liberty (architecture section 6)."""
+
+from __future__ import annotations
+
+import argparse
+import itertools
+import math
+import os
+import sys
+from pathlib import Path
+
+from .. import UchargeError
+from ..cell import Cell, Expr, load_cell
+from ..characterize import Setup, subckt_ports
+from ..kit import CORNERS, Kit
+from ..nldm import lookup1, lookup2
+
+
+def parser(doc: str) -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(description=doc)
+    ap.add_argument("--cell", required=True, help="full cell name")
+    ap.add_argument("--lib", required=True, help="the Liberty file ucharge wrote")
+    ap.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores signoff grants)")
+    return ap
+
+
+def env(name: str) -> str:
+    v = os.environ.get(name)
+    if not v:
+        raise UchargeError(f"${name} is not set: run this gate as a signoff [[bench]] command")
+    return v
+
+
+def gate_setup(cell_name: str) -> tuple[Setup, Cell, list[str], str]:
+    """Setup from signoff's header and netlist; the runs go under $SIGNOFF_DIR/runs."""
+    corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
+    if corner not in CORNERS:
+        raise UchargeError(f"corner {corner!r} from $SIGNOFF_CORNER is not one ucharge characterises")
+    header_sp, netlist = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
+    for p in (header_sp, netlist):
+        if not p.is_file():
+            raise UchargeError(f"{p} not found")
+    c = CORNERS[corner]
+    vdd = float(os.environ.get("SIGNOFF_VDD", c["vdd"]))
+    kit = Kit()
+    st = Setup(header=kit.header(corner), corner=corner, process=c["process"], vdd=vdd, temp=c["temp"],
+               netlist=netlist.resolve(), signoff_header=str(header_sp.resolve()))
+    ports = subckt_ports(netlist, cell_name)
+    cell = load_cell(cell_name, kit_ports=ports)
+    runs = str(Path(env("SIGNOFF_DIR")).resolve() / "runs")
+    return st, cell, ports, runs
+
+
+def midpoints(axis: list[float]) -> list[float]:
+    """Geometric midpoint of each interval of an index axis."""
+    return [math.sqrt(a * b) for a, b in zip(axis, axis[1:])]
+
+
+def unseen_2d(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    """The fixed unseen points of a 2-D table (architecture section 9): the midpoints of interval i on both axes for
+    every i (the diagonal), plus (last slew interval, first load interval) and (first slew interval, last load
+    interval)."""
+    ms, mc = midpoints(slews), midpoints(loads)
+    n = min(len(ms), len(mc))
+    pts = [(ms[i], mc[i]) for i in range(n)]
+    for p in ((ms[-1], mc[0]), (ms[0], mc[-1])):
+        if p not in pts:
+            pts.append(p)
+    return pts
+
+
+def _index_order(tmpl_vars: list[str], table: dict, where: str) -> tuple[str, str]:
+    v = list(tmpl_vars)
+    if len(v) == 1 and v[0] == "input_transition_time":
+        return ("slew",)
+    if v == ["input_transition_time", "total_output_net_capacitance"]:
+        return ("slew", "load")
+    if v == ["total_output_net_capacitance", "input_transition_time"]:
+        return ("load", "slew")
+    raise UchargeError(f"{where}: table template variables {v} are not ones the gates read")
+
+
+def table_at(power: dict, table: dict, slew_s: float, load_f: float | None, where: str) -> float:
+    """A power table's value in joules at (slew, load), interpolated as OpenSTA does."""
+    order = _index_order(power["templates"].get(table["template"], []), table, where)
+    s = slew_s / power["time_scale_s"]
+    if len(order) == 1:
+        v = lookup1(table["index_1"], table["values"], s)
+    else:
+        c = load_f / power["cap_scale_f"]
+        x, y = (s, c) if order == ("slew", "load") else (c, s)
+        v = lookup2(table["index_1"], table["index_2"], table["values"], x, y)
+    return float(v) * power["energy_scale_j"]
+
+
+def holds(when: str | None, state: dict) -> bool:
+    return True if when is None else bool(Expr(when)(state))
+
+
+def e_lib(power: dict, pin: str, edge: str, state: dict, slew_s: float, loads: dict, switching, vdd: float) -> float:
+    """What a power tool adds for one event (architecture section 6): the moving pin's internal_power groups whose
+    `when` holds in the state before the event, the output arc of each switching output (related_pin = the moving
+    pin, its `when` holding) and 1/2 C_load VDD^2 per switching output. Joules."""
+    where = f"{power['path']}: {power['cell']}"
+    if pin not in power["pins"]:
+        raise UchargeError(f"{where}: no pin {pin}")
+    e = 0.0
+    for g in power["pins"][pin]["groups"]:
+        if g["related_pin"] is None and holds(g["when"], state) and g.get(f"{edge}_power") is not None:
+            e += table_at(power, g[f"{edge}_power"], slew_s, None, where)
+    for o, oedge in switching:
+        found = 0
+        for g in power["pins"][o]["groups"]:
+            if g["related_pin"] == pin and holds(g["when"], state):
+                t = g.get(f"{oedge}_power")
+                if t is None:
+                    raise UchargeError(f"{where}: {o} has no {oedge}_power related to {pin}")
+                e += table_at(power, t, slew_s, loads[o], where)
+                found += 1
+        if found == 0:
+            raise UchargeError(f"{where}: no internal_power of {o} related to {pin} holds in {state}")
+        e += 0.5 * loads[o] * vdd * vdd
+    return e
+
+
+def states_of(when: str, variables: list[str]) -> list[dict]:
+    """Every assignment of `variables` for which `when` holds."""
+    ex = Expr(when)
+    out = []
+    for combo in itertools.product((0, 1), repeat=len(variables)):
+        v = dict(zip(variables, combo))
+        if ex(v):
+            out.append(v)
+    return out
+
+
+def emit(name: str, value: float) -> None:
+    if not math.isfinite(value):
+        raise UchargeError(f"figure {name} is not finite")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_main(fn) -> None:
+    try:
+        fn()
+    except UchargeError as e:
+        print(f"gate failed: {e}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,59 @@
+"""Energy gate (architecture section 9; specification use case 1): every switching event at the fixed unseen points
+of each output table, simulated directly in ngspice on signoff's netlist and models, against what a power tool adds
+from the written Liberty (section 6). Figure: the worst ratio of |error| to max(5 % of the simulated energy, 1 fJ),
+bounded by 1 in the signoff configuration."""
+
+from __future__ import annotations
+
+import sys
+
+from ..characterize import _job, plan_event
+from ..libread import read_cell_power
+from ..ngspice import cores, run_jobs
+from .common import e_lib, emit, gate_setup, parser, run_main, unseen_2d
+
+REL, ABS_J = 0.05, 1e-15
+
+
+def main() -> None:
+    args = parser(__doc__).parse_args()
+    st, cell, ports, runs = gate_setup(args.cell)
+    power = read_cell_power(args.lib, cell.name)
+    slews = [s * 1e-9 for s in cell.index["slew_ns"]]
+    loads = [c * 1e-12 for c in cell.index["load_pf"]]
+    jobs, meta = [], []
+    for (o, rel, oedge), evs in sorted(cell.output_arcs().items()):
+        for ev in evs:
+            pts = []
+            for k, (s, c) in enumerate(unseen_2d(slews, loads)):
+                ld = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
+                ld[o] = c
+                pts.append(plan_event(cell, st, ev, s, ld, f"u{k}", {}))
+            job = _job("arc.sp", f"{cell.short} energy gate {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, runs)
+            job.context["pulses"] = False
+            jobs.append(job)
+            meta.append((ev, {p.name: p for p in pts}))
+    out = run_jobs(jobs, args.jobs or cores())
+    worst, n = 0.0, 0
+    for (ev, pts), r in zip(meta, out):
+        for res in r["results"]:
+            if res.get("reference"):
+                continue
+            if "error" in res:
+                raise SystemExit(f"gate failed: {ev.key} point {res['name']}: {res['error']}")
+            p = pts[res["name"]]
+            e_sim = res["energy"]
+            e_l = e_lib(power, ev.pin, ev.edge, ev.values, p.slew, p.loads, ev.switching, st.vdd)
+            ratio = abs(e_l - e_sim) / max(REL * abs(e_sim), ABS_J)
+            n += 1
+            print(f"  {ev.key} slew {p.slew * 1e12:.1f} ps loads {p.loads}: ngspice {e_sim * 1e15:.3f} fJ, "
+                  f"Liberty {e_l * 1e15:.3f} fJ, ratio {ratio:.3f}", file=sys.stderr)
+            worst = max(worst, ratio)
+    if n == 0:
+        raise SystemExit("gate failed: no switching event was checked")
+    emit("points", n)
+    emit("worst_ratio", worst)
+
+
+if __name__ == "__main__":
+    run_main(main)

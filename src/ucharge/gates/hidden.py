@@ -1,0 +1,62 @@
+"""Hidden-power gate (architecture section 9; design review B6): every hidden state of every input pin and edge,
+each by itself, at the unseen slews (geometric midpoints of the slew index), simulated directly in ngspice on
+signoff's netlist and models, against what a power tool adds from the written Liberty: the input pin's
+internal_power groups whose `when` holds in that state (section 6). An inverted `when` counts one state twice and
+drops another, and fails here. Figure: the worst |error| in fJ, bounded by 2 fJ."""
+
+from __future__ import annotations
+
+import sys
+
+from ..characterize import _job, plan_event
+from ..libread import read_cell_power
+from ..ngspice import cores, run_jobs
+from .common import e_lib, emit, gate_setup, midpoints, parser, run_main
+
+
+def main() -> None:
+    args = parser(__doc__).parse_args()
+    st, cell, ports, runs = gate_setup(args.cell)
+    power = read_cell_power(args.lib, cell.name)
+    slews = midpoints([s * 1e-9 for s in cell.index["slew_ns"]])
+    hold = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
+    jobs, meta = [], []
+    for pin in cell.inputs:
+        evs = [e for e in cell.hidden_events() if e.pin == pin]
+        pts, evmap = [], {}
+        for ev in evs:
+            for k, s in enumerate(slews):
+                name = f"{ev.key}_{k}"
+                pts.append(plan_event(cell, st, ev, s, dict(hold), name, {}))
+                evmap[name] = ev
+        job = _job("arc.sp", f"{cell.short} hidden gate {pin}", cell, ports, st, pts, runs)
+        job.context["pulses"] = False
+        jobs.append(job)
+        meta.append((evmap, {p.name: p for p in pts}))
+    out = run_jobs(jobs, args.jobs or cores())
+    worst, n, states = 0.0, 0, set()
+    per_state: dict = {}
+    for (evmap, pts), r in zip(meta, out):
+        for res in r["results"]:
+            if res.get("reference"):
+                continue
+            if "error" in res:
+                raise SystemExit(f"gate failed: point {res['name']}: {res['error']}")
+            ev, p = evmap[res["name"]], pts[res["name"]]
+            e_l = e_lib(power, ev.pin, ev.edge, ev.values, p.slew, p.loads, ev.switching, st.vdd)
+            err = abs(e_l - res["energy"])
+            per_state[ev.key] = max(per_state.get(ev.key, 0.0), err)
+            states.add(ev.key)
+            n += 1
+            worst = max(worst, err)
+    for k in sorted(per_state):
+        print(f"  {k}: worst error {per_state[k] * 1e15:.3f} fJ over {len(slews)} slews", file=sys.stderr)
+    if n == 0:
+        raise SystemExit("gate failed: no hidden event was checked")
+    emit("states", len(states))
+    emit("points", n)
+    emit("worst_error_fj", worst * 1e15)
+
+
+if __name__ == "__main__":
+    run_main(main)

@@ -1,0 +1,526 @@
+"""Kit power gate (architecture sections 6 and 9; specification use case 1): ucharge's internal power of one cell
+against the kit's shipped tables of the corner (the kit's Liberty is read for this comparison only), entry by entry
+at the kit's own index values, with the power conventions converted explicitly. Simulates nothing.
+
+How the kit's tables look (sky130_fd_sc_hd__tt_025C_1v80.lib, cell dfxtp_1, read here):
+- each input pin has one ``internal_power`` group with no ``when``: CLK rise_power about 0.018 pJ and fall_power
+  about 0.023 pJ over the slew index; D rise_power slightly negative (-0.0004 to -0.0007 pJ, +0.0003 pJ at the
+  slowest slew) and D fall_power about 0.005 pJ. A power tool adds such a group on every edge of the pin, in any
+  state, whether an output switches or not.
+- Q has one group per related pin (CLK), no ``when``; rise_power grows with load by about 1/2 C VDD^2 and
+  fall_power falls by as much (-0.24 pJ at 0.162 pF): the symmetric split, where the tool adds 1/2 C VDD^2 per
+  output transition as switching power and the output arc holds the rest of the event's supply energy.
+
+The convention this gate assumes for the kit (architecture section 6): since the tool adds the clock pin's group on
+every clock edge, the switching edges included, a kit that keeps the tool's sum equal to the event's energy takes the
+clock pin's hidden energy out of its output arcs; its input-pin tables, having no ``when``, stand for all states of
+the other pins at once. ucharge writes the other way round (the output arc holds the whole switching event less
+1/2 C VDD^2; input pins hold only hidden events, one group per state set with ``when``), so ucharge's side is
+converted before comparing:
+
+- output arc (``rise_power``/``fall_power`` of the output's group with ``related_pin``): ours less the related pin's
+  hidden energy on the same edge, in the state that matches the switching event (same value of every input; the
+  stored value is then the one the event leaves), interpolated at the entry's slew. Where several switching states
+  make the arc, the matched states are averaged; where no hidden state matches, the mean over all hidden states of
+  that pin and edge is taken. The report says which.
+- input pin ``rise_power``/``fall_power``: the mean over the pin's hidden states of that edge of the energy the
+  tool adds in the state (the sum of ucharge's groups whose ``when`` holds there), each state weighted once, so a
+  merged group counts once per state it holds.
+
+Whether the kit's tables bear this convention out is a matter of the figures: the report gives the error of every
+table, and the gate's reply to the lead says what the dfxtp_1 figures suggest.
+
+Error per entry: (ours - kit) / |kit|, in percent; where |kit| is below 1 fJ, (ours - kit) / 1 fJ instead. Index
+values of ours must equal the kit's (relative 1e-6), else the gate fails. Figures on stdout as ``name = value``
+(``entries``, ``entries_below_1fJ``, ``median_error_pct`` and ``worst_error_pct`` of |error|, the same per table);
+a histogram of |error| as a short table; a markdown section and a PNG under build/reports/. Exit non-zero when
+anything cannot be read.
+"""
+
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import UchargeError
+from ..cell import Cell, Expr, load_cell, when_of
+from ..kit import CORNERS, Kit
+from ..libread import read_cell_power
+from ..nldm import lookup1
+from .common import emit, run_main
+
+FLOOR_J = 1e-15  # below this |kit| an entry is compared as absolute error over 1 fJ
+INDEX_RTOL = 1e-6
+NETLISTS = ("plain", "extracted")
+# |error| bins in percent, each (low, high]: 0-5 holds 0 and 5, 5-10 holds 5.0001 to 10, >160 holds above 160
+BINS = ((0.0, 5.0, "0-5"), (5.0, 10.0, "5-10"), (10.0, 20.0, "10-20"), (20.0, 40.0, "20-40"),
+        (40.0, 80.0, "40-80"), (80.0, 160.0, "80-160"), (160.0, math.inf, ">160"))
+AXIS_KIND = {"input_transition_time": "time", "input_net_transition": "time",
+             "total_output_net_capacitance": "cap"}
+
+
+# ---------------------------------------------------------------------------------------------- arithmetic
+
+def error_pct(ours_j, kit_j) -> np.ndarray:
+    """Error of each entry in percent: (ours - kit) / |kit|, or (ours - kit) / 1 fJ where |kit| < 1 fJ."""
+    ours = np.asarray(ours_j, dtype=float)
+    kit = np.asarray(kit_j, dtype=float)
+    if ours.shape != kit.shape:
+        raise UchargeError(f"kitpower: ours has shape {ours.shape}, the kit {kit.shape}; expected the same")
+    if not (np.all(np.isfinite(ours)) and np.all(np.isfinite(kit))):
+        raise UchargeError("kitpower: a table entry is not finite; expected finite energies")
+    denom = np.where(np.abs(kit) < FLOOR_J, FLOOR_J, np.abs(kit))
+    return (ours - kit) / denom * 100.0
+
+
+def summarise(errors) -> dict:
+    """Median and worst of |error| (percent) and the signed error of the worst entry (the first such entry where
+    two are equally far). An empty list raises."""
+    e = np.asarray(errors, dtype=float).ravel()
+    if e.size == 0:
+        raise UchargeError("kitpower: no entries to summarise; expected at least one")
+    if not np.all(np.isfinite(e)):
+        raise UchargeError("kitpower: an error is not finite")
+    a = np.abs(e)
+    k = int(np.argmax(a))
+    return {"entries": int(e.size), "median_abs": float(np.median(a)), "worst_abs": float(a[k]),
+            "worst_signed": float(e[k])}
+
+
+def histogram(errors) -> list[tuple[str, int]]:
+    """Count of |error| (percent) in each of BINS, (low, high] each, 0 counted in the first."""
+    a = np.abs(np.asarray(errors, dtype=float).ravel())
+    if not np.all(np.isfinite(a)):
+        raise UchargeError("kitpower: an error is not finite")
+    out = []
+    for k, (lo, hi, label) in enumerate(BINS):
+        sel = (a <= hi) & ((a > lo) if k else (a >= lo))
+        out.append((label, int(np.count_nonzero(sel))))
+    if sum(n for _, n in out) != a.size:
+        raise UchargeError("kitpower: histogram does not hold every entry")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------- tables
+
+def _axis_si(power: dict, table: dict, k: int, where: str) -> np.ndarray:
+    variables = power["templates"].get(table["template"])
+    if variables is None:
+        raise UchargeError(f"{power['path']}: {where}: table template '{table['template']}' is not in the header")
+    if len(variables) < k:
+        raise UchargeError(f"{power['path']}: {where}: template '{table['template']}' has no variable_{k}")
+    kind = AXIS_KIND.get(variables[k - 1])
+    if kind is None:
+        raise UchargeError(f"{power['path']}: {where}: template variable '{variables[k - 1]}' is not one this gate "
+                           f"reads; expected one of {sorted(AXIS_KIND)}")
+    scale = power["time_scale_s"] if kind == "time" else power["cap_scale_f"]
+    return np.asarray(table[f"index_{k}"], dtype=float) * scale
+
+
+def _axes(power: dict, table: dict, where: str) -> tuple[np.ndarray, np.ndarray | None]:
+    """Index axes of a table in SI (index_2 None for a 1-D table); a 2-D table must be slew by load."""
+    a1 = _axis_si(power, table, 1, where)
+    if table["index_2"] is None:
+        if AXIS_KIND[power["templates"][table["template"]][0]] != "time":
+            raise UchargeError(f"{power['path']}: {where}: expected a 1-D table over input transition")
+        return a1, None
+    a2 = _axis_si(power, table, 2, where)
+    kinds = [AXIS_KIND[v] for v in power["templates"][table["template"]][:2]]
+    if kinds != ["time", "cap"]:
+        raise UchargeError(f"{power['path']}: {where}: expected index_1 input transition and index_2 load, "
+                           f"template '{table['template']}' has {power['templates'][table['template']][:2]}")
+    return a1, a2
+
+
+def check_same_index(ours: np.ndarray, kit: np.ndarray, name: str, ours_where: str, kit_where: str) -> None:
+    """Fail unless two index axes (SI) hold the same values within INDEX_RTOL."""
+    if ours.shape != kit.shape or not np.allclose(ours, kit, rtol=INDEX_RTOL, atol=0.0):
+        raise UchargeError(f"{ours_where}: {name} {ours.tolist()} differs from {kit_where} {name} {kit.tolist()}; "
+                           f"expected the kit's index values")
+
+
+@dataclass
+class TableResult:
+    key: str                 # figure prefix, e.g. Q_CLK_rise_power or CLK_rise_power
+    title: str               # e.g. "Q rise_power, related_pin CLK"
+    slews_s: np.ndarray
+    loads_f: np.ndarray | None
+    ours_j: np.ndarray
+    kit_j: np.ndarray
+    conversion: str
+
+    @property
+    def errors(self) -> np.ndarray:
+        return error_pct(self.ours_j, self.kit_j)
+
+    @property
+    def below_floor(self) -> int:
+        return int(np.count_nonzero(np.abs(self.kit_j) < FLOOR_J))
+
+
+# ---------------------------------------------------------------------------------------------- states
+
+def _holds(when: str | None, state: dict, where: str) -> bool:
+    if when is None:
+        return True
+    try:
+        return bool(Expr(when)(state))
+    except UchargeError as exc:
+        raise UchargeError(f"{where}: when '{when}': {exc}") from exc
+
+
+def _input_groups(power: dict, pin: str, edge: str) -> list[tuple[str | None, dict]]:
+    """(when, table) of each of our groups of an input pin that holds a table of this edge."""
+    if pin not in power["pins"]:
+        raise UchargeError(f"{power['path']}: cell {power['cell']} has no pin {pin}")
+    out = []
+    for g in power["pins"][pin]["groups"]:
+        if g["related_pin"] is not None:
+            raise UchargeError(f"{power['path']}: {pin} internal_power with related_pin {g['related_pin']}; "
+                               f"expected input pin groups without related_pin")
+        if g[f"{edge}_power"] is not None:
+            out.append((g["when"], g[f"{edge}_power"]))
+    return out
+
+
+def hidden_states(power: dict, cell: Cell, pin: str, edge: str) -> list[dict]:
+    """Each hidden state of ``pin``'s ``edge`` (from the cell description) with what the tool adds there from our
+    Liberty: ``{"state": 'D&Q', "values": {...}, "tables": [(when, table), ...]}``. A state that no group holds, a
+    group that holds no hidden state, and a group that also holds a switching state of this edge fail."""
+    where = f"{power['path']}: {power['cell']} {pin} {edge}_power"
+    groups = _input_groups(power, pin, edge)
+    if not groups:
+        raise UchargeError(f"{where}: no internal_power group holds {edge}_power; expected the hidden states")
+    others = [v for v in cell.variables if v != pin]
+    events = [e for e in cell.events() if e.pin == pin and e.edge == edge]
+    hidden = [e for e in events if e.hidden]
+    if not hidden:
+        raise UchargeError(f"{cell.path}: {pin} {edge} has no hidden state; the conversion needs at least one")
+    used = [False] * len(groups)
+    out = []
+    for ev in hidden:
+        held = []
+        for k, (when, table) in enumerate(groups):
+            if _holds(when, ev.values, where):
+                held.append((when, table))
+                used[k] = True
+        if not held:
+            raise UchargeError(f"{where}: no group holds hidden state {when_of(ev.values, others)}")
+        out.append({"state": when_of(ev.values, others), "values": ev.values, "tables": held})
+    for k, (when, _) in enumerate(groups):
+        if not used[k]:
+            raise UchargeError(f"{where}: group when '{when}' holds in no hidden state")
+        for ev in events:
+            if not ev.hidden and _holds(when, ev.values, where):
+                raise UchargeError(f"{where}: group when '{when}' also holds in switching state "
+                                   f"{when_of(ev.values, others)}; the comparison expects hidden groups only")
+    return out
+
+
+def state_energy(power: dict, state: dict, slews_s) -> np.ndarray:
+    """Energy (J) that the tool adds in one hidden state at each slew (s): the sum of the groups holding it, each
+    interpolated as OpenSTA does."""
+    total = np.zeros(len(slews_s))
+    for when, table in state["tables"]:
+        axis, _ = _axes(power, table, f"{power['cell']} group when '{when}'")
+        vals = np.asarray(table["values"], dtype=float)
+        total += np.array([lookup1(axis, vals, s) for s in slews_s]) * power["energy_scale_j"]
+    return total
+
+
+def matched_states(arc_states: list[dict], hidden: list[dict], inputs: list[str]) -> list[dict]:
+    """Hidden states with the same value of every input as one of the switching states ``arc_states``; each
+    hidden state once, in the order of ``hidden``."""
+    keys = {tuple(s[p] for p in inputs) for s in arc_states}
+    return [h for h in hidden if tuple(h["values"][p] for p in inputs) in keys]
+
+
+def subtraction(power: dict, arc_states: list[dict], hidden: list[dict], inputs: list[str], slews_s) -> tuple:
+    """Hidden energy (J) at each slew to take out of an output arc, and the words saying how it was chosen."""
+    chosen = matched_states(arc_states, hidden, inputs)
+    if chosen:
+        how = "the matched hidden state" + ("s " if len(chosen) > 1 else " ")
+    else:
+        chosen = hidden
+        how = "no hidden state matches; the mean over the hidden states "
+    how += ", ".join(f"`{h['state']}`" for h in chosen)
+    groups = sorted({str(w) for h in chosen for w, _ in h["tables"]})
+    how += " (group" + ("s " if len(groups) > 1 else " ") + ", ".join(f"`{g}`" for g in groups) + ")"
+    energy = np.mean([state_energy(power, h, slews_s) for h in chosen], axis=0)
+    return energy, how
+
+
+# ---------------------------------------------------------------------------------------------- comparison
+
+def _kit_input_tables(kit: dict, pin: str) -> dict:
+    groups = kit["pins"][pin]["groups"]
+    tables = {}
+    for g in groups:
+        if g["when"] is not None or g["related_pin"] is not None:
+            raise UchargeError(f"{kit['path']}: {kit['cell']} pin {pin}: internal_power with when "
+                               f"'{g['when']}' / related_pin '{g['related_pin']}'; this comparison expects one group "
+                               f"with neither")
+        for edge in ("rise", "fall"):
+            if g[f"{edge}_power"] is not None:
+                if edge in tables:
+                    raise UchargeError(f"{kit['path']}: {kit['cell']} pin {pin}: {edge}_power in two groups; "
+                                       f"expected one")
+                tables[edge] = g[f"{edge}_power"]
+    return tables
+
+
+def _output_groups(power: dict, pin: str) -> dict:
+    """related_pin -> {edge: table} of an output pin; a `when` on an output group or a doubled table fails."""
+    out: dict[str, dict] = {}
+    for g in power["pins"][pin]["groups"]:
+        if g["when"] is not None:
+            raise UchargeError(f"{power['path']}: {power['cell']} pin {pin}: output internal_power with when "
+                               f"'{g['when']}'; this comparison expects one group per related_pin")
+        rel = g["related_pin"]
+        for edge in ("rise", "fall"):
+            if g[f"{edge}_power"] is not None:
+                if edge in out.setdefault(rel, {}):
+                    raise UchargeError(f"{power['path']}: {power['cell']} pin {pin}: two {edge}_power tables "
+                                       f"related to {rel}; expected one")
+                out[rel][edge] = g[f"{edge}_power"]
+    return out
+
+
+def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[str]]:
+    """Every table of the kit's cell against ucharge's, conventions converted (module docstring). Returns the
+    results in the kit's pin order and the list of ucharge's tables that the kit has no counterpart for."""
+    want_in, want_out = sorted(cell.inputs), sorted(cell.outputs)
+    for side in (ours, kit):
+        if sorted(side["inputs"]) != want_in or sorted(side["outputs"]) != want_out:
+            raise UchargeError(f"{side['path']}: cell {side['cell']} has inputs {side['inputs']} and outputs "
+                               f"{side['outputs']}; expected {want_in} and {want_out} from {cell.path}")
+    results: list[TableResult] = []
+    compared: set[tuple] = set()
+    arcs = cell.output_arcs()
+    for pin, pk in kit["pins"].items():
+        if pk["direction"] == "input":
+            for edge, kt in _kit_input_tables(kit, pin).items():
+                title = f"{pin} {edge}_power"
+                k1, _ = _axes(kit, kt, title)
+                states = hidden_states(ours, cell, pin, edge)
+                for st in states:
+                    for when, t in st["tables"]:
+                        o1, _ = _axes(ours, t, f"{title} when '{when}'")
+                        check_same_index(o1, k1, "index_1", f"{ours['path']}: {title} when '{when}'",
+                                         f"{kit['path']}: {title}")
+                mine = np.mean([state_energy(ours, st, k1) for st in states], axis=0)
+                names = ", ".join(f"`{st['state']}`" for st in states)
+                results.append(TableResult(
+                    key=f"{pin}_{edge}_power", title=title, slews_s=k1, loads_f=None, ours_j=mine,
+                    kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"],
+                    conversion=f"mean over ucharge's {len(states)} hidden states {names}, each once"))
+                compared.add((pin, None, edge))
+        elif pk["direction"] == "output":
+            kit_arcs = _output_groups(kit, pin)
+            our_arcs = _output_groups(ours, pin)
+            for rel, by_edge in kit_arcs.items():
+                for edge, kt in by_edge.items():
+                    title = f"{pin} {edge}_power, related_pin {rel}"
+                    ot = our_arcs.get(rel, {}).get(edge)
+                    if ot is None:
+                        raise UchargeError(f"{ours['path']}: {ours['cell']} pin {pin} has no {edge}_power related "
+                                           f"to {rel}; the kit's {kit['path']} has one")
+                    k1, k2 = _axes(kit, kt, title)
+                    o1, o2 = _axes(ours, ot, title)
+                    if k2 is None or o2 is None:
+                        raise UchargeError(f"{kit['path']}: {title}: expected a table over slew and load")
+                    check_same_index(o1, k1, "index_1", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
+                    check_same_index(o2, k2, "index_2", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
+                    events = arcs.get((pin, rel, edge))
+                    if not events:
+                        raise UchargeError(f"{cell.path}: no event of {rel} makes {pin} {edge}; the Liberty has "
+                                           f"the arc")
+                    if rel not in cell.inputs:
+                        raise UchargeError(f"{cell.path}: related pin {rel} of {pin} is not an input")
+                    hidden = []
+                    for rel_edge in sorted({e.edge for e in events}):
+                        hidden += hidden_states(ours, cell, rel, rel_edge)
+                    sub, how = subtraction(ours, [e.values for e in events], hidden,
+                                           [p for p in cell.inputs if p != rel], k1)
+                    arc_states = ", ".join(f"`{when_of(e.values, [v for v in cell.variables if v != rel])}`"
+                                           for e in events)
+                    mine = np.asarray(ot["values"], dtype=float) * ours["energy_scale_j"] - sub[:, None]
+                    results.append(TableResult(
+                        key=f"{pin}_{rel}_{edge}_power", title=title, slews_s=k1, loads_f=k2, ours_j=mine,
+                        kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"],
+                        conversion=f"ucharge's arc (switching state {arc_states}) less {rel} "
+                                   f"{'/'.join(sorted({e.edge for e in events}))} hidden energy of {how}, "
+                                   f"interpolated at the entry's slew"))
+                    compared.add((pin, rel, edge))
+    if not results:
+        raise UchargeError(f"{kit['path']}: cell {kit['cell']} has no internal_power table to compare")
+    extra = []
+    for pin, po in ours["pins"].items():
+        for g in po["groups"]:
+            for edge in ("rise", "fall"):
+                if g[f"{edge}_power"] is not None and (pin, g["related_pin"], edge) not in compared:
+                    extra.append(f"{pin} {edge}_power" + (f", related_pin {g['related_pin']}" if g["related_pin"]
+                                                          else "") + (f", when {g['when']}" if g["when"] else ""))
+    return results, extra
+
+
+# ---------------------------------------------------------------------------------------------- report
+
+def _shown(path: Path) -> str:
+    p = Path(path).resolve()
+    root = os.environ.get("PDK_ROOT")
+    if root and p.is_relative_to(Path(root).resolve()):
+        return "$PDK_ROOT/" + str(p.relative_to(Path(root).resolve()))
+    try:
+        return str(p.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(p)
+
+
+def figures(results: list[TableResult]) -> list[tuple[str, float]]:
+    """The gate's figures, whole and per table, in print order."""
+    all_err = np.concatenate([r.errors.ravel() for r in results])
+    s = summarise(all_err)
+    out = [("entries", s["entries"]), ("entries_below_1fJ", sum(r.below_floor for r in results)),
+           ("median_error_pct", s["median_abs"]), ("worst_error_pct", s["worst_abs"])]
+    for r in results:
+        t = summarise(r.errors)
+        out += [(f"{r.key}_median_error_pct", t["median_abs"]), (f"{r.key}_worst_error_pct", t["worst_abs"])]
+    return out
+
+
+def histogram_lines(hist: list[tuple[str, int]]) -> list[str]:
+    total = sum(n for _, n in hist)
+    lines = ["| abs(error) % | entries | share % |", "|---|---|---|"]
+    lines += [f"| {label} | {n} | {100.0 * n / total:.1f} |" for label, n in hist]
+    return lines
+
+
+def markdown(results, extra, hist, cell: str, netlist: str, corner: str, lib: Path, kit_lib: Path,
+             command: str, png_name: str) -> str:
+    floor = sum(r.below_floor for r in results)
+    all_err = np.concatenate([r.errors.ravel() for r in results])
+    s = summarise(all_err)
+    L = [f"## Internal power against the kit's shipped tables: {cell}, {netlist} netlist, {corner}", "",
+         f"Run: `{command}`. Read: ucharge's Liberty `{_shown(lib)}`; the kit's `{_shown(kit_lib)}` (read for this "
+         f"comparison only). No simulation.", "",
+         "Conventions converted (architecture section 6): the kit has no `when` on its input pins and is taken to "
+         "hold the clock pin's hidden energy out of its output arcs, so ucharge's side is taken the same way:", ""]
+    for r in results:
+        L.append(f"- {r.title}: {r.conversion}.")
+    L += ["", f"Error per entry: (ours - kit) / abs(kit), at the kit's own index values (ucharge's are the same: "
+              f"checked). {floor} entr{'y' if floor == 1 else 'ies'} whose abs(kit) is below 1 fJ "
+              f"{'is' if floor == 1 else 'are'} compared as (ours - kit) / 1 fJ instead.", "",
+          "| table | entries | below 1 fJ | median abs(error) % | worst error % |", "|---|---|---|---|---|"]
+    for r in results:
+        t = summarise(r.errors)
+        L.append(f"| {r.title} | {t['entries']} | {r.below_floor} | {t['median_abs']:.1f} | "
+                 f"{t['worst_signed']:+.1f} |")
+    L.append(f"| all | {s['entries']} | {floor} | {s['median_abs']:.1f} | {s['worst_signed']:+.1f} |")
+    L += ["", "Histogram of abs(error):", ""] + histogram_lines(hist)
+    if extra:
+        L += ["", "ucharge's tables with no counterpart in the kit (not compared): " + "; ".join(extra) + "."]
+    L += ["", f"![abs(error) histogram]({png_name})", ""]
+    return "\n".join(L)
+
+
+def plot(hist, path: Path, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    labels = [label for label, _ in hist]
+    ax.bar(range(len(hist)), [n for _, n in hist], color="0.4")
+    ax.set_xticks(range(len(hist)), labels)
+    ax.set_xlabel("abs(error) against the kit's tables, %")
+    ax.set_ylabel("table entries")
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    tmp = path.with_name(path.name + ".tmp.png")
+    fig.savefig(tmp, dpi=100)
+    plt.close(fig)
+    os.replace(tmp, path)
+
+
+def _write(path: Path, text: str) -> None:
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+
+
+# ---------------------------------------------------------------------------------------------- run
+
+def check_names(library: str, path: Path, netlist: str, corner: str) -> None:
+    """A library named for another netlist kind or corner (cli.lib_name: ucharge_KIT_NETLIST_CORNER) fails."""
+    for other in NETLISTS:
+        if other != netlist and f"_{other}_" in f"_{library}_":
+            raise UchargeError(f"{path}: library '{library}' is named for netlist '{other}'; expected {netlist}")
+    for other in CORNERS:
+        if other != corner and other in library:
+            raise UchargeError(f"{path}: library '{library}' is named for corner '{other}'; expected {corner}")
+
+
+def run(cell_name: str, lib: Path, kit_lib: Path, netlist: str, corner: str, out_dir: Path | None,
+        command: str, cell: Cell | None = None) -> tuple[list[TableResult], list[tuple[str, float]]]:
+    """Read both libraries, compare, print the figures and histogram, and write the report and PNG to ``out_dir``
+    (none when it is None). ``cell`` defaults to the cell description of ``cell_name``."""
+    if netlist not in NETLISTS:
+        raise UchargeError(f"netlist kind '{netlist}': expected one of {list(NETLISTS)}")
+    if corner not in CORNERS:
+        raise UchargeError(f"corner '{corner}': expected one of {sorted(CORNERS)}")
+    ours = read_cell_power(lib, cell_name)
+    check_names(ours["library"], Path(lib), netlist, corner)
+    kit = read_cell_power(kit_lib, cell_name)
+    if cell is None:
+        cell = load_cell(cell_name)
+    if cell.name != cell_name:
+        raise UchargeError(f"{cell.path}: describes {cell.name}; expected {cell_name}")
+    results, extra = compare(ours, kit, cell)
+    figs = figures(results)
+    for name, value in figs:
+        emit(name, float(value))
+    all_err = np.concatenate([r.errors.ravel() for r in results])
+    hist = histogram(all_err)
+    for line in histogram_lines(hist):
+        print(line, flush=True)
+    if out_dir is not None:
+        out_dir = Path(out_dir)
+        out_dir.mkdir(parents=True, exist_ok=True)
+        stem = f"kitpower_{cell_name}_{netlist}"
+        png = out_dir / f"{stem}.png"
+        plot(hist, png, f"{cell_name}, {netlist}, {corner}: internal power vs kit ({len(all_err)} entries)")
+        md = out_dir / f"{stem}.md"
+        _write(md, markdown(results, extra, hist, cell_name, netlist, corner, Path(lib), Path(kit_lib), command,
+                            png.name))
+        print(f"kitpower: wrote {md} and {png}", file=sys.stderr)
+    return results, figs
+
+
+def main(argv: list[str] | None = None) -> None:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0],
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--cell", required=True, help="full cell name, e.g. sky130_fd_sc_hd__dfxtp_1")
+    ap.add_argument("--lib", required=True, help="the Liberty file ucharge wrote")
+    ap.add_argument("--netlist", default="plain", choices=NETLISTS, help="netlist kind the library was built from")
+    ap.add_argument("--corner", default=None,
+                    help="corner (default: $SIGNOFF_CORNER, else tt_025C_1v80)")
+    ap.add_argument("--kit-lib", default=None, help="the kit's Liberty of the corner (default: from $PDK_ROOT)")
+    ap.add_argument("--out", default="build/reports", help="folder for the markdown section and the PNG")
+    args = ap.parse_args(argv)
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt_025C_1v80"
+    kit_lib = Path(args.kit_lib) if args.kit_lib else Kit().liberty_path(corner)
+    cell_name = args.cell
+    command = (f"python -m ucharge.gates.kitpower --cell {cell_name} --lib {args.lib} --netlist {args.netlist}"
+               + (f" --corner {args.corner}" if args.corner else ""))
+    run(cell_name, Path(args.lib), kit_lib, args.netlist, corner, Path(args.out), command)
+
+
+if __name__ == "__main__":
+    run_main(main)

@@ -1,0 +1,109 @@
+"""Pulses gate (architecture section 9; the paper's section 3.3).
+
+1. Charging: in the gate's own ngspice runs on signoff's netlist and models, every output-rise event at the fastest
+   index slew over the whole load index; the slope of the integrated supply charge of the event (before any split
+   into components) against load is compared with VDD. Figure `charge_slope_error_pct`, bounded by 2 %. (A review
+   case of the plan: a charging component written as VDD x (C_load + C_out) has slope VDD by construction, so the
+   check takes the measured charge.)
+2. Summed dQ: for every event row set of the written pulse table, VDD x the sum of its components' dQ against the
+   energy that a power tool adds from the written Liberty for that event (section 6). Figure
+   `dq_energy_error_pct`, the worst relative error, bounded by 1 %. A unit written wrong in the table fails here.
+"""
+
+from __future__ import annotations
+
+import sys
+from collections import defaultdict
+
+from .. import UchargeError
+from ..characterize import _job, plan_event
+from ..libread import read_cell_power
+from ..ngspice import cores, run_jobs
+from ..pulse import charging_slope
+from ..pulsetable import read_pulses
+from .common import e_lib, emit, gate_setup, parser, run_main, states_of
+
+
+def charge_slope(st, cell, ports, runs, jobs_n) -> float:
+    s0 = cell.index["slew_ns"][0] * 1e-9
+    loads = [c * 1e-12 for c in cell.index["load_pf"]]
+    worst, n = 0.0, 0
+    for (o, rel, oedge), evs in sorted(cell.output_arcs().items()):
+        if oedge != "rise":
+            continue
+        for ev in evs:
+            pts = []
+            for j, c in enumerate(loads):
+                ld = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
+                ld[o] = c
+                pts.append(plan_event(cell, st, ev, s0, ld, f"c{j}", {}))
+            job = _job("arc.sp", f"{cell.short} pulses gate {rel}->{o} rise {ev.key}", cell, ports, st, pts, runs)
+            job.context["pulses"] = False
+            r = run_jobs([job], jobs_n)[0]
+            rows = {x["name"]: x for x in r["results"] if not x.get("reference")}
+            bad = [x for x in rows.values() if "error" in x]
+            if bad:
+                raise UchargeError(f"{ev.key}: {bad[0]['name']}: {bad[0]['error']}")
+            q = [rows[f"c{j}"]["charge"] for j in range(len(loads))]
+            slope, _ = charging_slope(loads, q)
+            err = abs(slope - st.vdd) / st.vdd * 100
+            print(f"  {rel}->{o} rise {ev.key}: slope of charge against load {slope:.5f} V (VDD {st.vdd} V)",
+                  file=sys.stderr)
+            worst, n = max(worst, err), n + 1
+    if n == 0:
+        raise UchargeError(f"{cell.name} has no output-rise arc to check")
+    return worst
+
+
+def dq_energy(cell, power, pulses_path, vdd) -> tuple[float, int]:
+    rows = [r for r in read_pulses(pulses_path) if r["cell"] == cell.name]
+    if not rows:
+        raise UchargeError(f"{pulses_path}: no rows of {cell.name}")
+    sets = defaultdict(float)
+    for r in rows:
+        sets[(r["pin"], r["related_pin"], r["edge"], r["when"], r["index_1_ns"], r["index_2_pf"])] += r["dq_fc"] * 1e-15
+    worst = 0.0
+    for (pin, rel, edge, when, s_ns, c_pf), dq in sorted(sets.items()):
+        if rel:  # output arc: pin is the output, edge its edge, when the state before the event
+            mover = rel
+            ev = [e for e in cell.events() if e.pin == mover and (pin, edge) in e.switching
+                  and e.when(cell.variables) == when]
+            if len(ev) != 1:
+                raise UchargeError(f"{pulses_path}: no single event of {mover} makes {pin} {edge} when {when}")
+            ev = ev[0]
+        else:  # hidden group: pin moves, when is the OR of the group's states
+            others = [v for v in cell.variables if v != pin]
+            sts = states_of(when, others)
+            if not sts:
+                raise UchargeError(f"{pulses_path}: `{when}` holds in no state")
+            st0 = sts[0]
+            ev = [e for e in cell.hidden_events() if e.pin == pin and e.edge == edge
+                  and all(e.values[k] == st0[k] for k in others)]
+            if len(ev) != 1:
+                raise UchargeError(f"{pulses_path}: no hidden event of {pin} {edge} in {st0}")
+            ev = ev[0]
+        loads = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
+        for o, _ in ev.switching:
+            loads[o] = c_pf * 1e-12
+        e_l = e_lib(power, ev.pin, ev.edge, ev.values, s_ns * 1e-9, loads, ev.switching, vdd)
+        if e_l == 0:
+            raise UchargeError(f"Liberty energy of {ev.key} is zero; no relative error")
+        err = abs(vdd * dq - e_l) / abs(e_l) * 100
+        worst = max(worst, err)
+    return worst, len(sets)
+
+
+def main() -> None:
+    ap = parser(__doc__)
+    ap.add_argument("--pulses", required=True, help="the pulse table ucharge wrote")
+    args = ap.parse_args()
+    st, cell, ports, runs = gate_setup(args.cell)
+    power = read_cell_power(args.lib, cell.name)
+    worst_dq, n = dq_energy(cell, power, args.pulses, st.vdd)
+    emit("events", n)
+    emit("dq_energy_error_pct", worst_dq)
+    emit("charge_slope_error_pct", charge_slope(st, cell, ports, runs, args.jobs or cores()))
+
+
+if __name__ == "__main__":
+    run_main(main)

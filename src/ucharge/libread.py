@@ -1,0 +1,202 @@
+"""Reading the power of one cell from a Liberty file: its input and output pins and their ``internal_power`` groups
+(``when``, ``related_pin``, ``related_pg_pin``, ``rise_power`` / ``fall_power`` tables), with the header units needed
+to turn a table value into joules and an index value into seconds or farads.
+
+Used by the gates that read what ucharge wrote (kit power, energy, hidden power) and, for the kit power comparison
+only, on the kit's shipped Liberty of a corner. The cell group is cut out of the text by name
+(``kit.cut_group``) and parsed alone with liberty-parser, and the header (the text before the first ``cell`` group)
+is parsed alone, so a large library is not parsed whole. Nothing is defaulted: a missing cell, pin direction,
+unit, index or table, or a table whose values do not fit its indices, raises UchargeError naming the file.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Group
+
+from . import UchargeError
+from .kit import cut_group, find_groups, group_to_dict, parse_unit
+
+POWER_TABLES = ("rise_power", "fall_power")
+_CELL_START = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
+
+
+def _parse(text: str, where: str) -> Group:
+    try:
+        lib = parse_liberty(text)
+    except Exception as exc:  # liberty-parser raises its own and lark's errors
+        raise UchargeError(f"{where}: not readable as a Liberty library ({type(exc).__name__}: {exc})") from exc
+    if not isinstance(lib, Group) or lib.group_name != "library" or not lib.args:
+        raise UchargeError(f"{where}: expected a 'library (NAME)' group at top level")
+    return lib
+
+
+def _header(text: str, path: str) -> dict:
+    """Library name, units and table templates of the header (the text before the first cell group)."""
+    m = _CELL_START.search(text)
+    head = text if m is None else text[: m.start()] + "\n}\n"
+    tree = group_to_dict(_parse(head, path), path)
+    attrs = tree["attributes"]
+
+    def unit(name: str) -> str:
+        if name not in attrs:
+            raise UchargeError(f"{path}: library header has no '{name}'; expected one")
+        return attrs[name]
+
+    cap = unit("capacitive_load_unit")
+    if (not isinstance(cap, list) or len(cap) != 2 or isinstance(cap[0], bool)
+            or not isinstance(cap[0], (int, float)) or not isinstance(cap[1], str)):
+        raise UchargeError(f"{path}: capacitive_load_unit is '{cap}'; expected (number, \"unit\")")
+    cap_scale = float(cap[0]) * parse_unit(cap[1], "capacitance", f"{path}: capacitive_load_unit")
+    volt_scale = parse_unit(unit("voltage_unit"), "voltage", f"{path}: voltage_unit")
+    time_scale = parse_unit(unit("time_unit"), "time", f"{path}: time_unit")
+    templates = {}
+    for g in tree["groups"]:
+        if g["group"] in ("lu_table_template", "power_lut_template") and g["args"]:
+            variables = []
+            for k in (1, 2, 3):
+                v = g["attributes"].get(f"variable_{k}")
+                if v is None:
+                    break
+                variables.append(str(v))
+            templates[str(g["args"][0])] = variables
+    return {
+        "library": str(tree["args"][0]),
+        "energy_scale_j": volt_scale * volt_scale * cap_scale,
+        "time_scale_s": time_scale,
+        "cap_scale_f": cap_scale,
+        "templates": templates,
+    }
+
+
+def _table(g: dict, where: str) -> dict:
+    template = str(g["args"][0]) if g["args"] else ""
+    attrs = g["attributes"]
+    for name in ("index_1", "values"):
+        if name not in attrs:
+            raise UchargeError(f"{where}: {g['group']} has no {name}; expected the table's own {name}")
+        if isinstance(attrs[name], list):
+            raise UchargeError(f"{where}: {g['group']} has {name} more than once; expected one")
+    i1 = np.asarray(attrs["index_1"], dtype=float)
+    i2 = attrs.get("index_2")
+    if isinstance(i2, list):
+        raise UchargeError(f"{where}: {g['group']} has index_2 more than once; expected one")
+    values = np.asarray(attrs["values"], dtype=float)
+    if i2 is None:
+        if values.ndim != 1 or values.size != i1.size:
+            raise UchargeError(f"{where}: {g['group']} values have shape {values.shape}; expected ({i1.size},) "
+                               f"from index_1")
+    else:
+        i2 = np.asarray(i2, dtype=float)
+        if values.ndim == 1 and 1 in (i1.size, i2.size) and values.size == i1.size * i2.size:
+            values = values.reshape(i1.size, i2.size)
+        if values.shape != (i1.size, i2.size):
+            raise UchargeError(f"{where}: {g['group']} values have shape {values.shape}; expected "
+                               f"({i1.size}, {i2.size}) from index_1 and index_2")
+    for name, axis in (("index_1", i1), ("index_2", i2)):
+        if axis is not None and axis.size > 1 and not np.all(np.diff(axis) > 0):
+            raise UchargeError(f"{where}: {g['group']} {name} does not increase: {axis.tolist()}")
+    return {"template": template, "index_1": i1, "index_2": i2, "values": values}
+
+
+def cell_power(tree: dict, source: str, header: dict) -> dict:
+    """The power structure of :func:`read_cell_power` from a cell group already in ``kit.group_to_dict`` form;
+    ``header`` is the dict of units and templates that :func:`read_cell_power` returns beside it."""
+    if tree.get("group") != "cell" or not tree.get("args"):
+        raise UchargeError(f"{source}: expected a cell group")
+    name = str(tree["args"][0])
+    pins: dict[str, dict] = {}
+    inputs, outputs = [], []
+    for p in find_groups(tree, "pin"):
+        if not p["args"]:
+            raise UchargeError(f"{source}: cell {name} has a pin group without a name")
+        pin = str(p["args"][0])
+        where = f"{source}: cell {name} pin {pin}"
+        if pin in pins:
+            raise UchargeError(f"{where}: the pin is written twice; expected one pin group")
+        direction = p["attributes"].get("direction")
+        if direction not in ("input", "output", "inout", "internal"):
+            raise UchargeError(f"{where}: direction is {direction!r}; expected input, output, inout or internal")
+        groups = []
+        for k, g in enumerate(find_groups(p, "internal_power")):
+            gwhere = f"{where} internal_power #{k + 1}"
+            attrs = g["attributes"]
+            for a in ("when", "related_pin", "related_pg_pin"):
+                if isinstance(attrs.get(a), list):
+                    raise UchargeError(f"{gwhere}: '{a}' is written more than once; expected one")
+            entry = {
+                "when": attrs.get("when"),
+                "related_pin": attrs.get("related_pin"),
+                "related_pg_pin": attrs.get("related_pg_pin"),
+            }
+            for kind in POWER_TABLES:
+                tables = [t for t in g["groups"] if t["group"] == kind]
+                if len(tables) > 1:
+                    raise UchargeError(f"{gwhere}: {len(tables)} {kind} tables; expected at most one")
+                entry[kind] = _table(tables[0], gwhere) if tables else None
+            if entry["rise_power"] is None and entry["fall_power"] is None:
+                raise UchargeError(f"{gwhere}: neither rise_power nor fall_power; expected at least one table")
+            if direction == "output" and not entry["related_pin"]:
+                raise UchargeError(f"{gwhere}: output power group without related_pin; expected one")
+            groups.append(entry)
+        pins[pin] = {"direction": direction, "groups": groups}
+        (inputs if direction == "input" else outputs if direction == "output" else []).append(pin)
+    if not pins:
+        raise UchargeError(f"{source}: cell {name} has no pin groups")
+    return {"path": source, "cell": name, **header, "inputs": inputs, "outputs": outputs, "pins": pins}
+
+
+def read_cell_power(lib_path: str | os.PathLike, cell: str) -> dict:
+    """The internal power of ``cell`` (full Liberty name) in the Liberty file ``lib_path``.
+
+    Returns::
+
+        {
+          "path": str,                 # the file read
+          "library": str,              # library group name
+          "cell": str,                 # cell name
+          "energy_scale_j": float,     # joules per table value: voltage_unit^2 x capacitive_load_unit (1e-12: pJ)
+          "time_scale_s": float,       # seconds per time_unit (index values of input_transition_time)
+          "cap_scale_f": float,        # farads per capacitive_load_unit (index values of output capacitance)
+          "templates": {name: [variable_1, variable_2, ...]},   # lu_table_template and power_lut_template
+          "inputs": [pin, ...], "outputs": [pin, ...],           # pin names by direction, in file order
+          "pins": {
+            pin: {
+              "direction": "input" | "output" | "inout" | "internal",
+              "groups": [                                       # internal_power groups, in file order
+                {
+                  "when": str | None,
+                  "related_pin": str | None,                   # required on output pins
+                  "related_pg_pin": str | None,
+                  "rise_power": table | None,                  # at least one of the two is present
+                  "fall_power": table | None,
+                }, ...
+              ],
+            }, ...
+          },
+        }
+
+    where a table is ``{"template": str, "index_1": 1-D float array, "index_2": 1-D float array or None,
+    "values": float array, 1-D (len index_1) or 2-D (rows along index_1, columns along index_2)}`` in the file's
+    units. A missing file or cell, or a garbled group, raises UchargeError naming the file.
+    """
+    path = Path(lib_path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise UchargeError(f"{path}: cannot read ({exc}); expected a Liberty file") from exc
+    header = _header(text, str(path))
+    group_text = cut_group(text, "cell", cell, str(path))
+    lib = _parse(f'library ("{header["library"]}") {{\n{group_text}\n}}\n', f"{path} (cell {cell})")
+    cells = lib.get_groups("cell")
+    if len(cells) != 1:
+        raise UchargeError(f"{path}: cell group '{cell}' did not parse as one cell")
+    tree = group_to_dict(cells[0], str(path))
+    if str(tree["args"][0]) != cell:
+        raise UchargeError(f"{path}: cut out cell '{tree['args'][0]}'; expected '{cell}'")
+    return cell_power(tree, str(path), header)

@@ -1,0 +1,404 @@
+"""Tests of ucharge.cell: Liberty boolean expressions, `when` terms, the dfxtp_1 description and its preamble.
+
+Descriptions that must fail are modified copies of cells/dfxtp_1.toml written into tmp_path; the kit ports are read
+from the kit netlist ($PDK_ROOT, sky130A, sky130_fd_sc_hd).
+"""
+
+from __future__ import annotations
+
+import itertools
+from pathlib import Path
+
+import pytest
+
+from ucharge import UchargeError
+from ucharge.cell import Expr, cell_path, load_cell, when_of, when_or
+from ucharge.kit import Kit
+
+DFF = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture(scope="module")
+def ports() -> list[str]:
+    return Kit().subckt_ports("dfxtp_1")
+
+
+@pytest.fixture(scope="module")
+def dff():
+    return load_cell("dfxtp_1")
+
+
+@pytest.fixture(scope="module")
+def dff_text() -> str:
+    return cell_path("dfxtp_1").read_text()
+
+
+def write_copy(tmp_path: Path, text: str, old: str | None = None, new: str = "") -> Path:
+    """A copy of the dfxtp_1 description with `old` replaced by `new` (old must occur exactly once)."""
+    if old is not None:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    p = tmp_path / "dfxtp_1.toml"
+    p.write_text(text)
+    return p
+
+
+def all_values(names):
+    for combo in itertools.product((0, 1), repeat=len(names)):
+        yield dict(zip(names, combo))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Expressions
+
+CASES = [
+    ("!A", lambda v: 1 - v["A"]),
+    ("A'", lambda v: 1 - v["A"]),
+    ("A''", lambda v: v["A"]),
+    ("!!A", lambda v: v["A"]),
+    ("A&B", lambda v: v["A"] & v["B"]),
+    ("A*B", lambda v: v["A"] & v["B"]),
+    ("A B", lambda v: v["A"] & v["B"]),
+    ("A|B", lambda v: v["A"] | v["B"]),
+    ("A+B", lambda v: v["A"] | v["B"]),
+    ("A^B", lambda v: v["A"] ^ v["B"]),
+    ("A|B&C", lambda v: v["A"] | (v["B"] & v["C"])),
+    ("(A|B)&C", lambda v: (v["A"] | v["B"]) & v["C"]),
+    ("A B|C", lambda v: (v["A"] & v["B"]) | v["C"]),
+    ("A^B|C", lambda v: (v["A"] ^ v["B"]) | v["C"]),
+    ("A|B^C", lambda v: v["A"] | (v["B"] ^ v["C"])),
+    ("A^B&C", lambda v: v["A"] ^ (v["B"] & v["C"])),
+    ("A'B", lambda v: (1 - v["A"]) & v["B"]),
+    ("(A B)'", lambda v: 1 - (v["A"] & v["B"])),
+    ("!(A+B) C", lambda v: (1 - (v["A"] | v["B"])) & v["C"]),
+    ("A (B+C)", lambda v: v["A"] & (v["B"] | v["C"])),
+    ("A&1", lambda v: v["A"]),
+    ("A|0", lambda v: v["A"]),
+    ("A&0", lambda v: 0),
+    ("A|1", lambda v: 1),
+    ("1", lambda v: 1),
+    ("0", lambda v: 0),
+    ("!0", lambda v: 1),
+    ("  ( A ) ", lambda v: v["A"]),
+]
+
+
+@pytest.mark.parametrize("text,want", CASES, ids=[c[0] for c in CASES])
+def test_expr_evaluates_like_liberty(text, want):
+    e = Expr(text)
+    for v in all_values(["A", "B", "C"]):
+        assert e(v) == want(v), (text, v)
+
+
+def test_expr_names_and_bracketed_names():
+    assert Expr("IQ & !D | CLK'").names() == {"IQ", "D", "CLK"}
+    assert Expr("1 | 0").names() == set()
+    e = Expr("Q[0] & !Q[1]")
+    assert e.names() == {"Q[0]", "Q[1]"}
+    assert e({"Q[0]": 1, "Q[1]": 0}) == 1
+    assert e({"Q[0]": 1, "Q[1]": 1}) == 0
+
+
+@pytest.mark.parametrize("text", [
+    "(A&B",  # unbalanced: open
+    "A&B)",  # unbalanced: close
+    "((A)",
+    "A&",  # trailing operator
+    "A|",
+    "A^",
+    "A+",
+    "!",
+    "A&&B",
+    "A|*B",
+    "A $ B",  # unknown character
+    "A & 2",
+    "A-B",
+    "",
+    "   ",
+    "()",
+])
+def test_expr_garbled_raises(text):
+    with pytest.raises(UchargeError, match="expression"):
+        Expr(text)
+
+
+def test_expr_missing_value_raises():
+    e = Expr("A & B")
+    with pytest.raises(UchargeError, match="no value for B"):
+        e({"A": 1})
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# when terms
+
+
+def test_when_of_in_given_order():
+    v = {"CLK": 1, "D": 0, "Q": 1}
+    assert when_of(v, ["CLK", "D", "Q"]) == "CLK&!D&Q"
+    assert when_of(v, ["Q", "CLK", "D"]) == "Q&CLK&!D"
+    assert when_of(v, ["D"]) == "!D"
+
+
+def test_when_of_and_or_evaluate_back():
+    order = ["CLK", "D", "Q"]
+    states = [{"CLK": 0, "D": 1, "Q": 0}, {"CLK": 1, "D": 1, "Q": 1}, {"CLK": 0, "D": 0, "Q": 1}]
+    terms = [when_of(s, order) for s in states]
+    text = when_or(terms)
+    assert text == "(!CLK&D&!Q) | (CLK&D&Q) | (!CLK&!D&Q)"
+    e = Expr(text)
+    for v in all_values(order):
+        assert e(v) == int(v in states), v
+
+
+def test_when_or_single_and_single_literal_terms():
+    assert when_or(["CLK&!D"]) == "CLK&!D"
+    assert when_or(["!D", "CLK&Q"]) == "!D | (CLK&Q)"
+    assert when_or(["D", "Q"]) == "D | Q"
+
+
+def test_when_or_empty_raises():
+    # an OR of no term is no condition: it must stop, not write an empty `when`
+    with pytest.raises(UchargeError):
+        when_or([])
+
+
+def test_when_of_missing_pin_raises():
+    with pytest.raises(UchargeError):
+        when_of({"CLK": 1}, ["CLK", "D"])
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# dfxtp_1
+
+
+def test_dfxtp_1_pins_and_names(dff, ports):
+    assert dff.name == DFF
+    assert dff.short == "dfxtp_1"
+    assert dff.kind == "ff"
+    assert dff.inputs == ["CLK", "D"]
+    assert dff.outputs == ["Q"]
+    assert dff.clock_pins == ["CLK"]
+    assert dff.variables == ["CLK", "D", "Q"]
+    assert sorted(dff.power_pins) == ["VPB", "VPWR"]
+    assert sorted(dff.ground_pins) == ["VGND", "VNB"]
+    assert set(ports) == {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"}
+    c = load_cell(DFF, kit_ports=ports)  # the full name, checked against the kit subcircuit
+    assert c.name == DFF
+
+
+def test_dfxtp_1_events(dff):
+    events = dff.events()
+    assert len(events) == 16
+    assert len({e.key for e in events}) == 16
+    assert len(dff.hidden_events()) == 14
+    arcs = dff.output_arcs()
+    assert set(arcs) == {("Q", "CLK", "rise"), ("Q", "CLK", "fall")}
+    (rise,) = arcs[("Q", "CLK", "rise")]
+    (fall,) = arcs[("Q", "CLK", "fall")]
+    assert (rise.pin, rise.edge) == ("CLK", "rise")
+    assert rise.values == {"CLK": 0, "D": 1, "Q": 0}
+    assert rise.switching == (("Q", "rise"),)
+    assert rise.when(dff.variables) == "D&!Q"
+    assert (fall.pin, fall.edge) == ("CLK", "rise")
+    assert fall.values == {"CLK": 0, "D": 0, "Q": 1}
+    assert fall.switching == (("Q", "fall"),)
+    assert fall.when(dff.variables) == "!D&Q"
+    # every event of D and every falling clock edge is hidden
+    for e in events:
+        if e.pin == "D" or e.edge == "fall":
+            assert e.hidden, e
+
+
+def test_dfxtp_1_leakage_states(dff):
+    states = dff.leakage_states()
+    assert len(states) == 8
+    keys = {tuple(sorted(s.items())) for s in states}
+    assert len(keys) == 8
+    for s in states:
+        assert set(s) == {"CLK", "D", "Q"}
+
+
+def test_dfxtp_1_logic(dff):
+    # rising clock stores D; anything else keeps the stored value
+    for d, q in itertools.product((0, 1), repeat=2):
+        assert dff.next_stored({"CLK": 0, "D": d}, {"CLK": 1, "D": d}, q) == d
+        assert dff.next_stored({"CLK": 1, "D": d}, {"CLK": 0, "D": d}, q) == q
+        assert dff.next_stored({"CLK": 0, "D": d}, {"CLK": 0, "D": 1 - d}, q) == q
+        assert dff.next_stored({"CLK": 1, "D": d}, {"CLK": 1, "D": 1 - d}, q) == q
+    assert dff.outputs_of(1) == {"Q": 1}
+    assert dff.outputs_of(0) == {"Q": 0}
+    assert dff.stored_of({"Q": 1}) == 1
+    assert dff.stored_of({"Q": 0}) == 0
+
+
+def simulate(cell, init: dict, steps: list, stored: int) -> tuple[dict, int]:
+    cur = {p: init[p] for p in cell.inputs}
+    for p, v in steps:
+        assert p in cell.inputs, p
+        after = dict(cur)
+        after[p] = v
+        stored = cell.next_stored(cur, after, stored)
+        cur = after
+    return cur, stored
+
+
+def test_preamble_reaches_every_leakage_state_from_both_start_values(dff):
+    for target in dff.leakage_states():
+        init, steps = dff.preamble(target)
+        assert set(init) >= set(dff.inputs)
+        for start in (0, 1):
+            inputs, stored = simulate(dff, init, steps, start)
+            assert inputs == {p: target[p] for p in dff.inputs}, (target, start)
+            assert dff.outputs_of(stored) == {o: target[o] for o in dff.outputs}, (target, start)
+
+
+def test_preamble_reaches_every_event_state(dff):
+    for e in dff.events():
+        target = e.values
+        init, steps = dff.preamble(target)
+        for start in (0, 1):
+            inputs, stored = simulate(dff, init, steps, start)
+            assert inputs == {p: target[p] for p in dff.inputs}
+            assert dff.outputs_of(stored) == {o: target[o] for o in dff.outputs}
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Descriptions that must fail
+
+
+def test_modified_copy_unchanged_loads(tmp_path, dff_text, ports):
+    p = write_copy(tmp_path, dff_text)
+    c = load_cell(p, kit_ports=ports)
+    assert c.path == p
+    assert len(c.events()) == 16
+
+
+def test_pin_missing_from_kit_subcircuit_fails(tmp_path, dff_text, ports):
+    p = write_copy(tmp_path, dff_text, "[pins.D]\n", '[pins.DE]\ndirection = "input"\n\n[pins.D]\n')
+    load_cell(p)  # without the kit's ports the description alone reads
+    with pytest.raises(UchargeError, match=r"DE.*not ports of the kit") as e:
+        load_cell(p, kit_ports=ports)
+    assert str(p) in str(e.value)
+
+
+def test_supply_missing_from_kit_subcircuit_fails(tmp_path, dff_text, ports):
+    p = write_copy(tmp_path, dff_text, 'VNB = "pwell"\n', 'VNB = "pwell"\nVSUBS = "pwell"\n')
+    with pytest.raises(UchargeError, match=r"VSUBS.*not ports of the kit"):
+        load_cell(p, kit_ports=ports)
+
+
+def test_kit_port_not_described_fails(tmp_path, dff_text, ports):
+    p = write_copy(tmp_path, dff_text, 'VPB = "nwell"\n', "")
+    with pytest.raises(UchargeError, match=r"VPB.*not described") as e:
+        load_cell(p, kit_ports=ports)
+    assert str(p) in str(e.value)
+    # the same with the original description and one kit port more
+    with pytest.raises(UchargeError, match=r"EXTRA.*not described"):
+        load_cell(cell_path("dfxtp_1"), kit_ports=ports + ["EXTRA"])
+
+
+@pytest.mark.parametrize("key", ["names", "clocked_on", "next_state"])
+def test_missing_ff_key_fails(tmp_path, dff_text, key):
+    lines = [ln for ln in dff_text.splitlines(keepends=True)]
+    start = lines.index("[ff]\n")
+    out, removed = [], 0
+    for k, ln in enumerate(lines):
+        if k > start and ln.startswith(f"{key} =") and not removed:
+            removed = 1
+            continue
+        out.append(ln)
+    assert removed
+    p = write_copy(tmp_path, "".join(out))
+    with pytest.raises(UchargeError, match=rf"\[ff\] is missing '{key}'") as e:
+        load_cell(p)
+    assert str(p) in str(e.value)
+
+
+def test_missing_ff_group_fails(tmp_path, dff_text):
+    text = dff_text.replace("[ff]\n", "[ffx]\n")
+    p = write_copy(tmp_path, text)
+    with pytest.raises(UchargeError, match=r"needs an \[ff\] group"):
+        load_cell(p)
+
+
+@pytest.mark.parametrize("key", ["slew_ns", "load_pf"])
+@pytest.mark.parametrize("axis", [
+    "[0.01, 0.02, 0.02, 0.04]",  # equal neighbours: just past strictly increasing
+    "[0.01, 0.03, 0.02, 0.04]",  # one step down in the middle
+    "[0.01, 0.02, 0.04, 0.039999]",  # down in the last interval
+    "[0.02, 0.01]",
+    "[0.0, 0.01, 0.02]",  # not positive
+    "[-0.01, 0.01, 0.02]",
+    "[0.01]",  # one value is no axis
+    "[]",
+])
+def test_bad_index_fails(tmp_path, dff_text, key, axis):
+    old = next(ln for ln in dff_text.splitlines() if ln.startswith(f"{key} ="))
+    p = write_copy(tmp_path, dff_text, old, f"{key} = {axis}")
+    with pytest.raises(UchargeError, match=rf"\[index\] {key} must be positive and increasing"):
+        load_cell(p)
+
+
+@pytest.mark.parametrize("key", ["slew_ns", "load_pf"])
+def test_index_just_increasing_loads(tmp_path, dff_text, key):
+    old = next(ln for ln in dff_text.splitlines() if ln.startswith(f"{key} ="))
+    p = write_copy(tmp_path, dff_text, old, f"{key} = [0.01, 0.0100001, 0.02]")
+    assert load_cell(p).index[key] == [0.01, 0.0100001, 0.02]
+
+
+def test_missing_index_key_fails(tmp_path, dff_text):
+    old = next(ln for ln in dff_text.splitlines() if ln.startswith("hold_load_pf ="))
+    p = write_copy(tmp_path, dff_text, old, "")
+    with pytest.raises(UchargeError, match="hold_load_pf"):
+        load_cell(p)
+
+
+@pytest.mark.parametrize("key", ["name", "kind", "supplies", "index"])
+def test_missing_top_key_fails(tmp_path, dff_text, key):
+    if key in ("name", "kind"):
+        old = next(ln for ln in dff_text.splitlines() if ln.startswith(f"{key} ="))
+        text = dff_text.replace(old + "\n", "")
+    else:
+        text = dff_text.replace(f"[{key}]\n", f"[other_{key}]\n")
+    p = write_copy(tmp_path, text)
+    with pytest.raises(UchargeError, match=f"missing '{key}'"):
+        load_cell(p)
+
+
+def test_unknown_kind_fails(tmp_path, dff_text):
+    p = write_copy(tmp_path, dff_text.replace("[ff]\n", "[latch]\n"), 'kind = "ff"', 'kind = "latch"')
+    with pytest.raises(UchargeError, match="kind 'latch' is not built yet") as e:
+        load_cell(p)
+    assert str(p) in str(e.value)
+
+
+def test_pin_direction_and_function_fail(tmp_path, dff_text):
+    p = write_copy(tmp_path, dff_text, '[pins.D]\ndirection = "input"', '[pins.D]\ndirection = "inout"')
+    with pytest.raises(UchargeError, match="pin D needs direction"):
+        load_cell(p)
+    p = write_copy(tmp_path, dff_text, 'function = "IQ"\n', "")
+    with pytest.raises(UchargeError, match="output Q needs a function"):
+        load_cell(p)
+    p = write_copy(tmp_path, dff_text, 'function = "IQ"', 'function = "IQX"')
+    with pytest.raises(UchargeError, match="unknown IQX"):
+        load_cell(p)
+    p = write_copy(tmp_path, dff_text, 'function = "IQ"', 'function = "IQ &"')
+    with pytest.raises(UchargeError, match="expression"):
+        load_cell(p)
+
+
+def test_not_toml_fails(tmp_path):
+    p = tmp_path / "dfxtp_1.toml"
+    p.write_text('name = "sky130_fd_sc_hd__dfxtp_1"\n[pins.CLK\ndirection = input\n')
+    with pytest.raises(UchargeError, match="not TOML") as e:
+        load_cell(p)
+    assert str(p) in str(e.value)
+
+
+def test_missing_file_fails(tmp_path):
+    p = tmp_path / "nokit_cell.toml"
+    with pytest.raises(UchargeError, match="not found") as e:
+        load_cell(p)
+    assert str(p) in str(e.value)
+    with pytest.raises(UchargeError, match="not found"):
+        load_cell("nokit_cell")
