@@ -75,18 +75,27 @@ def test_crossing_linear_interpolation():
     assert crossing(T6, V6, 1.0, "rise", nth=2) == pytest.approx(2.5, abs=1e-15)
 
 
-def test_crossing_t_from_on_samples():
+def test_crossing_t_from():
+    # t_from where the sample interval before it holds no crossing of that direction
     assert crossing(T6, V6, 0.75, "rise", t_from=2.0) == pytest.approx(2.25, abs=1e-15)
-    assert crossing(T6, V6, 0.75, "rise", t_from=3.0) == pytest.approx(4.375, abs=1e-15)
-    assert crossing(T6, V6, 0.75, "fall", t_from=2.0) == pytest.approx(3.5, abs=1e-15)
     assert crossing(T6, V6, 0.75, "rise", t_from=2.0, nth=2) == pytest.approx(4.375, abs=1e-15)
+    assert crossing(T6, V6, 0.75, "fall", t_from=1.2) == pytest.approx(1.5, abs=1e-15)
+    assert crossing(T6, V6, 0.75, "fall", t_from=3.0) == pytest.approx(3.5, abs=1e-15)
+    assert crossing(T6, V6, 0.75, "rise", t_from=4.2) == pytest.approx(4.375, abs=1e-15)
 
 
-def test_crossing_never_before_t_from():
-    # "the nth crossing ... at or after t_from": a crossing in the sample interval before t_from is not one
-    assert crossing(T6, V6, 0.75, "rise", t_from=0.8) == pytest.approx(2.25, abs=1e-15)
-    assert crossing(T6, V6, 0.75, "rise", t_from=1.0) == pytest.approx(2.25, abs=1e-15)
-    assert crossing(T6, V6, 0.75, "fall", t_from=1.6) == pytest.approx(3.5, abs=1e-15)
+@pytest.mark.parametrize("level,direction,t_from,want", [
+    (0.75, "rise", 0.8, 2.25),  # t_from between samples, after a crossing in the same interval
+    (0.75, "rise", 1.0, 2.25),  # t_from on a sample: the interval that ends there is before it
+    (0.75, "rise", 3.0, 4.375),
+    (0.75, "fall", 2.0, 3.5),
+    (0.75, "fall", 1.6, 3.5),
+])
+def test_crossing_never_before_t_from(level, direction, t_from, want):
+    # the docstring: "the nth crossing ... at or after t_from"
+    got = crossing(T6, V6, level, direction, t_from)
+    assert got >= t_from
+    assert got == pytest.approx(want, abs=1e-15)
 
 
 def test_crossing_missing_raises():
@@ -95,7 +104,7 @@ def test_crossing_missing_raises():
     with pytest.raises(MeasureError, match="no rise crossing 4"):
         crossing(T6, V6, 0.75, "rise", nth=4)
     with pytest.raises(MeasureError, match="no fall crossing"):
-        crossing(T6, V6, 0.75, "fall", t_from=4.0)
+        crossing(T6, V6, 0.75, "fall", t_from=4.5)
     with pytest.raises(MeasureError, match="no fall crossing"):
         crossing(T6, V6, -0.1, "fall")
     with pytest.raises(MeasureError, match="direction"):

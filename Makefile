@@ -1,0 +1,38 @@
+# Thin wrapper: every target is one command of the project's own tools.
+PY ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+JOBS ?=
+
+.PHONY: venv lib lib-plain lib-extracted test signoff report release clean
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PY) -m venv $(VENV)
+	$(VPY) -m pip install -q --upgrade pip
+	$(VPY) -m pip install -q -e '.[test]'
+	touch $@
+
+lib: lib-plain lib-extracted
+
+lib-plain: venv
+	$(VENV)/bin/ucharge lib --netlist plain $(if $(JOBS),-j $(JOBS))
+
+lib-extracted: venv
+	$(VENV)/bin/ucharge lib --netlist extracted $(if $(JOBS),-j $(JOBS))
+
+test: venv
+	$(VPY) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run signoff/sky130hd_plain.toml
+	signoff run signoff/sky130hd_extracted.toml
+
+report: venv
+	$(VENV)/bin/ucharge report
+
+release:
+	@echo "make release: the whole six-cell library is not built yet; see signoff/pending (ucharge:release)"; exit 1
+
+clean:
+	rm -rf build
