@@ -135,6 +135,7 @@ def test_ramp_garbled_waveform_raises():
 # deck_hash
 
 
+@pytest.mark.ngspice  # deck_hash asks `ngspice -v`
 def test_deck_hash_follows_included_content(tmp_path):
     inc = tmp_path / "cell.spice"
     lib = tmp_path / "models.lib"
@@ -159,6 +160,7 @@ def test_deck_hash_follows_included_content(tmp_path):
     assert deck_hash(text.replace("n1", "n2")) != h1
 
 
+@pytest.mark.ngspice
 def test_deck_hash_missing_include_raises(tmp_path):
     missing = tmp_path / "nokit.spice"
     with pytest.raises(UchargeError, match="does not exist") as e:

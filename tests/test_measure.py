@@ -11,12 +11,14 @@ from __future__ import annotations
 import numpy as np
 import pytest
 
+from ucharge.gates.pulses import slope_error_pct
+
 from ucharge import UchargeError
 from ucharge.characterize import LEAK_AVG, LEAK_SETTLE_FRAC
 from ucharge.deck import BASELINE
 from ucharge.measure import (
-    HOLD_FRAC, MIN_TAIL, SETTLE_FRAC, MeasureError, crossing, integrate, mean_over, measure_event,
-    measure_leakage, measure_point, settle_time,
+    HOLD_FRAC, MIN_TAIL, SETTLE_FRAC, MeasureError, crossing, deck_pulses, event_pulses, integrate, mean_over,
+    measure_event, measure_leakage, measure_point, settle_time,
 )
 from ucharge.pulse import charging_slope
 from ucharge.raw import RawError
@@ -150,7 +152,7 @@ def test_settle_time_decaying_current():
     base, amp, tau, t0 = 3e-9, 1e-4, 50 * PS, 1000 * PS
     i = base + np.where(TS >= t0, amp * np.exp(-(TS - t0) / tau), 0.0)
     t_s, peak = settle_time(TS, i, base, t0, TS[-1])
-    assert peak == pytest.approx(amp, rel=1e-12)
+    assert peak == pytest.approx(amp, rel=1e-12, abs=0)
     expect = t0 + tau * np.log(1.0 / SETTLE_FRAC)  # where amp exp(-t/tau) reaches the band
     assert expect <= t_s <= expect + 1.0001 * PS
 
@@ -161,7 +163,7 @@ def test_settle_time_band_just_past_limit():
     for frac, settles_late in ((SETTLE_FRAC * 1.01, True), (SETTLE_FRAC * 0.99, False)):
         i = base + main + tri(TS, 2000, 2100, 2200, frac * peak_a)
         t_s, peak = settle_time(TS, i, base, 1000 * PS, TS[-1])
-        assert peak == pytest.approx(peak_a, rel=1e-12)
+        assert peak == pytest.approx(peak_a, rel=1e-12, abs=0)
         if settles_late:
             assert 2100 * PS < t_s <= 2200 * PS
         else:
@@ -215,12 +217,14 @@ CTX = {"vdd": VDD, "thresholds": THRESH, "slew_derate": 1.0, "baseline": BASELIN
 VECTORS = ["time", "v(clk)", "v(d)", "v(q)", "i(vvpwr)", "i(vvpb)", "i(vvgnd)", "i(vvnb)", "i(vclk)", "i(vd)"]
 
 
-def make_pt(switching=(("Q", "rise"),), state=None, outputs=("Q",), vectors=VECTORS, tstop=TSTOP):
+def make_pt(switching=(("Q", "rise"),), state=None, outputs=("Q",), vectors=VECTORS, tstop=TSTOP, name="p0",
+            load=5e-15, slew=0.01e-9, ref=None):
     state = state or {"CLK": 0, "D": 1, "Q": 0}
     return {
-        "name": "p0", "kind": "event", "pin": "CLK", "edge": "rise", "state": dict(state), "t_ev": T_EV,
+        "name": name, "kind": "event", "pin": "CLK", "edge": "rise", "state": dict(state), "t_ev": T_EV,
         "tstop": tstop, "switching": [list(s) for s in switching], "outputs": list(outputs),
         "vectors": list(vectors), "power_pins": ["VPWR", "VPB"], "ground_pins": ["VGND", "VNB"],
+        "loads": {o: load for o in outputs}, "slew": slew, "ref": ref,
     }
 
 
@@ -259,61 +263,100 @@ def rise_event(p_out=500e-6, g_out=200e-6, out_start=1200, t=TE, **kw):
     return make_raw(vdd, gnd, vq=ramp(t, 1200, 1400, 0.0, VDD), t=t, **kw)
 
 
-def test_measure_event_rise_against_hand_values():
+def test_measure_event_rise_against_closed_form_values():
     p_out, g_out = 500e-6, 200e-6
-    res = measure_event(rise_event(p_out, g_out), make_pt(), CTX)
+    raw, pt = rise_event(p_out, g_out), make_pt(load=10e-15)
+    res = measure_event(raw, pt, CTX)
     o = res["outputs"]["Q"]
-    assert res["t_in"] == pytest.approx(1050 * PS, rel=REL)
+    assert res["t_in"] == pytest.approx(1050 * PS, rel=REL, abs=0)
     assert o["edge"] == "rise"
-    assert o["t_leave"] == pytest.approx(1204 * PS, rel=REL)
-    assert o["t50"] == pytest.approx(1300 * PS, rel=REL)
-    assert o["t_arrive"] == pytest.approx(1396 * PS, rel=REL)
-    assert o["delay"] == pytest.approx(250 * PS, rel=REL)
-    assert o["slew"] == pytest.approx(120 * PS, rel=REL)  # 20 %-80 % of a 200 ps ramp
-    assert res["t_settle"] == pytest.approx(1500 * PS, rel=REL)
-    assert res["baseline_a"] == pytest.approx(I_LEAK + I_NW, rel=1e-9)
+    assert o["t_leave"] == pytest.approx(1204 * PS, rel=REL, abs=0)
+    assert o["t50"] == pytest.approx(1300 * PS, rel=REL, abs=0)
+    assert o["t_arrive"] == pytest.approx(1396 * PS, rel=REL, abs=0)
+    assert o["delay"] == pytest.approx(250 * PS, rel=REL, abs=0)
+    assert o["slew"] == pytest.approx(120 * PS, rel=REL, abs=0)  # 20 %-80 % of a 200 ps ramp
+    assert res["t_settle"] == pytest.approx(1500 * PS, rel=REL, abs=0)
+    assert res["baseline_a"] == pytest.approx(I_LEAK + I_NW, rel=1e-9, abs=0)
     # charges: the output triangle (area 1.5e-10 p_out) starts 4 ps before the output leaves its rail
     before = 0.5 * 4 * PS * (p_out * 4 / 100)
     q_in = 0.5 * 150 * PS * P_DIFF + before
     q_out = 0.5 * 300 * PS * p_out - before
     q_gnd_out = 0.5 * 180 * PS * g_out
-    assert res["q_in"] == pytest.approx(q_in, rel=REL)
-    assert res["q_out"] == pytest.approx(q_out, rel=REL)
-    assert res["q_gnd_out"] == pytest.approx(q_gnd_out, rel=REL)
-    assert res["charge"] == pytest.approx(7.5e-15 + 75e-15, rel=REL)
-    assert res["energy"] == pytest.approx(VDD * (7.5e-15 + 75e-15), rel=REL)
-    assert res["peak_a"] == pytest.approx(p_out, rel=REL)
-    assert res["t_peak"] == pytest.approx(250 * PS, rel=REL)
-    assert res["q_source"] == pytest.approx(0.5 * 100 * PS * 20e-6, rel=REL)
-    assert res["pin_cap"] == pytest.approx(1e-15 / VDD, rel=REL)
-    pul = res["pulses"]
+    assert res["q_in"] == pytest.approx(q_in, rel=REL, abs=0)
+    assert res["q_out"] == pytest.approx(q_out, rel=REL, abs=0)
+    assert res["q_gnd_out"] == pytest.approx(q_gnd_out, rel=REL, abs=0)
+    assert res["charge"] == pytest.approx(7.5e-15 + 75e-15, rel=REL, abs=0)
+    assert res["energy"] == pytest.approx(VDD * (7.5e-15 + 75e-15), rel=REL, abs=0)
+    assert res["peak_a"] == pytest.approx(p_out, rel=REL, abs=0)
+    assert res["t_peak"] == pytest.approx(250 * PS, rel=REL, abs=0)
+    assert res["q_source"] == pytest.approx(0.5 * 100 * PS * 20e-6, rel=REL, abs=0)
+    assert res["pin_cap"] == pytest.approx(1e-15 / VDD, rel=REL, abs=0)
+    assert measure_point(rise_event(p_out, g_out), make_pt(), CTX)["charge"] == res["charge"]
+    # pulses of this one event with a given C_out: charging VDD x (C_load + C_out) on the output's crossings
+    c_out = 0.5e-15
+    pp = event_pulses(raw, None, pt, res, VDD, c_out)
+    pul = pp["pulses"]
+    assert pp["c_out_f"] == c_out
     assert set(pul) == {"differential", "charging", "short_circuit"}
     ch = pul["charging"]
-    assert ch["dq"] == pytest.approx(q_out - q_gnd_out, rel=REL)
+    assert ch["dq"] == pytest.approx(VDD * (10e-15 + c_out), rel=REL, abs=0)
     assert (ch["ts"], ch["tp"], ch["te"], ch["tcut"]) == pytest.approx((154 * PS, 250 * PS, 346 * PS, 346 * PS),
-                                                                        rel=REL)
-    assert pul["differential"]["dq"] == pytest.approx(q_in, rel=REL)
-    assert pul["differential"]["ts"] == pytest.approx(-50 * PS, rel=REL)
-    assert pul["short_circuit"]["dq"] == pytest.approx(q_gnd_out, rel=REL)
-    assert sum(p["dq"] for p in pul.values()) == pytest.approx(res["charge"], rel=1e-9)
-    assert measure_point(rise_event(p_out, g_out), make_pt(), CTX)["charge"] == res["charge"]
+                                                                        rel=REL, abs=0)
+    assert pul["differential"]["dq"] == pytest.approx(q_in, rel=REL, abs=0)
+    assert pul["differential"]["ts"] == pytest.approx(-50 * PS, rel=REL, abs=0)
+    assert pul["short_circuit"]["dq"] == pytest.approx(q_out - ch["dq"], rel=REL, abs=0)
+    assert sum(p["dq"] for p in pul.values()) == pytest.approx(res["charge"], rel=1e-9, abs=0)
+
+
+def test_event_pulses_rising_output_without_c_out_raises():
+    raw, pt = rise_event(), make_pt()
+    res = measure_event(raw, pt, CTX)
+    with pytest.raises(MeasureError, match="C_out"):
+        event_pulses(raw, None, pt, res, VDD, None)
 
 
 def test_measure_event_fall_components_add_up():
-    vdd = [tri(TE, 1000, 1050, 1150, P_DIFF), tri(TE, 1210, 1260, 1350, 150e-6)]
+    # VDD current of the output window until the output arrives (short circuit, then the charge of the pull-up's
+    # drain junction), ground current of the discharge
+    vdd = [tri(TE, 1000, 1050, 1150, P_DIFF), tri(TE, 1210, 1260, 1500, 150e-6)]
     gnd = [tri(TE, 1020, 1060, 1120, G_DIFF), tri(TE, 1200, 1300, 1500, 400e-6)]
     raw = make_raw(vdd, gnd, vq=ramp(TE, 1200, 1400, VDD, 0.0))
-    res = measure_event(raw, make_pt(switching=(("Q", "fall"),), state={"CLK": 0, "D": 0, "Q": 1}), CTX)
+    pt = make_pt(switching=(("Q", "fall"),), state={"CLK": 0, "D": 0, "Q": 1})
+    res = measure_event(raw, pt, CTX)
     o = res["outputs"]["Q"]
     assert o["edge"] == "fall"
-    assert o["delay"] == pytest.approx(250 * PS, rel=REL)
-    assert o["slew"] == pytest.approx(120 * PS, rel=REL)
-    assert res["q_in"] == pytest.approx(7.5e-15, rel=REL)
-    assert res["q_out"] == pytest.approx(0.5 * 140 * PS * 150e-6, rel=REL)
-    pul = res["pulses"]
+    assert o["delay"] == pytest.approx(250 * PS, rel=REL, abs=0)
+    assert o["slew"] == pytest.approx(120 * PS, rel=REL, abs=0)
+    assert res["q_in"] == pytest.approx(7.5e-15, rel=REL, abs=0)
+    assert res["q_out"] == pytest.approx(0.5 * 290 * PS * 150e-6, rel=REL, abs=0)
+    pul = event_pulses(raw, None, pt, res, VDD, None)["pulses"]
     assert set(pul) == {"differential", "short_circuit"}
-    assert pul["short_circuit"]["dq"] == pytest.approx(res["q_out"], rel=1e-12)
-    assert sum(p["dq"] for p in pul.values()) == pytest.approx(res["charge"], rel=1e-9)
+    assert pul["short_circuit"]["dq"] == pytest.approx(res["q_out"], rel=1e-12, abs=0)
+    assert sum(p["dq"] for p in pul.values()) == pytest.approx(res["charge"], rel=1e-9, abs=0)
+
+
+def test_falling_output_arriving_after_supply_settles():
+    # the VDD current ends at 1350 ps, the output arrives (2 % of VDD) at 1396 ps: the event ends on the arrival
+    vdd = [tri(TE, 1000, 1050, 1150, P_DIFF), tri(TE, 1210, 1260, 1350, 150e-6)]
+    gnd = [tri(TE, 1020, 1060, 1120, G_DIFF), tri(TE, 1200, 1300, 1500, 400e-6)]
+    pt = make_pt(switching=(("Q", "fall"),), state={"CLK": 0, "D": 0, "Q": 1})
+    raw = make_raw(vdd, gnd, vq=ramp(TE, 1200, 1400, VDD, 0.0))
+    res = measure_event(raw, pt, CTX)
+    assert res["t_settle"] == pytest.approx(1396 * PS, rel=REL, abs=0)
+    assert res["q_out"] == pytest.approx(0.5 * 140 * PS * 150e-6, rel=REL, abs=0)
+    # the same event in an analysis that ends just inside / just short of MIN_TAIL after the arrival
+    n_end = 1396 + round(MIN_TAIL / PS)
+    for extra, ok in ((1, True), (-1, False)):
+        t = np.arange(0, n_end + extra + 1) * PS
+        vdd = [tri(t, 1000, 1050, 1150, P_DIFF), tri(t, 1210, 1260, 1350, 150e-6)]
+        gnd = [tri(t, 1020, 1060, 1120, G_DIFF), tri(t, 1200, 1300, 1500, 400e-6)]
+        raw = make_raw(vdd, gnd, vq=ramp(t, 1200, 1400, VDD, 0.0), t=t)
+        ptx = dict(pt, tstop=t[-1])
+        if ok:
+            assert measure_event(raw, ptx, CTX)["t_settle"] == pytest.approx(1396 * PS, rel=REL, abs=0)
+        else:
+            with pytest.raises(MeasureError, match="too near the end"):
+                measure_event(raw, ptx, CTX)
 
 
 @pytest.mark.parametrize("first", ["Q", "QN"])
@@ -322,22 +365,25 @@ def test_measure_event_earliest_output_opens_the_output_window(first):
     q0, qn0 = (1200, 1220) if first == "Q" else (1220, 1180)
     vq = ramp(TE, q0, q0 + 200, 0.0, VDD)
     vqn = ramp(TE, qn0, qn0 + 200, VDD, 0.0)
-    vdd = [tri(TE, 1000, 1050, 1150, P_DIFF), tri(TE, 1250, 1300, 1500, 500e-6)]
+    # VDD current: the output-window triangle starts at 1190 ps, before Q leaves in one order, after QN in the other
+    vdd = [tri(TE, 1000, 1050, 1150, P_DIFF), tri(TE, 1190, 1300, 1500, 500e-6)]
     gnd = [tri(TE, 1020, 1060, 1120, G_DIFF), tri(TE, 1260, 1280, 1400, 200e-6)]
     raw = make_raw(vdd, gnd, vq=vq, extra={"v(qn)": vqn})
     pt = make_pt(switching=(("Q", "rise"), ("QN", "fall")), state={"CLK": 0, "D": 1, "Q": 0, "QN": 1},
                  outputs=("Q", "QN"), vectors=VECTORS + ["v(qn)"])
     res = measure_event(raw, pt, CTX)
     leave = min(q0, qn0) + 4
-    assert res["outputs"]["Q"]["t_leave"] == pytest.approx((q0 + 4) * PS, rel=REL)
-    assert res["outputs"]["QN"]["t_leave"] == pytest.approx((qn0 + 4) * PS, rel=REL)
-    assert res["pulses"]["differential"]["te"] <= (leave * PS - res["t_in"]) * (1 + REL)
-    assert res["q_in"] == pytest.approx(7.5e-15, rel=REL)  # the output triangle starts after both leave
-    assert res["q_out"] == pytest.approx(0.5 * 250 * PS * 500e-6, rel=REL)
-    ch = res["pulses"]["charging"]
-    assert ch["ts"] == pytest.approx((q0 + 4) * PS - res["t_in"], rel=REL)
-    # the output window's ground charge starts at the earlier leave in both orders
-    assert res["q_gnd_out"] == pytest.approx(0.5 * 140 * PS * 200e-6, rel=REL)
+    assert res["outputs"]["Q"]["t_leave"] == pytest.approx((q0 + 4) * PS, rel=REL, abs=0)
+    assert res["outputs"]["QN"]["t_leave"] == pytest.approx((qn0 + 4) * PS, rel=REL, abs=0)
+    # 1190-1300-1500 ps, 500 uA: the part before `leave` is input-window charge
+    before = 0.5 * (leave - 1190) * PS * 500e-6 * (leave - 1190) / 110 if leave > 1190 else 0.0
+    assert (before > 0) == (first == "Q")
+    assert res["q_in"] == pytest.approx(7.5e-15 + before, rel=REL, abs=0)
+    assert res["q_out"] == pytest.approx(0.5 * 310 * PS * 500e-6 - before, rel=REL, abs=0)
+    assert res["q_gnd_out"] == pytest.approx(0.5 * 140 * PS * 200e-6, rel=REL, abs=0)
+    pul = event_pulses(raw, None, pt, res, VDD, 0.0)["pulses"]
+    assert pul["differential"]["te"] <= (leave * PS - res["t_in"]) * (1 + REL)
+    assert pul["charging"]["ts"] == pytest.approx((q0 + 4) * PS - res["t_in"], rel=REL, abs=0)
 
 
 def test_measure_event_output_that_does_not_switch_raises():
@@ -386,12 +432,14 @@ def test_held_output_limit(held):
     for frac, ok in ((HOLD_FRAC * 1.001, False), (HOLD_FRAC * 0.999, True)):
         vq = held * VDD + sign * tri(TE, 1100, 1150, 1300, frac * VDD)
         if ok:
-            res = measure_event(hidden_raw(vq), pt, CTX)
-            assert res["outputs"]["Q"]["hold_dev_v"] == pytest.approx(frac * VDD, rel=1e-9)
+            raw = hidden_raw(vq)
+            res = measure_event(raw, pt, CTX)
+            assert res["outputs"]["Q"]["hold_dev_v"] == pytest.approx(frac * VDD, rel=1e-9, abs=0)
             assert res["q_out"] == 0.0
-            assert res["charge"] == pytest.approx(7.5e-15, rel=REL)
-            assert set(res["pulses"]) == {"differential"}
-            assert res["pulses"]["differential"]["dq"] == pytest.approx(res["charge"], rel=1e-12)
+            assert res["charge"] == pytest.approx(7.5e-15, rel=REL, abs=0)
+            pul = event_pulses(raw, None, pt, res, VDD, None)["pulses"]
+            assert set(pul) == {"differential"}
+            assert pul["differential"]["dq"] == pytest.approx(res["charge"], rel=1e-12, abs=0)
         else:
             with pytest.raises(MeasureError, match="should hold"):
                 measure_event(hidden_raw(vq), pt, CTX)
@@ -405,20 +453,24 @@ def slow_tail(t):
 
 
 def test_reference_tail_drops_out_exactly():
-    plain = measure_event(rise_event(), make_pt(), CTX)
+    plain_raw, pt = rise_event(), make_pt()
+    plain = measure_event(plain_raw, pt, CTX)
     run = rise_event(tail=slow_tail)
     ref = make_raw(tail=slow_tail, event=False)
-    res = measure_event(run, make_pt(), CTX, ref)
+    res = measure_event(run, pt, CTX, ref)
     assert res["baseline_a"] == pytest.approx(0.0, abs=1e-20)
     for k in ("q_in", "q_out", "q_gnd_out", "charge", "energy", "peak_a", "t_settle", "t_in", "q_source"):
-        assert res[k] == pytest.approx(plain[k], rel=1e-9), k
+        assert res[k] == pytest.approx(plain[k], rel=1e-9, abs=0), k
     for k in ("delay", "slew", "t_leave"):
-        assert res["outputs"]["Q"][k] == pytest.approx(plain["outputs"]["Q"][k], rel=1e-12), k
-    for name, p in plain["pulses"].items():
-        assert res["pulses"][name]["dq"] == pytest.approx(p["dq"], rel=1e-9), name
+        assert res["outputs"]["Q"][k] == pytest.approx(plain["outputs"]["Q"][k], rel=1e-12, abs=0), k
+    p_plain = event_pulses(plain_raw, None, pt, plain, VDD, 1e-15)["pulses"]
+    p_ref = event_pulses(run, ref, pt, res, VDD, 1e-15)["pulses"]
+    for name, p in p_plain.items():
+        for k in ("dq", "ts", "tp", "te"):
+            assert p_ref[name][k] == pytest.approx(p[k], rel=1e-6, abs=0), (name, k)
     # without the reference the same run does not settle: the tail is what the reference takes out
     with pytest.raises(MeasureError, match="not settled"):
-        measure_event(run, make_pt(), CTX)
+        measure_event(run, pt, CTX)
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
@@ -428,7 +480,7 @@ def test_reference_pre_event_mismatch_limit(sign):
         ref = make_raw(event=False, offset=sign * frac * peak)
         if ok:
             res = measure_event(rise_event(peak), make_pt(), CTX, ref)
-            assert res["charge"] == pytest.approx(7.5e-15 + 75e-15, rel=REL)
+            assert res["charge"] == pytest.approx(7.5e-15 + 75e-15, rel=REL, abs=0)
         else:
             with pytest.raises(MeasureError, match="differ"):
                 measure_event(rise_event(peak), make_pt(), CTX, ref)
@@ -445,31 +497,96 @@ def test_reference_point_measures_nothing():
     assert measure_point(make_raw(event=False), dict(make_pt(), kind="reference"), CTX) == {"reference": True}
 
 
-# -- the charging charge is measured, not assumed (review case: a window that misses 20 % of VDD x C)
+# -- pulses over a deck: C_out from the fastest slew, charging dQ against the measured output-window charge
+
+LOADS = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15]
+Q_SC = 10e-15
+
+
+def rise_deck(net_of_load, slews=(0.01e-9,), miss_of_load=lambda c: 0.0, net_by_slew=None):
+    """Points, raws and measured results of output-rise events at every load (and slew): the output window holds
+    net(C) + Q_SC from VDD and Q_SC back to ground; miss(C) is drawn before the output leaves its rail."""
+    points, raws, results = [], {}, []
+    for si, s in enumerate(slews):
+        for j, c in enumerate(LOADS):
+            net = (net_by_slew[si] if net_by_slew else net_of_load)(c)
+            miss = miss_of_load(c)
+            more = [tri(TE, 1100, 1150, 1200, 2 * miss / (100 * PS))] if miss else []
+            raw = rise_event(2 * (net + Q_SC) / (290 * PS), 2 * Q_SC / (180 * PS), out_start=1210, more_vdd=more)
+            pt = make_pt(name=f"p{si}_{j}", load=c, slew=s)
+            r = measure_event(raw, pt, CTX)
+            r["name"] = pt["name"]
+            assert r["q_in"] == pytest.approx(7.5e-15 + miss, rel=REL, abs=0)
+            assert r["q_out"] - r["q_gnd_out"] == pytest.approx(net, rel=REL, abs=0)
+            points.append(pt)
+            raws[pt["name"]] = raw
+            results.append(r)
+    return points, raws, results
+
+
+def test_deck_pulses_charging_equals_net_output_window_charge():
+    c_out = 0.7e-15
+    points, raws, results = rise_deck(lambda c: VDD * (c + c_out))
+    deck_pulses(points, results, raws, VDD)
+    for pt, r in zip(points, results):
+        assert "_pulse_inputs" not in r
+        assert r["c_out_f"] == pytest.approx(c_out, rel=REL, abs=0)
+        pul = r["pulses"]
+        assert pul["charging"]["dq"] == pytest.approx(r["q_out"] - r["q_gnd_out"], rel=REL, abs=0)
+        assert pul["short_circuit"]["dq"] == pytest.approx(Q_SC, rel=REL, abs=0)
+        assert sum(p["dq"] for p in pul.values()) == pytest.approx(r["charge"], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("fast_first", [True, False])
+def test_deck_pulses_c_out_from_the_fastest_slew(fast_first):
+    slews = (0.01e-9, 0.2e-9) if fast_first else (0.2e-9, 0.01e-9)
+    fast_c, slow_c = 0.7e-15, 2.0e-15
+    nets = [(lambda c: VDD * (c + fast_c)), (lambda c: VDD * (c + slow_c))]
+    if not fast_first:
+        nets = nets[::-1]
+    points, raws, results = rise_deck(None, slews=slews, net_by_slew=nets)
+    deck_pulses(points, results, raws, VDD)
+    for r in results:
+        assert r["c_out_f"] == pytest.approx(fast_c, rel=REL, abs=0)
 
 
 def test_charging_slope_shows_charge_missed_by_the_window():
-    loads = np.array([1e-15, 2e-15, 4e-15, 8e-15, 16e-15])
-    q_sc = 10e-15
-    dqs, totals = [], []
-    for c in loads:
-        miss = 0.2 * VDD * c  # drawn before the output leaves its rail: in the input window
-        seen = 0.8 * VDD * c + q_sc  # drawn over the output window
-        p_miss = 2 * miss / (100 * PS)
-        p_out = 2 * seen / (290 * PS)
-        g_out = 2 * q_sc / (180 * PS)
-        raw = rise_event(p_out, g_out, out_start=1210, more_vdd=[tri(TE, 1100, 1150, 1200, p_miss)])
-        res = measure_event(raw, make_pt(), CTX)
-        assert res["q_in"] == pytest.approx(7.5e-15 + miss, rel=REL)
-        assert res["q_out"] == pytest.approx(seen, rel=REL)
-        assert res["pulses"]["charging"]["dq"] == pytest.approx(0.8 * VDD * c, rel=REL)
-        dqs.append(res["pulses"]["charging"]["dq"])
-        totals.append(res["charge"])
-    slope, _ = charging_slope(loads, dqs)
-    assert slope == pytest.approx(0.8 * VDD, rel=REL)
-    assert abs(slope - VDD) > 0.1 * VDD
-    # the whole event's charge still grows by VDD per farad
-    assert charging_slope(loads, totals)[0] == pytest.approx(VDD, rel=REL)
+    # review case (issue 3, item 4): the charging component is written as VDD x (C_load + C_out), so its slope is
+    # VDD by construction; the check therefore takes the whole integrated charge of the event, before any split.
+    # Here 0.2 x VDD x C is drawn before the output leaves its rail: it moves between windows, the whole charge
+    # still grows by VDD per farad, and the charging triangle keeps VDD x (C + C_out) while the short-circuit
+    # triangle holds the rest of the output window.
+    points, raws, results = rise_deck(lambda c: 0.8 * VDD * c, miss_of_load=lambda c: 0.2 * VDD * c)
+    net = [r["q_out"] - r["q_gnd_out"] for r in results]
+    assert charging_slope(LOADS, net)[0] == pytest.approx(0.8 * VDD, rel=REL, abs=0)
+    assert charging_slope(LOADS, [r["charge"] for r in results])[0] == pytest.approx(VDD, rel=REL, abs=0)
+    deck_pulses(points, results, raws, VDD)
+    for r, c in zip(results, LOADS):
+        ch = r["pulses"]["charging"]["dq"]
+        assert ch == pytest.approx(VDD * (c + r["c_out_f"]), rel=REL, abs=0)
+        total = sum(p["dq"] for p in r["pulses"].values())
+        assert total == pytest.approx(r["charge"], rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("factor,fails", [(0.8, True), (0.979, True), (0.981, False), (1.0, False), (1.019, False),
+                                          (1.021, True)])
+def test_whole_charge_slope_against_vdd(factor, fails):
+    # the pulses gate's figure: a whole charge that grows by only 0.8 x VDD per farad (a window ending early or a
+    # missed supply current) misses the 2 % bound; just inside and just past it on both sides
+    charges = [factor * VDD * c + 3e-15 for c in LOADS]
+    err = slope_error_pct(LOADS, charges, VDD)
+    assert err == pytest.approx(abs(factor - 1) * 100, rel=1e-9)
+    assert (err > 2.0) == fails
+
+
+def test_deck_pulses_failed_point_stays_failed_and_others_fit():
+    points, raws, results = rise_deck(lambda c: VDD * (c + 0.7e-15))
+    results[2] = {"name": points[2]["name"], "error": "raw file short"}
+    deck_pulses(points, results, raws, VDD)
+    assert results[2] == {"name": points[2]["name"], "error": "raw file short"}
+    for k, r in enumerate(results):
+        if k != 2:
+            assert r["c_out_f"] == pytest.approx(0.7e-15, rel=REL, abs=0)
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -490,8 +607,8 @@ def leak_raw(m=5e-10, drift=0.0, vq=VDD):
 
 def test_leakage_settled():
     res = measure_leakage(leak_raw(5e-10), LEAK_PT, CTX)
-    assert res["current_a"] == pytest.approx(5e-10, rel=1e-9)
-    assert res["leakage_w"] == pytest.approx(5e-10 * VDD, rel=1e-9)
+    assert res["current_a"] == pytest.approx(5e-10, rel=1e-9, abs=0)
+    assert res["leakage_w"] == pytest.approx(5e-10 * VDD, rel=1e-9, abs=0)
     assert measure_point(leak_raw(5e-10), LEAK_PT, CTX)["leakage_w"] == res["leakage_w"]
 
 
@@ -501,7 +618,7 @@ def test_leakage_halves_limit(sign):
     for k, ok in ((1.001, False), (0.999, True)):
         raw = leak_raw(5e-10, drift=sign * 2 * LEAK_SETTLE_FRAC * k)
         if ok:
-            assert measure_leakage(raw, LEAK_PT, CTX)["current_a"] == pytest.approx(5e-10, rel=1e-9)
+            assert measure_leakage(raw, LEAK_PT, CTX)["current_a"] == pytest.approx(5e-10, rel=1e-9, abs=0)
         else:
             with pytest.raises(MeasureError, match="not settled"):
                 measure_leakage(raw, LEAK_PT, CTX)

@@ -139,11 +139,16 @@ class Expr:
 
 def when_of(values: dict[str, int], order: list[str]) -> str:
     """The `when` product term of one state, in the given pin order: 'CLK&!D&Q'."""
+    missing = [p for p in order if p not in values]
+    if missing or not order:
+        raise UchargeError(f"`when` of state {values}: no value for {missing or 'any pin'}")
     return "&".join(("" if values[p] else "!") + p for p in order)
 
 
 def when_or(terms: list[str]) -> str:
     """OR of product terms, each in parentheses when it has more than one literal."""
+    if not terms or any(not t for t in terms):
+        raise UchargeError(f"`when` of no state: {terms}")
     if len(terms) == 1:
         return terms[0]
     return " | ".join(f"({t})" if "&" in t else t for t in terms)

@@ -39,11 +39,11 @@ def unit_seconds(unit: str) -> float:
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    text = netlist.read_text()
+    text = re.sub(r"\n\+", " ", netlist.read_text())  # join continuation lines
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if not m:
         raise UchargeError(f"{netlist}: no .subckt {cell}")
-    return m.group(1).split()
+    return [p for p in m.group(1).split() if "=" not in p]
 
 
 @dataclass

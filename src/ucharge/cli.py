@@ -97,10 +97,38 @@ def cmd_write(args) -> int:
     return 0
 
 
+def cmd_report(args) -> int:
+    from .pulsetable import COLUMNS
+    from .report import write_report
+
+    for c in config_cells("plain"):
+        short = c.split("__")[-1]
+        print(f"wrote {write_report(c, Path('reports') / f'{short}.md')}", file=sys.stderr)
+    # a short sample of the pulse table: the first cell's output-rise arc at the corners and middle of its index
+    cells = config_cells("plain")
+    src = paths("plain", args.corner)["pulses"]
+    lines = src.read_text().splitlines()
+    head = [ln for ln in lines if ln.startswith("#")]
+    body = [ln for ln in lines if not ln.startswith("#")]
+    if not body or body[0].split(",") != COLUMNS:
+        raise UchargeError(f"{src}: not a pulse table")
+    res = json.loads((paths("plain", args.corner)["results"] / f"{cells[0]}.json").read_text())
+    sl, ld = res["index"]["slew_ns"], res["index"]["load_pf"]
+    keep_s = {f"{sl[i]:.6f}" for i in (0, len(sl) // 2, len(sl) - 1)}
+    keep_c = {f"{ld[j]:.6f}" for j in (0, len(ld) // 2, len(ld) - 1)}
+    rows = [r for r in body[1:] if (f := r.split(","))[0] == cells[0] and f[2] != "" and f[3] == "rise"
+            and f[5] in keep_s and f[6] in keep_c]
+    out = Path("reports") / f"pulses_{cells[0].split('__')[-1]}_sample.csv"
+    out.write_text("\n".join(head + [f"# Sample written by `ucharge report`: one arc (output rise) at three slews x three loads."]
+                             + [body[0]] + rows) + "\n")
+    print(f"wrote {out}", file=sys.stderr)
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="ucharge", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
-    for name, fn in (("lib", cmd_lib), ("write", cmd_write)):
+    for name, fn in (("lib", cmd_lib), ("write", cmd_write), ("report", cmd_report)):
         s = sub.add_parser(name)
         s.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
         s.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))

@@ -89,9 +89,10 @@ def ramp_points(header, slew: float, vdd: float, rising: bool) -> list[tuple[flo
     normalized_driver_waveform: for each normalized voltage, its time interpolated (linearly, extrapolated past the
     table's ends) on the waveform's input_net_transition axis. Times in the header are in its time unit (ns)."""
     dw = header.driver_waveform
-    idx = np.asarray(dw["index_1"], float) * header.time_scale
+    scale = header.time_scale if hasattr(header, "time_scale") else header.scale("time")
+    idx = np.asarray(dw["index_1"], float) * scale
     vn = np.asarray(dw["index_2"], float)
-    vals = np.asarray(dw["values"], float) * header.time_scale
+    vals = np.asarray(dw["values"], float) * scale
     if vals.shape != (len(idx), len(vn)):
         raise UchargeError("normalized_driver_waveform: values do not match index_1 x index_2")
     pts = []
@@ -173,7 +174,8 @@ def stimulus(cell, header, vdd: float, target: dict, event: tuple[str, str] | No
 
 
 def _ceil_ps(t: float) -> float:
-    """A stop time on a whole picosecond, so that the deck's printed value is the one that is checked."""
+    """A stop time on a whole picosecond (the deck prints it to 13 digits; check_raw's tolerance covers the last
+    bit)."""
     return float(np.ceil(t / 1e-12 - 1e-6)) * 1e-12
 
 

@@ -19,7 +19,7 @@ Pulses (the paper's sections 3.2 to 3.4), fitted per deck once every point is me
 - charging (output rising only): dQ = VDD x (C_load + C_out); Ts, Tp, Te at the output's 2 %, 50 % and 98 %
   crossings. C_out is fitted once per arc and state: the intercept over VDD of the net charge left in the cell and
   its load over the output window (VDD charge less the charge returned to ground) against load, at the fastest slew
-  of the deck, clipped at zero;
+  of the deck;
 - short-circuit: the rest of the output window's charge, fitted to the supply current less the charging triangle.
 The charging check does not use these components (they are VDD x C by construction): the pulses gate takes the
 slope of the whole integrated charge of output-rise events against load in its own runs and compares it with VDD.
@@ -53,11 +53,15 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, direction: str, t_from:
         idx = np.nonzero((a < level) & (b >= level))[0]
     else:
         idx = np.nonzero((a > level) & (b <= level))[0]
-    if len(idx) < nth:
-        raise MeasureError(f"no {direction} crossing {nth} of {level:.4g} after t={t_from:.4g}")
-    j = idx[nth - 1] + k0
-    t0, t1, v0, v1 = t[j - 1], t[j], v[j - 1], v[j]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    times = []
+    for j in idx + k0:
+        t0, t1, v0, v1 = t[j - 1], t[j], v[j - 1], v[j]
+        tc = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        if tc >= t_from:  # the first interval may straddle t_from; a crossing before it does not count
+            times.append(tc)
+            if len(times) == nth:
+                return tc
+    raise MeasureError(f"no {direction} crossing {nth} of {level:.4g} after t={t_from:.4g}")
 
 
 def integrate(t: np.ndarray, y: np.ndarray, a: float, b: float) -> float:
@@ -199,13 +203,19 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
         final = float(vo[-1])
         if abs(final - (vdd if oe == "rise" else 0.0)) > HOLD_FRAC * vdd:
             raise MeasureError(f"output {o} ends at {final:.3f} V after its {oe}")
-        if t_ar > t_settle:
-            raise MeasureError(f"output {o} arrives at {t_ar:.4g} s after the supply current settled")
         res["outputs"][o] = {
             "edge": oe, "delay": t50 - t_in, "slew": slew / derate, "t_leave": t_lv, "t50": t50, "t_arrive": t_ar,
         }
         t_leave = t_lv if t_leave is None else min(t_leave, t_lv)
 
+    # the event ends when the supply current has settled and every switching output has arrived (a falling output's
+    # discharge flows to ground, so the supply current can settle before it arrives)
+    arrivals = [d["t_arrive"] for d in res["outputs"].values() if "t_arrive" in d]
+    if arrivals and max(arrivals) > t_settle:
+        t_settle = max(arrivals)
+        if tstop - t_settle < MIN_TAIL:
+            raise MeasureError(f"an output arrives at {t_settle:.4g} s, too near the end of the analysis")
+        res["t_settle"] = t_settle
     y = i_vdd - base
     yg = i_gnd - base_g
     if t_leave is not None:
@@ -236,11 +246,11 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
 
 def fit_c_out(loads, net_charges, vdd: float) -> float:
     """C_out of one arc and state: intercept / VDD of the least-squares line of net output-window charge against
-    load, clipped at zero. Needs at least three distinct loads."""
+    load, as fitted (not clipped: a negative value is reported as it is). Needs at least three distinct loads."""
     from .pulse import charging_slope
 
     _, b = charging_slope(loads, net_charges)
-    return max(0.0, b / vdd)
+    return b / vdd
 
 
 def event_pulses(raw, ref, pt: dict, res: dict, vdd: float, c_out: float | None) -> dict:

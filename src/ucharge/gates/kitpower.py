@@ -5,33 +5,43 @@ at the kit's own index values, with the power conventions converted explicitly. 
 How the kit's tables look (sky130_fd_sc_hd__tt_025C_1v80.lib, cell dfxtp_1, read here):
 - each input pin has one ``internal_power`` group with no ``when``: CLK rise_power about 0.018 pJ and fall_power
   about 0.023 pJ over the slew index; D rise_power slightly negative (-0.0004 to -0.0007 pJ, +0.0003 pJ at the
-  slowest slew) and D fall_power about 0.005 pJ. A power tool adds such a group on every edge of the pin, in any
-  state, whether an output switches or not.
+  slowest slew) and D fall_power about 0.005 pJ.
 - Q has one group per related pin (CLK), no ``when``; rise_power grows with load by about 1/2 C VDD^2 and
   fall_power falls by as much (-0.24 pJ at 0.162 pF): the symmetric split, where the tool adds 1/2 C VDD^2 per
   output transition as switching power and the output arc holds the rest of the event's supply energy.
 
-The convention this gate assumes for the kit (architecture section 6): since the tool adds the clock pin's group on
-every clock edge, the switching edges included, a kit that keeps the tool's sum equal to the event's energy takes the
-clock pin's hidden energy out of its output arcs; its input-pin tables, having no ``when``, stand for all states of
-the other pins at once. ucharge writes the other way round (the output arc holds the whole switching event less
-1/2 C VDD^2; input pins hold only hidden events, one group per state set with ``when``), so ucharge's side is
-converted before comparing:
+The convention the kit seems to follow. A power tool adds an input pin's group with no ``when`` on every edge of
+the pin, the switching edges included; a kit whose sum is to equal the event's energy therefore takes the clock
+pin's energy out of its output arcs. Runs made while writing this gate (own decks, ngspice 45, tt, slew 0.1224745
+ns, load 0.5 fF, on the Magic C-only extraction build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and on the kit's
+plain subcircuit) bear this out:
+
+- CLK rise with D = Q (hidden): 18.6 / 17.3 fJ extracted (6.2 / 5.9 fJ plain); the kit's CLK rise_power there is
+  17.45 fJ. The switching CLK rise (Q rises) draws 37.6 fJ extracted less 1/2 C VDD^2 (18.7 fJ plain); less the
+  matched hidden 17.3 fJ that is 20.3 fJ, against the kit's Q rise_power of 17.44 fJ. The kit's output arc is the
+  event less the clock pin's hidden energy, and its tables are of an extracted layout.
+- The kit's input tables match the states in which no storage node moves, not a mean over states: CLK fall with
+  D = Q gives 23.4 / 24.7 fJ extracted, with D != Q 40.1 / 37.0 fJ, against the kit's 22.43 fJ; D with CLK high
+  gives rise -0.61 fJ and fall 5.24 fJ extracted, with CLK low 12.9 and 17.1 fJ, against the kit's -0.61 and 5.35
+  fJ. The mean over hidden states below is therefore not the kit's own definition for CLK fall and D; it is kept as
+  architecture section 6 states it, and the per-table figures show its effect.
+
+ucharge writes the other way round (the output arc holds the whole switching event less 1/2 C VDD^2; input pins hold
+only hidden events, one group per state set with ``when``), so ucharge's side is converted before comparing:
 
 - output arc (``rise_power``/``fall_power`` of the output's group with ``related_pin``): ours less the related pin's
-  hidden energy on the same edge, in the state that matches the switching event (same value of every input; the
-  stored value is then the one the event leaves), interpolated at the entry's slew. Where several switching states
-  make the arc, the matched states are averaged; where no hidden state matches, the mean over all hidden states of
-  that pin and edge is taken. The report says which.
+  hidden energy on the same edge, in the state that matches the switching event (same value of every other input;
+  the stored value is then the one the event leaves), interpolated at the entry's slew. Where several switching
+  states make the arc, the matched states are averaged; where no hidden state matches, the mean over all hidden
+  states of that pin and edge is taken. The report says which.
 - input pin ``rise_power``/``fall_power``: the mean over the pin's hidden states of that edge of the energy the
   tool adds in the state (the sum of ucharge's groups whose ``when`` holds there), each state weighted once, so a
   merged group counts once per state it holds.
 
-Whether the kit's tables bear this convention out is a matter of the figures: the report gives the error of every
-table, and the gate's reply to the lead says what the dfxtp_1 figures suggest.
-
-Error per entry: (ours - kit) / |kit|, in percent; where |kit| is below 1 fJ, (ours - kit) / 1 fJ instead. Index
-values of ours must equal the kit's (relative 1e-6), else the gate fails. Figures on stdout as ``name = value``
+Error per entry: (ours - kit) / |kit|, in percent; where |kit| is below 1 fJ, (ours - kit) / 1 fJ instead. Entries
+are the kit's own index values: ucharge's index values must equal the kit's within 1e-5 relative (the kit writes
+its output power index to 7 digits and every other index to 6, as ucharge does), else the gate fails, and
+ucharge's tables are interpolated (as OpenSTA does) at the kit's exact values. Figures on stdout as ``name = value``
 (``entries``, ``entries_below_1fJ``, ``median_error_pct`` and ``worst_error_pct`` of |error|, the same per table);
 a histogram of |error| as a short table; a markdown section and a PNG under build/reports/. Exit non-zero when
 anything cannot be read.
@@ -52,11 +62,14 @@ from .. import UchargeError
 from ..cell import Cell, Expr, load_cell, when_of
 from ..kit import CORNERS, Kit
 from ..libread import read_cell_power
-from ..nldm import lookup1
+from ..nldm import lookup1, lookup2
 from .common import emit, run_main
 
 FLOOR_J = 1e-15  # below this |kit| an entry is compared as absolute error over 1 fJ
-INDEX_RTOL = 1e-6
+# The kit writes the index of its output power tables with 7 significant digits (0.1224745 ns, 0.1620583 pF) and
+# that of its other tables, and ucharge's cell description, with 6 (0.122474, 0.162058): "the same index" is
+# agreement within 1e-5 relative, and ucharge's tables are then interpolated at the kit's exact values.
+INDEX_RTOL = 1e-5
 NETLISTS = ("plain", "extracted")
 # |error| bins in percent, each (low, high]: 0-5 holds 0 and 5, 5-10 holds 5.0001 to 10, >160 holds above 160
 BINS = ((0.0, 5.0, "0-5"), (5.0, 10.0, "5-10"), (10.0, 20.0, "10-20"), (20.0, 40.0, "20-40"),
@@ -350,7 +363,9 @@ def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[
                                            [p for p in cell.inputs if p != rel], k1)
                     arc_states = ", ".join(f"`{when_of(e.values, [v for v in cell.variables if v != rel])}`"
                                            for e in events)
-                    mine = np.asarray(ot["values"], dtype=float) * ours["energy_scale_j"] - sub[:, None]
+                    vals = np.asarray(ot["values"], dtype=float)
+                    arc = np.array([[lookup2(o1, o2, vals, x, y) for y in k2] for x in k1]) * ours["energy_scale_j"]
+                    mine = arc - sub[:, None]
                     results.append(TableResult(
                         key=f"{pin}_{rel}_{edge}_power", title=title, slews_s=k1, loads_f=k2, ours_j=mine,
                         kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"],

@@ -24,6 +24,12 @@ from ..pulsetable import read_pulses
 from .common import e_lib, emit, gate_setup, parser, run_main, states_of
 
 
+def slope_error_pct(loads, charges, vdd: float) -> float:
+    """|slope of charge against load - VDD| / VDD in %."""
+    slope, _ = charging_slope(loads, charges)
+    return abs(slope - vdd) / vdd * 100
+
+
 def charge_slope(st, cell, ports, runs, jobs_n) -> float:
     s0 = cell.index["slew_ns"][0] * 1e-9
     loads = [c * 1e-12 for c in cell.index["load_pf"]]
@@ -46,7 +52,7 @@ def charge_slope(st, cell, ports, runs, jobs_n) -> float:
                 raise UchargeError(f"{ev.key}: {bad[0]['name']}: {bad[0]['error']}")
             q = [rows[f"c{j}"]["charge"] for j in range(len(loads))]
             slope, _ = charging_slope(loads, q)
-            err = abs(slope - st.vdd) / st.vdd * 100
+            err = slope_error_pct(loads, q, st.vdd)
             print(f"  {rel}->{o} rise {ev.key}: slope of charge against load {slope:.5f} V (VDD {st.vdd} V)",
                   file=sys.stderr)
             worst, n = max(worst, err), n + 1

@@ -1,0 +1,370 @@
+"""Kit power gate: error and floor, median and worst, histogram bins, index check, the conversion of conventions on a
+made-up pair of small libraries (answers computed here), failures on missing or garbled input, and one run of the
+real gate on the built plain library of dfxtp_1 against the kit's shipped tables."""
+
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ucharge import UchargeError
+from ucharge.gates import kitpower as kp
+from ucharge.libread import read_cell_power
+
+ROOT = Path(__file__).resolve().parents[1]
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+CORNER = "tt_025C_1v80"
+# The built plain library as committed (liberty/ equals build/liberty/, signoff [[rebuilt]]): there in a fresh clone,
+# where the tests run before the build.
+BUILT = ROOT / "liberty" / f"ucharge_sky130hd_plain_{CORNER}.lib"
+
+SLEWS = "0.05, 0.5"        # ns
+LOADS = "0.001, 0.01"      # pF
+
+
+def header(name: str) -> str:
+    return f"""library ("{name}") {{
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    capacitive_load_unit (1.0, "pf");
+    power_lut_template ("power_inputs_1") {{
+        variable_1 : "input_transition_time";
+        index_1 ("1, 2");
+    }}
+    power_lut_template ("power_outputs_1") {{
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("1, 2");
+        index_2 ("1, 2");
+    }}
+"""
+
+
+def in_group(edge: str, vals, when: str | None = None, slews: str = SLEWS) -> str:
+    w = f'            when : "{when}";\n' if when else ""
+    return f"""        internal_power () {{
+            {edge}_power ("power_inputs_1") {{
+                index_1 ("{slews}");
+                values ("{', '.join(str(v) for v in vals)}");
+            }}
+{w}        }}
+"""
+
+
+def out_group(rise, fall, related: str = "CLK", loads: str = LOADS) -> str:
+    def tab(edge, rows):
+        body = ", ".join('"' + ", ".join(str(v) for v in r) + '"' for r in rows)
+        return f"""            {edge}_power ("power_outputs_1") {{
+                index_1 ("{SLEWS}");
+                index_2 ("{loads}");
+                values ({body});
+            }}
+"""
+    return f"""        internal_power () {{
+{tab("rise", rise)}{tab("fall", fall)}            related_pin : "{related}";
+        }}
+"""
+
+
+def cell_text(name: str, clk: str, d: str, q: str) -> str:
+    return f"""    cell ("{name}") {{
+        pin ("CLK") {{
+            direction : "input";
+            clock : "true";
+{clk}        }}
+        pin ("D") {{
+            direction : "input";
+{d}        }}
+        pin ("Q") {{
+            direction : "output";
+            function : "IQ";
+{q}        }}
+    }}
+"""
+
+
+# ucharge's side, pJ: hidden groups with `when` (some merged), whole-event output arcs. Every value differs.
+OURS_CLK = (in_group("rise", [0.004, 0.005], "!D&!Q") + in_group("rise", [0.006, 0.008], "D&Q")
+            + in_group("fall", [0.010, 0.012], "(!D&!Q) | (D&Q)") + in_group("fall", [0.020, 0.022], "!D&Q")
+            + in_group("fall", [0.018, 0.017], "D&!Q"))
+OURS_D = (in_group("rise", [0.0075, 0.0080], "!CLK") + in_group("rise", [-0.0010, -0.0002], "CLK&!Q")
+          + in_group("rise", [-0.0006, 0.0004], "CLK&Q")
+          + in_group("fall", [0.003, 0.004], "(!CLK&!Q) | (!CLK&Q) | (CLK&!Q)")
+          + in_group("fall", [0.011, 0.010], "CLK&Q"))
+OURS_Q = out_group([[0.020, 0.050], [0.023, 0.054]], [[0.019, -0.030], [0.021, -0.027]])
+
+# the kit's side, pJ: one group per input pin with no `when`; D rise below 1 fJ in magnitude.
+KIT_CLK = in_group("rise", [0.010, 0.006]) + in_group("fall", [0.020, 0.011])
+KIT_D = in_group("rise", [-0.0004, 0.0005]) + in_group("fall", [0.0050, 0.0060])
+KIT_Q = out_group([[0.015, 0.044], [0.016, 0.050]], [[0.0135, -0.0350], [0.0150, -0.0330]])
+
+
+def write_lib(path: Path, name: str, cells: list[str]) -> Path:
+    path.write_text(header(name) + "".join(cells) + "}\n")
+    return path
+
+
+@pytest.fixture()
+def pair(tmp_path):
+    ours = write_lib(tmp_path / "ours.lib", f"ucharge_sky130hd_plain_{CORNER}",
+                     [cell_text(CELL, OURS_CLK, OURS_D, OURS_Q)])
+    kit = write_lib(tmp_path / "kit.lib", "kitside", [cell_text(CELL, KIT_CLK, KIT_D, KIT_Q)])
+    return ours, kit
+
+
+def figures_of(text: str) -> dict[str, float]:
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+# ------------------------------------------------------------------------------------------ arithmetic
+
+def test_error_relative_and_floor_just_past_1fj():
+    # |kit| just below 1 fJ: absolute over 1 fJ; just above: relative to |kit|
+    e = kp.error_pct([2.0e-15, 2.0e-15, 0.0, 0.0], [0.999e-15, 1.001e-15, -0.999e-15, -1.001e-15])
+    assert e[0] == pytest.approx((2.0 - 0.999) / 1.0 * 100)
+    assert e[1] == pytest.approx((2.0 - 1.001) / 1.001 * 100)
+    assert e[2] == pytest.approx((0.0 + 0.999) / 1.0 * 100)
+    assert e[3] == pytest.approx((0.0 + 1.001) / 1.001 * 100)
+    assert kp.error_pct([9e-15], [-10e-15])[0] == pytest.approx(190.0)  # sign of kit taken out by |kit|
+
+
+def test_error_rejects_bad_input():
+    with pytest.raises(UchargeError, match="shape"):
+        kp.error_pct([1e-15, 2e-15], [1e-15])
+    with pytest.raises(UchargeError, match="finite"):
+        kp.error_pct([float("nan")], [1e-15])
+
+
+@pytest.mark.parametrize("errors", [[3.0, -10.0, 5.0, 1.0], [1.0, 5.0, -10.0, 3.0]])
+def test_median_of_even_count_and_worst_in_both_orders(errors):
+    s = kp.summarise(errors)
+    assert s["entries"] == 4
+    assert s["median_abs"] == pytest.approx((3.0 + 5.0) / 2)   # middle two of 1, 3, 5, 10
+    assert s["worst_abs"] == 10.0
+    assert s["worst_signed"] == -10.0
+
+
+@pytest.mark.parametrize("errors, signed", [([-7.0, 7.0, 2.0], -7.0), ([7.0, -7.0, 2.0], 7.0)])
+def test_worst_tie_keeps_the_first(errors, signed):
+    s = kp.summarise(errors)
+    assert s["worst_abs"] == 7.0 and s["worst_signed"] == signed
+    assert s["median_abs"] == 7.0
+
+
+def test_summarise_empty_fails():
+    with pytest.raises(UchargeError, match="no entries"):
+        kp.summarise([])
+
+
+def test_histogram_bins_just_past_each_edge():
+    vals = [0.0, 5.0, 5.001, 10.0, 10.001, 20.0, 20.001, 40.0, 40.001, 80.0, 80.001, 160.0, 160.001, -4.0, -170.0]
+    h = dict(kp.histogram(vals))
+    assert list(h) == ["0-5", "5-10", "10-20", "20-40", "40-80", "80-160", ">160"]
+    assert h == {"0-5": 3, "5-10": 2, "10-20": 2, "20-40": 2, "40-80": 2, "80-160": 2, ">160": 2}
+
+
+def test_index_check_just_past_the_tolerance():
+    kit = np.array([0.01, 0.1224745, 1.5])
+    kp.check_same_index(np.array([0.01, 0.1224740, 1.5]), kit, "index_1", "ours", "kit")  # 4.1e-6: the same
+    kp.check_same_index(kit * (1 + 0.9e-5), kit, "index_1", "ours", "kit")
+    with pytest.raises(UchargeError, match="differs"):
+        kp.check_same_index(kit * (1 + 1.1e-5), kit, "index_1", "ours", "kit")
+    with pytest.raises(UchargeError, match="differs"):
+        kp.check_same_index(kit[:2], kit, "index_1", "ours", "kit")
+
+
+# ------------------------------------------------------------------------------------------ conversion
+
+def test_conversion_on_made_up_tables(pair, tmp_path, capsys):
+    ours, kit = pair
+    results, figs = kp.run(CELL, ours, kit, "plain", CORNER, tmp_path / "reports", "test")
+    got = {r.key: r for r in results}
+    fj = 1e-15
+    # CLK rise: states !D&!Q and D&Q, one group each
+    clk_r = np.array([(4 + 6) / 2, (5 + 8) / 2]) * fj
+    # CLK fall: the merged group holds !D&!Q and D&Q, so it counts twice
+    clk_f = np.array([(10 + 10 + 20 + 18) / 4, (12 + 12 + 22 + 17) / 4]) * fj
+    # D rise: the group "!CLK" holds !CLK&!Q and !CLK&Q
+    d_r = np.array([(7.5 + 7.5 - 1.0 - 0.6) / 4, (8.0 + 8.0 - 0.2 + 0.4) / 4]) * fj
+    # D fall: the merged group holds three states
+    d_f = np.array([(3 + 3 + 3 + 11) / 4, (4 + 4 + 4 + 10) / 4]) * fj
+    # Q rise after CLK rise in D&!Q: less the matched hidden state D&Q (CLK rise 6, 8 fJ by slew)
+    q_r = np.array([[20 - 6, 50 - 6], [23 - 8, 54 - 8]]) * fj
+    # Q fall after CLK rise in !D&Q: less the matched hidden state !D&!Q (4, 5 fJ)
+    q_f = np.array([[19 - 4, -30 - 4], [21 - 5, -27 - 5]]) * fj
+    want = {"CLK_rise_power": clk_r, "CLK_fall_power": clk_f, "D_rise_power": d_r, "D_fall_power": d_f,
+            "Q_CLK_rise_power": q_r, "Q_CLK_fall_power": q_f}
+    assert set(got) == set(want)
+    for key, w in want.items():
+        np.testing.assert_allclose(got[key].ours_j, w, rtol=1e-12, atol=1e-24)
+    errs = {
+        "CLK_rise_power": [(5 - 10) / 10, (6.5 - 6) / 6],
+        "CLK_fall_power": [(14.5 - 20) / 20, (15.75 - 11) / 11],
+        "D_rise_power": [(3.35 + 0.4) / 1.0, (4.05 - 0.5) / 1.0],       # |kit| below 1 fJ: over 1 fJ
+        "D_fall_power": [(5 - 5) / 5, (5.5 - 6) / 6],
+        "Q_CLK_rise_power": [(14 - 15) / 15, (44 - 44) / 44, (15 - 16) / 16, (46 - 50) / 50],
+        "Q_CLK_fall_power": [(15 - 13.5) / 13.5, (-34 + 35) / 35, (16 - 15) / 15, (-32 + 33) / 33],
+    }
+    for key, e in errs.items():
+        np.testing.assert_allclose(got[key].errors.ravel(), np.array(e) * 100, rtol=1e-9, atol=1e-9)
+    flat = sorted(abs(x) * 100 for e in errs.values() for x in e)
+    assert len(flat) == 16
+    printed = figures_of(capsys.readouterr().out)
+    assert printed["entries"] == 16
+    assert printed["entries_below_1fJ"] == 2
+    assert printed["median_error_pct"] == pytest.approx((flat[7] + flat[8]) / 2, rel=1e-5)
+    assert printed["worst_error_pct"] == pytest.approx(375.0, rel=1e-5)
+    assert printed["Q_CLK_fall_power_worst_error_pct"] == pytest.approx(1.5 / 13.5 * 100, rel=1e-5)
+    md = (tmp_path / "reports" / f"kitpower_{CELL}_plain.md").read_text()
+    assert "matched hidden state `D&Q`" in md and "matched hidden state `!D&!Q`" in md
+    assert "2 entries whose abs(kit) is below 1 fJ are compared as (ours - kit) / 1 fJ" in md
+    assert "| >160 | 2 |" in md
+    png = tmp_path / "reports" / f"kitpower_{CELL}_plain.png"
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_subtraction_without_a_match_takes_the_mean_and_says_so(pair):
+    ours, _ = pair
+    power = read_cell_power(ours, CELL)
+    st = [{"state": "A", "values": {"D": 0, "Q": 0}, "tables": [("g1", power["pins"]["CLK"]["groups"][0]
+                                                                  ["rise_power"])]},
+          {"state": "B", "values": {"D": 1, "Q": 1}, "tables": [("g2", power["pins"]["CLK"]["groups"][1]
+                                                                  ["rise_power"])]}]
+    slews = np.array([0.05e-9, 0.5e-9])
+    e, how = kp.subtraction(power, [{"D": 1, "Q": 0}], st, ["D"], slews)
+    np.testing.assert_allclose(e, np.array([6, 8]) * 1e-15)
+    assert "matched hidden state `B`" in how
+    e, how = kp.subtraction(power, [{"D": 2, "Q": 0}], st, ["D"], slews)
+    np.testing.assert_allclose(e, np.array([(4 + 6) / 2, (5 + 8) / 2]) * 1e-15)
+    assert how.startswith("no hidden state matches; the mean over the hidden states `A`, `B`")
+    # off the slew grid: interpolated, in the last interval too
+    e, _ = kp.subtraction(power, [{"D": 1, "Q": 0}], st, ["D"], np.array([0.275e-9]))
+    np.testing.assert_allclose(e, [7e-15])
+
+
+# ------------------------------------------------------------------------------------------ failures
+
+def test_mismatched_index_fails(tmp_path):
+    ours = write_lib(tmp_path / "ours.lib", "ucharge_sky130hd_plain_x",
+                     [cell_text(CELL, OURS_CLK, OURS_D, out_group([[0.020, 0.050], [0.023, 0.054]],
+                                                                   [[0.019, -0.030], [0.021, -0.027]],
+                                                                   loads="0.001, 0.0101"))])
+    kit = write_lib(tmp_path / "kit.lib", "kitside", [cell_text(CELL, KIT_CLK, KIT_D, KIT_Q)])
+    with pytest.raises(UchargeError, match=r"ours\.lib.*index_2.*differs.*kit\.lib"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_mismatched_input_index_fails(tmp_path):
+    clk = OURS_CLK.replace(in_group("rise", [0.006, 0.008], "D&Q"),
+                           in_group("rise", [0.006, 0.008], "D&Q", slews="0.05, 0.6"))
+    ours = write_lib(tmp_path / "ours.lib", "ours", [cell_text(CELL, clk, OURS_D, OURS_Q)])
+    kit = write_lib(tmp_path / "kit.lib", "kitside", [cell_text(CELL, KIT_CLK, KIT_D, KIT_Q)])
+    with pytest.raises(UchargeError, match=r"CLK rise_power when 'D&Q'.*index_1.*differs"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_missing_cell_in_ours_fails(pair, tmp_path):
+    _, kit = pair
+    ours = write_lib(tmp_path / "empty.lib", "ours", [cell_text("sky130_fd_sc_hd__dfxtp_2", OURS_CLK, OURS_D,
+                                                                 OURS_Q)])
+    with pytest.raises(UchargeError, match=rf"empty\.lib.*no cell group named '{CELL}'"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_missing_cell_in_kit_fails(pair, tmp_path):
+    ours, _ = pair
+    kit = write_lib(tmp_path / "kit2.lib", "kitside", [cell_text("sky130_fd_sc_hd__dfxtp_2", KIT_CLK, KIT_D,
+                                                                  KIT_Q)])
+    with pytest.raises(UchargeError, match=rf"kit2\.lib.*no cell group named '{CELL}'"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_missing_file_fails(pair, tmp_path):
+    _, kit = pair
+    with pytest.raises(UchargeError, match="nothere.lib"):
+        kp.run(CELL, tmp_path / "nothere.lib", kit, "plain", CORNER, None, "test")
+
+
+def test_hidden_state_held_by_no_group_fails(tmp_path):
+    clk = OURS_CLK.replace(in_group("rise", [0.006, 0.008], "D&Q"), "")
+    ours = write_lib(tmp_path / "ours.lib", "ours", [cell_text(CELL, clk, OURS_D, OURS_Q)])
+    kit = write_lib(tmp_path / "kit.lib", "kitside", [cell_text(CELL, KIT_CLK, KIT_D, KIT_Q)])
+    with pytest.raises(UchargeError, match="no group holds hidden state D&Q"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_group_holding_a_switching_state_fails(tmp_path):
+    clk = OURS_CLK.replace('when : "D&Q"', 'when : "D"')   # also holds D&!Q, where Q rises
+    ours = write_lib(tmp_path / "ours.lib", "ours", [cell_text(CELL, clk, OURS_D, OURS_Q)])
+    kit = write_lib(tmp_path / "kit.lib", "kitside", [cell_text(CELL, KIT_CLK, KIT_D, KIT_Q)])
+    with pytest.raises(UchargeError, match="also holds in switching state D&!Q"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_kit_input_with_when_fails(pair, tmp_path):
+    ours, _ = pair
+    kit = write_lib(tmp_path / "kit.lib", "kitside",
+                    [cell_text(CELL, in_group("rise", [0.010, 0.006], "D") + in_group("fall", [0.020, 0.011]),
+                               KIT_D, KIT_Q)])
+    with pytest.raises(UchargeError, match="expects one group with neither"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_missing_output_arc_in_ours_fails(tmp_path):
+    ours = write_lib(tmp_path / "ours.lib", "ours", [cell_text(CELL, OURS_CLK, OURS_D, "")])
+    kit = write_lib(tmp_path / "kit.lib", "kitside", [cell_text(CELL, KIT_CLK, KIT_D, KIT_Q)])
+    with pytest.raises(UchargeError, match="no rise_power related to CLK"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_garbled_table_fails(tmp_path):
+    clk = OURS_CLK.replace('values ("0.004, 0.005")', 'values ("0.004, x")')
+    ours = write_lib(tmp_path / "ours.lib", "ours", [cell_text(CELL, clk, OURS_D, OURS_Q)])
+    kit = write_lib(tmp_path / "kit.lib", "kitside", [cell_text(CELL, KIT_CLK, KIT_D, KIT_Q)])
+    with pytest.raises(UchargeError, match="ours.lib"):
+        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_library_named_for_the_other_netlist_fails(pair):
+    ours, kit = pair
+    with pytest.raises(UchargeError, match="named for netlist 'plain'; expected extracted"):
+        kp.run(CELL, ours, kit, "extracted", CORNER, None, "test")
+
+
+def test_cli_exits_nonzero_when_a_library_cannot_be_read(tmp_path):
+    env = dict(os.environ, SIGNOFF_CORNER=CORNER)
+    r = subprocess.run([sys.executable, "-m", "ucharge.gates.kitpower", "--cell", CELL, "--lib",
+                        str(tmp_path / "nothere.lib"), "--out", str(tmp_path)],
+                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+    assert r.returncode != 0
+    assert "nothere.lib" in r.stderr
+    assert "median_error_pct" not in r.stdout
+
+
+# ------------------------------------------------------------------------------------------ the real gate
+
+def test_real_gate_on_built_plain_dfxtp_1(tmp_path):
+    """The gate as signoff runs it (working directory the project root, $SIGNOFF_CORNER set, no $SIGNOFF_NETLIST)
+    on the library ucharge built from plain netlists, against the kit's shipped tables; figures printed."""
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    env["SIGNOFF_CORNER"] = CORNER
+    r = subprocess.run([sys.executable, "-m", "ucharge.gates.kitpower", "--cell", CELL, "--lib",
+                        str(BUILT.relative_to(ROOT)), "--netlist", "plain", "--out", str(tmp_path)],
+                       cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    print(r.stdout)
+    print(r.stderr, file=sys.stderr)
+    assert r.returncode == 0, r.stderr
+    f = figures_of(r.stdout)
+    assert f["entries"] == 7 * 4 + 49 * 2
+    for key in ("median_error_pct", "worst_error_pct", "entries_below_1fJ", "Q_CLK_rise_power_median_error_pct",
+                "Q_CLK_fall_power_median_error_pct", "CLK_rise_power_median_error_pct"):
+        assert key in f and np.isfinite(f[key])
+    assert (tmp_path / f"kitpower_{CELL}_plain.md").is_file()
+    assert (tmp_path / f"kitpower_{CELL}_plain.png").is_file()

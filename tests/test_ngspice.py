@@ -1,0 +1,270 @@
+"""Tests of ucharge.ngspice (runs, cache by deck hash and measurement-code hash, raw files, aborted analyses) on
+small RC decks rendered from ucharge's own deck template, and of `ucharge write` running no simulation (design
+review B4).
+
+The RC cell: VPWR -- 1k -- Q -- Rq -- VGND (Rq set per analysis with `alter`), so each analysis is a leakage point
+whose current is VDD / (1k + Rq), exactly. An analysis can be made to abort with 'Timestep too small' at 3 ns by
+turning on B1 (the construction of tests/cases/raw/abort_second.sp).
+"""
+
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import stat
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from ucharge import cli
+from ucharge import ngspice as ng
+from ucharge.deck import Point, ngspice_version, render
+from ucharge.ngspice import Job, SPICEINIT, run_job
+
+VDD = 1.8
+R1 = 1e3
+TSTOP = 10e-9
+TMAX = 0.1e-9
+CASES = Path(__file__).parent / "cases" / "core"
+LIB = "ucharge_sky130hd_plain_tt_025C_1v80"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+VECTORS = ["time", "v(q)", "i(vvpwr)", "i(vvgnd)"]
+
+
+def write_tool(folder: Path, name: str, body: str) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    p = folder / name
+    p.write_text("#!/bin/sh\n" + body)
+    p.chmod(p.stat().st_mode | stat.S_IXUSR | stat.S_IXGRP | stat.S_IXOTH)
+    return p
+
+
+def fake_failing_ngspice(tmp_path: Path, monkeypatch, prime: bool = True) -> Path:
+    """An `ngspice` first on PATH that records its call and fails; returns the record file. deck_hash asks
+    `ngspice -v` once per process: with `prime` the real one is asked first."""
+    if prime:
+        assert ngspice_version().startswith("ngspice-")
+    marker = tmp_path / "fake_ngspice_called"
+    write_tool(tmp_path / "fakebin", "ngspice", f'echo "$@" >> "{marker}"\nexit 1\n')
+    monkeypatch.setenv("PATH", f"{tmp_path / 'fakebin'}{os.pathsep}{os.environ['PATH']}")
+    return marker
+
+
+def counting_ngspice(tmp_path: Path, monkeypatch) -> Path:
+    """An `ngspice` first on PATH that records each call and runs the real ngspice."""
+    real = shutil.which("ngspice")
+    calls = tmp_path / "ngspice_calls"
+    write_tool(tmp_path / "countbin", "ngspice", f'echo "$@" >> "{calls}"\nexec "{real}" "$@"\n')
+    monkeypatch.setenv("PATH", f"{tmp_path / 'countbin'}{os.pathsep}{os.environ['PATH']}")
+    return calls
+
+
+def batch_calls(calls: Path) -> int:
+    return sum(1 for ln in calls.read_text().splitlines() if ln.startswith("-b")) if calls.is_file() else 0
+
+
+def rc_job(tmp_path: Path, rqs: list[float], abort: set[int] = frozenset()) -> Job:
+    """One deck from ucharge's arc.sp template: one leakage point per Rq; the analyses in `abort` abort at 3 ns."""
+    cell = tmp_path / "rc_cell.spice"
+    if not cell.is_file():
+        cell.write_text(".subckt rccell vpwr q\nR1 vpwr q 1k\nCq q 0 1p\n.ends\n")
+    points, lines = [], []
+    for k, rq in enumerate(rqs):
+        name = f"l{k}"
+        pt = Point(name=name, kind="leakage", pin=None, edge=None, state={"Q": 1}, slew=0.0, loads={},
+                   pwl={}, t_ev=2e-9, ramp=0.0, tstop=TSTOP, tmax=TMAX, switching=[], vectors=VECTORS,
+                   tags={"rq": rq})
+        d = pt.as_dict()
+        d.update(outputs=["Q"], power_pins=["VPWR"], ground_pins=["VGND"])
+        points.append(d)
+        lines += [f"alter rq = {rq:g}", f"alter ven dc = {1 if k in abort else 0}",
+                  f"tran {TMAX:.4e} {TSTOP:.12e} 0 {TMAX:.4e}", f"write ./{name}.raw {' '.join(VECTORS)}"]
+    text = render(
+        "arc.sp", kind="leakage", title="rc test", setup="", netlist=f'.include "{cell}"', options="",
+        supplies="Vvpwr vpwr 0 1.8\nVvgnd vgnd 0 0",
+        inputs="Ven en 0 DC 0",
+        instance="X1 vpwr q rccell\nRq q vgnd 1meg\nRa a 0 1k\n"
+                 "B1 0 a I = v(en) * (time > 3e-9 ? (v(a) > 0.5 ? -1m : 1m) : 0)",
+        loads="", analyses="\n".join(lines),
+    )
+    ctx = {"vdd": VDD, "leak_avg": 4e-9, "leak_settle_frac": 0.01}
+    return Job(title="rc test", text=text, points=points, context=ctx, root=str(tmp_path / "runs"))
+
+
+def expect_w(rq: float) -> float:
+    return VDD * VDD / (R1 + rq)
+
+
+def check_values(results, rqs, failed=()):
+    assert [r["name"] for r in results] == [f"l{k}" for k in range(len(rqs))]
+    for k, (r, rq) in enumerate(zip(results, rqs)):
+        if k in failed:
+            assert "error" in r, r
+            assert "leakage_w" not in r and "current_a" not in r, r
+        else:
+            assert "error" not in r, r
+            assert r["leakage_w"] == pytest.approx(expect_w(rq), rel=1e-9, abs=0)
+
+
+RQS = [1e6, 2e6]
+
+
+@pytest.mark.ngspice
+def test_run_job_measures_then_serves_from_cache(tmp_path, monkeypatch):
+    job = rc_job(tmp_path, RQS)
+    r1 = run_job(job)
+    assert r1["cached"] is False
+    check_values(r1["results"], RQS)
+    folder = Path(r1["folder"])
+    assert folder.parent == tmp_path / "runs"
+    assert (folder / ".spiceinit").read_text() == SPICEINIT
+    assert "num_threads=1" in SPICEINIT
+    assert (folder / "deck.sp").read_text() == job.text
+    assert (folder / "done").read_text().split() == ["l0.raw", "l1.raw"]
+    assert not list(folder.glob("*.raw"))  # measured, then deleted
+    saved = json.loads((folder / "results.json").read_text())
+    assert saved["deck_hash"] == r1["hash"]
+    assert saved["measure_hash"] == ng.measure_code_hash()
+    # the second run starts no ngspice
+    marker = fake_failing_ngspice(tmp_path, monkeypatch)
+    r2 = run_job(job)
+    assert r2["cached"] is True
+    assert r2["results"] == r1["results"]
+    assert not marker.exists()
+
+
+@pytest.mark.ngspice
+def test_keep_raw_and_new_measurement_code_remeasure_without_ngspice(tmp_path, monkeypatch):
+    job = rc_job(tmp_path, RQS)
+    r1 = run_job(job, keep_raw=True)
+    folder = Path(r1["folder"])
+    assert sorted(p.name for p in folder.glob("*.raw")) == ["l0.raw", "l1.raw"]
+    marker = fake_failing_ngspice(tmp_path, monkeypatch)
+    monkeypatch.setattr(ng, "measure_code_hash", lambda: "0123456789abcdef")
+    r2 = run_job(job, keep_raw=True)
+    assert r2["cached"] is False  # measured again, from the kept raw files
+    check_values(r2["results"], RQS)
+    assert not marker.exists()
+    assert json.loads((folder / "results.json").read_text())["measure_hash"] == "0123456789abcdef"
+    r3 = run_job(job)
+    assert r3["cached"] is True
+    assert not marker.exists()
+
+
+@pytest.mark.ngspice
+def test_new_measurement_code_reruns_when_raw_files_are_gone(tmp_path, monkeypatch):
+    job = rc_job(tmp_path, RQS)
+    r1 = run_job(job)
+    assert not list(Path(r1["folder"]).glob("*.raw"))
+    calls = counting_ngspice(tmp_path, monkeypatch)
+    assert run_job(job)["cached"] is True
+    assert batch_calls(calls) == 0
+    monkeypatch.setattr(ng, "measure_code_hash", lambda: "fedcba9876543210")
+    r2 = run_job(job)
+    assert r2["cached"] is False
+    assert batch_calls(calls) == 1
+    check_values(r2["results"], RQS)
+
+
+@pytest.mark.ngspice
+def test_changed_deck_is_a_new_run(tmp_path):
+    r1 = run_job(rc_job(tmp_path, RQS))
+    r2 = run_job(rc_job(tmp_path, [1e6, 3e6]))
+    assert r2["cached"] is False and r2["hash"] != r1["hash"]
+    check_values(r2["results"], [1e6, 3e6])
+    # a change in an included file is a new run too
+    (tmp_path / "rc_cell.spice").write_text(".subckt rccell vpwr q\nR1 vpwr q 2k\nCq q 0 1p\n.ends\n")
+    r3 = run_job(rc_job(tmp_path, RQS))
+    assert r3["cached"] is False and r3["hash"] != r1["hash"]
+    assert r3["results"][0]["leakage_w"] == pytest.approx(VDD * VDD / (2e3 + 1e6), rel=1e-9, abs=0)
+
+
+@pytest.mark.ngspice
+def test_aborted_second_of_three_analyses_fails_that_point_only(tmp_path):
+    rqs = [1e6, 2e6, 3e6]
+    r = run_job(rc_job(tmp_path, rqs, abort={1}))
+    check_values(r["results"], rqs, failed={1})
+    assert "stop" in r["results"][1]["error"]  # the raw file's last time is short of the stop time
+
+
+@pytest.mark.ngspice
+def test_aborted_last_analysis_fails_that_point_only(tmp_path):
+    # the second (and last) analysis aborts: the first point keeps its value
+    r = run_job(rc_job(tmp_path, RQS, abort={1}))
+    check_values(r["results"], RQS, failed={1})
+
+
+@pytest.mark.ngspice
+def test_failed_result_is_not_taken_from_the_cache(tmp_path, monkeypatch):
+    rqs = [1e6, 2e6, 3e6]
+    job = rc_job(tmp_path, rqs, abort={1})
+    r1 = run_job(job)
+    check_values(r1["results"], rqs, failed={1})
+    calls = counting_ngspice(tmp_path, monkeypatch)
+    r2 = run_job(job)
+    assert r2["cached"] is False
+    assert batch_calls(calls) == 1  # run again
+    check_values(r2["results"], rqs, failed={1})
+
+
+@pytest.mark.ngspice
+def test_failed_ngspice_run_gives_no_value_and_runs_again(tmp_path, monkeypatch):
+    job = rc_job(tmp_path, RQS)
+    with monkeypatch.context() as m:
+        fake_failing_ngspice(tmp_path, m)
+        r1 = run_job(job)
+    assert r1["cached"] is False
+    assert all("error" in r and "leakage_w" not in r for r in r1["results"])
+    assert all("ngspice exited 1" in r["error"] for r in r1["results"])
+    r2 = run_job(job)
+    assert r2["cached"] is False
+    check_values(r2["results"], RQS)
+
+
+def test_write_runs_no_ngspice(tmp_path, monkeypatch):
+    """Design review B4: `ucharge write` rewrites the Liberty and the pulse table from results alone."""
+    res_dir = tmp_path / "build" / "results" / LIB
+    res_dir.mkdir(parents=True)
+    shutil.copy(CASES / f"{CELL}.json", res_dir / f"{CELL}.json")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(CASES / "signoff" / "sky130hd_plain.toml", tmp_path / "signoff" / "sky130hd_plain.toml")
+    marker = fake_failing_ngspice(tmp_path, monkeypatch, prime=False)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["write", "--netlist", "plain"]) == 0
+    assert not marker.exists()
+    lib = tmp_path / "build" / "liberty" / f"{LIB}.lib"
+    pulses = tmp_path / "build" / "pulses" / f"{LIB}.csv"
+    assert lib.is_file() and pulses.is_file()
+    assert not (tmp_path / "build" / "runs").exists()
+    # the Liberty holds the results' delays: Q's cell_rise and cell_fall against CLK, in ns
+    result = json.loads((res_dir / f"{CELL}.json").read_text())
+    parsed = parse_liberty(lib.read_text())
+    (cell,) = [c for c in parsed.get_groups("cell") if str(c.args[0]).strip('"') == CELL]
+    (pin_q,) = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "Q"]
+    timing = [t for t in pin_q.get_groups("timing") if str(t["related_pin"]).strip('"') == "CLK"]
+    assert timing
+    for arc in result["arcs"]:
+        kind = "cell_rise" if arc["edge"] == "rise" else "cell_fall"
+        tables = [g for t in timing for g in t.get_groups(kind)]
+        assert len(tables) == 1, kind
+        got = tables[0].get_array("values")
+        want = [[v / 1e-9 for v in row] for row in arc["delay_s"]]
+        assert got.shape == (len(want), len(want[0]))
+        for i, row in enumerate(want):
+            for j, v in enumerate(row):
+                assert got[i][j] == pytest.approx(v, rel=0, abs=1e-10)
+    # the same command again writes the same bytes (no dates, sorted groups)
+    first = lib.read_bytes()
+    assert cli.main(["write", "--netlist", "plain"]) == 0
+    assert lib.read_bytes() == first
+    assert not marker.exists()
+
+
+def test_write_without_results_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(CASES / "signoff" / "sky130hd_plain.toml", tmp_path / "signoff" / "sky130hd_plain.toml")
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["write", "--netlist", "plain"]) == 2
+    assert not (tmp_path / "build" / "liberty").exists()

@@ -1,0 +1,21 @@
+# ucharge's own review table
+
+Each finding of the design review of the plan (B1 to B6, O1, O2, L1) and of the second review of the plan (cases 1
+to 4, also in `doc/design_review.rst`), the test or run that covers it, and its state. "Open" means the part it
+guards is not built yet; its row stands on `signoff/pending`.
+
+| finding | what covers it | state |
+|---|---|---|
+| B1: CI cannot rebuild the whole library | CI builds a fixed sample (dfxtp_1, plain and extracted); `.ci/run` prints each stage's time; the release configuration and `make release` are not built | partly: the sample and stage times are in; `make release` and `make bench` stand on the pending list (`ucharge:release`, `ucharge:bench`) |
+| B2: constraint bisection and model loading | constraint searches are not built | open (`ucharge:constraints:*`) |
+| B3: doubled clock-inverter fault rebuilds all of dfrtp_4 | dfrtp_4 is not built | open (`ucharge:fault:clock_inverter_length`) |
+| B4: raw files past signoff's copy threshold; writers must not simulate | results cached per run folder by deck hash and measurement-code hash (`ngspice.py`); raw files deleted once measured unless `--keep-raw`; `tests/test_ngspice.py` runs `ucharge write` with an `ngspice` on PATH that fails if called, and checks that a cached deck starts no ngspice and that a change of measurement code re-measures | covered by tests |
+| B5: refinement in the build; gate time-outs | the build reads index values from `cells/CELL.toml` and never refines; each gate is its own `[[bench]]` with `minutes` (energy 3, hidden 6, pulses 3, kit power 1), split by table group; gate times are in the closing note of each issue | covered for dfxtp_1; `ucharge refine` is not built (the kit's index passed every gate at unseen points) |
+| B6: hidden-power tables explode | every hidden state is run once at the middle slew and merged within 0.5 fJ (`characterize.merge_hidden`); the hidden gate checks every state by itself (`gates/hidden.py`); the merged count is in `reports/dfxtp_1.md`; `tests/test_characterize.py` tests the merge with unequal energies in both orders | covered |
+| O1: Yosys `clockgate` absorbs the enable flop | use case 2 is not built | open (`ucharge:usecase2:mapping`) |
+| O2: Yosys `write_spice` port order | use case 2 is not built | open (`ucharge:usecase2:paths`) |
+| L1: an aborted analysis inside `.control` does not end the deck | `raw.check_raw` checks stop time, vectors and rows of every raw file before measurement; `tests/test_raw.py` runs a real deck whose second transient aborts (timestep too small) and fails that point only; `tests/test_ngspice.py` does the same through `run_job` | covered by tests |
+| second review, case 1: runt clock pulse accepted by constraint searches | rule written into the pending row of the constraint searches: a point also fails when an output that should hold moves by more than 10 % of VDD at any time; the hidden-power measurement already fails an event whose held output moves by more than 10 % of VDD (`measure.HOLD_FRAC`, tested in `tests/test_measure.py`) | open for constraints (not built) |
+| second review, case 2: differential triangle squeezed into the input ramp | `pulse.fit_triangle` fits Tp and Te to the measured supply current over the whole input-event window; `tests/test_pulse.py` feeds a current spread over 200 ps behind a 17 ps ramp and gets Te near 200 ps; on dfxtp_1 (plain) the differential Te of CLK->Q is 0.14 ns after a 17 ps ramp | fixed |
+| second review, case 3: output power arcs with side states | dfxtp_1 has one state per output edge (Q rises only from D&!Q, falls only from !D&Q), so its output arcs have no side state; the rule (one `internal_power` with `when` per side state where energies differ, and the energy gate running every listed state) stands in the pending rows of dlclkp_2 and dfrtp_4; `gates/energy.py` already runs every state of each output arc that the cell description gives | open for dlclkp_2 and dfrtp_4 (not built) |
+| second review, case 4: charging check passes by construction | `gates/pulses.py` takes the slope of the whole integrated charge of output-rise events against load, at the fastest slew, in its own ngspice runs, before any split; `tests/test_measure.py` makes a window that misses charge and shows the slope moving off VDD | fixed |
