@@ -114,8 +114,8 @@ def cmd_report(args) -> int:
         raise UchargeError(f"{src}: not a pulse table")
     res = json.loads((paths("plain", args.corner)["results"] / f"{cells[0]}.json").read_text())
     sl, ld = res["index"]["slew_ns"], res["index"]["load_pf"]
-    keep_s = {f"{sl[i]:.6f}" for i in (0, len(sl) // 2, len(sl) - 1)}
-    keep_c = {f"{ld[j]:.6f}" for j in (0, len(ld) // 2, len(ld) - 1)}
+    keep_s = {f"{sl[i]:.9g}" for i in (0, len(sl) // 2, len(sl) - 1)}
+    keep_c = {f"{ld[j]:.9g}" for j in (0, len(ld) // 2, len(ld) - 1)}
     rows = [r for r in body[1:] if (f := r.split(","))[0] == cells[0] and f[2] != "" and f[3] == "rise"
             and f[5] in keep_s and f[6] in keep_c]
     out = Path("reports") / f"pulses_{cells[0].split('__')[-1]}_sample.csv"

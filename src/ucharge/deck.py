@@ -26,7 +26,7 @@ from . import UchargeError
 T_FIRST = 0.2e-9
 GAP = 1.2e-9
 GAP_LOADED_PER_F = 30e-9 / 1e-12  # extra seconds per farad after a change that may switch a loaded output
-SETTLE_AFTER = 4.0e-9
+SETTLE_AFTER = 6.0e-9  # hidden events on the extracted netlist settled up to 3.2 ns after the input crossed; 4 ns left one unseen point unsettled
 SETTLE_PER_F = 40e-9 / 1e-12
 TMAX_EVENT = 2e-12
 BASELINE = 0.5e-9  # the quiet stretch before the event whose mean current is the leakage baseline

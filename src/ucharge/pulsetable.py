@@ -22,6 +22,11 @@ def _f(x: float) -> str:
     return "0.000000" if s == "-0.000000" else s
 
 
+def _ix(x: float) -> str:
+    """Index values as the cell description gives them (up to 9 significant digits)."""
+    return f"{x:.9g}"
+
+
 def rows_of(res: dict) -> list[list[str]]:
     rows = []
     slews = res["index"]["slew_ns"]
@@ -34,7 +39,7 @@ def rows_of(res: dict) -> list[list[str]]:
                     if p is None:
                         continue
                     rows.append([
-                        res["cell"], a["output"], a["related_pin"], a["edge"], a["when"], _f(s), _f(c), comp,
+                        res["cell"], a["output"], a["related_pin"], a["edge"], a["when"], _ix(s), _ix(c), comp,
                         _f(p["ts"] * 1e9), _f(p["tp"] * 1e9), _f(p["te"] * 1e9), _f(p["tcut"] * 1e9),
                         _f(p["dq"] * 1e15), _f(a["delay_s"][i][j] * 1e9), _f(a["slew_s"][i][j] * 1e9),
                     ])
@@ -46,7 +51,7 @@ def rows_of(res: dict) -> list[list[str]]:
                 if p is None:
                     continue
                 rows.append([
-                    res["cell"], g["pin"], "", g["edge"], g["when"], _f(s), _f(hold), comp,
+                    res["cell"], g["pin"], "", g["edge"], g["when"], _ix(s), _ix(hold), comp,
                     _f(p["ts"] * 1e9), _f(p["tp"] * 1e9), _f(p["te"] * 1e9), _f(p["tcut"] * 1e9),
                     _f(p["dq"] * 1e15), "", "",
                 ])
@@ -72,10 +77,19 @@ def write_pulses(results: list[dict], path: Path, command: str) -> Path:
 
 
 def read_pulses(path: Path) -> list[dict]:
-    """Rows of a pulse table as dicts of floats (times in s, charge in C); a garbled header or row raises."""
+    """Rows of a pulse table as dicts, numbers as floats in the table's units (ns, pF, fC); a missing file, a garbled
+    header or row, or a value that is not a finite number raises. Row numbers in messages are the file's lines."""
+    import math
+
     from . import UchargeError
 
-    lines = [ln for ln in Path(path).read_text().splitlines() if not ln.startswith("#")]
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise UchargeError(f"{path}: cannot read the pulse table ({e})") from None
+    numbered = [(n, ln) for n, ln in enumerate(text.splitlines(), 1) if not ln.startswith("#")]
+    lines = [ln for _, ln in numbered]
+    lineno = [n for n, _ in numbered]
     rd = csv.reader(lines)
     try:
         head = next(rd)
@@ -84,14 +98,17 @@ def read_pulses(path: Path) -> list[dict]:
     if head != COLUMNS:
         raise UchargeError(f"{path}: columns {head}, expected {COLUMNS}")
     out = []
-    for n, r in enumerate(rd, 2):
+    for k, r in enumerate(rd, 1):
+        n = lineno[k]
         if len(r) != len(COLUMNS):
-            raise UchargeError(f"{path}: row {n} has {len(r)} fields")
+            raise UchargeError(f"{path}: line {n} has {len(r)} fields")
         d = dict(zip(COLUMNS, r))
         try:
             for k in ("index_1_ns", "index_2_pf", "ts_ns", "tp_ns", "te_ns", "tcut_ns", "dq_fc"):
                 d[k] = float(d[k])
+                if not math.isfinite(d[k]):
+                    raise ValueError(k)
         except ValueError:
-            raise UchargeError(f"{path}: row {n} has a field that is not a number") from None
+            raise UchargeError(f"{path}: line {n} has a field that is not a finite number") from None
         out.append(d)
     return out

@@ -53,8 +53,13 @@ def gate_setup(cell_name: str) -> tuple[Setup, Cell, list[str], str]:
 
 
 def midpoints(axis: list[float]) -> list[float]:
-    """Geometric midpoint of each interval of an index axis."""
-    return [math.sqrt(a * b) for a, b in zip(axis, axis[1:])]
+    """Geometric midpoint of each interval of an index axis; an axis of fewer than two values, or one that is not
+    positive, finite and strictly increasing, raises."""
+    a = [float(x) for x in axis]
+    if (len(a) < 2 or not all(math.isfinite(x) and x > 0 for x in a)
+            or any(y <= x for x, y in zip(a, a[1:]))):
+        raise UchargeError(f"index axis {list(axis)}: expected two or more positive values that increase")
+    return [math.sqrt(x * y) for x, y in zip(a, a[1:])]
 
 
 def unseen_2d(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
@@ -88,6 +93,8 @@ def table_at(power: dict, table: dict, slew_s: float, load_f: float | None, wher
     if len(order) == 1:
         v = lookup1(table["index_1"], table["values"], s)
     else:
+        if load_f is None:
+            raise UchargeError(f"{where}: a 2-D table needs a load")
         c = load_f / power["cap_scale_f"]
         x, y = (s, c) if order == ("slew", "load") else (c, s)
         v = lookup2(table["index_1"], table["index_2"], table["values"], x, y)
@@ -133,6 +140,22 @@ def states_of(when: str, variables: list[str]) -> list[dict]:
         if ex(v):
             out.append(v)
     return out
+
+
+def worst(figures, what: str) -> tuple[str, float]:
+    """The greatest of (key, value) figures, with its key. Among equal values the least key wins, so the answer does
+    not depend on the order the figures come in. No figure, or a value that is not finite, raises: with Python's
+    max a NaN is dropped or kept depending on where it stands (max(0.0, nan) is 0.0, max(nan, 0.0) is nan)."""
+    best = None
+    for key, value in figures:
+        v = float(value)
+        if not math.isfinite(v):
+            raise UchargeError(f"{what}: the figure of {key} is {value}; expected a finite number")
+        if best is None or v > best[1] or (v == best[1] and key < best[0]):
+            best = (key, v)
+    if best is None:
+        raise UchargeError(f"{what}: no figure to take the worst of")
+    return best
 
 
 def emit(name: str, value: float) -> None:

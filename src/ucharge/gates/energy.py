@@ -10,9 +10,14 @@ import sys
 from ..characterize import _job, plan_event
 from ..libread import read_cell_power
 from ..ngspice import cores, run_jobs
-from .common import e_lib, emit, gate_setup, parser, run_main, unseen_2d
+from .common import e_lib, emit, gate_setup, parser, run_main, unseen_2d, worst
 
 REL, ABS_J = 0.05, 1e-15
+
+
+def energy_ratio(e_lib_j: float, e_sim_j: float) -> float:
+    """|E_lib - E_sim| / max(5 % of |E_sim|, 1 fJ): at most 1 when the error is within the gate's bound."""
+    return abs(e_lib_j - e_sim_j) / max(REL * abs(e_sim_j), ABS_J)
 
 
 def main() -> None:
@@ -34,7 +39,7 @@ def main() -> None:
             jobs.append(job)
             meta.append((ev, {p.name: p for p in pts}))
     out = run_jobs(jobs, args.jobs or cores())
-    worst, n = 0.0, 0
+    ratios = []
     for (ev, pts), r in zip(meta, out):
         for res in r["results"]:
             if res.get("reference"):
@@ -44,15 +49,14 @@ def main() -> None:
             p = pts[res["name"]]
             e_sim = res["energy"]
             e_l = e_lib(power, ev.pin, ev.edge, ev.values, p.slew, p.loads, ev.switching, st.vdd)
-            ratio = abs(e_l - e_sim) / max(REL * abs(e_sim), ABS_J)
-            n += 1
+            ratio = energy_ratio(e_l, e_sim)
             print(f"  {ev.key} slew {p.slew * 1e12:.1f} ps loads {p.loads}: ngspice {e_sim * 1e15:.3f} fJ, "
                   f"Liberty {e_l * 1e15:.3f} fJ, ratio {ratio:.3f}", file=sys.stderr)
-            worst = max(worst, ratio)
-    if n == 0:
+            ratios.append((f"{ev.key} {res['name']}", ratio))
+    if not ratios:
         raise SystemExit("gate failed: no switching event was checked")
-    emit("points", n)
-    emit("worst_ratio", worst)
+    emit("points", len(ratios))
+    emit("worst_ratio", worst(ratios, "energy gate ratio")[1])
 
 
 if __name__ == "__main__":

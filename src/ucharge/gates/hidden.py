@@ -11,7 +11,18 @@ import sys
 from ..characterize import _job, plan_event
 from ..libread import read_cell_power
 from ..ngspice import cores, run_jobs
-from .common import e_lib, emit, gate_setup, midpoints, parser, run_main
+from .common import e_lib, emit, gate_setup, midpoints, parser, run_main, worst
+
+
+def hidden_worst(errors) -> tuple[dict[str, float], tuple[str, float]]:
+    """From (state key, point name, |error| in J) triples: the worst error of each state over its points, and the
+    worst point over all states with its error. Ties go to the least key or name, whatever the order of the triples."""
+    errors = list(errors)
+    by_state: dict[str, list] = {}
+    for key, name, err in errors:
+        by_state.setdefault(key, []).append((name, err))
+    per_state = {k: worst(v, f"hidden error of {k}")[1] for k, v in by_state.items()}
+    return per_state, worst([(name, err) for _, name, err in errors], "hidden error")
 
 
 def main() -> None:
@@ -34,8 +45,7 @@ def main() -> None:
         jobs.append(job)
         meta.append((evmap, {p.name: p for p in pts}))
     out = run_jobs(jobs, args.jobs or cores())
-    worst, n, states = 0.0, 0, set()
-    per_state: dict = {}
+    errors = []
     for (evmap, pts), r in zip(meta, out):
         for res in r["results"]:
             if res.get("reference"):
@@ -44,18 +54,15 @@ def main() -> None:
                 raise SystemExit(f"gate failed: point {res['name']}: {res['error']}")
             ev, p = evmap[res["name"]], pts[res["name"]]
             e_l = e_lib(power, ev.pin, ev.edge, ev.values, p.slew, p.loads, ev.switching, st.vdd)
-            err = abs(e_l - res["energy"])
-            per_state[ev.key] = max(per_state.get(ev.key, 0.0), err)
-            states.add(ev.key)
-            n += 1
-            worst = max(worst, err)
+            errors.append((ev.key, res["name"], abs(e_l - res["energy"])))
+    if not errors:
+        raise SystemExit("gate failed: no hidden event was checked")
+    per_state, (_, worst_err) = hidden_worst(errors)
     for k in sorted(per_state):
         print(f"  {k}: worst error {per_state[k] * 1e15:.3f} fJ over {len(slews)} slews", file=sys.stderr)
-    if n == 0:
-        raise SystemExit("gate failed: no hidden event was checked")
-    emit("states", len(states))
-    emit("points", n)
-    emit("worst_error_fj", worst * 1e15)
+    emit("states", len(per_state))
+    emit("points", len(errors))
+    emit("worst_error_fj", worst_err * 1e15)
 
 
 if __name__ == "__main__":

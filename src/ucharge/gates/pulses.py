@@ -21,7 +21,7 @@ from ..libread import read_cell_power
 from ..ngspice import cores, run_jobs
 from ..pulse import charging_slope
 from ..pulsetable import read_pulses
-from .common import e_lib, emit, gate_setup, parser, run_main, states_of
+from .common import e_lib, emit, gate_setup, parser, run_main, states_of, worst
 
 
 def slope_error_pct(loads, charges, vdd: float) -> float:
@@ -30,10 +30,18 @@ def slope_error_pct(loads, charges, vdd: float) -> float:
     return abs(slope - vdd) / vdd * 100
 
 
+def worst_slope_error(arcs, vdd: float) -> tuple[str, float]:
+    """From (arc label, loads in F, measured charges in C) of each output-rise arc: the arc whose slope of charge
+    against load is farthest from VDD, and that distance in %. Ties go to the least label; no arc raises."""
+    if not arcs:
+        raise UchargeError("charge slope: no output-rise arc to check")
+    return worst([(label, slope_error_pct(loads, q, vdd)) for label, loads, q in arcs], "charge slope error")
+
+
 def charge_slope(st, cell, ports, runs, jobs_n) -> float:
     s0 = cell.index["slew_ns"][0] * 1e-9
     loads = [c * 1e-12 for c in cell.index["load_pf"]]
-    worst, n = 0.0, 0
+    arcs = []
     for (o, rel, oedge), evs in sorted(cell.output_arcs().items()):
         if oedge != "rise":
             continue
@@ -52,23 +60,24 @@ def charge_slope(st, cell, ports, runs, jobs_n) -> float:
                 raise UchargeError(f"{ev.key}: {bad[0]['name']}: {bad[0]['error']}")
             q = [rows[f"c{j}"]["charge"] for j in range(len(loads))]
             slope, _ = charging_slope(loads, q)
-            err = slope_error_pct(loads, q, st.vdd)
             print(f"  {rel}->{o} rise {ev.key}: slope of charge against load {slope:.5f} V (VDD {st.vdd} V)",
                   file=sys.stderr)
-            worst, n = max(worst, err), n + 1
-    if n == 0:
+            arcs.append((f"{rel}->{o} rise {ev.key}", loads, q))
+    if not arcs:
         raise UchargeError(f"{cell.name} has no output-rise arc to check")
-    return worst
+    return worst_slope_error(arcs, st.vdd)[1]
 
 
-def dq_energy(cell, power, pulses_path, vdd) -> tuple[float, int]:
+def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
+    """For every event row set of the pulse table (one event at one grid point): a label and the relative error in %
+    of VDD x the sum of its components' dQ against what a power tool adds from the Liberty `power` for that event."""
     rows = [r for r in read_pulses(pulses_path) if r["cell"] == cell.name]
     if not rows:
         raise UchargeError(f"{pulses_path}: no rows of {cell.name}")
     sets = defaultdict(float)
     for r in rows:
         sets[(r["pin"], r["related_pin"], r["edge"], r["when"], r["index_1_ns"], r["index_2_pf"])] += r["dq_fc"] * 1e-15
-    worst = 0.0
+    errors = []
     for (pin, rel, edge, when, s_ns, c_pf), dq in sorted(sets.items()):
         if rel:  # output arc: pin is the output, edge its edge, when the state before the event
             mover = rel
@@ -95,8 +104,14 @@ def dq_energy(cell, power, pulses_path, vdd) -> tuple[float, int]:
         if e_l == 0:
             raise UchargeError(f"Liberty energy of {ev.key} is zero; no relative error")
         err = abs(vdd * dq - e_l) / abs(e_l) * 100
-        worst = max(worst, err)
-    return worst, len(sets)
+        errors.append((f"{pin} {rel or '-'} {edge} when {when} at {s_ns} ns {c_pf} pF", err))
+    return errors
+
+
+def dq_energy(cell, power, pulses_path, vdd) -> tuple[float, int]:
+    """The worst relative error in % of :func:`dq_errors` and the number of event row sets."""
+    errors = dq_errors(cell, power, pulses_path, vdd)
+    return worst(errors, f"{pulses_path}: dq against energy")[1], len(errors)
 
 
 def main() -> None:
