@@ -354,7 +354,7 @@ def test_dq_written_in_pc_while_labelled_fc_fails(dff, built_power, tmp_path):
 
 def test_dq_energy_output_row_with_edge_swapped_raises(dff, built_power, tmp_path):
     head, rows = _cut_lines()
-    k = next(i for i, r in enumerate(rows) if ",Q,CLK,rise,D&!Q,0.122474,0.009002,charging," in r)
+    k = next(i for i, r in enumerate(rows) if ",Q,CLK,rise,D&!Q,0.122474,0.00900162,charging," in r)
     rows[k] = _edit(rows[k], 3, lambda e: "fall")
     with pytest.raises(UchargeError, match="no single event of CLK makes Q fall when D&!Q"):
         pulses.dq_energy(dff, built_power, _write(tmp_path, head, rows), VDD)
@@ -373,7 +373,7 @@ def test_dq_energy_worst_does_not_depend_on_row_order(dff, built_power, tmp_path
     """Two sets damaged unequally (+2 % and -3 % on every component): the worst is the 3 % one, rows in either order."""
     head, rows = _cut_lines()
     up = ",Q,CLK,rise,D&!Q,0.010000,0.000500,"
-    down = ",Q,CLK,fall,!D&Q,1.500000,0.162058,"
+    down = ",Q,CLK,fall,!D&Q,1.5,0.162058,"
     damaged = [_edit(r, DQ, lambda x: repr(float(x) * 1.02)) if up in r
                else _edit(r, DQ, lambda x: repr(float(x) * 0.97)) if down in r else r for r in rows]
     fwd = pulses.dq_energy(dff, built_power, _write(tmp_path, head, damaged, "fwd.csv"), VDD)
