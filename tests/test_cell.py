@@ -215,7 +215,8 @@ def test_dfxtp_1_leakage_states(dff):
     keys = {tuple(sorted(s.items())) for s in states}
     assert len(keys) == 8
     for s in states:
-        assert set(s) == {"CLK", "D", "Q"}
+        assert set(s) == {"CLK", "D", "Q", "__stored__"}
+        assert s["__stored__"] == s["Q"]
 
 
 def test_dfxtp_1_logic(dff):
@@ -317,7 +318,7 @@ def test_missing_ff_key_fails(tmp_path, dff_text, key):
 def test_missing_ff_group_fails(tmp_path, dff_text):
     text = dff_text.replace("[ff]\n", "[ffx]\n")
     p = write_copy(tmp_path, text)
-    with pytest.raises(UchargeError, match=r"needs an \[ff\] group"):
+    with pytest.raises(UchargeError, match=r"needs a \[ff\] group"):
         load_cell(p)
 
 
@@ -366,8 +367,8 @@ def test_missing_top_key_fails(tmp_path, dff_text, key):
 
 
 def test_unknown_kind_fails(tmp_path, dff_text):
-    p = write_copy(tmp_path, dff_text.replace("[ff]\n", "[latch]\n"), 'kind = "ff"', 'kind = "latch"')
-    with pytest.raises(UchargeError, match="kind 'latch' is not built yet") as e:
+    p = write_copy(tmp_path, dff_text.replace("[ff]\n", "[nokind]\n"), 'kind = "ff"', 'kind = "nokind"')
+    with pytest.raises(UchargeError, match="kind 'nokind' is not built yet") as e:
         load_cell(p)
     assert str(p) in str(e.value)
 

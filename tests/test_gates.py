@@ -283,7 +283,7 @@ def test_e_lib_output_event_also_adds_a_holding_input_group(kit_header, tmp_path
 
 def test_e_lib_missing_related_arc_raises(kit_header, tmp_path):
     p = write_lib(tmp_path, kit_header, _cell())
-    with pytest.raises(UchargeError, match="no internal_power of Q related to D"):
+    with pytest.raises(UchargeError, match="Q has no rise_power related to D whose when holds"):
         common.e_lib(p, "D", "rise", {"CLK": 1, "D": 0, "Q": 0}, S_EV, {"Q": C_EV}, (("Q", "rise"),), VDD)
 
 

@@ -165,6 +165,8 @@ class Event:
     edge: str  # 'rise' | 'fall'
     state: tuple[tuple[str, int], ...]  # before the edge, inputs and outputs, in the cell's variable order
     switching: tuple[tuple[str, str], ...]  # (output, 'rise'|'fall') for each output that switches
+    stored: int = 0  # the stored value before the edge
+    stored_after: int = 0  # and after it
 
     @property
     def values(self) -> dict[str, int]:
@@ -184,6 +186,11 @@ class Event:
         v = self.values
         st = "".join(f"{p}{v[p]}" for p, _ in self.state if p != self.pin)
         return f"{self.pin}_{self.edge}_{st}"
+
+    @property
+    def full_state(self) -> dict[str, int]:
+        """The state before the edge with the stored value, as the stimulus needs it."""
+        return {**self.values, "__stored__": self.stored}
 
 
 @dataclass
@@ -228,25 +235,43 @@ class Cell:
         return [p for p, k in self.supplies.items() if k in ("primary_ground", "pwell")]
 
     # -- logic -----------------------------------------------------------------------------------------------
-    def outputs_of(self, stored: int) -> dict[str, int]:
+    def outputs_of(self, stored: int, inputs: dict[str, int] | None = None) -> dict[str, int]:
         names = self.storage["names"]
-        vals = {names[0]: stored, names[1]: 1 - stored}
+        vals = dict(inputs or {})
+        vals.update({names[0]: stored, names[1]: 1 - stored})
         return {o: Expr(self.pins[o]["function"])(vals) for o in self.outputs}
 
     def next_stored(self, before: dict[str, int], after: dict[str, int], stored: int) -> int:
         """Stored value after the inputs move from `before` to `after` (one pin moves at a time)."""
-        if self.kind != "ff":
-            raise UchargeError(f"{self.path}: kind {self.kind!r} has no logic here yet")
-        clk = Expr(self.storage["clocked_on"])
-        if clk(before) == 0 and clk(after) == 1:
-            return Expr(self.storage["next_state"])(before)
-        return stored
+        if self.kind == "ff":
+            clk = Expr(self.storage["clocked_on"])
+            if clk(before) == 0 and clk(after) == 1:
+                return Expr(self.storage["next_state"])(before)
+            return stored
+        if self.kind == "latch":
+            if Expr(self.storage["enable"])(after):
+                return Expr(self.storage["data_in"])(after)
+            if Expr(self.storage["enable"])(before):  # closing: keeps what it followed
+                return Expr(self.storage["data_in"])(before)
+            return stored
+        raise UchargeError(f"{self.path}: kind {self.kind!r} has no logic")
 
-    def stored_of(self, outputs: dict[str, int]) -> int:
-        for s in (0, 1):
-            if all(self.outputs_of(s)[o] == outputs[o] for o in self.outputs):
-                return s
-        raise UchargeError(f"{self.name}: no stored value gives outputs {outputs}")
+    def legal(self, inputs: dict[str, int], stored: int) -> bool:
+        """A steady state: a transparent latch holds its data."""
+        if self.kind == "latch" and Expr(self.storage["enable"])(inputs):
+            return stored == Expr(self.storage["data_in"])(inputs)
+        return True
+
+    def stored_of(self, outputs: dict[str, int], inputs: dict[str, int] | None = None) -> int:
+        """The stored value of a state given by its outputs (and inputs, where outputs depend on them). A state whose
+        outputs do not decide it (a clock gate with its clock low) takes the value a steady state allows."""
+        fits = [s for s in (0, 1) if all(self.outputs_of(s, inputs)[o] == outputs[o] for o in self.outputs)
+                and (inputs is None or self.legal(inputs, s))]
+        if len(fits) == 1:
+            return fits[0]
+        if not fits:
+            raise UchargeError(f"{self.name}: no stored value gives outputs {outputs} with inputs {inputs}")
+        raise UchargeError(f"{self.name}: outputs {outputs} with inputs {inputs} do not decide the stored value")
 
     def events(self) -> list[Event]:
         """Every edge of every input in every state of the other inputs and the stored value."""
@@ -258,16 +283,18 @@ class Cell:
                     before = dict(zip(others, combo[:-1]))
                     before[pin] = 0 if edge == "rise" else 1
                     stored = combo[-1]
+                    if not self.legal(before, stored):
+                        continue
                     after = dict(before)
                     after[pin] = 1 - before[pin]
                     new = self.next_stored(before, after, stored)
-                    o_before, o_after = self.outputs_of(stored), self.outputs_of(new)
+                    o_before, o_after = self.outputs_of(stored, before), self.outputs_of(new, after)
                     switching = tuple(
                         (o, "rise" if o_after[o] else "fall") for o in self.outputs if o_after[o] != o_before[o]
                     )
                     state = {**before, **o_before}
                     out.append(
-                        Event(pin, edge, tuple((v, state[v]) for v in self.variables), switching)
+                        Event(pin, edge, tuple((v, state[v]) for v in self.variables), switching, stored, new)
                     )
         return out
 
@@ -287,42 +314,96 @@ class Cell:
         out = []
         for combo in itertools.product((0, 1), repeat=len(self.inputs) + 1):
             v = dict(zip(self.inputs, combo[:-1]))
-            v.update(self.outputs_of(combo[-1]))
+            if not self.legal(v, combo[-1]):
+                continue
+            v.update(self.outputs_of(combo[-1], v))
+            v["__stored__"] = combo[-1]
             out.append(v)
         return out
 
     # -- stimulus --------------------------------------------------------------------------------------------
     def preamble(self, target: dict[str, int]) -> tuple[dict[str, int], list[tuple[str, int]]]:
-        """Initial input values and the ordered input changes that bring the cell into `target`
-        (inputs and outputs), from any power-up state. Each change is applied one step apart."""
-        if self.kind != "ff":
-            raise UchargeError(f"{self.path}: kind {self.kind!r} has no stimulus here yet")
-        clk_pin = self.storage["clocked_on"]
-        if clk_pin not in self.inputs:
-            raise UchargeError(f"{self.path}: clocked_on must name one input pin, found {clk_pin!r}")
-        q = self.stored_of({o: target[o] for o in self.outputs})
-        data = [p for p in self.inputs if p != clk_pin]
-        nxt = Expr(self.storage["next_state"])
-        # data values that store q, closest to the target's
-        cands = []
-        for combo in itertools.product((0, 1), repeat=len(data)):
-            v = dict(zip(data, combo))
-            v[clk_pin] = 0
-            if nxt(v) == q:
-                cands.append((sum(v[p] != target[p] for p in data), combo, v))
-        if not cands:
-            raise UchargeError(f"{self.name}: no data inputs store {q}")
-        init = min(cands)[2]
-        steps = [(clk_pin, 1), (clk_pin, 0)]
-        if target[clk_pin]:
-            steps.append((clk_pin, 1))
-        cur = dict(init)
-        cur[clk_pin] = target[clk_pin]
+        """Initial input values and the ordered input changes that bring the cell into `target` (inputs, and the
+        stored value under '__stored__' or else through the outputs), from any power-up state. Each change is
+        applied one step apart."""
+        inputs = {p: target[p] for p in self.inputs}
+        if "__stored__" in target:
+            q = target["__stored__"]
+        else:
+            q = self.stored_of({o: target[o] for o in self.outputs}, inputs)
+        if not self.legal(inputs, q):
+            raise UchargeError(f"{self.name}: state {target} is not a steady state")
+        if self.kind == "ff":
+            clk_pin = self.storage["clocked_on"]
+            if clk_pin not in self.inputs:
+                raise UchargeError(f"{self.path}: clocked_on must name one input pin, found {clk_pin!r}")
+            data = [p for p in self.inputs if p != clk_pin]
+            nxt = Expr(self.storage["next_state"])
+            cands = []
+            for combo in itertools.product((0, 1), repeat=len(data)):
+                v = dict(zip(data, combo))
+                v[clk_pin] = 0
+                if nxt(v) == q:
+                    cands.append((sum(v[p] != target[p] for p in data), combo, v))
+            if not cands:
+                raise UchargeError(f"{self.name}: no data inputs store {q}")
+            init = min(cands)[2]
+            steps = [(clk_pin, 1), (clk_pin, 0)]
+            if target[clk_pin]:
+                steps.append((clk_pin, 1))
+            cur = dict(init)
+            cur[clk_pin] = target[clk_pin]
+        elif self.kind == "latch":
+            en = Expr(self.storage["enable"])
+            (clk_pin,) = sorted(en.names())
+            data = [p for p in self.inputs if p != clk_pin]
+            dat = Expr(self.storage["data_in"])
+            open_v = next(v for v in (0, 1) if en({clk_pin: v}))
+            cands = []
+            for combo in itertools.product((0, 1), repeat=len(data)):
+                v = dict(zip(data, combo))
+                v[clk_pin] = open_v
+                if dat(v) == q:
+                    cands.append((sum(v[p] != target[p] for p in data), combo, v))
+            if not cands:
+                raise UchargeError(f"{self.name}: no data inputs store {q}")
+            init = min(cands)[2]
+            # a pulse that closes and opens the latch, then closed again where the target has it closed
+            steps = [(clk_pin, 1 - open_v), (clk_pin, open_v)]
+            if target[clk_pin] != open_v:
+                steps.append((clk_pin, 1 - open_v))
+            cur = dict(init)
+            cur[clk_pin] = target[clk_pin]
+        else:
+            raise UchargeError(f"{self.path}: kind {self.kind!r} has no stimulus")
         for p in data:
             if cur[p] != target[p]:
                 steps.append((p, target[p]))
                 cur[p] = target[p]
         return init, steps
+
+    def step_moves_output(self, init: dict[str, int], steps: list[tuple[str, int]]) -> list[bool]:
+        """For each preamble step, whether an output may switch at it (the power-up stored value is unknown for a
+        flip-flop until its first clock edge, known for a transparent latch)."""
+        cur = dict(init)
+        stored = None
+        if self.kind == "latch" and Expr(self.storage["enable"])(cur):
+            stored = Expr(self.storage["data_in"])(cur)
+        out = []
+        for p, v in steps:
+            after = dict(cur)
+            after[p] = v
+            if stored is None:
+                new0, new1 = self.next_stored(cur, after, 0), self.next_stored(cur, after, 1)
+                moves = True
+                stored = new0 if new0 == new1 else None
+            else:
+                new = self.next_stored(cur, after, stored)
+                moves = self.outputs_of(stored, cur) != self.outputs_of(new, after)
+                stored = new
+            out.append(moves)
+            cur = after
+        return out
 
 
 def _load_toml(path: Path) -> dict:
@@ -351,14 +432,16 @@ def load_cell(name_or_path: str | Path, kit_ports: list[str] | None = None) -> C
             raise UchargeError(f"cell description {p}: missing '{key}'")
     kind = d["kind"]
     storage = d.get(kind)
-    if kind == "ff":
-        if not isinstance(storage, dict):
-            raise UchargeError(f"cell description {p}: kind 'ff' needs an [ff] group")
-        for key in ("names", "clocked_on", "next_state"):
-            if key not in storage:
-                raise UchargeError(f"cell description {p}: [ff] is missing '{key}'")
-    else:
-        raise UchargeError(f"cell description {p}: kind {kind!r} is not built yet (only 'ff')")
+    need = {"ff": ("names", "clocked_on", "next_state"), "latch": ("names", "enable", "data_in")}
+    if kind not in need:
+        raise UchargeError(f"cell description {p}: kind {kind!r} is not built yet (only 'ff' and 'latch')")
+    if not isinstance(storage, dict):
+        raise UchargeError(f"cell description {p}: kind '{kind}' needs a [{kind}] group")
+    for key in need[kind]:
+        if key not in storage:
+            raise UchargeError(f"cell description {p}: [{kind}] is missing '{key}'")
+    if kind == "latch" and len(Expr(storage["enable"]).names()) != 1:
+        raise UchargeError(f"cell description {p}: [latch] enable must name one pin")
     for pin, pd in d["pins"].items():
         if pd.get("direction") not in ("input", "output"):
             raise UchargeError(f"cell description {p}: pin {pin} needs direction input or output")

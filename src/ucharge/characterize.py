@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import UchargeError
-from .cell import Cell, Event, load_cell, when_or
+from .cell import Cell, Event, load_cell, when_of, when_or
 from .deck import (
     BASELINE, TMAX_EVENT, Point, deck_text, event_vectors, setup_lines, stimulus,
 )
@@ -88,11 +88,11 @@ class _HeaderTime:
 def plan_event(cell: Cell, st: Setup, ev: Event, slew: float, loads: dict, name: str, tags: dict) -> Point:
     hdr = _HeaderTime(st.header, st.time_scale)
     fast = cell.index["slew_ns"][0] * 1e-9
-    pwl, t_ev, ramp, tstop = stimulus(cell, hdr, st.vdd, ev.values, (ev.pin, ev.edge), slew, loads, fast)
+    pwl, t_ev, ramp, tstop = stimulus(cell, hdr, st.vdd, ev.full_state, (ev.pin, ev.edge), slew, loads, fast)
     return Point(
         name=name, kind="event", pin=ev.pin, edge=ev.edge, state=ev.values, slew=slew, loads=loads, pwl=pwl,
         t_ev=t_ev, ramp=ramp, tstop=tstop, tmax=TMAX_EVENT, switching=[list(s) for s in ev.switching],
-        vectors=event_vectors(cell), tags=tags,
+        vectors=event_vectors(cell), tags={**tags, "full_state": ev.full_state},
     )
 
 
@@ -109,7 +109,8 @@ def add_refs(cell: Cell, st: Setup, points: list[Point]) -> list[Point]:
     for k, (key, pts) in enumerate(groups.items()):
         tstop = max(p.tstop for p in pts)
         p0 = pts[0]
-        pwl, t_end, _, tst = stimulus(cell, hdr, st.vdd, p0.state, None, 0.0, p0.loads, fast, hold_after=tstop - p0.t_ev)
+        pwl, t_end, _, tst = stimulus(cell, hdr, st.vdd, p0.tags.get("full_state", p0.state), None, 0.0, p0.loads, fast,
+                                      hold_after=tstop - p0.t_ev)
         if abs(t_end - p0.t_ev) > 1e-15 or tst < tstop:
             raise UchargeError(f"{cell.name}: reference preamble does not match its events")
         name = f"r{k}"
@@ -129,7 +130,7 @@ def plan_leakage(cell: Cell, st: Setup, state: dict, name: str) -> Point:
     return Point(
         name=name, kind="leakage", pin=None, edge=None, state=state, slew=0.0, loads=loads, pwl=pwl, t_ev=t_end,
         ramp=0.0, tstop=tstop, tmax=LEAK_TMAX, switching=[],
-        vectors=event_vectors(cell), tags={"when": "&".join(("" if state[p] else "!") + p for p in cell.variables)},
+        vectors=event_vectors(cell), tags={"when": when_of(state, cell.variables)},
     )
 
 
@@ -281,7 +282,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     leak = []
     for k, s in enumerate(cell.leakage_states()):
         r = next(x for x in leak_rows if x["name"] == f"l{k}")
-        leak.append({"when": "&".join(("" if s[p] else "!") + p for p in cell.variables), "leakage_w": r["leakage_w"]})
+        leak.append({"when": when_of(s, cell.variables), "leakage_w": r["leakage_w"]})
     return {
         "cell": cell.name, "short": cell.short, "corner": st.corner, "vdd": st.vdd, "netlist": str(st.netlist),
         "index": cell.index, "ref_slew_s": ref_slew(cell), "arcs": arcs, "hidden_groups": groups,

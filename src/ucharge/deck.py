@@ -150,12 +150,13 @@ def stimulus(cell, header, vdd: float, target: dict, event: tuple[str, str] | No
     pwl = {p: [(0.0, cur[p] * vdd)] for p in cell.inputs}
     cmax = max(loads.values()) if loads else 0.0
     t = T_FIRST
+    moves = cell.step_moves_output(init, steps)
     for k, (p, v) in enumerate(steps):
         pts = ramp_points(header, fast_slew, vdd, bool(v))
         pwl[p].append((t, cur[p] * vdd))
         pwl[p].extend((t + dt, vv) for dt, vv in pts[1:])
         cur[p] = v
-        gap = GAP + (GAP_LOADED_PER_F * cmax if k == 0 else 0.0)
+        gap = GAP + (GAP_LOADED_PER_F * cmax if moves[k] else 0.0)
         t += fast_full + gap
     for p in cell.inputs:
         if cur[p] != target[p]:

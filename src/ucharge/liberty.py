@@ -40,6 +40,26 @@ def _table(name: str, template: str, index_1, values, index_2=None, ind: str = "
     return out
 
 
+def _out_power(a: dict, loads, vdd: float, es: float) -> list[list[float]]:
+    """Output arc power: the whole switching event less 1/2 C_load VDD^2 (the kit's symmetric split)."""
+    return [[(a["energy_j"][i][j] - 0.5 * loads[j] * vdd * vdd) / es for j in range(len(loads))]
+            for i in range(len(a["energy_j"]))]
+
+
+def slowest(states: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
+    """Delay and transition of the slowest side state at each grid point (architecture section 8); ties keep the
+    state that comes first by `when`."""
+    states = sorted(states, key=lambda a: a["when"])
+    n_s, n_c = len(states[0]["delay_s"]), len(states[0]["delay_s"][0])
+    d = [[0.0] * n_c for _ in range(n_s)]
+    sl = [[0.0] * n_c for _ in range(n_s)]
+    for i in range(n_s):
+        for j in range(n_c):
+            best = max(states, key=lambda a: a["delay_s"][i][j])  # max keeps the first of equal values
+            d[i][j], sl[i][j] = best["delay_s"][i][j], best["slew_s"][i][j]
+    return d, sl
+
+
 def check_templates(header, need: dict[str, int]) -> None:
     for name, dims in need.items():
         t = header.templates.get(name)
@@ -68,8 +88,16 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
         L += ["        leakage_power () {", '            related_pg_pin : "VPWR";',
               f"            value : {_num(r['leakage_w'] / ls)};", f'            when : "{r["when"]}";', "        }"]
     st = cell.storage
-    L += [f'        ff ("{st["names"][0]}","{st["names"][1]}") {{', f'            clocked_on : "{st["clocked_on"]}";',
-          f'            next_state : "{st["next_state"]}";', "        }"]
+    if cell.kind == "ff":
+        L += [f'        ff ("{st["names"][0]}","{st["names"][1]}") {{', f'            clocked_on : "{st["clocked_on"]}";',
+              f'            next_state : "{st["next_state"]}";', "        }"]
+    elif cell.kind == "latch":
+        L += [f'        latch ("{st["names"][0]}","{st["names"][1]}") {{', f'            data_in : "{st["data_in"]}";',
+              f'            enable : "{st["enable"]}";', "        }"]
+    else:
+        raise UchargeError(f"{cell.name}: no Liberty storage group for kind {cell.kind!r}")
+    if cell.raw.get("clock_gating_integrated_cell"):
+        L.append(f'        clock_gating_integrated_cell : "{cell.raw["clock_gating_integrated_cell"]}";')
     for pg in sorted(cell.supplies):
         kind = cell.supplies[pg]
         L += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pg}";']
@@ -85,6 +113,9 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
     for pin in sorted(cell.pins):
         pd = cell.pins[pin]
         L.append(f'        pin ("{pin}") {{')
+        for attr in ("clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_out_pin"):
+            if pd.get(attr):
+                L.append(f'            {attr} : "true";')
         if pd["direction"] == "input":
             cap = res["capacitance"][pin]
             rc, fc = cap["rise"]["value_f"] / cs, cap["fall"]["value_f"] / cs
@@ -109,33 +140,48 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             L.append(f'            function : "{pd["function"]}";')
             arcs = [a for a in res["arcs"] if a["output"] == pin]
             for rel in sorted({a["related_pin"] for a in arcs}):
-                by_edge = {a["edge"]: a for a in arcs if a["related_pin"] == rel}
-                L += ["            internal_power () {"]
+                by_edge = {e: sorted((a for a in arcs if a["related_pin"] == rel and a["edge"] == e),
+                                     key=lambda a: a["when"]) for e in ("fall", "rise")}
+                single = {e: v[0] for e, v in by_edge.items() if len(v) == 1}
+                # edges with one state share a group without `when`; an edge with several side states gets one group
+                # per state with its `when` (the second plan review, item 3: the energies differ by state)
+                if single:
+                    L += ["            internal_power () {"]
+                    for edge, a in sorted(single.items()):
+                        L += _table(f"{edge}_power", "power_outputs_1", slews_ns, _out_power(a, loads, vdd, es),
+                                    loads_u, "                ")
+                    L += [f'                related_pg_pin : "{power}";', f'                related_pin : "{rel}";',
+                          "            }"]
                 for edge in ("fall", "rise"):
-                    a = by_edge.get(edge)
-                    if a is None:
+                    if len(by_edge[edge]) < 2:
                         continue
-                    vals = [[(a["energy_j"][i][j] - 0.5 * loads[j] * vdd * vdd) / es for j in range(len(loads))]
-                            for i in range(len(slews_ns))]
-                    L += _table(f"{edge}_power", "power_outputs_1", slews_ns, vals, loads_u, "                ")
-                L += [f'                related_pg_pin : "{power}";', f'                related_pin : "{rel}";', "            }"]
+                    for a in by_edge[edge]:
+                        L += ["            internal_power () {"]
+                        L += _table(f"{edge}_power", "power_outputs_1", slews_ns, _out_power(a, loads, vdd, es),
+                                    loads_u, "                ")
+                        L += [f'                related_pg_pin : "{power}";', f'                related_pin : "{rel}";',
+                              f'                when : "{a["when"]}";', "            }"]
             L.append(f"            max_capacitance : {_num(loads_u[-1])};")
             L.append(f"            max_transition : {_num(slews_ns[-1])};")
             L.append(f'            related_ground_pin : "{ground}";')
             L.append(f'            related_power_pin : "{power}";')
+            ttype = pd.get("timing_type", "rising_edge" if cell.kind == "ff" else None)
+            tsense = pd.get("timing_sense", "non_unate" if cell.kind == "ff" else None)
+            if not ttype or not tsense:
+                raise UchargeError(f"{cell.path}: output {pin} needs timing_type and timing_sense")
             for rel in sorted({a["related_pin"] for a in arcs}):
-                by_edge = {a["edge"]: a for a in arcs if a["related_pin"] == rel}
                 L.append("            timing () {")
                 for edge in ("fall", "rise"):
-                    a = by_edge.get(edge)
-                    if a is None:
+                    states = [a for a in arcs if a["related_pin"] == rel and a["edge"] == edge]
+                    if not states:
                         continue
-                    d = [[x / ts for x in row] for row in a["delay_s"]]
-                    s = [[x / ts for x in row] for row in a["slew_s"]]
-                    L += _table(f"cell_{edge}", "del_1_7_7", slews_ns, d, loads_u, "                ")
-                    L += _table(f"{edge}_transition", "del_1_7_7", slews_ns, s, loads_u, "                ")
-                L += [f'                related_pin : "{rel}";', '                timing_sense : "non_unate";',
-                      '                timing_type : "rising_edge";', "            }"]
+                    d, sl = slowest(states)
+                    L += _table(f"cell_{edge}", "del_1_7_7", slews_ns, [[x / ts for x in r] for r in d], loads_u,
+                                "                ")
+                    L += _table(f"{edge}_transition", "del_1_7_7", slews_ns, [[x / ts for x in r] for r in sl],
+                                loads_u, "                ")
+                L += [f'                related_pin : "{rel}";', f'                timing_sense : "{tsense}";',
+                      f'                timing_type : "{ttype}";', "            }"]
         L.append("        }")
     L.append("    }")
     return L

@@ -122,6 +122,10 @@ def measure_point(raw, pt: dict, ctx: dict, ref=None) -> dict:
         return measure_leakage(raw, pt, ctx)
     if pt["kind"] == "reference":
         return {"reference": True}
+    if pt["kind"] == "constraint":
+        from .constraints import measure_constraint
+
+        return measure_constraint(raw, pt, ctx)
     return measure_event(raw, pt, ctx, ref)
 
 

@@ -23,7 +23,7 @@ from . import UchargeError
 from .deck import deck_hash
 
 SPICEINIT = "set num_threads=1\n"
-MEASURE_FILES = ("measure.py", "pulse.py", "raw.py")
+MEASURE_FILES = ("measure.py", "pulse.py", "raw.py", "constraints.py")
 
 
 def measure_code_hash() -> str:

@@ -119,14 +119,12 @@ def e_lib(power: dict, pin: str, edge: str, state: dict, slew_s: float, loads: d
     for o, oedge in switching:
         found = 0
         for g in power["pins"][o]["groups"]:
-            if g["related_pin"] == pin and holds(g["when"], state):
-                t = g.get(f"{oedge}_power")
-                if t is None:
-                    raise UchargeError(f"{where}: {o} has no {oedge}_power related to {pin}")
+            t = g.get(f"{oedge}_power")
+            if g["related_pin"] == pin and t is not None and holds(g["when"], state):
                 e += table_at(power, t, slew_s, loads[o], where)
                 found += 1
         if found == 0:
-            raise UchargeError(f"{where}: no internal_power of {o} related to {pin} holds in {state}")
+            raise UchargeError(f"{where}: {o} has no {oedge}_power related to {pin} whose when holds in {state}")
         e += 0.5 * loads[o] * vdd * vdd
     return e
 

@@ -288,20 +288,26 @@ def _kit_input_tables(kit: dict, pin: str) -> dict:
     return tables
 
 
-def _output_groups(power: dict, pin: str) -> dict:
-    """related_pin -> {edge: table} of an output pin; a `when` on an output group or a doubled table fails."""
+def _output_groups(power: dict, pin: str, side_states: bool = False) -> dict:
+    """related_pin -> {edge: [table, ...]} of an output pin. The kit's: one table per edge, no `when`. ucharge's
+    (side_states True): one table per edge, or one per side state with its `when` where the side states' energies
+    differ (the second plan review, item 3); a doubled table of one `when` fails."""
     out: dict[str, dict] = {}
+    seen: set = set()
     for g in power["pins"][pin]["groups"]:
-        if g["when"] is not None:
+        if g["when"] is not None and not side_states:
             raise UchargeError(f"{power['path']}: {power['cell']} pin {pin}: output internal_power with when "
                                f"'{g['when']}'; this comparison expects one group per related_pin")
         rel = g["related_pin"]
         for edge in ("rise", "fall"):
             if g[f"{edge}_power"] is not None:
-                if edge in out.setdefault(rel, {}):
+                key = (rel, edge, g["when"])
+                tabs = out.setdefault(rel, {}).setdefault(edge, [])
+                if key in seen or (tabs and (g["when"] is None or not side_states)):
                     raise UchargeError(f"{power['path']}: {power['cell']} pin {pin}: two {edge}_power tables "
-                                       f"related to {rel}; expected one")
-                out[rel][edge] = g[f"{edge}_power"]
+                                       f"related to {rel}; expected one" + (" per side state" if side_states else ""))
+                seen.add(key)
+                tabs.append(g[f"{edge}_power"])
     return out
 
 
@@ -336,20 +342,23 @@ def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[
                 compared.add((pin, None, edge))
         elif pk["direction"] == "output":
             kit_arcs = _output_groups(kit, pin)
-            our_arcs = _output_groups(ours, pin)
+            our_arcs = _output_groups(ours, pin, side_states=True)
             for rel, by_edge in kit_arcs.items():
-                for edge, kt in by_edge.items():
+                for edge, (kt,) in by_edge.items():
                     title = f"{pin} {edge}_power, related_pin {rel}"
-                    ot = our_arcs.get(rel, {}).get(edge)
-                    if ot is None:
+                    ots = our_arcs.get(rel, {}).get(edge)
+                    if not ots:
                         raise UchargeError(f"{ours['path']}: {ours['cell']} pin {pin} has no {edge}_power related "
                                            f"to {rel}; the kit's {kit['path']} has one")
                     k1, k2 = _axes(kit, kt, title)
-                    o1, o2 = _axes(ours, ot, title)
-                    if k2 is None or o2 is None:
+                    if k2 is None:
                         raise UchargeError(f"{kit['path']}: {title}: expected a table over slew and load")
-                    check_same_index(o1, k1, "index_1", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
-                    check_same_index(o2, k2, "index_2", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
+                    for ot in ots:
+                        o1, o2 = _axes(ours, ot, title)
+                        if o2 is None:
+                            raise UchargeError(f"{ours['path']}: {title}: expected a table over slew and load")
+                        check_same_index(o1, k1, "index_1", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
+                        check_same_index(o2, k2, "index_2", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
                     events = arcs.get((pin, rel, edge))
                     if not events:
                         raise UchargeError(f"{cell.path}: no event of {rel} makes {pin} {edge}; the Liberty has "
@@ -363,8 +372,10 @@ def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[
                                            [p for p in cell.inputs if p != rel], k1)
                     arc_states = ", ".join(f"`{when_of(e.values, [v for v in cell.variables if v != rel])}`"
                                            for e in events)
-                    vals = np.asarray(ot["values"], dtype=float)
-                    arc = np.array([[lookup2(o1, o2, vals, x, y) for y in k2] for x in k1]) * ours["energy_scale_j"]
+                    # the mean over the side states' tables (one table where the arc has one state)
+                    arc = np.mean([np.array([[lookup2(*_axes(ours, ot, title), np.asarray(ot["values"], dtype=float),
+                                                      x, y) for y in k2] for x in k1]) for ot in ots],
+                                  axis=0) * ours["energy_scale_j"]
                     mine = arc - sub[:, None]
                     results.append(TableResult(
                         key=f"{pin}_{rel}_{edge}_power", title=title, slews_s=k1, loads_f=k2, ours_j=mine,

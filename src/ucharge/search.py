@@ -1,0 +1,288 @@
+"""Constraint search (architecture section 5, design review B2).
+
+For each constraint point (setup, hold, recovery, removal, min_pulse_width) the characteriser searches the
+separation s in seconds (for setup, the data edge this far before the clock edge; for a pulse width, the pulse
+length) at which the cell stops passing. One probe is one transient. The caller runs probes in rounds: every open
+search of a cell is packed into one deck per worker per round, so `run` asks for every pending point of every open
+search in a single call of `evaluate`.
+
+A probe gives the definition's verdict (`passed`: the output takes the expected value, the clock-to-output delay is
+at most 110 % of its ample-margin value, no output that should hold moves by more than 10 % of VDD) and the degradation
+``g(s) = delay(s) / delay_ample - 1.10`` where the output switched (None where there is no delay: the output did not
+switch, or glitched). g <= 0 passes on the delay criterion, so a probe that passed with g > 0 contradicts the
+definition and raises; g <= -1.10 would be a delay at or below zero and raises too.
+
+The search:
+- round 0 probes both ends of the bracket [lo, hi]; the pass-side end must pass and the other end must fail, else
+  the search fails with the reason in `failed` and never gets a value;
+- each further round probes one point. When the pass-side end carries a metric g <= 0 and the other end a metric
+  g > 0, the point is the secant (regula falsi) root of g between the two ends, with the Anderson-Bjoerck form of
+  the Illinois modification: when a secant round replaces the same end as the round before, the kept end's metric is
+  scaled by m = 1 - g_new / g_replaced (0.5 where that is not in (0, 1)), so a one-sided end does not stall the
+  search. The secant point is kept at least tol/2 from each end and within a radius of the midpoint that leaves the
+  bracket after round j at most tol * 2**(n_max - j) (the projection of the ITP method, Oliveira and Takahashi
+  2020), where n_max is one round more than plain bisection takes for the checked bracket (no more when that would
+  pass max_rounds). Otherwise the point is the midpoint. A probe that passes replaces the pass-side end, one that
+  fails the other end;
+- the search is done when hi - lo <= tol, and its value is the passing end of the final bracket. This is the
+  definition and the stop of plain bisection (`bisect_reference`), so for a pass/fail function with one threshold
+  both results lie on the pass side of it and within tol of each other;
+- a search still wider than tol after max_rounds rounds after the bracket check fails and has no value.
+
+Why the projection: on made-up degradation curves that are flat at g = -0.1 on the pass side and steep on the fail
+side (exponential in s with a 5 ps scale across a 1 ns bracket) the secant lands next to the pass-side end round
+after round, and without the projection the search needed more than 12 rounds where bisection needs 11. With it a
+search never takes more rounds than n_max, whatever the curve.
+
+Everything is deterministic. Errors are `UchargeError` naming the search key and what was expected.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from typing import Callable
+
+from . import UchargeError
+
+__all__ = ["Probe", "Search", "run", "bisect_reference", "bisection_rounds"]
+
+_SIDES = ("hi", "lo")
+_G_FLOOR = -1.10          # g = delay/delay_ample - 1.10 > -1.10 for any positive delay
+_PROJECT_MARGIN = 1e-9    # relative: keeps the projected bracket under tol * 2**k against rounding of s
+
+
+@dataclass(frozen=True)
+class Probe:
+    """One transient's result: the definition's verdict and the degradation g(s) (None where no delay exists)."""
+
+    passed: bool
+    metric: float | None
+
+
+def _number(x, what: str) -> float:
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        raise UchargeError(f"search: expected a number for {what}, got {x!r}")
+    x = float(x)
+    if not math.isfinite(x):
+        raise UchargeError(f"search: expected a finite number for {what}, got {x!r}")
+    return x
+
+
+def _check_probe(key, s: float, probe) -> None:
+    if not isinstance(probe, Probe):
+        raise UchargeError(f"search {key!r}: expected a Probe for s={s!r}, got {probe!r}")
+    if not isinstance(probe.passed, bool):
+        raise UchargeError(f"search {key!r}: expected a bool verdict for s={s!r}, got {probe.passed!r}")
+    if probe.metric is None:
+        return
+    g = _number(probe.metric, f"the metric of search {key!r} at s={s!r}")
+    if g <= _G_FLOOR:
+        raise UchargeError(f"search {key!r}: metric {g!r} at s={s!r} means a delay <= 0; expected metric > -1.10")
+    if probe.passed and g > 0.0:
+        raise UchargeError(f"search {key!r}: probe at s={s!r} passed with degradation metric {g!r} > 0; "
+                           "expected metric <= 0 for a passing probe (delay at most 110 % of ample)")
+
+
+def bisection_rounds(width: float, tol: float) -> int:
+    """Rounds plain bisection takes after its bracket check to bring a bracket of this width to at most tol."""
+    width = _number(width, "width of bisection_rounds")
+    tol = _number(tol, "tol of bisection_rounds")
+    if not tol > 0.0 or width < 0.0:
+        raise UchargeError(f"bisection_rounds: expected width >= 0 and tol > 0, got width={width!r} tol={tol!r}")
+    n = 0
+    while width > tol:
+        width *= 0.5
+        n += 1
+    return n
+
+
+class Search:
+    """One constraint point's search on the bracket [lo, hi]; `pass_side` 'hi' when larger s passes, else 'lo'.
+
+    Attributes: done, failed (the reason, or None), value (the passing end of the final bracket, or None),
+    rounds (rounds after the bracket check), probes (transients fed, the two bracket ends included), lo, hi.
+    """
+
+    def __init__(self, key, lo: float, hi: float, pass_side: str, tol: float = 0.5e-12, max_rounds: int = 12):
+        lo = _number(lo, f"lo of search {key!r}")
+        hi = _number(hi, f"hi of search {key!r}")
+        if not lo < hi:
+            raise UchargeError(f"search {key!r}: expected lo < hi, got lo={lo!r} hi={hi!r}")
+        if pass_side not in _SIDES:
+            raise UchargeError(f"search {key!r}: expected pass_side 'hi' or 'lo', got {pass_side!r}")
+        tol = _number(tol, f"tol of search {key!r}")
+        if not tol > 0.0:
+            raise UchargeError(f"search {key!r}: expected tol > 0, got {tol!r}")
+        if isinstance(max_rounds, bool) or not isinstance(max_rounds, int) or max_rounds < 0:
+            raise UchargeError(f"search {key!r}: expected max_rounds an int >= 0, got {max_rounds!r}")
+        self.key = key
+        self.lo = lo
+        self.hi = hi
+        self.pass_side = pass_side
+        self.fail_side = "lo" if pass_side == "hi" else "hi"
+        self.tol = tol
+        self.max_rounds = max_rounds
+        self.done = False
+        self.failed: str | None = None
+        self.value: float | None = None
+        self.rounds = 0
+        self.probes = 0
+        self._pending: list[float] = [lo, hi]
+        self._check: dict[float, Probe] = {}
+        self._checking = True                    # round 0: the two bracket ends
+        self._g: dict[str, float | None] = {"lo": None, "hi": None}   # working metrics of the ends (scaled)
+        self._last_side: str | None = None       # the end the previous round replaced
+        self._secant = False                     # whether the pending point is a secant point
+        self._n_max = 0                          # round bound of the projection, set after the bracket check
+
+    @property
+    def open(self) -> bool:
+        return not self.done and self.failed is None
+
+    @property
+    def width(self) -> float:
+        return self.hi - self.lo
+
+    def pending(self) -> list[float]:
+        """Separations to probe this round: both bracket ends first, then one point a round; [] when finished."""
+        return list(self._pending) if self.open else []
+
+    def _end(self, side: str) -> float:
+        return self.hi if side == "hi" else self.lo
+
+    def feed(self, s: float, probe: Probe) -> None:
+        """Record the result for a pending separation; a separation not pending, or a garbled probe, raises."""
+        if not self.open:
+            raise UchargeError(f"search {self.key!r}: fed s={s!r} but the search is "
+                               f"{'done' if self.done else 'failed'}; expected no more probes")
+        if isinstance(s, bool) or not isinstance(s, (int, float)) or s not in self._pending:
+            raise UchargeError(f"search {self.key!r}: fed s={s!r}; expected one of the pending {self._pending!r}")
+        _check_probe(self.key, s, probe)
+        s = float(s)
+        self._pending.remove(s)
+        self.probes += 1
+        if self._checking:
+            self._check[s] = probe
+            if not self._pending:
+                self._finish_check()
+        else:
+            self._narrow(s, probe)
+
+    def _finish_check(self) -> None:
+        self._checking = False
+        p_lo, p_hi = self._check[self.lo], self._check[self.hi]
+        where = f"bracket [{self.lo!r}, {self.hi!r}]"
+        if p_lo.passed and p_hi.passed:
+            self.failed = f"{where}: both ends pass; expected the {self.fail_side} end to fail"
+        elif not p_lo.passed and not p_hi.passed:
+            self.failed = f"{where}: both ends fail; expected the {self.pass_side} end to pass"
+        elif not self._check[self._end(self.pass_side)].passed:
+            self.failed = (f"{where}: the {self.pass_side} end fails and the {self.fail_side} end passes; "
+                           f"expected pass_side {self.pass_side!r}")
+        if self.failed is not None:
+            return
+        self._g = {"lo": p_lo.metric, "hi": p_hi.metric}
+        nb = bisection_rounds(self.width, self.tol)
+        self._n_max = nb + 1 if nb + 1 <= self.max_rounds else nb
+        self._advance()
+
+    def _narrow(self, s: float, probe: Probe) -> None:
+        side = self.pass_side if probe.passed else self.fail_side
+        kept = "lo" if side == "hi" else "hi"
+        g_replaced = self._g[side]
+        if side == "hi":
+            self.hi = s
+        else:
+            self.lo = s
+        self._g[side] = probe.metric
+        if self._secant and side == self._last_side and self._g[kept] is not None:
+            m = 0.5
+            if probe.metric is not None and g_replaced is not None and g_replaced != 0.0:
+                m_ab = 1.0 - probe.metric / g_replaced
+                if 0.0 < m_ab < 1.0:
+                    m = m_ab
+            self._g[kept] = m * self._g[kept]
+        self._last_side = side
+        self._advance()
+
+    def _advance(self) -> None:
+        """After a round: done, failed on the round limit, or the next round's point."""
+        if self.width <= self.tol:
+            self.done = True
+            self.value = self._end(self.pass_side)
+            return
+        if self.rounds >= self.max_rounds:
+            self.failed = (f"bracket [{self.lo!r}, {self.hi!r}] of width {self.width!r} s is wider than tol "
+                           f"{self.tol!r} s after {self.rounds} rounds; expected at most max_rounds={self.max_rounds}")
+            return
+        s, self._secant = self._next_point()
+        if not self.lo < s < self.hi:
+            self.failed = (f"bracket [{self.lo!r}, {self.hi!r}] cannot be split in floating point; "
+                           f"expected tol {self.tol!r} s above the resolution of s")
+            return
+        self.rounds += 1
+        self._pending = [s]
+
+    def _next_point(self) -> tuple[float, bool]:
+        lo, hi, tol = self.lo, self.hi, self.tol
+        mid = lo + 0.5 * (hi - lo)
+        g_pass, g_fail = self._g[self.pass_side], self._g[self.fail_side]
+        if g_pass is None or g_fail is None or not g_pass <= 0.0 < g_fail:
+            return mid, False
+        g_lo, g_hi = self._g["lo"], self._g["hi"]
+        s = lo - g_lo * (hi - lo) / (g_hi - g_lo)
+        if not (math.isfinite(s) and lo <= s <= hi):
+            return mid, False
+        # the bracket after this round (round index self.rounds) stays within tol * 2**(n_max - rounds - 1)
+        k = min(self._n_max - self.rounds, 1000)
+        r = max(0.0, 0.5 * tol * (1.0 - _PROJECT_MARGIN) * 2.0 ** k - 0.5 * (hi - lo))
+        left = max(lo + 0.5 * tol, mid - r)
+        right = min(hi - 0.5 * tol, mid + r)
+        return min(max(s, left), right), True
+
+
+def run(searches: list[Search], evaluate: Callable[[list[tuple[object, float]]], list[Probe]]) -> None:
+    """Drive searches in rounds: every pending (key, s) of every open search goes to ONE call of evaluate a round.
+
+    evaluate gets the list of (key, s) and returns one Probe per item, in the same order. Runs until every search is
+    done or failed. Keys must differ (the caller packs points into decks by key).
+    """
+    searches = list(searches)
+    for i, srch in enumerate(searches):
+        if not isinstance(srch, Search):
+            raise UchargeError(f"search run: expected Search objects, got {srch!r}")
+        if any(srch.key == other.key for other in searches[:i]):
+            raise UchargeError(f"search run: key {srch.key!r} appears twice; expected one search per key")
+    while True:
+        batch = [(srch, s) for srch in searches for s in srch.pending()]
+        if not batch:
+            return
+        results = evaluate([(srch.key, s) for srch, s in batch])
+        if not isinstance(results, (list, tuple)) or len(results) != len(batch):
+            got = len(results) if isinstance(results, (list, tuple)) else type(results).__name__
+            raise UchargeError(f"search run: evaluate returned {got} results; expected a list of {len(batch)} Probes")
+        for (srch, s), probe in zip(batch, results):
+            srch.feed(s, probe)
+
+
+def bisect_reference(f_pass: Callable[[float], bool], lo, hi, pass_side, tol) -> float:
+    """Plain bisection with the same bracket check, stop and result as `Search`: the passing end once hi-lo <= tol."""
+    lo = _number(lo, "lo of bisect_reference")
+    hi = _number(hi, "hi of bisect_reference")
+    tol = _number(tol, "tol of bisect_reference")
+    if not lo < hi or not tol > 0.0 or pass_side not in _SIDES:
+        raise UchargeError(f"bisect_reference: expected lo < hi, tol > 0, pass_side 'hi' or 'lo'; "
+                           f"got lo={lo!r} hi={hi!r} tol={tol!r} pass_side={pass_side!r}")
+    p_lo, p_hi = bool(f_pass(lo)), bool(f_pass(hi))
+    want_lo, want_hi = (False, True) if pass_side == "hi" else (True, False)
+    if (p_lo, p_hi) != (want_lo, want_hi):
+        raise UchargeError(f"bisect_reference: bracket [{lo!r}, {hi!r}] gives pass lo={p_lo} hi={p_hi}; "
+                           f"expected lo={want_lo} hi={want_hi} for pass_side {pass_side!r}")
+    while hi - lo > tol:
+        mid = lo + 0.5 * (hi - lo)
+        if bool(f_pass(mid)) == (pass_side == "hi"):
+            hi = mid
+        else:
+            lo = mid
+    return hi if pass_side == "hi" else lo
