@@ -4,7 +4,7 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 JOBS ?=
 
-.PHONY: venv lib lib-plain lib-extracted test signoff report release clean
+.PHONY: venv lib lib-plain lib-extracted test signoff report bench release clean
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -30,6 +30,9 @@ signoff:
 
 report: venv
 	$(VENV)/bin/ucharge report
+
+bench: venv
+	$(VENV)/bin/ucharge bench
 
 release:
 	@echo "make release: the whole six-cell library is not built yet; see signoff/pending (ucharge:release)"; exit 1

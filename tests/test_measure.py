@@ -21,31 +21,17 @@ from ucharge.measure import (
     measure_event, measure_leakage, measure_point, settle_time,
 )
 from ucharge.pulse import charging_slope
-from ucharge.raw import RawError
+from ucharge.raw import RawError, Raw
 
 VDD = 1.8
 PS = 1e-12
 REL = 1e-6
 
 
-class FakeRaw:
-    """The part of ucharge.raw.Raw that measure reads: .time and vectors by name without case."""
-
-    def __init__(self, vectors: dict, path: str = "fake.raw"):
-        self.path = path
-        self.names = list(vectors)
-        self.data = {k: np.asarray(v, dtype=float) for k, v in vectors.items()}
-
-    @property
-    def time(self) -> np.ndarray:
-        return self["time"]
-
-    def __getitem__(self, name) -> np.ndarray:
-        key = str(name).lower()
-        for n in self.names:
-            if n.lower() == key:
-                return self.data[n]
-        raise RawError(f"{self.path}: no vector '{name}'")
+def FakeRaw(vectors: dict, path: str = "fake.raw") -> Raw:
+    """A ucharge.raw.Raw built from made-up vectors, as measure reads it."""
+    return Raw(path=path, title="made up", plotname="Transient Analysis", names=list(vectors),
+               data={k: np.asarray(v, dtype=float) for k, v in vectors.items()})
 
 
 def tri(t, a, p, e, h):

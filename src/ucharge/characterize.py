@@ -212,7 +212,8 @@ def _need(results: list[dict], what: str) -> list[dict]:
     return [r for r in results if not r.get("reference")]
 
 
-def characterize(cell_name: str, st: Setup, root: str, workers: int | None = None, keep_raw: bool = False) -> dict:
+def characterize(cell_name: str, st: Setup, root: str, workers: int | None = None, keep_raw: bool = False,
+                 with_constraints: bool = False) -> dict:
     """Run and assemble one cell. Raises UchargeError when any point fails (nothing is defaulted)."""
     ports = subckt_ports(st.netlist, load_cell(cell_name).name)
     cell = load_cell(cell_name, kit_ports=ports)
@@ -238,9 +239,14 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         for i, s in enumerate(slews):
             pts.append(plan_event(cell, st, hidden[g["rep"]], s, _hold_loads(cell), f"g{gi}_{i}", {"g": gi, "i": i}))
     print(f"{cell.short}: phase 2 ({len(groups)} hidden groups from {len(hidden)} states)", file=sys.stderr, flush=True)
-    job2 = _job("arc.sp", f"{cell.short} hidden groups over the slew index", cell, ports, st, pts, root)
-    res2 = run_jobs([job2], workers, keep_raw)[0]
-    gres = _need(res2["results"], f"{cell.short} hidden groups")
+    # one deck per moving pin, so that the pins' groups run side by side
+    pins2 = sorted({groups[p.tags["g"]]["pin"] for p in pts})
+    jobs2 = [_job("arc.sp", f"{cell.short} hidden groups of {pin} over the slew index", cell, ports, st,
+                  [p for p in pts if groups[p.tags["g"]]["pin"] == pin], root) for pin in pins2]
+    res2s = run_jobs(jobs2, workers, keep_raw)
+    gres = []
+    for pin, r in zip(pins2, res2s):
+        gres += _need(r["results"], f"{cell.short} hidden groups of {pin}")
     for gi, g in enumerate(groups):
         rows = sorted((r for r in gres if r["name"].startswith(f"g{gi}_")), key=lambda r: int(r["name"].split("_")[1]))
         g["energy_j"] = [r["energy"] for r in rows]
@@ -271,6 +277,20 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
             "c_out_f": grid["p0_0"].get("c_out_f"),
             "model_t_peak_s": table(lambda r: r["model_t_peak"]),
         })
+    cons = None
+    # constraint tables go into the library only where the cell description lets them (a table that missed the
+    # constraint gate at unseen points stays out, listed with its measured error); the study builds them anyway
+    if cell.index.get("constraint_ns") and (with_constraints or cell.raw.get("constraints_in_library", True)):
+        from .constraints import constraint_specs, constraint_tables, search_constraints
+
+        cs = [x * 1e-9 for x in cell.index["constraint_ns"]]
+        specs = constraint_specs(cell, len(cs), len(cs))
+        print(f"{cell.short}: constraints ({len(specs)} searches)", file=sys.stderr, flush=True)
+        sr = search_constraints(cell, st, ports, root, workers or 1, specs, cs, cs)
+        cons = {"index_s": cs, "tables": constraint_tables(cell, specs, sr["results"], len(cs), len(cs)),
+                "transients": sr["transients"], "rounds": sr["rounds"], "searches": len(specs), "decks": sr["decks"],
+                "entries": sum(len(t["values_s"]) * (len(t["values_s"][0]) if isinstance(t["values_s"][0], list) else 1)
+                               for t in constraint_tables(cell, specs, sr["results"], len(cs), len(cs)))}
     cap_rows = _need(res1["capacitance"]["results"], f"{cell.short} capacitance")
     caps = {}
     for pin in cell.inputs:
@@ -288,9 +308,9 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         "index": cell.index, "ref_slew_s": ref_slew(cell), "arcs": arcs, "hidden_groups": groups,
         "hidden_ref": {k: {"energy_j": ref_e[k], "when": hidden[k].when(cell.variables), "pin": hidden[k].pin,
                            "edge": hidden[k].edge} for k in hidden},
-        "capacitance": caps, "leakage": leak,
+        "capacitance": caps, "leakage": leak, "constraints": cons,
         "decks": {k: {"hash": v["hash"][:24], "points": len(v["results"])} for k, v in res1.items()}
-        | {"hidden_groups": {"hash": res2["hash"][:24], "points": len(res2["results"])}},
+        | {f"hidden_groups_{pin}": {"hash": r["hash"][:24], "points": len(r["results"])} for pin, r in zip(pins2, res2s)},
     }
 
 

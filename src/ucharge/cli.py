@@ -84,7 +84,7 @@ def cmd_lib(args) -> int:
     t0 = time.time()
     for c in cells:
         st = setup_for(kit, args.netlist, args.corner, c)
-        res = characterize(c, st, str(p["runs"]), args.jobs, args.keep_raw)
+        res = characterize(c, st, str(p["runs"]), args.jobs, args.keep_raw, args.with_constraints)
         write_result(res, p["results"] / f"{c}.json")
     print(f"characterised {len(cells)} cells ({args.netlist}) in {time.time() - t0:.0f} s", file=sys.stderr)
     write_outputs(args.netlist, args.corner, cells, f"ucharge lib --netlist {args.netlist}")
@@ -125,6 +125,15 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_bench(args) -> int:
+    from .bench import run_bench
+
+    text = run_bench(Path("."), args.corner)
+    print(text, end="")
+    print("wrote build/reports/bench.md", file=sys.stderr)
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="ucharge", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -137,6 +146,12 @@ def main(argv=None) -> int:
         if name == "lib":
             s.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores this process may use)")
             s.add_argument("--keep-raw", action="store_true", help="keep raw files after measuring them")
+            s.add_argument("--with-constraints", action="store_true",
+                           help="the constraint study: search and write every constraint table, also those that a "
+                                "cell description leaves out of its library")
+    s = sub.add_parser("bench")
+    s.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))
+    s.set_defaults(fn=cmd_bench)
     args = ap.parse_args(argv)
     if getattr(args, "jobs", None) is None and args.cmd == "lib":
         args.jobs = cores()

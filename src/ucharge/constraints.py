@@ -24,7 +24,6 @@ import numpy as np
 from . import UchargeError
 from .cell import Cell, Expr
 from .deck import GAP, GAP_LOADED_PER_F, T_FIRST, Point, _ceil_ps, event_vectors, ramp_points
-from .measure import HOLD_FRAC, MeasureError, crossing
 from .search import Probe, Search, run
 
 DEGRADE = 0.10  # violation_delay_degrade_pct / 100
@@ -225,41 +224,6 @@ def probe_point(cell: Cell, setup, plan: Plan, name: str, fast: float, load: dic
     )
 
 
-def measure_constraint(raw, pt: dict, ctx: dict) -> dict:
-    """Shape of one probe: each output's delay from the reference clock edge where it should switch (None where it
-    did not arrive), and whether every output behaved (switched to its value, or stayed within 10 % of VDD)."""
-    t = raw.time
-    vdd = ctx["vdd"]
-    th = ctx["thresholds"]
-    clk = pt["pin"]
-    t_ref = pt["tags"]["t_ref"]
-    edge = pt["edge"]
-    vclk = raw[f"v({clk.lower()})"]
-    t_clk = crossing(t, vclk, th[f"input_threshold_pct_{edge}"] / 100 * vdd, edge, t_ref - 1e-9)
-    ok, delays = True, {}
-    sel = t >= pt["t_ev"] - 1e-12
-    for o, exp in pt["tags"]["expect"].items():
-        vo = raw[f"v({o.lower()})"]
-        v0 = pt["state"][o] * vdd
-        if exp == "hold":
-            dev = float(np.max(np.abs(vo[sel] - v0)))
-            if dev > HOLD_FRAC * vdd:
-                ok = False
-            continue
-        final = float(vo[-1])
-        want = vdd if exp == "rise" else 0.0
-        try:
-            t50 = crossing(t, vo, th[f"output_threshold_pct_{exp}"] / 100 * vdd, exp, t_clk - 1e-9)
-        except MeasureError:
-            t50 = None
-        if t50 is None or abs(final - want) > HOLD_FRAC * vdd:
-            ok = False
-            delays[o] = None
-        else:
-            delays[o] = t50 - t_clk
-    return {"shape_ok": ok, "delays": delays}
-
-
 def probe_of(res: dict, ample: dict | None) -> tuple[Probe, dict]:
     """The search's Probe from a measured shape and the ample-margin delays (None: this is the ample probe)."""
     if "error" in res:
@@ -269,6 +233,9 @@ def probe_of(res: dict, ample: dict | None) -> tuple[Probe, dict]:
         return Probe(bool(res["shape_ok"]), None), delays
     if not res["shape_ok"] or any(d is None for d in delays.values()):
         return Probe(False, None), delays
+    for o in delays:
+        if o not in ample or not ample[o] or ample[o] <= 0:
+            raise UchargeError(f"probe {res['name']}: no positive ample-margin delay of {o}")
     metric = max((delays[o] / ample[o] - (1 + DEGRADE) for o in delays), default=None)
     if metric is None:  # every output holds: passes on shape alone
         return Probe(True, None), delays
@@ -282,24 +249,29 @@ BRACKETS = {  # (lo, hi) in seconds; each 2 ns wide, so the 0.5 ps stop takes at
 }
 
 
+MIN_PER_DECK = 16  # a round's probes are split over at most this many fewer decks than workers (model loading)
+
+
 def _jobs_of(points, cell, ports, st, root, workers, title):
     from .characterize import _job
 
-    n = max(1, min(workers, len(points)))
+    n = max(1, min(workers, math.ceil(len(points) / MIN_PER_DECK)))
     chunks = [points[k::n] for k in range(n)]
     return [_job("constraint.sp", f"{title} ({k + 1}/{n})", cell, ports, st, c, root) for k, c in enumerate(chunks) if c]
 
 
 def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: list[Spec], slews_rel, slews_con,
-                       log=None) -> dict:
+                       log=None, brackets: dict | None = None) -> dict:
     """Run every search of `specs` (all packed into one deck per worker per round). Returns key -> result dict
-    with 'value' (seconds) or 'error', and the count of transients."""
+    with 'value' (seconds) or 'error', and the count of transients. `brackets` (key -> (lo, hi)) replaces the
+    default bracket of a search (the gate narrows it around the table's value)."""
+    brackets = brackets or {}
     from .ngspice import run_jobs
 
     log = log or (lambda m: print(m, file=sys.stderr, flush=True))
     fast = cell.index["slew_ns"][0] * 1e-9
     load = {o: cell.index["hold_load_pf"] * 1e-12 for o in cell.outputs}
-    counter = {"n": 0, "round": 0}
+    counter = {"n": 0, "round": 0, "decks": []}
 
     def run_points(named):  # [(name, Plan)] -> {name: result}
         pts = [probe_point(cell, st, plan, name, fast, load) for name, plan in named]
@@ -309,6 +281,7 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
             j.context["pulses"] = False
         out = {}
         for r in run_jobs(jobs, workers, progress=False):
+            counter["decks"].append(r["hash"][:24])
             for x in r["results"]:
                 out[x["name"]] = x
         counter["round"] += 1
@@ -336,9 +309,12 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
             if pf.passed:
                 results[s.key] = {"value": r, "floor": True}
                 continue
-            searches.append(Search(s.key, r, r + BRACKET, "hi", TOL, MAX_ROUNDS))
+            lo, hi = brackets.get(s.key, (r, r + BRACKET))
+            if hi <= r:  # the narrowed bracket lies below the least full-swing pulse, which failed: the full one
+                lo, hi = r, r + BRACKET
+            searches.append(Search(s.key, max(lo, r), hi, "hi", TOL, MAX_ROUNDS))
         else:
-            lo, hi = BRACKETS[s.kind]
+            lo, hi = brackets.get(s.key, BRACKETS[s.kind])
             searches.append(Search(s.key, lo, hi, "hi", TOL, MAX_ROUNDS))
 
     def evaluate(batch):
@@ -358,7 +334,7 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
         else:
             results[s.key] = {"error": s.failed or "search did not finish"}
     log(f"  {cell.short}: {len(specs)} constraint searches, {counter['n']} transients in {counter['round']} rounds")
-    return {"results": results, "transients": counter["n"], "rounds": counter["round"]}
+    return {"results": results, "transients": counter["n"], "rounds": counter["round"], "decks": counter["decks"]}
 
 
 class _HT:
@@ -372,9 +348,14 @@ def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int, 
     value raises. Of the two captured values of a pulse width, the greater (the worst) is kept."""
     tables = {}
     for s in specs:
-        r = results[s.key]
+        r = results.get(s.key)
+        if r is None:
+            raise UchargeError(f"{cell.name}: constraint {s.key} has no result")
         if "value" not in r:
             raise UchargeError(f"{cell.name}: constraint {s.key} has no value: {r.get('error')}")
+        v = r["value"]
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+            raise UchargeError(f"{cell.name}: constraint {s.key} has value {v!r}, not a finite number")
         k = (s.kind, s.pin, s.related, s.edge)
         if s.kind == "min_pulse_width":
             t = tables.setdefault(k, [None] * n_rel)
@@ -382,4 +363,8 @@ def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int, 
         else:
             t = tables.setdefault(k, [[None] * n_con for _ in range(n_rel)])
             t[s.i][s.j] = r["value"]
+    for k, v in tables.items():
+        flat = v if k[0] == "min_pulse_width" else [x for row in v for x in row]
+        if any(x is None for x in flat):
+            raise UchargeError(f"{cell.name}: constraint table {k} has a grid point with no search")
     return [{"kind": k[0], "pin": k[1], "related": k[2], "edge": k[3], "values_s": v} for k, v in sorted(tables.items())]

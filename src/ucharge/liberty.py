@@ -60,6 +60,35 @@ def slowest(states: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
     return d, sl
 
 
+def constraint_groups(res: dict, pin: str, ts: float, header) -> list[str]:
+    """timing groups of one input pin's constraints: setup_rising and hold_rising (vio_3_3_1: related and
+    constrained pin transitions) and min_pulse_width (constraint_3_0_1: related pin transition)."""
+    cons = res.get("constraints")
+    if not cons:
+        return []
+    idx = [x / ts for x in cons["index_s"]]
+    out = []
+    kinds = sorted({(t["kind"], t["related"]) for t in cons["tables"] if t["pin"] == pin})
+    for kind, rel in kinds:
+        tabs = {t["edge"]: t for t in cons["tables"] if t["pin"] == pin and t["kind"] == kind and t["related"] == rel}
+        out.append("            timing () {")
+        for edge in ("fall", "rise"):
+            t = tabs.get(edge)
+            if t is None:
+                continue
+            if kind == "min_pulse_width":
+                check_templates(header, {"constraint_3_0_1": 1})
+                out += _table(f"{edge}_constraint", "constraint_3_0_1", idx, [v / ts for v in t["values_s"]],
+                              ind="                ")
+            else:
+                check_templates(header, {"vio_3_3_1": 2})
+                out += _table(f"{edge}_constraint", "vio_3_3_1", idx, [[v / ts for v in r] for r in t["values_s"]],
+                              idx, "                ")
+        out += [f'                related_pin : "{rel}";', f'                timing_type : "{kind}";',
+                "                violation_delay_degrade_pct : 10.0000000000;", "            }"]
+    return out
+
+
 def check_templates(header, need: dict[str, int]) -> None:
     for name, dims in need.items():
         t = header.templates.get(name)
@@ -135,6 +164,7 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             L.append(f'            related_ground_pin : "{ground}";')
             L.append(f'            related_power_pin : "{power}";')
             L.append(f"            rise_capacitance : {_num(rc)};")
+            L += constraint_groups(res, pin, ts, header)
         else:
             L.append('            direction : "output";')
             L.append(f'            function : "{pd["function"]}";')

@@ -20,20 +20,10 @@ from liberty.parser import parse_liberty
 from liberty.types import Group
 
 from . import UchargeError
-from .kit import cut_group, find_groups, group_to_dict, parse_unit
+from .kit import _parse, cut_group, find_groups, group_to_dict, parse_unit
 
 POWER_TABLES = ("rise_power", "fall_power")
 _CELL_START = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
-
-
-def _parse(text: str, where: str) -> Group:
-    try:
-        lib = parse_liberty(text)
-    except Exception as exc:  # liberty-parser raises its own and lark's errors
-        raise UchargeError(f"{where}: not readable as a Liberty library ({type(exc).__name__}: {exc})") from exc
-    if not isinstance(lib, Group) or lib.group_name != "library" or not lib.args:
-        raise UchargeError(f"{where}: expected a 'library (NAME)' group at top level")
-    return lib
 
 
 def _header(text: str, path: str) -> dict:

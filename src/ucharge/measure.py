@@ -123,8 +123,6 @@ def measure_point(raw, pt: dict, ctx: dict, ref=None) -> dict:
     if pt["kind"] == "reference":
         return {"reference": True}
     if pt["kind"] == "constraint":
-        from .constraints import measure_constraint
-
         return measure_constraint(raw, pt, ctx)
     return measure_event(raw, pt, ctx, ref)
 
@@ -333,3 +331,38 @@ def deck_pulses(points: list[dict], results: list[dict], raws: dict, vdd: float)
                 r.update({"name": p["name"], "error": f"pulses: {e}"})
     for r in results:
         r.pop("_pulse_inputs", None)
+
+
+def measure_constraint(raw, pt: dict, ctx: dict) -> dict:
+    """Shape of one probe: each output's delay from the reference clock edge where it should switch (None where it
+    did not arrive), and whether every output behaved (switched to its value, or stayed within 10 % of VDD)."""
+    t = raw.time
+    vdd = ctx["vdd"]
+    th = ctx["thresholds"]
+    clk = pt["pin"]
+    t_ref = pt["tags"]["t_ref"]
+    edge = pt["edge"]
+    vclk = raw[f"v({clk.lower()})"]
+    t_clk = crossing(t, vclk, th[f"input_threshold_pct_{edge}"] / 100 * vdd, edge, t_ref - 1e-9)
+    ok, delays = True, {}
+    sel = t >= pt["t_ev"] - 1e-12
+    for o, exp in pt["tags"]["expect"].items():
+        vo = raw[f"v({o.lower()})"]
+        v0 = pt["state"][o] * vdd
+        if exp == "hold":
+            dev = float(np.max(np.abs(vo[sel] - v0)))
+            if dev > HOLD_FRAC * vdd:
+                ok = False
+            continue
+        final = float(vo[-1])
+        want = vdd if exp == "rise" else 0.0
+        try:
+            t50 = crossing(t, vo, th[f"output_threshold_pct_{exp}"] / 100 * vdd, exp, t_clk - 1e-9)
+        except MeasureError:
+            t50 = None
+        if t50 is None or abs(final - want) > HOLD_FRAC * vdd:
+            ok = False
+            delays[o] = None
+        else:
+            delays[o] = t50 - t_clk
+    return {"shape_ok": ok, "delays": delays}

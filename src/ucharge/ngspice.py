@@ -11,6 +11,7 @@ import concurrent.futures as cf
 import hashlib
 import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -23,7 +24,7 @@ from . import UchargeError
 from .deck import deck_hash
 
 SPICEINIT = "set num_threads=1\n"
-MEASURE_FILES = ("measure.py", "pulse.py", "raw.py", "constraints.py")
+MEASURE_FILES = ("measure.py", "pulse.py", "raw.py")
 
 
 def measure_code_hash() -> str:
@@ -115,9 +116,13 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
         exe = shutil.which("ngspice")
         if not exe:
             raise UchargeError("ngspice not found on PATH")
+        ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
         proc = subprocess.run(
             [exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
         )
+        ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
+        (folder / "cpu_s").write_text(f"{cpu:.3f}\n")
         log = proc.stdout + proc.stderr
         (folder / "ngspice.log").write_text(log)
         if proc.returncode != 0:
@@ -136,7 +141,10 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
 
 def _write_results(folder: Path, h: str, mh: str, job: Job, results: list) -> None:
     tmp = folder / "results.json.tmp"
-    tmp.write_text(json.dumps({"deck_hash": h, "measure_hash": mh, "title": job.title, "results": results}))
+    cpu = folder / "cpu_s"
+    rec = {"deck_hash": h, "measure_hash": mh, "title": job.title, "results": results,
+           "transients": len(job.points), "cpu_s": float(cpu.read_text()) if cpu.is_file() else None}
+    tmp.write_text(json.dumps(rec))
     tmp.replace(folder / "results.json")
 
 
