@@ -7,11 +7,12 @@ checked with the shortest run that shows it where the part exists; the state of 
 
 1. Constraint searches accept a runt clock pulse
    A setup or hold point on the clock gate (or a latch's hold) can leave the output with the expected final value
-   and no clock-to-output delay to hold to 110 %, while a runt pulse crossed the output. The rule for the searches,
-   when they are built: a point also fails when an output that should stay still moves by more than 10 % of VDD at
-   any time in the run, in the characteriser and in the gate alike. Not built yet; the rule stands in the pending
-   row of the constraint searches. The same rule already holds for hidden-power events, whose measurement fails
-   an event whose held output moves by more than 10 % of VDD.
+   and no clock-to-output delay to hold to 110 %, while a runt pulse crossed the output. Fixed in the definition
+   that the characteriser and the constraint gate share: a probe also fails when an output that should stay still
+   moves by more than 10 % of VDD at any time in the run. On dlclkp_2 the setup with GATE falling and the hold with
+   GATE rising are such probes. The constraint tables miss the constraint gate at unseen points for other reasons
+   (interpolation between index values) and stay out of the libraries, listed with their figures. dlxtp_1 is not
+   built.
 
 2. The differential triangle squeezed the cell's internal switching into the input ramp
    Held for the plan: Ts and Te at the ends of the input ramp. Fixed: Tp and Te are fitted to the measured supply

@@ -15,7 +15,7 @@ guards is not built yet; its row stands on `signoff/pending`.
 | O1: Yosys `clockgate` absorbs the enable flop | use case 2 is not built | open (`ucharge:usecase2:mapping`) |
 | O2: Yosys `write_spice` port order | use case 2 is not built | open (`ucharge:usecase2:paths`) |
 | L1: an aborted analysis inside `.control` does not end the deck | `raw.check_raw` checks stop time, vectors and rows of every raw file before measurement; `tests/test_raw.py` runs a real deck whose second transient aborts (timestep too small) and fails that point only; `tests/test_ngspice.py` does the same through `run_job` | covered by tests |
-| second review, case 1: runt clock pulse accepted by constraint searches | rule written into the pending row of the constraint searches: a point also fails when an output that should hold moves by more than 10 % of VDD at any time; the hidden-power measurement already fails an event whose held output moves by more than 10 % of VDD (`measure.HOLD_FRAC`, tested in `tests/test_measure.py`) | open for constraints (not built) |
+| second review, case 1: runt clock pulse accepted by constraint searches | the constraint definition fails a probe whose output should stay still and moves by more than 10 % of VDD at any time (`measure.measure_constraint`, the same 10 % as hidden events, `measure.HOLD_FRAC`); the characteriser and the constraint gate share it; dlclkp_2 setup with GATE falling and hold with GATE rising are such probes (`tests/test_constraints.py` checks their expected GCLK hold and the limit just inside and just past) | fixed in the definition; the constraint tables themselves miss the gate at unseen points and stay out of the libraries (pending); dlxtp_1 is not built |
 | second review, case 2: differential triangle squeezed into the input ramp | `pulse.fit_triangle` fits Tp and Te to the measured supply current over the whole input-event window; `tests/test_pulse.py` feeds a current spread over 200 ps behind a 17 ps ramp and gets Te near 200 ps; on dfxtp_1 (plain) the differential Te of CLK->Q is 0.14 ns after a 17 ps ramp | fixed |
 | second review, case 3: output power arcs with side states | the cell logic lists every side state in which an output arc switches (`cell.output_arcs`); an edge with more than one side state gets one output `internal_power` group per state with its `when` (`liberty.cell_group`), and its delay is that of the slowest state (`liberty.slowest`, tested with unequal values in both orders in `tests/test_latch.py`); dlclkp_2 GCLK fall has two (GATE high or low while CLK was high) and the energy gate runs both; dfxtp_1 has one state per output edge | fixed for dlclkp_2; dfrtp_4 not built |
 | second review, case 4: charging check passes by construction | `gates/pulses.py` takes the slope of the whole integrated charge of output-rise events against load, at the fastest slew, in its own ngspice runs, before any split; `tests/test_measure.py` makes a window that misses charge and shows the slope moving off VDD | fixed |
