@@ -71,3 +71,30 @@ def test_charging_charge_at_heaviest_load_against_vdd_c():
     # the charging triangle at the heaviest load carries VDD x (C + C_out)
     p = rise["pulses"][0][-1]["charging"]["dq"]
     assert p == pytest.approx(vdd * (loads[-1] + rise["c_out_f"]), rel=1e-9)
+
+
+def test_dlclkp_2_merged_hidden_groups_against_each_state():
+    """Design review B6 on dlclkp_2 (plain results ucharge wrote, tests/cases/core): every hidden state is in exactly
+    one group of its pin and edge; the states of a group lie within 0.5 fJ of each other at the reference slew; the
+    group's table at the reference slew is its representative's energy there (the same event run twice) within
+    0.05 fJ; and no two groups of one pin and edge could have been merged."""
+    r = json.loads((CASE.parent / "sky130_fd_sc_hd__dlclkp_2.json").read_text())
+    ref = r["hidden_ref"]
+    slews = [s * 1e-9 for s in r["index"]["slew_ns"]]
+    k_ref = min(range(len(slews)), key=lambda k: abs(slews[k] - r["ref_slew_s"]))
+    seen = []
+    for g in r["hidden_groups"]:
+        es = [ref[k]["energy_j"] for k in g["states"]]
+        assert max(es) - min(es) <= MERGE_FJ * FJ
+        for k in g["states"]:
+            assert ref[k]["pin"] == g["pin"] and ref[k]["edge"] == g["edge"]
+        assert g["energy_j"][k_ref] == pytest.approx(ref[g["rep"]]["energy_j"], abs=0.05 * FJ)
+        seen += g["states"]
+    assert sorted(seen) == sorted(ref)  # each state once
+    by = {}
+    for g in r["hidden_groups"]:
+        by.setdefault((g["pin"], g["edge"]), []).append(sorted(ref[k]["energy_j"] for k in g["states"]))
+    for groups in by.values():
+        groups.sort()
+        for a, b in zip(groups, groups[1:]):
+            assert b[0] - a[0] > MERGE_FJ * FJ  # the greedy merge from the lowest energy up

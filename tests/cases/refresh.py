@@ -1,5 +1,6 @@
 """Generator of the test cases that are cut from a build of ucharge (run from the project's root after
-`make lib`): tests/cases/core/sky130_fd_sc_hd__dfxtp_1.json (the plain results of dfxtp_1, copied) and
+`make lib`): tests/cases/core/sky130_fd_sc_hd__dfxtp_1.json and sky130_fd_sc_hd__dlclkp_2.json (the plain results,
+copied) and
 tests/cases/gates/pulses_dfxtp_1_plain_cut.csv (rows of the plain pulse table at three slews and, on output arcs,
 three loads, unchanged). The committed Liberty samples in liberty/ must come from the same build."""
 
@@ -14,6 +15,8 @@ HERE = Path(__file__).parent
 def main() -> None:
     res = Path("build/results") / LIB / "sky130_fd_sc_hd__dfxtp_1.json"
     shutil.copyfile(res, HERE / "core" / res.name)
+    icg = Path("build/results") / LIB / "sky130_fd_sc_hd__dlclkp_2.json"
+    shutil.copyfile(icg, HERE / "core" / icg.name)
     r = json.loads(res.read_text())
     sl, ld = r["index"]["slew_ns"], r["index"]["load_pf"]
     keep_s = {f"{sl[i]:.9g}" for i in (0, 3, 6)}
@@ -24,7 +27,7 @@ def main() -> None:
     rows = []
     for x in body[1:]:
         f = x.split(",")
-        if f[5] in keep_s and (f[2] == "" or f[6] in keep_c):
+        if f[0] == "sky130_fd_sc_hd__dfxtp_1" and f[5] in keep_s and (f[2] == "" or f[6] in keep_c):
             rows.append(x)
     note = [f"# Rows cut by tests/cases/refresh.py from build/pulses/{LIB}.csv of the plain build whose",
             f"# Liberty is liberty/{LIB}.lib: every row at slews {', '.join(sorted(keep_s, key=float))} ns and,",
