@@ -93,6 +93,19 @@ unit = "%"
 about = "VDD x summed dQ of the pulse table against the Liberty energy of the same event"
 
 [[bench]]
+name = "caplk_{c}"
+command = "scripts/py -m ucharge.gates.caplk --cell {full} --lib {lib}"
+cell = "{full}"
+minutes = 3
+
+[[spec]]
+name = "caplk_{c}"
+figure = "caplk_{c}.worst_error_pct"
+max = 5
+unit = "%"
+about = "pin capacitance at unseen slews and leakage per state against direct ngspice"
+
+[[bench]]
 name = "kitpower_{c}"
 command = "scripts/py -m ucharge.gates.kitpower --cell {full} --lib {lib} --netlist {kind} --corner tt_025C_1v80"
 minutes = 1
