@@ -10,7 +10,7 @@ guards is not built yet; its row stands on `signoff/pending`.
 | B2: constraint bisection and model loading | `search.py`: a bracket checked to pass at one end and fail at the other, narrowed by a bracketed secant step (Anderson-Bjoerck, with the ITP projection) falling back to bisection, to 0.5 ps, at most 12 rounds; `tests/test_search.py` against plain bisection on made-up curves, failed brackets and the round limit; every open search of a cell is packed into one deck per worker per round (`constraints.search_constraints`); `make bench` prints transients per constraint entry and the loading share | built; the figures of the last bench stand in the closing note, and a missed target stands on `signoff/pending` |
 | B3: doubled clock-inverter fault rebuilds all of dfrtp_4 | dfrtp_4 is not built | open (`ucharge:fault:clock_inverter_length`) |
 | B4: raw files past signoff's copy threshold; writers must not simulate | results cached per run folder by deck hash and measurement-code hash (`ngspice.py`); raw files deleted once measured unless `--keep-raw`; `tests/test_ngspice.py` runs `ucharge write` with an `ngspice` on PATH that fails if called, and checks that a cached deck starts no ngspice and that a change of measurement code re-measures | covered by tests |
-| B5: refinement in the build; gate time-outs | the build reads index values from `cells/CELL.toml` and never refines; the constraint index was refined once by a study outside CI (`scripts/constraints_study.sh`, midpoints inserted) and its tables still miss at unseen points, so they stay out of the libraries and stand on `signoff/pending`; each gate is its own `[[bench]]` with `minutes` from its transient count at one worker (energy 3, hidden 6, pulses 3, kit power 1, constraints 12), split by table group | built; `ucharge refine` is not built (pending) |
+| B5: refinement in the build; gate time-outs | the build reads index values from `cells/CELL.toml` and never refines; the constraint index was refined once by a study outside CI (`scripts/constraints_study.sh`, midpoints inserted) and its tables still miss at unseen points, so they stay out of the libraries and stand on `signoff/pending`; each gate is its own `[[bench]]` with `minutes` from its transient count at one worker (energy 3, hidden 6, pulses 3, capacitance and leakage 3, kit power 1, constraints 12 in the study), split by table group | built; `ucharge refine` is not built (pending) |
 | B6: hidden-power tables explode | every hidden state is run once at the middle slew and merged within 0.5 fJ (`characterize.merge_hidden`); the hidden gate checks every state by itself (`gates/hidden.py`); the merged count is in `reports/dfxtp_1.md`; `tests/test_characterize.py` tests the merge with unequal energies in both orders | covered |
 | O1: Yosys `clockgate` absorbs the enable flop | use case 2 is not built | open (`ucharge:usecase2:mapping`) |
 | O2: Yosys `write_spice` port order | use case 2 is not built | open (`ucharge:usecase2:paths`) |
