@@ -309,9 +309,10 @@ Notes:
 - Transients per delay/power table entry: the numerator is every transient of every deck a results file lists under
   "decks" (all decks but the constraint rounds): the event runs, the reference runs (one per state and load set, the
   event's preamble with no event, subtracted from the event runs), the hidden-state runs at the reference slew and
-  over the slew index, and the input capacitance and leakage decks. The denominator is the delay and power table
-  entries only: each output arc state's grid points and each hidden group's slews; reference, capacitance and
-  leakage runs add transients and no entries.
+  over the slew index (pin capacitance is taken from these), and the leakage decks. The denominator is the delay
+  and power table entries only: each output arc state's grid points and each hidden group's slews (a group's point
+  at the reference slew is its representative's run at that slew); reference runs, the runs of hidden states that
+  represent no group, and leakage runs add transients and no entries.
 - Transients per constraint entry: constraints.transients / constraints.entries of each results file, summed; every
   round's transients count, the ample-margin probes included.
 - Model loading share: decks x the load CPU of the library's netlist kind / the sum of those decks' cpu_s (each run

@@ -175,14 +175,6 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
     hidden = cell.hidden_events()
     pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key}) for ev in hidden]
     jobs["hidden_ref"] = _job("arc.sp", f"{cell.short} hidden states at the reference slew", cell, ports, st, pts, root)
-    pts = []
-    for pin in cell.inputs:
-        for edge in ("rise", "fall"):
-            ev = next(e for e in hidden if e.pin == pin and e.edge == edge)
-            for i, s in enumerate(slews):
-                pts.append(plan_event(cell, st, ev, s, _hold_loads(cell), f"c_{pin}_{edge}_{i}",
-                                      {"pin": pin, "edge": edge, "i": i, "key": ev.key}))
-    jobs["capacitance"] = _job("capacitance.sp", f"{cell.short} input capacitance", cell, ports, st, pts, root)
     pts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
     jobs["leakage"] = _job("leakage.sp", f"{cell.short} leakage per state", cell, ports, st, pts, root)
     return jobs
@@ -230,14 +222,20 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         for edge in ("rise", "fall"):
             keys_pe = [k for k, e in hidden.items() if e.pin == pin and e.edge == edge]
             for g in merge_hidden({k: ref_e[k] for k in keys_pe}):
-                rep = g[len(g) // 2]
+                # the pin and edge's first hidden state represents its group, so that it is run over the whole slew
+                # index and gives the pin capacitance (the same event the capacitance gate runs); other groups take
+                # their middle state
+                rep = keys_pe[0] if keys_pe[0] in g else g[len(g) // 2]
                 groups.append({"pin": pin, "edge": edge, "states": g, "rep": rep,
                                "when": when_or([hidden[k].when(cell.variables) for k in sorted(g)])})
     slews = [s * 1e-9 for s in cell.index["slew_ns"]]
+    k_ref = slews.index(ref_slew(cell))  # the reference slew's point of each group was run in phase 1 already
     pts = []
     for gi, g in enumerate(groups):
         for i, s in enumerate(slews):
-            pts.append(plan_event(cell, st, hidden[g["rep"]], s, _hold_loads(cell), f"g{gi}_{i}", {"g": gi, "i": i}))
+            if i != k_ref:
+                pts.append(plan_event(cell, st, hidden[g["rep"]], s, _hold_loads(cell), f"g{gi}_{i}",
+                                      {"g": gi, "i": i}))
     print(f"{cell.short}: phase 2 ({len(groups)} hidden groups from {len(hidden)} states)", file=sys.stderr, flush=True)
     # one deck per moving pin, so that the pins' groups run side by side
     pins2 = sorted({groups[p.tags["g"]]["pin"] for p in pts})
@@ -247,11 +245,23 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     gres = []
     for pin, r in zip(pins2, res2s):
         gres += _need(r["results"], f"{cell.short} hidden groups of {pin}")
+    by_name = {r["name"]: r for r in gres} | {r["name"]: r for r in href}
+    group_rows = []
     for gi, g in enumerate(groups):
-        rows = sorted((r for r in gres if r["name"].startswith(f"g{gi}_")), key=lambda r: int(r["name"].split("_")[1]))
+        rows = [by_name[f"h_{g['rep']}"] if i == k_ref else by_name[f"g{gi}_{i}"] for i in range(len(slews))]
+        group_rows.append(rows)
         g["energy_j"] = [r["energy"] for r in rows]
         g["pulses"] = [r["pulses"] for r in rows]
         g["ref_energy_j"] = {k: ref_e[k] for k in g["states"]}
+    # pin capacitance: charge over swing of the pin and edge's first hidden state, over the slew index
+    caps = {}
+    for pin in cell.inputs:
+        caps[pin] = {}
+        for edge in ("rise", "fall"):
+            first = next(e.key for e in cell.hidden_events() if e.pin == pin and e.edge == edge)
+            (gi,) = [k for k, g in enumerate(groups) if g["rep"] == first]
+            vals = [r["pin_cap"] for r in group_rows[gi]]
+            caps[pin][edge] = {"per_slew_f": vals, "value_f": float(np.median(vals)), "state": first}
 
     arcs = []
     for key in keys:
@@ -287,17 +297,11 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         specs = constraint_specs(cell, len(cs), len(cs))
         print(f"{cell.short}: constraints ({len(specs)} searches)", file=sys.stderr, flush=True)
         sr = search_constraints(cell, st, ports, root, workers or 1, specs, cs, cs)
-        cons = {"index_s": cs, "tables": constraint_tables(cell, specs, sr["results"], len(cs), len(cs)),
+        tables = constraint_tables(cell, specs, sr["results"], len(cs), len(cs))
+        cons = {"index_s": cs, "tables": tables,
                 "transients": sr["transients"], "rounds": sr["rounds"], "searches": len(specs), "decks": sr["decks"],
                 "entries": sum(len(t["values_s"]) * (len(t["values_s"][0]) if isinstance(t["values_s"][0], list) else 1)
-                               for t in constraint_tables(cell, specs, sr["results"], len(cs), len(cs)))}
-    cap_rows = _need(res1["capacitance"]["results"], f"{cell.short} capacitance")
-    caps = {}
-    for pin in cell.inputs:
-        caps[pin] = {}
-        for edge in ("rise", "fall"):
-            vals = [r["pin_cap"] for r in cap_rows if r["name"].startswith(f"c_{pin}_{edge}_")]
-            caps[pin][edge] = {"per_slew_f": vals, "value_f": float(np.median(vals))}
+                               for t in tables)}
     leak_rows = _need(res1["leakage"]["results"], f"{cell.short} leakage")
     leak = []
     for k, s in enumerate(cell.leakage_states()):

@@ -78,10 +78,12 @@ def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
     for r in rows:
         sets[(r["pin"], r["related_pin"], r["edge"], r["when"], r["index_1_ns"], r["index_2_pf"])] += r["dq_fc"] * 1e-15
     errors = []
+    events = cell.events()
+    hidden = [e for e in events if e.hidden]
     for (pin, rel, edge, when, s_ns, c_pf), dq in sorted(sets.items()):
         if rel:  # output arc: pin is the output, edge its edge, when the state before the event
             mover = rel
-            ev = [e for e in cell.events() if e.pin == mover and (pin, edge) in e.switching
+            ev = [e for e in events if e.pin == mover and (pin, edge) in e.switching
                   and e.when(cell.variables) == when]
             if len(ev) != 1:
                 raise UchargeError(f"{pulses_path}: no single event of {mover} makes {pin} {edge} when {when}")
@@ -92,7 +94,7 @@ def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
             if not sts:
                 raise UchargeError(f"{pulses_path}: `{when}` holds in no state")
             st0 = sts[0]
-            ev = [e for e in cell.hidden_events() if e.pin == pin and e.edge == edge
+            ev = [e for e in hidden if e.pin == pin and e.edge == edge
                   and all(e.values[k] == st0[k] for k in others)]
             if len(ev) != 1:
                 raise UchargeError(f"{pulses_path}: no hidden event of {pin} {edge} in {st0}")
