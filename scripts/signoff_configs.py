@@ -4,7 +4,9 @@ per table group: design review B5) are written from the lists below; the locked 
 
 from pathlib import Path
 
-CELLS = {"plain": ["dfxtp_1", "dlclkp_2"], "extracted": ["dfxtp_1", "dlclkp_2"]}
+CELLS = {"plain": ["dfxtp_1", "dlclkp_2", "dfrtp_4", "sdfxtp_2"], "extracted": ["dfxtp_1", "dlclkp_2"]}
+SPLIT_HIDDEN = 40  # a cell with more hidden states gets one hidden-power bench per moving pin (bench time-out)
+SECONDS_PER_TRANSIENT = 2.0  # at one worker, model loading included, with a margin (measured 0.6 to 0.9 s)
 KIT_MEDIAN_MAX = {"plain": 40, "extracted": 20}  # specification, use case 1
 HEAD = {
     "plain": "signoff configuration of the plain CI sample: Liberty that ucharge builds from the kit's SPICE netlists.",
@@ -15,9 +17,65 @@ FAULTS = {
     "plain": [
         ("dq_unit_pc", "tests/faults/dq_unit_pc.patch", "spec:dq_energy_dfxtp_1"),
         ("when_inverted", "tests/faults/when_inverted.patch", "spec:hidden_dfxtp_1"),
+        ("swapped_clock_power", "tests/faults/swapped_clock_power.patch", "spec:hidden_sdfxtp_2_CLK"),
+        # a build step, no patch: re-characterises only dfrtp_4 CLK->Q from an edited netlist (design review B3)
+        ("clock_inverter_length", None, "spec:energy_dfrtp_4", "scripts/py tests/faults/clock_inverter_length.py"),
     ],
     "extracted": [],
 }
+
+
+def energy_minutes(short: str) -> int:
+    """Minutes of the energy bench at one worker: each switching event at every unseen point, one reference run a
+    point (the points' loads differ)."""
+    import math
+
+    cell = _cell(short)
+    n_points = 2 * (len(cell.index["slew_ns"]) - 1) + 2
+    n_events = sum(len(evs) for evs in cell.output_arcs().values())
+    return max(3, math.ceil(n_events * n_points * 2 * SECONDS_PER_TRANSIENT / 60))
+
+
+def _cell(short: str):
+    import sys
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
+    from ucharge.cell import load_cell
+
+    return load_cell(short)
+
+
+def hidden_benches(short: str, lib: str) -> str:
+    """The hidden-power bench of a cell, or one per moving pin where the cell has more than SPLIT_HIDDEN hidden
+    states; minutes from the transient count at one worker (each state at every unseen slew, one reference run)."""
+    import math
+
+    cell = _cell(short)
+    hidden = cell.hidden_events()
+    n_slews = len(cell.index["slew_ns"]) - 1
+    parts = [(p, [e for e in hidden if e.pin == p]) for p in cell.inputs] if len(hidden) > SPLIT_HIDDEN else [(None, hidden)]
+    out = ""
+    for pin, evs in parts:
+        if not evs:
+            continue
+        name = f"hidden_{short}" + (f"_{pin}" if pin else "")
+        pins = f" --pins {pin}" if pin else ""
+        minutes = max(6, math.ceil(len(evs) * (n_slews + 1) * SECONDS_PER_TRANSIENT / 60))
+        out += f"""
+[[bench]]
+name = "{name}"
+command = "scripts/py -m ucharge.gates.hidden --cell {cell.name} --lib {lib}{pins}"
+cell = "{cell.name}"
+minutes = {minutes}
+
+[[spec]]
+name = "{name}"
+figure = "{name}.worst_error_fj"
+max = 2
+unit = "fJ"
+about = "hidden-power events{' of ' + pin if pin else ''}, every state by itself, at unseen slews against direct ngspice"
+"""
+    return out.lstrip("\n")
 
 
 def head(kind: str, title: str, name_line: str) -> str:
@@ -58,7 +116,7 @@ built = "{lib}"
 name = "energy_{c}"
 command = "scripts/py -m ucharge.gates.energy --cell {full} --lib {lib}"
 cell = "{full}"
-minutes = 3
+minutes = {energy_minutes(c)}
 
 [[spec]]
 name = "energy_{c}"
@@ -66,19 +124,7 @@ figure = "energy_{c}.worst_ratio"
 max = 1
 about = "switching energy at unseen points against direct ngspice: worst |error| / max(5 %, 1 fJ)"
 
-[[bench]]
-name = "hidden_{c}"
-command = "scripts/py -m ucharge.gates.hidden --cell {full} --lib {lib}"
-cell = "{full}"
-minutes = 6
-
-[[spec]]
-name = "hidden_{c}"
-figure = "hidden_{c}.worst_error_fj"
-max = 2
-unit = "fJ"
-about = "hidden-power events, every state by itself, at unseen slews against direct ngspice"
-
+{hidden_benches(c, lib)}
 [[bench]]
 name = "pulses_{c}"
 command = "scripts/py -m ucharge.gates.pulses --cell {full} --lib {lib} --pulses {pul}"
@@ -127,17 +173,16 @@ about = "internal power against the kit's shipped tables, conventions converted 
 """
     if FAULTS[kind]:
         s += """
-# ---- planted faults of the specification (each a patch applied by signoff to a copy of the project; the build
-# rewrites the Liberty and the pulse table from the cached results and runs no simulation: design review B4)
+# ---- planted faults of the specification, each planted by signoff in a copy of the project: a patch whose build
+# rewrites the Liberty and the pulse table from the cached results and runs no simulation (design review B4), or a
+# build step that damages the copy's netlist and re-characterises only the arcs it names (design review B3)
 """
-        for name, patch, fails in FAULTS[kind]:
-            s += f"""[[fault]]
-name = "{name}"
-patch = "{patch}"
-build = "scripts/py -m ucharge.cli write --netlist {kind}"
-fails = "{fails}"
-
-"""
+        for name, patch, fails, *build in FAULTS[kind]:
+            s += f'[[fault]]\nname = "{name}"\n'
+            if patch:
+                s += f'patch = "{patch}"\n'
+            step = build[0] if build else f"scripts/py -m ucharge.cli write --netlist {kind}"
+            s += f'build = "{step}"\nfails = "{fails}"\n\n'
     return s
 
 

@@ -1,4 +1,6 @@
-"""Tests of ucharge.cell: Liberty boolean expressions, `when` terms, the dfxtp_1 description and its preamble.
+"""Tests of ucharge.cell: Liberty boolean expressions, `when` terms, the dfxtp_1 description and its preamble, and
+the events, states and preambles of dfrtp_4 (asynchronous clear) and sdfxtp_2 (scan) counted against their
+descriptions.
 
 Descriptions that must fail are modified copies of cells/dfxtp_1.toml written into tmp_path; the kit ports are read
 from the kit netlist ($PDK_ROOT, sky130A, sky130_fd_sc_hd).
@@ -403,3 +405,124 @@ def test_missing_file_fails(tmp_path):
     assert str(p) in str(e.value)
     with pytest.raises(UchargeError, match="not found"):
         load_cell("nokit_cell")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# dfrtp_4 (asynchronous clear) and sdfxtp_2 (scan flip-flop)
+
+
+def edge_counts(events) -> dict[tuple[str, str], int]:
+    out: dict[tuple[str, str], int] = {}
+    for e in events:
+        out[(e.pin, e.edge)] = out.get((e.pin, e.edge), 0) + 1
+    return out
+
+
+def test_dfrtp_4_pin_missing_from_kit_subcircuit_fails():
+    ports = Kit().subckt_ports("dfrtp_4")
+    assert set(ports) == {"CLK", "D", "RESET_B", "Q", "VGND", "VNB", "VPB", "VPWR"}
+    assert load_cell("dfrtp_4", kit_ports=ports).name == "sky130_fd_sc_hd__dfrtp_4"
+    with pytest.raises(UchargeError, match=r"pins \['RESET_B'\] are not ports of the kit subcircuit "
+                                           r"sky130_fd_sc_hd__dfrtp_4") as e:
+        load_cell("dfrtp_4", kit_ports=[p for p in ports if p != "RESET_B"])
+    assert "dfrtp_4.toml" in str(e.value)
+
+
+def test_clear_naming_no_input_pin_fails(tmp_path):
+    text = cell_path("dfrtp_4").read_text()
+    assert text.count('clear      = "!RESET_B"') == 1
+    p = tmp_path / "dfrtp_4.toml"
+    p.write_text(text.replace('clear      = "!RESET_B"', 'clear      = "!RESETX"'))
+    with pytest.raises(UchargeError, match=r"\[ff\] clear names \['RESETX'\], which are not input pins"):
+        load_cell(p)
+    p.write_text(text.replace('clear      = "!RESET_B"', 'clear      = "!Q"'))
+    with pytest.raises(UchargeError, match=r"\[ff\] clear names \['Q'\]"):
+        load_cell(p)
+
+
+def test_sdfxtp_2_events_against_its_description():
+    c = load_cell("sdfxtp_2")
+    assert c.inputs == ["CLK", "D", "SCD", "SCE"]
+    assert c.outputs == ["Q"]
+    events = c.events()
+    assert len(events) == 4 * 2 * 16
+    assert len({e.key for e in events}) == len(events)
+    want = {("CLK", "rise"): 8, ("CLK", "fall"): 16}
+    want.update({(p, e): 16 for p in ("D", "SCD", "SCE") for e in ("rise", "fall")})
+    assert edge_counts(c.hidden_events()) == want
+    assert len(c.hidden_events()) == 120
+    nxt = Expr(c.storage["next_state"])
+    for e in c.hidden_events():
+        if (e.pin, e.edge) == ("CLK", "rise"):
+            assert nxt(e.values) == e.values["Q"], e
+    arcs = c.output_arcs()
+    assert set(arcs) == {("Q", "CLK", "rise"), ("Q", "CLK", "fall")}
+    sides = {"rise": {"D&!SCD&!SCE&!Q", "D&SCD&!SCE&!Q", "!D&SCD&SCE&!Q", "D&SCD&SCE&!Q"},
+             "fall": {"!D&!SCD&!SCE&Q", "!D&SCD&!SCE&Q", "!D&!SCD&SCE&Q", "D&!SCD&SCE&Q"}}
+    for (_, _, edge), evs in arcs.items():
+        assert len(evs) == 4
+        assert {e.when(c.variables) for e in evs} == sides[edge]
+        for e in evs:
+            assert (e.pin, e.edge) == ("CLK", "rise")
+            assert nxt(e.values) == 1 - e.values["Q"]
+    states = c.leakage_states()
+    assert len(states) == 32
+    assert len({tuple(sorted(s.items())) for s in states}) == 32
+    assert all(s["__stored__"] == s["Q"] for s in states)
+
+
+def test_dfrtp_4_events_against_its_description():
+    c = load_cell("dfrtp_4")
+    assert c.inputs == ["CLK", "D", "RESET_B"]
+    events = c.events()
+    assert len(events) == 36
+    assert edge_counts(c.hidden_events()) == {("CLK", "rise"): 4, ("CLK", "fall"): 6, ("D", "rise"): 6,
+                                              ("D", "fall"): 6, ("RESET_B", "rise"): 4, ("RESET_B", "fall"): 4}
+    arcs = c.output_arcs()
+    assert {k: len(v) for k, v in arcs.items()} == {("Q", "CLK", "rise"): 1, ("Q", "CLK", "fall"): 1,
+                                                    ("Q", "RESET_B", "fall"): 4}
+    clears = arcs[("Q", "RESET_B", "fall")]
+    assert {e.when(c.variables) for e in clears} == {"!CLK&!D&Q", "!CLK&D&Q", "CLK&!D&Q", "CLK&D&Q"}
+    assert all(e.edge == "fall" and e.stored == 1 and e.stored_after == 0 for e in clears)
+    for e in events:
+        if (e.pin, e.edge) == ("RESET_B", "rise") or (e.pin == "CLK" and e.values["RESET_B"] == 0):
+            assert e.hidden and e.values["Q"] == 0 and e.stored_after == 0, e
+    states = c.leakage_states()
+    assert len(states) == 12
+    assert not [s for s in states if s["RESET_B"] == 0 and s["Q"] == 1]
+
+
+def test_dfrtp_4_logic():
+    c = load_cell("dfrtp_4")
+    for clk, d in itertools.product((0, 1), repeat=2):
+        # RESET_B falling clears; rising leaves the cleared value
+        assert c.next_stored({"CLK": clk, "D": d, "RESET_B": 1}, {"CLK": clk, "D": d, "RESET_B": 0}, 1) == 0
+        assert c.next_stored({"CLK": clk, "D": d, "RESET_B": 0}, {"CLK": clk, "D": d, "RESET_B": 1}, 0) == 0
+    for d in (0, 1):
+        # a rising clock stores D only with RESET_B high
+        assert c.next_stored({"CLK": 0, "D": d, "RESET_B": 1}, {"CLK": 1, "D": d, "RESET_B": 1}, 1 - d) == d
+        assert c.next_stored({"CLK": 0, "D": d, "RESET_B": 0}, {"CLK": 1, "D": d, "RESET_B": 0}, 0) == 0
+
+
+def test_dfrtp_4_refuses_reset_low_with_q_high():
+    c = load_cell("dfrtp_4")
+    low = {"CLK": 0, "D": 1, "RESET_B": 0}
+    assert c.legal(low, 0) and not c.legal(low, 1)
+    assert c.legal({**low, "RESET_B": 1}, 1)
+    with pytest.raises(UchargeError, match="not a steady state"):
+        c.preamble({**low, "__stored__": 1})
+    with pytest.raises(UchargeError, match="no stored value gives outputs"):
+        c.preamble({**low, "Q": 1})
+    with pytest.raises(UchargeError, match="no stored value gives outputs"):
+        c.stored_of({"Q": 1}, low)
+
+
+@pytest.mark.parametrize("short", ["dfrtp_4", "sdfxtp_2"])
+def test_preamble_reaches_every_state_of_the_new_cells(short):
+    c = load_cell(short)
+    for target in [e.values for e in c.events()] + c.leakage_states():
+        init, steps = c.preamble(target)
+        for start in (0, 1):
+            inputs, stored = simulate(c, init, steps, start)
+            assert inputs == {p: target[p] for p in c.inputs}, (target, start)
+            assert c.outputs_of(stored) == {o: target[o] for o in c.outputs}, (target, start)

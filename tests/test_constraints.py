@@ -3,8 +3,10 @@ constraint_specs), the stimulus of one probe (probe_plan, probe_point), its meas
 (ucharge.measure.measure_constraint), the verdict fed to the search (probe_of), the assembled tables
 (constraint_tables), and the constraint gate's ratio, table lookup and Liberty reader (ucharge.gates.constraints).
 
-Cells: dfxtp_1 (rising-edge flip-flop) and dlclkp_2 (clock gate, a latch transparent while CLK is low). Ramps come
-from the normalized_driver_waveform of the kit header of tt_025C_1v80 (straight 0-50-100 % ramps)."""
+Cells: dfxtp_1 (rising-edge flip-flop), dlclkp_2 (clock gate, a latch transparent while CLK is low), dfrtp_4
+(flip-flop with the active-low clear RESET_B: recovery, removal and its pulse width) and sdfxtp_2 (scan flip-flop:
+side values of D, SCD and SCE). Ramps come from the normalized_driver_waveform of the kit header of tt_025C_1v80
+(straight 0-50-100 % ramps)."""
 
 from __future__ import annotations
 
@@ -16,16 +18,18 @@ import numpy as np
 import pytest
 
 from ucharge import UchargeError
-from ucharge.cell import load_cell
+from ucharge.cell import Expr, load_cell
 from ucharge.characterize import Setup, _HeaderTime
 from ucharge.constraints import (
-    DEGRADE, Spec, constraint_specs, constraint_tables, probe_of, probe_plan, probe_point,
+    BRACKETS, DEGRADE, MAX_ROUNDS, TOL, Plan, Spec, clear_release, constraint_specs, constraint_tables, probe_of,
+    probe_plan, probe_point, pulse_output, side_values,
 )
 from ucharge.deck import GAP, _pwl_text, ramp_points, stimulus
 from ucharge.gates.constraints import ABS_S, REL, ratio, read_constraints, table_value
 from ucharge.measure import HOLD_FRAC, MeasureError, measure_constraint
 from ucharge.kit import Kit
-from ucharge.search import Probe
+from ucharge.liberty import constraint_groups
+from ucharge.search import Probe, Search, run
 
 CORNER = "tt_025C_1v80"
 PS = 1e-12
@@ -43,6 +47,16 @@ def ff():
 @pytest.fixture(scope="module")
 def icg():
     return load_cell("dlclkp_2")
+
+
+@pytest.fixture(scope="module")
+def dfr():
+    return load_cell("dfrtp_4")
+
+
+@pytest.fixture(scope="module")
+def sdf():
+    return load_cell("sdfxtp_2")
 
 
 @pytest.fixture(scope="module")
@@ -218,9 +232,9 @@ def all_plans(cell, seps):
             yield s, sep, probe_plan(cell, s, sep, SLEWS_REL, SLEWS_CON)
 
 
-@pytest.mark.parametrize("which", ["ff", "icg"])
-def test_point_pwl_and_scheduled_crossings(ff, icg, setup, which):
-    cell = {"ff": ff, "icg": icg}[which]
+@pytest.mark.parametrize("which", ["ff", "icg", "dfr", "sdf"])
+def test_point_pwl_and_scheduled_crossings(ff, icg, dfr, sdf, setup, which):
+    cell = {"ff": ff, "icg": icg, "dfr": dfr, "sdf": sdf}[which]
     hdr = _HeaderTime(setup.header, setup.time_scale)
     vdd = setup.vdd
     n = 0
@@ -248,7 +262,8 @@ def test_point_pwl_and_scheduled_crossings(ff, icg, setup, which):
             for (tg, _), (tm, _) in zip(got, mine):
                 assert abs(tg - tm) <= 1e-15, (s.key, sep, pin, tg, tm)
         assert pt.t_ev == pytest.approx(min(e[3] for e in plan.edges) + shift, abs=1e-15)
-        assert pt.pin == "CLK" and pt.edge == plan.edges[plan.ref_edge][1]
+        assert pt.pin == (s.pin if s.kind == "min_pulse_width" else "CLK")
+        assert pt.edge == plan.edges[plan.ref_edge][1]
         assert pt.tags["expect"] == plan.expect
         assert pt.tstop > max(starts) + 3 * NS
         n += 1
@@ -493,7 +508,7 @@ def test_probe_of_worse_output_decides(order):
 
 
 def value_of(s: Spec) -> float:
-    kinds = {"setup_rising": 1, "hold_rising": 2, "min_pulse_width": 3}
+    kinds = {"setup_rising": 1, "hold_rising": 2, "min_pulse_width": 3, "recovery_rising": 4, "removal_rising": 5}
     return (kinds[s.kind] * 1000 + (s.edge == "rise") * 100 + 10 * s.i + s.j + 0.5 * s.variant) * PS
 
 
@@ -731,3 +746,296 @@ def test_read_constraints_missing_cell_raises(tmp_path, header):
     path = write_case(tmp_path, header, case_cell("", ""))
     with pytest.raises(UchargeError, match="nokit_dff"):
         read_constraints(str(path), "nokit_dff")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 8. Clear and scan cells: side values, recovery, removal and the clear's pulse width
+
+FIVE = [0.01, 0.0707107, 0.5, 0.866025, 1.5]
+
+
+def table_keys(cell, n):
+    specs = constraint_specs(cell, n, n)
+    res = {s.key: {"value": value_of(s)} for s in specs}
+    tabs = constraint_tables(cell, specs, res, n, n)
+    return specs, tabs
+
+
+def entries(t):
+    v = t["values_s"]
+    return len(v) * (len(v[0]) if isinstance(v[0], list) else 1)
+
+
+def test_specs_dfrtp_4_on_its_index(dfr):
+    n = len(dfr.index["constraint_ns"])
+    assert dfr.index["constraint_ns"] == FIVE and n == 5
+    specs, tabs = table_keys(dfr, n)
+    # D under RESET_B high; RESET_B released (rise) against CLK rise; CLK high and low pulses; RESET_B low pulse
+    assert [(t["kind"], t["pin"], t["related"], t["edge"], entries(t)) for t in tabs] == [
+        ("hold_rising", "D", "CLK", "fall", 25), ("hold_rising", "D", "CLK", "rise", 25),
+        ("min_pulse_width", "CLK", "CLK", "fall", 5), ("min_pulse_width", "CLK", "CLK", "rise", 5),
+        ("min_pulse_width", "RESET_B", "RESET_B", "fall", 5),
+        ("recovery_rising", "RESET_B", "CLK", "rise", 25), ("removal_rising", "RESET_B", "CLK", "rise", 25),
+        ("setup_rising", "D", "CLK", "fall", 25), ("setup_rising", "D", "CLK", "rise", 25),
+    ]
+    assert sum(entries(t) for t in tabs) == 6 * 25 + 3 * 5
+    # searches: one per 2-D entry, two per pulse entry (captured value, or clock level for RESET_B)
+    assert len(specs) == 6 * 25 + 3 * 5 * 2
+    assert len({s.key for s in specs}) == len(specs)
+    assert sorted({s.variant for s in specs if s.kind == "min_pulse_width"}) == [0, 1]
+    assert {s.variant for s in specs if s.kind != "min_pulse_width"} == {0}
+    assert {t["related_output"] for t in tabs if t["kind"] == "min_pulse_width"} == {"Q"}
+    assert all("related_output" not in t for t in tabs if t["kind"] != "min_pulse_width")
+
+
+def test_specs_sdfxtp_2_on_its_index(sdf):
+    n = len(sdf.index["constraint_ns"])
+    assert sdf.index["constraint_ns"] == FIVE and n == 5
+    specs, tabs = table_keys(sdf, n)
+    want = [("min_pulse_width", "CLK", "CLK", e, 5) for e in ("fall", "rise")]
+    want += [(k, p, "CLK", e, 25) for k in ("hold_rising", "setup_rising") for p in ("D", "SCD", "SCE")
+             for e in ("fall", "rise")]
+    assert [(t["kind"], t["pin"], t["related"], t["edge"], entries(t)) for t in tabs] == sorted(want)
+    assert sum(entries(t) for t in tabs) == 12 * 25 + 2 * 5
+    # SCE is searched under both D != SCD choices; D and SCD under one side value each
+    for pin, n_side in (("D", 1), ("SCD", 1), ("SCE", 2)):
+        sel = [s for s in specs if s.pin == pin]
+        assert len(sel) == 4 * 25 * n_side
+        assert sorted({s.variant for s in sel}) == list(range(n_side))
+    assert len(specs) == 4 * 25 * 4 + 2 * 5 * 2
+    assert len({s.key for s in specs}) == len(specs)
+
+
+def stored_function(cell):
+    return Expr(cell.storage["next_state"])
+
+
+def test_side_values_of_the_scan_flip_flop(sdf):
+    f = stored_function(sdf)
+    assert side_values(sdf, "D") == [{"SCD": 0, "SCE": 0}]
+    assert side_values(sdf, "SCD") == [{"D": 0, "SCE": 1}]
+    # SCE between D != SCD: first where Q follows SCE (SCD = 1), then where it takes its inverse (D = 1)
+    assert side_values(sdf, "SCE") == [{"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}]
+    for pin in ("D", "SCD", "SCE"):
+        for k, side in enumerate(side_values(sdf, pin)):
+            lo, hi = f({**side, "CLK": 0, pin: 0}), f({**side, "CLK": 0, pin: 1})
+            assert lo != hi  # the Boolean difference of next_state by the pin is true
+            assert hi == (1 if k == 0 else 0)
+
+
+def test_side_values_hold_the_clear_off(dfr):
+    assert side_values(dfr, "D") == [{"RESET_B": 1}]
+    assert clear_release(dfr, "RESET_B") == (0, {"D": 1})
+
+
+def test_pin_that_cannot_be_sensitised_fails_with_its_name(dfr):
+    # the only value of RESET_B under which D decides the stored value is the one that holds the clear on
+    odd = dataclasses.replace(dfr, storage={**dfr.storage, "next_state": "D&!RESET_B"})
+    with pytest.raises(UchargeError, match=r"make D decide the stored value \(D&!RESET_B\) with no clear active"):
+        side_values(odd, "D")
+    with pytest.raises(UchargeError, match="make D decide"):
+        constraint_specs(odd, 2, 2)
+    # nor can RESET_B be released into a state that stores 1
+    with pytest.raises(UchargeError, match="let RESET_B alone turn the clear"):
+        clear_release(odd, "RESET_B")
+    # a pin that next_state does not read at all
+    with pytest.raises(UchargeError, match="make CLK decide"):
+        side_values(dfr, "CLK")
+
+
+def test_pin_sensitised_only_just_past_the_clear(dfr):
+    # one step from the failing case above: D decides where RESET_B is high, and the clear is off there
+    odd = dataclasses.replace(dfr, storage={**dfr.storage, "next_state": "D&RESET_B"})
+    assert side_values(odd, "D") == [{"RESET_B": 1}]
+
+
+@pytest.mark.parametrize("sep", [130 * PS, -45 * PS])
+@pytest.mark.parametrize("kind,expect", [("recovery_rising", {"Q": "rise"}), ("removal_rising", {"Q": "hold"})])
+def test_plan_recovery_removal(dfr, kind, expect, sep):
+    s = spec_of(dfr, kind, "rise", i=2, j=1)
+    assert (s.pin, s.related) == ("RESET_B", "CLK")
+    plan = probe_plan(dfr, s, sep, SLEWS_REL, SLEWS_CON)
+    # recovery: RESET_B released sep before the clock edge; removal: sep after it
+    t_reset = -sep if kind == "recovery_rising" else sep
+    want = sorted([("RESET_B", "rise", SLEWS_CON[1], t_reset), ("CLK", "rise", SLEWS_REL[2], 0.0)],
+                  key=lambda e: e[3])
+    assert plan.edges == want
+    assert plan.edges[plan.ref_edge] == ("CLK", "rise", SLEWS_REL[2], 0.0)
+    assert plan.expect == expect
+    # the flop held cleared (Q = 0, RESET_B low) with D = 1, so a clock edge that counts stores 1
+    assert {k: plan.state[k] for k in ("CLK", "D", "RESET_B", "__stored__", "Q")} == {
+        "CLK": 0, "D": 1, "RESET_B": 0, "__stored__": 0, "Q": 0}
+    check_state(dfr, plan)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_plan_reset_pulse(dfr, level):
+    (s,) = [s for s in by(constraint_specs(dfr, 2, 1), "min_pulse_width", "RESET_B", "fall")
+            if s.variant == level and s.i == 1]
+    assert (s.pin, s.related, s.j) == ("RESET_B", "RESET_B", 0)
+    sep = 137 * PS
+    plan = probe_plan(dfr, s, sep, SLEWS_REL, SLEWS_CON)
+    # a low pulse of RESET_B at the related slew; the delay counts from its fall, which must clear Q
+    assert plan.edges == [("RESET_B", "fall", SLEWS_REL[1], 0.0), ("RESET_B", "rise", SLEWS_REL[1], sep)]
+    assert plan.ref_edge == 0
+    assert plan.expect == {"Q": "fall"}
+    assert {k: plan.state[k] for k in ("CLK", "D", "RESET_B", "__stored__", "Q")} == {
+        "CLK": level, "D": 1, "RESET_B": 1, "__stored__": 1, "Q": 1}
+    check_state(dfr, plan)
+    assert pulse_output(dfr, s) == "Q"
+
+
+@pytest.mark.parametrize("pin,variant,side,stored,expect", [
+    ("SCD", 0, {"D": 0, "SCE": 1}, 0, {"Q": "rise"}),
+    ("SCE", 0, {"D": 0, "SCD": 1}, 0, {"Q": "rise"}),  # SCE rising selects SCD = 1
+    ("SCE", 1, {"D": 1, "SCD": 0}, 1, {"Q": "fall"}),  # SCE rising selects SCD = 0 over D = 1
+])
+def test_plan_scan_setup(sdf, pin, variant, side, stored, expect):
+    s = Spec("setup_rising", pin, "CLK", "rise", 0, 0, variant)
+    plan = probe_plan(sdf, s, 100 * PS, SLEWS_REL, SLEWS_CON)
+    assert {k: plan.state[k] for k in side} == side
+    assert plan.state[pin] == 0 and plan.state["CLK"] == 0
+    assert plan.state["__stored__"] == stored
+    assert plan.expect == expect
+    check_state(sdf, plan)
+
+
+def test_plan_side_values_out_of_range_raises(sdf):
+    s = Spec("setup_rising", "SCD", "CLK", "rise", 0, 0, 1)
+    with pytest.raises(UchargeError, match="side values 1 of 1"):
+        probe_plan(sdf, s, 100 * PS, SLEWS_REL, SLEWS_CON)
+
+
+def test_plan_wrong_release_edge_raises(dfr):
+    s = dataclasses.replace(spec_of(dfr, "recovery_rising", "rise"), edge="fall")
+    with pytest.raises(UchargeError, match="not the edge that releases the clear"):
+        probe_plan(dfr, s, 100 * PS, SLEWS_REL, SLEWS_CON)
+
+
+# made-up cells for the searches: the scheduled separations of the probe plan decide, as a cell would
+REC_BOUND = 317.3 * PS   # recovery: RESET_B must rise this far before CLK
+REM_BOUND = -212.9 * PS  # removal: RESET_B may rise this far before CLK (negative) and Q still holds
+TAU = 5 * PS
+AMPLE_Q = 2.0 ** -33
+
+
+def made_up_probe(plan: Plan):
+    t = {pin: t50 for pin, _, _, t50 in plan.edges}
+    lead = t["CLK"] - t["RESET_B"]  # how far the release leads the clock edge
+    if plan.expect == {"Q": "rise"}:  # recovery: Q slows as the release nears the clock, then fails to rise
+        if lead < REC_BOUND - 30 * PS:
+            return {"name": "m", "shape_ok": False, "delays": {"Q": None}}
+        delay = AMPLE_Q * (1 + DEGRADE * math.exp(-(lead - REC_BOUND) / TAU))
+        return {"name": "m", "shape_ok": True, "delays": {"Q": delay}}
+    assert plan.expect == {"Q": "hold"}  # removal: the clock edge must find the clear still on
+    return {"name": "m", "shape_ok": -lead >= REM_BOUND, "delays": {}}
+
+
+@pytest.mark.parametrize("kind,bound", [("recovery_rising", REC_BOUND), ("removal_rising", REM_BOUND)])
+def test_search_recovery_removal_on_a_made_up_curve(dfr, kind, bound):
+    specs = [s for s in constraint_specs(dfr, 2, 2) if s.kind == kind]
+    lo, hi = BRACKETS[kind]
+    assert hi - lo == 2e-9  # as setup and hold
+    assert BRACKETS[kind] == BRACKETS["setup_rising" if kind == "recovery_rising" else "hold_rising"]
+    by_key = {s.key: s for s in specs}
+    searches = [Search(s.key, lo, hi, "hi", TOL, MAX_ROUNDS) for s in specs]
+    calls = []
+
+    def evaluate(batch):
+        calls.append(len(batch))
+        out = []
+        for key, sep in batch:
+            plan = probe_plan(dfr, by_key[key], sep, SLEWS_REL, SLEWS_CON)
+            probe, _ = probe_of(made_up_probe(plan), {"Q": AMPLE_Q})
+            out.append(probe)
+        return out
+
+    run(searches, evaluate)
+    assert calls[0] == 2 * len(specs)  # both bracket ends of every search in one call
+    for srch in searches:
+        assert srch.done and srch.failed is None
+        assert bound <= srch.value <= bound + TOL  # on the pass side, within the stop
+        assert srch.rounds <= MAX_ROUNDS
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("greater", [0, 1])
+def test_tables_sce_keeps_the_worse_side_choice(sdf, reverse, greater):
+    specs = [s for s in constraint_specs(sdf, 2, 2) if s.pin == "SCE"]
+    if reverse:
+        specs = specs[::-1]
+    res = {s.key: {"value": (40 if s.variant == greater else -25) * PS + (10 * s.i + s.j) * PS} for s in specs}
+    tabs = constraint_tables(sdf, specs, res, 2, 2)
+    assert len(tabs) == 4
+    for t in tabs:
+        assert t["values_s"] == [[40 * PS + (10 * i + j) * PS for j in range(2)] for i in range(2)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("greater", [0, 1])
+def test_tables_reset_pulse_keeps_the_worse_clock_level(dfr, reverse, greater):
+    specs = [s for s in constraint_specs(dfr, 3, 1) if s.pin == "RESET_B" and s.kind == "min_pulse_width"]
+    if reverse:
+        specs = specs[::-1]
+    res = {s.key: {"value": (250 if s.variant == greater else 180) * PS + s.i * PS} for s in specs}
+    (t,) = constraint_tables(dfr, specs, res, 3, 1)
+    assert (t["kind"], t["pin"], t["related"], t["edge"]) == ("min_pulse_width", "RESET_B", "RESET_B", "fall")
+    assert t["values_s"] == [250 * PS + i * PS for i in range(3)]
+    assert t["related_output"] == "Q"
+
+
+def test_pulse_output_of_each_cell(ff, icg, dfr):
+    assert {pulse_output(ff, s) for s in by(constraint_specs(ff, 1, 1), "min_pulse_width")} == {"Q"}
+    assert {pulse_output(icg, s) for s in by(constraint_specs(icg, 1, 1), "min_pulse_width")} == {"GCLK"}
+    assert {pulse_output(dfr, s) for s in by(constraint_specs(dfr, 1, 1), "min_pulse_width")} == {"Q"}
+
+
+def groups_of(cell, header, n=3):
+    specs = constraint_specs(cell, n, n)
+    res = {s.key: {"value": value_of(s)} for s in specs}
+    cons = {"index_s": [x * NS for x in X1], "tables": constraint_tables(cell, specs, res, n, n)}
+    return {pin: constraint_groups({"constraints": cons}, pin, NS, header) for pin in cell.inputs}
+
+
+def test_liberty_groups_of_the_clear(dfr, header):
+    g = groups_of(dfr, header)
+    assert groups_of(dfr, header) == g  # deterministic
+    text = "\n".join(g["RESET_B"])
+    # recovery and removal: one rise_constraint each (RESET_B released); the pulse: fall_constraint with Q
+    assert [l.strip() for l in g["RESET_B"] if "_constraint (" in l or "timing_type" in l or "related_" in l] == [
+        'fall_constraint ("constraint_3_0_1") {', 'related_output_pin : "Q";', 'related_pin : "RESET_B";',
+        'timing_type : "min_pulse_width";',
+        'rise_constraint ("vio_3_3_1") {', 'related_pin : "CLK";', 'timing_type : "recovery_rising";',
+        'rise_constraint ("vio_3_3_1") {', 'related_pin : "CLK";', 'timing_type : "removal_rising";',
+    ]
+    assert "fall_constraint (\"vio_3_3_1\")" not in text
+    clk = [l.strip() for l in g["CLK"] if "related_" in l]
+    assert clk == ['related_output_pin : "Q";', 'related_pin : "CLK";']
+    assert not any("related_output_pin" in l for l in g["D"])
+
+
+def test_liberty_groups_read_back_by_the_gate(dfr, header, tmp_path):
+    """The gate's reader takes the written recovery, removal and RESET_B pulse tables as written."""
+    g = groups_of(dfr, header)
+    body = "".join(f'    pin ("{p}") {{\n      direction : "input";\n' + "\n".join(g[p]) + "\n    }\n"
+                   for p in ("CLK", "D", "RESET_B"))
+    cell = (f'  cell ("{CELL}") {{\n    area : 20.0;\n    ff ("IQ", "IQ_N") {{\n      clear : "!RESET_B";\n'
+            f'      clocked_on : "CLK";\n      next_state : "D";\n    }}\n{body}'
+            f'    pin ("Q") {{\n      direction : "output";\n      function : "IQ";\n    }}\n  }}\n')
+    lib = read_constraints(str(write_case(tmp_path, header, cell)), CELL)
+    tabs = lib["tables"]
+    assert sorted(k for k in tabs if k[1] == "RESET_B") == [
+        ("min_pulse_width", "RESET_B", "RESET_B", "fall"),
+        ("recovery_rising", "RESET_B", "CLK", "rise"), ("removal_rising", "RESET_B", "CLK", "rise")]
+    for kind in ("recovery_rising", "removal_rising"):
+        t = tabs[(kind, "RESET_B", "CLK", "rise")]
+        want = [[value_of(Spec(kind, "RESET_B", "CLK", "rise", i, j)) / NS for j in range(3)] for i in range(3)]
+        got = np.asarray(t["values"], float)
+        assert got.shape == (3, 3)
+        assert got.ravel().tolist() == pytest.approx([x for r in want for x in r], abs=1e-10)
+        assert table_value(t, NS, X1[1] * NS, X1[2] * NS) == pytest.approx(want[1][2] * NS, abs=1e-19)
+    t = tabs[("min_pulse_width", "RESET_B", "RESET_B", "fall")]
+    assert t["index_2"] is None
+    want = [value_of(Spec("min_pulse_width", "RESET_B", "RESET_B", "fall", i, 0, 1)) / NS for i in range(3)]
+    assert np.asarray(t["values"], float).ravel().tolist() == pytest.approx(want, abs=1e-10)
+

@@ -1,6 +1,7 @@
-"""Kit power gate: error and floor, median and worst, histogram bins, index check, the conversion of conventions on a
-made-up pair of small libraries (answers computed here), failures on missing or garbled input, and one run of the
-real gate on the built plain library of dfxtp_1 against the kit's shipped tables."""
+"""Kit power gate: error and floor, median and worst, histogram bins, index check, the conversion of conventions on
+made-up pairs of small libraries (answers computed here) of a flip-flop and of a reset flip-flop (clear arc with one
+table per side state, the kit's scalar table), failures on missing or garbled input, and runs of the real gate on
+the built plain library against the kit's shipped tables."""
 
 from __future__ import annotations
 
@@ -348,19 +349,228 @@ def test_cli_exits_nonzero_when_a_library_cannot_be_read(tmp_path):
     assert "median_error_pct" not in r.stdout
 
 
+# ------------------------------------------------------------------------------------------ reset flip-flop
+
+RCELL = "sky130_fd_sc_hd__dfrtp_4"
+
+
+def reset_cell_text(name: str, clk: str, d: str, reset_b: str, q: str) -> str:
+    return f"""    cell ("{name}") {{
+        pin ("CLK") {{
+            direction : "input";
+            clock : "true";
+{clk}        }}
+        pin ("D") {{
+            direction : "input";
+{d}        }}
+        pin ("Q") {{
+            direction : "output";
+            function : "IQ";
+{q}        }}
+        pin ("RESET_B") {{
+            direction : "input";
+{reset_b}        }}
+    }}
+"""
+
+
+def side_group(edge: str, rows, when: str, related: str = "RESET_B") -> str:
+    body = ", ".join('"' + ", ".join(str(v) for v in r) + '"' for r in rows)
+    return f"""        internal_power () {{
+            {edge}_power ("power_outputs_1") {{
+                index_1 ("{SLEWS}");
+                index_2 ("{LOADS}");
+                values ({body});
+            }}
+            related_pin : "{related}";
+            when : "{when}";
+        }}
+"""
+
+
+def scalar_group(edge: str, fall_rows, scalar: str = 'values ("0.0000000000");', related: str = "RESET_B") -> str:
+    """The kit's clear arc: a table of the output's fall over slew and load, and a scalar table of the rise."""
+    body = ", ".join('"' + ", ".join(str(v) for v in r) + '"' for r in fall_rows)
+    other = "rise" if edge == "fall" else "fall"
+    return f"""        internal_power () {{
+            {edge}_power ("power_outputs_1") {{
+                index_1 ("{SLEWS}");
+                index_2 ("{LOADS}");
+                values ({body});
+            }}
+            related_pin : "{related}";
+            {other}_power ("scalar") {{
+                {scalar}
+            }}
+        }}
+"""
+
+
+# ucharge's side, pJ: hidden groups with `when` (some merged), whole-event output arcs, and the clear arc (Q fall on
+# RESET_B fall) as one table per side state of CLK and D. Every value differs.
+R_OURS_CLK = (in_group("rise", [0.004, 0.005], "(!D&!RESET_B&!Q) | (!D&RESET_B&!Q) | (D&!RESET_B&!Q)")
+              + in_group("rise", [0.006, 0.008], "D&RESET_B&Q")
+              + in_group("fall", [0.010, 0.012], "!RESET_B") + in_group("fall", [0.020, 0.022], "RESET_B"))
+R_OURS_D = (in_group("rise", [-0.0006, -0.0005], "CLK") + in_group("rise", [0.007, 0.008], "!CLK")
+            + in_group("fall", [0.0026, 0.0027], "CLK") + in_group("fall", [0.010, 0.011], "!CLK"))
+R_OURS_RESET_B = (in_group("rise", [-0.0018, -0.0017], "!CLK&D&!Q")
+                  + in_group("rise", [-0.0028, -0.0026], "(!CLK&!D&!Q) | (CLK&!D&!Q) | (CLK&D&!Q)")
+                  + in_group("fall", [0.0028, 0.0029], "!Q"))
+R_SIDES = {"!CLK&!D&Q": [[0.030, -0.010], [0.032, -0.008]], "!CLK&D&Q": [[0.031, -0.009], [0.034, -0.006]],
+           "CLK&!D&Q": [[0.033, -0.011], [0.035, -0.007]], "CLK&D&Q": [[0.034, -0.012], [0.035, -0.009]]}
+R_OURS_Q = OURS_Q + "".join(side_group("fall", rows, when) for when, rows in R_SIDES.items())
+
+# the kit's side, pJ: one group per input pin; Q's RESET_B group holds a fall table and a scalar rise_power of 0.
+R_KIT_RESET_B = in_group("rise", [-0.0055, -0.0054]) + in_group("fall", [0.0048, 0.0049])
+R_KIT_Q = KIT_Q + scalar_group("fall", [[0.030, -0.012], [0.033, -0.011]])
+
+
+def reset_pair(tmp_path: Path, ours_q: str = R_OURS_Q, kit_q: str = R_KIT_Q, kit_clk: str = KIT_CLK,
+               ours_reset_b: str = R_OURS_RESET_B) -> tuple[Path, Path]:
+    ours = write_lib(tmp_path / "ours.lib", f"ucharge_sky130hd_plain_{CORNER}",
+                     [reset_cell_text(RCELL, R_OURS_CLK, R_OURS_D, ours_reset_b, ours_q)])
+    kit = write_lib(tmp_path / "kit.lib", "kitside", [reset_cell_text(RCELL, kit_clk, KIT_D, R_KIT_RESET_B, kit_q)])
+    return ours, kit
+
+
+def test_clear_arc_side_states_and_scalar_on_made_up_tables(tmp_path, capsys):
+    ours, kit = reset_pair(tmp_path)
+    results, _ = kp.run(RCELL, ours, kit, "plain", CORNER, tmp_path / "reports", "test")
+    got = {r.key: r for r in results}
+    fj = 1e-15
+    want = {
+        # CLK rise: three states in the merged group (4, 5 fJ), D&RESET_B&Q by itself (6, 8 fJ)
+        "CLK_rise_power": np.array([(3 * 4 + 6) / 4, (3 * 5 + 8) / 4]),
+        # CLK fall: every state is hidden; "!RESET_B" holds 2 states (Q low), "RESET_B" holds 4
+        "CLK_fall_power": np.array([(2 * 10 + 4 * 20) / 6, (2 * 12 + 4 * 22) / 6]),
+        "D_rise_power": np.array([(3 * -0.6 + 3 * 7) / 6, (3 * -0.5 + 3 * 8) / 6]),
+        "D_fall_power": np.array([(3 * 2.6 + 3 * 10) / 6, (3 * 2.7 + 3 * 11) / 6]),
+        # RESET_B rise: four hidden states (Q low), one by itself and three merged
+        "RESET_B_rise_power": np.array([(-1.8 + 3 * -2.8) / 4, (-1.7 + 3 * -2.6) / 4]),
+        # RESET_B fall: the four hidden states are those with Q low; Q high is the clear arc
+        "RESET_B_fall_power": np.array([2.8, 2.9]),
+        "Q_CLK_rise_power": np.array([[20 - 6, 50 - 6], [23 - 8, 54 - 8]]),
+        "Q_CLK_fall_power": np.array([[19 - 4, -30 - 4], [21 - 5, -27 - 5]]),
+        # the clear arc: the mean of the four side-state tables less RESET_B fall in the matched states (2.8, 2.9)
+        "Q_RESET_B_fall_power": np.array([[(30 + 31 + 33 + 34) / 4 - 2.8, (-10 - 9 - 11 - 12) / 4 - 2.8],
+                                          [(32 + 34 + 35 + 35) / 4 - 2.9, (-8 - 6 - 7 - 9) / 4 - 2.9]]),
+    }
+    assert set(got) == set(want)
+    for key, w in want.items():
+        np.testing.assert_allclose(got[key].ours_j, w * fj, rtol=1e-12, atol=1e-24)
+    np.testing.assert_allclose(got["Q_RESET_B_fall_power"].errors.ravel(),
+                               np.array([(29.2 - 30) / 30, (-13.3 + 12) / 12, (31.1 - 33) / 33, (-10.4 + 11) / 11])
+                               * 100, rtol=1e-9)
+    np.testing.assert_allclose(got["RESET_B_rise_power"].errors, np.array([(-2.55 + 5.5) / 5.5, (-2.375 + 5.4) / 5.4])
+                               * 100, rtol=1e-9)
+    out = capsys.readouterr().out
+    assert figures_of(out)["entries"] == 6 * 2 + 3 * 4
+    assert ("note: Q rise_power, related_pin RESET_B: the kit's scalar table of 0 pJ is not compared, because no "
+            "RESET_B edge makes Q rise") in out
+    md = (tmp_path / "reports" / f"kitpower_{RCELL}_plain.md").read_text()
+    assert ("Q fall_power, related_pin RESET_B: the mean over ucharge's 4 side-state tables of the arc (one per "
+            "switching state, when `!CLK&!D&Q`, `!CLK&D&Q`, `CLK&!D&Q`, `CLK&D&Q`), each switching state once,") in md
+    assert ("less RESET_B fall hidden energy of the matched hidden states `!CLK&!D&!Q`, `!CLK&D&!Q`, `CLK&!D&!Q`, "
+            "`CLK&D&!Q` (group `!Q`)") in md
+    assert ("RESET_B fall_power: mean over ucharge's 4 hidden states `!CLK&!D&!Q`, `!CLK&D&!Q`, `CLK&!D&!Q`, "
+            "`CLK&D&!Q`, each once; the 4 states in which RESET_B fall switches Q (`!CLK&!D&Q`, `!CLK&D&Q`, "
+            "`CLK&!D&Q`, `CLK&D&Q`) are in the output arc, not in this mean") in md
+    assert "RESET_B rise_power: mean over ucharge's 4 hidden states" in md
+    assert "no RESET_B rise switches an output, so every state of the edge is in the mean" in md
+    assert "the kit's scalar table of 0 pJ is not compared" in md
+    assert "no counterpart" not in md
+
+
+def test_side_state_tables_in_both_orders(tmp_path):
+    """The clear arc's mean is over the switching states, whatever the order of ucharge's tables."""
+    rev = OURS_Q + "".join(side_group("fall", rows, when) for when, rows in reversed(R_SIDES.items()))
+    (tmp_path / "a").mkdir()
+    (tmp_path / "b").mkdir()
+    a, kit = reset_pair(tmp_path / "a")
+    b, _ = reset_pair(tmp_path / "b", ours_q=rev)
+    ra = {r.key: r for r in kp.run(RCELL, a, kit, "plain", CORNER, None, "test")[0]}
+    rb = {r.key: r for r in kp.run(RCELL, b, kit, "plain", CORNER, None, "test")[0]}
+    np.testing.assert_allclose(ra["Q_RESET_B_fall_power"].ours_j, rb["Q_RESET_B_fall_power"].ours_j, rtol=1e-12)
+
+
+@pytest.mark.parametrize("scalar, message", [
+    ('index_1 ("0.05, 0.5");\n                values ("0.0, 0.0");', "holds an index"),
+    ('values ("0.0, 0.1");', "expected one 'values' of one number"),
+    ("", "expected one 'values' of one number"),
+])
+def test_garbled_kit_scalar_fails(tmp_path, scalar, message):
+    ours, kit = reset_pair(tmp_path, kit_q=KIT_Q + scalar_group("fall", [[0.030, -0.012], [0.033, -0.011]], scalar))
+    with pytest.raises(UchargeError, match=rf"kit\.lib: cell {RCELL}: pin Q rise_power \(scalar\): .*{message}"):
+        kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_kit_scalar_of_an_arc_with_events_fails(tmp_path):
+    # Q rise on RESET_B is made by no event, Q fall is: a scalar fall table there cannot be compared
+    kit_q = KIT_Q + scalar_group("rise", [[0.030, -0.012], [0.033, -0.011]])
+    ours, kit = reset_pair(tmp_path, kit_q=kit_q)
+    with pytest.raises(UchargeError, match="Q fall_power, related_pin RESET_B: a scalar table of an arc that events"):
+        kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_kit_scalar_on_an_input_pin_fails(tmp_path):
+    kit_clk = KIT_CLK.replace('rise_power ("power_inputs_1") {\n                index_1 ("0.05, 0.5");\n'
+                              '                values ("0.01, 0.006");', 'rise_power ("scalar") {\n'
+                              '                values ("0.01");')
+    assert kit_clk != KIT_CLK
+    ours, kit = reset_pair(tmp_path, kit_clk=kit_clk)
+    with pytest.raises(UchargeError, match="CLK rise_power: a scalar table on an input pin"):
+        kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_ours_writing_the_arc_no_event_makes_fails(tmp_path):
+    ours_q = R_OURS_Q + side_group("rise", [[0.001, 0.002], [0.003, 0.004]], "!CLK&!D&!Q")
+    ours, kit = reset_pair(tmp_path, ours_q=ours_q)
+    with pytest.raises(UchargeError, match="ours.lib.*Q rise_power, related_pin RESET_B: ucharge writes a table"):
+        kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")
+
+
+@pytest.mark.parametrize("ours_q, message", [
+    # one side state left out: the state CLK&D&Q has no table
+    (OURS_Q + "".join(side_group("fall", rows, w) for w, rows in R_SIDES.items() if w != "CLK&D&Q"),
+     "0 of ucharge's tables hold switching state CLK&D&Q; expected one"),
+    # a fifth table that also holds CLK&D&Q
+    (R_OURS_Q + side_group("fall", [[0.001, 0.002], [0.003, 0.004]], "CLK&D"),
+     "2 of ucharge's tables hold switching state CLK&D&Q; expected one"),
+    # a fifth table of a state where Q is already low
+    (R_OURS_Q + side_group("fall", [[0.001, 0.002], [0.003, 0.004]], "CLK&D&!Q"),
+     "table when 'CLK&D&!Q' holds no switching state"),
+])
+def test_side_state_tables_that_do_not_hold_each_state_once_fail(tmp_path, ours_q, message):
+    ours, kit = reset_pair(tmp_path, ours_q=ours_q)
+    with pytest.raises(UchargeError, match=message):
+        kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")
+
+
+def test_reset_hidden_group_holding_the_clearing_state_fails(tmp_path):
+    # "!CLK" also holds !CLK&!D&Q and !CLK&D&Q, in which RESET_B fall clears Q
+    ours, kit = reset_pair(tmp_path, ours_reset_b=R_OURS_RESET_B.replace('when : "!Q"', 'when : "!CLK | !Q"'))
+    with pytest.raises(UchargeError, match="also holds in switching state !CLK&!D&Q"):
+        kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")
+
+
 # ------------------------------------------------------------------------------------------ the real gate
 
-def test_real_gate_on_built_plain_dfxtp_1(tmp_path):
+def real_gate(cell: str, out: Path) -> subprocess.CompletedProcess:
     """The gate as signoff runs it (working directory the project root, $SIGNOFF_CORNER set, no $SIGNOFF_NETLIST)
     on the library ucharge built from plain netlists, against the kit's shipped tables; figures printed."""
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     env["SIGNOFF_CORNER"] = CORNER
-    r = subprocess.run([sys.executable, "-m", "ucharge.gates.kitpower", "--cell", CELL, "--lib",
-                        str(BUILT.relative_to(ROOT)), "--netlist", "plain", "--out", str(tmp_path)],
+    r = subprocess.run([sys.executable, "-m", "ucharge.gates.kitpower", "--cell", cell, "--lib",
+                        str(BUILT.relative_to(ROOT)), "--netlist", "plain", "--out", str(out)],
                        cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
     print(r.stdout)
     print(r.stderr, file=sys.stderr)
     assert r.returncode == 0, r.stderr
+    return r
+
+
+def test_real_gate_on_built_plain_dfxtp_1(tmp_path):
+    r = real_gate(CELL, tmp_path)
     f = figures_of(r.stdout)
     assert f["entries"] == 7 * 4 + 49 * 2
     for key in ("median_error_pct", "worst_error_pct", "entries_below_1fJ", "Q_CLK_rise_power_median_error_pct",
@@ -368,3 +578,32 @@ def test_real_gate_on_built_plain_dfxtp_1(tmp_path):
         assert key in f and np.isfinite(f[key])
     assert (tmp_path / f"kitpower_{CELL}_plain.md").is_file()
     assert (tmp_path / f"kitpower_{CELL}_plain.png").is_file()
+
+
+def test_real_gate_on_built_plain_dfrtp_4(tmp_path):
+    r = real_gate(RCELL, tmp_path)
+    f = figures_of(r.stdout)
+    # CLK, D and RESET_B both edges; Q on CLK both edges and on RESET_B fall
+    assert f["entries"] == 7 * 6 + 49 * 3
+    for key in ("median_error_pct", "Q_RESET_B_fall_power_median_error_pct", "RESET_B_rise_power_median_error_pct",
+                "RESET_B_fall_power_median_error_pct"):
+        assert key in f and np.isfinite(f[key])
+    assert "Q_RESET_B_rise_power_median_error_pct" not in f
+    assert "note: Q rise_power, related_pin RESET_B: the kit's scalar table of 0 pJ is not compared" in r.stdout
+    assert "conversion: Q fall_power, related_pin RESET_B: the mean over ucharge's 4 side-state tables" in r.stdout
+
+
+def test_real_gate_on_built_plain_sdfxtp_2(tmp_path):
+    cell = "sky130_fd_sc_hd__sdfxtp_2"
+    r = real_gate(cell, tmp_path)
+    f = figures_of(r.stdout)
+    assert f["entries"] == 7 * 8 + 49 * 2
+    for pin in ("CLK", "D", "SCD", "SCE"):
+        for edge in ("rise", "fall"):
+            assert np.isfinite(f[f"{pin}_{edge}_power_median_error_pct"])
+    for edge in ("rise", "fall"):
+        assert f"conversion: Q {edge}_power, related_pin CLK: the mean over ucharge's 4 side-state tables" in r.stdout
+    for pin in ("D", "SCD", "SCE"):
+        assert f"conversion: {pin} rise_power: mean over ucharge's 16 hidden states" in r.stdout
+    assert "conversion: CLK rise_power: mean over ucharge's 8 hidden states" in r.stdout
+    assert (tmp_path / f"kitpower_{cell}_plain.md").is_file()

@@ -17,7 +17,7 @@ from ucharge import UchargeError
 from ucharge.characterize import LEAK_AVG, LEAK_SETTLE_FRAC
 from ucharge.deck import BASELINE
 from ucharge.measure import (
-    HOLD_FRAC, MIN_TAIL, SETTLE_FRAC, MeasureError, crossing, deck_pulses, event_pulses, integrate, mean_over,
+    HOLD_FRAC, MIN_TAIL, SETTLE_FLOOR, SETTLE_FRAC, MeasureError, crossing, deck_pulses, event_pulses, integrate, mean_over,
     measure_event, measure_leakage, measure_point, settle_time,
 )
 from ucharge.pulse import charging_slope
@@ -154,6 +154,25 @@ def test_settle_time_band_just_past_limit():
             assert 2100 * PS < t_s <= 2200 * PS
         else:
             assert t_s == pytest.approx(1500 * PS, abs=1e-18)
+
+
+def test_settle_time_floor_just_past_limit():
+    # a small event (peak 600 nA, band 0.6 nA by the fraction) with a late tail just above and below the 5 nA floor
+    base, peak_a = 1e-12, 6e-7
+    main = tri(TS, 1000, 1100, 1500, peak_a)
+    for level, settles_late in ((SETTLE_FLOOR * 1.01, True), (SETTLE_FLOOR * 0.99, False)):
+        i = base + main + tri(TS, 2000, 2100, 2200, level)
+        t_s, _ = settle_time(TS, i, base, 1000 * PS, TS[-1])
+        if settles_late:
+            assert 2100 * PS < t_s <= 2200 * PS
+        else:
+            assert 1490 * PS < t_s <= 1500 * PS
+
+
+def test_settle_time_peak_inside_floor_raises():
+    i = 1e-12 + tri(TS, 1000, 1100, 1500, 0.5 * SETTLE_FLOOR)
+    with pytest.raises(MeasureError, match="inside the settling band"):
+        settle_time(TS, i, 1e-12, 1000 * PS, TS[-1])
 
 
 def test_settle_time_tail_limit():

@@ -241,9 +241,18 @@ class Cell:
         vals.update({names[0]: stored, names[1]: 1 - stored})
         return {o: Expr(self.pins[o]["function"])(vals) for o in self.outputs}
 
+    @property
+    def clear(self) -> Expr | None:
+        """The flip-flop's asynchronous clear (Liberty `clear`), or None."""
+        text = self.storage.get("clear") if self.kind == "ff" else None
+        return Expr(text) if text else None
+
     def next_stored(self, before: dict[str, int], after: dict[str, int], stored: int) -> int:
         """Stored value after the inputs move from `before` to `after` (one pin moves at a time)."""
         if self.kind == "ff":
+            clear = self.clear
+            if clear is not None and clear(after):
+                return 0
             clk = Expr(self.storage["clocked_on"])
             if clk(before) == 0 and clk(after) == 1:
                 return Expr(self.storage["next_state"])(before)
@@ -260,6 +269,8 @@ class Cell:
         """A steady state: a transparent latch holds its data."""
         if self.kind == "latch" and Expr(self.storage["enable"])(inputs):
             return stored == Expr(self.storage["data_in"])(inputs)
+        if self.clear is not None and self.clear(inputs):
+            return stored == 0
         return True
 
     def stored_of(self, outputs: dict[str, int], inputs: dict[str, int] | None = None) -> int:
@@ -339,11 +350,13 @@ class Cell:
                 raise UchargeError(f"{self.path}: clocked_on must name one input pin, found {clk_pin!r}")
             data = [p for p in self.inputs if p != clk_pin]
             nxt = Expr(self.storage["next_state"])
+            clear = self.clear
             cands = []
             for combo in itertools.product((0, 1), repeat=len(data)):
                 v = dict(zip(data, combo))
                 v[clk_pin] = 0
-                if nxt(v) == q:
+                # an active clear stores 0 whatever the clock does
+                if (0 if clear is not None and clear(v) else nxt(v)) == q:
                     cands.append((sum(v[p] != target[p] for p in data), combo, v))
             if not cands:
                 raise UchargeError(f"{self.name}: no data inputs store {q}")
@@ -440,6 +453,10 @@ def load_cell(name_or_path: str | Path, kit_ports: list[str] | None = None) -> C
     for key in need[kind]:
         if key not in storage:
             raise UchargeError(f"cell description {p}: [{kind}] is missing '{key}'")
+    if kind == "ff" and "clear" in storage:
+        unknown = Expr(storage["clear"]).names() - {q for q, v in d["pins"].items() if v.get("direction") == "input"}
+        if unknown:
+            raise UchargeError(f"cell description {p}: [ff] clear names {sorted(unknown)}, which are not input pins")
     if kind == "latch" and len(Expr(storage["enable"]).names()) != 1:
         raise UchargeError(f"cell description {p}: [latch] enable must name one pin")
     for pin, pd in d["pins"].items():

@@ -172,9 +172,14 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
                     pts.append(plan_event(cell, st, ev, s, ld, f"p{i}_{j}", {"i": i, "j": j}))
             jobs[f"arc:{o}:{rel}:{oedge}:{ev.key}"] = _job(
                 "arc.sp", f"{cell.short} {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, root)
+    # hidden states at the reference slew: one deck per moving pin, so that the pins run side by side
     hidden = cell.hidden_events()
-    pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key}) for ev in hidden]
-    jobs["hidden_ref"] = _job("arc.sp", f"{cell.short} hidden states at the reference slew", cell, ports, st, pts, root)
+    for pin in cell.inputs:
+        pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key})
+               for ev in hidden if ev.pin == pin]
+        if pts:
+            jobs[f"hidden_ref:{pin}"] = _job("arc.sp", f"{cell.short} hidden states of {pin} at the reference slew",
+                                             cell, ports, st, pts, root)
     pts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
     jobs["leakage"] = _job("leakage.sp", f"{cell.short} leakage per state", cell, ports, st, pts, root)
     return jobs
@@ -214,7 +219,10 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     keys = list(jobs1)
     res1 = dict(zip(keys, run_jobs([jobs1[k] for k in keys], workers, keep_raw)))
     # hidden-state merge at the reference point
-    href = _need(res1["hidden_ref"]["results"], f"{cell.short} hidden reference")
+    href = []
+    for key in keys:
+        if key.startswith("hidden_ref:"):
+            href += _need(res1[key]["results"], f"{cell.short} hidden reference of {key.split(':')[1]}")
     ref_e = {r["name"][2:]: r["energy"] for r in href}
     hidden = {e.key: e for e in cell.hidden_events()}
     groups = []

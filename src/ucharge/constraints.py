@@ -1,20 +1,28 @@
-"""Constraint tables (architecture section 5): setup_rising, hold_rising and min_pulse_width, by the clock-to-output
-degradation definition, searched with `search.run` (design review B2).
+"""Constraint tables (architecture section 5): setup_rising, hold_rising, recovery_rising, removal_rising and
+min_pulse_width, by the clock-to-output degradation definition, searched with `search.run` (design review B2).
 
 Definition of a passing probe: every output takes its expected value; where an output switches, its delay from the
-clock edge that makes it switch is at most 110 % of the delay with ample margin (the kit's
-violation_delay_degrade_pct of 10, written in each of its timing groups); where an output should stay still, it
-never moves by more than 10 % of VDD at any time in the run (the second plan review, item 1: a runt pulse on a clock
-gate's output fails the point even though its final value is right).
+edge that makes it switch (the clock edge; for a clear pulse, the clear's onset) is at most 110 % of the delay with
+ample margin (the kit's violation_delay_degrade_pct of 10, written in each of its timing groups); where an output
+should stay still, it never moves by more than 10 % of VDD at any time in the run (the second plan review, item 1: a
+runt pulse on a clock gate's output fails the point even though its final value is right).
 
 Separations are between the scheduled 50 % crossings of the straight input ramps: setup, the data edge this far
-before the clock edge; hold, the data edge this far after it; a pulse width, from the pulse's first 50 % crossing to
-its second. A pulse narrower than its ramps' 0-100 % time never reaches the rails; the search starts at that time,
-and where the cell passes there the pulse width is that time (the least full-swing pulse).
+before the clock edge; hold, the data edge this far after it; recovery, the clear's release this far before the
+clock edge, which must then store 1; removal, the release this far after it, and the output must stay cleared; a
+pulse width, from the pulse's first 50 % crossing to its second. A pulse narrower than its ramps' 0-100 % time never
+reaches the rails; the search starts at that time, and where the cell passes there the pulse width is that time
+(the least full-swing pulse).
+
+The other inputs of a setup or hold probe are side values under which the constrained pin alone decides the stored
+value with no clear active. A pin that the stored value can follow and also invert (a scan enable between D != SCD)
+is searched under both, and a table keeps the worst (greatest) value, as of the two captured values of a clock pulse
+and the two clock levels of a clear pulse.
 """
 
 from __future__ import annotations
 
+import itertools
 import math
 import sys
 from dataclasses import dataclass
@@ -36,43 +44,120 @@ TMAX = 2e-12
 
 @dataclass(frozen=True)
 class Spec:
-    """One constraint search: its table, entry and data edge."""
+    """One constraint search: its table, entry and constrained edge."""
 
-    kind: str  # 'setup_rising' | 'hold_rising' | 'min_pulse_width'
-    pin: str  # constrained pin (data or enable; the clock for min_pulse_width)
-    related: str  # clock pin
-    edge: str  # data edge ('rise'/'fall'); for min_pulse_width the pulse ('rise' = high pulse, 'fall' = low pulse)
-    i: int  # related (clock) slew index
+    kind: str  # 'setup_rising' | 'hold_rising' | 'recovery_rising' | 'removal_rising' | 'min_pulse_width'
+    pin: str  # constrained pin (data, enable or clear; the pulsed pin for min_pulse_width)
+    related: str  # clock pin; for min_pulse_width the pulsed pin itself
+    edge: str  # constrained edge ('rise'/'fall'; a clear's release); min_pulse_width: 'rise' high, 'fall' low pulse
+    i: int  # related slew index
     j: int  # constrained slew index (0 for min_pulse_width)
-    variant: int = 0  # for min_pulse_width: the data value captured (both are searched, the worst kept)
+    variant: int = 0  # which side values (setup, hold), data value captured (clock pulse) or clock level (clear pulse)
 
     @property
     def key(self) -> str:
         return f"{self.kind}:{self.pin}:{self.edge}:{self.i}:{self.j}:{self.variant}"
 
 
+# ---------------------------------------------------------------------------------------------------------------
+# Side values
+
+
+def _stored_function(cell: Cell) -> tuple[str, Expr]:
+    """The clock pin and the function that its edge stores (next_state; a latch's data_in)."""
+    if cell.kind == "ff":
+        return cell.storage["clocked_on"], Expr(cell.storage["next_state"])
+    if cell.kind == "latch":
+        (clk,) = sorted(Expr(cell.storage["enable"]).names())
+        return clk, Expr(cell.storage["data_in"])
+    raise UchargeError(f"{cell.name}: no constraints for kind {cell.kind!r}")
+
+
+def _clear_on(cell: Cell, values: dict) -> bool:
+    clear = cell.clear
+    return clear is not None and bool(clear(values))
+
+
+def side_values(cell: Cell, pin: str) -> list[dict]:
+    """Values of the other inputs (the clock left out) under which `pin` alone decides the stored value and no clear
+    is active whatever the pin does. One set per sense, the first of each in counting order over the sorted pin
+    names: first where the stored value follows the pin, then where it takes the pin's inverse (a scan enable
+    between D != SCD has both). Inputs that do not change the stored function of the pin stay at 0."""
+    clk, stored_of = _stored_function(cell)
+    others = [p for p in sorted(cell.inputs) if p not in (clk, pin)]
+    found: dict[int, dict] = {}
+    for combo in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, combo))
+        low, high = {**side, clk: 0, pin: 0}, {**side, clk: 0, pin: 1}
+        if _clear_on(cell, low) or _clear_on(cell, high):
+            continue
+        if stored_of(low) != stored_of(high):
+            found.setdefault(stored_of(high), side)
+    if not found:
+        raise UchargeError(f"{cell.name}: no values of the other inputs {others} make {pin} decide the stored value "
+                           f"({stored_of.text}) with no clear active; expected at least one")
+    return [found[sense] for sense in (1, 0) if sense in found]
+
+
+def clear_release(cell: Cell, pin: str) -> tuple[int, dict]:
+    """A clear pin's active value, and side values of the other inputs (the clock left out) under which the pin
+    alone turns the clear on and off and the clock would store 1 once it is off: the first in counting order."""
+    clk, stored_of = _stored_function(cell)
+    others = [p for p in sorted(cell.inputs) if p not in (clk, pin)]
+    for active in (0, 1):
+        for combo in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, combo))
+            on, off = {**side, clk: 0, pin: active}, {**side, clk: 0, pin: 1 - active}
+            if _clear_on(cell, on) and not _clear_on(cell, off) and stored_of(off) == 1:
+                return active, side
+    raise UchargeError(f"{cell.name}: no values of the other inputs {others} let {pin} alone turn the clear "
+                       f"({cell.storage.get('clear')}) on and off with 1 to store; expected at least one")
+
+
+def clock_pulse_side(cell: Cell, clk: str, v: int) -> dict:
+    """Inputs of a flip-flop's clock pulse that stores v: every pin of next_state at v, the others (a clear's pins)
+    at the first values in counting order that leave the clear off."""
+    stored_of = Expr(cell.storage["next_state"])
+    data = sorted(stored_of.names() - {clk})
+    rest = [p for p in sorted(cell.inputs) if p != clk and p not in data]
+    for combo in itertools.product((0, 1), repeat=len(rest)):
+        side = {**{p: v for p in data}, **dict(zip(rest, combo))}
+        if not _clear_on(cell, {**side, clk: 0}):
+            break
+    else:
+        raise UchargeError(f"{cell.name}: no values of {rest} leave the clear off for a pulse of {clk}")
+    if stored_of({**side, clk: 0}) != v:
+        raise UchargeError(f"{cell.name}: min_pulse_width stimulus does not store {v}")
+    return side
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Searches of a cell
+
+
 def constraint_specs(cell: Cell, n_rel: int, n_con: int) -> list[Spec]:
     """The searches of a cell's constraint tables (grid points)."""
     out = []
+    grid = [(i, j) for i in range(n_rel) for j in range(n_con)]
+    clk, stored_of = _stored_function(cell)
+    for d in sorted(stored_of.names() - {clk}):
+        n_side = len(side_values(cell, d))
+        for kind in ("setup_rising", "hold_rising"):
+            for edge in ("rise", "fall"):
+                out += [Spec(kind, d, clk, edge, i, j, v) for i, j in grid for v in range(n_side)]
     if cell.kind == "ff":
-        clk = cell.storage["clocked_on"]
-        data = sorted(Expr(cell.storage["next_state"]).names() - {clk})
-        for d in data:
-            for kind in ("setup_rising", "hold_rising"):
-                for edge in ("rise", "fall"):
-                    out += [Spec(kind, d, clk, edge, i, j) for i in range(n_rel) for j in range(n_con)]
         for edge in ("rise", "fall"):
             out += [Spec("min_pulse_width", clk, clk, edge, i, 0, v) for i in range(n_rel) for v in (0, 1)]
-    elif cell.kind == "latch":
-        (clk,) = sorted(Expr(cell.storage["enable"]).names())
-        data = sorted(Expr(cell.storage["data_in"]).names())
-        for d in data:
-            for kind in ("setup_rising", "hold_rising"):
-                for edge in ("rise", "fall"):
-                    out += [Spec(kind, d, clk, edge, i, j) for i in range(n_rel) for j in range(n_con)]
-        out += [Spec("min_pulse_width", clk, clk, "fall", i, 0, 1) for i in range(n_rel)]
+        clear = cell.clear
+        for p in sorted(clear.names()) if clear is not None else []:
+            active, _ = clear_release(cell, p)
+            release = "rise" if active == 0 else "fall"
+            for kind in ("recovery_rising", "removal_rising"):
+                out += [Spec(kind, p, clk, release, i, j) for i, j in grid]
+            pulse = "fall" if active == 0 else "rise"
+            out += [Spec("min_pulse_width", p, p, pulse, i, 0, level) for i in range(n_rel) for level in (0, 1)]
     else:
-        raise UchargeError(f"{cell.name}: no constraints for kind {cell.kind!r}")
+        out += [Spec("min_pulse_width", clk, clk, "fall", i, 0, 1) for i in range(n_rel)]
     return out
 
 
@@ -82,16 +167,56 @@ class Plan:
 
     state: dict
     edges: list  # [(pin, 'rise'|'fall', slew_s, t50)]
-    ref_edge: int  # index of the clock edge that makes the output switch (or that should leave it still)
+    ref_edge: int  # index of the edge the delay is measured from (the one that switches the output, or should not)
     expect: dict  # output -> 'rise' | 'fall' | 'hold'
 
 
-def _after(cell: Cell, state: dict, pin: str, value: int) -> tuple[dict, int]:
-    inputs = {p: state[p] for p in cell.inputs}
-    new = dict(inputs)
-    new[pin] = value
-    stored = cell.next_stored(inputs, new, state["__stored__"])
-    return new, stored
+def _expect(cell: Cell, stored_before: int, ins_before: dict, stored_after: int, ins_after: dict) -> tuple[dict, dict]:
+    out_before = cell.outputs_of(stored_before, ins_before)
+    out_after = cell.outputs_of(stored_after, ins_after)
+    expect = {o: ("hold" if out_before[o] == out_after[o] else ("rise" if out_after[o] else "fall"))
+              for o in cell.outputs}
+    return out_before, expect
+
+
+def _pulse(cell: Cell, spec: Spec) -> tuple[dict, tuple[str, str], int, dict]:
+    """A pulse probe without its times: the state before, the two edges, the index of the reference edge and the
+    expected outputs."""
+    p, v = spec.pin, spec.variant
+    first, second = ("rise", "fall") if spec.edge == "rise" else ("fall", "rise")
+    if cell.kind == "ff" and p != cell.storage["clocked_on"]:
+        # a clear pulse, at clock level `variant`: the stored 1 must be cleared, and the delay counts from its onset
+        active, side = clear_release(cell, p)
+        if first != ("rise" if active else "fall"):
+            raise UchargeError(f"{cell.name}: min_pulse_width {spec.key} is not a pulse that turns the clear on")
+        clk = cell.storage["clocked_on"]
+        state = {**side, clk: v, p: 1 - active, "__stored__": 1}
+        stored_after, ref = 0, 0
+    elif cell.kind == "ff":
+        side = clock_pulse_side(cell, p, v)
+        state = {p: 0 if first == "rise" else 1, "__stored__": 1 - v, **side}
+        stored_after, ref = v, 0 if first == "rise" else 1
+    else:  # latch: a low pulse opens the latch, which takes the data; the clock's rise then passes it out
+        if spec.edge != "fall":
+            raise UchargeError(f"{cell.name}: min_pulse_width of a high pulse is not defined for a latch here")
+        state = {p: 1, "__stored__": 1 - v}
+        for d in sorted(Expr(cell.storage["data_in"]).names()):
+            state[d] = v
+        stored_after, ref = v, 1
+    for q in cell.inputs:
+        state.setdefault(q, 0)
+    ins = {q: state[q] for q in cell.inputs}
+    out_before, expect = _expect(cell, state["__stored__"], ins, stored_after, ins)  # the pulse returns the pin
+    if all(e == "hold" for e in expect.values()):
+        raise UchargeError(f"{cell.name}: min_pulse_width probe {spec.key} switches no output")
+    state.update(out_before)
+    return state, (first, second), ref, expect
+
+
+def pulse_output(cell: Cell, spec: Spec) -> str:
+    """The output a pulse width is checked on (Liberty related_output_pin): the first output the pulse switches."""
+    _, _, _, expect = _pulse(cell, spec)
+    return next(o for o in cell.outputs if expect[o] != "hold")
 
 
 def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews_con: list[float]) -> Plan:
@@ -101,69 +226,44 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
     clk, d = spec.related, spec.pin
     t0 = 0.0  # the clock edge's 50 % time, shifted later by the caller
     if spec.kind in ("setup_rising", "hold_rising"):
+        _, stored_of = _stored_function(cell)
+        sides = side_values(cell, d)
+        if not 0 <= spec.variant < len(sides):
+            raise UchargeError(f"{cell.name}: {spec.key} names side values {spec.variant} of {len(sides)}")
+        side = sides[spec.variant]
         new = 1 if spec.edge == "rise" else 0
         old = 1 - new
+        # setup: the new value is captured; hold: the old value is captured (the data moves after the clock)
+        captured = stored_of({**side, clk: 0, d: new if spec.kind == "setup_rising" else old})
         if cell.kind == "ff":
-            # setup: the new value is captured; hold: the old value is captured (the data moves after the clock)
-            captured = new if spec.kind == "setup_rising" else old
             stored = 1 - captured
         else:  # latch: transparent while the clock is low, so it holds the data's old value before the edges
-            captured = new if spec.kind == "setup_rising" else old
-            stored = old
-        state = {clk: 0, d: old, "__stored__": stored}
-        for p in cell.inputs:
-            state.setdefault(p, 0)
+            stored = stored_of({**side, clk: 0, d: old})
+        state = {**side, clk: 0, d: old, "__stored__": stored}
         t_data = t0 - sep if spec.kind == "setup_rising" else t0 + sep
         edges = [(d, spec.edge, sd, t_data), (clk, "rise", sc, t0)]
-        edges.sort(key=lambda e: e[3])
-        ref = next(k for k, e in enumerate(edges) if e[0] == clk)
-        # expected outputs: the captured value at the clock edge
-        ins = {p: state[p] for p in cell.inputs}
-        after = dict(ins)
-        after[d] = captured
-        after[clk] = 1
-        q_after = captured
-        out_before = cell.outputs_of(stored, ins)
-        out_after = cell.outputs_of(q_after, after)
-        expect = {o: ("hold" if out_before[o] == out_after[o] else ("rise" if out_after[o] else "fall"))
-                  for o in cell.outputs}
-        state.update(out_before)
-        return Plan(state, edges, ref, expect)
-    # min_pulse_width: a high pulse (edge 'rise') or a low pulse (edge 'fall') of the clock
-    v = spec.variant
-    if cell.kind == "ff":
-        if spec.edge == "rise":
-            state = {clk: 0, "__stored__": 1 - v}
-            edges = [(clk, "rise", sc, t0), (clk, "fall", sc, t0 + sep)]
-            ref = 0
-        else:
-            state = {clk: 1, "__stored__": 1 - v}
-            edges = [(clk, "fall", sc, t0), (clk, "rise", sc, t0 + sep)]
-            ref = 1
-        data = sorted(Expr(cell.storage["next_state"]).names() - {clk})
-        for p in data:
-            state[p] = v
-        ins = {p: state[p] for p in cell.inputs}
-        if Expr(cell.storage["next_state"])({**ins, clk: 0}) != v:
-            raise UchargeError(f"{cell.name}: min_pulse_width stimulus does not store {v}")
-    else:  # latch: a low pulse opens the latch, which takes the data; the clock's rise then passes it out
-        if spec.edge != "fall":
-            raise UchargeError(f"{cell.name}: min_pulse_width of a high pulse is not defined for a latch here")
-        state = {clk: 1, "__stored__": 1 - v}
-        data = sorted(Expr(cell.storage["data_in"]).names())
-        for p in data:
-            state[p] = v
-        edges = [(clk, "fall", sc, t0), (clk, "rise", sc, t0 + sep)]
-        ref = 1
+    elif spec.kind in ("recovery_rising", "removal_rising"):
+        # recovery: the clear is released this far before the clock edge, which then stores 1; removal: this far
+        # after it, so the clock edge finds the clear on and the output stays cleared
+        active, side = clear_release(cell, d)
+        if spec.edge != ("rise" if active == 0 else "fall"):
+            raise UchargeError(f"{cell.name}: {spec.key} is not the edge that releases the clear")
+        state = {**side, clk: 0, d: active, "__stored__": 0}
+        captured = 1 if spec.kind == "recovery_rising" else 0
+        t_data = t0 - sep if spec.kind == "recovery_rising" else t0 + sep
+        edges = [(d, spec.edge, sd, t_data), (clk, "rise", sc, t0)]
+    elif spec.kind == "min_pulse_width":
+        state, (first, second), ref, expect = _pulse(cell, spec)
+        return Plan(state, [(d, first, sc, t0), (d, second, sc, t0 + sep)], ref, expect)
+    else:
+        raise UchargeError(f"{cell.name}: no probe for constraint kind {spec.kind!r}")
+    for p in cell.inputs:
+        state.setdefault(p, 0)
+    edges.sort(key=lambda e: e[3])
+    ref = next(k for k, e in enumerate(edges) if e[0] == clk)
     ins = {p: state[p] for p in cell.inputs}
-    out_before = cell.outputs_of(state["__stored__"], ins)
-    after = dict(ins)
-    after[clk] = ins[clk]  # the pulse returns the clock to where it started
-    out_after = cell.outputs_of(v, after)
-    expect = {o: ("hold" if out_before[o] == out_after[o] else ("rise" if out_after[o] else "fall"))
-              for o in cell.outputs}
-    if all(e == "hold" for e in expect.values()):
-        raise UchargeError(f"{cell.name}: min_pulse_width probe {spec.key} switches no output")
+    after = {**ins, d: 1 - ins[d], clk: 1}
+    out_before, expect = _expect(cell, state["__stored__"], ins, captured, after)
     state.update(out_before)
     return Plan(state, edges, ref, expect)
 
@@ -244,8 +344,10 @@ def probe_of(res: dict, ample: dict | None) -> tuple[Probe, dict]:
 
 AMPLE = 5.0e-9  # separation of the ample-margin probe: setup and hold 5 ns, pulse 5 ns
 BRACKETS = {  # (lo, hi) in seconds; each 2 ns wide, so the 0.5 ps stop takes at most 12 rounds
-    "setup_rising": (-0.7e-9, 1.3e-9),
-    "hold_rising": (-1.3e-9, 0.7e-9),
+    "setup_rising":    (-0.7e-9, 1.3e-9),
+    "hold_rising":     (-1.3e-9, 0.7e-9),
+    "recovery_rising": (-0.7e-9, 1.3e-9),  # measured as setup: the release this far before the clock edge
+    "removal_rising":  (-1.3e-9, 0.7e-9),  # measured as hold: the release this far after it
 }
 
 
@@ -344,9 +446,10 @@ class _HT:
 
 
 def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int, n_con: int) -> list[dict]:
-    """Assemble tables: {kind, pin, related, edge, values (n_rel x n_con, or n_rel for min_pulse_width)}; a missing
-    value raises. Of the two captured values of a pulse width, the greater (the worst) is kept."""
-    tables = {}
+    """Assemble tables: {kind, pin, related, edge, values (n_rel x n_con, or n_rel for min_pulse_width)}, and for a
+    pulse width the output it is checked on (related_output); a missing value raises. Of the variants of one entry
+    (side values, captured value or clock level), the greatest (the worst) is kept."""
+    tables, outputs = {}, {}
     for s in specs:
         r = results.get(s.key)
         if r is None:
@@ -359,12 +462,16 @@ def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int, 
         k = (s.kind, s.pin, s.related, s.edge)
         if s.kind == "min_pulse_width":
             t = tables.setdefault(k, [None] * n_rel)
-            t[s.i] = r["value"] if t[s.i] is None else max(t[s.i], r["value"])
+            t[s.i] = v if t[s.i] is None else max(t[s.i], v)
+            out = pulse_output(cell, s)
+            if outputs.setdefault(k, out) != out:
+                raise UchargeError(f"{cell.name}: {s.key} switches {out} first, other variants {outputs[k]}")
         else:
             t = tables.setdefault(k, [[None] * n_con for _ in range(n_rel)])
-            t[s.i][s.j] = r["value"]
+            t[s.i][s.j] = v if t[s.i][s.j] is None else max(t[s.i][s.j], v)
     for k, v in tables.items():
         flat = v if k[0] == "min_pulse_width" else [x for row in v for x in row]
         if any(x is None for x in flat):
             raise UchargeError(f"{cell.name}: constraint table {k} has a grid point with no search")
-    return [{"kind": k[0], "pin": k[1], "related": k[2], "edge": k[3], "values_s": v} for k, v in sorted(tables.items())]
+    return [{"kind": k[0], "pin": k[1], "related": k[2], "edge": k[3], "values_s": v}
+            | ({"related_output": outputs[k]} if k in outputs else {}) for k, v in sorted(tables.items())]

@@ -61,8 +61,10 @@ def slowest(states: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
 
 
 def constraint_groups(res: dict, pin: str, ts: float, header) -> list[str]:
-    """timing groups of one input pin's constraints: setup_rising and hold_rising (vio_3_3_1: related and
-    constrained pin transitions) and min_pulse_width (constraint_3_0_1: related pin transition)."""
+    """timing groups of one input pin's constraints: setup_rising, hold_rising, recovery_rising and removal_rising
+    (vio_3_3_1: related and constrained pin transitions), min_pulse_width (constraint_3_0_1: related pin transition,
+    with related_output_pin). Each group holds the edges that have a table (a clear's recovery and removal only the
+    release edge, its pulse width only the pulse that turns it on)."""
     cons = res.get("constraints")
     if not cons:
         return []
@@ -84,6 +86,10 @@ def constraint_groups(res: dict, pin: str, ts: float, header) -> list[str]:
                 check_templates(header, {"vio_3_3_1": 2})
                 out += _table(f"{edge}_constraint", "vio_3_3_1", idx, [[v / ts for v in r] for r in t["values_s"]],
                               idx, "                ")
+        related_outputs = sorted({t["related_output"] for t in tabs.values() if t.get("related_output")})
+        if len(related_outputs) > 1:
+            raise UchargeError(f"{kind} of pin {pin}: its edges name related outputs {related_outputs}; expected one")
+        out += [f'                related_output_pin : "{o}";' for o in related_outputs]
         out += [f'                related_pin : "{rel}";', f'                timing_type : "{kind}";',
                 "                violation_delay_degrade_pct : 10.0000000000;", "            }"]
     return out
@@ -118,8 +124,10 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
               f"            value : {_num(r['leakage_w'] / ls)};", f'            when : "{r["when"]}";', "        }"]
     st = cell.storage
     if cell.kind == "ff":
-        L += [f'        ff ("{st["names"][0]}","{st["names"][1]}") {{', f'            clocked_on : "{st["clocked_on"]}";',
-              f'            next_state : "{st["next_state"]}";', "        }"]
+        L += [f'        ff ("{st["names"][0]}","{st["names"][1]}") {{']
+        if st.get("clear"):
+            L.append(f'            clear : "{st["clear"]}";')
+        L += [f'            clocked_on : "{st["clocked_on"]}";', f'            next_state : "{st["next_state"]}";', "        }"]
     elif cell.kind == "latch":
         L += [f'        latch ("{st["names"][0]}","{st["names"][1]}") {{', f'            data_in : "{st["data_in"]}";',
               f'            enable : "{st["enable"]}";', "        }"]
@@ -153,6 +161,8 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
                 L.append('            clock : "true";')
             L.append('            direction : "input";')
             L.append(f"            fall_capacitance : {_num(fc)};")
+            if pd.get("nextstate_type"):
+                L.append(f'            nextstate_type : "{pd["nextstate_type"]}";')
             groups = sorted((g for g in res["hidden_groups"] if g["pin"] == pin),
                             key=lambda g: (g["edge"] != "rise", g["when"]))
             for g in groups:
@@ -195,11 +205,13 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             L.append(f"            max_transition : {_num(slews_ns[-1])};")
             L.append(f'            related_ground_pin : "{ground}";')
             L.append(f'            related_power_pin : "{power}";')
-            ttype = pd.get("timing_type", "rising_edge" if cell.kind == "ff" else None)
-            tsense = pd.get("timing_sense", "non_unate" if cell.kind == "ff" else None)
-            if not ttype or not tsense:
-                raise UchargeError(f"{cell.path}: output {pin} needs timing_type and timing_sense")
             for rel in sorted({a["related_pin"] for a in arcs}):
+                # an arc of its own related pin (a flip-flop's clear) names its type in the description
+                arc_desc = pd.get("timing", {}).get(rel, {})
+                ttype = arc_desc.get("timing_type", pd.get("timing_type", "rising_edge" if cell.kind == "ff" else None))
+                tsense = arc_desc.get("timing_sense", pd.get("timing_sense", "non_unate" if cell.kind == "ff" else None))
+                if not ttype or not tsense:
+                    raise UchargeError(f"{cell.path}: output {pin} needs timing_type and timing_sense for {rel}")
                 L.append("            timing () {")
                 for edge in ("fall", "rise"):
                     states = [a for a in arcs if a["related_pin"] == rel and a["edge"] == edge]
@@ -213,7 +225,32 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
                 L += [f'                related_pin : "{rel}";', f'                timing_sense : "{tsense}";',
                       f'                timing_type : "{ttype}";', "            }"]
         L.append("        }")
+    L += test_cell_group(cell)
     L.append("    }")
+    return L
+
+
+def test_cell_group(cell) -> list[str]:
+    """A scan cell's non-scan view for test tools (Liberty `test_cell`): its pins with their signal_type and the
+    storage group of the description's [test_cell]."""
+    tc = cell.raw.get("test_cell")
+    if not tc:
+        return []
+    if cell.kind != "ff" or "next_state" not in tc:
+        raise UchargeError(f"{cell.path}: [test_cell] needs a flip-flop and its next_state")
+    st = cell.storage
+    L = ["        test_cell () {", f'            ff ("{st["names"][0]}","{st["names"][1]}") {{',
+         f'                clocked_on : "{st["clocked_on"]}";', f'                next_state : "{tc["next_state"]}";',
+         "            }"]
+    for pin in sorted(cell.pins):
+        pd = cell.pins[pin]
+        L += [f'            pin ("{pin}") {{', f'                direction : "{pd["direction"]}";']
+        if pd["direction"] == "output":
+            L.append(f'                function : "{pd["function"]}";')
+        if pd.get("signal_type"):
+            L.append(f'                signal_type : "{pd["signal_type"]}";')
+        L.append("            }")
+    L.append("        }")
     return L
 
 

@@ -34,6 +34,10 @@ from .pulse import fit_triangle, Triangle
 
 LEAVE_FRAC = 0.02  # "begins to change": the output leaves its rail by 2 % of VDD
 SETTLE_FRAC = 1e-3  # settling band: 0.1 % of the event's peak
+# The band is never narrower than 5 nA. An input that a multiplexer deselects (sdfxtp_2 D with SCE high) kicks a
+# floating node that relaxes for hundreds of ns: after a 1.5 ns ramp 4.1 nA remain 6 ns later, falling as 1/t, and
+# the charge after that, run on to 200 ns, is 0.10 fC (0.18 fJ), a fifth of the energy gate's 1 fJ floor.
+SETTLE_FLOOR = 5e-9
 HOLD_FRAC = 0.10  # an output that should hold may not move by more than 10 % of VDD
 MIN_TAIL = 0.2e-9  # the settled tail that must close every analysis
 
@@ -93,11 +97,15 @@ def settle_time(t: np.ndarray, i: np.ndarray, base: float, t_from: float, tstop:
     peak = float(dev.max())
     if peak <= 0:
         raise MeasureError("no supply current after the event start")
-    out = np.nonzero(dev > SETTLE_FRAC * peak)[0]
+    band = max(SETTLE_FRAC * peak, SETTLE_FLOOR)
+    out = np.nonzero(dev > band)[0]
+    if len(out) == 0:
+        raise MeasureError(f"supply current peak {peak:.3g} A after the event lies inside the settling band")
     t_settle = float(ts[out[-1] + 1]) if out[-1] + 1 < len(ts) else float(ts[-1])
     if tstop - t_settle < MIN_TAIL:
         raise MeasureError(
-            f"supply current not settled: outside {SETTLE_FRAC:.1%} of its peak until {t_settle:.4g} s, "
+            f"supply current not settled: outside {band:.3g} A ({SETTLE_FRAC:.1%} of its peak, at least "
+            f"{SETTLE_FLOOR:.3g} A) until {t_settle:.4g} s, "
             f"analysis ends at {tstop:.4g} s"
         )
     return t_settle, peak

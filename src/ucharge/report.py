@@ -1,9 +1,12 @@
 """Short markdown reports (reports/CELL.md) from what the build and signoff wrote: build/results/LIB/CELL.json,
-build/signoff/NAME/report.json and the kit power gate's section. Every figure names the run that made it.
-Generated files; the command that made them is written in their first lines."""
+build/signoff/NAME/report.json, and the kit power comparison of the built Liberty (run here; it simulates nothing).
+A cell has a section for each netlist kind whose signoff configuration lists it. Every figure names the run that
+made it. Generated files; the command that made them is written in their first lines."""
 
 from __future__ import annotations
 
+import contextlib
+import io
 import json
 import subprocess
 from pathlib import Path
@@ -13,6 +16,7 @@ import numpy as np
 from . import UchargeError
 
 NETLISTS = ("plain", "extracted")
+CORNER = "tt_025C_1v80"
 
 
 def _git_head() -> str:
@@ -45,7 +49,76 @@ def _arc_worst(rep: dict, cell: str) -> tuple[float, str]:
     return worst, name
 
 
-def cell_section(cell: str, netlist: str) -> list[str]:
+def cell_figures(figures: dict, cell: str, cells: list[str]) -> list[tuple[str, float]]:
+    """signoff's figures of this cell (named with its short name) and those of no cell (the whole library)."""
+    short = cell.split("__")[-1]
+    others = [c.split("__")[-1] for c in cells if c != cell]
+    out = []
+    for k, v in sorted(figures.items()):
+        if not isinstance(v, (int, float)) or isinstance(v, bool):
+            continue
+        if short in k or not any(o in k for o in others):
+            out.append((k, v))
+    return out
+
+
+def hidden_lines(r: dict) -> list[str]:
+    """The hidden states before the merge (each measured at the reference slew) and the groups after it, per pin and
+    edge, then each group with its states' reference energies. A state in no group or in two, or a group naming a
+    state that was not measured, raises."""
+    states, groups = r["hidden_ref"], r["hidden_groups"]
+    where = f"results of {r['cell']}"
+    seen: dict[str, str] = {}
+    for g in groups:
+        for key in g["states"]:
+            if key not in states:
+                raise UchargeError(f"{where}: group `{g['when']}` holds state {key}, which has no reference energy")
+            if key in seen:
+                raise UchargeError(f"{where}: state {key} is in groups `{seen[key]}` and `{g['when']}`")
+            seen[key] = g["when"]
+    missing = sorted(set(states) - set(seen))
+    if missing:
+        raise UchargeError(f"{where}: hidden states {missing} are in no group")
+    L = [f"Hidden power (design review B6): {len(states)} hidden states measured at the reference slew "
+         f"{r['ref_slew_s'] * 1e12:.1f} ps, merged within 0.5 fJ into {len(groups)} groups. Per moving pin and edge:",
+         "", "| pin | edge | states before the merge | groups after it | state energies (fJ) | widest group (fJ) |",
+         "|---|---|---|---|---|---|"]
+    for pin, edge in sorted({(g["pin"], g["edge"]) for g in groups}):
+        mine = [g for g in groups if (g["pin"], g["edge"]) == (pin, edge)]
+        e = [states[k]["energy_j"] * 1e15 for g in mine for k in g["states"]]
+        spread = max(max(g["ref_energy_j"].values()) - min(g["ref_energy_j"].values()) for g in mine) * 1e15
+        L.append(f"| {pin} | {edge} | {len(e)} | {len(mine)} | {min(e):.3f} to {max(e):.3f} | {spread:.3f} |")
+    L += ["", "The groups as written (`when` is the OR of its states):", "",
+          "| pin | edge | `when` | states | reference energies (fJ) |", "|---|---|---|---|---|"]
+    for g in sorted(groups, key=lambda g: (g["pin"], g["edge"], g["when"])):
+        when = g["when"].replace("|", "\\|")  # a bare | would end the table cell
+        L.append(f"| {g['pin']} | {g['edge']} | `{when}` | {len(g['states'])} | "
+                 + ", ".join(f"{v * 1e15:.3f}" for _, v in sorted(g["ref_energy_j"].items())) + " |")
+    return L
+
+
+def kit_power_lines(cell: str, netlist: str) -> list[str]:
+    """The kit power comparison of the built Liberty (the gate's own run function, no simulation), written to
+    build/reports as the gate writes it; the figure stays in build/ and is named, not linked."""
+    from .gates import kitpower
+    from .kit import Kit
+
+    lib = Path("build/liberty") / f"ucharge_sky130hd_{netlist}_{CORNER}.lib"
+    if not lib.is_file():
+        raise UchargeError(f"{lib} not found: run `ucharge lib --netlist {netlist}` first")
+    out = Path("build/reports")
+    with contextlib.redirect_stdout(io.StringIO()):
+        kitpower.run(cell, lib, Kit().liberty_path(CORNER), netlist, CORNER, out, "ucharge report")
+    stem = f"kitpower_{cell}_{netlist}"
+    L = []
+    for line in (out / f"{stem}.md").read_text().strip().splitlines():
+        if line.startswith("![abs(error) histogram]"):
+            line = f"The histogram is also drawn in build/reports/{stem}.png (not committed)."
+        L.append(line)
+    return L
+
+
+def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> list[str]:
     lib = f"ucharge_sky130hd_{netlist}_tt_025C_1v80"
     p = Path("build/results") / lib / f"{cell}.json"
     if not p.is_file():
@@ -57,7 +130,7 @@ def cell_section(cell: str, netlist: str) -> list[str]:
     loads = np.array(r["index"]["load_pf"]) * 1e-12
     L.append("| arc | delay range (ns) | transition range (ns) | C_out (fF) | slope of event charge vs load, fastest slew (V) | model peak error, median / worst | time-of-peak error, median / worst (ps) |")
     L.append("|---|---|---|---|---|---|---|")
-    for a in sorted(r["arcs"], key=lambda a: a["edge"]):
+    for a in sorted(r["arcs"], key=lambda a: (a["related_pin"], a["edge"], a["when"])):
         d, s = np.array(a["delay_s"]) * 1e9, np.array(a["slew_s"]) * 1e9
         q = np.array(a["charge_c"][0])
         slope = np.polyfit(loads, q, 1)[0]
@@ -79,15 +152,7 @@ def cell_section(cell: str, netlist: str) -> list[str]:
     L.append(f"Leakage per state: {min(lk):.2f} to {max(lk):.2f} pW over {len(lk)} states (gmin 1e-15, DC reached by "
              "gear steps of up to 100 us), mean {:.2f} pW.".format(float(np.mean(lk))))
     L.append("")
-    groups = r["hidden_groups"]
-    L.append(f"Hidden power (design review B6): {len(r['hidden_ref'])} hidden states measured at the reference slew "
-             f"{r['ref_slew_s'] * 1e12:.1f} ps, merged within 0.5 fJ into {len(groups)} groups:")
-    L.append("")
-    L.append("| pin | edge | `when` | states | reference energies (fJ) |")
-    L.append("|---|---|---|---|---|")
-    for g in sorted(groups, key=lambda g: (g["pin"], g["edge"], g["when"])):
-        L.append(f"| {g['pin']} | {g['edge']} | `{g['when']}` | {len(g['states'])} | "
-                 + ", ".join(f"{v * 1e15:.3f}" for _, v in sorted(g["ref_energy_j"].items())) + " |")
+    L += hidden_lines(r)
     L.append("")
     rep = _signoff(netlist)
     if rep is None:
@@ -98,24 +163,29 @@ def cell_section(cell: str, netlist: str) -> list[str]:
         L.append(f"From `signoff run signoff/sky130hd_{netlist}.toml` (verdict {last}):")
         L.append("")
         L.append(f"- worst delay or slew error of signoff's arcs items against its own ngspice: {w:.2f} % ({item})")
-        for k, v in sorted(rep.get("figures", {}).items()):
-            if isinstance(v, (int, float)):
-                L.append(f"- {k} = {v:.6g}")
+        for k, v in cell_figures(rep.get("figures", {}), cell, cells or [cell]):
+            L.append(f"- {k} = {v:.6g}")
     L.append("")
-    kp = Path(f"build/reports/kitpower_{cell}_{netlist}.md")
-    if kp.is_file():
-        L.append(kp.read_text().strip())
-        L.append("")
+    L += kit_power_lines(cell, netlist)
+    L.append("")
     return L
 
 
 def write_report(cell: str, out: Path) -> Path:
+    from .cli import config_cells
+
     short = cell.split("__")[-1]
     L = [f"# {short}: figures of ucharge's build and sign-off", "",
          f"Generated by `ucharge report` from the build of commit {_git_head()}; do not edit. Each section names "
          "the run that made its figures.", ""]
-    for n in NETLISTS:
-        L += cell_section(cell, n)
+    kinds = [n for n in NETLISTS if cell in config_cells(n)]
+    if not kinds:
+        raise UchargeError(f"{cell} is in no signoff configuration of {list(NETLISTS)}")
+    for n in kinds:
+        L += cell_section(cell, n, config_cells(n))
+    if len(kinds) < len(NETLISTS):
+        L.append(f"No {' or '.join(n for n in NETLISTS if n not in kinds)} section: the cell is not in that "
+                 "signoff configuration.")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L).rstrip() + "\n")
     return out

@@ -121,8 +121,8 @@ def main() -> None:
     if bad:
         k, v = sorted(bad.items())[0]
         raise UchargeError(f"direct search {k} gave no value: {v.get('error')}")
-    figures = []
-    # the worst of the two captured values of a pulse width, as the table holds
+    figures, per_table = [], {}
+    # the worst of an entry's variants (side values, captured value, clock level), as the table holds
     direct: dict = {}
     for s in specs:
         key = (s.kind, s.pin, s.related, s.edge, where[s.key])
@@ -136,6 +136,10 @@ def main() -> None:
         label = f"{kind} {pin} {edge} at {x * 1e12:.1f} ps" + (f" / {y * 1e12:.1f} ps" if y is not None else "")
         print(f"  {label}: table {v * 1e12:.2f} ps, direct {d * 1e12:.2f} ps, ratio {r:.3f}", file=sys.stderr)
         figures.append((label, r))
+        per_table.setdefault(f"{kind} {pin} {edge}", []).append((label, r))
+    for table, figs in sorted(per_table.items()):
+        label, w = worst(figs, f"constraint ratio of {table}")
+        print(f"  worst of table {table}: ratio {w:.3f} ({len(figs)} points)", file=sys.stderr)
     label, w = worst(figures, "constraint ratio")
     print(f"  worst: {label}", file=sys.stderr)
     emit("points", len(figures))

@@ -26,14 +26,24 @@ def hidden_worst(errors) -> tuple[dict[str, float], tuple[str, float]]:
 
 
 def main() -> None:
-    args = parser(__doc__).parse_args()
+    ap = parser(__doc__)
+    ap.add_argument("--pins", nargs="+", default=None,
+                    help="moving input pins to check (default: every input; a cell with many hidden states is split "
+                         "into one bench per pin)")
+    args = ap.parse_args()
     st, cell, ports, runs = gate_setup(args.cell)
+    pins = args.pins or cell.inputs
+    unknown = [p for p in pins if p not in cell.inputs]
+    if unknown:
+        raise SystemExit(f"gate failed: {cell.name} has no input pins {unknown}")
     power = read_cell_power(args.lib, cell.name)
     slews = midpoints([s * 1e-9 for s in cell.index["slew_ns"]])
     hold = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
     jobs, meta = [], []
-    for pin in cell.inputs:
+    for pin in pins:
         evs = [e for e in cell.hidden_events() if e.pin == pin]
+        if not evs:
+            raise SystemExit(f"gate failed: {cell.name} pin {pin} has no hidden event")
         pts, evmap = [], {}
         for ev in evs:
             for k, s in enumerate(slews):

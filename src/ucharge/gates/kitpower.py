@@ -36,7 +36,22 @@ only hidden events, one group per state set with ``when``), so ucharge's side is
   states of that pin and edge is taken. The report says which.
 - input pin ``rise_power``/``fall_power``: the mean over the pin's hidden states of that edge of the energy the
   tool adds in the state (the sum of ucharge's groups whose ``when`` holds there), each state weighted once, so a
-  merged group counts once per state it holds.
+  merged group counts once per state it holds. States of that edge that switch an output are in the output arc and
+  not in the mean; the report names them (dfrtp_4 RESET_B fall with Q high). Where no state of the edge switches an
+  output (sdfxtp_2 D, SCD and SCE, 16 states an edge; dfrtp_4 RESET_B rise), every state is in the mean.
+- output arc with several side states (ucharge writes one table per switching state, each with its ``when``:
+  dlclkp_2 GCLK fall, sdfxtp_2 Q on CLK with 4 states an edge, dfrtp_4 Q fall on RESET_B with 4): the kit has one
+  table with no ``when``, so ours is the mean over the switching states, each once, of the one table whose ``when``
+  holds in that state, less the mean of the matched hidden states as above. A switching state that no table or two
+  tables hold, and a table that holds no switching state, fail.
+- clear arc (dfrtp_4 Q fall, related_pin RESET_B, timing_type clear): as a clock arc. The kit's RESET_B pin has one
+  group with no ``when``, which a tool adds on every RESET_B fall, the one that clears Q included, so ours is taken
+  less RESET_B's fall hidden energy in the matched states (the same CLK and D, Q low).
+- the kit's scalar tables (template ``scalar``: one value, no index; dfrtp_4 Q ``rise_power`` related to RESET_B,
+  0 pJ) are taken out of the kit's cell before it is read. One on an output edge that no event of the cell makes
+  (no RESET_B edge makes Q rise) is added by a tool to no event, and ucharge writes no table there: it is listed
+  with its value and not compared. Any other scalar table fails, as does a scalar table that holds an index or more
+  than one value.
 
 Error per entry: (ours - kit) / |kit|, in percent; where |kit| is below 1 fJ, (ours - kit) / 1 fJ instead. Entries
 are the kit's own index values: ucharge's index values must equal the kit's within 1e-5 relative (the kit writes
@@ -60,8 +75,8 @@ import numpy as np
 
 from .. import UchargeError
 from ..cell import Cell, Expr, load_cell, when_of
-from ..kit import CORNERS, Kit
-from ..libread import read_cell_power
+from ..kit import CORNERS, Kit, _parse, cut_group, group_to_dict
+from ..libread import _header, cell_power, read_cell_power
 from ..nldm import lookup1, lookup2
 from .common import emit, run_main
 
@@ -177,6 +192,68 @@ class TableResult:
         return int(np.count_nonzero(np.abs(self.kit_j) < FLOOR_J))
 
 
+# ---------------------------------------------------------------------------------------------- the kit's cell
+
+SCALAR = "scalar"
+
+
+def take_scalars(tree: dict, where: str) -> list[dict]:
+    """Take the scalar power tables (template ``scalar``: one value, no index) out of a cell group in
+    ``kit.group_to_dict`` form, in place; an internal_power group left with no table goes too. Returns each as
+    ``{"pin", "related_pin", "when", "edge", "value"}`` (value in the file's energy unit). A scalar table with an
+    index or with other than one value raises."""
+    out = []
+    for p in tree["groups"]:
+        if p["group"] != "pin" or not p["args"]:
+            continue
+        pin = str(p["args"][0])
+        kept_groups = []
+        for g in p["groups"]:
+            if g["group"] != "internal_power":
+                kept_groups.append(g)
+                continue
+            kept = []
+            for t in g["groups"]:
+                if t["group"] in ("rise_power", "fall_power") and t["args"] and str(t["args"][0]) == SCALAR:
+                    at = f"{where}: pin {pin} {t['group']} ({SCALAR})"
+                    if any(k in t["attributes"] for k in ("index_1", "index_2", "index_3")):
+                        raise UchargeError(f"{at}: holds an index; expected a scalar table of one value")
+                    values = t["attributes"].get("values")
+                    if values is None or isinstance(values, list) or np.asarray(values).size != 1:
+                        raise UchargeError(f"{at}: expected one 'values' of one number")
+                    out.append({"pin": pin, "related_pin": g["attributes"].get("related_pin"),
+                                "when": g["attributes"].get("when"), "edge": t["group"].split("_")[0],
+                                "value": float(np.asarray(values).ravel()[0])})
+                else:
+                    kept.append(t)
+            if any(t["group"] in ("rise_power", "fall_power") for t in kept):
+                kept_groups.append({**g, "groups": kept})
+        p["groups"] = kept_groups
+    return out
+
+
+def read_kit_power(lib_path: str | os.PathLike, cell: str) -> tuple[dict, list[dict]]:
+    """The kit's cell as ``libread.read_cell_power`` reads it, with its scalar power tables taken out first
+    (:func:`take_scalars`) and returned beside it. A missing file or cell, or a garbled group, raises naming the
+    file."""
+    path = Path(lib_path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise UchargeError(f"{path}: cannot read ({exc}); expected a Liberty file") from exc
+    header = _header(text, str(path))
+    group_text = cut_group(text, "cell", cell, str(path))
+    lib = _parse(f'library ("{header["library"]}") {{\n{group_text}\n}}\n', f"{path} (cell {cell})")
+    cells = lib.get_groups("cell")
+    if len(cells) != 1:
+        raise UchargeError(f"{path}: cell group '{cell}' did not parse as one cell")
+    tree = group_to_dict(cells[0], str(path))
+    if str(tree["args"][0]) != cell:
+        raise UchargeError(f"{path}: cut out cell '{tree['args'][0]}'; expected '{cell}'")
+    scalars = take_scalars(tree, f"{path}: cell {cell}")
+    return cell_power(tree, str(path), header), scalars
+
+
 # ---------------------------------------------------------------------------------------------- states
 
 def _holds(when: str | None, state: dict, where: str) -> bool:
@@ -289,9 +366,9 @@ def _kit_input_tables(kit: dict, pin: str) -> dict:
 
 
 def _output_groups(power: dict, pin: str, side_states: bool = False) -> dict:
-    """related_pin -> {edge: [table, ...]} of an output pin. The kit's: one table per edge, no `when`. ucharge's
-    (side_states True): one table per edge, or one per side state with its `when` where the side states' energies
-    differ (the second plan review, item 3); a doubled table of one `when` fails."""
+    """related_pin -> {edge: [(when, table), ...]} of an output pin. The kit's: one table per edge, no `when`.
+    ucharge's (side_states True): one table per edge, or one per side state with its `when` where the side states'
+    energies differ (the second plan review, item 3); a doubled table of one `when` fails."""
     out: dict[str, dict] = {}
     seen: set = set()
     for g in power["pins"][pin]["groups"]:
@@ -307,13 +384,60 @@ def _output_groups(power: dict, pin: str, side_states: bool = False) -> dict:
                     raise UchargeError(f"{power['path']}: {power['cell']} pin {pin}: two {edge}_power tables "
                                        f"related to {rel}; expected one" + (" per side state" if side_states else ""))
                 seen.add(key)
-                tabs.append(g[f"{edge}_power"])
+                tabs.append((g["when"], g[f"{edge}_power"]))
     return out
 
 
-def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[str]]:
-    """Every table of the kit's cell against ucharge's, conventions converted (module docstring). Returns the
-    results in the kit's pin order and the list of ucharge's tables that the kit has no counterpart for."""
+def state_tables(tables: list[tuple], states: list[dict], order: list[str], title: str, where: str) -> list[tuple]:
+    """The one (when, table) of ucharge's output arc that holds each switching state, in the order of ``states``
+    (named by their values of ``order``). A state that no table or two tables hold, and a table that holds none of
+    the states, fail."""
+    out, used = [], [False] * len(tables)
+    for st in states:
+        held = [k for k, (when, _) in enumerate(tables) if _holds(when, st, where)]
+        if len(held) != 1:
+            raise UchargeError(f"{where}: {title}: {len(held)} of ucharge's tables hold switching state "
+                               f"{when_of(st, order)}; expected one")
+        used[held[0]] = True
+        out.append(tables[held[0]])
+    for k, (when, _) in enumerate(tables):
+        if not used[k]:
+            raise UchargeError(f"{where}: {title}: ucharge's table when '{when}' holds no switching state of the "
+                               f"arc")
+    return out
+
+
+def kit_scalar_notes(scalars: list[dict], kit: dict, ours: dict, cell: Cell) -> list[str]:
+    """Words for each scalar table taken out of the kit's cell that applies to no event (module docstring); any
+    other fails."""
+    arcs = cell.output_arcs()
+    notes = []
+    for sc in scalars:
+        what = (f"{sc['pin']} {sc['edge']}_power" + (f", related_pin {sc['related_pin']}" if sc["related_pin"] else "")
+                + (f", when {sc['when']}" if sc["when"] else ""))
+        if sc["pin"] not in cell.outputs or not sc["related_pin"]:
+            raise UchargeError(f"{kit['path']}: {kit['cell']} {what}: a scalar table on an input pin or without "
+                               f"related_pin; this comparison expects tables over slew there")
+        if arcs.get((sc["pin"], sc["related_pin"], sc["edge"])):
+            raise UchargeError(f"{kit['path']}: {kit['cell']} {what}: a scalar table of an arc that events of "
+                               f"{cell.path} make; this comparison expects a table over slew and load")
+        for g in ours["pins"].get(sc["pin"], {}).get("groups", []):
+            if g["related_pin"] == sc["related_pin"] and g[f"{sc['edge']}_power"] is not None:
+                raise UchargeError(f"{ours['path']}: {ours['cell']} {what}: ucharge writes a table of an arc that "
+                                   f"no event of {cell.path} makes")
+        value_pj = sc["value"] * kit["energy_scale_j"] * 1e12
+        notes.append(f"{what}: the kit's scalar table of {value_pj:g} pJ is not compared, because no "
+                     f"{sc['related_pin']} edge makes {sc['pin']} {sc['edge']} ({cell.path.name}): ucharge writes no "
+                     f"table there and a power tool adds neither to any event")
+    return notes
+
+
+def compare(ours: dict, kit: dict, cell: Cell,
+            scalars: list[dict] | None = None) -> tuple[list[TableResult], list[str], list[str]]:
+    """Every table of the kit's cell against ucharge's, conventions converted (module docstring). ``scalars``
+    are the scalar tables taken out of the kit's cell (:func:`read_kit_power`). Returns the results in the kit's
+    pin order, the list of ucharge's tables that the kit has no counterpart for, and the words on each of the
+    kit's tables that is not compared."""
     want_in, want_out = sorted(cell.inputs), sorted(cell.outputs)
     for side in (ours, kit):
         if sorted(side["inputs"]) != want_in or sorted(side["outputs"]) != want_out:
@@ -322,6 +446,7 @@ def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[
     results: list[TableResult] = []
     compared: set[tuple] = set()
     arcs = cell.output_arcs()
+    notes = kit_scalar_notes(scalars or [], kit, ours, cell)
     for pin, pk in kit["pins"].items():
         if pk["direction"] == "input":
             for edge, kt in _kit_input_tables(kit, pin).items():
@@ -335,16 +460,27 @@ def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[
                                          f"{kit['path']}: {title}")
                 mine = np.mean([state_energy(ours, st, k1) for st in states], axis=0)
                 names = ", ".join(f"`{st['state']}`" for st in states)
+                others = [v for v in cell.variables if v != pin]
+                switching = [e for e in cell.events() if e.pin == pin and e.edge == edge and not e.hidden]
+                if switching:
+                    outs = sorted({o for e in switching for o, _ in e.switching})
+                    left = (f"; the {len(switching)} state{'s' if len(switching) > 1 else ''} in which {pin} {edge} "
+                            f"switches {', '.join(outs)} ("
+                            + ", ".join(f"`{when_of(e.values, others)}`" for e in switching)
+                            + f") {'are' if len(switching) > 1 else 'is'} in the output arc, not in this mean")
+                else:
+                    left = f"; no {pin} {edge} switches an output, so every state of the edge is in the mean"
                 results.append(TableResult(
                     key=f"{pin}_{edge}_power", title=title, slews_s=k1, loads_f=None, ours_j=mine,
                     kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"],
-                    conversion=f"mean over ucharge's {len(states)} hidden states {names}, each once"))
+                    conversion=f"mean over ucharge's {len(states)} hidden state{'s' if len(states) > 1 else ''} "
+                               f"{names}, each once{left}"))
                 compared.add((pin, None, edge))
         elif pk["direction"] == "output":
             kit_arcs = _output_groups(kit, pin)
             our_arcs = _output_groups(ours, pin, side_states=True)
             for rel, by_edge in kit_arcs.items():
-                for edge, (kt,) in by_edge.items():
+                for edge, ((_, kt),) in by_edge.items():
                     title = f"{pin} {edge}_power, related_pin {rel}"
                     ots = our_arcs.get(rel, {}).get(edge)
                     if not ots:
@@ -353,7 +489,7 @@ def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[
                     k1, k2 = _axes(kit, kt, title)
                     if k2 is None:
                         raise UchargeError(f"{kit['path']}: {title}: expected a table over slew and load")
-                    for ot in ots:
+                    for _, ot in ots:
                         o1, o2 = _axes(ours, ot, title)
                         if o2 is None:
                             raise UchargeError(f"{ours['path']}: {title}: expected a table over slew and load")
@@ -372,15 +508,25 @@ def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[
                                            [p for p in cell.inputs if p != rel], k1)
                     arc_states = ", ".join(f"`{when_of(e.values, [v for v in cell.variables if v != rel])}`"
                                            for e in events)
-                    # the mean over the side states' tables (one table where the arc has one state)
+                    # the mean over the switching states, each once, of the table that holds it
+                    held = state_tables(ots, [e.values for e in events], [v for v in cell.variables if v != rel],
+                                        title, f"{ours['path']}: {ours['cell']}")
                     arc = np.mean([np.array([[lookup2(*_axes(ours, ot, title), np.asarray(ot["values"], dtype=float),
-                                                      x, y) for y in k2] for x in k1]) for ot in ots],
+                                                      x, y) for y in k2] for x in k1]) for _, ot in held],
                                   axis=0) * ours["energy_scale_j"]
                     mine = arc - sub[:, None]
+                    if any(when is not None for when, _ in ots):
+                        whens = ", ".join(f"`{when}`" for when, _ in held)
+                        named = (f"one per switching state, when {whens}" if whens == arc_states else
+                                 f"when {whens}; switching states {arc_states}")
+                        arc_words = (f"the mean over ucharge's {len(ots)} side-state tables of the arc ({named}), "
+                                     f"each switching state once,")
+                    else:
+                        arc_words = f"ucharge's arc (switching state {arc_states})"
                     results.append(TableResult(
                         key=f"{pin}_{rel}_{edge}_power", title=title, slews_s=k1, loads_f=k2, ours_j=mine,
                         kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"],
-                        conversion=f"ucharge's arc (switching state {arc_states}) less {rel} "
+                        conversion=f"{arc_words} less {rel} "
                                    f"{'/'.join(sorted({e.edge for e in events}))} hidden energy of {how}, "
                                    f"interpolated at the entry's slew"))
                     compared.add((pin, rel, edge))
@@ -393,7 +539,7 @@ def compare(ours: dict, kit: dict, cell: Cell) -> tuple[list[TableResult], list[
                 if g[f"{edge}_power"] is not None and (pin, g["related_pin"], edge) not in compared:
                     extra.append(f"{pin} {edge}_power" + (f", related_pin {g['related_pin']}" if g["related_pin"]
                                                           else "") + (f", when {g['when']}" if g["when"] else ""))
-    return results, extra
+    return results, extra, notes
 
 
 # ---------------------------------------------------------------------------------------------- report
@@ -429,7 +575,7 @@ def histogram_lines(hist: list[tuple[str, int]]) -> list[str]:
 
 
 def markdown(results, extra, hist, cell: str, netlist: str, corner: str, lib: Path, kit_lib: Path,
-             command: str, png_name: str) -> str:
+             command: str, png_name: str, notes: list[str] | None = None) -> str:
     floor = sum(r.below_floor for r in results)
     all_err = np.concatenate([r.errors.ravel() for r in results])
     s = summarise(all_err)
@@ -437,9 +583,11 @@ def markdown(results, extra, hist, cell: str, netlist: str, corner: str, lib: Pa
          f"Run: `{command}`. Read: ucharge's Liberty `{_shown(lib)}`; the kit's `{_shown(kit_lib)}` (read for this "
          f"comparison only). No simulation.", "",
          "Conventions converted (architecture section 6): the kit has no `when` on its input pins and is taken to "
-         "hold the clock pin's hidden energy out of its output arcs, so ucharge's side is taken the same way:", ""]
+         "hold the related pin's hidden energy out of its output arcs, so ucharge's side is taken the same way:", ""]
     for r in results:
         L.append(f"- {r.title}: {r.conversion}.")
+    for n in notes or []:
+        L.append(f"- {n}.")
     L += ["", f"Error per entry: (ours - kit) / abs(kit), at the kit's own index values (ucharge's are the same: "
               f"checked). {floor} entr{'y' if floor == 1 else 'ies'} whose abs(kit) is below 1 fJ "
               f"{'is' if floor == 1 else 'are'} compared as (ours - kit) / 1 fJ instead.", "",
@@ -503,12 +651,12 @@ def run(cell_name: str, lib: Path, kit_lib: Path, netlist: str, corner: str, out
         raise UchargeError(f"corner '{corner}': expected one of {sorted(CORNERS)}")
     ours = read_cell_power(lib, cell_name)
     check_names(ours["library"], Path(lib), netlist, corner)
-    kit = read_cell_power(kit_lib, cell_name)
+    kit, scalars = read_kit_power(kit_lib, cell_name)
     if cell is None:
         cell = load_cell(cell_name)
     if cell.name != cell_name:
         raise UchargeError(f"{cell.path}: describes {cell.name}; expected {cell_name}")
-    results, extra = compare(ours, kit, cell)
+    results, extra, notes = compare(ours, kit, cell, scalars)
     figs = figures(results)
     for name, value in figs:
         emit(name, float(value))
@@ -516,6 +664,10 @@ def run(cell_name: str, lib: Path, kit_lib: Path, netlist: str, corner: str, out
     hist = histogram(all_err)
     for line in histogram_lines(hist):
         print(line, flush=True)
+    for r in results:
+        print(f"conversion: {r.title}: {r.conversion}", flush=True)
+    for n in notes:
+        print(f"note: {n}", flush=True)
     if out_dir is not None:
         out_dir = Path(out_dir)
         out_dir.mkdir(parents=True, exist_ok=True)
@@ -524,7 +676,7 @@ def run(cell_name: str, lib: Path, kit_lib: Path, netlist: str, corner: str, out
         plot(hist, png, f"{cell_name}, {netlist}, {corner}: internal power vs kit ({len(all_err)} entries)")
         md = out_dir / f"{stem}.md"
         _write(md, markdown(results, extra, hist, cell_name, netlist, corner, Path(lib), Path(kit_lib), command,
-                            png.name))
+                            png.name, notes))
         print(f"kitpower: wrote {md} and {png}", file=sys.stderr)
     return results, figs
 
