@@ -21,9 +21,9 @@ checked with the shortest run that shows it where the part exists; the state of 
 
 3. Output power arcs have no state, but their switching energy depends on it
    Held for the plan on dlclkp_2 (GCLK fall with GATE 1 or 0) and dfrtp_4 (RESET_B falling with CLK high or low).
-   dfxtp_1 has one state per output edge. Not built yet for the two cells; the rule (list every side state in
-   which an output arc switches, write output ``internal_power`` groups with ``when`` where the energies differ,
-   run every listed state in the energy gate) stands in their pending rows.
+   dfxtp_1 has one state per output edge. Fixed: every side state in which an output arc switches is listed,
+   each gets an output ``internal_power`` group with its ``when``, and the energy gate runs every listed state
+   (dlclkp_2 GCLK fall in two states, dfrtp_4 RESET_B->Q fall in four, sdfxtp_2 CLK->Q in four per edge).
 
 4. The charging-charge check passed by construction
    Held for the plan: a charging dQ written as VDD x (C_load + C_out) has slope VDD against load whatever was

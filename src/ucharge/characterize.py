@@ -209,6 +209,31 @@ def _need(results: list[dict], what: str) -> list[dict]:
     return [r for r in results if not r.get("reference")]
 
 
+def arc_entry(cell: Cell, key: str, rows: list[dict]) -> dict:
+    """One output arc of the result from the grid points of its phase-1 deck (key arc:OUTPUT:PIN:EDGE:STATE)."""
+    _, o, rel, oedge, evkey = key.split(":")
+    grid = {r["name"]: r for r in rows}
+    n_s, n_c = len(cell.index["slew_ns"]), len(cell.index["load_pf"])
+
+    def table(f):
+        return [[f(grid[f"p{i}_{j}"]) for j in range(n_c)] for i in range(n_s)]
+
+    return {
+        "output": o, "related_pin": rel, "edge": oedge, "state": evkey,
+        "when": next(e for e in cell.events() if e.key == evkey).when(cell.variables),
+        "delay_s": table(lambda r: r["outputs"][o]["delay"]),
+        "slew_s": table(lambda r: r["outputs"][o]["slew"]),
+        "energy_j": table(lambda r: r["energy"]),
+        "charge_c": table(lambda r: r["charge"]),
+        "pulses": table(lambda r: r["pulses"]),
+        "peak_a": table(lambda r: r["peak_a"]),
+        "model_peak_a": table(lambda r: r["model_peak_a"]),
+        "t_peak_s": table(lambda r: r["t_peak"]),
+        "c_out_f": grid["p0_0"].get("c_out_f"),
+        "model_t_peak_s": table(lambda r: r["model_t_peak"]),
+    }
+
+
 def characterize(cell_name: str, st: Setup, root: str, workers: int | None = None, keep_raw: bool = False,
                  with_constraints: bool = False) -> dict:
     """Run and assemble one cell. Raises UchargeError when any point fails (nothing is defaulted)."""
@@ -271,30 +296,8 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
             vals = [r["pin_cap"] for r in group_rows[gi]]
             caps[pin][edge] = {"per_slew_f": vals, "value_f": float(np.median(vals)), "state": first}
 
-    arcs = []
-    for key in keys:
-        if not key.startswith("arc:"):
-            continue
-        _, o, rel, oedge, evkey = key.split(":")
-        rows = _need(res1[key]["results"], jobs1[key].title)
-        n_s, n_c = len(cell.index["slew_ns"]), len(cell.index["load_pf"])
-        grid = {(r["name"]): r for r in rows}
-        def table(f):
-            return [[f(grid[f"p{i}_{j}"]) for j in range(n_c)] for i in range(n_s)]
-        arcs.append({
-            "output": o, "related_pin": rel, "edge": oedge, "state": evkey,
-            "when": next(e for e in cell.events() if e.key == evkey).when(cell.variables),
-            "delay_s": table(lambda r: r["outputs"][o]["delay"]),
-            "slew_s": table(lambda r: r["outputs"][o]["slew"]),
-            "energy_j": table(lambda r: r["energy"]),
-            "charge_c": table(lambda r: r["charge"]),
-            "pulses": table(lambda r: r["pulses"]),
-            "peak_a": table(lambda r: r["peak_a"]),
-            "model_peak_a": table(lambda r: r["model_peak_a"]),
-            "t_peak_s": table(lambda r: r["t_peak"]),
-            "c_out_f": grid["p0_0"].get("c_out_f"),
-            "model_t_peak_s": table(lambda r: r["model_t_peak"]),
-        })
+    arcs = [arc_entry(cell, key, _need(res1[key]["results"], jobs1[key].title)) for key in keys
+            if key.startswith("arc:")]
     cons = None
     # constraint tables go into the library only where the cell description lets them (a table that missed the
     # constraint gate at unseen points stays out, listed with its measured error); the study builds them anyway

@@ -17,5 +17,6 @@ guards is not built yet; its row stands on `signoff/pending`.
 | L1: an aborted analysis inside `.control` does not end the deck | `raw.check_raw` checks stop time, vectors and rows of every raw file before measurement; `tests/test_raw.py` runs a real deck whose second transient aborts (timestep too small) and fails that point only; `tests/test_ngspice.py` does the same through `run_job` | covered by tests |
 | second review, case 1: runt clock pulse accepted by constraint searches | the constraint definition fails a probe whose output should stay still and moves by more than 10 % of VDD at any time (`measure.measure_constraint`, the same 10 % as hidden events, `measure.HOLD_FRAC`); the characteriser and the constraint gate share it; dlclkp_2 setup with GATE falling and hold with GATE rising are such probes (`tests/test_constraints.py` checks their expected GCLK hold and the limit just inside and just past) | fixed in the definition; the constraint tables themselves miss the gate at unseen points and stay out of the libraries (pending); dlxtp_1 is not built |
 | second review, case 2: differential triangle squeezed into the input ramp | `pulse.fit_triangle` fits Tp and Te to the measured supply current over the whole input-event window; `tests/test_pulse.py` feeds a current spread over 200 ps behind a 17 ps ramp and gets Te near 200 ps; on dfxtp_1 (plain) the differential Te of CLK->Q is 0.14 ns after a 17 ps ramp | fixed |
-| second review, case 3: output power arcs with side states | the cell logic lists every side state in which an output arc switches (`cell.output_arcs`); an edge with more than one side state gets one output `internal_power` group per state with its `when` (`liberty.cell_group`), and its delay is that of the slowest state (`liberty.slowest`, tested with unequal values in both orders in `tests/test_latch.py`); dlclkp_2 GCLK fall has two (GATE high or low while CLK was high) and the energy gate runs both; dfxtp_1 has one state per output edge | fixed for dlclkp_2; dfrtp_4 not built |
+| second review, case 3: output power arcs with side states | the cell logic lists every side state in which an output arc switches (`cell.output_arcs`); an edge with more than one side state gets one output `internal_power` group per state with its `when` (`liberty.cell_group`), and its delay is that of the slowest state (`liberty.slowest`, tested with unequal values in both orders in `tests/test_latch.py`); dlclkp_2 GCLK fall has two (GATE high or low while CLK was high) and the energy gate runs both; dfxtp_1 has one state per output edge | fixed for dlclkp_2, dfrtp_4 (RESET_B->Q fall in four side states, CLK x D) and sdfxtp_2 (four side states per CLK->Q edge); the energy gate runs every state |
 | second review, case 4: charging check passes by construction | `gates/pulses.py` takes the slope of the whole integrated charge of output-rise events against load, at the fastest slew, in its own ngspice runs, before any split; `tests/test_measure.py` makes a window that misses charge and shows the slope moving off VDD | fixed |
+| issue 6 finding: a deselected input's tail never settles within 0.1 % of its small peak | sdfxtp_2 D moving with SCE high kicks a floating node of the multiplexer that relaxes as 1/t for hundreds of ns (4.1 nA 6 ns after a 1.5 ns ramp against a band of 0.6 nA), so 5 of 49 hidden-group points failed; the settling band is now at least 5 nA (`measure.SETTLE_FLOOR`): the charge after such a window, run on to 200 ns, is 0.10 fC (0.18 fJ); `tests/test_measure.py` has a tail just above and just below the floor and a peak inside it | fixed; every sdfxtp_2 point settles (build of commit ab72a6b) |
