@@ -8,7 +8,7 @@ guards is not built yet; its row stands on `signoff/pending`.
 |---|---|---|
 | B1: CI cannot rebuild the whole library | CI builds a fixed sample (dfxtp_1 and dlclkp_2, plain and extracted); `.ci/run` prints each stage's time; `make bench` prints the budgets measured in one build; the release configuration and `make release` are not built | partly: sample, stage times and bench are in; `make release` stands on the pending list (`ucharge:release`) |
 | B2: constraint bisection and model loading | `search.py`: a bracket checked to pass at one end and fail at the other, narrowed by a bracketed secant step (Anderson-Bjoerck, with the ITP projection) falling back to bisection, to 0.5 ps, at most 12 rounds; `tests/test_search.py` against plain bisection on made-up curves, failed brackets and the round limit; every open search of a cell is packed into one deck per worker per round (`constraints.search_constraints`); `make bench` prints transients per constraint entry and the loading share | built; the figures of the last bench stand in the closing note, and a missed target stands on `signoff/pending` |
-| B3: doubled clock-inverter fault rebuilds all of dfrtp_4 | dfrtp_4 is not built | open (`ucharge:fault:clock_inverter_length`) |
+| B3: doubled clock-inverter fault rebuilds all of dfrtp_4 | the fault's build (`tests/faults/clock_inverter_length.py`) copies the staged dfrtp_4 netlist with X22 and X24 (the first clock inverter) at l=0.3 um, runs only the two CLK->Q decks (112 transients) through the build's own planning and arc assembly (`characterize.arc_entry`), replaces those two arcs in the results and rewrites the Liberty; the other tables are kept; `tests/test_fault_clock_inverter.py` tests the edit and the replacement | fixed: 167 s wall and 166 s CPU at one worker (about 1/15 of the 42 CPU-min of B3); caught by `spec:energy_dfrtp_4` at 1.094 against 1, by a small margin (signoff's arcs check does not catch it: +3.4 % at its grid point) |
 | B4: raw files past signoff's copy threshold; writers must not simulate | results cached per run folder by deck hash and measurement-code hash (`ngspice.py`); raw files deleted once measured unless `--keep-raw`; `tests/test_ngspice.py` runs `ucharge write` with an `ngspice` on PATH that fails if called, and checks that a cached deck starts no ngspice and that a change of measurement code re-measures | covered by tests |
 | B5: refinement in the build; gate time-outs | the build reads index values from `cells/CELL.toml` and never refines; the constraint index was refined once by a study outside CI (`scripts/constraints_study.sh`, midpoints inserted) and its tables still miss at unseen points, so they stay out of the libraries and stand on `signoff/pending`; each gate is its own `[[bench]]` with `minutes` from its transient count at one worker (energy 3, hidden 6, pulses 3, capacitance and leakage 3, kit power 1, constraints 12 in the study), split by table group | built; `ucharge refine` is not built (pending) |
 | B6: hidden-power tables explode | every hidden state is run once at the middle slew and merged within 0.5 fJ (`characterize.merge_hidden`); the hidden gate checks every state by itself (`gates/hidden.py`); the merged count is in `reports/dfxtp_1.md`; `tests/test_characterize.py` tests the merge with unequal energies in both orders | covered |
