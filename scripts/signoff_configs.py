@@ -1,13 +1,15 @@
-"""Generator of signoff/sky130hd_plain.toml and signoff/sky130hd_extracted.toml (run from the project's root:
-`python3 scripts/signoff_configs.py`). The cell lists and each cell's benches (the project's own gates, one bench
-per table group: design review B5) are written from the lists below; the locked limits are included."""
+# ------------------------------------------------------------------------------------------------------------
+# signoff_configs.py  Writes the signoff configurations from the cell lists
+# ------------------------------------------------------------------------------------------------------------
 
 from pathlib import Path
 
 CELLS = {"plain": ["dfxtp_1", "dlclkp_2", "dfrtp_4", "sdfxtp_2"], "extracted": ["dfxtp_1", "dlclkp_2"]}
-SPLIT_HIDDEN = 40  # a cell with more hidden states gets one hidden-power bench per moving pin (bench time-out)
-SECONDS_PER_TRANSIENT = 2.0  # at one worker, model loading included, with a margin (measured 0.6 to 0.9 s)
-KIT_MEDIAN_MAX = {"plain": 40, "extracted": 20}  # specification, use case 1
+# A cell with more than SPLIT_HIDDEN hidden states gets one hidden-power bench per moving pin, to stay within the
+# bench time-out. A transient was measured at 0.6 to 0.9 s at one worker, model loading included.
+SPLIT_HIDDEN          = 40    # hidden states per bench
+SECONDS_PER_TRANSIENT = 2.0   # one worker, with margin
+KIT_MEDIAN_MAX        = {"plain": 40, "extracted": 20}  # kit power median bound, %
 HEAD = {
     "plain": "signoff configuration of the plain CI sample: Liberty that ucharge builds from the kit's SPICE netlists.",
     "extracted": "signoff configuration of the extracted CI sample: Liberty that ucharge builds from the Magic C-only\n"
@@ -18,7 +20,7 @@ FAULTS = {
         ("dq_unit_pc", "tests/faults/dq_unit_pc.patch", "spec:dq_energy_dfxtp_1"),
         ("when_inverted", "tests/faults/when_inverted.patch", "spec:hidden_dfxtp_1"),
         ("swapped_clock_power", "tests/faults/swapped_clock_power.patch", "spec:hidden_sdfxtp_2_CLK"),
-        # a build step, no patch: re-characterises only dfrtp_4 CLK->Q from an edited netlist (design review B3)
+        # build step, no patch: dfrtp_4 CLK->Q from an edited netlist
         ("clock_inverter_length", None, "spec:energy_dfrtp_4", "scripts/py tests/faults/clock_inverter_length.py"),
     ],
     "extracted": [],
@@ -111,7 +113,7 @@ built = "{lib}"
     for c in CELLS[kind]:
         full = f"sky130_fd_sc_hd__{c}"
         s += f"""
-# ---- {c}: the project's own gates (architecture section 9)
+# ---- {c}: the project's own gates
 [[bench]]
 name = "energy_{c}"
 command = "scripts/py -m ucharge.gates.energy --cell {full} --lib {lib}"
@@ -169,13 +171,13 @@ name = "kitpower_{c}"
 figure = "kitpower_{c}.median_error_pct"
 max = {KIT_MEDIAN_MAX[kind]}
 unit = "%"
-about = "internal power against the kit's shipped tables, conventions converted (architecture section 6)"
+about = "internal power against the kit's shipped tables, conventions converted"
 """
     if FAULTS[kind]:
         s += """
 # ---- planted faults of the specification, each planted by signoff in a copy of the project: a patch whose build
-# rewrites the Liberty and the pulse table from the cached results and runs no simulation (design review B4), or a
-# build step that damages the copy's netlist and re-characterises only the arcs it names (design review B3)
+# rewrites the Liberty and the pulse table from the cached results and runs no simulation, or a build step that
+# damages the copy's netlist and re-characterises only the arcs it names
 """
         for name, patch, fails, *build in FAULTS[kind]:
             s += f'[[fault]]\nname = "{name}"\n'
@@ -210,6 +212,7 @@ about = "setup, hold and minimum pulse width at unseen points against a direct s
     return s
 
 
+# run from the project's root
 if __name__ == "__main__":
     for kind in CELLS:
         p = Path(f"signoff/sky130hd_{kind}.toml")

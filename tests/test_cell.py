@@ -1,10 +1,6 @@
-"""Tests of ucharge.cell: Liberty boolean expressions, `when` terms, the dfxtp_1 description and its preamble, and
-the events, states and preambles of dfrtp_4 (asynchronous clear) and sdfxtp_2 (scan) counted against their
-descriptions.
-
-Descriptions that must fail are modified copies of cells/dfxtp_1.toml written into tmp_path; the kit ports are read
-from the kit netlist ($PDK_ROOT, sky130A, sky130_fd_sc_hd).
-"""
+# ------------------------------------------------------------------------------------------------------------
+# test_cell.py  Expressions, cell descriptions, events and preambles
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -20,6 +16,7 @@ from ucharge.kit import Kit
 DFF = "sky130_fd_sc_hd__dfxtp_1"
 
 
+# ports of the kit subcircuit
 @pytest.fixture(scope="module")
 def ports() -> list[str]:
     return Kit().subckt_ports("dfxtp_1")
@@ -266,7 +263,7 @@ def test_preamble_reaches_every_event_state(dff):
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# Descriptions that must fail
+# Descriptions that must fail (modified copies of dfxtp_1.toml)
 
 
 def test_modified_copy_unchanged_loads(tmp_path, dff_text, ports):

@@ -1,7 +1,6 @@
-"""Kit power gate: error and floor, median and worst, histogram bins, index check, the conversion of conventions on
-made-up pairs of small libraries (answers computed here) of a flip-flop and of a reset flip-flop (clear arc with one
-table per side state, the kit's scalar table), failures on missing or garbled input, and runs of the real gate on
-the built plain library against the kit's shipped tables."""
+# ------------------------------------------------------------------------------------------------------------
+# test_kitpower.py  Kit power gate on made-up and built libraries
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -18,12 +17,12 @@ from ucharge import UchargeError
 from ucharge.gates import kitpower as kp
 from ucharge.libread import read_cell_power
 
-ROOT = Path(__file__).resolve().parents[1]
-CELL = "sky130_fd_sc_hd__dfxtp_1"
+ROOT   = Path(__file__).resolve().parents[1]
+CELL   = "sky130_fd_sc_hd__dfxtp_1"
 CORNER = "tt_025C_1v80"
-# The built plain library as committed (liberty/ equals build/liberty/, signoff [[rebuilt]]): there in a fresh clone,
-# where the tests run before the build.
-BUILT = ROOT / "liberty" / f"ucharge_sky130hd_plain_{CORNER}.lib"
+# The committed plain library, which signoff [[rebuilt]] holds equal to the build: a fresh clone runs the tests
+# before it builds.
+BUILT  = ROOT / "liberty" / f"ucharge_sky130hd_plain_{CORNER}.lib"
 
 SLEWS = "0.05, 0.5"        # ns
 LOADS = "0.001, 0.01"      # pF

@@ -1,8 +1,6 @@
-"""Liberty of the reset and scan flip-flops: a library written by ucharge.liberty from made-up results of dfrtp_4
-and sdfxtp_2 (built here from the cell descriptions, every value distinct; no ngspice). The clear arc's sense and
-tables, the ff group's clear, the scan cell's test_cell group; OpenSTA and Yosys read the library with no warning,
-and each reports a garbled copy. The report's hidden-power section of the same results, and its choice of signoff
-figures."""
+# ------------------------------------------------------------------------------------------------------------
+# test_liberty_cells.py  Liberty and report of the reset and scan flip-flops
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -19,16 +17,15 @@ from ucharge.kit import Kit, find_groups, group_to_dict, require_tool
 from ucharge.liberty import write_library
 from ucharge.report import cell_figures, hidden_lines
 
-CORNER = "tt_025C_1v80"
+CORNER   = "tt_025C_1v80"
 LIB_NAME = "ucharge_test_cells"
-RESET = "sky130_fd_sc_hd__dfrtp_4"
-SCAN = "sky130_fd_sc_hd__sdfxtp_2"
+RESET    = "sky130_fd_sc_hd__dfrtp_4"
+SCAN     = "sky130_fd_sc_hd__sdfxtp_2"
 
 
 def made_up_result(cell) -> dict:
-    """An assembled result of the shape characterize writes, from the description alone: the hidden states merged
-    two by two, one arc per switching state, delays growing with the state's number so one side state is the
-    slowest."""
+    """A made-up assembled result from the description alone (one arc per switching state, every value distinct,
+    no ngspice run). Delays grow with the state's number, so one side state is the slowest."""
     slews, loads = cell.index["slew_ns"], cell.index["load_pf"]
     res = {"cell": cell.name, "vdd": 1.8, "index": dict(cell.index), "constraints": None}
     res["leakage"] = [{"when": when_of(s, cell.variables), "leakage_w": (10.0 + k) * 1e-12}

@@ -1,10 +1,6 @@
-"""Tests of ucharge.measure on synthetic raw objects: piecewise-linear voltages and currents whose crossings,
-integrals and charges are written down here from their corners.
-
-Sign conventions follow ngspice: the current of a supply source that delivers charge is negative (i(vvpwr) < 0),
-the current into a ground source is positive (i(vvgnd) > 0), and the moving input's source delivers a negative
-current while it charges the pin.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# test_measure.py  Measurements on made-up piecewise-linear raw files
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -24,8 +20,11 @@ from ucharge.pulse import charging_slope
 from ucharge.raw import RawError, Raw
 
 VDD = 1.8
-PS = 1e-12
+PS  = 1e-12
 REL = 1e-6
+
+# Signs as in ngspice: a supply source that delivers charge has a negative current (i(vvpwr) < 0), a ground source
+# a positive one (i(vvgnd) > 0), and the moving input's source a negative one while it charges the pin.
 
 
 def FakeRaw(vectors: dict, path: str = "fake.raw") -> Raw:
@@ -556,11 +555,9 @@ def test_deck_pulses_c_out_from_the_fastest_slew(fast_first):
 
 
 def test_charging_slope_shows_charge_missed_by_the_window():
-    # review case (issue 3, item 4): the charging component is written as VDD x (C_load + C_out), so its slope is
-    # VDD by construction; the check therefore takes the whole integrated charge of the event, before any split.
-    # Here 0.2 x VDD x C is drawn before the output leaves its rail: it moves between windows, the whole charge
-    # still grows by VDD per farad, and the charging triangle keeps VDD x (C + C_out) while the short-circuit
-    # triangle holds the rest of the output window.
+    # The charging triangle has slope VDD by construction, so the check takes the whole event charge. Here 0.2 x VDD
+    # x C is drawn before the output leaves its rail: the whole charge still grows by VDD per farad, the charging
+    # triangle keeps VDD x (C + C_out) and the short-circuit triangle holds the rest of the output window.
     points, raws, results = rise_deck(lambda c: 0.8 * VDD * c, miss_of_load=lambda c: 0.2 * VDD * c)
     net = [r["q_out"] - r["q_gnd_out"] for r in results]
     assert charging_slope(LOADS, net)[0] == pytest.approx(0.8 * VDD, rel=REL, abs=0)

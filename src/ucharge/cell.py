@@ -1,10 +1,6 @@
-"""Cell descriptions: pins, storage group, events and states; Liberty boolean expressions parsed and evaluated.
-
-A description (cells/CELL.toml) names the pins, the storage group and the index values. From it this module
-derives every event the characteriser runs: a moving input pin, its edge, and the state of every other input and
-of the stored value before the edge. An event whose outputs all hold is hidden power; one that switches an output
-belongs to that output's arc.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# cell.py  Cell descriptions, their events and states
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -18,7 +14,7 @@ from pathlib import Path
 from . import UchargeError
 
 # ---------------------------------------------------------------------------------------------------------------
-# Liberty boolean expressions: ! and ' (not), & * and juxtaposition (and), | + (or), ^ (xor), parentheses, 0 1.
+# Liberty boolean expressions
 
 _TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]\.]*)|(?P<const>[01])|(?P<op>[!'&*|+^()]))")
 
@@ -155,6 +151,7 @@ def when_or(terms: list[str]) -> str:
 
 
 # ---------------------------------------------------------------------------------------------------------------
+# Events and cells
 
 
 @dataclass(frozen=True)
@@ -162,11 +159,11 @@ class Event:
     """One input edge in one state: `state` holds every input and every output before the edge."""
 
     pin: str
-    edge: str  # 'rise' | 'fall'
-    state: tuple[tuple[str, int], ...]  # before the edge, inputs and outputs, in the cell's variable order
-    switching: tuple[tuple[str, str], ...]  # (output, 'rise'|'fall') for each output that switches
-    stored: int = 0  # the stored value before the edge
-    stored_after: int = 0  # and after it
+    edge: str                                # 'rise' | 'fall'
+    state: tuple[tuple[str, int], ...]       # inputs and outputs before the edge
+    switching: tuple[tuple[str, str], ...]   # (output, 'rise' | 'fall') of each switching output
+    stored: int = 0                          # stored value before the edge
+    stored_after: int = 0                    # stored value after it
 
     @property
     def values(self) -> dict[str, int]:
@@ -334,9 +331,8 @@ class Cell:
 
     # -- stimulus --------------------------------------------------------------------------------------------
     def preamble(self, target: dict[str, int]) -> tuple[dict[str, int], list[tuple[str, int]]]:
-        """Initial input values and the ordered input changes that bring the cell into `target` (inputs, and the
-        stored value under '__stored__' or else through the outputs), from any power-up state. Each change is
-        applied one step apart."""
+        """Initial inputs and the ordered input changes, one step apart, that bring the cell from any power-up state
+        into `target` (its inputs, and '__stored__' or else its outputs)."""
         inputs = {p: target[p] for p in self.inputs}
         if "__stored__" in target:
             q = target["__stored__"]
@@ -381,7 +377,7 @@ class Cell:
             if not cands:
                 raise UchargeError(f"{self.name}: no data inputs store {q}")
             init = min(cands)[2]
-            # a pulse that closes and opens the latch, then closed again where the target has it closed
+            # close and reopen the latch, close again where the target is closed
             steps = [(clk_pin, 1 - open_v), (clk_pin, open_v)]
             if target[clk_pin] != open_v:
                 steps.append((clk_pin, 1 - open_v))

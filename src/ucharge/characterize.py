@@ -1,8 +1,6 @@
-"""Plans a cell at a corner, runs its decks, and assembles the measured tables (architecture sections 1, 4, 6, 8).
-
-The assembled result (build/results/LIB/CELL.json) is what every writer and report reads: a change in a writer runs
-no simulation (design review B4).
-"""
+# ------------------------------------------------------------------------------------------------------------
+# characterize.py  Plans, runs and assembles one cell at a corner
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -23,11 +21,12 @@ from .deck import (
 )
 from .ngspice import Job, run_jobs
 
-MERGE_FJ = 0.5  # design review B6: hidden states within 0.5 fJ at the reference point share one group
-LEAK_HOLD = 1e-3  # leakage: held 1 ms after the preamble; gear steps of up to LEAK_TMAX reach the DC state
-LEAK_AVG = 300e-6  # leakage: averaged over the last 300 us (tails of the preamble decay over ~100 us)
-LEAK_SETTLE_FRAC = 0.01  # leakage: the two halves of that stretch agree within 1 %
-LEAK_TMAX = 1e-4
+MERGE_FJ         = 0.5     # hidden-state merge width, fJ
+# Leakage is held 1 ms and averaged over its last 300 us, because the preamble's tails decay over about 100 us.
+LEAK_HOLD        = 1e-3    # hold after the preamble
+LEAK_AVG         = 300e-6  # averaging stretch
+LEAK_SETTLE_FRAC = 0.01    # agreement of its two halves
+LEAK_TMAX        = 1e-4    # largest gear step
 
 
 def unit_seconds(unit: str) -> float:
@@ -153,7 +152,7 @@ def _hold_loads(cell):
 
 
 def ref_slew(cell) -> float:
-    """The reference point of the hidden-state merge (design review B6): the middle slew of the index."""
+    """The reference slew of the hidden-state merge: the middle slew of the index."""
     s = cell.index["slew_ns"]
     return s[len(s) // 2] * 1e-9
 
@@ -172,7 +171,7 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
                     pts.append(plan_event(cell, st, ev, s, ld, f"p{i}_{j}", {"i": i, "j": j}))
             jobs[f"arc:{o}:{rel}:{oedge}:{ev.key}"] = _job(
                 "arc.sp", f"{cell.short} {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, root)
-    # hidden states at the reference slew: one deck per moving pin, so that the pins run side by side
+    # hidden states at the reference slew, one deck per pin
     hidden = cell.hidden_events()
     for pin in cell.inputs:
         pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key})
@@ -186,8 +185,8 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
 
 
 def merge_hidden(energies: dict[str, float], tol: float = MERGE_FJ * 1e-15) -> list[list[str]]:
-    """Groups of state keys whose energies all lie within `tol` of each other (design review B6): sorted by energy
-    (ties by key), a group grows while its newest member is within tol of its first."""
+    """Groups of state keys whose energies all lie within `tol` of each other: sorted by energy (ties by key), a
+    group grows while its newest member is within tol of its first."""
     if not energies:
         return []
     order = sorted(energies, key=lambda k: (energies[k], k))
@@ -255,14 +254,13 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         for edge in ("rise", "fall"):
             keys_pe = [k for k, e in hidden.items() if e.pin == pin and e.edge == edge]
             for g in merge_hidden({k: ref_e[k] for k in keys_pe}):
-                # the pin and edge's first hidden state represents its group, so that it is run over the whole slew
-                # index and gives the pin capacitance (the same event the capacitance gate runs); other groups take
-                # their middle state
+                # Representative: the pin and edge's first hidden state, which gives the pin capacitance (the
+                # capacitance gate runs the same event), else the group's middle state.
                 rep = keys_pe[0] if keys_pe[0] in g else g[len(g) // 2]
                 groups.append({"pin": pin, "edge": edge, "states": g, "rep": rep,
                                "when": when_or([hidden[k].when(cell.variables) for k in sorted(g)])})
     slews = [s * 1e-9 for s in cell.index["slew_ns"]]
-    k_ref = slews.index(ref_slew(cell))  # the reference slew's point of each group was run in phase 1 already
+    k_ref = slews.index(ref_slew(cell))  # run in phase 1 already
     pts = []
     for gi, g in enumerate(groups):
         for i, s in enumerate(slews):
@@ -270,7 +268,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
                 pts.append(plan_event(cell, st, hidden[g["rep"]], s, _hold_loads(cell), f"g{gi}_{i}",
                                       {"g": gi, "i": i}))
     print(f"{cell.short}: phase 2 ({len(groups)} hidden groups from {len(hidden)} states)", file=sys.stderr, flush=True)
-    # one deck per moving pin, so that the pins' groups run side by side
+    # hidden groups, one deck per pin
     pins2 = sorted({groups[p.tags["g"]]["pin"] for p in pts})
     jobs2 = [_job("arc.sp", f"{cell.short} hidden groups of {pin} over the slew index", cell, ports, st,
                   [p for p in pts if groups[p.tags["g"]]["pin"] == pin], root) for pin in pins2]
@@ -286,7 +284,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         g["energy_j"] = [r["energy"] for r in rows]
         g["pulses"] = [r["pulses"] for r in rows]
         g["ref_energy_j"] = {k: ref_e[k] for k in g["states"]}
-    # pin capacitance: charge over swing of the pin and edge's first hidden state, over the slew index
+    # pin capacitance
     caps = {}
     for pin in cell.inputs:
         caps[pin] = {}
@@ -299,8 +297,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     arcs = [arc_entry(cell, key, _need(res1[key]["results"], jobs1[key].title)) for key in keys
             if key.startswith("arc:")]
     cons = None
-    # constraint tables go into the library only where the cell description lets them (a table that missed the
-    # constraint gate at unseen points stays out, listed with its measured error); the study builds them anyway
+    # Constraint tables only where the cell description allows them; the constraint study builds them all.
     if cell.index.get("constraint_ns") and (with_constraints or cell.raw.get("constraints_in_library", True)):
         from .constraints import constraint_specs, constraint_tables, search_constraints
 

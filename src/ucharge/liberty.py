@@ -1,13 +1,6 @@
-"""Liberty writer (architecture sections 6 and 8). Reads only assembled results (build/results/LIB/CELL.json), never
-runs a simulation, and writes deterministically: sorted groups, a fixed number format, no dates; to a temporary file
-that is renamed, so a build leaves a whole library or none.
-
-Energy convention (section 6): for every event, what a power tool adds equals what ngspice drew:
-  E(event) = sum of the moving pin's internal_power groups whose `when` holds in the state before the event
-           + the output arc (related_pin = moving pin) of each switching output + 1/2 C_load VDD^2 per switching output.
-Output arcs hold the whole switching event less 1/2 C_load VDD^2; input pins hold the hidden events, one group per
-merged set of states (design review B6) with `when`, and only the edge that the group holds.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# liberty.py  Liberty writer of assembled results
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -47,8 +40,8 @@ def _out_power(a: dict, loads, vdd: float, es: float) -> list[list[float]]:
 
 
 def slowest(states: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
-    """Delay and transition of the slowest side state at each grid point (architecture section 8); ties keep the
-    state that comes first by `when`."""
+    """Delay and transition of the slowest side state at each grid point; ties keep the state that comes first by
+    `when`."""
     states = sorted(states, key=lambda a: a["when"])
     n_s, n_c = len(states[0]["delay_s"]), len(states[0]["delay_s"][0])
     d = [[0.0] * n_c for _ in range(n_s)]
@@ -183,8 +176,7 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
                 by_edge = {e: sorted((a for a in arcs if a["related_pin"] == rel and a["edge"] == e),
                                      key=lambda a: a["when"]) for e in ("fall", "rise")}
                 single = {e: v[0] for e, v in by_edge.items() if len(v) == 1}
-                # edges with one state share a group without `when`; an edge with several side states gets one group
-                # per state with its `when` (the second plan review, item 3: the energies differ by state)
+                # An edge with several side states gets one group per state with its `when`: the energies differ.
                 if single:
                     L += ["            internal_power () {"]
                     for edge, a in sorted(single.items()):
@@ -269,6 +261,8 @@ def write_library(results: list[dict], header, kit, cells: dict, lib_name: str, 
     lines.append("}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+
+    # whole library or none
     tmp = path.with_name(path.name + ".tmp")
     tmp.write_text("\n".join(lines) + "\n")
     os.replace(tmp, path)

@@ -1,29 +1,6 @@
-"""Measurements on one checked raw file (architecture section 5), all in SI units.
-
-Crossings are linear interpolations between raw samples on the raw time axis. Delay runs from the moving input's
-input threshold to the output's output threshold; slew is the time between the slew thresholds, divided by
-slew_derate_from_library. Supply charge is the integral of the current drawn from every supply at VDD (VPWR and VPB)
-less the leakage baseline, the mean current over a quiet stretch just before the event.
-
-Windows (the paper's section 3: an input event draws the capacitor differential current; an output event the
-charging and short-circuit currents):
-- input-event window: from the start of the input ramp to the time an output leaves its rail by 2 % of VDD; where
-  every output holds, to settling;
-- output-event window: from there to settling, the last time the supply current lies outside the baseline by more
-  than 0.1 % of the event's peak; after it the current stays inside that band to the end of the analysis.
-
-Pulses (the paper's sections 3.2 to 3.4), fitted per deck once every point is measured (`deck_pulses`):
-- differential: the input-event window's charge; Ts at the ramp's start, Tp and Te fitted to the measured supply
-  current over the whole window (not tied to the end of the input ramp: a review case of the plan showed a triangle
-  squeezed into a 17 ps clock ramp has a peak ten times too high where the flip-flop switches for ~200 ps);
-- charging (output rising only): dQ = VDD x (C_load + C_out); Ts, Tp, Te at the output's 2 %, 50 % and 98 %
-  crossings. C_out is fitted once per arc and state: the intercept over VDD of the net charge left in the cell and
-  its load over the output window (VDD charge less the charge returned to ground) against load, at the fastest slew
-  of the deck;
-- short-circuit: the rest of the output window's charge, fitted to the supply current less the charging triangle.
-The charging check does not use these components (they are VDD x C by construction): the pulses gate takes the
-slope of the whole integrated charge of output-rise events against load in its own runs and compares it with VDD.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# measure.py  Crossings, windows and charges of one raw file
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -32,14 +9,13 @@ import numpy as np
 from . import UchargeError
 from .pulse import fit_triangle, Triangle
 
-LEAVE_FRAC = 0.02  # "begins to change": the output leaves its rail by 2 % of VDD
-SETTLE_FRAC = 1e-3  # settling band: 0.1 % of the event's peak
-# The band is never narrower than 5 nA. An input that a multiplexer deselects (sdfxtp_2 D with SCE high) kicks a
-# floating node that relaxes for hundreds of ns: after a 1.5 ns ramp 4.1 nA remain 6 ns later, falling as 1/t, and
-# the charge after that, run on to 200 ns, is 0.10 fC (0.18 fJ), a fifth of the energy gate's 1 fJ floor.
+LEAVE_FRAC   = 0.02    # output leaves its rail, share of VDD
+SETTLE_FRAC  = 1e-3    # settling band, share of peak
+# Settling band of at least 5 nA: a node that a multiplexer deselects (sdfxtp_2 D with SCE high) relaxes for
+# hundreds of ns, and its small tail would otherwise hold the event open.
 SETTLE_FLOOR = 5e-9
-HOLD_FRAC = 0.10  # an output that should hold may not move by more than 10 % of VDD
-MIN_TAIL = 0.2e-9  # the settled tail that must close every analysis
+HOLD_FRAC    = 0.10    # held output, share of VDD
+MIN_TAIL     = 0.2e-9  # settled tail closing each analysis
 
 
 class MeasureError(UchargeError):
@@ -156,11 +132,8 @@ def measure_leakage(raw, pt: dict, ctx: dict) -> dict:
 
 
 def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
-    """One event. With `ref` (the run with the same preamble and no event) its supply, ground and source currents
-    are subtracted sample by sample (interpolated onto this run's time axis): the slow tails of the preamble's
-    edges (seen on dfxtp_1: hundreds of nA decaying over nanoseconds) and the leakage then drop out exactly, and
-    the difference must be quiet over the stretch before the event. Without `ref`, the baseline is the mean
-    current over that stretch."""
+    """Delays, slews, charges and pin capacitance of one event. With `ref`, the reference run's currents are
+    subtracted sample by sample, and the difference must be quiet before the event."""
     t = raw.time
     vdd = ctx["vdd"]
     th = ctx["thresholds"]
@@ -188,7 +161,7 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
         raise MeasureError(f"run and reference differ by {base:.3g} A before the event (peak {peak:.3g} A)")
     res: dict = {"t_in": t_in, "baseline_a": base, "t_settle": t_settle, "outputs": {}}
 
-    # outputs: those that switch must arrive; the others must hold within HOLD_FRAC of VDD over the whole event
+    # switching and held outputs
     switching = dict(pt["switching"])
     t_leave = None
     for o in pt["outputs"]:
@@ -218,8 +191,7 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
         }
         t_leave = t_lv if t_leave is None else min(t_leave, t_lv)
 
-    # the event ends when the supply current has settled and every switching output has arrived (a falling output's
-    # discharge flows to ground, so the supply current can settle before it arrives)
+    # The event also waits for the last arrival: a falling output discharges to ground after the supply has settled.
     arrivals = [d["t_arrive"] for d in res["outputs"].values() if "t_arrive" in d]
     if arrivals and max(arrivals) > t_settle:
         t_settle = max(arrivals)
@@ -244,7 +216,7 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
     )
     k = int(np.argmax(np.abs(np.where(t >= t_ev, y, 0.0))))
     res["t_peak"] = float(t[k]) - t_in
-    # charge delivered by the moving pin's source over the event (input capacitance = charge over swing)
+    # pin capacitance
     q_src = integrate(t, isrc, t_ev, t_settle)
     swing = vdd if edge == "rise" else -vdd
     res["q_source"] = q_src
@@ -304,9 +276,8 @@ def event_pulses(raw, ref, pt: dict, res: dict, vdd: float, c_out: float | None)
 
 
 def deck_pulses(points: list[dict], results: list[dict], raws: dict, vdd: float) -> None:
-    """Second pass over a measured deck: C_out per (moving pin, edge, state, output) from the points at the deck's
-    fastest slew, then the triangles of every event point, added to its result in place. Events of a rising output
-    with fewer than three loads at the fastest slew (a gate's scattered points) get no pulses."""
+    """C_out per (pin, edge, state, output) at the fastest slew, then each event's triangles, added in place.
+    A rising output with fewer than three loads there (a gate's scattered points) gets no pulses."""
     by = {r["name"]: r for r in results}
     groups: dict = {}
     for pt in points:

@@ -1,7 +1,6 @@
-"""Short markdown reports (reports/CELL.md) from what the build and signoff wrote: build/results/LIB/CELL.json,
-build/signoff/NAME/report.json, and the kit power comparison of the built Liberty (run here; it simulates nothing).
-A cell has a section for each netlist kind whose signoff configuration lists it. Every figure names the run that
-made it. Generated files; the command that made them is written in their first lines."""
+# ------------------------------------------------------------------------------------------------------------
+# report.py  Markdown figures of one cell's build and sign-off
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -63,9 +62,8 @@ def cell_figures(figures: dict, cell: str, cells: list[str]) -> list[tuple[str, 
 
 
 def hidden_lines(r: dict) -> list[str]:
-    """The hidden states before the merge (each measured at the reference slew) and the groups after it, per pin and
-    edge, then each group with its states' reference energies. A state in no group or in two, or a group naming a
-    state that was not measured, raises."""
+    """Hidden states before and after the merge, per pin and edge, then each group's reference energies. A state in
+    no group or in two, or a group naming a state that was not measured, raises."""
     states, groups = r["hidden_ref"], r["hidden_groups"]
     where = f"results of {r['cell']}"
     seen: dict[str, str] = {}

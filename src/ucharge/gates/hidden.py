@@ -1,8 +1,6 @@
-"""Hidden-power gate (architecture section 9; design review B6): every hidden state of every input pin and edge,
-each by itself, at the unseen slews (geometric midpoints of the slew index), simulated directly in ngspice on
-signoff's netlist and models, against what a power tool adds from the written Liberty: the input pin's
-internal_power groups whose `when` holds in that state (section 6). An inverted `when` counts one state twice and
-drops another, and fails here. Figure: the worst |error| in fJ, bounded by 2 fJ."""
+# ------------------------------------------------------------------------------------------------------------
+# hidden.py  Hidden-power gate: each hidden state against ngspice
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -26,7 +24,7 @@ def hidden_worst(errors) -> tuple[dict[str, float], tuple[str, float]]:
 
 
 def main() -> None:
-    ap = parser(__doc__)
+    ap = parser("Hidden-power gate: every hidden state at unseen slews against the written Liberty")
     ap.add_argument("--pins", nargs="+", default=None,
                     help="moving input pins to check (default: every input; a cell with many hidden states is split "
                          "into one bench per pin)")

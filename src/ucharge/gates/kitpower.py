@@ -1,66 +1,6 @@
-"""Kit power gate (architecture sections 6 and 9; specification use case 1): ucharge's internal power of one cell
-against the kit's shipped tables of the corner (the kit's Liberty is read for this comparison only), entry by entry
-at the kit's own index values, with the power conventions converted explicitly. Simulates nothing.
-
-How the kit's tables look (sky130_fd_sc_hd__tt_025C_1v80.lib, cell dfxtp_1, read here):
-- each input pin has one ``internal_power`` group with no ``when``: CLK rise_power about 0.018 pJ and fall_power
-  about 0.023 pJ over the slew index; D rise_power slightly negative (-0.0004 to -0.0007 pJ, +0.0003 pJ at the
-  slowest slew) and D fall_power about 0.005 pJ.
-- Q has one group per related pin (CLK), no ``when``; rise_power grows with load by about 1/2 C VDD^2 and
-  fall_power falls by as much (-0.24 pJ at 0.162 pF): the symmetric split, where the tool adds 1/2 C VDD^2 per
-  output transition as switching power and the output arc holds the rest of the event's supply energy.
-
-The convention the kit seems to follow. A power tool adds an input pin's group with no ``when`` on every edge of
-the pin, the switching edges included; a kit whose sum is to equal the event's energy therefore takes the clock
-pin's energy out of its output arcs. Runs made while writing this gate (own decks, ngspice 45, tt, slew 0.1224745
-ns, load 0.5 fF, on the Magic C-only extraction build/extracted/sky130_fd_sc_hd__dfxtp_1.spice and on the kit's
-plain subcircuit) bear this out:
-
-- CLK rise with D = Q (hidden): 18.6 / 17.3 fJ extracted (6.2 / 5.9 fJ plain); the kit's CLK rise_power there is
-  17.45 fJ. The switching CLK rise (Q rises) draws 37.6 fJ extracted less 1/2 C VDD^2 (18.7 fJ plain); less the
-  matched hidden 17.3 fJ that is 20.3 fJ, against the kit's Q rise_power of 17.44 fJ. The kit's output arc is the
-  event less the clock pin's hidden energy, and its tables are of an extracted layout.
-- The kit's input tables match the states in which no storage node moves, not a mean over states: CLK fall with
-  D = Q gives 23.4 / 24.7 fJ extracted, with D != Q 40.1 / 37.0 fJ, against the kit's 22.43 fJ; D with CLK high
-  gives rise -0.61 fJ and fall 5.24 fJ extracted, with CLK low 12.9 and 17.1 fJ, against the kit's -0.61 and 5.35
-  fJ. The mean over hidden states below is therefore not the kit's own definition for CLK fall and D; it is kept as
-  architecture section 6 states it, and the per-table figures show its effect.
-
-ucharge writes the other way round (the output arc holds the whole switching event less 1/2 C VDD^2; input pins hold
-only hidden events, one group per state set with ``when``), so ucharge's side is converted before comparing:
-
-- output arc (``rise_power``/``fall_power`` of the output's group with ``related_pin``): ours less the related pin's
-  hidden energy on the same edge, in the state that matches the switching event (same value of every other input;
-  the stored value is then the one the event leaves), interpolated at the entry's slew. Where several switching
-  states make the arc, the matched states are averaged; where no hidden state matches, the mean over all hidden
-  states of that pin and edge is taken. The report says which.
-- input pin ``rise_power``/``fall_power``: the mean over the pin's hidden states of that edge of the energy the
-  tool adds in the state (the sum of ucharge's groups whose ``when`` holds there), each state weighted once, so a
-  merged group counts once per state it holds. States of that edge that switch an output are in the output arc and
-  not in the mean; the report names them (dfrtp_4 RESET_B fall with Q high). Where no state of the edge switches an
-  output (sdfxtp_2 D, SCD and SCE, 16 states an edge; dfrtp_4 RESET_B rise), every state is in the mean.
-- output arc with several side states (ucharge writes one table per switching state, each with its ``when``:
-  dlclkp_2 GCLK fall, sdfxtp_2 Q on CLK with 4 states an edge, dfrtp_4 Q fall on RESET_B with 4): the kit has one
-  table with no ``when``, so ours is the mean over the switching states, each once, of the one table whose ``when``
-  holds in that state, less the mean of the matched hidden states as above. A switching state that no table or two
-  tables hold, and a table that holds no switching state, fail.
-- clear arc (dfrtp_4 Q fall, related_pin RESET_B, timing_type clear): as a clock arc. The kit's RESET_B pin has one
-  group with no ``when``, which a tool adds on every RESET_B fall, the one that clears Q included, so ours is taken
-  less RESET_B's fall hidden energy in the matched states (the same CLK and D, Q low).
-- the kit's scalar tables (template ``scalar``: one value, no index; dfrtp_4 Q ``rise_power`` related to RESET_B,
-  0 pJ) are taken out of the kit's cell before it is read. One on an output edge that no event of the cell makes
-  (no RESET_B edge makes Q rise) is added by a tool to no event, and ucharge writes no table there: it is listed
-  with its value and not compared. Any other scalar table fails, as does a scalar table that holds an index or more
-  than one value.
-
-Error per entry: (ours - kit) / |kit|, in percent; where |kit| is below 1 fJ, (ours - kit) / 1 fJ instead. Entries
-are the kit's own index values: ucharge's index values must equal the kit's within 1e-5 relative (the kit writes
-its output power index to 7 digits and every other index to 6, as ucharge does), else the gate fails, and
-ucharge's tables are interpolated (as OpenSTA does) at the kit's exact values. Figures on stdout as ``name = value``
-(``entries``, ``entries_below_1fJ``, ``median_error_pct`` and ``worst_error_pct`` of |error|, the same per table);
-a histogram of |error| as a short table; a markdown section and a PNG under build/reports/. Exit non-zero when
-anything cannot be read.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# kitpower.py  Kit power gate: internal power against the kit's tables
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -80,13 +20,12 @@ from ..libread import _header, cell_power, read_cell_power
 from ..nldm import lookup1, lookup2
 from .common import emit, run_main
 
-FLOOR_J = 1e-15  # below this |kit| an entry is compared as absolute error over 1 fJ
-# The kit writes the index of its output power tables with 7 significant digits (0.1224745 ns, 0.1620583 pF) and
-# that of its other tables, and ucharge's cell description, with 6 (0.122474, 0.162058): "the same index" is
-# agreement within 1e-5 relative, and ucharge's tables are then interpolated at the kit's exact values.
+FLOOR_J    = 1e-15  # absolute error below this |kit|
+# Same index within 1e-5 relative: the kit writes its output power index to 7 digits (0.1224745 ns) and every
+# other index, as ucharge does, to 6 (0.122474).
 INDEX_RTOL = 1e-5
-NETLISTS = ("plain", "extracted")
-# |error| bins in percent, each (low, high]: 0-5 holds 0 and 5, 5-10 holds 5.0001 to 10, >160 holds above 160
+NETLISTS   = ("plain", "extracted")
+# |error| bins in percent, (low, high], 0 in the first
 BINS = ((0.0, 5.0, "0-5"), (5.0, 10.0, "5-10"), (10.0, 20.0, "10-20"), (20.0, 40.0, "20-40"),
         (40.0, 80.0, "40-80"), (80.0, 160.0, "80-160"), (160.0, math.inf, ">160"))
 AXIS_KIND = {"input_transition_time": "time", "input_net_transition": "time",
@@ -198,10 +137,8 @@ SCALAR = "scalar"
 
 
 def take_scalars(tree: dict, where: str) -> list[dict]:
-    """Take the scalar power tables (template ``scalar``: one value, no index) out of a cell group in
-    ``kit.group_to_dict`` form, in place; an internal_power group left with no table goes too. Returns each as
-    ``{"pin", "related_pin", "when", "edge", "value"}`` (value in the file's energy unit). A scalar table with an
-    index or with other than one value raises."""
+    """Take the scalar power tables out of a cell group in place, with any internal_power group left empty, and
+    return each as ``{"pin", "related_pin", "when", "edge", "value"}``. An index or other than one value raises."""
     out = []
     for p in tree["groups"]:
         if p["group"] != "pin" or not p["args"]:
@@ -233,9 +170,8 @@ def take_scalars(tree: dict, where: str) -> list[dict]:
 
 
 def read_kit_power(lib_path: str | os.PathLike, cell: str) -> tuple[dict, list[dict]]:
-    """The kit's cell as ``libread.read_cell_power`` reads it, with its scalar power tables taken out first
-    (:func:`take_scalars`) and returned beside it. A missing file or cell, or a garbled group, raises naming the
-    file."""
+    """The kit's cell as ``libread.read_cell_power`` reads it, and its scalar tables taken out beside it. A missing
+    file or cell, or a garbled group, raises naming the file."""
     path = Path(lib_path)
     try:
         text = path.read_text()
@@ -280,9 +216,8 @@ def _input_groups(power: dict, pin: str, edge: str) -> list[tuple[str | None, di
 
 
 def hidden_states(power: dict, cell: Cell, pin: str, edge: str) -> list[dict]:
-    """Each hidden state of ``pin``'s ``edge`` (from the cell description) with what the tool adds there from our
-    Liberty: ``{"state": 'D&Q', "values": {...}, "tables": [(when, table), ...]}``. A state that no group holds, a
-    group that holds no hidden state, and a group that also holds a switching state of this edge fail."""
+    """Each hidden state of ``pin``'s ``edge`` with the groups of our Liberty that hold it. A state in no group, a
+    group with no hidden state, and a group that also holds a switching state fail."""
     where = f"{power['path']}: {power['cell']} {pin} {edge}_power"
     groups = _input_groups(power, pin, edge)
     if not groups:
@@ -366,9 +301,8 @@ def _kit_input_tables(kit: dict, pin: str) -> dict:
 
 
 def _output_groups(power: dict, pin: str, side_states: bool = False) -> dict:
-    """related_pin -> {edge: [(when, table), ...]} of an output pin. The kit's: one table per edge, no `when`.
-    ucharge's (side_states True): one table per edge, or one per side state with its `when` where the side states'
-    energies differ (the second plan review, item 3); a doubled table of one `when` fails."""
+    """related_pin -> {edge: [(when, table), ...]} of an output pin: one table per edge, or with ``side_states``
+    one per side state with its `when`. A doubled table fails."""
     out: dict[str, dict] = {}
     seen: set = set()
     for g in power["pins"][pin]["groups"]:
@@ -389,9 +323,8 @@ def _output_groups(power: dict, pin: str, side_states: bool = False) -> dict:
 
 
 def state_tables(tables: list[tuple], states: list[dict], order: list[str], title: str, where: str) -> list[tuple]:
-    """The one (when, table) of ucharge's output arc that holds each switching state, in the order of ``states``
-    (named by their values of ``order``). A state that no table or two tables hold, and a table that holds none of
-    the states, fail."""
+    """The one (when, table) of ucharge's arc that holds each switching state, in order. A state that no table or
+    two tables hold, and a table that holds none, fail."""
     out, used = [], [False] * len(tables)
     for st in states:
         held = [k for k, (when, _) in enumerate(tables) if _holds(when, st, where)]
@@ -408,8 +341,7 @@ def state_tables(tables: list[tuple], states: list[dict], order: list[str], titl
 
 
 def kit_scalar_notes(scalars: list[dict], kit: dict, ours: dict, cell: Cell) -> list[str]:
-    """Words for each scalar table taken out of the kit's cell that applies to no event (module docstring); any
-    other fails."""
+    """Words for each scalar table of the kit's cell that applies to no event; any other fails."""
     arcs = cell.output_arcs()
     notes = []
     for sc in scalars:
@@ -434,10 +366,8 @@ def kit_scalar_notes(scalars: list[dict], kit: dict, ours: dict, cell: Cell) -> 
 
 def compare(ours: dict, kit: dict, cell: Cell,
             scalars: list[dict] | None = None) -> tuple[list[TableResult], list[str], list[str]]:
-    """Every table of the kit's cell against ucharge's, conventions converted (module docstring). ``scalars``
-    are the scalar tables taken out of the kit's cell (:func:`read_kit_power`). Returns the results in the kit's
-    pin order, the list of ucharge's tables that the kit has no counterpart for, and the words on each of the
-    kit's tables that is not compared."""
+    """Every table of the kit's cell against ucharge's, conventions converted. Returns the results in the kit's pin
+    order, ucharge's tables with no counterpart in the kit, and the words on each kit table not compared."""
     want_in, want_out = sorted(cell.inputs), sorted(cell.outputs)
     for side in (ours, kit):
         if sorted(side["inputs"]) != want_in or sorted(side["outputs"]) != want_out:
@@ -508,7 +438,7 @@ def compare(ours: dict, kit: dict, cell: Cell,
                                            [p for p in cell.inputs if p != rel], k1)
                     arc_states = ", ".join(f"`{when_of(e.values, [v for v in cell.variables if v != rel])}`"
                                            for e in events)
-                    # the mean over the switching states, each once, of the table that holds it
+                    # mean over switching states, each once
                     held = state_tables(ots, [e.values for e in events], [v for v in cell.variables if v != rel],
                                         title, f"{ours['path']}: {ours['cell']}")
                     arc = np.mean([np.array([[lookup2(*_axes(ours, ot, title), np.asarray(ot["values"], dtype=float),
@@ -682,8 +612,9 @@ def run(cell_name: str, lib: Path, kit_lib: Path, netlist: str, corner: str, out
 
 
 def main(argv: list[str] | None = None) -> None:
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0],
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(description="Kit power gate: ucharge's internal power of one cell against the "
+                                             "kit's shipped tables of the corner, conventions converted. Simulates "
+                                             "nothing.")
     ap.add_argument("--cell", required=True, help="full cell name, e.g. sky130_fd_sc_hd__dfxtp_1")
     ap.add_argument("--lib", required=True, help="the Liberty file ucharge wrote")
     ap.add_argument("--netlist", default="plain", choices=NETLISTS, help="netlist kind the library was built from")

@@ -1,0 +1,394 @@
+Characterisation method
+=======================
+
+1. Design
+---------
+
+ucharge characterises sequential cells of sky130_fd_sc_hd in ngspice. Each cell is described in a TOML file, and
+the events to be simulated are derived from that description. The decks of a cell are planned at a corner, run and
+measured, and the measured tables are assembled into one result file per cell (``build/results/LIB/CELL.json``).
+The Liberty writer, the pulse table writer and the reports read only that file, so a change in a writer runs no
+simulation. All quantities are measured in SI units.
+
+2. Cell descriptions
+--------------------
+
+2.1 Contents
+~~~~~~~~~~~~
+
+A cell description names the pins, the supplies, the storage group and the index values of one cell. It is written
+from the behaviour given in the cell's datasheet, and the logic check of signoff compares it with the transistors.
+The pins and their order in the kit subcircuit are read from the kit netlist. Each pin and supply named in the
+description must be a port of the subcircuit, and each port must be described.
+
+The cells of the CI sample are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Cell
+     - Function
+   * - dfxtp_1
+     - Rising-edge D flip-flop with one output.
+   * - dfrtp_4
+     - Rising-edge D flip-flop with an active-low asynchronous reset (RESET_B) and one output of drive strength 4.
+       RESET_B low clears Q whatever the clock does, so a falling Q follows a falling RESET_B. This arc is written
+       with the timing type ``clear``.
+   * - dlclkp_2
+     - Integrated clock gate. A latch that is transparent while CLK is low holds GATE, and GCLK is the AND of CLK
+       and the latched value.
+   * - sdfxtp_2
+     - Rising-edge scan flip-flop. SCE high selects the scan input SCD, and SCE low selects the data input D. Its
+       ``test_cell`` group gives the non-scan view for test tools, in which D is captured on CLK.
+
+The functions, the storage group and ``when`` conditions are Liberty boolean expressions. The following operators
+are accepted:
+
+* ``!`` and a trailing ``'`` (not),
+* ``&``, ``*`` and juxtaposition (and),
+* ``|`` and ``+`` (or),
+* ``^`` (exclusive or),
+* parentheses and the constants 0 and 1.
+
+2.2 Index values
+~~~~~~~~~~~~~~~~
+
+The slew and load index values are those of the kit for the corner. In events where an output holds (hidden power
+and pin capacitance), the output is loaded with the smallest load index (``hold_load_pf``). Other index values can
+only be committed in the description, because the refinement command (``ucharge refine``) is not built.
+
+The kit's three constraint index values (0.01, 0.5 and 1.5 ns) missed the constraint gate at unseen points on the
+plain netlist. The worst ratio was 11.9 for the min_pulse_width of dfxtp_1, 2.7 for its setup and hold, and 11.1 for
+dlclkp_2, as measured by signoff sim of the constraints benches on 2026-12-22. The geometric midpoint of each
+interval is therefore inserted once, which gives the index 0.01, 0.0707107, 0.5, 0.866025 and 1.5 ns.
+
+2.3 Constraint tables
+~~~~~~~~~~~~~~~~~~~~~
+
+Constraint tables (setup, hold and minimum pulse width, with recovery and removal on dfrtp_4) are indexed by the
+related and constrained pin transitions. They are left out of a library where the cell description sets
+``constraints_in_library`` to false. The constraint study (``scripts/constraints_study.sh``) builds them for each cell with
+``ucharge lib --with-constraints`` and writes ``reports/constraints_study.md``. Tables that miss the constraint gate
+at unseen points stay out of the libraries and are listed on ``signoff/pending`` with their figures until they pass.
+
+On the index of section 2.2, the tables of dfxtp_1 and dlclkp_2 missed the gate with the worst ratios given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Plain netlist
+     - Extracted netlist
+   * - dfxtp_1
+     - 1.43
+     - 5.94
+   * - dlclkp_2
+     - 1.27
+     - 5.27
+
+The tables of dfrtp_4 (setup, hold, recovery, removal and minimum pulse width) and of sdfxtp_2 (setup and hold of D,
+SCD and SCE, minimum pulse width of CLK) are built by the constraint study only.
+
+3. Events and states
+--------------------
+
+An event is an edge of one input pin in one state. The state holds the value of each other input and the stored
+value before the edge. All edges of all inputs are derived in all steady states. A state in which a transparent
+latch stores a value other than its data, or in which an active clear has not cleared the flip-flop, is not steady
+and is left out. An event whose outputs all hold is hidden power. An event that switches an output belongs to the
+arc of that output.
+
+Each state is reached from any power-up state by a preamble of input changes that are applied one step apart.
+
+4. Measurement
+--------------
+
+4.1 Crossings, delay and slew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Crossings are linear interpolations between raw samples on the time axis of the raw file. The delay runs from the
+crossing of the moving input at the input threshold to the crossing of the output at the output threshold. The slew
+is the time between the slew thresholds, divided by ``slew_derate_from_library``. The thresholds and the derating
+are read from the Liberty header of the kit for the corner.
+
+4.2 Supply charge and reference runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply charge is the integral of the current drawn from the supplies at VDD (VPWR and VPB) less the leakage
+baseline. The baseline is the mean current over a quiet stretch just before the event.
+
+For each state and set of loads, a reference run is made with the preamble of the events and no event. It lasts as
+long as the longest event run that it serves. The supply, ground and source currents of the reference run are
+interpolated onto the time axis of the event run and subtracted sample by sample. The slow tails of the preamble's
+edges and the leakage then drop out. On dfxtp_1 these tails are hundreds of nA that decay over nanoseconds. The
+difference must be quiet over the stretch before the event, within 0.1 % of the event's peak.
+
+The pin capacitance is the charge delivered by the source of the moving pin over the event, divided by the swing.
+
+4.3 Windows
+~~~~~~~~~~~
+
+The windows follow section 3 of the paper "Time-Domain Current Waveform Simulation for CMOS VLSI Circuits Using
+Charge-Based Model". An input event draws the capacitor differential current, and an output event draws the charging
+and short-circuit currents. Two windows are measured:
+
+* The input-event window runs from the start of the input ramp to the time at which an output leaves its rail by
+  2 % of VDD. Where all outputs hold, it runs to settling.
+* The output-event window runs from the end of the input-event window to settling.
+
+Settling is the last time at which the supply current lies outside the baseline by more than 0.1 % of the event's
+peak. After it, the current stays inside that band to the end of the analysis. The event also lasts until each
+switching output has arrived, because the discharge of a falling output flows to ground after the supply current
+has settled.
+
+The band is not narrower than 5 nA. An input that a multiplexer deselects (sdfxtp_2 D with SCE high) kicks a floating
+node that relaxes for hundreds of ns. After a 1.5 ns ramp, 4.1 nA remain 6 ns later and fall as 1/t. The charge
+after that time, with the run continued to 200 ns, is 0.10 fC (0.18 fJ), which is a fifth of the 1 fJ floor of the
+energy gate.
+
+The limits of a measurement are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+   * - Output leaving its rail
+     - 2 % of VDD
+   * - Settling band
+     - 0.1 % of the event's peak, at least 5 nA
+   * - Output that holds
+     - Moves by no more than 10 % of VDD
+   * - Settled tail at the end of each analysis
+     - At least 0.2 ns
+
+4.4 Leakage
+~~~~~~~~~~~
+
+Each state is held for 1 ms after its preamble, and gear steps of up to 100 us reach the DC state. The leakage is
+averaged over the last 300 us, because the tails of the preamble decay over about 100 us. The means of the two
+halves of that stretch must agree within 1 %, and each output must lie within 10 % of VDD of its value in the state.
+
+5. Supply-current pulses
+------------------------
+
+The pulses follow sections 3.2 to 3.4 of the paper "Time-Domain Current Waveform Simulation for CMOS VLSI Circuits
+Using Charge-Based Model". Each event gets up to three triangles, each with Ts, Tp, Te, Tcut and dQ. The triangles
+are fitted per deck once all points of the deck are measured, and their times are given relative to the 50 %
+crossing of the moving pin. The three triangles are:
+
+* The differential triangle holds the charge of the input-event window. Ts is placed at the start of the ramp, and
+  Tp and Te are fitted to the measured supply current over the whole window. They are not tied to the end of the
+  input ramp, because a triangle squeezed into a 17 ps clock ramp has a peak ten times too high where the flip-flop
+  switches for about 200 ps (case 2 of the second review of the plan, ``doc/design_review.rst``).
+* The charging triangle exists for a rising output only. Its dQ is VDD x (C_load + C_out), and Ts, Tp and Te are
+  placed at the 2 %, 50 % and 98 % crossings of the output.
+* The short-circuit triangle holds the rest of the charge of the output-event window. It is fitted to the supply
+  current less the charging triangle.
+
+C_out is fitted once per arc and state, at the fastest slew of the deck. The net charge left in the cell and its load
+over the output window (the VDD charge less the charge returned to ground) is fitted by least squares against the
+load, and C_out is the intercept divided by VDD. A negative value is reported as fitted. At least three distinct
+loads are needed, so events of a rising output with fewer loads at the fastest slew (the scattered points of a gate)
+get no pulses. The dQ of the triangles must add up to the integrated charge of the event.
+
+The charging check does not use these triangles, because their charging dQ has a slope of VDD by construction. The
+pulses gate takes the slope of the whole integrated charge of output-rise events against load at the fastest slew,
+in its own runs, and compares it with VDD.
+
+6. Hidden-state merge
+---------------------
+
+The hidden states of each pin and edge are measured at the reference slew, which is the middle slew of the index.
+States whose energies there lie within 0.5 fJ of each other share one ``internal_power`` group. The states are sorted
+by energy (ties by key), and a group grows while its newest member lies within 0.5 fJ of its first. The ``when`` of
+a group is the OR of the terms of its states.
+
+Each group is run over the whole slew index with one representative state. The first hidden state of the pin and
+edge represents its group, so that it gives the pin capacitance (the capacitance gate runs the same event). Other
+groups are represented by their middle state. The pin capacitance written is the median over the slew index. The
+reference-slew point of each group is taken from the first phase and is not run again.
+
+7. Liberty output
+-----------------
+
+The Liberty writer reads only the assembled results and runs no simulation. It writes deterministically, with
+sorted groups, a fixed number format and no dates. The library is written to a temporary file that is then renamed,
+so that a build leaves a whole library or none.
+
+For each event, the energy that a power tool adds must equal the energy that ngspice drew. The energy of an event
+is the sum of the following terms:
+
+* the ``internal_power`` groups of the moving pin whose ``when`` holds in the state before the event,
+* the output arc (``related_pin`` being the moving pin) of each switching output,
+* 1/2 C_load VDD^2 for each switching output.
+
+The output arcs therefore hold the whole switching event less 1/2 C_load VDD^2. The input pins hold the hidden
+events, with one group per merged set of states, its ``when``, and only the edge that the group holds. Output edges
+with one switching state share one group without ``when``. An edge with several side states gets one group per state
+with its ``when``, because the energies differ by state.
+
+The delay and transition tables of an arc are those of its slowest side state at each grid point. Where two states
+are equally slow, the state that comes first by ``when`` is kept.
+
+8. Gates
+--------
+
+8.1 Hidden-power gate
+~~~~~~~~~~~~~~~~~~~~~
+
+The hidden-power gate simulates each hidden state of each input pin and edge by itself, in ngspice on the netlist and
+models of signoff, at the unseen slews (the geometric midpoints of the slew index). Each energy is compared with what
+a power tool adds from the written Liberty, which is the sum of the input pin's ``internal_power`` groups whose
+``when`` holds in that state. An inverted ``when`` counts one state twice and drops another, and fails this gate. The
+figure is the worst absolute error in fJ, and it is bounded by 2 fJ.
+
+8.2 Kit power gate
+~~~~~~~~~~~~~~~~~~
+
+The kit power gate compares the internal power of one cell written by ucharge with the tables of the kit for the
+corner, entry by entry at the index values of the kit. The kit's Liberty is read for this comparison only, and the
+power conventions are converted explicitly. The gate simulates nothing.
+
+The kit's tables of dfxtp_1 (``sky130_fd_sc_hd__tt_025C_1v80.lib``) are summarised in the following table. Each input
+pin has one ``internal_power`` group with no ``when``, and Q has one group per related pin (CLK) with no ``when``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Values in the kit
+   * - CLK rise_power
+     - About 0.018 pJ over the slew index
+   * - CLK fall_power
+     - About 0.023 pJ over the slew index
+   * - D rise_power
+     - Slightly negative (-0.0004 to -0.0007 pJ), +0.0003 pJ at the slowest slew
+   * - D fall_power
+     - About 0.005 pJ
+   * - Q rise_power (related_pin CLK)
+     - Grows with load by about 1/2 C VDD^2
+   * - Q fall_power (related_pin CLK)
+     - Falls with load by as much (-0.24 pJ at 0.162 pF)
+
+The Q tables show the symmetric split, in which the tool adds 1/2 C VDD^2 per output transition as switching power
+and the output arc holds the rest of the event's supply energy.
+
+A power tool adds the group of an input pin that has no ``when`` on each edge of the pin, the switching edges
+included. A kit whose sum is to equal the event's energy therefore takes the clock pin's energy out of its output
+arcs. This convention was examined with runs made when the gate was written (ucharge decks, ngspice 45, tt, slew
+0.1224745 ns, load 0.5 fF), on the Magic C-only extraction ``build/extracted/sky130_fd_sc_hd__dfxtp_1.spice`` and on
+the plain subcircuit of the kit. Their results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event of dfxtp_1
+     - Extracted (fJ)
+     - Plain (fJ)
+     - Kit table (fJ)
+   * - CLK rise with D = Q (hidden, two states)
+     - 18.6 and 17.3
+     - 6.2 and 5.9
+     - 17.45 (CLK rise_power)
+   * - CLK rise that makes Q rise, less 1/2 C VDD^2
+     - 37.6
+     - 18.7
+     -
+   * - The same less the matched hidden energy of 17.3 fJ
+     - 20.3
+     -
+     - 17.44 (Q rise_power)
+   * - CLK fall with D = Q
+     - 23.4 and 24.7
+     -
+     - 22.43 (CLK fall_power)
+   * - CLK fall with D different from Q
+     - 40.1 and 37.0
+     -
+     - 22.43 (CLK fall_power)
+   * - D rise and fall with CLK high
+     - -0.61 and 5.24
+     -
+     - -0.61 and 5.35
+   * - D rise and fall with CLK low
+     - 12.9 and 17.1
+     -
+     - -0.61 and 5.35
+
+The output arc of the kit is the event less the clock pin's hidden energy, and its tables are of an extracted layout.
+The input tables of the kit match the states in which no storage node moves, not a mean over states. The mean over
+hidden states used below is therefore not the kit's definition for CLK fall and D. It is kept as the design states
+it, and the figures per table show its effect.
+
+ucharge writes the other way round. The output arc holds the whole switching event less 1/2 C VDD^2, and the input
+pins hold only hidden events, with one group per state set and its ``when``. The ucharge side is converted before
+the comparison as follows:
+
+* Output arc. The related pin's hidden energy on the same edge is taken out of the ucharge arc, in the state that
+  matches the switching event. That state has the same value of each other input, and its stored value is the one
+  that the event leaves. The energy is interpolated at the entry's slew. Where several switching states make the arc,
+  the matched states are averaged. Where no hidden state matches, the mean over all hidden states of that pin and
+  edge is taken. The report says which rule was applied.
+* Input pin ``rise_power`` and ``fall_power``. The mean is taken over the pin's hidden states of that edge of the
+  energy that the tool adds in each state (the sum of the ucharge groups whose ``when`` holds there). Each state is
+  weighted once, so that a merged group counts once per state that it holds. States of the edge that switch an
+  output belong to the output arc and are not in the mean, and the report names them (dfrtp_4 RESET_B fall with Q
+  high). Where no state of the edge switches an output (sdfxtp_2 D, SCD and SCE with 16 states per edge, and dfrtp_4
+  RESET_B rise), all states are in the mean.
+* Output arc with several side states. ucharge writes one table per switching state with its ``when`` (dlclkp_2 GCLK
+  fall, sdfxtp_2 Q on CLK with 4 states per edge, and dfrtp_4 Q fall on RESET_B with 4 states). The kit has one
+  table with no ``when``. The ucharge value is the mean over the switching states, each taken once, of the one table
+  whose ``when`` holds in that state, less the mean of the matched hidden states as above. A switching state that no
+  table or two tables hold fails, and so does a table that holds no switching state.
+* Clear arc (dfrtp_4 Q fall, related_pin RESET_B, timing type ``clear``). It is treated as a clock arc. The RESET_B
+  pin of the kit has one group with no ``when``, which a tool adds on each RESET_B fall, including the one that
+  clears Q. The ucharge arc is therefore taken less the RESET_B fall hidden energy in the matched states (the same
+  CLK and D, with Q low).
+* Scalar tables of the kit. A scalar table (template ``scalar``) holds one value and no index, as the dfrtp_4 Q
+  ``rise_power`` related to RESET_B (0 pJ) does. Scalar tables are taken out of the kit's cell before it is read. One
+  on an output edge that no event of the cell makes (no RESET_B edge makes Q rise) is added by a tool to no event,
+  and ucharge writes no table there. It is listed with its value and not compared. Any other scalar table fails, and
+  so does a scalar table that holds an index or more than one value.
+
+The error of an entry is (ours - kit) / abs(kit) in percent. Where abs(kit) is below 1 fJ, the error is
+(ours - kit) / 1 fJ instead. The entries are taken at the index values of the kit. The index values of ucharge must
+equal those of the kit within 1e-5 relative, or the gate fails. The kit writes its output power index to 7 digits
+(0.1224745 ns, 0.1620583 pF) and each other index to 6 digits (0.122474, 0.162058), as ucharge does. The ucharge
+tables are interpolated at the exact values of the kit, as OpenSTA does.
+
+The gate prints its figures on standard output as ``name = value``. They are ``entries``, ``entries_below_1fJ``,
+and the ``median_error_pct`` and ``worst_error_pct`` of the absolute error, for the whole cell and for each table.
+A histogram of the absolute error is printed as a short table, with bins of 0 to 5, 5 to 10, 10 to 20, 20 to 40,
+40 to 80, 80 to 160 and above 160 %. Each bin includes its upper bound, and the first also includes 0. A markdown
+section and a PNG are written under ``build/reports/``. The gate exits non-zero when any input cannot be read.
+
+The median error is bounded by 40 % on the plain netlist and by 20 % on the extracted netlist (specification, use
+case 1).
+
+9. Reports
+----------
+
+``ucharge report`` writes a short markdown report per cell (``reports/CELL.md``). It is made from the assembled
+results (``build/results/LIB/CELL.json``), the signoff reports (``build/signoff/NAME/report.json``) and the kit power
+comparison of the built Liberty, which the report runs and which simulates nothing. A cell has a section for each
+netlist kind whose signoff configuration lists it. Each figure names the run that made it, and the first lines of
+each report give the command that made it.
+
+10. Sign-off configurations
+---------------------------
+
+The signoff configurations (``signoff/sky130hd_plain.toml``, ``signoff/sky130hd_extracted.toml`` and the
+configurations of the constraint study) are generated by ``scripts/signoff_configs.py``, which must be run from the
+root of the project. The cell lists and the benches of each cell are written from the lists in that script, with one
+bench per table group, and the locked limits are included.
+
+The minutes of a bench are estimated from its count of transients at 2 s per transient at one worker. A transient
+was measured at 0.6 to 0.9 s at one worker, model loading included. A cell with more than 40 hidden states gets one
+hidden-power bench per moving pin, to stay within the bench time-out.
+
+The planted faults are built by signoff in a copy of the project. A fault is either a patch whose build rewrites the
+Liberty and the pulse table from the cached results and runs no simulation, or a build step that damages the netlist
+of the copy and characterises again only the arcs that it names (dfrtp_4 CLK->Q from an edited netlist).
