@@ -175,6 +175,12 @@ def read_cell_power(lib_path: str | os.PathLike, cell: str) -> dict:
     "values": float array, 1-D (len index_1) or 2-D (rows along index_1, columns along index_2)}`` in the file's
     units. A missing file or cell, or a garbled group, raises UchargeError naming the file.
     """
+    tree, header = cell_tree(lib_path, cell)
+    return cell_power(tree, str(lib_path), header)
+
+
+def cell_tree(lib_path: str | os.PathLike, cell: str) -> tuple[dict, dict]:
+    """The group tree of ``cell`` cut out of the Liberty file ``lib_path``, and the file's header figures."""
     path = Path(lib_path)
     try:
         text = path.read_text()
@@ -189,4 +195,4 @@ def read_cell_power(lib_path: str | os.PathLike, cell: str) -> dict:
     tree = group_to_dict(cells[0], str(path))
     if str(tree["args"][0]) != cell:
         raise UchargeError(f"{path}: cut out cell '{tree['args'][0]}'; expected '{cell}'")
-    return cell_power(tree, str(path), header)
+    return tree, header

@@ -15,8 +15,8 @@ import numpy as np
 
 from .. import UchargeError
 from ..cell import Cell, Expr, load_cell, when_of
-from ..kit import CORNERS, Kit, _parse, cut_group, group_to_dict
-from ..libread import _header, cell_power, read_cell_power
+from ..kit import CORNERS, Kit
+from ..libread import cell_power, cell_tree, read_cell_power
 from ..nldm import lookup1, lookup2
 from .common import emit, run_main
 
@@ -172,20 +172,8 @@ def take_scalars(tree: dict, where: str) -> list[dict]:
 def read_kit_power(lib_path: str | os.PathLike, cell: str) -> tuple[dict, list[dict]]:
     """The kit's cell as ``libread.read_cell_power`` reads it, and its scalar tables taken out beside it. A missing
     file or cell, or a garbled group, raises naming the file."""
+    tree, header = cell_tree(lib_path, cell)
     path = Path(lib_path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise UchargeError(f"{path}: cannot read ({exc}); expected a Liberty file") from exc
-    header = _header(text, str(path))
-    group_text = cut_group(text, "cell", cell, str(path))
-    lib = _parse(f'library ("{header["library"]}") {{\n{group_text}\n}}\n', f"{path} (cell {cell})")
-    cells = lib.get_groups("cell")
-    if len(cells) != 1:
-        raise UchargeError(f"{path}: cell group '{cell}' did not parse as one cell")
-    tree = group_to_dict(cells[0], str(path))
-    if str(tree["args"][0]) != cell:
-        raise UchargeError(f"{path}: cut out cell '{tree['args'][0]}'; expected '{cell}'")
     scalars = take_scalars(tree, f"{path}: cell {cell}")
     return cell_power(tree, str(path), header), scalars
 
