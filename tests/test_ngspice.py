@@ -268,3 +268,20 @@ def test_write_without_results_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert cli.main(["write", "--netlist", "plain"]) == 2
     assert not (tmp_path / "build" / "liberty").exists()
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# deck order
+
+
+def _job_of(steps: list[tuple[float, float]]) -> ng.Job:
+    return ng.Job(title="t", text="", points=[{"tstop": a, "tmax": b} for a, b in steps], context={}, root=".")
+
+
+def test_longest_first_both_orders_and_ties():
+    short, long_ = _job_of([(10e-9, 2e-12)]), _job_of([(10e-9, 2e-12), (30e-9, 2e-12)])
+    assert ng.longest_first([short, long_]) == [1, 0]
+    assert ng.longest_first([long_, short]) == [0, 1]
+    # equal cost keeps job order; a small step counts more steps than a long stop time at a large step
+    assert ng.longest_first([short, _job_of([(10e-9, 2e-12)])]) == [0, 1]
+    assert ng.longest_first([_job_of([(1e-3, 1e-4)]), short]) == [1, 0]

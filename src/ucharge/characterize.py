@@ -27,6 +27,7 @@ LEAK_HOLD        = 1e-3    # hold after the preamble
 LEAK_AVG         = 300e-6  # averaging stretch
 LEAK_SETTLE_FRAC = 0.01    # agreement of its two halves
 LEAK_TMAX        = 1e-4    # largest gear step
+HIDDEN_PER_DECK  = 48      # hidden states at the reference slew, events a deck
 
 
 def unit_seconds(unit: str) -> float:
@@ -171,14 +172,23 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
                     pts.append(plan_event(cell, st, ev, s, ld, f"p{i}_{j}", {"i": i, "j": j}))
             jobs[f"arc:{o}:{rel}:{oedge}:{ev.key}"] = _job(
                 "arc.sp", f"{cell.short} {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, root)
-    # hidden states at the reference slew, one deck per pin
+    # hidden states at the reference slew
+    # Decks are cut between states, never within one: the events of one state (every pin that can move there)
+    # share one reference run.
     hidden = cell.hidden_events()
-    for pin in cell.inputs:
-        pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key})
-               for ev in hidden if ev.pin == pin]
-        if pts:
-            jobs[f"hidden_ref:{pin}"] = _job("arc.sp", f"{cell.short} hidden states of {pin} at the reference slew",
-                                             cell, ports, st, pts, root)
+    by_state: dict = {}
+    for ev in hidden:
+        by_state.setdefault(tuple(sorted(ev.full_state.items())), []).append(ev)
+    n_decks = -(-len(hidden) // HIDDEN_PER_DECK)
+    chunks = [[] for _ in range(n_decks)]
+    for k, state in enumerate(sorted(by_state)):
+        chunks[k % n_decks] += by_state[state]
+    for k, evs in enumerate(chunks):
+        evs = sorted(evs, key=hidden.index)
+        pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key}) for ev in evs]
+        part = f" ({k + 1}/{n_decks})" if n_decks > 1 else ""
+        jobs[f"hidden_ref:{k}"] = _job("arc.sp", f"{cell.short} hidden states at the reference slew{part}",
+                                       cell, ports, st, pts, root)
     pts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
     jobs["leakage"] = _job("leakage.sp", f"{cell.short} leakage per state", cell, ports, st, pts, root)
     return jobs
@@ -246,7 +256,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     href = []
     for key in keys:
         if key.startswith("hidden_ref:"):
-            href += _need(res1[key]["results"], f"{cell.short} hidden reference of {key.split(':')[1]}")
+            href += _need(res1[key]["results"], jobs1[key].title)
     ref_e = {r["name"][2:]: r["energy"] for r in href}
     hidden = {e.key: e for e in cell.hidden_events()}
     groups = []

@@ -148,14 +148,25 @@ def _write_results(folder: Path, h: str, mh: str, job: Job, results: list) -> No
     tmp.replace(folder / "results.json")
 
 
+def deck_steps(job: Job) -> float:
+    """A deck's cost estimate: the time steps of its transients at their largest step."""
+    return sum(p["tstop"] / p["tmax"] for p in job.points if p.get("tmax"))
+
+
+def longest_first(jobs: list[Job]) -> list[int]:
+    """Indices of `jobs`, the longest deck first so that no long deck starts last; equal decks in job order."""
+    return sorted(range(len(jobs)), key=lambda k: (-deck_steps(jobs[k]), k))
+
+
 def run_jobs(jobs: list[Job], workers: int | None = None, keep_raw: bool = False, progress=True) -> list[dict]:
     """Run decks on a pool of `workers` processes (default: the cores this process may use); results in job order."""
     workers = workers or cores()
     out: list = [None] * len(jobs)
     if not jobs:
         return out
+    order = longest_first(jobs)
     with cf.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        futs = {pool.submit(run_job, j, keep_raw): k for k, j in enumerate(jobs)}
+        futs = {pool.submit(run_job, jobs[k], keep_raw): k for k in order}
         for n, fut in enumerate(cf.as_completed(futs), 1):
             k = futs[fut]
             r = fut.result()
