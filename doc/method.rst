@@ -89,7 +89,67 @@ following table.
      - 5.27
 
 The tables of dfrtp_4 (setup, hold, recovery, removal and minimum pulse width) and of sdfxtp_2 (setup and hold of D,
-SCD and SCE, minimum pulse width of CLK) are built by the constraint study only.
+SCD and SCE, minimum pulse width of CLK) are built by the constraint study only. Their worst ratios on the plain
+netlist are given in the following table (``ucharge lib --with-constraints`` and the constraint gate through
+``signoff sim``, 2026-12-22, on the code of commit ab72a6b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Worst table
+     - Ratio
+     - Transients per entry
+   * - dfrtp_4
+     - recovery_rising of RESET_B (188 ps, 188 ps)
+     - 5.10
+     - 14.7
+   * - sdfxtp_2
+     - hold_rising of SCE rise (188 ps, 188 ps)
+     - 1.82
+     - 19.7
+
+2.4 Constraint definition
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A probe passes when every output takes its expected value. Where an output switches, its delay from the edge that
+makes it switch (the clock edge, or the onset of a clear pulse) must be at most 110 % of the delay with ample margin,
+which is the kit's ``violation_delay_degrade_pct`` of 10. Where an output should stay still, it must never move by
+more than 10 % of VDD at any time in the run, so that a runt pulse on the output of a clock gate fails the probe
+even though its final value is right.
+
+Separations are taken between the scheduled 50 % crossings of the straight input ramps, as listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing type
+     - Separation
+     - Expected output
+   * - setup_rising
+     - the data edge this far before the clock edge
+     - the new data value stored
+   * - hold_rising
+     - the data edge this far after the clock edge
+     - the old data value stored
+   * - recovery_rising
+     - the release of the clear this far before the clock edge
+     - a stored 1
+   * - removal_rising
+     - the release of the clear this far after the clock edge
+     - the output stays cleared
+   * - min_pulse_width
+     - from the first 50 % crossing of the pulse to its second
+     - the output switches
+
+A pulse narrower than the 0 to 100 % time of its ramps never reaches the rails. The search therefore starts at that
+time, and where the cell passes there the pulse width is that time (the least full-swing pulse).
+
+The other inputs of a setup or hold probe take side values under which the constrained pin alone decides the stored
+value and no clear is active. A pin that the stored value can both follow and invert (a scan enable with D and SCD
+unequal) is searched under both, and the table keeps the greater value. The same rule keeps the worse of the two
+captured values of a clock pulse and of the two clock levels of a clear pulse.
 
 3. Events and states
 --------------------

@@ -47,6 +47,12 @@ def _cell(short: str):
     return load_cell(short)
 
 
+def constraint_kinds(short: str) -> str:
+    """The constraint tables of a cell, in words, for the study's spec rows."""
+    return ("setup, hold, recovery, removal and minimum pulse width" if _cell(short).clear is not None
+            else "setup, hold and minimum pulse width")
+
+
 def hidden_benches(short: str, lib: str) -> str:
     """The hidden-power bench of a cell, or one per moving pin where the cell has more than SPLIT_HIDDEN hidden
     states; minutes from the transient count at one worker (each state at every unseen slew, one reference run)."""
@@ -207,7 +213,7 @@ minutes = 12
 name = "constraints_{c}"
 figure = "constraints_{c}.worst_ratio"
 max = 1
-about = "setup, hold and minimum pulse width at unseen points against a direct search: worst |error| / max(5 %, 2 ps)"
+about = "{constraint_kinds(c)} at unseen points against a direct search: worst |error| / max(5 %, 2 ps)"
 """
     return s
 

@@ -1,24 +1,6 @@
-"""Constraint tables (architecture section 5): setup_rising, hold_rising, recovery_rising, removal_rising and
-min_pulse_width, by the clock-to-output degradation definition, searched with `search.run` (design review B2).
-
-Definition of a passing probe: every output takes its expected value; where an output switches, its delay from the
-edge that makes it switch (the clock edge; for a clear pulse, the clear's onset) is at most 110 % of the delay with
-ample margin (the kit's violation_delay_degrade_pct of 10, written in each of its timing groups); where an output
-should stay still, it never moves by more than 10 % of VDD at any time in the run (the second plan review, item 1: a
-runt pulse on a clock gate's output fails the point even though its final value is right).
-
-Separations are between the scheduled 50 % crossings of the straight input ramps: setup, the data edge this far
-before the clock edge; hold, the data edge this far after it; recovery, the clear's release this far before the
-clock edge, which must then store 1; removal, the release this far after it, and the output must stay cleared; a
-pulse width, from the pulse's first 50 % crossing to its second. A pulse narrower than its ramps' 0-100 % time never
-reaches the rails; the search starts at that time, and where the cell passes there the pulse width is that time
-(the least full-swing pulse).
-
-The other inputs of a setup or hold probe are side values under which the constrained pin alone decides the stored
-value with no clear active. A pin that the stored value can follow and also invert (a scan enable between D != SCD)
-is searched under both, and a table keeps the worst (greatest) value, as of the two captured values of a clock pulse
-and the two clock levels of a clear pulse.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# constraints.py  Constraint searches and tables of one cell
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -342,7 +324,7 @@ def probe_of(res: dict, ample: dict | None) -> tuple[Probe, dict]:
     return Probe(metric <= 0, metric), delays
 
 
-AMPLE = 5.0e-9  # separation of the ample-margin probe: setup and hold 5 ns, pulse 5 ns
+AMPLE = 5.0e-9  # separation of the ample-margin probe, every kind
 BRACKETS = {  # (lo, hi) in seconds; each 2 ns wide, so the 0.5 ps stop takes at most 12 rounds
     "setup_rising":    (-0.7e-9, 1.3e-9),
     "hold_rising":     (-1.3e-9, 0.7e-9),
