@@ -73,7 +73,7 @@ def out_group(rise, fall, related: str = "CLK", loads: str = LOADS) -> str:
 """
 
 
-def cell_text(name: str, clk: str, d: str, q: str) -> str:
+def cell_text(name: str, clk: str, d: str, q: str, more: str = "") -> str:
     return f"""    cell ("{name}") {{
         pin ("CLK") {{
             direction : "input";
@@ -86,7 +86,7 @@ def cell_text(name: str, clk: str, d: str, q: str) -> str:
             direction : "output";
             function : "IQ";
 {q}        }}
-    }}
+{more}    }}
 """
 
 
@@ -354,23 +354,10 @@ RCELL = "sky130_fd_sc_hd__dfrtp_4"
 
 
 def reset_cell_text(name: str, clk: str, d: str, reset_b: str, q: str) -> str:
-    return f"""    cell ("{name}") {{
-        pin ("CLK") {{
-            direction : "input";
-            clock : "true";
-{clk}        }}
-        pin ("D") {{
-            direction : "input";
-{d}        }}
-        pin ("Q") {{
-            direction : "output";
-            function : "IQ";
-{q}        }}
-        pin ("RESET_B") {{
+    return cell_text(name, clk, d, q, f"""        pin ("RESET_B") {{
             direction : "input";
 {reset_b}        }}
-    }}
-"""
+""")
 
 
 def side_group(edge: str, rows, when: str, related: str = "RESET_B") -> str:
