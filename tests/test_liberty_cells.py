@@ -220,3 +220,28 @@ def test_report_keeps_the_cells_own_and_the_library_figures():
                                                    ("spec.hidden_sdfxtp_2_CLK", 0.3)]
     assert cell_figures(figures, "sky130_fd_sc_hd__dfxtp_1", cells) == [
         ("kit_median_error_tt_025C_1v80_plain_pct", 15.0), ("spec.hidden_dfxtp_1", 0.2)]
+
+
+# ------------------------------------------------------------------------------------------------------------
+# report head
+
+
+def test_report_head_ignores_the_reports_being_written(tmp_path, monkeypatch):
+    from ucharge.report import _git_head
+
+    def git(*args):
+        subprocess.run(["git", "-c", "user.email=t@t", "-c", "user.name=t", *args], cwd=tmp_path, check=True,
+                       capture_output=True)
+
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "src").mkdir()
+    (tmp_path / "reports" / "a.md").write_text("a\n")
+    (tmp_path / "src" / "b.py").write_text("b\n")
+    git("init", "-q")
+    git("add", ".")
+    git("commit", "-qm", "first")
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "reports" / "a.md").write_text("a, written again\n")
+    assert "uncommitted" not in _git_head()
+    (tmp_path / "src" / "b.py").write_text("b, changed\n")
+    assert _git_head().endswith("with uncommitted changes")
