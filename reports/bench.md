@@ -4,15 +4,15 @@ Measured by `ucharge bench` from one build: the results files in build/results a
 
 | figure | plain (ucharge_sky130hd_plain_tt_025C_1v80) | extracted (ucharge_sky130hd_extracted_tt_025C_1v80) | total | target |
 |---|---|---|---|---|
-| transients per delay/power table entry | 1.246 (436/350), missed | 1.236 (450/364), missed | 1.241 (886/714), missed | <= 1.2 |
-| transients per constraint entry | 14.637 (3147/215), met | 14.693 (3159/215), met | 14.665 (6306/430), met | <= 16 |
-| model loading, share of ngspice CPU in the constraint searches | 30.53 % (198 decks x 3.47 s / 2250.4 s), missed | 24.68 % (197 decks x 3.34 s / 2666.9 s), missed | 27.36 % (395 decks, 1345.2 s / 4917.3 s), missed | <= 10 % |
-| model loading, share of ngspice CPU over all decks | 28.46 % (211 decks x 3.47 s / 2572.6 s), missed | 22.93 % (210 decks x 3.34 s / 3059.6 s), missed | 25.46 % (421 decks, 1433.8 s / 5632.2 s), missed | <= 10 % |
-| build size (du build/) |  |  | 49.4 MB | none, recorded |
-| runs size (du build/runs) |  |  | 35.8 MB | none, recorded |
+| transients per delay/power table entry | 1.312 (1773/1351), missed | 1.236 (450/364), missed | 1.296 (2223/1715), missed | <= 1.2 |
+| transients per constraint entry | n/a: no constraint tables | n/a: no constraint tables | n/a: no constraint tables | <= 16 |
+| model loading, share of ngspice CPU in the constraint searches | n/a: no constraint tables | n/a: no constraint tables | n/a: no constraint tables | <= 10 % |
+| model loading, share of ngspice CPU over all decks | 9.16 % (40 decks x 4.46 s / 1945.8 s), met | 13.89 % (13 decks x 4.91 s / 459.8 s), missed | 10.06 % (53 decks, 242.1 s / 2405.5 s), missed | <= 10 % |
+| build size (du build/) |  |  | 23.3 MB | none, recorded |
+| runs size (du build/runs) |  |  | 6.7 MB | none, recorded |
 
-- plain: cells dfxtp_1, dlclkp_2; model load 3.470 s CPU (median of 3, netlist sky130_fd_sc_hd__dfxtp_1.spice)
-- extracted: cells dfxtp_1, dlclkp_2; model load 3.341 s CPU (median of 3, netlist sky130_fd_sc_hd__dfxtp_1.spice)
+- plain: cells dfrtp_4, dfxtp_1, dlclkp_2, sdfxtp_2; model load 4.456 s CPU (median of 3, netlist sky130_fd_sc_hd__sdfxtp_2.spice)
+- extracted: cells dfxtp_1, dlclkp_2; model load 4.911 s CPU (median of 3, netlist sky130_fd_sc_hd__dfxtp_1.spice)
 
 Notes:
 - Transients per delay/power table entry: the numerator is every transient of every deck a results file lists under
