@@ -360,15 +360,19 @@ def reset_cell_text(name: str, clk: str, d: str, reset_b: str, q: str) -> str:
 """)
 
 
-def side_group(edge: str, rows, when: str, related: str = "RESET_B") -> str:
+def output_table(edge: str, rows) -> str:
     body = ", ".join('"' + ", ".join(str(v) for v in r) + '"' for r in rows)
-    return f"""        internal_power () {{
-            {edge}_power ("power_outputs_1") {{
+    return f"""            {edge}_power ("power_outputs_1") {{
                 index_1 ("{SLEWS}");
                 index_2 ("{LOADS}");
                 values ({body});
             }}
-            related_pin : "{related}";
+"""
+
+
+def side_group(edge: str, rows, when: str, related: str = "RESET_B") -> str:
+    return f"""        internal_power () {{
+{output_table(edge, rows)}            related_pin : "{related}";
             when : "{when}";
         }}
 """
@@ -376,15 +380,9 @@ def side_group(edge: str, rows, when: str, related: str = "RESET_B") -> str:
 
 def scalar_group(edge: str, fall_rows, scalar: str = 'values ("0.0000000000");', related: str = "RESET_B") -> str:
     """The kit's clear arc: a table of the output's fall over slew and load, and a scalar table of the rise."""
-    body = ", ".join('"' + ", ".join(str(v) for v in r) + '"' for r in fall_rows)
     other = "rise" if edge == "fall" else "fall"
     return f"""        internal_power () {{
-            {edge}_power ("power_outputs_1") {{
-                index_1 ("{SLEWS}");
-                index_2 ("{LOADS}");
-                values ({body});
-            }}
-            related_pin : "{related}";
+{output_table(edge, fall_rows)}            related_pin : "{related}";
             {other}_power ("scalar") {{
                 {scalar}
             }}

@@ -196,3 +196,39 @@ def cell_tree(lib_path: str | os.PathLike, cell: str) -> tuple[dict, dict]:
     if str(tree["args"][0]) != cell:
         raise UchargeError(f"{path}: cut out cell '{tree['args'][0]}'; expected '{cell}'")
     return tree, header
+
+
+SCALAR = "scalar"
+
+
+def take_scalars(tree: dict, where: str) -> list[dict]:
+    """Take the scalar power tables out of a cell group in place, with any internal_power group left empty, and
+    return each as ``{"pin", "related_pin", "when", "edge", "value"}``. An index or other than one value raises."""
+    out = []
+    for p in tree["groups"]:
+        if p["group"] != "pin" or not p["args"]:
+            continue
+        pin = str(p["args"][0])
+        kept_groups = []
+        for g in p["groups"]:
+            if g["group"] != "internal_power":
+                kept_groups.append(g)
+                continue
+            kept = []
+            for t in g["groups"]:
+                if t["group"] in ("rise_power", "fall_power") and t["args"] and str(t["args"][0]) == SCALAR:
+                    at = f"{where}: pin {pin} {t['group']} ({SCALAR})"
+                    if any(k in t["attributes"] for k in ("index_1", "index_2", "index_3")):
+                        raise UchargeError(f"{at}: holds an index; expected a scalar table of one value")
+                    values = t["attributes"].get("values")
+                    if values is None or isinstance(values, list) or np.asarray(values).size != 1:
+                        raise UchargeError(f"{at}: expected one 'values' of one number")
+                    out.append({"pin": pin, "related_pin": g["attributes"].get("related_pin"),
+                                "when": g["attributes"].get("when"), "edge": t["group"].split("_")[0],
+                                "value": float(np.asarray(values).ravel()[0])})
+                else:
+                    kept.append(t)
+            if any(t["group"] in ("rise_power", "fall_power") for t in kept):
+                kept_groups.append({**g, "groups": kept})
+        p["groups"] = kept_groups
+    return out

@@ -16,7 +16,7 @@ import numpy as np
 from .. import UchargeError
 from ..cell import Cell, Expr, load_cell, when_of
 from ..kit import CORNERS, Kit
-from ..libread import cell_power, cell_tree, read_cell_power
+from ..libread import cell_power, cell_tree, read_cell_power, take_scalars
 from ..nldm import lookup1, lookup2
 from .common import emit, run_main
 
@@ -132,42 +132,6 @@ class TableResult:
 
 
 # ---------------------------------------------------------------------------------------------- the kit's cell
-
-SCALAR = "scalar"
-
-
-def take_scalars(tree: dict, where: str) -> list[dict]:
-    """Take the scalar power tables out of a cell group in place, with any internal_power group left empty, and
-    return each as ``{"pin", "related_pin", "when", "edge", "value"}``. An index or other than one value raises."""
-    out = []
-    for p in tree["groups"]:
-        if p["group"] != "pin" or not p["args"]:
-            continue
-        pin = str(p["args"][0])
-        kept_groups = []
-        for g in p["groups"]:
-            if g["group"] != "internal_power":
-                kept_groups.append(g)
-                continue
-            kept = []
-            for t in g["groups"]:
-                if t["group"] in ("rise_power", "fall_power") and t["args"] and str(t["args"][0]) == SCALAR:
-                    at = f"{where}: pin {pin} {t['group']} ({SCALAR})"
-                    if any(k in t["attributes"] for k in ("index_1", "index_2", "index_3")):
-                        raise UchargeError(f"{at}: holds an index; expected a scalar table of one value")
-                    values = t["attributes"].get("values")
-                    if values is None or isinstance(values, list) or np.asarray(values).size != 1:
-                        raise UchargeError(f"{at}: expected one 'values' of one number")
-                    out.append({"pin": pin, "related_pin": g["attributes"].get("related_pin"),
-                                "when": g["attributes"].get("when"), "edge": t["group"].split("_")[0],
-                                "value": float(np.asarray(values).ravel()[0])})
-                else:
-                    kept.append(t)
-            if any(t["group"] in ("rise_power", "fall_power") for t in kept):
-                kept_groups.append({**g, "groups": kept})
-        p["groups"] = kept_groups
-    return out
-
 
 def read_kit_power(lib_path: str | os.PathLike, cell: str) -> tuple[dict, list[dict]]:
     """The kit's cell as ``libread.read_cell_power`` reads it, and its scalar tables taken out beside it. A missing
