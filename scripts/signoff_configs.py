@@ -32,8 +32,10 @@ def energy_minutes(short: str) -> int:
     point (the points' loads differ)."""
     import math
 
+    from ucharge.gates.common import unseen_2d
+
     cell = _cell(short)
-    n_points = 2 * (len(cell.index["slew_ns"]) - 1) + 2
+    n_points = len(unseen_2d(cell.index["slew_ns"], cell.index["load_pf"]))
     n_events = sum(len(evs) for evs in cell.output_arcs().values())
     return max(3, math.ceil(n_events * n_points * 2 * SECONDS_PER_TRANSIENT / 60))
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from ucharge import UchargeError
-from ucharge.cell import Expr, cell_path, load_cell, when_of, when_or
+from ucharge.cell import Expr, cell_path, load_cell, simplest_sop, when_of, when_or
 from ucharge.kit import Kit
 
 DFF = "sky130_fd_sc_hd__dfxtp_1"
@@ -523,3 +523,102 @@ def test_preamble_reaches_every_state_of_the_new_cells(short):
             inputs, stored = simulate(c, init, steps, start)
             assert inputs == {p: target[p] for p in c.inputs}, (target, start)
             assert c.outputs_of(stored) == {o: target[o] for o in c.outputs}, (target, start)
+
+
+# ------------------------------------------------------------------------------------------- `when` vocabulary
+
+def _truth(text, names):
+    return {a for a in itertools.product((0, 1), repeat=len(names)) if text is None or Expr(text)(dict(zip(names, a)))}
+
+
+def test_simplest_sop_drops_a_free_variable():
+    assert simplest_sop([(0, 0), (0, 1)], [(1, 0), (1, 1)], ["CLK", "Q"]) == "!CLK"
+    assert simplest_sop([(0, 0), (1, 1)], [(1, 0), (0, 1)], ["D", "Q"]) == "(!D&!Q) | (D&Q)"
+
+
+def test_simplest_sop_uses_free_assignments():
+    # (0, 1) is in neither set: `!CLK` covers it and is simpler than !CLK&!GCLK
+    assert simplest_sop([(0, 0)], [(1, 0), (1, 1)], ["CLK", "GCLK"]) == "!CLK"
+
+
+def test_simplest_sop_no_off_set_always_holds():
+    assert simplest_sop([(0, 1)], [], ["A", "B"]) is None
+
+
+def test_simplest_sop_is_the_same_in_both_orders():
+    names = ["A", "B", "C"]
+    on = [(1, 0, 0), (0, 1, 1), (1, 1, 1)]
+    off = [(0, 0, 0), (1, 1, 0), (0, 0, 1)]
+    a = simplest_sop(on, off, names)
+    assert a == simplest_sop(list(reversed(on)), list(reversed(off)), names)
+    held = _truth(a, names)
+    assert set(on) <= held and not (set(off) & held)
+
+
+def test_simplest_sop_fewest_terms_then_literals():
+    # on: A=1 everywhere but off (1,0,0): A&B | A&C, two terms of two literals; no single term covers
+    got = simplest_sop([(1, 1, 0), (1, 0, 1), (1, 1, 1)], [(1, 0, 0), (0, 1, 1)], ["A", "B", "C"])
+    held = _truth(got, ["A", "B", "C"])
+    assert {(1, 1, 0), (1, 0, 1), (1, 1, 1)} <= held and not ({(1, 0, 0), (0, 1, 1)} & held)
+    assert got.count("|") == 1 and got.count("&") == 2
+
+
+@pytest.mark.parametrize("on, off, message", [
+    ([], [(0,)], "no assignment to hold on"),
+    ([(1,)], [(1,)], "both in and out"),
+    ([(1, 0)], [(0,)], "not one 0 or 1 per name"),
+    ([(2,)], [(0,)], "not one 0 or 1 per name"),
+])
+def test_simplest_sop_garbled_sets_raise(on, off, message):
+    with pytest.raises(UchargeError, match=message):
+        simplest_sop(on, off, ["A"])
+
+
+def test_when_names_leave_out_an_output_whose_function_holds_the_pin():
+    gate = load_cell("dlclkp_2")
+    assert gate.when_names("CLK") == ["GATE"]            # GCLK = CLK&IQ
+    assert gate.when_names("GATE") == ["CLK", "GCLK"]
+    assert load_cell("dfxtp_1").when_names("CLK") == ["D", "Q"]
+
+
+def test_dfxtp_1_hidden_whens(dff):
+    d_rise = [e.key for e in dff.hidden_events() if e.pin == "D" and e.edge == "rise"]
+    low = [e.key for e in dff.hidden_events() if e.pin == "D" and e.edge == "rise" and not e.values["CLK"]]
+    high = [k for k in d_rise if k not in low]
+    assert dff.hidden_whens("D", "rise", [low, high]) == ["!CLK", "CLK"]
+    assert dff.hidden_whens("D", "rise", [d_rise]) == [None]
+    clk_rise = [e.key for e in dff.hidden_events() if e.pin == "CLK" and e.edge == "rise"]
+    assert dff.hidden_whens("CLK", "rise", [clk_rise]) == ["(!D&!Q) | (D&Q)"]
+
+
+def test_dlclkp_2_clock_fall_groups_are_keyed_on_gate():
+    gate = load_cell("dlclkp_2")
+    fall = sorted(e.key for e in gate.hidden_events() if e.pin == "CLK" and e.edge == "fall")
+    assert fall == ["CLK_fall_GATE0GCLK0", "CLK_fall_GATE1GCLK0"]
+    # latched 0 with either GATE value; GATE cannot tell them from the states in which GCLK falls
+    assert gate.hidden_whens("CLK", "fall", [[fall[0]], [fall[1]]]) == ["!GATE", "GATE"]
+    assert gate.hidden_whens("CLK", "fall", [fall]) == [None]
+    rise = [e.key for e in gate.hidden_events() if e.pin == "CLK" and e.edge == "rise"]
+    assert gate.hidden_whens("CLK", "rise", [rise]) == ["!GATE"]
+    # GATE's groups name CLK alone: GCLK is low whenever CLK is
+    g_rise = [e.key for e in gate.hidden_events() if e.pin == "GATE" and e.edge == "rise"]
+    low = [e.key for e in gate.hidden_events() if e.pin == "GATE" and e.edge == "rise" and not e.values["CLK"]]
+    assert gate.hidden_whens("GATE", "rise", [low, [k for k in g_rise if k not in low]]) == ["!CLK", "CLK"]
+
+
+def test_hidden_whens_refuse_groups_no_pin_tells_apart():
+    gate = load_cell("dlclkp_2")
+    with pytest.raises(UchargeError, match="is not a hidden state"):
+        gate.hidden_whens("CLK", "fall", [["CLK_fall_GATE1GCLK1"]])
+
+
+def test_side_whens_name_side_inputs_only():
+    gate = load_cell("dlclkp_2")
+    assert gate.side_whens("GCLK", "CLK") == {"CLK_rise_GATE1GCLK0": "GATE", "CLK_fall_GATE0GCLK1": "!GATE",
+                                              "CLK_fall_GATE1GCLK1": "GATE"}
+    assert set(load_cell("dfxtp_1").side_whens("Q", "CLK").values()) == {None}
+    scan = load_cell("sdfxtp_2").side_whens("Q", "CLK")
+    assert len(scan) == 8 and all("Q" not in w.replace("SCD", "") for w in scan.values())
+    # the eight side states over D, SCD, SCE: each `when` holds in its own state alone
+    for w in scan.values():
+        assert len(_truth(w, ["D", "SCD", "SCE"])) == 1

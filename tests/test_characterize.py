@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from ucharge import UchargeError
-from ucharge.characterize import MERGE_FJ, merge_hidden, unit_seconds
+from ucharge.characterize import MERGE_FJ, group_mean, keyed_hidden, merge_hidden, unit_seconds
+from ucharge.liberty import output_power_groups
 
 FJ = 1e-15
 CASE = Path(__file__).parent / "cases" / "core" / "sky130_fd_sc_hd__dfxtp_1.json"
@@ -76,8 +77,9 @@ def test_charging_charge_at_heaviest_load_against_vdd_c():
 def test_dlclkp_2_merged_hidden_groups_against_each_state():
     """Design review B6 on dlclkp_2 (plain results ucharge wrote, tests/cases/core): every hidden state is in exactly
     one group of its pin and edge; the states of a group lie within 0.5 fJ of each other at the reference slew; the
-    group's table at the reference slew is its representative's energy there (the same event run twice) within
-    0.05 fJ; and no two groups of one pin and edge could have been merged."""
+    group's table at the reference slew is the mean of its states' energies there; and no two groups of one pin and
+    edge could have been merged. The clock-fall groups are keyed on GATE, and each GCLK fall arc leaves out the group
+    of its GATE value."""
     r = json.loads((CASE.parent / "sky130_fd_sc_hd__dlclkp_2.json").read_text())
     ref = r["hidden_ref"]
     slews = [s * 1e-9 for s in r["index"]["slew_ns"]]
@@ -88,7 +90,7 @@ def test_dlclkp_2_merged_hidden_groups_against_each_state():
         assert max(es) - min(es) <= MERGE_FJ * FJ
         for k in g["states"]:
             assert ref[k]["pin"] == g["pin"] and ref[k]["edge"] == g["edge"]
-        assert g["energy_j"][k_ref] == pytest.approx(ref[g["rep"]]["energy_j"], abs=0.05 * FJ)
+        assert g["energy_j"][k_ref] == pytest.approx(sum(es) / len(es), abs=1e-6 * FJ)
         seen += g["states"]
     assert sorted(seen) == sorted(ref)  # each state once
     by = {}
@@ -98,3 +100,59 @@ def test_dlclkp_2_merged_hidden_groups_against_each_state():
         groups.sort()
         for a, b in zip(groups, groups[1:]):
             assert b[0] - a[0] > MERGE_FJ * FJ  # the greedy merge from the lowest energy up
+    keyed = {g["when"]: g for g in r["hidden_groups"] if (g["pin"], g["edge"]) == ("CLK", "fall")}
+    assert sorted(keyed) == ["!GATE", "GATE"]
+    falls = [a for a in r["arcs"] if (a["output"], a["related_pin"], a["edge"]) == ("GCLK", "CLK", "fall")]
+    assert sorted(a["when"] for a in falls) == ["!GATE", "GATE"]
+    for a in falls:
+        assert a["hidden_when"] == a["when"] and a["hidden_j"] == keyed[a["when"]]["energy_j"]
+    (rise,) = [a for a in r["arcs"] if (a["output"], a["related_pin"], a["edge"]) == ("GCLK", "CLK", "rise")]
+    assert rise["hidden_j"] is None  # no CLK rise group holds the state in which GCLK rises
+
+
+def test_group_mean_shifts_the_representative_by_the_mean_offset():
+    # three states at the reference slew: 2.0, 2.4 and 3.1 fJ; the representative is the 2.0 fJ state
+    ref = {"a": 2.0 * FJ, "b": 2.4 * FJ, "c": 3.1 * FJ}
+    curve = [1.5 * FJ, 2.0 * FJ, 4.0 * FJ]
+    pulses = [{"differential": {"dq": 0.1e-15, "ts": 0.0}}, {"differential": {"dq": -0.2e-15, "ts": 1.0}}, None]
+    energy, out = group_mean(curve, pulses, ref, "a")
+    shift = (0.0 + 0.4 + 1.1) / 3 * FJ
+    assert energy == pytest.approx([1.5 * FJ + shift, 2.0 * FJ + shift, 4.0 * FJ + shift], rel=1e-12)
+    # the group at the reference slew is the mean of its states, not the representative (2.0 fJ)
+    assert energy[1] == pytest.approx(sum(ref.values()) / 3, rel=1e-12)
+    assert out[0]["differential"]["dq"] == pytest.approx(0.1e-15 * energy[0] / curve[0], rel=1e-12)
+    assert out[1]["differential"]["ts"] == 1.0 and out[2] is None
+    # the same whichever state represents: the mean does not move
+    assert group_mean([2.4 * FJ, 2.4 * FJ, 2.4 * FJ], [None] * 3, ref, "b")[0][0] == pytest.approx(energy[1])
+    with pytest.raises(UchargeError, match="no reference energy"):
+        group_mean(curve, pulses, ref, "d")
+
+
+def test_keyed_hidden_of_the_clock_gate_fall():
+    from ucharge.cell import load_cell
+
+    gate = load_cell("dlclkp_2")
+    groups = [{"pin": "CLK", "edge": "fall", "when": "!GATE", "energy_j": [1.0, 2.0]},
+              {"pin": "CLK", "edge": "fall", "when": "GATE", "energy_j": [20.0, 21.0]},
+              {"pin": "CLK", "edge": "rise", "when": "!GATE", "energy_j": [5.0, 6.0]}]
+    assert keyed_hidden(gate, {"state": "CLK_fall_GATE1GCLK1"}, groups) == ([20.0, 21.0], "GATE")
+    assert keyed_hidden(gate, {"state": "CLK_fall_GATE0GCLK1"}, groups) == ([1.0, 2.0], "!GATE")
+    assert keyed_hidden(gate, {"state": "CLK_rise_GATE1GCLK0"}, groups) == (None, None)
+    with pytest.raises(UchargeError, match="2 hidden groups hold"):
+        keyed_hidden(gate, {"state": "CLK_fall_GATE1GCLK1"}, groups + [dict(groups[1], when=None)])
+
+
+def test_output_power_groups_pair_the_edges_by_side_state():
+    rise = {"edge": "rise", "when": "GATE", "related_pin": "CLK", "output": "GCLK"}
+    f0 = {"edge": "fall", "when": "!GATE", "related_pin": "CLK", "output": "GCLK"}
+    f1 = {"edge": "fall", "when": "GATE", "related_pin": "CLK", "output": "GCLK"}
+    for order in ([rise, f0, f1], [f1, f0, rise]):
+        got = output_power_groups(order)
+        # the one rise state is written in both groups
+        assert got == [("!GATE", {"fall": f0, "rise": rise}), ("GATE", {"fall": f1, "rise": rise})]
+    single = [dict(rise, when=None), dict(f1, when=None)]
+    assert output_power_groups(single) == [(None, {"rise": single[0], "fall": single[1]})]
+    with pytest.raises(UchargeError, match="two states when GATE"):
+        output_power_groups([rise, f1, dict(f1), f0])
+    with pytest.raises(UchargeError, match="without `when`"):
+        output_power_groups([rise, f0, dict(f1, when=None)])

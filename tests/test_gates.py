@@ -51,27 +51,52 @@ def test_midpoints_are_geometric_means_strictly_inside():
         assert x / SLEWS_7[i] == pytest.approx(SLEWS_7[i + 1] / x, rel=1e-12)
 
 
-def test_unseen_2d_seven_by_seven_is_diagonal_plus_two_corners():
+def _where(axis, x):
+    """('on', k) for an index value, ('in', i) for a value strictly inside interval i; fails otherwise."""
+    if x in axis:
+        return ("on", axis.index(x))
+    return ("in", _inside(axis, x))
+
+
+def test_unseen_2d_seven_by_seven_is_diagonal_corners_and_grid_lines():
     pts = common.unseen_2d(SLEWS_7, LOADS_7)
-    assert len(pts) == 8 and len(set(pts)) == 8
-    where = [(_inside(SLEWS_7, s), _inside(LOADS_7, c)) for s, c in pts]
-    assert where == [(i, i) for i in range(6)] + [(5, 0), (0, 5)]
-    for (s, c), (i, j) in zip(pts, where):
-        assert s == pytest.approx(math.sqrt(SLEWS_7[i] * SLEWS_7[i + 1]), rel=1e-15)
-        assert c == pytest.approx(math.sqrt(LOADS_7[j] * LOADS_7[j + 1]), rel=1e-15)
+    assert len(pts) == 44 and len(set(pts)) == 44
+    where = [(_where(SLEWS_7, s), _where(LOADS_7, c)) for s, c in pts]
+    diag = [(("in", i), ("in", i)) for i in range(6)] + [(("in", 5), ("in", 0)), (("in", 0), ("in", 5))]
+    # the middle value of a 7-value axis is its fourth
+    rows = [(("in", i), ("on", k)) for k in (0, 3, 6) for i in range(6)]
+    cols = [(("on", k), ("in", j)) for k in (0, 3, 6) for j in range(6)]
+    assert where == diag + rows + cols
+    for (s, c), (ws, wc) in zip(pts, where):
+        if ws[0] == "in":
+            assert s == pytest.approx(math.sqrt(SLEWS_7[ws[1]] * SLEWS_7[ws[1] + 1]), rel=1e-15)
+        if wc[0] == "in":
+            assert c == pytest.approx(math.sqrt(LOADS_7[wc[1]] * LOADS_7[wc[1] + 1]), rel=1e-15)
 
 
-def test_unseen_2d_two_values_gives_one_point_without_duplicate():
+def test_unseen_2d_two_values_gives_midpoint_and_the_two_edges_of_each_axis():
     pts = common.unseen_2d([0.1, 0.4], [0.002, 0.008])
-    assert pts == [(pytest.approx(0.2), pytest.approx(0.004))]
-    assert len(pts) == 1
+    # one interval: diagonal = both corners; the middle value of a two-value axis is its first (equally near)
+    assert pts == [(pytest.approx(0.2), pytest.approx(0.004)), (pytest.approx(0.2), 0.002), (pytest.approx(0.2), 0.008),
+                   (0.1, pytest.approx(0.004)), (0.4, pytest.approx(0.004))]
 
 
-def test_unseen_2d_axes_of_unequal_length_take_each_axis_last_interval():
+def test_unseen_2d_axes_of_unequal_length():
     slews, loads = [0.01, 0.1, 1.0], [0.001, 0.002, 0.004, 0.008, 0.016]
     pts = common.unseen_2d(slews, loads)
-    where = [(_inside(slews, s), _inside(loads, c)) for s, c in pts]
-    assert where == [(0, 0), (1, 1), (1, 0), (0, 3)]
+    where = [(_where(slews, s), _where(loads, c)) for s, c in pts]
+    # diagonal over the shorter slew axis; every load interval on the slew grid lines; middle values 0.1 and 0.004
+    assert where[:4] == [(("in", 0), ("in", 0)), (("in", 1), ("in", 1)), (("in", 1), ("in", 0)), (("in", 0), ("in", 3))]
+    assert where[4:] == ([(("in", i), ("on", k)) for k in (0, 2, 4) for i in range(2)]
+                         + [(("on", k), ("in", j)) for k in (0, 1, 2) for j in range(4)])
+    assert len(pts) == 4 + 6 + 12
+
+
+def test_middle_value_nearest_the_geometric_centre():
+    assert common.middle_value([1.0, 2.0, 3.0, 100.0]) == 3.0       # centre 10: log distance to 3 is less
+    assert common.middle_value([1.0, 10.0, 50.0, 100.0]) == 10.0    # 10 is the centre itself
+    assert common.middle_value([1.0, 4.0]) == 1.0                   # equally near: the lesser
+    assert common.middle_value([0.01, 0.09, 1.1, 100.0]) == 1.1     # centre 1: 1.1 nearer than 0.09
 
 
 @pytest.mark.parametrize("axis", [[0.1], [], [0.2, 0.1], [0.1, 0.1], [0.0, 0.1], [-0.1, 0.1], [float("nan"), 0.1],
@@ -396,7 +421,7 @@ GARBLED = {  # case: (damage to (header lines, rows), what the message says)
     "no rows of the cell": (lambda h, r: (h, [x.replace("sky130_fd_sc_hd__dfxtp_1", "nokit_dfxtp_1") for x in r]),
                             "no rows of sky130_fd_sc_hd__dfxtp_1"),
     "hidden when that never holds": (lambda h, r: (h, [x.replace(f",{WHEN_CLK1},", ",CLK&!CLK,") for x in r]),
-                                     "holds in no state"),
+                                     "no hidden event of"),
     "output when of no event": (lambda h, r: (h, [x.replace(",rise,D&!Q,", ",rise,D&Q,") for x in r]),
                                 "no single event of CLK makes Q rise when D&Q"),
     "when not an expression": (lambda h, r: (h, [x.replace(",!D&Q,", ",!D&&Q,") for x in r]), "unexpected"),

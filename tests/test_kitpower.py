@@ -300,12 +300,20 @@ def test_hidden_state_held_by_no_group_fails(tmp_path):
         kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
 
 
-def test_group_holding_a_switching_state_fails(tmp_path):
-    clk = OURS_CLK.replace('when : "D&Q"', 'when : "D"')   # also holds D&!Q, where Q rises
+def test_keyed_group_goes_back_into_its_arc(tmp_path):
+    # "D" also holds D&!Q, where Q rises: a keyed group, which the arc of that state leaves out
+    clk = OURS_CLK.replace('when : "D&Q"', 'when : "D"')
     ours = write_lib(tmp_path / "ours.lib", "ours", [cell_text(CELL, clk, OURS_D, OURS_Q)])
     kit = write_lib(tmp_path / "kit.lib", "kitside", [cell_text(CELL, KIT_CLK, KIT_D, KIT_Q)])
-    with pytest.raises(UchargeError, match="also holds in switching state D&!Q"):
-        kp.run(CELL, ours, kit, "plain", CORNER, None, "test")
+    got = {r.key: r for r in kp.run(CELL, ours, kit, "plain", CORNER, None, "test")[0]}
+    # arc + keyed group D (6, 8 fJ) - matched hidden state D&Q (the same group): the arc as written
+    np.testing.assert_allclose(got["Q_CLK_rise_power"].ours_j, np.array([[20, 50], [23, 54]]) * 1e-15, rtol=1e-12)
+    assert "plus the keyed CLK group `D` that ucharge's arc of the same state leaves out" in \
+        got["Q_CLK_rise_power"].conversion
+    # Q fall (state !D&Q) is held by no CLK rise group: only the matched hidden state !D&!Q comes out
+    np.testing.assert_allclose(got["Q_CLK_fall_power"].ours_j, np.array([[19 - 4, -30 - 4], [21 - 5, -27 - 5]])
+                               * 1e-15, rtol=1e-12)
+    assert "keyed" not in got["Q_CLK_fall_power"].conversion
 
 
 def test_kit_input_with_when_fails(pair, tmp_path):
@@ -530,11 +538,17 @@ def test_side_state_tables_that_do_not_hold_each_state_once_fail(tmp_path, ours_
         kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")
 
 
-def test_reset_hidden_group_holding_the_clearing_state_fails(tmp_path):
-    # "!CLK" also holds !CLK&!D&Q and !CLK&D&Q, in which RESET_B fall clears Q
+def test_reset_keyed_group_goes_back_into_the_clear_arc(tmp_path):
+    # "!CLK | !Q" also holds !CLK&!D&Q and !CLK&D&Q, in which RESET_B fall clears Q: keyed in those two states only
     ours, kit = reset_pair(tmp_path, ours_reset_b=R_OURS_RESET_B.replace('when : "!Q"', 'when : "!CLK | !Q"'))
-    with pytest.raises(UchargeError, match="also holds in switching state !CLK&!D&Q"):
-        kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")
+    got = {r.key: r for r in kp.run(RCELL, ours, kit, "plain", CORNER, None, "test")[0]}
+    (tmp_path / "plain").mkdir()
+    plain_ours, _ = reset_pair(tmp_path / "plain")
+    base = {r.key: r for r in kp.run(RCELL, plain_ours, kit, "plain", CORNER, None, "test")[0]}
+    # two of the four side states get the group (2.8, 2.9 fJ) back: the mean moves by half of it
+    np.testing.assert_allclose(got["Q_RESET_B_fall_power"].ours_j - base["Q_RESET_B_fall_power"].ours_j,
+                               np.array([[2.8, 2.8], [2.9, 2.9]]) / 2 * 1e-15, rtol=1e-9)
+    assert "plus the keyed RESET_B group `!CLK | !Q`" in got["Q_RESET_B_fall_power"].conversion
 
 
 # ------------------------------------------------------------------------------------------ the real gate

@@ -40,10 +40,11 @@ def made_up_result(cell) -> dict:
     res["hidden_groups"] = []
     for pin, edge in sorted({(e.pin, e.edge) for e in hidden}):
         mine = [e for e in hidden if (e.pin, e.edge) == (pin, edge)]
-        for k in range(0, len(mine), 2):
-            pair = mine[k:k + 2]
+        pairs = [mine[k:k + 2] for k in range(0, len(mine), 2)]
+        whens = cell.hidden_whens(pin, edge, [[e.key for e in pair] for pair in pairs])
+        for k, (pair, when) in enumerate(zip(pairs, whens)):
             res["hidden_groups"].append({
-                "pin": pin, "edge": edge, "when": when_or([e.when(cell.variables) for e in pair]),
+                "pin": pin, "edge": edge, "when": when,
                 "states": [e.key for e in pair],
                 "ref_energy_j": {e.key: res["hidden_ref"][e.key]["energy_j"] for e in pair},
                 "energy_j": [(1.0 + k + 0.01 * i) * 1e-15 for i in range(len(slews))]})
@@ -51,7 +52,8 @@ def made_up_result(cell) -> dict:
     for (out, rel, edge), events in sorted(cell.output_arcs().items()):
         for k, e in enumerate(events):
             res["arcs"].append({
-                "output": out, "related_pin": rel, "edge": edge, "when": e.when(cell.variables),
+                "output": out, "related_pin": rel, "edge": edge, "when": cell.side_whens(out, rel)[e.key],
+                "state": e.key,
                 "energy_j": [[(20.0 + k + i + 1000 * c) * 1e-15 for c in loads] for i in range(len(slews))],
                 "delay_s": [[(0.2 + 0.01 * k + 0.1 * s + 2 * c) * 1e-9 for c in loads] for s in slews],
                 "slew_s": [[(0.02 + 0.001 * k + 0.1 * s + 3 * c) * 1e-9 for c in loads] for s in slews]})
@@ -105,7 +107,8 @@ def test_clear_arc_sense_and_tables(library):
 def test_clear_arc_power_has_one_group_per_side_state_on_the_fall_only(library):
     (q,) = find_groups(cell_tree(library, RESET), "pin", "Q")
     groups = [g for g in find_groups(q, "internal_power") if g["attributes"]["related_pin"] == "RESET_B"]
-    assert sorted(g["attributes"]["when"] for g in groups) == ["!CLK&!D&Q", "!CLK&D&Q", "CLK&!D&Q", "CLK&D&Q"]
+    # side inputs only: Q, the output itself, is not named
+    assert sorted(g["attributes"]["when"] for g in groups) == ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]
     for g in groups:
         assert child_kinds(g) == ["fall_power"]
 
@@ -195,7 +198,7 @@ def test_report_hidden_section_counts_states_and_groups():
     for pin in ("D", "SCD", "SCE"):
         assert (pin, "rise", "16", "8") in rows and (pin, "fall", "16", "8") in rows
     # a merged `when` keeps its | escaped inside the table
-    assert any(r"`(!D&!SCD&!SCE&!Q) \| (" in ln for ln in lines)
+    assert any(r"`(!D&SCD&!SCE&!Q) \| (" in ln for ln in lines)
     reset = hidden_lines(made_up_result(load_cell(RESET)))
     assert "| RESET_B | fall | 4 | 2 |" in "\n".join(reset)
 

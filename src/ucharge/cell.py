@@ -151,6 +151,57 @@ def when_or(terms: list[str]) -> str:
 
 
 # ---------------------------------------------------------------------------------------------------------------
+# Simplest sum of products
+
+def _cubes(n: int):
+    """Every product term over n variables: a tuple of 0, 1 or None (absent) per variable."""
+    return itertools.product((0, 1, None), repeat=n)
+
+
+def _covers(cube, point) -> bool:
+    return all(c is None or c == v for c, v in zip(cube, point))
+
+
+def simplest_sop(on, off, names: list[str]) -> str | None:
+    """The sum of products with the fewest terms, then the fewest literals, that holds on every assignment of `on`
+    and on none of `off` (tuples of 0/1 over `names`); the other assignments are free. Ties go to the least text, so
+    the answer does not depend on the order of `on` and `off`. None where `off` is empty: the condition always holds.
+    An empty `on`, an assignment in both sets, or one of the wrong length raises."""
+    on, off = {tuple(a) for a in on}, {tuple(a) for a in off}
+    n = len(names)
+    if not on:
+        raise UchargeError(f"simplest_sop over {names}: no assignment to hold on")
+    bad = [a for a in on | off if len(a) != n or any(v not in (0, 1) for v in a)]
+    if bad:
+        raise UchargeError(f"simplest_sop over {names}: assignment {bad[0]} is not one 0 or 1 per name")
+    both = on & off
+    if both:
+        raise UchargeError(f"simplest_sop over {names}: {sorted(both)[0]} is both in and out")
+    if not off:
+        return None
+    allowed = [c for c in _cubes(n) if not any(_covers(c, a) for a in off) and any(_covers(c, a) for a in on)]
+    # prime implicants: no allowed cube drops one more literal of it
+    primes = [c for c in allowed
+              if not any(d != c and all(x is None or x == y for x, y in zip(d, c)) for d in allowed)]
+
+    def text(cube) -> str:
+        return "&".join(("" if v else "!") + nm for nm, v in zip(names, cube) if v is not None)
+
+    targets = sorted(on)
+    best = None
+    for size in range(1, len(primes) + 1):
+        for combo in itertools.combinations(primes, size):
+            if all(any(_covers(c, a) for c in combo) for a in targets):
+                terms = sorted(text(c) for c in combo)
+                cost = (sum(c.count(None) for c in combo) * -1, " | ".join(terms))
+                if best is None or cost < best[0]:
+                    best = (cost, terms)
+        if best is not None:
+            break
+    return when_or(best[1])
+
+
+# ---------------------------------------------------------------------------------------------------------------
 # Events and cells
 
 
@@ -308,6 +359,56 @@ class Cell:
 
     def hidden_events(self) -> list[Event]:
         return [e for e in self.events() if e.hidden]
+
+    # -- `when` vocabulary ----------------------------------------------------------------------------------
+    def when_names(self, pin: str) -> list[str]:
+        """Pins a `when` of a group related to `pin` may name: the other inputs, and each output whose function does
+        not contain `pin` (OpenSTA drops a `when` on an output whose function contains the related pin)."""
+        outs = [o for o in self.outputs if pin not in Expr(self.pins[o]["function"]).names()]
+        return [p for p in self.inputs if p != pin] + outs
+
+    def hidden_whens(self, pin: str, edge: str, groups: list[list[str]]) -> list[str | None]:
+        """`when` of each group of hidden states (event keys) of one pin and edge: the simplest sum of products over
+        :meth:`when_names` that holds in the group's states and in no other state of the edge that can be told
+        apart from them. A switching state that no nameable pin tells apart from a hidden one is held by that
+        group (a keyed group, whose energy the output arc leaves out). Two groups that no nameable pin tells apart
+        raise."""
+        names = self.when_names(pin)
+        evs = [e for e in self.events() if e.pin == pin and e.edge == edge]
+        keyed = {e.key: tuple(e.values[n] for n in names) for e in evs}
+        member = {k: gi for gi, g in enumerate(groups) for k in g}
+        unknown = [k for k in member if k not in keyed or not next(e for e in evs if e.key == k).hidden]
+        if unknown:
+            raise UchargeError(f"{self.name}: {unknown[0]} is not a hidden state of {pin} {edge}")
+        out = []
+        for gi, g in enumerate(groups):
+            on = {keyed[k] for k in g}
+            clash = [k for k, gj in member.items() if gj != gi and keyed[k] in on]
+            if clash:
+                raise UchargeError(f"{self.name}: hidden state {clash[0]} of {pin} {edge} cannot be told from group "
+                                   f"{sorted(g)} by the pins {names}")
+            off = {keyed[e.key] for e in evs if e.key not in g} - on
+            out.append(simplest_sop(on, off, names))
+        return out
+
+    def side_whens(self, output: str, related: str) -> dict[str, str | None]:
+        """`when` of each output arc state (event key) of `output` related to `related`: the side inputs only, the
+        simplest sum of products that holds in the state and in no other state of the arc of either edge. One state
+        per edge needs none. Two states of one edge with the same side inputs raise."""
+        arcs = self.output_arcs()
+        by_edge = {e: arcs.get((output, related, e), []) for e in ("rise", "fall")}
+        if all(len(v) <= 1 for v in by_edge.values()):
+            return {ev.key: None for v in by_edge.values() for ev in v}
+        names = [p for p in self.inputs if p != related]
+        side = {ev.key: tuple(ev.values[n] for n in names) for v in by_edge.values() for ev in v}
+        for edge, evs in by_edge.items():
+            seen = {}
+            for ev in evs:
+                if side[ev.key] in seen:
+                    raise UchargeError(f"{self.name}: {related}->{output} {edge} states {seen[side[ev.key]]} and "
+                                       f"{ev.key} have the same side inputs {names}; no `when` tells them apart")
+                seen[side[ev.key]] = ev.key
+        return {k: simplest_sop({a}, set(side.values()) - {a}, names) for k, a in side.items()}
 
     def output_arcs(self) -> dict[tuple[str, str, str], list[Event]]:
         """(output, related pin, output edge) -> the events that make that output edge."""

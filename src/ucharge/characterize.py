@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import UchargeError
-from .cell import Cell, Event, load_cell, when_of, when_or
+from .cell import Cell, Event, Expr, load_cell, when_of
 from .deck import (
     BASELINE, TMAX_EVENT, Point, deck_text, event_vectors, setup_lines, stimulus,
 )
@@ -211,6 +211,36 @@ def merge_hidden(energies: dict[str, float], tol: float = MERGE_FJ * 1e-15) -> l
     return groups
 
 
+def group_mean(energies: list[float], pulses: list[dict], ref_energy: dict[str, float], rep: str) -> tuple:
+    """A merged group's energy over the slew index and its pulses: the representative's curve shifted by the mean
+    of the states' offsets from it at the reference slew, and each pulse's dQ scaled to the shifted energy."""
+    if rep not in ref_energy:
+        raise UchargeError(f"group representative {rep} has no reference energy")
+    shift = float(np.mean([e - ref_energy[rep] for e in ref_energy.values()]))
+    out_e, out_p = [], []
+    for e, pl in zip(energies, pulses):
+        scale = (e + shift) / e if e else 1.0
+        if not e and shift:
+            raise UchargeError(f"group of {rep}: zero energy at a slew; its pulses cannot carry the mean")
+        out_e.append(e + shift)
+        out_p.append({c: ({**v, "dq": v["dq"] * scale} if isinstance(v, dict) and "dq" in v else v)
+                      for c, v in pl.items()} if isinstance(pl, dict) else pl)
+    return out_e, out_p
+
+
+def keyed_hidden(cell: Cell, arc: dict, groups: list[dict]) -> tuple[list[float] | None, str | None]:
+    """Hidden energy over the slew index that an output arc leaves out: the groups of the moving pin and edge whose
+    `when` holds in the arc's switching state (keyed groups), with their `when`; None where no group holds there."""
+    ev = next(e for e in cell.events() if e.key == arc["state"])
+    held = [g for g in groups if g["pin"] == ev.pin and g["edge"] == ev.edge
+            and (g["when"] is None or Expr(g["when"])(ev.values))]
+    if not held:
+        return None, None
+    if len(held) > 1:
+        raise UchargeError(f"{cell.name}: {len(held)} hidden groups hold switching state {ev.key}; expected one")
+    return list(held[0]["energy_j"]), held[0]["when"]
+
+
 def _need(results: list[dict], what: str) -> list[dict]:
     bad = [r for r in results if "error" in r]
     if bad:
@@ -229,7 +259,7 @@ def arc_entry(cell: Cell, key: str, rows: list[dict]) -> dict:
 
     return {
         "output": o, "related_pin": rel, "edge": oedge, "state": evkey,
-        "when": next(e for e in cell.events() if e.key == evkey).when(cell.variables),
+        "when": cell.side_whens(o, rel)[evkey],
         "delay_s": table(lambda r: r["outputs"][o]["delay"]),
         "slew_s": table(lambda r: r["outputs"][o]["slew"]),
         "energy_j": table(lambda r: r["energy"]),
@@ -263,12 +293,12 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     for pin in cell.inputs:
         for edge in ("rise", "fall"):
             keys_pe = [k for k, e in hidden.items() if e.pin == pin and e.edge == edge]
-            for g in merge_hidden({k: ref_e[k] for k in keys_pe}):
+            merged = merge_hidden({k: ref_e[k] for k in keys_pe})
+            for g, when in zip(merged, cell.hidden_whens(pin, edge, merged)):
                 # Representative: the pin and edge's first hidden state, which gives the pin capacitance (the
                 # capacitance gate runs the same event), else the group's middle state.
                 rep = keys_pe[0] if keys_pe[0] in g else g[len(g) // 2]
-                groups.append({"pin": pin, "edge": edge, "states": g, "rep": rep,
-                               "when": when_or([hidden[k].when(cell.variables) for k in sorted(g)])})
+                groups.append({"pin": pin, "edge": edge, "states": g, "rep": rep, "when": when})
     slews = [s * 1e-9 for s in cell.index["slew_ns"]]
     k_ref = slews.index(ref_slew(cell))  # run in phase 1 already
     pts = []
@@ -291,9 +321,9 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     for gi, g in enumerate(groups):
         rows = [by_name[f"h_{g['rep']}"] if i == k_ref else by_name[f"g{gi}_{i}"] for i in range(len(slews))]
         group_rows.append(rows)
-        g["energy_j"] = [r["energy"] for r in rows]
-        g["pulses"] = [r["pulses"] for r in rows]
         g["ref_energy_j"] = {k: ref_e[k] for k in g["states"]}
+        g["energy_j"], g["pulses"] = group_mean([r["energy"] for r in rows], [r["pulses"] for r in rows],
+                                                g["ref_energy_j"], g["rep"])
     # pin capacitance
     caps = {}
     for pin in cell.inputs:
@@ -306,6 +336,8 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
 
     arcs = [arc_entry(cell, key, _need(res1[key]["results"], jobs1[key].title)) for key in keys
             if key.startswith("arc:")]
+    for a in arcs:
+        a["hidden_j"], a["hidden_when"] = keyed_hidden(cell, a, groups)
     cons = None
     # Constraint tables only where the cell description allows them; the constraint study builds them all.
     if cell.index.get("constraint_ns") and (with_constraints or cell.raw.get("constraints_in_library", True)):

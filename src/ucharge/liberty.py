@@ -34,15 +34,42 @@ def _table(name: str, template: str, index_1, values, index_2=None, ind: str = "
 
 
 def _out_power(a: dict, loads, vdd: float, es: float) -> list[list[float]]:
-    """Output arc power: the whole switching event less 1/2 C_load VDD^2 (the kit's symmetric split)."""
-    return [[(a["energy_j"][i][j] - 0.5 * loads[j] * vdd * vdd) / es for j in range(len(loads))]
+    """Output arc power: the whole switching event less 1/2 C_load VDD^2 (the kit's symmetric split), and less the
+    keyed hidden group of the moving pin that holds the same state."""
+    hidden = a.get("hidden_j") or [0.0] * len(a["energy_j"])
+    return [[(a["energy_j"][i][j] - hidden[i] - 0.5 * loads[j] * vdd * vdd) / es for j in range(len(loads))]
             for i in range(len(a["energy_j"]))]
+
+
+def output_power_groups(arcs: list[dict]) -> list[tuple[str | None, dict]]:
+    """The internal_power groups of one output and related pin: (when, {edge: arc}). One state per edge gives one
+    group without `when`. Otherwise one group per side-state `when`, holding each edge's state of that `when`; an
+    edge with one state is written in every group too, because OpenSTA spreads an output's toggles over its groups
+    and takes the mean of each group's rise and fall tables."""
+    by_edge = {e: [a for a in arcs if a["edge"] == e] for e in ("fall", "rise")}
+    if all(len(v) <= 1 for v in by_edge.values()):
+        return [(None, {e: v[0] for e, v in by_edge.items() if v})]
+    if any(a["when"] is None for a in arcs):
+        raise UchargeError(f"{arcs[0]['related_pin']}->{arcs[0]['output']}: a side state without `when` beside others")
+    out = []
+    for when in sorted({a["when"] for a in arcs}):
+        group = {}
+        for edge, states in by_edge.items():
+            same = [a for a in states if a["when"] == when]
+            if len(same) > 1:
+                raise UchargeError(f"{states[0]['related_pin']}->{states[0]['output']} {edge}: two states when {when}")
+            if same:
+                group[edge] = same[0]
+            elif len(states) == 1:
+                group[edge] = states[0]
+        out.append((when, group))
+    return out
 
 
 def slowest(states: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
     """Delay and transition of the slowest side state at each grid point; ties keep the state that comes first by
     `when`."""
-    states = sorted(states, key=lambda a: a["when"])
+    states = sorted(states, key=lambda a: (a.get("when") or "", a.get("state", "")))
     n_s, n_c = len(states[0]["delay_s"]), len(states[0]["delay_s"][0])
     d = [[0.0] * n_c for _ in range(n_s)]
     sl = [[0.0] * n_c for _ in range(n_s)]
@@ -157,12 +184,14 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             if pd.get("nextstate_type"):
                 L.append(f'            nextstate_type : "{pd["nextstate_type"]}";')
             groups = sorted((g for g in res["hidden_groups"] if g["pin"] == pin),
-                            key=lambda g: (g["edge"] != "rise", g["when"]))
+                            key=lambda g: (g["edge"] != "rise", g["when"] or ""))
             for g in groups:
                 vals = [e / es for e in g["energy_j"]]
                 L += ["            internal_power () {", f'                related_pg_pin : "{power}";']
                 L += _table(f'{g["edge"]}_power', "power_inputs_1", slews_ns, vals, ind="                ")
-                L += [f'                when : "{g["when"]}";', "            }"]
+                if g["when"] is not None:
+                    L.append(f'                when : "{g["when"]}";')
+                L.append("            }")
             L.append(f"            max_transition : {_num(slews_ns[-1])};")
             L.append(f'            related_ground_pin : "{ground}";')
             L.append(f'            related_power_pin : "{power}";')
@@ -173,26 +202,15 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             L.append(f'            function : "{pd["function"]}";')
             arcs = [a for a in res["arcs"] if a["output"] == pin]
             for rel in sorted({a["related_pin"] for a in arcs}):
-                by_edge = {e: sorted((a for a in arcs if a["related_pin"] == rel and a["edge"] == e),
-                                     key=lambda a: a["when"]) for e in ("fall", "rise")}
-                single = {e: v[0] for e, v in by_edge.items() if len(v) == 1}
-                # An edge with several side states gets one group per state with its `when`: the energies differ.
-                if single:
+                for when, group in output_power_groups([a for a in arcs if a["related_pin"] == rel]):
                     L += ["            internal_power () {"]
-                    for edge, a in sorted(single.items()):
+                    for edge, a in sorted(group.items()):
                         L += _table(f"{edge}_power", "power_outputs_1", slews_ns, _out_power(a, loads, vdd, es),
                                     loads_u, "                ")
-                    L += [f'                related_pg_pin : "{power}";', f'                related_pin : "{rel}";',
-                          "            }"]
-                for edge in ("fall", "rise"):
-                    if len(by_edge[edge]) < 2:
-                        continue
-                    for a in by_edge[edge]:
-                        L += ["            internal_power () {"]
-                        L += _table(f"{edge}_power", "power_outputs_1", slews_ns, _out_power(a, loads, vdd, es),
-                                    loads_u, "                ")
-                        L += [f'                related_pg_pin : "{power}";', f'                related_pin : "{rel}";',
-                              f'                when : "{a["when"]}";', "            }"]
+                    L += [f'                related_pg_pin : "{power}";', f'                related_pin : "{rel}";']
+                    if when is not None:
+                        L.append(f'                when : "{when}";')
+                    L.append("            }")
             L.append(f"            max_capacitance : {_num(loads_u[-1])};")
             L.append(f"            max_transition : {_num(slews_ns[-1])};")
             L.append(f'            related_ground_pin : "{ground}";')

@@ -39,19 +39,19 @@ def rows_of(res: dict) -> list[list[str]]:
                     if p is None:
                         continue
                     rows.append([
-                        res["cell"], a["output"], a["related_pin"], a["edge"], a["when"], _ix(s), _ix(c), comp,
+                        res["cell"], a["output"], a["related_pin"], a["edge"], a["when"] or "", _ix(s), _ix(c), comp,
                         _f(p["ts"] * 1e9), _f(p["tp"] * 1e9), _f(p["te"] * 1e9), _f(p["tcut"] * 1e9),
                         _f(p["dq"] * 1e15), _f(a["delay_s"][i][j] * 1e9), _f(a["slew_s"][i][j] * 1e9),
                     ])
     hold = res["index"]["hold_load_pf"]
-    for g in sorted(res["hidden_groups"], key=lambda g: (g["pin"], g["edge"], g["when"])):
+    for g in sorted(res["hidden_groups"], key=lambda g: (g["pin"], g["edge"], g["when"] or "")):
         for i, s in enumerate(slews):
             for comp in COMPONENTS:
                 p = g["pulses"][i].get(comp)
                 if p is None:
                     continue
                 rows.append([
-                    res["cell"], g["pin"], "", g["edge"], g["when"], _ix(s), _ix(hold), comp,
+                    res["cell"], g["pin"], "", g["edge"], g["when"] or "", _ix(s), _ix(hold), comp,
                     _f(p["ts"] * 1e9), _f(p["tp"] * 1e9), _f(p["te"] * 1e9), _f(p["tcut"] * 1e9),
                     _f(p["dq"] * 1e15), "", "",
                 ])

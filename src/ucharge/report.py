@@ -87,10 +87,10 @@ def hidden_lines(r: dict) -> list[str]:
         e = [states[k]["energy_j"] * 1e15 for g in mine for k in g["states"]]
         spread = max(max(g["ref_energy_j"].values()) - min(g["ref_energy_j"].values()) for g in mine) * 1e15
         L.append(f"| {pin} | {edge} | {len(e)} | {len(mine)} | {min(e):.3f} to {max(e):.3f} | {spread:.3f} |")
-    L += ["", "The groups as written (`when` is the OR of its states):", "",
+    L += ["", "The groups as written (`when` is the simplest sum of products that holds in its states; a merged group's table is the mean of its states):", "",
           "| pin | edge | `when` | states | reference energies (fJ) |", "|---|---|---|---|---|"]
-    for g in sorted(groups, key=lambda g: (g["pin"], g["edge"], g["when"])):
-        when = g["when"].replace("|", "\\|")  # a bare | would end the table cell
+    for g in sorted(groups, key=lambda g: (g["pin"], g["edge"], g["when"] or "")):
+        when = (g["when"] or "(always)").replace("|", "\\|")  # a bare | would end the table cell
         L.append(f"| {g['pin']} | {g['edge']} | `{when}` | {len(g['states'])} | "
                  + ", ".join(f"{v * 1e15:.3f}" for _, v in sorted(g["ref_energy_j"].items())) + " |")
     return L
@@ -129,7 +129,7 @@ def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> lis
     loads = np.array(r["index"]["load_pf"]) * 1e-12
     L.append("| arc | delay range (ns) | transition range (ns) | C_out (fF) | slope of event charge vs load, fastest slew (V) | model peak error, median / worst | time-of-peak error, median / worst (ps) |")
     L.append("|---|---|---|---|---|---|---|")
-    for a in sorted(r["arcs"], key=lambda a: (a["related_pin"], a["edge"], a["when"])):
+    for a in sorted(r["arcs"], key=lambda a: (a["related_pin"], a["edge"], a["when"] or "", a["state"])):
         d, s = np.array(a["delay_s"]) * 1e9, np.array(a["slew_s"]) * 1e9
         q = np.array(a["charge_c"][0])
         slope = np.polyfit(loads, q, 1)[0]
@@ -137,7 +137,7 @@ def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> lis
         perr = np.abs(mpk - pk) / pk * 100
         terr = np.abs(np.array(a["model_t_peak_s"]) - np.array(a["t_peak_s"])) * 1e12
         cout = a.get("c_out_f")
-        L.append(f"| {a['related_pin']}->{a['output']} {a['edge']} (`{a['when']}`) | {d.min():.4f} to {d.max():.4f} | "
+        L.append(f"| {a['related_pin']}->{a['output']} {a['edge']} (`{a['when'] or a['state']}`) | {d.min():.4f} to {d.max():.4f} | "
                  f"{s.min():.4f} to {s.max():.4f} | {'-' if cout is None else f'{cout * 1e15:.3f}'} | {slope:.4f} "
                  f"(VDD {vdd}) | {np.median(perr):.0f} % / {perr.max():.0f} % | {np.median(terr):.0f} / {terr.max():.0f} |")
     L.append("")

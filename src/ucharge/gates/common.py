@@ -62,17 +62,31 @@ def midpoints(axis: list[float]) -> list[float]:
     return [math.sqrt(x * y) for x, y in zip(a, a[1:])]
 
 
+def middle_value(axis: list[float]) -> float:
+    """The index value nearest the axis's geometric centre; of two equally near, the lesser."""
+    midpoints(axis)  # the same checks of the axis
+    centre = math.log(axis[0]) + math.log(axis[-1])
+    return min(axis, key=lambda x: (abs(2 * math.log(x) - centre), x))
+
+
 def unseen_2d(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
-    """The fixed unseen points of a 2-D table (architecture section 9): the midpoints of interval i on both axes for
-    every i (the diagonal), plus (last slew interval, first load interval) and (first slew interval, last load
-    interval)."""
+    """The fixed unseen points of a 2-D table (architecture section 9), each once and in this order: the midpoints
+    of interval i on both axes for i over the shorter axis (the diagonal); (last slew interval, first load interval)
+    and (first slew interval, last load interval); then the midpoint of every interval of each axis on the first,
+    middle and last index value of the other axis (grid lines), slew intervals first. A 7 x 7 table has 44."""
     ms, mc = midpoints(slews), midpoints(loads)
     n = min(len(ms), len(mc))
     pts = [(ms[i], mc[i]) for i in range(n)]
-    for p in ((ms[-1], mc[0]), (ms[0], mc[-1])):
-        if p not in pts:
-            pts.append(p)
-    return pts
+    pts += [(ms[-1], mc[0]), (ms[0], mc[-1])]
+    lines_c = sorted({loads[0], middle_value(loads), loads[-1]})
+    lines_s = sorted({slews[0], middle_value(slews), slews[-1]})
+    pts += [(s, c) for c in lines_c for s in ms]
+    pts += [(s, c) for s in lines_s for c in mc]
+    out = []
+    for p in pts:
+        if p not in out:
+            out.append(p)
+    return out
 
 
 def _index_order(tmpl_vars: list[str], table: dict, where: str) -> tuple[str, str]:

@@ -2,8 +2,8 @@
 points the tables never saw, within 5 % or 2 ps of a direct search by the same definition).
 
 Every constraint table of the cell in the written Liberty is read; at the fixed unseen points (2-D tables: the
-geometric midpoints of interval i on both axes for every i, plus the two off-diagonal corners; 1-D tables: the
-midpoint of every interval) the same search as the characteriser's runs directly in ngspice on signoff's netlist and
+diagonal of geometric midpoints, the two off-diagonal corners and the grid lines, as gates.common.unseen_2d lists
+them; 1-D tables: the midpoint of every interval) the same search as the characteriser's runs directly in ngspice on signoff's netlist and
 models, and the table's interpolated value is compared with it. Figure: the worst ratio of |error| to
 max(5 % of the direct value, 2 ps), bounded by 1."""
 

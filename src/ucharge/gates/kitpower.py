@@ -190,14 +190,25 @@ def hidden_states(power: dict, cell: Cell, pin: str, edge: str) -> list[dict]:
         if not held:
             raise UchargeError(f"{where}: no group holds hidden state {when_of(ev.values, others)}")
         out.append({"state": when_of(ev.values, others), "values": ev.values, "tables": held})
+    # A group may also hold a switching state (a keyed group): the output arc of that state leaves it out.
     for k, (when, _) in enumerate(groups):
         if not used[k]:
             raise UchargeError(f"{where}: group when '{when}' holds in no hidden state")
-        for ev in events:
-            if not ev.hidden and _holds(when, ev.values, where):
-                raise UchargeError(f"{where}: group when '{when}' also holds in switching state "
-                                   f"{when_of(ev.values, others)}; the comparison expects hidden groups only")
     return out
+
+
+def keyed_energy(power: dict, cell: Cell, ev, slews_s) -> tuple[np.ndarray, list[str]]:
+    """Energy (J) at each slew of the moving pin's groups whose `when` holds in switching event ``ev`` (keyed
+    groups, which the output arc of that state leaves out), and their `when`s."""
+    where = f"{power['path']}: {power['cell']} {ev.pin} {ev.edge}_power"
+    total, whens = np.zeros(len(slews_s)), []
+    for when, table in _input_groups(power, ev.pin, ev.edge):
+        if _holds(when, ev.values, where):
+            axis, _ = _axes(power, table, f"{where} when '{when}'")
+            vals = np.asarray(table["values"], dtype=float)
+            total += np.array([lookup1(axis, vals, x) for x in slews_s]) * power["energy_scale_j"]
+            whens.append(str(when))
+    return total, whens
 
 
 def state_energy(power: dict, state: dict, slews_s) -> np.ndarray:
@@ -393,9 +404,11 @@ def compare(ours: dict, kit: dict, cell: Cell,
                     # mean over switching states, each once
                     held = state_tables(ots, [e.values for e in events], [v for v in cell.variables if v != rel],
                                         title, f"{ours['path']}: {ours['cell']}")
+                    keyed = [keyed_energy(ours, cell, e, k1) for e in events]
                     arc = np.mean([np.array([[lookup2(*_axes(ours, ot, title), np.asarray(ot["values"], dtype=float),
-                                                      x, y) for y in k2] for x in k1]) for _, ot in held],
-                                  axis=0) * ours["energy_scale_j"]
+                                                      x, y) for y in k2] for x in k1]) * ours["energy_scale_j"]
+                                   + kj[:, None] for (_, ot), (kj, _) in zip(held, keyed)], axis=0)
+                    keyed_whens = sorted({w for _, ws in keyed for w in ws})
                     mine = arc - sub[:, None]
                     if any(when is not None for when, _ in ots):
                         whens = ", ".join(f"`{when}`" for when, _ in held)
@@ -405,6 +418,10 @@ def compare(ours: dict, kit: dict, cell: Cell,
                                      f"each switching state once,")
                     else:
                         arc_words = f"ucharge's arc (switching state {arc_states})"
+                    if keyed_whens:
+                        arc_words += (f" plus the keyed {rel} group" + ("s " if len(keyed_whens) > 1 else " ")
+                                      + ", ".join(f"`{w}`" for w in keyed_whens)
+                                      + " that ucharge's arc of the same state leaves out,")
                     results.append(TableResult(
                         key=f"{pin}_{rel}_{edge}_power", title=title, slews_s=k1, loads_f=k2, ours_j=mine,
                         kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"],

@@ -21,7 +21,7 @@ from ..libread import read_cell_power
 from ..ngspice import cores, run_jobs
 from ..pulse import charging_slope
 from ..pulsetable import read_pulses
-from .common import e_lib, emit, gate_setup, parser, run_main, states_of, worst
+from .common import e_lib, emit, gate_setup, holds, parser, run_main, worst
 
 
 def slope_error_pct(loads, charges, vdd: float) -> float:
@@ -81,23 +81,15 @@ def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
     events = cell.events()
     hidden = [e for e in events if e.hidden]
     for (pin, rel, edge, when, s_ns, c_pf), dq in sorted(sets.items()):
-        if rel:  # output arc: pin is the output, edge its edge, when the state before the event
-            mover = rel
-            ev = [e for e in events if e.pin == mover and (pin, edge) in e.switching
-                  and e.when(cell.variables) == when]
+        if rel:  # output arc: pin is the output, edge its edge, when the side state of the arc
+            ev = [e for e in events if e.pin == rel and (pin, edge) in e.switching and holds(when or None, e.values)]
             if len(ev) != 1:
-                raise UchargeError(f"{pulses_path}: no single event of {mover} makes {pin} {edge} when {when}")
+                raise UchargeError(f"{pulses_path}: no single event of {rel} makes {pin} {edge} when {when}")
             ev = ev[0]
-        else:  # hidden group: pin moves, when is the OR of the group's states
-            others = [v for v in cell.variables if v != pin]
-            sts = states_of(when, others)
-            if not sts:
-                raise UchargeError(f"{pulses_path}: `{when}` holds in no state")
-            st0 = sts[0]
-            ev = [e for e in hidden if e.pin == pin and e.edge == edge
-                  and all(e.values[k] == st0[k] for k in others)]
-            if len(ev) != 1:
-                raise UchargeError(f"{pulses_path}: no hidden event of {pin} {edge} in {st0}")
+        else:  # hidden group: pin moves; any state of the group gives the group's energy
+            ev = [e for e in hidden if e.pin == pin and e.edge == edge and holds(when or None, e.values)]
+            if not ev:
+                raise UchargeError(f"{pulses_path}: no hidden event of {pin} {edge} when {when}")
             ev = ev[0]
         loads = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
         for o, _ in ev.switching:
