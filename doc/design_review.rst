@@ -1,32 +1,166 @@
-Second review of the plan: cases that held
-==========================================
+ucharge review table
+====================
 
-Cases found by reading the plan and the specification (the second review of the plan, four cases). Each was
-checked with the shortest run that shows it where the part exists; the state of each is kept in
-``docs/review.md``.
+The table below lists each finding of the design review of the plan (B1 to B6, O1, O2, L1), of the review of the
+turn-2 plan changes (R1 to R9), of the second review of the plan (cases 1 to 4) and of later issues, with the case
+that fails without the fix, its severity, the fix or the reason for none, and the test or run that covers it.
+Severity is the review's where it gives one (R1 to R9). The other findings are graded by ucharge: serious where a
+requirement, a budget or a use case fails without the fix, minor otherwise. A finding whose part is not built
+stands on ``signoff/pending``.
 
-1. Constraint searches accept a runt clock pulse
-   A setup or hold point on the clock gate (or a latch's hold) can leave the output with the expected final value
-   and no clock-to-output delay to hold to 110 %, while a runt pulse crossed the output. Fixed in the definition
-   that the characteriser and the constraint gate share: a probe also fails when an output that should stay still
-   moves by more than 10 % of VDD at any time in the run. On dlclkp_2 the setup with GATE falling and the hold with
-   GATE rising are such probes. The constraint tables miss the constraint gate at unseen points for other reasons
-   (interpolation between index values) and stay out of the libraries, listed with their figures. dlxtp_1 is not
-   built.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 8 30 24
 
-2. The differential triangle squeezed the cell's internal switching into the input ramp
-   Held for the plan: Ts and Te at the ends of the input ramp. Fixed: Tp and Te are fitted to the measured supply
-   current over the whole input-event window (to settling for hidden events), keeping dQ. On dfxtp_1 the clock
-   path switches for about 140 ps after a 17 ps clock ramp, and the fitted Te lies there.
-
-3. Output power arcs have no state, but their switching energy depends on it
-   Held for the plan on dlclkp_2 (GCLK fall with GATE 1 or 0) and dfrtp_4 (RESET_B falling with CLK high or low).
-   dfxtp_1 has one state per output edge. Fixed: every side state in which an output arc switches is listed,
-   each gets an output ``internal_power`` group with its ``when``, and the energy gate runs every listed state
-   (dlclkp_2 GCLK fall in two states, dfrtp_4 RESET_B->Q fall in four, sdfxtp_2 CLK->Q in four per edge).
-
-4. The charging-charge check passed by construction
-   Held for the plan: a charging dQ written as VDD x (C_load + C_out) has slope VDD against load whatever was
-   measured. Fixed: the pulses gate takes the slope of the whole integrated charge of output-rise events against
-   load at the fastest slew, in its own ngspice runs, before any split into components, and compares it with
-   VDD. dfxtp_1 plain: 1.8021 V against 1.8 V (0.12 %).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - B1
+     - CI rebuilds the whole library from an empty cache: about 196 min on 2 cores against 60.
+     - serious
+     - CI builds a fixed sample (dfxtp_1, dlclkp_2, dfrtp_4, sdfxtp_2) with a budget per stage. ``make release`` is
+       not built.
+     - ``.ci/run`` stage times on 2 cores; ``make bench``. Pending: ``ucharge:release``.
+   * - B2
+     - One deck per search round per arc: model loading about 27 % of the searches.
+     - serious
+     - Every open search of a cell packed into one deck per worker per round; bracketed secant search
+       (``search.py``).
+     - ``tests/test_search.py``; ``make bench`` transients per entry and loading share.
+   * - B3
+     - The doubled clock-inverter fault rebuilt all of dfrtp_4 (about 42 CPU-min).
+     - serious
+     - The fault's build runs only the two CLK->Q decks of the edited netlist and keeps the other tables.
+     - ``tests/test_fault_clock_inverter.py``; the fault takes 167 s at one worker and is caught by
+       ``spec:energy_dfrtp_4`` at 1.094 against 1.
+   * - B4
+     - Kept raw files pass signoff's 3 GB copy threshold.
+     - serious
+     - Results cached by deck hash and measurement-code hash; raw files deleted once measured.
+     - ``tests/test_ngspice.py``: a cached deck or a writer starts no ngspice.
+   * - B5
+     - Refinement inside the build doubles the unseen-point runs; gates time out.
+     - serious
+     - Index values committed in ``cells/*.toml``; the build never refines; one bench per table group with minutes
+       from its transient count.
+     - Bench minutes in ``scripts/signoff_configs.py``. Pending: ``ucharge refine``.
+   * - B6
+     - One hidden group per state: 120 on sdfxtp_2.
+     - serious
+     - States merged within 0.5 fJ; the hidden gate checks every state by itself.
+     - Hidden gate per state; ``tests/test_characterize.py`` merge with unequal energies in both orders.
+   * - O1
+     - Yosys ``clockgate`` absorbs the enable flop, so no edfxtp_1 remains.
+     - serious
+     - Not built: use case 2.
+     - Pending: ``ucharge:usecase2:mapping``.
+   * - O2
+     - Yosys ``write_spice`` writes instances without supply ports and in Liberty pin order.
+     - serious
+     - Not built: use case 2.
+     - Pending: ``ucharge:usecase2:paths``.
+   * - L1
+     - An analysis that aborts inside ``.control`` does not end the deck, and a short raw file is read.
+     - serious
+     - Every raw file is checked for stop time, vectors and rows before it is measured.
+     - ``tests/test_raw.py`` and ``tests/test_ngspice.py``: a deck whose second transient aborts fails that point.
+   * - Second review, case 1
+     - A constraint probe passes with a runt pulse on an output that should stay still.
+     - serious
+     - A probe fails when such an output moves by more than 10 % of VDD at any time (``measure.HOLD_FRAC``).
+     - ``tests/test_constraints.py``: dlclkp_2 GCLK hold just inside and just past the limit.
+   * - Second review, case 2
+     - The differential triangle is squeezed into the input ramp.
+     - serious
+     - Tp and Te fitted to the supply current over the whole event window.
+     - ``tests/test_pulse.py``: a current over 200 ps behind a 17 ps ramp gives Te near 200 ps.
+   * - Second review, case 3
+     - An output power arc has no state, but its energy depends on it.
+     - serious
+     - One output group per side state with its ``when``; the energy gate runs every state.
+     - Energy gate; ``tests/test_latch.py`` slowest state with unequal values in both orders.
+   * - Second review, case 4
+     - The charging check passes by construction (dQ written as VDD x C).
+     - serious
+     - The pulses gate takes the slope of the whole integrated charge against load in its own runs.
+     - ``tests/test_measure.py``: a window that misses charge moves the slope off VDD.
+   * - Issue 6: settling
+     - sdfxtp_2 D with SCE high: a floating node relaxes as 1/t, and 5 of 49 hidden points never settled.
+     - serious
+     - Settling band at least 5 nA (``measure.SETTLE_FLOOR``); 0.10 fC remains after such a window.
+     - ``tests/test_measure.py``: tails just above and below the floor.
+   * - Issue 9: output ``when``
+     - OpenSTA drops a ``when`` naming GCLK (= CLK & IQ) in a CLK group; the clock-gated window reads -87.6 %.
+     - serious
+     - A ``when`` names inputs, and outputs whose function does not contain the related pin, in simplest sum of
+       products.
+     - ``tests/test_cell.py`` (``when_names``, ``simplest_sop``); OpenSTA power gate, dlclkp_2 ``gate_off``.
+   * - Issue 9: GCLK groups
+     - The three GCLK groups, whose ``when`` names GCLK, each get a third of the GCLK toggles.
+     - serious
+     - Output groups name side inputs only (``cell.side_whens``); dlclkp_2 GCLK fall has ``!GATE`` and ``GATE``.
+     - ``tests/test_cell.py``; OpenSTA power gate, dlclkp_2.
+   * - Issue 9: duty weighting
+     - OpenSTA weights a ``when`` by its time-averaged duty, not the state at each edge (+4 to +7 % per flop).
+     - minor
+     - None: a ``when`` is a state condition, and OpenSTA reads only duties from the VCD. The residue is written
+       down with its figure.
+     - ``reports/opensta_power.md``.
+   * - Issue 9: merged mean
+     - The merged dfxtp_1 CLK rise group follows D = Q = 0; D = Q = 1 is 0.3 fJ off.
+     - minor
+     - A merged group's table is the mean of its states.
+     - ``tests/test_characterize.py`` (``group_mean``); hidden gate.
+   * - Issue 9: grid lines
+     - A hold table 3.87 times its bound on a grid line, 1.31 times at the cell centre.
+     - serious
+     - Unseen points on the first, middle and last grid line of each axis, beside the diagonal and corners.
+     - ``tests/test_gates.py`` (``unseen_2d``); energy gate at 44 points a table.
+   * - R1
+     - A neighbour's result is not a close start for a constraint search (14.6 transients against 8).
+     - serious
+     - Not built: warm starts from the committed sample (issue 10).
+     - Pending: ``ucharge refine`` and the constraint tables.
+   * - R2
+     - Entries chained on their neighbours serialise the searches (loading 41 to 62 %).
+     - serious
+     - Not built: independent warm starts (issue 10).
+     - Pending: the constraint tables.
+   * - R3
+     - Constraint gates in CI overran the budget (about 48 min on 2 cores).
+     - serious
+     - Not built: tolerance brackets per gate point (issue 10).
+     - Pending: the constraint tables.
+   * - R4
+     - dlclkp_2 clock fall with GATE changed while CLK was high: about 20 fJ counted twice or not at all.
+     - serious
+     - CLK fall groups keyed on GATE; GCLK fall per GATE value holds the event less that group.
+     - ``tests/test_cell.py``, ``tests/test_characterize.py`` (``keyed_hidden``); hidden and energy gates on the
+       mixed states.
+   * - R5
+     - The latch had no closing-edge check.
+     - serious
+     - Not built: dlxtp_1 (issue 12).
+     - Pending: dlxtp_1.
+   * - R6
+     - Unseen points undefined on axes of unequal or even length.
+     - minor
+     - Diagonal over the shorter axis, the rest on grid lines, middle nearest the geometric centre.
+     - ``tests/test_gates.py``: unequal axes, a two-value axis, garbled axes.
+   * - R7
+     - The quoted passing hold index was chosen by hand.
+     - minor
+     - Not built: the refine rule's own run is quoted (issue 10).
+     - Pending: ``ucharge refine``.
+   * - R8
+     - The ``when`` rule named the stored output on flip-flops only.
+     - minor
+     - The function test applies to every storage cell (``cell.when_names``).
+     - ``tests/test_cell.py`` (``when_names``).
+   * - R9
+     - The min_pulse_width corner was found in the build.
+     - minor
+     - Not built: the corner as the one derived value (issue 10).
+     - Pending: the constraint tables.

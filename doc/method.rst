@@ -242,7 +242,7 @@ crossing of the moving pin. The three triangles are:
 * The differential triangle holds the charge of the input-event window. Ts is placed at the start of the ramp, and
   Tp and Te are fitted to the measured supply current over the whole window. They are not tied to the end of the
   input ramp, because a triangle squeezed into a 17 ps clock ramp has a peak ten times too high where the flip-flop
-  switches for about 200 ps (case 2 of the second review of the plan, ``doc/design_review.rst``).
+  switches for about 200 ps (ucharge review table, second review, case 2).
 * The charging triangle exists for a rising output only. Its dQ is VDD x (C_load + C_out), and Ts, Tp and Te are
   placed at the 2 %, 50 % and 98 % crossings of the output.
 * The short-circuit triangle holds the rest of the charge of the output-event window. It is fitted to the supply
@@ -258,18 +258,43 @@ The charging check does not use these triangles, because their charging dQ has a
 pulses gate takes the slope of the whole integrated charge of output-rise events against load at the fastest slew,
 in its own runs, and compares it with VDD.
 
-6. Hidden-state merge
----------------------
+6. Hidden-state merge and ``when``
+----------------------------------
 
 The hidden states of each pin and edge are measured at the reference slew, which is the middle slew of the index.
 States whose energies there lie within 0.5 fJ of each other share one ``internal_power`` group. The states are sorted
-by energy (ties by key), and a group grows while its newest member lies within 0.5 fJ of its first. The ``when`` of
-a group is the OR of the terms of its states.
+by energy (ties by key), and a group grows while its newest member lies within 0.5 fJ of its first.
 
 Each group is run over the whole slew index with one representative state. The first hidden state of the pin and
 edge represents its group, so that it gives the pin capacitance (the capacitance gate runs the same event). Other
 groups are represented by their middle state. The pin capacitance written is the median over the slew index. The
-reference-slew point of each group is taken from the first phase and is not run again.
+reference-slew point of each group is taken from the first phase and is not run again. The table of a merged group
+is the mean of its states: the representative's energy over the slew index is shifted by the mean offset of the
+group's states from the representative at the reference slew, and the dQ of each pulse is scaled to the shifted
+energy. When a group followed its representative alone, the dfxtp_1 CLK rise group of D = Q = 0 and D = Q = 1 was
+0.3 fJ from the state D = Q = 1 (plain library of commit 4b858ce, as measured for issue 9 of the project's tracker).
+
+A ``when`` names only pins whose values OpenSTA 3.1 evaluates in a group related to the moving pin:
+
+* the other input pins of the cell,
+* an output of a storage cell whose function does not contain the moving pin (Q of a flip-flop is ``IQ``). An
+  output whose function contains the moving pin is not named (dlclkp_2 GCLK = ``CLK&IQ`` in a CLK group), because
+  OpenSTA drops such a ``when`` and weights the group by the probability of the rest of the function.
+
+The ``when`` of a group is the simplest sum of products over these pins that holds in every state of the group and
+in no state of the other groups of the same pin and edge (an exact minimum cover, with the unused input vectors as
+don't-cares). The dfxtp_1 D groups are therefore ``!CLK`` and ``CLK``, not ``(!CLK&!Q) | (!CLK&Q)``. A group whose
+states hold every nameable vector of the edge gets no ``when``. Two groups that no nameable pin tells apart fail
+the build.
+
+Where a switching state of the edge has the same nameable pins as a hidden state, no ``when`` can leave it out, and
+the group holding that hidden state is keyed. This is the case of dlclkp_2 at a clock fall. GATE may have changed
+while CLK was high, so GATE is not the latched enable, and the latch node cannot be named. The CLK fall groups are
+``!GATE`` and ``GATE``. Each holds the hidden energy of latched 0 with that GATE value. The GCLK fall arc with the
+same GATE value holds the switching event less that group less 1/2 C_load VDD^2, so that a tool adds the switching
+event in the states with latched 1. All four states of GATE and the latched value then sum to what ngspice drew, and
+the hidden and energy gates run all four. At a clock rise GATE is the latched value, so ``!GATE`` names the hidden
+rise directly.
 
 7. Liberty output
 -----------------
@@ -286,15 +311,33 @@ is the sum of the following terms:
 * 1/2 C_load VDD^2 for each switching output.
 
 The output arcs therefore hold the whole switching event less 1/2 C_load VDD^2. The input pins hold the hidden
-events, with one group per merged set of states, its ``when``, and only the edge that the group holds. Output edges
-with one switching state share one group without ``when``. An edge with several side states gets one group per state
-with its ``when``, because the energies differ by state.
+events, with one group per merged set of states, its ``when``, and only the edge that the group holds. An output arc
+leaves out the energy of a keyed group (section 6) whose ``when`` holds in its switching state. Output edges with one
+switching state need no ``when``. Where an arc has several side states, each state gets one group with its ``when``,
+because the energies differ by state. The ``when`` of an output group names the side inputs only, never the output,
+as the simplest sum of products that tells the state from the other states of the arc. The side states of the two
+edges are paired by their ``when``, and an edge with one state is written in every group.
 
 The delay and transition tables of an arc are those of its slowest side state at each grid point. Where two states
 are equally slow, the state that comes first by ``when`` is kept.
 
 8. Gates
 --------
+
+The gates check the written tables at unseen points, which lie between the index values, by direct ngspice runs on
+the netlist and models of signoff. A 1-D table is checked at the geometric midpoint of every interval. A 2-D table
+(slew by load) is checked at the following fixed points, each taken once:
+
+* the midpoints of interval i on both axes, for i over the shorter axis (the diagonal),
+* the last slew interval with the first load interval, and the first slew interval with the last load interval,
+* the midpoint of every interval of each axis on the first, middle and last index value of the other axis (the grid
+  lines). The middle value is the one nearest the geometric centre of the axis.
+
+A 7 by 7 table has 44 such points. The grid lines were added because interpolation errors of opposite sign along the
+two axes cancel at the centre of a cell. In a sweep of the dfxtp_1 hold table on the 5-value index (plain, issue 9
+of the project's tracker), the error was 1.31 times its bound at the centre of a cell (188 ps, 188 ps) and 3.87
+times on a grid line (clock 500 ps, data 188 ps).
+The energy gate runs all of these points. The constraint gate runs them where constraint tables are built.
 
 8.1 Hidden-power gate
 ~~~~~~~~~~~~~~~~~~~~~

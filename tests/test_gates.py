@@ -120,7 +120,7 @@ CLK_RISE = [0.002, 0.003, 0.007]
 D_RISE_CLK1 = [0.0011, 0.0017, 0.0029]     # D rise while CLK is high
 D_RISE_CLK0 = [0.0041, 0.0043, 0.0053]     # D rise while CLK is low
 D_FALL_CLK1 = [0.0061, 0.0067, 0.0071]
-WHEN_CLK1 = "(CLK&!Q) | (CLK&Q)"
+WHEN_CLK1 = "CLK"
 WHEN_CLK0 = "(!CLK&!Q) | (!CLK&Q)"
 
 
@@ -378,27 +378,36 @@ def test_dq_written_in_pc_while_labelled_fc_fails(dff, built_power, tmp_path):
 
 
 def test_dq_energy_output_row_with_edge_swapped_raises(dff, built_power, tmp_path):
+    """A rise differential row moved to the fall set gives that set two differential rows."""
     head, rows = _cut_lines()
-    k = next(i for i, r in enumerate(rows) if ",Q,CLK,rise,D&!Q,0.122474,0.00900162,charging," in r)
+    k = next(i for i, r in enumerate(rows) if ",Q,CLK,rise,,0.122474,0.00900162,differential," in r)
     rows[k] = _edit(rows[k], 3, lambda e: "fall")
-    with pytest.raises(UchargeError, match="no single event of CLK makes Q fall when D&!Q"):
+    with pytest.raises(UchargeError, match="two differential rows for Q CLK fall at 0.122474 ns 0.00900162 pF"):
         pulses.dq_energy(dff, built_power, _write(tmp_path, head, rows), VDD)
 
 
-def test_dq_energy_hidden_row_with_edge_swapped_reports_error(dff, built_power, tmp_path):
+def test_dq_energy_output_charging_row_with_edge_swapped_reports_error(dff, built_power, tmp_path):
+    head, rows = _cut_lines()
+    k = next(i for i, r in enumerate(rows) if ",Q,CLK,rise,,0.122474,0.00900162,charging," in r)
+    rows[k] = _edit(rows[k], 3, lambda e: "fall")
+    errs = dict(pulses.dq_errors(dff, built_power, _write(tmp_path, head, rows), VDD))
+    assert errs["Q CLK rise at 0.122474 ns 0.00900162 pF"] > 10.0
+    assert errs["Q CLK fall at 0.122474 ns 0.00900162 pF"] > 10.0
+
+
+def test_dq_energy_hidden_row_with_edge_swapped_raises(dff, built_power, tmp_path):
     head, rows = _cut_lines()
     k = next(i for i, r in enumerate(rows) if f",D,,rise,{WHEN_CLK1},0.122474," in r)
     rows[k] = _edit(rows[k], 3, lambda e: "fall")
-    worst, n = pulses.dq_energy(dff, built_power, _write(tmp_path, head, rows), VDD)
-    assert n == 41          # the rise set is gone, its dQ added to the fall set
-    assert worst > 1.0
+    with pytest.raises(UchargeError, match=f"two .* rows for D - fall when {WHEN_CLK1} at 0.122474 ns"):
+        pulses.dq_energy(dff, built_power, _write(tmp_path, head, rows), VDD)
 
 
 def test_dq_energy_worst_does_not_depend_on_row_order(dff, built_power, tmp_path):
     """Two sets damaged unequally (+2 % and -3 % on every component): the worst is the 3 % one, rows in either order."""
     head, rows = _cut_lines()
-    up = ",Q,CLK,rise,D&!Q,0.010000,0.000500,"
-    down = ",Q,CLK,fall,!D&Q,1.5,0.162058,"
+    up = ",Q,CLK,rise,,0.01,0.0005,"
+    down = ",Q,CLK,fall,,1.5,0.162058,"
     damaged = [_edit(r, DQ, lambda x: repr(float(x) * 1.02)) if up in r
                else _edit(r, DQ, lambda x: repr(float(x) * 0.97)) if down in r else r for r in rows]
     fwd = pulses.dq_energy(dff, built_power, _write(tmp_path, head, damaged, "fwd.csv"), VDD)
@@ -408,7 +417,8 @@ def test_dq_energy_worst_does_not_depend_on_row_order(dff, built_power, tmp_path
     errs = pulses.dq_errors(dff, built_power, _write(tmp_path, head, damaged, "fwd.csv"), VDD)
     label, value = common.worst(errs, "dq")
     assert common.worst(errs[::-1], "dq") == (label, value)
-    assert label.startswith("Q CLK fall when !D&Q at 1.5 ns")
+    assert label == "Q CLK fall at 1.5 ns 0.162058 pF"
+    assert dict(errs)["Q CLK rise at 0.01 ns 0.0005 pF"] == pytest.approx(2.0, abs=0.01)
 
 
 GARBLED = {  # case: (damage to (header lines, rows), what the message says)
@@ -422,7 +432,7 @@ GARBLED = {  # case: (damage to (header lines, rows), what the message says)
                             "no rows of sky130_fd_sc_hd__dfxtp_1"),
     "hidden when that never holds": (lambda h, r: (h, [x.replace(f",{WHEN_CLK1},", ",CLK&!CLK,") for x in r]),
                                      "no hidden event of"),
-    "output when of no event": (lambda h, r: (h, [x.replace(",rise,D&!Q,", ",rise,D&Q,") for x in r]),
+    "output when of no event": (lambda h, r: (h, [x.replace(",Q,CLK,rise,,", ",Q,CLK,rise,D&Q,") for x in r]),
                                 "no single event of CLK makes Q rise when D&Q"),
     "when not an expression": (lambda h, r: (h, [x.replace(",!D&Q,", ",!D&&Q,") for x in r]), "unexpected"),
 }

@@ -68,6 +68,10 @@ def charge_slope(st, cell, ports, runs, jobs_n) -> float:
     return worst_slope_error(arcs, st.vdd)[1]
 
 
+def _label(pin, rel, edge, when, s_ns, c_pf) -> str:
+    return f"{pin} {rel or '-'} {edge}{' when ' + when if when else ''} at {s_ns} ns {c_pf} pF"
+
+
 def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
     """For every event row set of the pulse table (one event at one grid point): a label and the relative error in %
     of VDD x the sum of its components' dQ against what a power tool adds from the Liberty `power` for that event."""
@@ -75,8 +79,13 @@ def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
     if not rows:
         raise UchargeError(f"{pulses_path}: no rows of {cell.name}")
     sets = defaultdict(float)
+    seen = set()
     for r in rows:
-        sets[(r["pin"], r["related_pin"], r["edge"], r["when"], r["index_1_ns"], r["index_2_pf"])] += r["dq_fc"] * 1e-15
+        key = (r["pin"], r["related_pin"], r["edge"], r["when"], r["index_1_ns"], r["index_2_pf"])
+        if key + (r["component"],) in seen:
+            raise UchargeError(f"{pulses_path}: two {r['component']} rows for {_label(*key)}")
+        seen.add(key + (r["component"],))
+        sets[key] += r["dq_fc"] * 1e-15
     errors = []
     events = cell.events()
     hidden = [e for e in events if e.hidden]
@@ -98,7 +107,7 @@ def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
         if e_l == 0:
             raise UchargeError(f"Liberty energy of {ev.key} is zero; no relative error")
         err = abs(vdd * dq - e_l) / abs(e_l) * 100
-        errors.append((f"{pin} {rel or '-'} {edge} when {when} at {s_ns} ns {c_pf} pF", err))
+        errors.append((_label(pin, rel, edge, when, s_ns, c_pf), err))
     return errors
 
 

@@ -11,7 +11,7 @@ ucharge characterises sky130_fd_sc_hd sequential cells in ngspice and writes, fr
 
 Requirements: the project's specification; design: its architecture and design review (kept beside the project,
 not in this repository). What is built and what is not: `signoff/pending`; ucharge's own review table:
-`docs/review.md`.
+`doc/design_review.rst`.
 
 ## Set up and run on a fresh machine
 
