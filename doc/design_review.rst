@@ -100,8 +100,15 @@ stands on ``signoff/pending``.
    * - Issue 9: GCLK groups
      - The three GCLK groups, whose ``when`` names GCLK, each get a third of the GCLK toggles.
      - serious
-     - Output groups name side inputs only (``cell.side_whens``); dlclkp_2 GCLK fall has ``!GATE`` and ``GATE``.
-     - ``tests/test_cell.py``; OpenSTA power gate, dlclkp_2.
+     - Output groups name side inputs only (``cell.side_whens``). OpenSTA 3.1 still weights the two GCLK groups
+       equally, so the ``!GATE`` rise table, which no event adds, balances the group to the steady mean.
+     - ``tests/test_cell.py``, ``tests/test_characterize.py`` (balancing table); OpenSTA power gate, dlclkp_2.
+   * - Signoff's energy check on keyed groups
+     - signoff compares GCLK's rise plus fall (when GATE) alone with a GCLK cycle; the keyed CLK fall group holds
+       the rest of the cycle.
+     - minor
+     - None in the design (the keyed groups are R4's fix). A ``tool:`` row stands on ``signoff/pending``.
+     - Energy gate on dlclkp_2, every switching state with every group whose ``when`` holds.
    * - Issue 9: duty weighting
      - OpenSTA weights a ``when`` by its time-averaged duty, not the state at each edge (+4 to +7 % per flop).
      - minor

@@ -318,6 +318,15 @@ because the energies differ by state. The ``when`` of an output group names the 
 as the simplest sum of products that tells the state from the other states of the arc. The side states of the two
 edges are paired by their ``when``, and an edge with one state is written in every group.
 
+OpenSTA 3.1 weights the groups of an output by their ``when`` only where the output's function does not contain
+the related pin. Where it does (dlclkp_2 GCLK = ``CLK&IQ``), OpenSTA gives every group of the output the same
+weight and adds the mean of each group's rise and fall tables. A group that holds no state of an edge (the
+``!GATE`` group of GCLK at a rise, because GCLK rises only with GATE high) has a table there that no event adds.
+For such an output, that table is written as the balancing table: the edge's one state plus the other edge of the
+group that holds it, less the group's own other edge. Every group then has the rise and fall sum of the steady state
+(GATE held high through the clock cycle), which OpenSTA adds on each GCLK cycle, and each event's tables are
+unchanged. The kit power gate leaves the balancing table out of its comparison and says so.
+
 The delay and transition tables of an arc are those of its slowest side state at each grid point. Where two states
 are equally slow, the state that comes first by ``when`` is kept.
 
@@ -470,6 +479,39 @@ section and a PNG are written under ``build/reports/``. The gate exits non-zero 
 
 The median error is bounded by 40 % on the plain netlist and by 20 % on the extracted netlist (specification, use
 case 1).
+
+8.3 OpenSTA power gate
+~~~~~~~~~~~~~~~~~~~~~~
+
+The OpenSTA power gate checks what OpenSTA makes of the written power tables. Each cell of the sample is simulated
+alone in ngspice on the netlist and models of signoff, with a 5 ns clock, 50 ps transitions and 5 fF on each
+output. The same activity is written as a VCD, and OpenSTA reads the Liberty, a one-instance Verilog netlist and the
+VCD (``read_liberty``, ``read_verilog``, ``read_vcd``, ``report_power``). The cases are listed in the following
+table. Each window is 8 clock cycles long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - First window
+     - Second window
+   * - dlclkp_2
+     - ``gate_off``: CLK toggles, GATE low
+     - ``gate_on``: CLK toggles, GATE high
+   * - dfxtp_1, dfrtp_4, sdfxtp_2
+     - ``d_eq_q``: CLK toggles, D held equal to Q (other pins inactive)
+     - ``d_toggle``: D toggles every cycle, a quarter period after the clock fall
+
+The ngspice figure is the supply charge of the window (VPWR and VPB) times VDD over the window's length. Each
+toggle of the VCD must match an ngspice crossing within 0.5 ns, or the gate fails. The figure is the worst absolute
+error of OpenSTA's total power against ngspice over the windows, bounded by 10 %. The stimuli, VCDs, Verilog and Tcl
+are committed in ``tests/cases/sta_power_gate/`` and written by ``python -m ucharge.gates.sta_power --write-cases``.
+
+OpenSTA 3.1 weights each ``when`` by the probability of its condition from the duties of its pins, taken as
+independent. Where the state at each edge differs from that average, OpenSTA's figure differs from the tables added
+event by event. On dfxtp_1 with D toggling, half of the clock rises are weighted as hidden although none is. The
+``d_toggle`` window of dfxtp_1 on the extracted netlist is 10.34 % over ngspice for this reason, while the tables
+added event by event are 1.22 % under it, and the cell is left out of the extracted library (``signoff/pending``).
 
 9. Reports
 ----------

@@ -4,11 +4,12 @@ charging charge against VDD x C from a results file ucharge wrote."""
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ucharge import UchargeError
 from ucharge.characterize import MERGE_FJ, group_mean, keyed_hidden, merge_hidden, unit_seconds
-from ucharge.liberty import output_power_groups
+from ucharge.liberty import _signed_sum, output_power_groups
 
 FJ = 1e-15
 CASE = Path(__file__).parent / "cases" / "core" / "sky130_fd_sc_hd__dfxtp_1.json"
@@ -149,10 +150,64 @@ def test_output_power_groups_pair_the_edges_by_side_state():
     for order in ([rise, f0, f1], [f1, f0, rise]):
         got = output_power_groups(order)
         # the one rise state is written in both groups
-        assert got == [("!GATE", {"fall": f0, "rise": rise}), ("GATE", {"fall": f1, "rise": rise})]
+        assert got == [("!GATE", {"fall": [(1, f0)], "rise": [(1, rise)]}),
+                       ("GATE", {"fall": [(1, f1)], "rise": [(1, rise)]})]
+        # equal weights: the group without a rise state gets the balancing table rise + f1 - f0
+        assert output_power_groups(order, equal_weights=True) == [
+            ("!GATE", {"fall": [(1, f0)], "rise": [(1, rise), (1, f1), (-1, f0)]}),
+            ("GATE", {"fall": [(1, f1)], "rise": [(1, rise)]})]
     single = [dict(rise, when=None), dict(f1, when=None)]
-    assert output_power_groups(single) == [(None, {"rise": single[0], "fall": single[1]})]
+    assert output_power_groups(single) == [(None, {"rise": [(1, single[0])], "fall": [(1, single[1])]})]
+    assert output_power_groups(single, equal_weights=True) == output_power_groups(single)
     with pytest.raises(UchargeError, match="two states when GATE"):
         output_power_groups([rise, f1, dict(f1), f0])
     with pytest.raises(UchargeError, match="without `when`"):
         output_power_groups([rise, f0, dict(f1, when=None)])
+    # the one rise state's `when` names no group with a fall state: nothing to balance against
+    with pytest.raises(UchargeError, match="no group holds both the one rise state"):
+        output_power_groups([rise, f0, dict(f1, when="SCE")], equal_weights=True)
+
+
+def test_output_power_groups_fill_an_edge_a_group_does_not_make_with_the_mean_of_its_states():
+    """sdfxtp_2-like: the rise and fall states have disjoint side states, so every group holds one edge; the other
+    edge is the mean of that edge's states, whatever the order of the arcs."""
+    r1, r2 = ({"edge": "rise", "when": w, "related_pin": "CLK", "output": "Q"} for w in ("D&!SCE", "SCD&SCE"))
+    f1, f2 = ({"edge": "fall", "when": w, "related_pin": "CLK", "output": "Q"} for w in ("!D&!SCE", "!SCD&SCE"))
+    want = [("!D&!SCE", {"fall": [(1, f1)], "rise": [(0.5, r1), (0.5, r2)]}),
+            ("!SCD&SCE", {"fall": [(1, f2)], "rise": [(0.5, r1), (0.5, r2)]}),
+            ("D&!SCE", {"fall": [(0.5, f1), (0.5, f2)], "rise": [(1, r1)]}),
+            ("SCD&SCE", {"fall": [(0.5, f1), (0.5, f2)], "rise": [(1, r2)]})]
+    assert output_power_groups([r1, r2, f1, f2]) == want
+    assert output_power_groups([f2, r2, f1, r1]) == want
+
+
+def _arc(edge, when, energy_fj, hidden_fj=None):
+    a = {"edge": edge, "when": when, "related_pin": "CLK", "output": "GCLK",
+         "energy_j": [[e * FJ for e in row] for row in energy_fj]}
+    if hidden_fj is not None:
+        a["hidden_j"] = [h * FJ for h in hidden_fj]
+    return a
+
+
+def test_balancing_table_gives_every_group_the_steady_mean_and_leaves_each_event_alone():
+    """Made-up 2 x 2 tables, all entries different: each event's table is its own energy less the keyed hidden energy
+    less 1/2 C VDD^2; the group without a rise state gets rise + f1 - f0, so both groups' rise + fall agree."""
+    loads, vdd, es = [1e-15, 4e-15], 1.8, 1e-12
+    rise = _arc("rise", "GATE", [[30.0, 41.0], [33.0, 45.0]])
+    f0 = _arc("fall", "!GATE", [[25.0, 27.0], [26.0, 29.0]], hidden_fj=[1.5, 1.7])
+    f1 = _arc("fall", "GATE", [[22.0, 23.5], [24.0, 26.5]], hidden_fj=[20.0, 21.0])
+    groups = dict(output_power_groups([f0, rise, f1], equal_weights=True))
+    half_cv2 = [0.5 * c * vdd * vdd / FJ for c in loads]
+    tab = {w: {e: np.array(_signed_sum(terms, loads, vdd, es)) * es / FJ for e, terms in g.items()}
+           for w, g in groups.items()}
+    np.testing.assert_allclose(tab["GATE"]["rise"], np.array([[30.0, 41.0], [33.0, 45.0]]) - half_cv2, atol=1e-9)
+    np.testing.assert_allclose(tab["GATE"]["fall"],
+                               np.array([[22.0 - 20.0, 23.5 - 20.0], [24.0 - 21.0, 26.5 - 21.0]]) - half_cv2, atol=1e-9)
+    np.testing.assert_allclose(tab["!GATE"]["fall"],
+                               np.array([[25.0 - 1.5, 27.0 - 1.5], [26.0 - 1.7, 29.0 - 1.7]]) - half_cv2, atol=1e-9)
+    np.testing.assert_allclose(tab["!GATE"]["rise"] + tab["!GATE"]["fall"], tab["GATE"]["rise"] + tab["GATE"]["fall"],
+                               atol=1e-9)
+    # by hand at slew 2, load 1: 33 + (24 - 21) - (26 - 1.7) - 1/2 C V^2 of the rise
+    assert tab["!GATE"]["rise"][1][0] == pytest.approx(33.0 + 3.0 - 24.3 - half_cv2[0], abs=1e-9)
+
+

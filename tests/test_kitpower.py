@@ -605,3 +605,16 @@ def test_real_gate_on_built_plain_sdfxtp_2(tmp_path):
         assert f"conversion: {pin} rise_power: mean over ucharge's 16 hidden states" in r.stdout
     assert "conversion: CLK rise_power: mean over ucharge's 8 hidden states" in r.stdout
     assert (tmp_path / f"kitpower_{cell}_plain.md").is_file()
+
+
+def test_real_gate_on_built_plain_dlclkp_2(tmp_path):
+    cell = "sky130_fd_sc_hd__dlclkp_2"
+    r = real_gate(cell, tmp_path)
+    f = figures_of(r.stdout)
+    # CLK and GATE both edges; GCLK on CLK both edges
+    assert f["entries"] == 7 * 4 + 49 * 2
+    assert np.isfinite(f["GCLK_CLK_rise_power_median_error_pct"])
+    assert ("conversion: GCLK rise_power, related_pin CLK: ucharge's side-state table of the arc (when `GATE`; "
+            "switching states `GATE&!GCLK`) (the fill table when `!GATE`, which no switching state adds, not "
+            "compared)") in r.stdout
+    assert "keyed CLK groups `!GATE`, `GATE`" in r.stdout

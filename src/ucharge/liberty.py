@@ -8,6 +8,7 @@ import os
 from pathlib import Path
 
 from . import UchargeError
+from .cell import Expr
 
 FMT = "{:.10f}"
 
@@ -41,28 +42,50 @@ def _out_power(a: dict, loads, vdd: float, es: float) -> list[list[float]]:
             for i in range(len(a["energy_j"]))]
 
 
-def output_power_groups(arcs: list[dict]) -> list[tuple[str | None, dict]]:
-    """The internal_power groups of one output and related pin: (when, {edge: arc}). One state per edge gives one
-    group without `when`. Otherwise one group per side-state `when`, holding each edge's state of that `when`; an
-    edge with one state is written in every group too, because OpenSTA spreads an output's toggles over its groups
-    and takes the mean of each group's rise and fall tables."""
+def _signed_sum(terms: list[tuple[int, dict]], loads, vdd: float, es: float) -> list[list[float]]:
+    tables = [(s, _out_power(a, loads, vdd, es)) for s, a in terms]
+    rows, cols = len(tables[0][1]), len(tables[0][1][0])
+    return [[sum(s * tab[i][j] for s, tab in tables) for j in range(cols)] for i in range(rows)]
+
+
+def output_power_groups(arcs: list[dict], equal_weights: bool = False) -> list[tuple[str | None, dict]]:
+    """The internal_power groups of one output and related pin: (when, {edge: [(sign, arc), ...]}), each edge's
+    table being the signed sum of the arcs' tables. One state per edge gives one group without `when`. Otherwise one
+    group per side-state `when`, holding each edge's state of that `when`. OpenSTA spreads an output's toggles over
+    its groups and adds the mean of each group's rise and fall tables, so a group that holds no state of an edge
+    gets a fill table there, which no event adds: the mean of that edge's states. With ``equal_weights`` (an output
+    whose function contains the related pin, whose groups OpenSTA 3.1 weights equally without their `when`) an edge
+    of one state fills instead with the balancing table: that state plus the other edge of the group that holds it,
+    less the group's own other edge, so that every group has the same sum of rise and fall."""
     by_edge = {e: [a for a in arcs if a["edge"] == e] for e in ("fall", "rise")}
     if all(len(v) <= 1 for v in by_edge.values()):
-        return [(None, {e: v[0] for e, v in by_edge.items() if v})]
+        return [(None, {e: [(1, v[0])] for e, v in by_edge.items() if v})]
     if any(a["when"] is None for a in arcs):
         raise UchargeError(f"{arcs[0]['related_pin']}->{arcs[0]['output']}: a side state without `when` beside others")
-    out = []
-    for when in sorted({a["when"] for a in arcs}):
-        group = {}
-        for edge, states in by_edge.items():
-            same = [a for a in states if a["when"] == when]
-            if len(same) > 1:
-                raise UchargeError(f"{states[0]['related_pin']}->{states[0]['output']} {edge}: two states when {when}")
-            if same:
-                group[edge] = same[0]
-            elif len(states) == 1:
-                group[edge] = states[0]
-        out.append((when, group))
+    groups = {}
+    for edge, states in by_edge.items():
+        for a in states:
+            g = groups.setdefault(a["when"], {})
+            if edge in g:
+                raise UchargeError(f"{a['related_pin']}->{a['output']} {edge}: two states when {a['when']}")
+            g[edge] = [(1, a)]
+    own = {w: dict(g) for w, g in groups.items()}
+    out = sorted(groups.items())
+    for edge, other in (("fall", "rise"), ("rise", "fall")):
+        states = sorted(by_edge[edge], key=lambda a: a["when"])
+        if not states:
+            continue
+        if equal_weights and len(states) == 1:
+            ref = own.get(states[0]["when"], {})
+            if other not in ref:
+                raise UchargeError(f"{states[0]['related_pin']}->{states[0]['output']}: no group holds both the one "
+                                   f"{edge} state ({states[0]['when']}) and a {other} state; no balancing table")
+            fill = lambda w: [(1, states[0])] + ref[other] + [(-s, a) for s, a in own[w][other]]
+        else:
+            fill = lambda w: [(1 / len(states), a) for a in states]
+        for w, g in out:
+            if edge not in own[w]:
+                g[edge] = fill(w)
     return out
 
 
@@ -202,10 +225,11 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             L.append(f'            function : "{pd["function"]}";')
             arcs = [a for a in res["arcs"] if a["output"] == pin]
             for rel in sorted({a["related_pin"] for a in arcs}):
-                for when, group in output_power_groups([a for a in arcs if a["related_pin"] == rel]):
+                equal = rel in Expr(pd["function"]).names()
+                for when, group in output_power_groups([a for a in arcs if a["related_pin"] == rel], equal):
                     L += ["            internal_power () {"]
-                    for edge, a in sorted(group.items()):
-                        L += _table(f"{edge}_power", "power_outputs_1", slews_ns, _out_power(a, loads, vdd, es),
+                    for edge, terms in sorted(group.items()):
+                        L += _table(f"{edge}_power", "power_outputs_1", slews_ns, _signed_sum(terms, loads, vdd, es),
                                     loads_u, "                ")
                     L += [f'                related_pg_pin : "{power}";', f'                related_pin : "{rel}";']
                     if when is not None:

@@ -15,7 +15,7 @@ from pathlib import Path
 
 from ucharge import UchargeError
 from ucharge.cell import load_cell
-from ucharge.characterize import _need, arc_entry, plan_phase1, subckt_ports, write_result
+from ucharge.characterize import _need, arc_entry, keyed_hidden, plan_phase1, subckt_ports, write_result
 from ucharge.cli import main as ucharge_main, paths, setup_for
 from ucharge.kit import Kit
 from ucharge.ngspice import cores, run_jobs
@@ -106,9 +106,12 @@ def main(argv=None) -> int:
         raise UchargeError(f"{CELL}: expected one {CLOCK} arc per output edge, planned {keys}")
     runs = run_jobs([jobs[k] for k in keys], args.jobs or cores())
     arcs = [arc_entry(cell, k, _need(r["results"], jobs[k].title)) for k, r in zip(keys, runs)]
+    old = json.loads(res_file.read_text())
+    for a in arcs:
+        a["hidden_j"], a["hidden_when"] = keyed_hidden(cell, a, old["hidden_groups"])
 
     # CLK->Q arcs replaced in the result
-    result = replace_arcs(json.loads(res_file.read_text()), arcs)
+    result = replace_arcs(old, arcs)
     result["decks"] = {**result["decks"], **{k: {"hash": r["hash"][:24], "points": len(r["results"])}
                                              for k, r in zip(keys, runs)}}
     write_result(result, res_file)

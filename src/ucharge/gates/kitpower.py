@@ -285,9 +285,11 @@ def _output_groups(power: dict, pin: str, side_states: bool = False) -> dict:
     return out
 
 
-def state_tables(tables: list[tuple], states: list[dict], order: list[str], title: str, where: str) -> list[tuple]:
+def state_tables(tables: list[tuple], states: list[dict], order: list[str], title: str, where: str,
+                 other_states: list[dict] | None = None) -> list[tuple]:
     """The one (when, table) of ucharge's arc that holds each switching state, in order. A state that no table or
-    two tables hold, and a table that holds none, fail."""
+    two tables hold fails. A table that holds none is a fill table (no event adds it) where its `when` holds a
+    switching state of the arc's other edge (``other_states``), and fails otherwise."""
     out, used = [], [False] * len(tables)
     for st in states:
         held = [k for k, (when, _) in enumerate(tables) if _holds(when, st, where)]
@@ -297,7 +299,7 @@ def state_tables(tables: list[tuple], states: list[dict], order: list[str], titl
         used[held[0]] = True
         out.append(tables[held[0]])
     for k, (when, _) in enumerate(tables):
-        if not used[k]:
+        if not used[k] and not any(_holds(when, st, where) for st in other_states or []):
             raise UchargeError(f"{where}: {title}: ucharge's table when '{when}' holds no switching state of the "
                                f"arc")
     return out
@@ -402,8 +404,10 @@ def compare(ours: dict, kit: dict, cell: Cell,
                     arc_states = ", ".join(f"`{when_of(e.values, [v for v in cell.variables if v != rel])}`"
                                            for e in events)
                     # mean over switching states, each once
+                    other = arcs.get((pin, rel, "fall" if edge == "rise" else "rise"), [])
                     held = state_tables(ots, [e.values for e in events], [v for v in cell.variables if v != rel],
-                                        title, f"{ours['path']}: {ours['cell']}")
+                                        title, f"{ours['path']}: {ours['cell']}", [e.values for e in other])
+                    unused = [w for w, _ in ots if all(w != hw for hw, _ in held)]
                     keyed = [keyed_energy(ours, cell, e, k1) for e in events]
                     arc = np.mean([np.array([[lookup2(*_axes(ours, ot, title), np.asarray(ot["values"], dtype=float),
                                                       x, y) for y in k2] for x in k1]) * ours["energy_scale_j"]
@@ -414,10 +418,16 @@ def compare(ours: dict, kit: dict, cell: Cell,
                         whens = ", ".join(f"`{when}`" for when, _ in held)
                         named = (f"one per switching state, when {whens}" if whens == arc_states else
                                  f"when {whens}; switching states {arc_states}")
-                        arc_words = (f"the mean over ucharge's {len(ots)} side-state tables of the arc ({named}), "
-                                     f"each switching state once,")
+                        n_held = len(ots) - len(unused)
+                        arc_words = (f"the mean over ucharge's {n_held} side-state tables of the arc ({named}), each "
+                                     f"switching state once," if n_held > 1 else
+                                     f"ucharge's side-state table of the arc ({named})")
                     else:
                         arc_words = f"ucharge's arc (switching state {arc_states})"
+                    if unused:
+                        arc_words += (" (the fill table" + ("s " if len(unused) > 1 else " ")
+                                      + ", ".join(f"when `{w}`" for w in unused)
+                                      + ", which no switching state adds, not compared)")
                     if keyed_whens:
                         arc_words += (f" plus the keyed {rel} group" + ("s " if len(keyed_whens) > 1 else " ")
                                       + ", ".join(f"`{w}`" for w in keyed_whens)

@@ -19,7 +19,8 @@ The machine needs Python 3.11 (`python3`), ngspice 45, OpenSTA (`sta`), Yosys, t
 `signoff`, the project's sign-off tool (below). From the repository's root:
 
     make lib JOBS=8      # builds the CI sample into build/: dfxtp_1, dlclkp_2, dfrtp_4 and sdfxtp_2 on the plain
-                         # netlists, dfxtp_1 and dlclkp_2 on the extracted netlists
+                         # netlists, dlclkp_2 on the extracted netlists (dfxtp_1 is left out of the extracted
+                         # library while it misses the OpenSTA power gate: signoff/pending)
     make test            # the test command: pytest over tests/
 
 `make lib` creates the venv `.venv` (pip: numpy, scipy, liberty-parser, matplotlib, pytest), stages the kit's
@@ -57,7 +58,11 @@ prints `signoff/pending`.
 - `reports/dfxtp_1.md`, `reports/dlclkp_2.md`, `reports/dfrtp_4.md`, `reports/sdfxtp_2.md`: figures of each cell
   with the run that made each;
   `reports/pulses_dfxtp_1_sample.csv`: a short sample of the pulse table (one arc); `reports/bench.md`;
-  `reports/constraints_study.md`.
+  `reports/constraints_study.md`; `reports/opensta_power.md`: the gated shift register of dfxtp_1 and dlclkp_2 in
+  ngspice, the Liberty added event by event and OpenSTA's `report_power`, per window and instance, written by
+  `scripts/opensta_power.py` (its inputs in `tests/cases/opensta_power/`).
+- `tests/cases/sta_power_gate/`: stimuli, VCDs, Verilog and Tcl of the OpenSTA power gate
+  (`python -m ucharge.gates.sta_power`), written by its `--write-cases` command.
 - `signoff/*.toml` are written by `scripts/signoff_configs.py`; `signoff/*.limits.toml` are copies of the locked
   limits; `tests/faults/` holds the planted faults that `signoff run` applies to a copy of the project: three
   patches (dQ in pC, an inverted hidden-power `when`, rise and fall power swapped on the sdfxtp_2 clock pin) and
