@@ -103,6 +103,11 @@ stands on ``signoff/pending``.
      - Output groups name side inputs only (``cell.side_whens``). OpenSTA 3.1 still weights the two GCLK groups
        equally, so the ``!GATE`` rise table, which no event adds, balances the group to the steady mean.
      - ``tests/test_cell.py``, ``tests/test_characterize.py`` (balancing table); OpenSTA power gate, dlclkp_2.
+   * - Issue 9: OpenSTA power gate
+     - dfxtp_1 (extracted) with D toggling: OpenSTA weights the hidden CLK groups by independent duties, +10.34 %.
+     - serious
+     - None within the per-state split of the design; the cell is left out of the extracted library.
+     - OpenSTA power gate; ``signoff/pending``.
    * - Signoff's energy check on keyed groups
      - signoff compares GCLK's rise plus fall (when GATE) alone with a GCLK cycle; the keyed CLK fall group holds
        the rest of the cycle.
@@ -124,7 +129,8 @@ stands on ``signoff/pending``.
      - A hold table 3.87 times its bound on a grid line, 1.31 times at the cell centre.
      - serious
      - Unseen points on the first, middle and last grid line of each axis, beside the diagonal and corners.
-     - ``tests/test_gates.py`` (``unseen_2d``); energy gate at 44 points a table.
+     - ``tests/test_gates.py`` (``unseen_2d``); energy gate at 44 points a table (same run: worst ratio 0.155,
+       dfrtp_4).
    * - R1
      - A neighbour's result is not a close start for a constraint search (14.6 transients against 8).
      - serious
@@ -145,7 +151,7 @@ stands on ``signoff/pending``.
      - serious
      - CLK fall groups keyed on GATE; GCLK fall per GATE value holds the event less that group.
      - ``tests/test_cell.py``, ``tests/test_characterize.py`` (``keyed_hidden``); hidden and energy gates on the
-       mixed states.
+       mixed states (signoff run of 2026-12-23 on the build of commit 2e002ea: energy ratio 0.087, hidden 0.08 fJ).
    * - R5
      - The latch had no closing-edge check.
      - serious
