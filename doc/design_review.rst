@@ -163,7 +163,7 @@ stands on ``signoff/pending``.
      - Diagonal over the shorter axis, the rest on grid lines, middle nearest the geometric centre.
      - ``tests/test_gates.py``: unequal axes, a two-value axis, garbled axes.
    * - R7
-     - The quoted passing hold index was chosen by hand.
+     - The quoted passing hold index was not the output of the refine rule.
      - minor
      - Not built: the refine rule's own run is quoted (issue 10).
      - Pending: ``ucharge refine``.

@@ -1216,19 +1216,23 @@ def write_report(path: Path, command: str, lib: Path, baseline: tuple | None, ru
     L.append("")
     sp = split["active"]
     balanced = [r for r in rows["active"] if r["count"] and 2 * r["rises"] == r["count"]]
-    worst_e = max((abs(r["energy_sta"] - r["energy_event"]) for r in balanced), default=0.0)
     example = ""
     falls = [ev["state"] for ev in run["events"]
              if (ev["instance"], ev["pin"], ev["edge"]) == ("u_ff0", "CLK", "fall")]
     if falls and all(st["D"] == st["Q"] for st in falls):
         example = (" (at every falling clock edge of u_ff0, for instance, D equals Q, so its clock groups of the "
                    "states D = Q cover more falls than rises)")
+    if balanced:
+        worst_e = max(abs(r["energy_sta"] - r["energy_event"]) for r in balanced)
+        even = (f"The {len(balanced)} groups whose covered transitions are half rises and half falls give "
+                f"{uw(sp['balanced_w'])} uW. Their OpenSTA energy per transition differs from the Liberty's at the "
+                f"measured slews by {worst_e * 1e15:.2f} fJ at most, which is the effect of the slews OpenSTA "
+                f"computes.")
+    else:
+        even = "No group covers half rises and half falls, so the effect of OpenSTA's slews is not separated."
     L.append(f"Of the group energies part in the window of {WINDOW_TEXT['active']}, {uw(sp['mixed_w'])} uW come "
              f"from groups whose covered transitions are not half rises and half falls, which the mean of the "
-             f"two tables assumes{example}. The {len(balanced)} groups whose covered "
-             f"transitions are half rises and half falls give {uw(sp['balanced_w'])} uW. Their OpenSTA energy per "
-             f"transition differs from the Liberty's at the measured slews by {worst_e * 1e15:.2f} fJ at most, "
-             f"which is the effect of the slews OpenSTA computes.")
+             f"two tables assumes{example}. {even}")
     L.append("")
     L.append(f"The groups whose weights move OpenSTA's power by {GROUP_FLOOR * 1e6:g} uW or more in the window of "
              f"{WINDOW_TEXT['active']} are listed below, from the debug trace. A rate is in transitions per ns. "
