@@ -248,3 +248,30 @@ def test_report_head_ignores_the_reports_being_written(tmp_path, monkeypatch):
     assert "uncommitted" not in _git_head()
     (tmp_path / "src" / "b.py").write_text("b, changed\n")
     assert _git_head().endswith("with uncommitted changes")
+
+
+# ------------------------------------------------------------------------------------------------------------
+# cells a library leaves out
+
+
+def _config(tmp_path, netlist: str, cells: list[str]) -> None:
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    names = ", ".join(f'"sky130_fd_sc_hd__{c}"' for c in cells)
+    (tmp_path / "signoff" / f"sky130hd_{netlist}.toml").write_text(f"[library]\ncells = [{names}]\n")
+
+
+def test_library_cells_leave_out_what_the_description_leaves_out(tmp_path, monkeypatch):
+    from ucharge.cli import library_cells
+
+    monkeypatch.chdir(tmp_path)
+    _config(tmp_path, "extracted", ["dfxtp_1", "dlclkp_2"])
+    _config(tmp_path, "plain", ["dfxtp_1", "dlclkp_2"])
+    # dfxtp_1's description leaves it out of the extracted library only
+    assert library_cells("extracted") == ["sky130_fd_sc_hd__dlclkp_2"]
+    assert library_cells("plain") == ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
+    _config(tmp_path, "extracted", ["dfxtp_1"])
+    with pytest.raises(UchargeError, match="every cell of the extracted configuration is left out"):
+        library_cells("extracted")
+    (tmp_path / "signoff" / "sky130hd_plain.toml").unlink()
+    with pytest.raises(UchargeError, match="not found"):
+        library_cells("plain")

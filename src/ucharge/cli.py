@@ -38,6 +38,15 @@ def config_cells(netlist: str) -> list[str]:
     return cells
 
 
+def library_cells(netlist: str) -> list[str]:
+    """The cells of the configuration that the library holds: those whose description does not leave them out of
+    this netlist kind's library. Signoff's `present` check then names each cell left out."""
+    cells = [c for c in config_cells(netlist) if netlist not in load_cell(c).raw.get("left_out", {})]
+    if not cells:
+        raise UchargeError(f"every cell of the {netlist} configuration is left out of its library")
+    return cells
+
+
 def paths(netlist: str, corner: str) -> dict:
     name = lib_name(netlist, corner)
     return {
@@ -79,7 +88,7 @@ def write_outputs(netlist: str, corner: str, cells: list[str], command: str) -> 
 
 def cmd_lib(args) -> int:
     kit = Kit()
-    cells = args.cells or config_cells(args.netlist)
+    cells = args.cells or library_cells(args.netlist)
     p = paths(args.netlist, args.corner)
     t0 = time.time()
     for c in cells:
@@ -92,7 +101,7 @@ def cmd_lib(args) -> int:
 
 
 def cmd_write(args) -> int:
-    cells = args.cells or config_cells(args.netlist)
+    cells = args.cells or library_cells(args.netlist)
     write_outputs(args.netlist, args.corner, cells, f"ucharge lib --netlist {args.netlist}")
     return 0
 
