@@ -34,7 +34,7 @@ stands on ``signoff/pending``.
      - serious
      - The fault's build runs only the two CLK->Q decks of the edited netlist and keeps the other tables.
      - ``tests/test_fault_clock_inverter.py``; the fault takes 167 s at one worker and is caught by
-       ``spec:energy_dfrtp_4`` at 1.094 against 1.
+       ``spec:energy_dfrtp_4`` at 1.436 against 1 (CI of commit a040495, 2 cores).
    * - B4
      - Kept raw files pass signoff's 3 GB copy threshold.
      - serious

@@ -4,15 +4,15 @@ Measured by `ucharge bench` from one build: the results files in build/results a
 
 | figure | plain (ucharge_sky130hd_plain_tt_025C_1v80) | extracted (ucharge_sky130hd_extracted_tt_025C_1v80) | total | target |
 |---|---|---|---|---|
-| transients per delay/power table entry | 1.312 (1773/1351), missed | 1.236 (450/364), missed | 1.296 (2223/1715), missed | <= 1.2 |
+| transients per delay/power table entry | 1.312 (1773/1351), missed | 1.214 (238/196), missed | 1.300 (2011/1547), missed | <= 1.2 |
 | transients per constraint entry | n/a: no constraint tables | n/a: no constraint tables | n/a: no constraint tables | <= 16 |
 | model loading, share of ngspice CPU in the constraint searches | n/a: no constraint tables | n/a: no constraint tables | n/a: no constraint tables | <= 10 % |
-| model loading, share of ngspice CPU over all decks | 9.16 % (40 decks x 4.46 s / 1945.8 s), met | 13.89 % (13 decks x 4.91 s / 459.8 s), missed | 10.06 % (53 decks, 242.1 s / 2405.5 s), missed | <= 10 % |
-| build size (du build/) |  |  | 23.3 MB | none, recorded |
-| runs size (du build/runs) |  |  | 6.7 MB | none, recorded |
+| model loading, share of ngspice CPU over all decks | 9.67 % (40 decks x 5.12 s / 2116.8 s), met | 10.78 % (7 decks x 4.67 s / 303.6 s), missed | 9.81 % (47 decks, 237.4 s / 2420.4 s), met | <= 10 % |
+| build size (du build/) |  |  | 24.0 MB | none, recorded |
+| runs size (du build/runs) |  |  | 6.0 MB | none, recorded |
 
-- plain: cells dfrtp_4, dfxtp_1, dlclkp_2, sdfxtp_2; model load 4.456 s CPU (median of 3, netlist sky130_fd_sc_hd__sdfxtp_2.spice)
-- extracted: cells dfxtp_1, dlclkp_2; model load 4.911 s CPU (median of 3, netlist sky130_fd_sc_hd__dfxtp_1.spice)
+- plain: cells dfrtp_4, dfxtp_1, dlclkp_2, sdfxtp_2; model load 5.117 s CPU (median of 3, netlist sky130_fd_sc_hd__sdfxtp_2.spice)
+- extracted: cells dlclkp_2; model load 4.674 s CPU (median of 3, netlist sky130_fd_sc_hd__dlclkp_2.spice)
 
 Notes:
 - Transients per delay/power table entry: the numerator is every transient of every deck a results file lists under
