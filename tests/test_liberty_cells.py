@@ -230,7 +230,7 @@ def test_report_keeps_the_cells_own_and_the_library_figures():
 
 
 def test_report_head_ignores_the_reports_being_written(tmp_path, monkeypatch):
-    from ucharge.report import _git_head
+    from ucharge.report import git_head
 
     def git(*args):
         subprocess.run(["git", "-c", "user.email=t@t", "-c", "user.name=t", *args], cwd=tmp_path, check=True,
@@ -245,9 +245,9 @@ def test_report_head_ignores_the_reports_being_written(tmp_path, monkeypatch):
     git("commit", "-qm", "first")
     monkeypatch.chdir(tmp_path)
     (tmp_path / "reports" / "a.md").write_text("a, written again\n")
-    assert "uncommitted" not in _git_head()
+    assert "uncommitted" not in git_head()
     (tmp_path / "src" / "b.py").write_text("b, changed\n")
-    assert _git_head().endswith("with uncommitted changes")
+    assert git_head().endswith("with uncommitted changes")
 
 
 # ------------------------------------------------------------------------------------------------------------
