@@ -1,4 +1,7 @@
-# Thin wrapper: every target is one command of the project's own tools.
+# ------------------------------------------------------------------------------------------------------------
+# Makefile  Build, test, sign-off and release targets
+# ------------------------------------------------------------------------------------------------------------
+
 PY ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
@@ -34,8 +37,12 @@ report: venv
 bench: venv
 	$(VENV)/bin/ucharge bench
 
-release:
-	@echo "make release: the whole six-cell library is not built yet; see signoff/pending (ucharge:release)"; exit 1
+release: venv
+	rm -rf build/release
+	$(VENV)/bin/ucharge lib --netlist plain --release $(if $(JOBS),-j $(JOBS))
+	$(VENV)/bin/ucharge lib --netlist extracted --release $(if $(JOBS),-j $(JOBS))
+	signoff run signoff/sky130hd_release.toml
+	signoff run signoff/sky130hd_release_extracted.toml
 
 clean:
 	rm -rf build

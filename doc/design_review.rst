@@ -20,15 +20,17 @@ stands on ``signoff/pending``.
    * - B1
      - CI rebuilds the whole library from an empty cache: about 196 min on 2 cores against 60.
      - serious
-     - CI builds a fixed sample (dfxtp_1, dlclkp_2, dfrtp_4, sdfxtp_2) with a budget per stage. ``make release`` is
-       not built.
-     - ``.ci/run`` stage times on 2 cores; ``make bench``. Pending: ``ucharge:release``.
+     - CI builds a fixed sample (dfxtp_1, dlclkp_2, dfrtp_4, sdfxtp_2; constraint tables of dfxtp_1 and dlclkp_2)
+       with a budget per stage. ``make release`` builds every table from an empty cache into ``build/release/`` and
+       signs it off; it has not been run to its end.
+     - ``.ci/run`` stage times on 2 cores; ``make bench``. Pending: ``ucharge:release``,
+       ``ucharge:constraints:release``.
    * - B2
      - One deck per search round per arc: model loading about 27 % of the searches.
      - serious
-     - Every open search of a cell packed into one deck per worker per round; bracketed secant search
-       (``search.py``).
-     - ``tests/test_search.py``; ``make bench`` transients per entry and loading share.
+     - Every open search of a cell packed into one deck per worker per round (at least 60 transients a deck);
+       bracketed secant search on a 0.5 ps grid (``search.py``).
+     - ``tests/test_search.py``; ``ucharge bench`` loading share of the constraint searches (``reports/bench.md``).
    * - B3
      - The doubled clock-inverter fault rebuilt all of dfrtp_4 (about 42 CPU-min).
      - serious
@@ -43,9 +45,9 @@ stands on ``signoff/pending``.
    * - B5
      - Refinement inside the build doubles the unseen-point runs; gates time out.
      - serious
-     - Index values committed in ``cells/*.toml``; the build never refines; one bench per table group with minutes
-       from its transient count.
-     - Bench minutes in ``scripts/signoff_configs.py``. Pending: ``ucharge refine``.
+     - ``ucharge refine`` runs outside CI and commits each constraint kind's index in ``cells/*.toml``; the build
+       never refines; one bench per table group with minutes from its transient count.
+     - ``tests/test_warm_start.py`` (refine on made-up curves); ``reports/refine_*.md``.
    * - B6
      - One hidden group per state: 120 on sdfxtp_2.
      - serious
@@ -134,18 +136,21 @@ stands on ``signoff/pending``.
    * - R1
      - A neighbour's result is not a close start for a constraint search (14.6 transients against 8).
      - serious
-     - Not built: warm starts from the committed sample (issue 10).
-     - Pending: ``ucharge refine`` and the constraint tables.
+     - Starts from the committed sample, else the parallelogram rule, else the full bracket; bracket doubled while
+       it does not hold a pass and a fail.
+     - ``tests/test_warm_start.py``; ``ucharge bench`` transients per constraint entry (``reports/bench.md``).
    * - R2
      - Entries chained on their neighbours serialise the searches (loading 41 to 62 %).
      - serious
-     - Not built: independent warm starts (issue 10).
-     - Pending: the constraint tables.
+     - Every entry independent, so a round packs all open searches; parallelogram starts only from entries of an
+       earlier round.
+     - ``ucharge bench`` loading share of the constraint searches (``reports/bench.md``).
    * - R3
      - Constraint gates in CI overran the budget (about 48 min on 2 cores).
      - serious
-     - Not built: tolerance brackets per gate point (issue 10).
-     - Pending: the constraint tables.
+     - Each gate point decided by its tolerance ends (2 probes, 3 halvings for the printed ratio); 5 ps maximum step;
+       CI builds dfxtp_1 and dlclkp_2, ``make release`` the rest.
+     - ``tests/test_warm_start.py`` (``decide_entries``); CI stage times on 2 cores in the closing note of issue 10.
    * - R4
      - dlclkp_2 clock fall with GATE changed while CLK was high: about 20 fJ counted twice or not at all.
      - serious
@@ -161,12 +166,13 @@ stands on ``signoff/pending``.
      - Unseen points undefined on axes of unequal or even length.
      - minor
      - Diagonal over the shorter axis, the rest on grid lines, middle nearest the geometric centre.
-     - ``tests/test_gates.py``: unequal axes, a two-value axis, garbled axes.
+     - ``tests/test_gates.py``: unequal axes, a two-value axis, garbled axes; the refined constraint tables (8 by 7,
+       9 by 7, 10 by 7 values) run through the same rule.
    * - R7
      - The quoted passing hold index was not the output of the refine rule.
      - minor
-     - Not built: the refine rule's own run is quoted (issue 10).
-     - Pending: ``ucharge refine``.
+     - The index is the output of ``ucharge refine``, whose run is quoted in the description and its report.
+     - ``reports/refine_dfxtp_1.md``, ``reports/refine_dlclkp_2.md``, ``reports/refine_dlclkp_2_min_pulse_width.md``.
    * - R8
      - The ``when`` rule named the stored output on flip-flops only.
      - minor
@@ -175,5 +181,39 @@ stands on ``signoff/pending``.
    * - R9
      - The min_pulse_width corner was found in the build.
      - minor
-     - Not built: the corner as the one derived value (issue 10).
-     - Pending: the constraint tables.
+     - The corner is the one index value the build derives, per cell and netlist; the gates read it from the
+       written Liberty.
+     - ``tests/test_warm_start.py`` (corner found and inserted); constraint gate, min_pulse_width benches.
+   * - Issue 10: hold curvature
+     - dfxtp_1 hold_rising is strongly curved between 70.7 and 500 ps; a 5-value index missed by 3.87 on a grid line.
+     - serious
+     - Each kind's index chosen by ``ucharge refine`` from the kit's three values.
+     - ``reports/refine_dfxtp_1.md``: 8 values a related axis, every unseen point within its bound.
+   * - Issue 10: setup bowl
+     - dfxtp_1 setup_rising D fall has a bowl of about 3 ps near 10 ps values, where the 2 ps floor applies.
+     - minor
+     - Refined as the other tables.
+     - ``reports/refine_dfxtp_1.md``.
+   * - Issue 10: pulse-width corner
+     - The least width meets the full-swing floor at a corner; three log-even insertions still missed by 1.07.
+     - serious
+     - The corner found per table and netlist and inserted in the index.
+     - ``tests/test_warm_start.py``; min_pulse_width on the kit's three values and the corner within its bound.
+   * - Issue 10: sample equality
+     - A search from another start ended anywhere within 0.5 ps, so a rebuilt table differed from the committed one
+       by up to 1.7 % on small values (signoff's ``rebuilt`` allows 1 %).
+     - serious
+     - Probes on a fixed 0.5 ps grid; the value is the least passing grid point whatever the start.
+     - ``tests/test_search.py``; signoff ``rebuilt`` in CI.
+   * - Issue 10: unequal kind indices
+     - Tables of kinds on indices of unequal length raised "grid point with no search".
+     - serious
+     - Each table sized from its own searches.
+     - ``tests/test_warm_start.py`` (``test_tables_on_indices_of_unequal_length``).
+   * - Issue 10: clock gate pulse storing 0
+     - signoff's pulse check of dlclkp_2 from CLK=1, GATE=0 (latched 1) failed at 141.9 ps against a table of
+       135.2 ps, which searched only the low pulse that stores 1.
+     - serious
+     - The low pulse is searched for both stored values; storing 0 passes when GCLK holds low through the rise of
+       CLK.
+     - ``tests/test_constraints.py`` (dlclkp_2 pulse searches and their points); signoff ``arcs`` pulse item.

@@ -55,59 +55,22 @@ are accepted:
 ~~~~~~~~~~~~~~~~
 
 The slew and load index values are those of the kit for the corner. In events where an output holds (hidden power
-and pin capacitance), the output is loaded with the smallest load index (``hold_load_pf``). Other index values can
-only be committed in the description, because the refinement command (``ucharge refine``) is not built.
+and pin capacitance), the output is loaded with the smallest load index (``hold_load_pf``).
 
-The kit's three constraint index values (0.01, 0.5 and 1.5 ns) missed the constraint gate at unseen points on the
-plain netlist. The worst ratio was 11.9 for the min_pulse_width of dfxtp_1, 2.7 for its setup and hold, and 11.1 for
-dlclkp_2, as measured by signoff sim of the constraints benches on 2026-12-22. The geometric midpoint of each
-interval is therefore inserted once, which gives the index 0.01, 0.0707107, 0.5, 0.866025 and 1.5 ns.
+Each constraint table kind has its own index, given in ns in the part of the description that ``ucharge refine``
+writes (``[constraints.KIND]``, with ``related_ns`` and, for two-dimensional tables, ``constrained_ns``). The build
+reads these values and never refines them. The one index value that the build derives itself is the corner of each
+min_pulse_width table (section 2.6), because it differs between the plain and extracted netlists.
 
 2.3 Constraint tables
 ~~~~~~~~~~~~~~~~~~~~~
 
 Constraint tables (setup, hold and minimum pulse width, with recovery and removal on dfrtp_4) are indexed by the
-related and constrained pin transitions. They are left out of a library where the cell description sets
-``constraints_in_library`` to false. The constraint study (``scripts/constraints_study.sh``) builds them for each cell with
-``ucharge lib --with-constraints`` and writes ``reports/constraints_study.md``. Tables that miss the constraint gate
-at unseen points stay out of the libraries and are listed on ``signoff/pending`` with their figures until they pass.
-
-On the index of section 2.2, the tables of dfxtp_1 and dlclkp_2 missed the gate with the worst ratios given in the
-following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Plain netlist
-     - Extracted netlist
-   * - dfxtp_1
-     - 1.43
-     - 5.94
-   * - dlclkp_2
-     - 1.27
-     - 5.27
-
-The tables of dfrtp_4 (setup, hold, recovery, removal and minimum pulse width) and of sdfxtp_2 (setup and hold of D,
-SCD and SCE, minimum pulse width of CLK) are built by the constraint study only. Their worst ratios on the plain
-netlist are given in the following table (``ucharge lib --with-constraints`` and the constraint gate through
-``signoff sim``, 2026-12-22, on the code of commit ab72a6b).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Worst table
-     - Ratio
-     - Transients per entry
-   * - dfrtp_4
-     - recovery_rising of RESET_B (188 ps, 188 ps)
-     - 5.10
-     - 14.7
-   * - sdfxtp_2
-     - hold_rising of SCE rise (188 ps, 188 ps)
-     - 1.82
-     - 19.7
+related and constrained pin transitions. ``[constraints] sample`` lists the kinds that the CI sample builds, and
+``ucharge lib --release`` builds every kind of every cell into ``build/release/``, with run folders of its own.
+Both start each search from the committed sample of the same library (``liberty/`` and ``liberty/release/``), as
+described in section 2.5. A table that misses the constraint gate is left out of its library and listed on
+``signoff/pending`` with its measured ratio until it passes.
 
 2.4 Constraint definition
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -143,6 +106,11 @@ table.
      - from the first 50 % crossing of the pulse to its second
      - the output switches
 
+The clock gate's minimum pulse width is that of the low pulse of CLK, which opens the latch. It is searched for
+both stored values. Where the pulse must store 1, GCLK follows the rise of CLK with its delay checked as above.
+Where it must store 0, GCLK falls with CLK whatever the width, so the probe passes when GCLK then stays within 10 %
+of VDD of ground from the start of the rise of CLK to the end of the run. The table keeps the greater of the two.
+
 A pulse narrower than the 0 to 100 % time of its ramps never reaches the rails. The search therefore starts at that
 time, and where the cell passes there the pulse width is that time (the least full-swing pulse).
 
@@ -150,6 +118,112 @@ The other inputs of a setup or hold probe take side values under which the const
 value and no clear is active. A pin that the stored value can both follow and invert (a scan enable with D and SCD
 unequal) is searched under both, and the table keeps the greater value. The same rule keeps the worse of the two
 captured values of a clock pulse and of the two clock levels of a clear pulse.
+
+2.5 Constraint search
+~~~~~~~~~~~~~~~~~~~~~
+
+One probe is one transient at a given separation. Every open search of a cell is packed into one deck per worker
+a round (at least 60 transients a deck), so that one model load serves many probes. Each entry is searched by
+itself, and its first bracket is chosen in the following order:
+
+* the committed sample's value of the same cell, table and point, where the sample holds that point,
+* the parallelogram rule r(i, j') + r(i', j) - r(i', j') on entries found in an earlier round, on the smallest
+  parallelogram whose three other corners are known (i' < i, j' < j),
+* the full bracket of 2 ns (setup and recovery from -0.7 to 1.3 ns, hold and removal from -1.3 to 0.7 ns; a pulse
+  width from the least full-swing pulse to 2 ns above it).
+
+A start value v gives the bracket v +- max(5 % of v, 2 ps). When both ends pass or both fail, the known end is kept
+and the other moves out by twice the width, at most 8 times; a search that still has no pass and no fail fails with
+its entry named, and the table is not written. The search then narrows the bracket to 0.5 ps. Each round probes one
+point: the secant root of the degradation g(s) = delay(s) / delay_ample - 1.10 between the two ends, with the
+Anderson-Bjoerck scaling where the same end is replaced twice, kept within the radius of the midpoint that the ITP
+method of Oliveira and Takahashi allows, or the midpoint where no secant step is possible. The value is the passing
+end of the final bracket, which is the definition and the stop of plain bisection. A search still wider than
+0.5 ps after 12 rounds fails.
+
+All probes of a search lie on a grid of 0.5 ps (from 0 for setup, hold, recovery and removal, from the least
+full-swing pulse for a pulse width), so that the value is the least passing grid point whatever the start. Two
+builds from different starts therefore write the same table, which the ``rebuilt`` check of signoff needs.
+
+The preamble that sets the state before the probed edges leaves 0.8 ns after each step, and the transient ends
+1.5 ns after the last ramp, so a probe takes 4.5 to 10 ns (the ample-margin probe of 5 ns separation included).
+The maximum time step is 5 ps. On the 112 entries of the dfxtp_1 tables (plain netlist, 5-value index) it moved 74
+entries by nothing, 36 by one grid step of 0.5 ps and 2 by 1 ps against a 2 ps step, at half the CPU time. The
+ample-margin probe of a setup, hold, recovery or removal entry is shared by all constrained slews of one related
+slew, because the constrained edge lies 5 ns from the clock edge and its slew does not change the delay.
+
+2.6 Minimum pulse width and its corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The minimum pulse width is the larger of the cell's least width and the full-swing floor, which is the pulse whose
+input ramps reach the rail (the 0 to 100 % time of the driver waveform at that slew, slew / 0.6 for the straight
+ramps of the kit header). The kit's own tables equal that floor at 0.5 and 1.5 ns. The curve has a corner at the
+slew from which the floor takes over, and no spread of index values interpolates across it. The build therefore
+searches the corner of each table in the same rounds as the other entries, by the bracketed secant search on the
+natural log of the slew (0.5 % stop, 14 rounds at most) over the index range, where a probe passes when the
+full-swing pulse passes for every variant of the entry. The corner is inserted into the table's index with the
+floor as its value, unless it lies within 1 % of an index value. The gates read the index from the written Liberty
+and so use the same corner. Above the corner an entry is settled by one passing full-swing probe.
+
+2.7 Refinement of the constraint index
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``ucharge refine CELL --netlist plain extracted`` chooses the index of each constraint table kind and is run
+outside CI. It starts from the kit's index of the cell (0.01, 0.5 and 1.5 ns on both axes), builds the tables on
+each netlist, runs the constraint gate (section 8.4) at their unseen points and inserts the geometric midpoint of
+each interval that a missed point lies in. A point on an index value of one axis inserts a value on the other axis
+only. Entries already found are kept, and new entries start from the previous round's table. The rounds stop when
+no point misses, after at most four rounds and at most 10 values an axis. The command writes the index into the
+cell description, with the run that chose it, and a report of every round into ``reports/refine_CELL.md``.
+
+The runs of this rule are listed in the following table (``ucharge refine`` on 2026-12-23, on the code of commit
+0512d9c with the uncommitted changes of issue 10, whose search and gate are those committed with these indices).
+The minimum pulse width of dfxtp_1 passed on the kit's three values with the corner inserted. That of dlclkp_2 was
+refined alone (``--kinds min_pulse_width``) after its low pulse that stores 0 was added (section 2.4), which moved
+the corner to 253 ps (plain) and 340 ps (extracted) of slew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Netlists
+     - Rounds
+     - Points in the last round
+     - Misses, round 1 to last
+     - Worst ratio in the last round
+   * - dfxtp_1
+     - plain
+     - 4
+     - 208
+     - 41, 27, 5, 0
+     - 1.000 (hold_rising and setup_rising)
+   * - dlclkp_2
+     - plain and extracted
+     - 4
+     - 203 on each
+     - 28 and 25, 22 and 21, 4 and 2, 0 and 0
+     - 1.000 (hold_rising)
+   * - dlclkp_2, min_pulse_width
+     - plain and extracted
+     - 4
+     - 7 on each
+     - 1 and 1, 1 and 1, 0 and 1, 0 and 0
+     - 0.727 plain, 0.203 extracted
+   * - dfrtp_4
+     - plain
+     - 4
+     - 297
+     - 50, 36, 8, 1
+     - 1.000 (setup_rising); not met, the index after round 4 is written but untested
+   * - sdfxtp_2
+     - plain
+     - 4
+     - 552
+     - 81, 48, 2, 1
+     - 1.749 (hold_rising); not met, the index after round 4 is written but untested
+
+dfxtp_1 was refined on the plain netlist alone, because it is left out of the extracted library. The tables of
+dfrtp_4 and sdfxtp_2 are built only by ``make release``, which has not been run to its end.
 
 3. Events and states
 --------------------
@@ -513,6 +587,21 @@ event by event. On dfxtp_1 with D toggling, half of the clock rises are weighted
 ``d_toggle`` window of dfxtp_1 on the extracted netlist is 10.34 % over ngspice for this reason, while the tables
 added event by event are 1.22 % under it, and the cell is left out of the extracted library (``signoff/pending``).
 
+8.4 Constraint gate
+~~~~~~~~~~~~~~~~~~~
+
+The constraint gate (``python -m ucharge.gates.constraints``) reads each constraint table of a cell from the written
+Liberty, with its own index, and takes its unseen points by the rule of section 8 (two-dimensional tables) or the
+geometric midpoint of each interval (min_pulse_width). At each point the table value v is checked by a tolerance
+bracket. Its ends are the values below and above v whose error against v is exactly max(5 %, 2 ps) of the end
+itself, so that a threshold found between them is within the bound. A point passes when every variant of the
+entry passes at the upper end and one at least fails at the lower end, which proves the bound in two probes. Three
+more halvings of the bracket give the printed estimate and ratio. A pulse narrower than the full swing fails by the
+definition and is not simulated. A point whose ends do not split in this way is a miss. It is searched from the
+table value (section 2.5), and its measured value and ratio are printed. The figures are the worst ratio, bounded by
+1, and the count of misses, bounded by 0. The gate runs as one signoff bench per group of table kinds (setup and
+hold, recovery and removal, minimum pulse width).
+
 9. Reports
 ----------
 
@@ -525,9 +614,11 @@ each report give the command that made it.
 10. Sign-off configurations
 ---------------------------
 
-The signoff configurations (``signoff/sky130hd_plain.toml``, ``signoff/sky130hd_extracted.toml`` and the
-configurations of the constraint study) are generated by ``scripts/signoff_configs.py``, which must be run from the
-root of the project. The cell lists and the benches of each cell are written from the lists in that script, with one
+The signoff configurations (``signoff/sky130hd_plain.toml`` and ``signoff/sky130hd_extracted.toml`` of the CI
+sample, ``signoff/sky130hd_release.toml`` and ``signoff/sky130hd_release_extracted.toml`` of ``make release``) are
+generated by ``scripts/signoff_configs.py``, which must be run from the root of the project. The release
+configurations read ``build/release/`` and hold the constraint gates of every table kind; the extracted one
+includes the locked extracted limits. The cell lists and the benches of each cell are written from the lists in that script, with one
 bench per table group, and the locked limits are included.
 
 A cell whose model misses a gate is left out of a library by its description (``[left_out]``, keyed by netlist

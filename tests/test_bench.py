@@ -1,5 +1,7 @@
-"""`ucharge bench` (architecture section 13; design review B1, B2, B4): the ratios from made-up results files and run
-folders in tmp_path, the failures on a missing run folder or cpu_s, and one real model-load deck timing."""
+# ------------------------------------------------------------------------------------------------------------
+# test_bench.py  Bench figures from made-up builds
+# ------------------------------------------------------------------------------------------------------------
+
 
 from __future__ import annotations
 
@@ -125,7 +127,7 @@ def test_run_bench_writes_table(tmp_path):
             if ln.startswith("| ") and not ln.startswith("| figure")}
     assert rows["transients per delay/power table entry"][0] == "1.686 (59/35), missed"
     assert rows["transients per delay/power table entry"][3] == "<= 1.2"
-    assert rows["transients per constraint entry"][0] == "13.000 (65/5), met"
+    assert rows["transients per constraint entry"][0] == "13.000 (65/5), missed"
     assert rows["transients per constraint entry"][1] == "n/a: no constraint tables"
     assert rows["model loading, share of ngspice CPU in the constraint searches"][0].startswith("10.00 %")
     assert rows["model loading, share of ngspice CPU in the constraint searches"][0].endswith(", met")
@@ -135,7 +137,7 @@ def test_run_bench_writes_table(tmp_path):
 
 
 @pytest.mark.parametrize("value,limit,expect", [(1.2, 1.2, "met"), (1.2 + 1e-9, 1.2, "missed"),
-                                                (16.0, 16.0, "met"), (16.001, 16.0, "missed")])
+                                                (8.0, 8.0, "met"), (8.001, 8.0, "missed")])
 def test_verdict_at_and_just_past_limit(value, limit, expect):
     assert B.verdict(value, limit) == expect
 
@@ -160,7 +162,7 @@ def test_table_ratio_at_and_just_past_limit(tmp_path):
 def test_constraint_ratio_at_and_just_past_limit(tmp_path):
     runs = tmp_path / "build" / "runs"
     run_folder(runs, "d1", 7, 1.0)
-    for n, expect in ((160, "met"), (161, "missed")):
+    for n, expect in ((80, "met"), (81, "missed")):
         run_folder(runs, "k1", n, 1.0)
         cell_result(tmp_path, "plain", "c", {"arc": ("d1", 7)}, [(1, 7)], [],
                     {"decks": ["k1"], "transients": n, "entries": 10})

@@ -1,12 +1,7 @@
-"""Tests of the constraint characterisation without ngspice: the searches of a cell (ucharge.constraints
-constraint_specs), the stimulus of one probe (probe_plan, probe_point), its measurement on synthetic raw objects
-(ucharge.measure.measure_constraint), the verdict fed to the search (probe_of), the assembled tables
-(constraint_tables), and the constraint gate's ratio, table lookup and Liberty reader (ucharge.gates.constraints).
+# ------------------------------------------------------------------------------------------------------------
+# test_constraints.py  Constraint searches, probes, tables and gate without ngspice
+# ------------------------------------------------------------------------------------------------------------
 
-Cells: dfxtp_1 (rising-edge flip-flop), dlclkp_2 (clock gate, a latch transparent while CLK is low), dfrtp_4
-(flip-flop with the active-low clear RESET_B: recovery, removal and its pulse width) and sdfxtp_2 (scan flip-flop:
-side values of D, SCD and SCE). Ramps come from the normalized_driver_waveform of the kit header of tt_025C_1v80
-(straight 0-50-100 % ramps)."""
 
 from __future__ import annotations
 
@@ -21,10 +16,10 @@ from ucharge import UchargeError
 from ucharge.cell import Expr, load_cell
 from ucharge.characterize import Setup, _HeaderTime
 from ucharge.constraints import (
-    BRACKETS, DEGRADE, MAX_ROUNDS, TOL, Plan, Spec, clear_release, constraint_specs, constraint_tables, probe_of,
+    AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, clear_release, constraint_axes, constraint_specs, constraint_tables, probe_of,
     probe_plan, probe_point, pulse_output, side_values,
 )
-from ucharge.deck import GAP, _pwl_text, ramp_points, stimulus
+from ucharge.deck import _pwl_text, ramp_points, stimulus
 from ucharge.gates.constraints import ABS_S, REL, ratio, read_constraints, table_value
 from ucharge.measure import HOLD_FRAC, MeasureError, measure_constraint
 from ucharge.kit import Kit
@@ -105,17 +100,17 @@ def test_specs_dfxtp_1(ff, n_rel, n_con):
 @pytest.mark.parametrize("n_rel,n_con", [(3, 2), (2, 3), (5, 5)])
 def test_specs_dlclkp_2(icg, n_rel, n_con):
     specs = constraint_specs(icg, n_rel, n_con)
-    assert len(specs) == 4 * n_rel * n_con + n_rel
+    assert len(specs) == 4 * n_rel * n_con + 2 * n_rel
     for kind in ("setup_rising", "hold_rising"):
         for edge in ("rise", "fall"):
             sel = by(specs, kind, "GATE", edge)
             assert {(s.i, s.j) for s in sel} == {(i, j) for i in range(n_rel) for j in range(n_con)}
             assert len(sel) == n_rel * n_con
             assert all(s.related == "CLK" for s in sel)
-    # only the low pulse of CLK (the one that opens the latch), with GATE high so that GCLK switches
+    # only the low pulse of CLK (the one that opens the latch): storing 1 (GCLK follows CLK up) and 0
     assert by(specs, "min_pulse_width", edge="rise") == []
     sel = by(specs, "min_pulse_width", "CLK", "fall")
-    assert sorted((s.i, s.j, s.variant) for s in sel) == [(i, 0, 1) for i in range(n_rel)]
+    assert sorted((s.i, s.j, s.variant) for s in sel) == [(i, 0, v) for i in range(n_rel) for v in (0, 1)]
     assert len({s.key for s in specs}) == len(specs)
 
 
@@ -247,13 +242,13 @@ def test_point_pwl_and_scheduled_crossings(ff, icg, dfr, sdf, setup, which):
             assert all(b > a for a, b in zip(times, times[1:])), (s.key, sep, p)
             _pwl_text(pt.pwl[p])
         shift = pt.tags["t_ref"] - plan.edges[plan.ref_edge][3]
-        # the first ramp starts GAP after the preamble
-        _, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0)
+        # the first ramp starts PREAMBLE_GAP after the preamble
+        _, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0, gap=PREAMBLE_GAP)
         starts = []
         for pin, edge, slew, t50 in plan.edges:
             r = ramp_points(hdr, slew, vdd, edge == "rise")
             starts.append(t50 + shift - r[-1][0] / 2)  # straight ramps: 50 % at half the 0-100 % time
-        assert abs(min(starts) - (t_end + GAP)) <= 1e-15
+        assert abs(min(starts) - (t_end + PREAMBLE_GAP)) <= 1e-15
         # each plan edge is a 50 % crossing of its pin at its scheduled time, and the last ones of that pin
         for pin in {e[0] for e in plan.edges}:
             mine = [(e[3] + shift, e[1]) for e in plan.edges if e[0] == pin]
@@ -261,11 +256,17 @@ def test_point_pwl_and_scheduled_crossings(ff, icg, dfr, sdf, setup, which):
             assert [g[1] for g in got] == [m[1] for m in mine]
             for (tg, _), (tm, _) in zip(got, mine):
                 assert abs(tg - tm) <= 1e-15, (s.key, sep, pin, tg, tm)
-        assert pt.t_ev == pytest.approx(min(e[3] for e in plan.edges) + shift, abs=1e-15)
+        if plan.hold_from is None:
+            assert pt.t_ev == pytest.approx(min(e[3] for e in plan.edges) + shift, abs=1e-15)
+        else:  # the latch's pulse that stores 0: held outputs checked from the start of the clock's rise
+            pin, edge, slew, t50 = sorted(plan.edges, key=lambda e: e[3])[plan.hold_from]
+            r = ramp_points(hdr, slew, vdd, edge == "rise")
+            assert pt.t_ev == pytest.approx(t50 + shift - r[-1][0] / 2, abs=1e-15)
+            assert all(pt.state[o] == v for o, v in plan.held.items()) and plan.held == {"GCLK": 0}
         assert pt.pin == (s.pin if s.kind == "min_pulse_width" else "CLK")
         assert pt.edge == plan.edges[plan.ref_edge][1]
         assert pt.tags["expect"] == plan.expect
-        assert pt.tstop > max(starts) + 3 * NS
+        assert pt.tstop > max(starts) + AFTER
         n += 1
     assert n > 0
 
@@ -767,8 +768,8 @@ def entries(t):
 
 
 def test_specs_dfrtp_4_on_its_index(dfr):
-    n = len(dfr.index["constraint_ns"])
-    assert dfr.index["constraint_ns"] == FIVE and n == 5
+    assert sorted(constraint_axes(dfr)) == sorted({s.kind for s in constraint_specs(dfr, 1, 1)})
+    n = 5  # a made-up five-value index on both axes
     specs, tabs = table_keys(dfr, n)
     # D under RESET_B high; RESET_B released (rise) against CLK rise; CLK high and low pulses; RESET_B low pulse
     assert [(t["kind"], t["pin"], t["related"], t["edge"], entries(t)) for t in tabs] == [
@@ -789,8 +790,8 @@ def test_specs_dfrtp_4_on_its_index(dfr):
 
 
 def test_specs_sdfxtp_2_on_its_index(sdf):
-    n = len(sdf.index["constraint_ns"])
-    assert sdf.index["constraint_ns"] == FIVE and n == 5
+    assert sorted(constraint_axes(sdf)) == sorted({s.kind for s in constraint_specs(sdf, 1, 1)})
+    n = 5  # a made-up five-value index on both axes
     specs, tabs = table_keys(sdf, n)
     want = [("min_pulse_width", "CLK", "CLK", e, 5) for e in ("fall", "rise")]
     want += [(k, p, "CLK", e, 25) for k in ("hold_rising", "setup_rising") for p in ("D", "SCD", "SCE")

@@ -1,8 +1,7 @@
-"""Constraint search: bracket check, secant steps with bisection's definition and stop, rounds, batching in run().
+# ------------------------------------------------------------------------------------------------------------
+# test_search.py  Bracketed secant search against plain bisection
+# ------------------------------------------------------------------------------------------------------------
 
-Every curve here is made up: g(s) = delay(s)/delay_ample - 1.10 as a function of the separation s, with the
-verdict g <= 0 where the output switches and a failure with no metric where it does not.
-"""
 
 from __future__ import annotations
 

@@ -1,20 +1,7 @@
-"""`ucharge bench` (architecture section 13; design review B1, B2, B4): the build's budgets as ratios measured from one
-build, that is from the results files present in build/results and the run folders they name in build/runs.
+# ------------------------------------------------------------------------------------------------------------
+# bench.py  Build budgets measured from one build
+# ------------------------------------------------------------------------------------------------------------
 
-Figures, for each library (plain, extracted) and in total:
-
-- transients per delay/power table entry: the transients of every deck in a results file's "decks" (every deck that
-  is not a constraint round) over the delay and power table entries (each output arc state's grid points plus each
-  hidden group's slews);
-- transients per constraint entry: constraints.transients / constraints.entries;
-- share of ngspice CPU spent loading models, in the constraint searches and over all decks: decks x load CPU / the
-  sum of the decks' cpu_s, where the load CPU is measured in the same bench run as the median of three runs of a
-  deck that only loads the models and includes the netlist (`.control` with nothing but `quit`), per netlist kind;
-- the build's size (du of build/) and of build/runs, in MB.
-
-A deck folder named in a results file but missing, a results.json without a positive cpu_s, or counts that do not
-add up make the bench fail with a UchargeError naming the file.
-"""
 
 from __future__ import annotations
 
@@ -33,7 +20,7 @@ from .ngspice import SPICEINIT
 
 KINDS = ("plain", "extracted")
 TARGET_TABLE = 1.2  # transients per delay/power table entry, on average
-TARGET_CONSTRAINT = 16.0  # transients per constraint entry
+TARGET_CONSTRAINT = 8.0   # transients per constraint entry
 TARGET_LOAD_SHARE = 0.10  # model loading, of ngspice CPU time
 LOAD_REPEATS = 3
 

@@ -274,7 +274,7 @@ def arc_entry(cell: Cell, key: str, rows: list[dict]) -> dict:
 
 
 def characterize(cell_name: str, st: Setup, root: str, workers: int | None = None, keep_raw: bool = False,
-                 with_constraints: bool = False) -> dict:
+                 constraint_kinds: list[str] | None = None, sample_lib: str | None = None) -> dict:
     """Run and assemble one cell. Raises UchargeError when any point fails (nothing is defaulted)."""
     ports = subckt_ports(st.netlist, load_cell(cell_name).name)
     cell = load_cell(cell_name, kit_ports=ports)
@@ -339,19 +339,8 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     for a in arcs:
         a["hidden_j"], a["hidden_when"] = keyed_hidden(cell, a, groups)
     cons = None
-    # Constraint tables only where the cell description allows them; the constraint study builds them all.
-    if cell.index.get("constraint_ns") and (with_constraints or cell.raw.get("constraints_in_library", True)):
-        from .constraints import constraint_specs, constraint_tables, search_constraints
-
-        cs = [x * 1e-9 for x in cell.index["constraint_ns"]]
-        specs = constraint_specs(cell, len(cs), len(cs))
-        print(f"{cell.short}: constraints ({len(specs)} searches)", file=sys.stderr, flush=True)
-        sr = search_constraints(cell, st, ports, root, workers or 1, specs, cs, cs)
-        tables = constraint_tables(cell, specs, sr["results"], len(cs), len(cs))
-        cons = {"index_s": cs, "tables": tables,
-                "transients": sr["transients"], "rounds": sr["rounds"], "searches": len(specs), "decks": sr["decks"],
-                "entries": sum(len(t["values_s"]) * (len(t["values_s"][0]) if isinstance(t["values_s"][0], list) else 1)
-                               for t in tables)}
+    if constraint_kinds:
+        cons = build_constraints(cell, st, ports, root, workers or 1, constraint_kinds, sample_lib)
     leak_rows = _need(res1["leakage"]["results"], f"{cell.short} leakage")
     leak = []
     for k, s in enumerate(cell.leakage_states()):
@@ -366,6 +355,28 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         "decks": {k: {"hash": v["hash"][:24], "points": len(v["results"])} for k, v in res1.items()}
         | {f"hidden_groups_{pin}": {"hash": r["hash"][:24], "points": len(r["results"])} for pin, r in zip(pins2, res2s)},
     }
+
+
+def build_constraints(cell, st: Setup, ports, root: str, workers: int, kinds: list[str], sample_lib) -> dict:
+    """The constraint tables of `kinds` on the description's index, each entry started from the committed sample
+    where it holds that point, with every min_pulse_width corner found and inserted."""
+    from .constraints import constraint_axes, constraint_tables, sample_starts, search_constraints, specs_on_axes
+
+    specs = specs_on_axes(cell, constraint_axes(cell), kinds)
+    starts = sample_starts(sample_lib, cell, specs) if sample_lib else {}
+    corners = sorted({(s.pin, s.edge) for s in specs if s.kind == "min_pulse_width"})
+    print(f"{cell.short}: constraints ({len(specs)} searches, {len(starts)} started from the sample, "
+          f"{len(corners)} pulse-width corners)", file=sys.stderr, flush=True)
+    sr = search_constraints(cell, st, ports, root, workers, specs, starts, corners)
+    tables = constraint_tables(cell, specs, sr["results"], corners=sr["corners"])
+    entries = sum(len(t["values_s"]) * (len(t["values_s"][0]) if isinstance(t["values_s"][0], list) else 1)
+                  for t in tables)
+    starts_used: dict = {}
+    for r in sr["results"].values():
+        starts_used[r.get("start", "error")] = starts_used.get(r.get("start", "error"), 0) + 1
+    return {"kinds": sorted(kinds), "tables": tables, "transients": sr["transients"], "rounds": sr["rounds"],
+            "searches": len(specs), "decks": sr["decks"], "entries": entries, "starts": starts_used,
+            "corners": {f"{pin}:{edge}": c for (pin, edge), c in sorted(sr["corners"].items())}}
 
 
 # ---------------------------------------------------------------------------------------------------------------

@@ -1,5 +1,7 @@
-"""ucharge command line: `ucharge lib` characterises the cells of a signoff configuration and writes their Liberty,
-pulse table and results; `ucharge write` rewrites Liberty and pulse table from results alone (no simulation)."""
+# ------------------------------------------------------------------------------------------------------------
+# cli.py  Command line: lib, write, refine, report, bench
+# ------------------------------------------------------------------------------------------------------------
+
 
 from __future__ import annotations
 
@@ -12,6 +14,7 @@ from pathlib import Path
 
 from . import UchargeError
 from .cell import load_cell
+from .constraints import built_kinds
 from .characterize import Setup, characterize, stage_extracted, stage_plain, write_result
 from .kit import CORNERS, Kit
 from .liberty import write_library
@@ -47,14 +50,19 @@ def library_cells(netlist: str) -> list[str]:
     return cells
 
 
-def paths(netlist: str, corner: str) -> dict:
+def paths(netlist: str, corner: str, release: bool = False) -> dict:
+    """Where a build goes: the CI sample under build/, the release (every constraint table) under build/release/
+    with run folders of its own, so that `make release` starts from an empty cache. `sample` is the committed
+    Liberty that the build must equal."""
     name = lib_name(netlist, corner)
+    top, committed = (Path("build/release"), Path("liberty/release")) if release else (Path("build"), Path("liberty"))
     return {
         "name": name,
-        "results": Path("build/results") / name,
-        "liberty": Path("build/liberty") / f"{name}.lib",
-        "pulses": Path("build/pulses") / f"{name}.csv",
-        "runs": Path("build/runs"),
+        "results": top / "results" / name,
+        "liberty": top / "liberty" / f"{name}.lib",
+        "pulses": top / "pulses" / f"{name}.csv",
+        "runs": top / "runs",
+        "sample": committed / f"{name}.lib",
     }
 
 
@@ -71,9 +79,9 @@ def setup_for(kit: Kit, netlist: str, corner: str, cell: str) -> Setup:
                  models_lib=str(kit.models_lib))
 
 
-def write_outputs(netlist: str, corner: str, cells: list[str], command: str) -> None:
+def write_outputs(netlist: str, corner: str, cells: list[str], command: str, release: bool = False) -> None:
     kit = Kit()
-    p = paths(netlist, corner)
+    p = paths(netlist, corner, release)
     results = []
     for c in cells:
         f = p["results"] / f"{c}.json"
@@ -89,20 +97,27 @@ def write_outputs(netlist: str, corner: str, cells: list[str], command: str) -> 
 def cmd_lib(args) -> int:
     kit = Kit()
     cells = args.cells or library_cells(args.netlist)
-    p = paths(args.netlist, args.corner)
+    p = paths(args.netlist, args.corner, args.release)
     t0 = time.time()
     for c in cells:
         st = setup_for(kit, args.netlist, args.corner, c)
-        res = characterize(c, st, str(p["runs"]), args.jobs, args.keep_raw, args.with_constraints)
+        cell = load_cell(c)
+        kinds = built_kinds(cell, args.netlist, args.release)
+        sample = None if args.no_sample else str(p["sample"])
+        res = characterize(c, st, str(p["runs"]), args.jobs, args.keep_raw, kinds, sample)
         write_result(res, p["results"] / f"{c}.json")
     print(f"characterised {len(cells)} cells ({args.netlist}) in {time.time() - t0:.0f} s", file=sys.stderr)
-    write_outputs(args.netlist, args.corner, cells, f"ucharge lib --netlist {args.netlist}")
+    write_outputs(args.netlist, args.corner, cells, _command("lib", args), args.release)
     return 0
+
+
+def _command(verb: str, args) -> str:
+    return f"ucharge lib --netlist {args.netlist}" + (" --release" if args.release else "")
 
 
 def cmd_write(args) -> int:
     cells = args.cells or library_cells(args.netlist)
-    write_outputs(args.netlist, args.corner, cells, f"ucharge lib --netlist {args.netlist}")
+    write_outputs(args.netlist, args.corner, cells, _command("lib", args), args.release)
     return 0
 
 
@@ -134,6 +149,35 @@ def cmd_report(args) -> int:
     return 0
 
 
+def cmd_refine(args) -> int:
+    from .cell import cell_path
+    from .constraints import constraint_axes
+    from .refine import description_block, refine, report_text, sample_of, write_description
+    from .report import git_head
+
+    cell = load_cell(args.cell)
+    kinds = args.kinds.split(",") if args.kinds else None
+    command = (f"ucharge refine {cell.short} --netlist {' '.join(args.netlist)}"
+               + (f" --kinds {args.kinds}" if kinds else ""))
+    out = refine(cell.name, args.netlist, args.jobs or cores(), kinds=kinds)
+    commit = git_head()
+    tag = f"_{'_'.join(kinds)}" if kinds else ""
+    report = Path("reports") / f"refine_{cell.short}{tag}.md"
+    report.write_text(report_text(cell, out, command, commit))
+    print(f"wrote {report}", file=sys.stderr)
+    desc = cell_path(cell.short)
+    result = "every unseen point passes" if out["passed"] else f"not met: {out['reason']}"
+    text = f"`{command}` at commit {commit}, {len(out['history'])} rounds, {result} ({report})"
+    # the kinds refined here get this run; the others keep their index and the run that chose it
+    axes = constraint_axes(cell)
+    chosen = {k: cell.raw["constraints"][k].get("chosen_by", "") for k in axes}
+    for k, a in out["axes"].items():
+        axes[k], chosen[k] = a, text
+    write_description(desc, description_block(cell, axes, sample_of(desc), chosen))
+    print(f"wrote the constraint index of {cell.short} into {desc} ({result})", file=sys.stderr)
+    return 0 if out["passed"] else 1
+
+
 def cmd_bench(args) -> int:
     from .bench import run_bench
 
@@ -144,7 +188,7 @@ def cmd_bench(args) -> int:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="ucharge", description=__doc__)
+    ap = argparse.ArgumentParser(prog="ucharge", description="Characterise sky130_fd_sc_hd sequential cells in ngspice and write their Liberty and pulse table.")
     sub = ap.add_subparsers(dest="cmd", required=True)
     for name, fn in (("lib", cmd_lib), ("write", cmd_write), ("report", cmd_report)):
         s = sub.add_parser(name)
@@ -152,12 +196,21 @@ def main(argv=None) -> int:
         s.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))
         s.add_argument("--cells", nargs="*", help="short or full cell names (default: the signoff configuration's)")
         s.set_defaults(fn=fn)
+        if name in ("lib", "write"):
+            s.add_argument("--release", action="store_true",
+                           help="every constraint table, under build/release/ (the CI sample builds those that "
+                                "each cell description lists in [constraints] sample)")
         if name == "lib":
             s.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores this process may use)")
             s.add_argument("--keep-raw", action="store_true", help="keep raw files after measuring them")
-            s.add_argument("--with-constraints", action="store_true",
-                           help="the constraint study: search and write every constraint table, also those that a "
-                                "cell description leaves out of its library")
+            s.add_argument("--no-sample", action="store_true",
+                           help="start no constraint search from the committed sample (the empty-cache figure)")
+    s = sub.add_parser("refine", help="choose each constraint table kind's index at unseen points (outside CI)")
+    s.add_argument("cell", help="short or full cell name")
+    s.add_argument("--netlist", nargs="+", choices=["plain", "extracted"], default=["plain"])
+    s.add_argument("--kinds", default=None, help="comma-separated timing types (default: every one the cell has)")
+    s.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores this process may use)")
+    s.set_defaults(fn=cmd_refine)
     s = sub.add_parser("bench")
     s.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))
     s.set_defaults(fn=cmd_bench)

@@ -4,8 +4,10 @@
 
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import math
+import re
 import sys
 from dataclasses import dataclass
 
@@ -14,14 +16,15 @@ import numpy as np
 from . import UchargeError
 from .cell import Cell, Expr
 from .deck import GAP, GAP_LOADED_PER_F, T_FIRST, Point, _ceil_ps, event_vectors, ramp_points
-from .search import Probe, Search, run
+from .search import Probe, Search
 
 DEGRADE = 0.10  # violation_delay_degrade_pct / 100
 TOL = 0.5e-12
-MAX_ROUNDS = 12
+MAX_ROUNDS = 14  # 12 for plain bisection of a 2 ns bracket, two more for points moved onto the grid
 BRACKET = 2.0e-9  # a 2 ns bracket needs 12 bisection rounds to 0.5 ps
-AFTER = 3.0e-9  # analysis time after the last edge
-TMAX = 2e-12
+AFTER = 1.5e-9         # analysis time after the last ramp ends
+PREAMBLE_GAP = 0.8e-9  # after each preamble step, at the fastest slew and the hold load
+TMAX = 5e-12  # maximum step of a constraint probe: see doc, section 2.5
 
 
 @dataclass(frozen=True)
@@ -35,6 +38,8 @@ class Spec:
     i: int  # related slew index
     j: int  # constrained slew index (0 for min_pulse_width)
     variant: int = 0  # which side values (setup, hold), data value captured (clock pulse) or clock level (clear pulse)
+    slew_rel: float | None = None  # related slew (s); None: taken from the axis lists by index
+    slew_con: float | None = None  # constrained slew (s)
 
     @property
     def key(self) -> str:
@@ -139,7 +144,9 @@ def constraint_specs(cell: Cell, n_rel: int, n_con: int) -> list[Spec]:
             pulse = "fall" if active == 0 else "rise"
             out += [Spec("min_pulse_width", p, p, pulse, i, 0, level) for i in range(n_rel) for level in (0, 1)]
     else:
-        out += [Spec("min_pulse_width", clk, clk, "fall", i, 0, 1) for i in range(n_rel)]
+        # a low pulse that must store 1 (the output follows the clock's rise) and one that must store 0 (the
+        # output, low since the clock fell, stays low when the clock rises)
+        out += [Spec("min_pulse_width", clk, clk, "fall", i, 0, v) for i in range(n_rel) for v in (1, 0)]
     return out
 
 
@@ -151,6 +158,8 @@ class Plan:
     edges: list  # [(pin, 'rise'|'fall', slew_s, t50)]
     ref_edge: int  # index of the edge the delay is measured from (the one that switches the output, or should not)
     expect: dict  # output -> 'rise' | 'fall' | 'hold'
+    hold_from: int | None = None  # the held outputs are checked from this edge's start, at their values in `held`
+    held: dict | None = None
 
 
 def _expect(cell: Cell, stored_before: int, ins_before: dict, stored_after: int, ins_after: dict) -> tuple[dict, dict]:
@@ -203,8 +212,11 @@ def pulse_output(cell: Cell, spec: Spec) -> str:
 
 def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews_con: list[float]) -> Plan:
     """The stimulus of one probe of `spec` at separation `sep` (seconds)."""
-    sc = slews_rel[spec.i]
-    sd = slews_con[spec.j] if spec.kind != "min_pulse_width" else sc
+    sc = spec.slew_rel if spec.slew_rel is not None else slews_rel[spec.i]
+    if spec.kind == "min_pulse_width":
+        sd = sc
+    else:
+        sd = spec.slew_con if spec.slew_con is not None else slews_con[spec.j]
     clk, d = spec.related, spec.pin
     t0 = 0.0  # the clock edge's 50 % time, shifted later by the caller
     if spec.kind in ("setup_rising", "hold_rising"):
@@ -236,7 +248,14 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
         edges = [(d, spec.edge, sd, t_data), (clk, "rise", sc, t0)]
     elif spec.kind == "min_pulse_width":
         state, (first, second), ref, expect = _pulse(cell, spec)
-        return Plan(state, [(d, first, sc, t0), (d, second, sc, t0 + sep)], ref, expect)
+        edges = [(d, first, sc, t0), (d, second, sc, t0 + sep)]
+        if cell.kind == "latch" and spec.variant == 0:
+            # The output falls with the clock whatever the width; the pulse is wide enough when the latch has
+            # taken the 0, so that the output then holds low through the clock's rise.
+            held = {o: 0 for o, e in expect.items() if e == "fall"}
+            return Plan(state, edges, 1, {o: "hold" for o in expect}, hold_from=1,
+                        held={o: held.get(o, state[o]) for o in expect})
+        return Plan(state, edges, ref, expect)
     else:
         raise UchargeError(f"{cell.name}: no probe for constraint kind {spec.kind!r}")
     for p in cell.inputs:
@@ -271,10 +290,10 @@ def probe_point(cell: Cell, setup, plan: Plan, name: str, fast: float, load: dic
 
     hdr = _HeaderTime(setup.header, setup.time_scale)
     vdd = setup.vdd
-    pwl, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0)
+    pwl, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0, gap=PREAMBLE_GAP)
     first = min(e[3] for e in plan.edges)
     ramps = {e: _edge_pwl(hdr, e[2], vdd, e[1] == "rise", e[3]) for e in plan.edges}
-    shift = t_end + GAP - min(r[0][0] for r in ramps.values())
+    shift = t_end + PREAMBLE_GAP - min(r[0][0] for r in ramps.values())
     by_pin: dict = {}
     for e in sorted(plan.edges, key=lambda e: e[3]):
         by_pin.setdefault(e[0], []).append([(t + shift, v) for t, v in ramps[e]])
@@ -298,10 +317,15 @@ def probe_point(cell: Cell, setup, plan: Plan, name: str, fast: float, load: dic
     t_last = max(max(t for t, _ in r) for rr in by_pin.values() for r in rr)
     tstop = _ceil_ps(t_last + AFTER + GAP_LOADED_PER_F * max(load.values()) * 0.5)
     t_ref = plan.edges[plan.ref_edge][3] + shift
+    t_ev, state = first + shift, {k: v for k, v in plan.state.items() if k != "__stored__"}
+    if plan.hold_from is not None:
+        pin, edge, slew, t50 = sorted(plan.edges, key=lambda e: e[3])[plan.hold_from]
+        t_ev = min(t for t, _ in ramps[(pin, edge, slew, t50)]) + shift
+        state.update(plan.held)
     return Point(
         name=name, kind="constraint", pin=plan.edges[plan.ref_edge][0], edge=plan.edges[plan.ref_edge][1],
-        state={k: v for k, v in plan.state.items() if k != "__stored__"}, slew=plan.edges[plan.ref_edge][2],
-        loads=load, pwl=pwl, t_ev=first + shift, ramp=0.0, tstop=tstop, tmax=TMAX, switching=[],
+        state=state, slew=plan.edges[plan.ref_edge][2],
+        loads=load, pwl=pwl, t_ev=t_ev, ramp=0.0, tstop=tstop, tmax=TMAX, switching=[],
         vectors=event_vectors(cell), tags={"expect": plan.expect, "t_ref": t_ref},
     )
 
@@ -331,9 +355,48 @@ BRACKETS = {  # (lo, hi) in seconds; each 2 ns wide, so the 0.5 ps stop takes at
     "recovery_rising": (-0.7e-9, 1.3e-9),  # measured as setup: the release this far before the clock edge
     "removal_rising":  (-1.3e-9, 0.7e-9),  # measured as hold: the release this far after it
 }
+REL, ABS_S = 0.05, 2e-12  # the allowed error of a constraint: max(5 % of the value, 2 ps)
+MAX_WIDEN = 8             # doublings of a close start's bracket before the search fails
+MIN_PER_DECK = 60         # transients a deck at least, so model loading stays a small share
+CORNER_TOL = 0.005        # min_pulse_width corner: natural log of the slew, 0.5 %
+CORNER_ROUNDS = 14
+HALVINGS = 3              # a gate point's bracket halved this often for its printed ratio
 
 
-MIN_PER_DECK = 16  # a round's probes are split over at most this many fewer decks than workers (model loading)
+def allowed(v: float) -> float:
+    """The allowed error of a constraint value v (seconds)."""
+    return max(REL * abs(v), ABS_S)
+
+
+def ratio(lib_s: float, direct_s: float) -> float:
+    """|table - direct| over the allowed error of the direct value."""
+    return abs(lib_s - direct_s) / allowed(direct_s)
+
+
+def tolerance_ends(v: float) -> tuple[float, float]:
+    """The two values e < v < e' farthest from the table value v whose ratio to it is 1 (each end's own allowed
+    error), so that a threshold found between them is within the bound."""
+    def end(sign: float) -> float:
+        near, far = 0.0, allowed(v) * 2.0 + 1e-12
+        for _ in range(80):  # ratio(v, v + sign * t) rises with t; bisection to the last bit
+            mid = 0.5 * (near + far)
+            if ratio(v, v + sign * mid) <= 1.0:
+                near = mid
+            else:
+                far = mid
+        return v + sign * near
+    return end(-1.0), end(1.0)
+
+
+def full_swing(st, slew: float) -> float:
+    """The least pulse whose input ramps reach the rail: the driver waveform's full time at this slew."""
+    return ramp_points(_HT(st), slew, st.vdd, True)[-1][0]
+
+
+class _HT:
+    def __init__(self, st):
+        self.driver_waveform = st.header.driver_waveform
+        self.time_scale = st.time_scale
 
 
 def _jobs_of(points, cell, ports, st, root, workers, title):
@@ -344,95 +407,349 @@ def _jobs_of(points, cell, ports, st, root, workers, title):
     return [_job("constraint.sp", f"{title} ({k + 1}/{n})", cell, ports, st, c, root) for k, c in enumerate(chunks) if c]
 
 
-def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: list[Spec], slews_rel, slews_con,
-                       log=None, brackets: dict | None = None) -> dict:
-    """Run every search of `specs` (all packed into one deck per worker per round). Returns key -> result dict
-    with 'value' (seconds) or 'error', and the count of transients. `brackets` (key -> (lo, hi)) replaces the
-    default bracket of a search (the gate narrows it around the table's value)."""
-    brackets = brackets or {}
-    from .ngspice import run_jobs
+class Prober:
+    """Runs named probe plans of one cell, one deck per worker a round, and counts transients, rounds and decks."""
 
-    log = log or (lambda m: print(m, file=sys.stderr, flush=True))
-    fast = cell.index["slew_ns"][0] * 1e-9
-    load = {o: cell.index["hold_load_pf"] * 1e-12 for o in cell.outputs}
-    counter = {"n": 0, "round": 0, "decks": []}
+    def __init__(self, cell: Cell, st, ports, root: str, workers: int, title: str):
+        self.cell, self.st, self.ports, self.root, self.workers, self.title = cell, st, ports, root, workers, title
+        self.fast = cell.index["slew_ns"][0] * 1e-9
+        self.load = {o: cell.index["hold_load_pf"] * 1e-12 for o in cell.outputs}
+        self.transients, self.rounds, self.decks = 0, 0, []
 
-    def run_points(named):  # [(name, Plan)] -> {name: result}
-        pts = [probe_point(cell, st, plan, name, fast, load) for name, plan in named]
-        counter["n"] += len(pts)
-        jobs = _jobs_of(pts, cell, ports, st, root, workers, f"{cell.short} constraints round {counter['round']}")
+    def run(self, named: list) -> dict:
+        from .ngspice import run_jobs
+
+        if not named:
+            return {}
+        pts = [probe_point(self.cell, self.st, plan, name, self.fast, self.load) for name, plan in named]
+        self.transients += len(pts)
+        jobs = _jobs_of(pts, self.cell, self.ports, self.st, self.root, self.workers,
+                        f"{self.cell.short} {self.title} round {self.rounds}")
         for j in jobs:
             j.context["pulses"] = False
         out = {}
-        for r in run_jobs(jobs, workers, progress=False):
-            counter["decks"].append(r["hash"][:24])
+        for r in run_jobs(jobs, self.workers, progress=False):
+            self.decks.append(r["hash"][:24])
             for x in r["results"]:
                 out[x["name"]] = x
-        counter["round"] += 1
+        self.rounds += 1
         return out
 
+
+def ample_key(spec: Spec) -> str:
+    """Searches that share an ample-margin probe: the constrained edge lies 5 ns from the clock edge, so its slew
+    does not change the clock-to-output delay, and one probe per related slew serves every constrained slew."""
+    return f"{spec.kind}:{spec.pin}:{spec.edge}:{spec.variant}:{spec.slew_rel!r}"
+
+
+def ample_probes(cell: Cell, specs: list[Spec]) -> list:
+    """Named plans of the ample-margin probes of `specs`, one per ample_key, at the first such search's slews."""
+    seen, named = set(), []
+    for s in specs:
+        k = ample_key(s)
+        if k not in seen:
+            seen.add(k)
+            named.append((f"a|{k}", probe_plan(cell, s, AMPLE, [], [])))
+    return named
+
+
+def _at(spec: Spec, slew: float) -> Spec:
+    """The same pulse-width probe at another slew."""
+    return dataclasses.replace(spec, slew_rel=slew, slew_con=slew)
+
+
+def _corner_probe(res: dict, names: list[tuple[str, str]]) -> Probe:
+    """One corner step: every variant's full-swing pulse against its own ample probe at that slew."""
+    passed, metrics = True, []
+    for ample_name, floor_name in names:
+        pa, delays = probe_of(res[ample_name], None)
+        if not pa.passed:
+            raise UchargeError(f"min_pulse_width corner probe {ample_name}: fails with ample margin")
+        pf, _ = probe_of(res[floor_name], delays)
+        passed = passed and pf.passed
+        metrics.append(pf.metric)
+    metric = None if any(m is None for m in metrics) else max(metrics)
+    if passed and metric is not None and metric > 0:
+        metric = 0.0
+    return Probe(passed, metric)
+
+
+def _parallelogram(spec: Spec, found: dict) -> float | None:
+    """The start of a 2-D entry from entries of an earlier round, r(i, j') + r(i', j) - r(i', j'), on the smallest
+    such parallelogram whose three other corners are known (i' < i, j' < j); None when there is none yet."""
+    best = None
+    for i2 in range(spec.i - 1, -1, -1):
+        for j2 in range(spec.j - 1, -1, -1):
+            corners = [(spec.i, j2), (i2, spec.j), (i2, j2)]
+            keys = [dataclasses.replace(spec, i=a, j=b).key for a, b in corners]
+            if all(k in found for k in keys):
+                size = (spec.i - i2) + (spec.j - j2)
+                if best is None or size < best[0]:
+                    best = (size, found[keys[0]] + found[keys[1]] - found[keys[2]])
+    return None if best is None else best[1]
+
+
+def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: list[Spec], starts: dict | None = None,
+                       corners: list[tuple[str, str]] = (), log=None) -> dict:
+    """Run every search of `specs`, packed into one deck per worker a round. Each entry starts close where it can:
+    from `starts` (key -> seconds, the committed sample's value), else from the parallelogram rule on entries found
+    in an earlier round, else from the full bracket; a close start's bracket is the value +- the allowed error,
+    doubled while it does not hold a pass and a fail. `corners` names the min_pulse_width tables (pin, edge) whose
+    corner (the slew from which the full-swing pulse passes) is searched in the same rounds. Returns the results
+    (key -> {'value'} or {'error'}), the corners ((pin, edge) -> {'slew', 'value'} or None) and the counts."""
+    starts = starts or {}
+    log = log or (lambda m: print(m, file=sys.stderr, flush=True))
+    prober = Prober(cell, st, ports, root, workers, "constraints")
     by_key = {s.key: s for s in specs}
-    # round A: the ample-margin probes, and for pulse widths the least full-swing pulse
-    named = []
+
+    # round A: ample-margin probes, full-swing pulses, first corner steps
+    corner_searches, corner_names = {}, {}
+    for pin, edge in corners:
+        variants = [s for s in specs if s.kind == "min_pulse_width" and s.pin == pin and s.edge == edge and s.i == 0]
+        if not variants:
+            raise UchargeError(f"{cell.name}: min_pulse_width corner of {pin} {edge} has no pulse-width search")
+        axis = sorted({s.slew_rel for s in specs if s.kind == "min_pulse_width" and s.pin == pin and s.edge == edge})
+        key = f"corner:{pin}:{edge}"
+        corner_searches[key] = (Search(key, math.log(axis[0]), math.log(axis[-1]), "hi", CORNER_TOL, CORNER_ROUNDS,
+                                       0, CORNER_TOL, math.log(axis[0])), variants)
+
+    def corner_plans(batch):
+        named, names = [], {}
+        for k, (key, x) in enumerate(batch):
+            srch, variants = corner_searches[key]
+            slew = math.exp(x)
+            names[(key, x)] = []
+            for v in variants:
+                s = _at(v, slew)
+                a, f = f"ca{k}|{s.key}", f"cf{k}|{s.key}"
+                named += [(a, probe_plan(cell, s, AMPLE, [], [])), (f, probe_plan(cell, s, full_swing(st, slew), [], []))]
+                names[(key, x)].append((a, f))
+        return named, names
+
+    named = ample_probes(cell, specs)
     for s in specs:
-        named.append((f"a|{s.key}", probe_plan(cell, s, AMPLE, slews_rel, slews_con)))
         if s.kind == "min_pulse_width":
-            r = ramp_points(_HT(st), slews_rel[s.i], st.vdd, True)[-1][0]
-            named.append((f"f|{s.key}", probe_plan(cell, s, r, slews_rel, slews_con)))
-    res = run_points(named)
-    ample, results, searches = {}, {}, []
+            named.append((f"f|{s.key}", probe_plan(cell, s, full_swing(st, s.slew_rel), [], [])))
+    cbatch = [(key, x) for key, (srch, _) in corner_searches.items() for x in srch.pending()]
+    cnamed, cnames = corner_plans(cbatch)
+    res = prober.run(named + cnamed)
+    for key, x in cbatch:
+        corner_searches[key][0].feed(x, _corner_probe(res, cnames[(key, x)]))
+
+    ample, results, searches, waiting, found = {}, {}, [], [], {}
     for s in specs:
-        p, delays = probe_of(res[f"a|{s.key}"], None)
+        p, delays = probe_of(res[f"a|{ample_key(s)}"], None)
         if not p.passed:
             results[s.key] = {"error": f"fails with ample margin ({AMPLE * 1e9:.1f} ns)"}
             continue
         ample[s.key] = delays
         if s.kind == "min_pulse_width":
-            r = ramp_points(_HT(st), slews_rel[s.i], st.vdd, True)[-1][0]
+            floor = full_swing(st, s.slew_rel)
             pf, _ = probe_of(res[f"f|{s.key}"], delays)
             if pf.passed:
-                results[s.key] = {"value": r, "floor": True}
+                results[s.key] = {"value": floor, "start": "floor", "probes": 1}
+                found[s.key] = floor
                 continue
-            lo, hi = brackets.get(s.key, (r, r + BRACKET))
-            if hi <= r:  # the narrowed bracket lies below the least full-swing pulse, which failed: the full one
-                lo, hi = r, r + BRACKET
-            searches.append(Search(s.key, max(lo, r), hi, "hi", TOL, MAX_ROUNDS))
+            lo, hi = floor, floor + BRACKET
+            if s.key in starts and starts[s.key] - allowed(starts[s.key]) > floor:
+                v = starts[s.key]
+                searches.append((Search(s.key, v - allowed(v), v + allowed(v), "hi", TOL, MAX_ROUNDS, MAX_WIDEN,
+                                        TOL, floor), "sample"))
+            else:
+                searches.append((Search(s.key, lo, hi, "hi", TOL, MAX_ROUNDS, 0, TOL, floor), "full"))
+        elif s.key in starts:
+            v = starts[s.key]
+            searches.append((Search(s.key, v - allowed(v), v + allowed(v), "hi", TOL, MAX_ROUNDS, MAX_WIDEN, TOL),
+                             "sample"))
+        elif s.i == 0 or s.j == 0:
+            lo, hi = BRACKETS[s.kind]
+            searches.append((Search(s.key, lo, hi, "hi", TOL, MAX_ROUNDS, 0, TOL), "full"))
         else:
-            lo, hi = brackets.get(s.key, BRACKETS[s.kind])
-            searches.append(Search(s.key, lo, hi, "hi", TOL, MAX_ROUNDS))
+            waiting.append(s)
 
-    def evaluate(batch):
-        named = [(f"s{k}|{key}", probe_plan(cell, by_key[key], sep, slews_rel, slews_con))
-                 for k, (key, sep) in enumerate(batch)]
-        out = run_points(named)
-        probes = []
-        for (name, _), (key, sep) in zip(named, batch):
-            p, _ = probe_of(out[name], ample[key])
-            probes.append(p)
-        return probes
+    def start_waiting():
+        for s in list(waiting):
+            v = _parallelogram(s, found)
+            if v is not None:
+                waiting.remove(s)
+                searches.append((Search(s.key, v - allowed(v), v + allowed(v), "hi", TOL, MAX_ROUNDS, MAX_WIDEN,
+                                        TOL), "parallelogram"))
 
-    run(searches, evaluate)
-    for s in searches:
-        if s.done and s.value is not None:
-            results[s.key] = {"value": s.value, "rounds": s.rounds, "probes": s.probes}
+    def collect():
+        for srch, how in searches:
+            if srch.key in results:
+                continue
+            if srch.done and srch.value is not None:
+                results[srch.key] = {"value": srch.value, "rounds": srch.rounds, "probes": srch.probes,
+                                     "widened": srch.widened, "start": how}
+                found[srch.key] = srch.value
+            elif srch.failed is not None:
+                results[srch.key] = {"error": f"{srch.failed} (start: {how})"}
+
+    start_waiting()
+    while True:
+        batch = [(srch, x) for srch, _ in searches for x in srch.pending()]
+        cbatch = [(key, x) for key, (srch, _) in corner_searches.items() for x in srch.pending()]
+        if not batch and not cbatch:
+            if waiting:
+                missing = ", ".join(s.key for s in waiting[:3])
+                raise UchargeError(f"{cell.name}: constraint entries {missing} have no parallelogram of found entries "
+                                   "(an entry of their first row or column gave no value)")
+            break
+        named = [(f"s{k}|{srch.key}", probe_plan(cell, by_key[srch.key], x, [], []))
+                 for k, (srch, x) in enumerate(batch)]
+        cnamed, cnames = corner_plans(cbatch)
+        out = prober.run(named + cnamed)
+        for (name, _), (srch, x) in zip(named, batch):
+            p, _ = probe_of(out[name], ample[srch.key])
+            srch.feed(x, p)
+        for key, x in cbatch:
+            corner_searches[key][0].feed(x, _corner_probe(out, cnames[(key, x)]))
+        collect()
+        start_waiting()
+    collect()
+    corner_out = {}
+    for key, (srch, variants) in corner_searches.items():
+        pin, edge = key.split(":")[1:]
+        if srch.done:
+            slew = math.exp(srch.value)
+            corner_out[(pin, edge)] = {"slew_s": slew, "value_s": full_swing(st, slew), "probes": srch.probes}
+        elif srch.failed and ("both ends pass" in srch.failed or "both ends fail" in srch.failed):
+            corner_out[(pin, edge)] = None  # the floor, or the cell's least width, over the whole index
         else:
-            results[s.key] = {"error": s.failed or "search did not finish"}
-    log(f"  {cell.short}: {len(specs)} constraint searches, {counter['n']} transients in {counter['round']} rounds")
-    return {"results": results, "transients": counter["n"], "rounds": counter["round"], "decks": counter["decks"]}
+            raise UchargeError(f"{cell.name}: min_pulse_width corner of {pin} {edge}: {srch.failed}")
+    log(f"  {cell.short}: {len(specs)} constraint searches, {len(corner_searches)} corners, "
+        f"{prober.transients} transients in {prober.rounds} rounds")
+    return {"results": results, "corners": corner_out, "transients": prober.transients, "rounds": prober.rounds,
+            "decks": prober.decks}
 
 
-class _HT:
-    def __init__(self, st):
-        self.driver_waveform = st.header.driver_waveform
-        self.time_scale = st.time_scale
+def decide_entries(cell: Cell, st, ports, root: str, workers: int, entries: list[tuple[str, list[Spec], float]],
+                   log=None) -> dict:
+    """The constraint gate's verdict on entries (name, variant specs at one unseen point, table value): the table
+    value's tolerance ends must fail at one end and pass at the other (every variant passes at the upper end, one at
+    least fails at the lower), which proves the bound in two probes; three more halvings give the printed estimate.
+    An entry whose ends do not split so is searched from the table value and its measured value is returned. A
+    pulse narrower than the full swing fails by the definition and is not simulated."""
+    log = log or (lambda m: print(m, file=sys.stderr, flush=True))
+    prober = Prober(cell, st, ports, root, workers, "constraint gate")
+    floor_of = {s.key: full_swing(st, s.slew_rel) for _, vs, _ in entries for s in vs if s.kind == "min_pulse_width"}
+
+    def plans(tag, pairs):  # pairs [(spec, sep)] -> named, skipping pulses below the floor
+        return [(f"{tag}{k}|{s.key}", probe_plan(cell, s, sep, [], [])) for k, (s, sep) in enumerate(pairs)
+                if not (s.key in floor_of and sep < floor_of[s.key] * (1 - 1e-9))]
+
+    def verdicts(tag, pairs, out):
+        got = {}
+        for k, (s, sep) in enumerate(pairs):
+            name = f"{tag}{k}|{s.key}"
+            if name not in out:
+                got[k] = False  # below the full swing
+                continue
+            p, _ = probe_of(out[name], ample[s.key])
+            got[k] = p.passed
+        return got
+
+    ends = {name: tolerance_ends(v) for name, _, v in entries}
+    pairs = [(s, e) for name, vs, _ in entries for s in vs for e in ends[name]]
+    named = ample_probes(cell, [s for _, vs, _ in entries for s in vs])
+    named += plans("e", pairs)
+    out = prober.run(named)
+    ample = {}
+    for _, vs, _ in entries:
+        for s in vs:
+            p, delays = probe_of(out[f"a|{ample_key(s)}"], None)
+            if not p.passed:
+                raise UchargeError(f"{cell.name}: gate point {s.key} fails with ample margin ({AMPLE * 1e9:.1f} ns)")
+            ample[s.key] = delays
+    got = verdicts("e", pairs, out)
+    k, state, misses = 0, {}, []
+    for name, vs, v in entries:
+        lo_ok = [got[k + 2 * n] for n in range(len(vs))]
+        hi_ok = [got[k + 2 * n + 1] for n in range(len(vs))]
+        k += 2 * len(vs)
+        if all(hi_ok) and not all(lo_ok):
+            state[name] = list(ends[name])
+        else:
+            misses.append(name)
+    for _ in range(HALVINGS):
+        pairs = [(s, 0.5 * (state[name][0] + state[name][1])) for name, vs, _ in entries if name in state for s in vs]
+        out = prober.run(plans("h", pairs))
+        got = verdicts("h", pairs, out)
+        k = 0
+        for name, vs, _ in entries:
+            if name not in state:
+                continue
+            mid = 0.5 * (state[name][0] + state[name][1])
+            if all(got[k + n] for n in range(len(vs))):
+                state[name][1] = mid
+            else:
+                state[name][0] = mid
+            k += len(vs)
+    results = {}
+    for name, vs, v in entries:
+        if name in state:
+            results[name] = {"passed": True, "estimate_s": state[name][1], "ratio": ratio(v, state[name][1])}
+    if misses:
+        log(f"  {len(misses)} gate points outside their tolerance ends: searched from the table value")
+        specs = [s for name, vs, v in entries if name in misses for s in vs]
+        starts = {s.key: v for name, vs, v in entries if name in misses for s in vs}
+        sr = search_constraints(cell, st, ports, root, workers, specs, starts, log=log)
+        prober.transients += sr["transients"]
+        prober.rounds += sr["rounds"]
+        prober.decks += sr["decks"]
+        for name, vs, v in entries:
+            if name not in misses:
+                continue
+            bad = [s.key for s in vs if "value" not in sr["results"][s.key]]
+            if bad:
+                raise UchargeError(f"direct search {bad[0]} gave no value: {sr['results'][bad[0]].get('error')}")
+            d = max(sr["results"][s.key]["value"] for s in vs)
+            results[name] = {"passed": False, "direct_s": d, "ratio": ratio(v, d)}
+    return {"results": results, "transients": prober.transients, "rounds": prober.rounds, "decks": prober.decks}
 
 
-def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int, n_con: int) -> list[dict]:
-    """Assemble tables: {kind, pin, related, edge, values (n_rel x n_con, or n_rel for min_pulse_width)}, and for a
-    pulse width the output it is checked on (related_output); a missing value raises. Of the variants of one entry
-    (side values, captured value or clock level), the greatest (the worst) is kept."""
-    tables, outputs = {}, {}
+def table_kinds(cell: Cell) -> list[str]:
+    """The constraint table kinds of a cell (timing_type names)."""
+    return sorted({s.kind for s in constraint_specs(cell, 1, 1)})
+
+
+def specs_on_axes(cell: Cell, axes: dict, kinds=None) -> list[Spec]:
+    """The searches of a cell's constraint tables on their own index: axes maps a kind to (related slews,
+    constrained slews) in seconds (min_pulse_width: the related slews alone, the second None)."""
+    out = []
+    for g in constraint_specs(cell, 1, 1):
+        if kinds is not None and g.kind not in kinds:
+            continue
+        if g.kind not in axes:
+            raise UchargeError(f"{cell.name}: no index for its {g.kind} tables")
+        rel, con = axes[g.kind]
+        if g.kind == "min_pulse_width":
+            out += [dataclasses.replace(g, i=i, j=0, slew_rel=x, slew_con=x) for i, x in enumerate(rel)]
+        else:
+            out += [dataclasses.replace(g, i=i, j=j, slew_rel=x, slew_con=y)
+                    for i, x in enumerate(rel) for j, y in enumerate(con)]
+    return out
+
+
+CORNER_APART = 0.01  # a corner within 1 % of an index value is not inserted: that value's entry stands for it
+
+
+def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int | None = None,
+                      n_con: int | None = None, corners: dict | None = None) -> list[dict]:
+    """Assemble tables: {kind, pin, related, edge, values_s (n_rel x n_con, or n_rel for min_pulse_width)}, with
+    each table's own index (index_1_s, index_2_s) where the searches carry their slews, and for a pulse width the
+    output it is checked on (related_output); a missing value raises. Of the variants of one entry (side values,
+    captured value or clock level), the greatest (the worst) is kept. A min_pulse_width corner ((pin, edge) ->
+    {slew_s, value_s}) is inserted in its table's index."""
+    tables, outputs, axes, sizes = {}, {}, {}, {}
     for s in specs:
+        k = (s.kind, s.pin, s.related, s.edge)
+        a, b = sizes.get(k, (0, 0))
+        sizes[k] = (max(a, s.i + 1), max(b, s.j + 1))
+    for s in specs:
+        k = (s.kind, s.pin, s.related, s.edge)
+        n_rel_k, n_con_k = (n_rel, n_con) if n_rel is not None else sizes[k]
         r = results.get(s.key)
         if r is None:
             raise UchargeError(f"{cell.name}: constraint {s.key} has no result")
@@ -441,19 +758,135 @@ def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int, 
         v = r["value"]
         if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
             raise UchargeError(f"{cell.name}: constraint {s.key} has value {v!r}, not a finite number")
-        k = (s.kind, s.pin, s.related, s.edge)
+        ax = axes.setdefault(k, ({}, {}))
+        if s.slew_rel is not None:
+            ax[0][s.i] = s.slew_rel
+            ax[1][s.j] = s.slew_con
         if s.kind == "min_pulse_width":
-            t = tables.setdefault(k, [None] * n_rel)
+            t = tables.setdefault(k, [None] * n_rel_k)
             t[s.i] = v if t[s.i] is None else max(t[s.i], v)
             out = pulse_output(cell, s)
             if outputs.setdefault(k, out) != out:
                 raise UchargeError(f"{cell.name}: {s.key} switches {out} first, other variants {outputs[k]}")
         else:
-            t = tables.setdefault(k, [[None] * n_con for _ in range(n_rel)])
+            t = tables.setdefault(k, [[None] * n_con_k for _ in range(n_rel_k)])
             t[s.i][s.j] = v if t[s.i][s.j] is None else max(t[s.i][s.j], v)
-    for k, v in tables.items():
+    done = []
+    for k, v in sorted(tables.items()):
         flat = v if k[0] == "min_pulse_width" else [x for row in v for x in row]
         if any(x is None for x in flat):
             raise UchargeError(f"{cell.name}: constraint table {k} has a grid point with no search")
-    return [{"kind": k[0], "pin": k[1], "related": k[2], "edge": k[3], "values_s": v}
-            | ({"related_output": outputs[k]} if k in outputs else {}) for k, v in sorted(tables.items())]
+        t = {"kind": k[0], "pin": k[1], "related": k[2], "edge": k[3], "values_s": v}
+        rel, con = axes[k]
+        if rel:
+            t["index_1_s"] = [rel[i] for i in range(len(rel))]
+            if k[0] != "min_pulse_width":
+                t["index_2_s"] = [con[j] for j in range(len(con))]
+        c = (corners or {}).get((k[1], k[3])) if k[0] == "min_pulse_width" else None
+        if c is not None:
+            if not rel:
+                raise UchargeError(f"{cell.name}: a min_pulse_width corner needs searches that carry their slews")
+            idx = t["index_1_s"]
+            t["corner_s"] = c["slew_s"]
+            if all(abs(math.log(c["slew_s"] / x)) > CORNER_APART for x in idx):
+                pos = sum(1 for x in idx if x < c["slew_s"])
+                t["index_1_s"] = idx[:pos] + [c["slew_s"]] + idx[pos:]
+                t["values_s"] = v[:pos] + [c["value_s"]] + v[pos:]
+        if k in outputs:
+            t["related_output"] = outputs[k]
+        done.append(t)
+    return done
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Index and close starts
+
+
+def constraint_axes(cell: Cell) -> dict:
+    """Each constraint table kind's index from the cell description ([constraints.KIND] related_ns and
+    constrained_ns), in seconds: kind -> (related slews, constrained slews or None for min_pulse_width)."""
+    desc = cell.raw.get("constraints")
+    if not isinstance(desc, dict):
+        raise UchargeError(f"{cell.name}: the cell description has no [constraints] index")
+    axes = {}
+    for kind in table_kinds(cell):
+        d = desc.get(kind)
+        names = ("related_ns",) if kind == "min_pulse_width" else ("related_ns", "constrained_ns")
+        if not isinstance(d, dict) or any(n not in d for n in names):
+            raise UchargeError(f"{cell.name}: [constraints.{kind}] needs {' and '.join(names)}")
+        got = []
+        for n in names:
+            ax = d[n]
+            if (not isinstance(ax, list) or len(ax) < 2
+                    or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in ax)
+                    or any(y <= x for x, y in zip(ax, ax[1:]))):
+                raise UchargeError(f"{cell.name}: [constraints.{kind}] {n} = {ax!r}; expected two or more positive "
+                                   "values that increase")
+            got.append([x * 1e-9 for x in ax])
+        axes[kind] = (got[0], got[1] if len(got) > 1 else None)
+    return axes
+
+
+def sample_kinds(cell: Cell) -> list[str]:
+    """The constraint table kinds that the CI sample builds ([constraints] sample)."""
+    kinds = cell.raw.get("constraints", {}).get("sample", [])
+    unknown = sorted(set(kinds) - set(table_kinds(cell)))
+    if unknown:
+        raise UchargeError(f"{cell.name}: [constraints] sample names {unknown}, which the cell has no table of")
+    return list(kinds)
+
+
+def built_kinds(cell: Cell, netlist: str, release: bool) -> list[str]:
+    """The kinds a build writes: the sample's or (release) every kind, less those that [constraints.left_out] leaves
+    out of this netlist kind's library while they miss the constraint gate (signoff/pending gives the figure)."""
+    kinds = table_kinds(cell) if release else sample_kinds(cell)
+    left = cell.raw.get("constraints", {}).get("left_out", {})
+    if not isinstance(left, dict) or not all(isinstance(v, dict) for v in left.values()):
+        raise UchargeError(f"{cell.name}: [constraints.left_out] must map a netlist kind to {{kind = reason}}")
+    unknown = sorted(set(left.get(netlist, {})) - set(table_kinds(cell)))
+    if unknown:
+        raise UchargeError(f"{cell.name}: [constraints.left_out] {netlist} names {unknown}, which the cell has no "
+                           "table of")
+    return [k for k in kinds if k not in left.get(netlist, {})]
+
+
+def _same(a: float, b: float) -> bool:
+    return abs(a - b) <= 1e-6 * max(abs(a), abs(b))
+
+
+def sample_starts(lib_path, cell: Cell, specs: list[Spec]) -> dict:
+    """key -> the committed sample's value of the same cell, table and point (seconds), for the searches of `specs`
+    whose slews are on that table's index. A sample file that is absent, or that does not hold the cell or its
+    constraint tables, gives no starts; a garbled one raises."""
+    from pathlib import Path
+
+    from .libread import read_constraints
+
+    p = Path(lib_path)
+    if not p.is_file():
+        return {}
+    if re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell.name)}"?\s*\)', p.read_text(), re.M) is None:
+        return {}
+    try:
+        lib = read_constraints(str(p), cell.name)
+    except UchargeError as e:
+        if str(e).endswith(f"{cell.name} has no constraint table"):
+            return {}
+        raise
+    ts = lib["time_scale_s"]
+    out = {}
+    for s in specs:
+        t = lib["tables"].get((s.kind, s.pin, s.related, s.edge))
+        if t is None or s.slew_rel is None:
+            continue
+        i = [k for k, x in enumerate(t["index_1"]) if _same(x * ts, s.slew_rel)]
+        if not i:
+            continue
+        vals = np.asarray(t["values"], dtype=float)
+        if t["index_2"] is None:
+            out[s.key] = float(vals.ravel()[i[0]]) * ts
+            continue
+        j = [k for k, y in enumerate(t["index_2"]) if _same(y * ts, s.slew_con)]
+        if j:
+            out[s.key] = float(vals.reshape(len(t["index_1"]), len(t["index_2"]))[i[0], j[0]]) * ts
+    return out

@@ -1,9 +1,7 @@
-"""SPICE decks: templates rendered with string.Template fields, input stimulus as PWL, and the deck hash.
+# ------------------------------------------------------------------------------------------------------------
+# deck.py  Deck templates, stimuli and analyses
+# ------------------------------------------------------------------------------------------------------------
 
-A deck loads the device models once and includes one netlist once, then runs many transients in one `.control`
-block: each analysis sets the input PWL sources and the loads with `alter`, runs `tran`, and writes one raw file with
-only the vectors that measurement needs (architecture section 4).
-"""
 
 from __future__ import annotations
 
@@ -140,7 +138,7 @@ class Point:
 
 
 def stimulus(cell, header, vdd: float, target: dict, event: tuple[str, str] | None, slew: float, loads: dict,
-             fast_slew: float, hold_after: float | None = None):
+             fast_slew: float, hold_after: float | None = None, gap: float = GAP):
     """PWL of every input: the preamble that sets `target`, then (for an event) the edge of `event` = (pin, edge)
     at `slew`. Returns (pwl, t_ev, ramp, tstop)."""
     init, steps = cell.preamble(target)
@@ -156,8 +154,7 @@ def stimulus(cell, header, vdd: float, target: dict, event: tuple[str, str] | No
         pwl[p].append((t, cur[p] * vdd))
         pwl[p].extend((t + dt, vv) for dt, vv in pts[1:])
         cur[p] = v
-        gap = GAP + (GAP_LOADED_PER_F * cmax if moves[k] else 0.0)
-        t += fast_full + gap
+        t += fast_full + gap + (GAP_LOADED_PER_F * cmax if moves[k] else 0.0)
     for p in cell.inputs:
         if cur[p] != target[p]:
             raise UchargeError(f"{cell.name}: preamble leaves {p}={cur[p]}, target {target[p]}")

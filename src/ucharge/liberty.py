@@ -111,7 +111,6 @@ def constraint_groups(res: dict, pin: str, ts: float, header) -> list[str]:
     cons = res.get("constraints")
     if not cons:
         return []
-    idx = [x / ts for x in cons["index_s"]]
     out = []
     kinds = sorted({(t["kind"], t["related"]) for t in cons["tables"] if t["pin"] == pin})
     for kind, rel in kinds:
@@ -121,14 +120,16 @@ def constraint_groups(res: dict, pin: str, ts: float, header) -> list[str]:
             t = tabs.get(edge)
             if t is None:
                 continue
+            idx_1 = [x / ts for x in t.get("index_1_s", cons.get("index_s", []))]
+            idx_2 = [x / ts for x in t.get("index_2_s", cons.get("index_s", []))]
             if kind == "min_pulse_width":
                 check_templates(header, {"constraint_3_0_1": 1})
-                out += _table(f"{edge}_constraint", "constraint_3_0_1", idx, [v / ts for v in t["values_s"]],
+                out += _table(f"{edge}_constraint", "constraint_3_0_1", idx_1, [v / ts for v in t["values_s"]],
                               ind="                ")
             else:
                 check_templates(header, {"vio_3_3_1": 2})
-                out += _table(f"{edge}_constraint", "vio_3_3_1", idx, [[v / ts for v in r] for r in t["values_s"]],
-                              idx, "                ")
+                out += _table(f"{edge}_constraint", "vio_3_3_1", idx_1, [[v / ts for v in r] for r in t["values_s"]],
+                              idx_2, "                ")
         related_outputs = sorted({t["related_output"] for t in tabs.values() if t.get("related_output")})
         if len(related_outputs) > 1:
             raise UchargeError(f"{kind} of pin {pin}: its edges name related outputs {related_outputs}; expected one")

@@ -1,13 +1,7 @@
-"""Reading the power of one cell from a Liberty file: its input and output pins and their ``internal_power`` groups
-(``when``, ``related_pin``, ``related_pg_pin``, ``rise_power`` / ``fall_power`` tables), with the header units needed
-to turn a table value into joules and an index value into seconds or farads.
+# ------------------------------------------------------------------------------------------------------------
+# libread.py  Power and constraint tables read from Liberty
+# ------------------------------------------------------------------------------------------------------------
 
-Used by the gates that read what ucharge wrote (kit power, energy, hidden power) and, for the kit power comparison
-only, on the kit's shipped Liberty of a corner. The cell group is cut out of the text by name
-(``kit.cut_group``) and parsed alone with liberty-parser, and the header (the text before the first ``cell`` group)
-is parsed alone, so a large library is not parsed whole. Nothing is defaulted: a missing cell, pin direction,
-unit, index or table, or a table whose values do not fit its indices, raises UchargeError naming the file.
-"""
 
 from __future__ import annotations
 
@@ -21,8 +15,10 @@ from liberty.types import Group
 
 from . import UchargeError
 from .kit import _parse, cut_group, find_groups, group_to_dict, parse_unit
+from .nldm import lookup1, lookup2
 
 POWER_TABLES = ("rise_power", "fall_power")
+CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "min_pulse_width", "recovery_rising", "removal_rising")
 _CELL_START = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
 
 
@@ -232,3 +228,50 @@ def take_scalars(tree: dict, where: str) -> list[dict]:
                 kept_groups.append({**g, "groups": kept})
         p["groups"] = kept_groups
     return out
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Constraint tables
+
+
+def read_constraints(lib_path: str, cell: str) -> dict:
+    """(kind, pin, related, edge) -> table {index_1, index_2, values} in the file's units, with the time scale."""
+    text = Path(lib_path).read_text()
+    header = _header(text, str(lib_path))  # checks the header and gives the time scale
+    group = group_to_dict(parse_liberty(cut_group(text, "cell", cell, lib_path)), lib_path)
+    out = {}
+    for pin in find_groups(group, "pin"):
+        for tg in find_groups(pin, "timing"):
+            kind = tg["attributes"].get("timing_type")
+            if kind not in CONSTRAINT_KINDS:
+                continue
+            rel = tg["attributes"].get("related_pin")
+            for edge in ("rise", "fall"):
+                for t in find_groups(tg, f"{edge}_constraint"):
+                    a = t["attributes"]
+                    if "index_1" not in a or "values" not in a:
+                        raise UchargeError(f"{lib_path}: {cell} pin {pin['args'][0]} {kind} {edge}: no index or values")
+                    where = f"{lib_path}: {cell} pin {pin['args'][0]} {kind} {edge}_constraint"
+                    try:
+                        idx_1 = [float(x) for x in np.asarray(a["index_1"]).ravel()]
+                        idx_2 = [float(x) for x in np.asarray(a["index_2"]).ravel()] if "index_2" in a else None
+                        vals = np.asarray(a["values"], dtype=float)
+                    except (TypeError, ValueError) as e:
+                        raise UchargeError(f"{where}: index or values not numbers ({e})") from None
+                    shape = (len(idx_1),) if idx_2 is None else (len(idx_1), len(idx_2))
+                    if vals.size != int(np.prod(shape)) or (idx_2 is not None and vals.ndim == 2
+                                                             and vals.shape != shape):
+                        raise UchargeError(f"{where}: {vals.size} values for an index of {shape}; expected "
+                                           f"{int(np.prod(shape))}")
+                    out[(kind, pin["args"][0], rel, edge)] = {"index_1": idx_1, "index_2": idx_2,
+                                                              "values": vals.reshape(shape).tolist()}
+    if not out:
+        raise UchargeError(f"{lib_path}: {cell} has no constraint table")
+    return {"tables": out, "time_scale_s": header["time_scale_s"]}
+
+
+def table_value(t: dict, scale: float, x: float, y: float | None) -> float:
+    vals = np.asarray(t["values"], dtype=float)
+    if t["index_2"] is None:
+        return float(lookup1(t["index_1"], vals.ravel(), x / scale)) * scale
+    return float(lookup2(t["index_1"], t["index_2"], vals, x / scale, y / scale)) * scale

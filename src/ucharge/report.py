@@ -96,6 +96,28 @@ def hidden_lines(r: dict) -> list[str]:
     return L
 
 
+def constraint_lines(r: dict) -> list[str]:
+    """The constraint tables of the build: index, value range and min_pulse_width corner of each, with the search
+    counts."""
+    c = r.get("constraints")
+    if not c:
+        return ["No constraint tables in this library: the cell description lists no kind in `[constraints] sample`, "
+                "so only `make release` builds them."]
+    starts = ", ".join(f"{k} {v}" for k, v in sorted(c["starts"].items()))
+    L = [f"Constraint tables: {c['entries']} entries from {c['searches']} searches, {c['transients']} transients in "
+         f"{c['rounds']} rounds ({c['transients'] / c['entries']:.2f} per entry; starts: {starts}).", "",
+         "| table | related index (ns) | constrained index (ns) | values (ns) | min_pulse_width corner (ns) |",
+         "|---|---|---|---|---|"]
+    for t in c["tables"]:
+        vals = np.array(t["values_s"]) * 1e9
+        rel = ", ".join(f"{x * 1e9:.4g}" for x in t["index_1_s"])
+        con = ", ".join(f"{y * 1e9:.4g}" for y in t.get("index_2_s", []))
+        corner = "" if t.get("corner_s") is None else f"{t['corner_s'] * 1e9:.4g}"
+        L.append(f"| {t['kind']} {t['pin']} {t['edge']} | {rel} | {con or '-'} | {vals.min():.4f} to "
+                 f"{vals.max():.4f} | {corner or '-'} |")
+    return L
+
+
 def kit_power_lines(cell: str, netlist: str) -> list[str]:
     """The kit power comparison of the built Liberty (the gate's own run function, no simulation), written to
     build/reports as the gate writes it; the figure stays in build/ and is named, not linked."""
@@ -150,6 +172,8 @@ def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> lis
     lk = [x["leakage_w"] * 1e12 for x in r["leakage"]]
     L.append(f"Leakage per state: {min(lk):.2f} to {max(lk):.2f} pW over {len(lk)} states (gmin 1e-15, DC reached by "
              "gear steps of up to 100 us), mean {:.2f} pW.".format(float(np.mean(lk))))
+    L.append("")
+    L += constraint_lines(r)
     L.append("")
     L += hidden_lines(r)
     L.append("")

@@ -1,41 +1,6 @@
-"""Constraint search (architecture section 5, design review B2).
-
-For each constraint point (setup, hold, recovery, removal, min_pulse_width) the characteriser searches the
-separation s in seconds (for setup, the data edge this far before the clock edge; for a pulse width, the pulse
-length) at which the cell stops passing. One probe is one transient. The caller runs probes in rounds: every open
-search of a cell is packed into one deck per worker per round, so `run` asks for every pending point of every open
-search in a single call of `evaluate`.
-
-A probe gives the definition's verdict (`passed`: the output takes the expected value, the clock-to-output delay is
-at most 110 % of its ample-margin value, no output that should hold moves by more than 10 % of VDD) and the degradation
-``g(s) = delay(s) / delay_ample - 1.10`` where the output switched (None where there is no delay: the output did not
-switch, or glitched). g <= 0 passes on the delay criterion, so a probe that passed with g > 0 contradicts the
-definition and raises; g <= -1.10 would be a delay at or below zero and raises too.
-
-The search:
-- round 0 probes both ends of the bracket [lo, hi]; the pass-side end must pass and the other end must fail, else
-  the search fails with the reason in `failed` and never gets a value;
-- each further round probes one point. When the pass-side end carries a metric g <= 0 and the other end a metric
-  g > 0, the point is the secant (regula falsi) root of g between the two ends, with the Anderson-Bjoerck form of
-  the Illinois modification: when a secant round replaces the same end as the round before, the kept end's metric is
-  scaled by m = 1 - g_new / g_replaced (0.5 where that is not in (0, 1)), so a one-sided end does not stall the
-  search. The secant point is kept at least tol/2 from each end and within a radius of the midpoint that leaves the
-  bracket after round j at most tol * 2**(n_max - j) (the projection of the ITP method, Oliveira and Takahashi
-  2020), where n_max is one round more than plain bisection takes for the checked bracket (no more when that would
-  pass max_rounds). Otherwise the point is the midpoint. A probe that passes replaces the pass-side end, one that
-  fails the other end;
-- the search is done when hi - lo <= tol, and its value is the passing end of the final bracket. This is the
-  definition and the stop of plain bisection (`bisect_reference`), so for a pass/fail function with one threshold
-  both results lie on the pass side of it and within tol of each other;
-- a search still wider than tol after max_rounds rounds after the bracket check fails and has no value.
-
-Why the projection: on made-up degradation curves that are flat at g = -0.1 on the pass side and steep on the fail
-side (exponential in s with a 5 ps scale across a 1 ns bracket) the secant lands next to the pass-side end round
-after round, and without the projection the search needed more than 12 rounds where bisection needs 11. With it a
-search never takes more rounds than n_max, whatever the curve.
-
-Everything is deterministic. Errors are `UchargeError` naming the search key and what was expected.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# search.py  Bracketed secant search of one constraint entry
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -104,7 +69,8 @@ class Search:
     rounds (rounds after the bracket check), probes (transients fed, the two bracket ends included), lo, hi.
     """
 
-    def __init__(self, key, lo: float, hi: float, pass_side: str, tol: float = 0.5e-12, max_rounds: int = 12):
+    def __init__(self, key, lo: float, hi: float, pass_side: str, tol: float = 0.5e-12, max_rounds: int = 12,
+                 max_widen: int = 0, grid: float | None = None, origin: float = 0.0):
         lo = _number(lo, f"lo of search {key!r}")
         hi = _number(hi, f"hi of search {key!r}")
         if not lo < hi:
@@ -116,6 +82,20 @@ class Search:
             raise UchargeError(f"search {key!r}: expected tol > 0, got {tol!r}")
         if isinstance(max_rounds, bool) or not isinstance(max_rounds, int) or max_rounds < 0:
             raise UchargeError(f"search {key!r}: expected max_rounds an int >= 0, got {max_rounds!r}")
+        if isinstance(max_widen, bool) or not isinstance(max_widen, int) or max_widen < 0:
+            raise UchargeError(f"search {key!r}: expected max_widen an int >= 0, got {max_widen!r}")
+        if grid is not None:
+            # On a grid every probe lies on origin + k * grid and the stop is one step, so that the value is the
+            # least passing grid point whatever the start: two builds from different starts write the same table.
+            grid = _number(grid, f"grid of search {key!r}")
+            origin = _number(origin, f"origin of search {key!r}")
+            if not grid > 0.0 or abs(tol - grid) > 1e-9 * grid:
+                raise UchargeError(f"search {key!r}: expected a grid > 0 equal to tol, got grid={grid!r} tol={tol!r}")
+            lo = origin + math.floor((lo - origin) / grid + 1e-9) * grid
+            hi = origin + math.ceil((hi - origin) / grid - 1e-9) * grid
+            if not lo < hi:
+                hi = lo + grid
+        self.grid, self.origin = grid, origin
         self.key = key
         self.lo = lo
         self.hi = hi
@@ -123,6 +103,8 @@ class Search:
         self.fail_side = "lo" if pass_side == "hi" else "hi"
         self.tol = tol
         self.max_rounds = max_rounds
+        self.max_widen = max_widen
+        self.widened = 0
         self.done = False
         self.failed: str | None = None
         self.value: float | None = None
@@ -170,9 +152,14 @@ class Search:
             self._narrow(s, probe)
 
     def _finish_check(self) -> None:
-        self._checking = False
         p_lo, p_hi = self._check[self.lo], self._check[self.hi]
         where = f"bracket [{self.lo!r}, {self.hi!r}]"
+        if p_lo.passed == p_hi.passed and self.widened < self.max_widen:
+            self._widen(p_lo.passed)
+            return
+        self._checking = False
+        if p_lo.passed == p_hi.passed and self.max_widen:
+            where += f" after {self.widened} widenings (max_widen={self.max_widen})"
         if p_lo.passed and p_hi.passed:
             self.failed = f"{where}: both ends pass; expected the {self.fail_side} end to fail"
         elif not p_lo.passed and not p_hi.passed:
@@ -186,6 +173,18 @@ class Search:
         nb = bisection_rounds(self.width, self.tol)
         self._n_max = nb + 1 if nb + 1 <= self.max_rounds else nb
         self._advance()
+
+    def _widen(self, both_pass: bool) -> None:
+        """Both ends gave one verdict: the known end stays and the other moves out by twice the width."""
+        width = self.hi - self.lo
+        toward = self.fail_side if both_pass else self.pass_side
+        if toward == "lo":
+            self.hi, self.lo = self.lo, self._snap(self.lo - 2.0 * width)
+            self._pending = [self.lo]
+        else:
+            self.lo, self.hi = self.hi, self._snap(self.hi + 2.0 * width)
+            self._pending = [self.hi]
+        self.widened += 1
 
     def _narrow(self, s: float, probe: Probe) -> None:
         side = self.pass_side if probe.passed else self.fail_side
@@ -206,9 +205,15 @@ class Search:
         self._last_side = side
         self._advance()
 
+    def _snap(self, x: float) -> float:
+        """x on the grid (the nearest point), or x itself without one."""
+        if self.grid is None:
+            return x
+        return self.origin + round((x - self.origin) / self.grid) * self.grid
+
     def _advance(self) -> None:
         """After a round: done, failed on the round limit, or the next round's point."""
-        if self.width <= self.tol:
+        if self.width <= self.tol * (1.0 + 1e-9 if self.grid is not None else 1.0):
             self.done = True
             self.value = self._end(self.pass_side)
             return
@@ -217,6 +222,8 @@ class Search:
                            f"{self.tol!r} s after {self.rounds} rounds; expected at most max_rounds={self.max_rounds}")
             return
         s, self._secant = self._next_point()
+        if self.grid is not None:
+            s = min(max(self._snap(s), self._snap(self.lo + self.grid)), self._snap(self.hi - self.grid))
         if not self.lo < s < self.hi:
             self.failed = (f"bracket [{self.lo!r}, {self.hi!r}] cannot be split in floating point; "
                            f"expected tol {self.tol!r} s above the resolution of s")

@@ -34,10 +34,12 @@ writes:
 
 `ucharge write --netlist plain` rewrites the Liberty and pulse table from the results alone, with no simulation.
 `make bench` prints the budgets of architecture section 13 measured from the build (reports/bench.md holds the last).
-`scripts/constraints_study.sh` (not in CI) builds the constraint tables (setup, hold, minimum pulse width), runs the
-constraint gate at unseen points and writes reports/constraints_study.md; tables that miss stay out of the
-libraries (`constraints_in_library = false` in the cell description) and stand on `signoff/pending` with their
-figures.
+Constraint tables (setup_rising, hold_rising, min_pulse_width; recovery_rising and removal_rising on dfrtp_4) are
+built for the kinds that a cell description lists in `[constraints] sample`, on the index of each kind that
+`ucharge refine CELL --netlist plain extracted` chose (run outside CI; it writes the index into the description and
+`reports/refine_CELL.md`). Each search starts from the committed sample's value, so a build from an empty cache
+still starts close. `make release` builds every table of every cell into `build/release/` from an empty cache and
+signs it off with `signoff/sky130hd_release.toml` and `signoff/sky130hd_release_extracted.toml`.
 
 ## Sign-off
 
@@ -47,6 +49,7 @@ and Yosys, compares it with the kit's tables, and runs ucharge's own gates as be
 
     signoff run signoff/sky130hd_plain.toml
     signoff run signoff/sky130hd_extracted.toml
+    make release        # the release configurations (not in CI)
 
 `.ci/run` installs what it uses, runs `make test`, builds the sample from an empty cache, runs both sign-offs and
 prints `signoff/pending`.
@@ -58,9 +61,12 @@ prints `signoff/pending`.
 - `reports/dfxtp_1.md`, `reports/dlclkp_2.md`, `reports/dfrtp_4.md`, `reports/sdfxtp_2.md`: figures of each cell
   with the run that made each;
   `reports/pulses_dfxtp_1_sample.csv`: a short sample of the pulse table (one arc); `reports/bench.md`;
-  `reports/constraints_study.md`; `reports/opensta_power.md`: the gated shift register of dfxtp_1 and dlclkp_2 in
+  `reports/refine_CELL.md`: the rounds of `ucharge refine`; `reports/opensta_power.md`: the gated shift register of dfxtp_1 and dlclkp_2 in
   ngspice, the Liberty added event by event and OpenSTA's `report_power`, per window and instance, written by
   `scripts/opensta_power.py` (its inputs in `tests/cases/opensta_power/`).
+- `tests/cases/sta_checks/`: a two-flop path of dfxtp_1 whose setup and hold checks OpenSTA reports from the committed
+  plain sample; `python -m ucharge.stacheck --lib LIB` compares the values OpenSTA used with ucharge's own lookup of
+  the tables at the same slews (a test of the README's test command).
 - `tests/cases/sta_power_gate/`: stimuli, VCDs, Verilog and Tcl of the OpenSTA power gate
   (`python -m ucharge.gates.sta_power`), written by its `--write-cases` command.
 - `signoff/*.toml` are written by `scripts/signoff_configs.py`; `signoff/*.limits.toml` are copies of the locked

@@ -4,15 +4,15 @@ Measured by `ucharge bench` from one build: the results files in build/results a
 
 | figure | plain (ucharge_sky130hd_plain_tt_025C_1v80) | extracted (ucharge_sky130hd_extracted_tt_025C_1v80) | total | target |
 |---|---|---|---|---|
-| transients per delay/power table entry | 1.312 (1773/1351), missed | 1.214 (238/196), missed | 1.300 (2011/1547), missed | <= 1.2 |
-| transients per constraint entry | n/a: no constraint tables | n/a: no constraint tables | n/a: no constraint tables | <= 16 |
-| model loading, share of ngspice CPU in the constraint searches | n/a: no constraint tables | n/a: no constraint tables | n/a: no constraint tables | <= 10 % |
-| model loading, share of ngspice CPU over all decks | 9.67 % (40 decks x 5.12 s / 2116.8 s), met | 10.78 % (7 decks x 4.67 s / 303.6 s), missed | 9.81 % (47 decks, 237.4 s / 2420.4 s), met | <= 10 % |
-| build size (du build/) |  |  | 24.0 MB | none, recorded |
-| runs size (du build/runs) |  |  | 6.0 MB | none, recorded |
+| transients per delay/power table entry | 1.312 (1773/1351), missed | 1.236 (450/364), missed | 1.296 (2223/1715), missed | <= 1.2 |
+| transients per constraint entry | 6.515 (3401/522), met | 6.788 (1765/260), met | 6.606 (5166/782), met | <= 8 |
+| model loading, share of ngspice CPU in the constraint searches | 37.52 % (56 decks x 4.65 s / 694.2 s), missed | 37.25 % (39 decks x 4.38 s / 458.6 s), missed | 37.41 % (95 decks, 431.2 s / 1152.7 s), missed | <= 10 % |
+| model loading, share of ngspice CPU over all decks | 18.04 % (96 decks x 4.65 s / 2474.6 s), missed | 27.89 % (52 decks x 4.38 s / 816.7 s), missed | 20.48 % (148 decks, 674.2 s / 3291.3 s), missed | <= 10 % |
+| build size (du build/) |  |  | 182.4 MB | none, recorded |
+| runs size (du build/runs) |  |  | 160.2 MB | none, recorded |
 
-- plain: cells dfrtp_4, dfxtp_1, dlclkp_2, sdfxtp_2; model load 5.117 s CPU (median of 3, netlist sky130_fd_sc_hd__sdfxtp_2.spice)
-- extracted: cells dlclkp_2; model load 4.674 s CPU (median of 3, netlist sky130_fd_sc_hd__dlclkp_2.spice)
+- plain: cells dfrtp_4, dfxtp_1, dlclkp_2, sdfxtp_2; model load 4.650 s CPU (median of 3, netlist sky130_fd_sc_hd__sdfxtp_2.spice)
+- extracted: cells dfxtp_1, dlclkp_2; model load 4.380 s CPU (median of 3, netlist sky130_fd_sc_hd__dfxtp_1.spice)
 
 Notes:
 - Transients per delay/power table entry: the numerator is every transient of every deck a results file lists under
