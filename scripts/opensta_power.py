@@ -27,7 +27,7 @@ from ucharge.activity import (
 )
 from ucharge.cell import Cell, Expr, load_cell
 from ucharge.characterize import subckt_ports
-from ucharge.cli import setup_for
+from ucharge.project import setup_for
 from ucharge.deck import deck_hash, ramp_points
 from ucharge.gates.common import e_lib, holds, table_at
 from ucharge.kit import Kit, find_groups, read_header_file, require_tool

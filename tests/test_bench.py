@@ -15,7 +15,8 @@ import pytest
 from ucharge import UchargeError
 from ucharge import bench as B
 from ucharge.characterize import stage_plain
-from ucharge.cli import lib_name, main
+from ucharge.cli import main
+from ucharge.project import lib_name
 from ucharge.deck import setup_lines
 from ucharge.kit import CORNERS, Kit
 

@@ -14,7 +14,8 @@ import pytest
 
 from ucharge import UchargeError
 from ucharge.cell import Expr, load_cell
-from ucharge.characterize import Setup, _HeaderTime
+from ucharge.characterize import Setup
+from ucharge.jobs import HeaderTime
 from ucharge.constraints import (
     AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, clear_release, constraint_axes, constraint_specs, constraint_tables, probe_of,
     probe_plan, probe_point, pulse_output, side_values,
@@ -230,7 +231,7 @@ def all_plans(cell, seps):
 @pytest.mark.parametrize("which", ["ff", "icg", "dfr", "sdf"])
 def test_point_pwl_and_scheduled_crossings(ff, icg, dfr, sdf, setup, which):
     cell = {"ff": ff, "icg": icg, "dfr": dfr, "sdf": sdf}[which]
-    hdr = _HeaderTime(setup.header, setup.time_scale)
+    hdr = HeaderTime(setup.header, setup.time_scale)
     vdd = setup.vdd
     n = 0
     for s, sep, plan in all_plans(cell, [-300 * PS, 7 * PS, 250 * PS, 5 * NS]):
@@ -275,7 +276,7 @@ def test_point_pwl_and_scheduled_crossings(ff, icg, dfr, sdf, setup, which):
 @pytest.mark.parametrize("frac", [0.3, 0.75, 0.999])
 def test_point_narrow_pulse_cut_where_ramps_cross(ff, icg, setup, which, pulse, variant, frac):
     cell = {"ff": ff, "icg": icg}[which]
-    hdr = _HeaderTime(setup.header, setup.time_scale)
+    hdr = HeaderTime(setup.header, setup.time_scale)
     vdd = setup.vdd
     s = spec_of(cell, "min_pulse_width", pulse, variant, i=2)
     r_full = ramp_points(hdr, SLEWS_REL[2], vdd, True)[-1][0]
@@ -314,7 +315,7 @@ def test_point_narrow_pulse_cut_where_ramps_cross(ff, icg, setup, which, pulse, 
 
 def test_point_full_swing_pulse_reaches_the_rail(ff, setup):
     """The least full-swing pulse (the search's floor: the ramps' 0-100 % time) reaches VDD and is not cut."""
-    hdr = _HeaderTime(setup.header, setup.time_scale)
+    hdr = HeaderTime(setup.header, setup.time_scale)
     s = spec_of(ff, "min_pulse_width", "rise", 1, i=1)
     r_full = ramp_points(hdr, SLEWS_REL[1], setup.vdd, True)[-1][0]
     plan = probe_plan(ff, s, r_full, SLEWS_REL, SLEWS_CON)

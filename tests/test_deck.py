@@ -10,7 +10,7 @@ import pytest
 
 from ucharge import UchargeError
 from ucharge.cell import load_cell
-from ucharge.characterize import _HeaderTime
+from ucharge.jobs import HeaderTime
 from ucharge.deck import _pwl_text, deck_hash, ramp_points, stimulus
 from ucharge.kit import Kit
 
@@ -26,7 +26,7 @@ def header():
 @pytest.fixture(scope="module")
 def hdr(header):
     """The header with its time scale, as the characteriser passes it to ramp_points."""
-    return _HeaderTime(header, header.scale("time"))
+    return HeaderTime(header, header.scale("time"))
 
 
 @pytest.fixture(scope="module")

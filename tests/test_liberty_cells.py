@@ -261,7 +261,7 @@ def _config(tmp_path, netlist: str, cells: list[str]) -> None:
 
 
 def test_library_cells_leave_out_what_the_description_leaves_out(tmp_path, monkeypatch):
-    from ucharge.cli import library_cells
+    from ucharge.project import library_cells
 
     monkeypatch.chdir(tmp_path)
     _config(tmp_path, "extracted", ["dfxtp_1", "dlclkp_2"])

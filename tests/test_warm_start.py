@@ -396,9 +396,9 @@ def kinked_setup(edge, variant, slew_rel, slew_con):
 @pytest.fixture
 def refine_made_up(monkeypatch, made_up, st):
     import ucharge.characterize
-    import ucharge.cli
+    import ucharge.project
 
-    monkeypatch.setattr(ucharge.cli, "setup_for", lambda kit, netlist, corner, cell: st)
+    monkeypatch.setattr(ucharge.project, "setup_for", lambda kit, netlist, corner, cell: st)
     monkeypatch.setattr(ucharge.characterize, "subckt_ports", lambda netlist, name: None)
     made_up(setup=kinked_setup)
 

@@ -342,7 +342,7 @@ def run_bench(root: Path = Path("."), corner: str = "tt_025C_1v80", kinds=KINDS,
               load_s: dict | None = None) -> str:
     """Measure the figures of the build under root/build, write root/build/reports/bench.md and return its text.
     `load_s` ({kind: CPU seconds}) replaces the model-load timing (for tests)."""
-    from .cli import lib_name
+    from .project import lib_name
     from .deck import setup_lines
     from .kit import CORNERS, Kit
 

@@ -16,10 +16,10 @@ import numpy as np
 
 from . import UchargeError
 from .cell import Cell, Event, Expr, load_cell, when_of
-from .deck import (
-    BASELINE, TMAX_EVENT, Point, deck_text, event_vectors, setup_lines, stimulus,
-)
-from .ngspice import Job, run_jobs
+from .constraints import constraint_axes, constraint_tables, sample_starts, search_constraints, specs_on_axes
+from .deck import BASELINE, TMAX_EVENT, Point, event_vectors, setup_lines, stimulus
+from .jobs import HeaderTime, deck_job
+from .ngspice import run_jobs
 
 MERGE_FJ         = 0.5     # hidden-state merge width, fJ
 # Leakage is held 1 ms and averaged over its last 300 us, because the preamble's tails decay over about 100 us.
@@ -77,16 +77,8 @@ class Setup:
         }
 
 
-class _HeaderTime:
-    """Adapter giving deck.ramp_points the header's driver waveform with its time scale."""
-
-    def __init__(self, header, scale):
-        self.driver_waveform = header.driver_waveform
-        self.time_scale = scale
-
-
 def plan_event(cell: Cell, st: Setup, ev: Event, slew: float, loads: dict, name: str, tags: dict) -> Point:
-    hdr = _HeaderTime(st.header, st.time_scale)
+    hdr = HeaderTime(st.header, st.time_scale)
     fast = cell.index["slew_ns"][0] * 1e-9
     pwl, t_ev, ramp, tstop = stimulus(cell, hdr, st.vdd, ev.full_state, (ev.pin, ev.edge), slew, loads, fast)
     return Point(
@@ -96,34 +88,8 @@ def plan_event(cell: Cell, st: Setup, ev: Event, slew: float, loads: dict, name:
     )
 
 
-def add_refs(cell: Cell, st: Setup, points: list[Point]) -> list[Point]:
-    """Reference runs: one per (state, loads) with the events' preamble and no event, as long as the longest
-    event run it serves; each event point names its reference. References come first in the deck."""
-    hdr = _HeaderTime(st.header, st.time_scale)
-    fast = cell.index["slew_ns"][0] * 1e-9
-    groups: dict = {}
-    for p in points:
-        key = (tuple(sorted(p.state.items())), tuple(sorted(p.loads.items())), p.t_ev)
-        groups.setdefault(key, []).append(p)
-    refs = []
-    for k, (key, pts) in enumerate(groups.items()):
-        tstop = max(p.tstop for p in pts)
-        p0 = pts[0]
-        pwl, t_end, _, tst = stimulus(cell, hdr, st.vdd, p0.tags.get("full_state", p0.state), None, 0.0, p0.loads, fast,
-                                      hold_after=tstop - p0.t_ev)
-        if abs(t_end - p0.t_ev) > 1e-15 or tst < tstop:
-            raise UchargeError(f"{cell.name}: reference preamble does not match its events")
-        name = f"r{k}"
-        refs.append(Point(name=name, kind="reference", pin=None, edge=None, state=p0.state, slew=0.0, loads=p0.loads,
-                          pwl=pwl, t_ev=t_end, ramp=0.0, tstop=tst, tmax=p0.tmax, switching=[],
-                          vectors=p0.vectors, tags={}))
-        for p in pts:
-            p.ref = name
-    return refs + points
-
-
 def plan_leakage(cell: Cell, st: Setup, state: dict, name: str) -> Point:
-    hdr = _HeaderTime(st.header, st.time_scale)
+    hdr = HeaderTime(st.header, st.time_scale)
     fast = cell.index["slew_ns"][0] * 1e-9
     loads = {o: cell.index["hold_load_pf"] * 1e-12 for o in cell.outputs}
     pwl, t_end, _, tstop = stimulus(cell, hdr, st.vdd, state, None, 0.0, loads, fast, hold_after=LEAK_HOLD)
@@ -132,20 +98,6 @@ def plan_leakage(cell: Cell, st: Setup, state: dict, name: str) -> Point:
         ramp=0.0, tstop=tstop, tmax=LEAK_TMAX, switching=[],
         vectors=event_vectors(cell), tags={"when": when_of(state, cell.variables)},
     )
-
-
-def _job(template, title, cell, ports, st, points, root) -> Job:
-    if any(p.kind == "event" for p in points):
-        points = add_refs(cell, st, points)
-    text = deck_text(template, title, cell, ports, st.setup_text(), str(st.netlist), st.vdd, points)
-    pts = []
-    for p in points:
-        d = p.as_dict()
-        d["outputs"] = cell.outputs
-        d["power_pins"] = cell.power_pins
-        d["ground_pins"] = cell.ground_pins
-        pts.append(d)
-    return Job(title=title, text=text, points=pts, context=st.context(cell), root=root)
 
 
 def _hold_loads(cell):
@@ -170,7 +122,7 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
                     ld = _hold_loads(cell)
                     ld[o] = c
                     pts.append(plan_event(cell, st, ev, s, ld, f"p{i}_{j}", {"i": i, "j": j}))
-            jobs[f"arc:{o}:{rel}:{oedge}:{ev.key}"] = _job(
+            jobs[f"arc:{o}:{rel}:{oedge}:{ev.key}"] = deck_job(
                 "arc.sp", f"{cell.short} {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, root)
     # hidden states at the reference slew
     # Decks are cut between states, never within one: the events of one state (every pin that can move there)
@@ -187,10 +139,10 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
         evs = sorted(evs, key=hidden.index)
         pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key}) for ev in evs]
         part = f" ({k + 1}/{n_decks})" if n_decks > 1 else ""
-        jobs[f"hidden_ref:{k}"] = _job("arc.sp", f"{cell.short} hidden states at the reference slew{part}",
+        jobs[f"hidden_ref:{k}"] = deck_job("arc.sp", f"{cell.short} hidden states at the reference slew{part}",
                                        cell, ports, st, pts, root)
     pts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
-    jobs["leakage"] = _job("leakage.sp", f"{cell.short} leakage per state", cell, ports, st, pts, root)
+    jobs["leakage"] = deck_job("leakage.sp", f"{cell.short} leakage per state", cell, ports, st, pts, root)
     return jobs
 
 
@@ -310,7 +262,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     print(f"{cell.short}: phase 2 ({len(groups)} hidden groups from {len(hidden)} states)", file=sys.stderr, flush=True)
     # hidden groups, one deck per pin
     pins2 = sorted({groups[p.tags["g"]]["pin"] for p in pts})
-    jobs2 = [_job("arc.sp", f"{cell.short} hidden groups of {pin} over the slew index", cell, ports, st,
+    jobs2 = [deck_job("arc.sp", f"{cell.short} hidden groups of {pin} over the slew index", cell, ports, st,
                   [p for p in pts if groups[p.tags["g"]]["pin"] == pin], root) for pin in pins2]
     res2s = run_jobs(jobs2, workers, keep_raw)
     gres = []
@@ -360,8 +312,6 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
 def build_constraints(cell, st: Setup, ports, root: str, workers: int, kinds: list[str], sample_lib) -> dict:
     """The constraint tables of `kinds` on the description's index, each entry started from the committed sample
     where it holds that point, with every min_pulse_width corner found and inserted."""
-    from .constraints import constraint_axes, constraint_tables, sample_starts, search_constraints, specs_on_axes
-
     specs = specs_on_axes(cell, constraint_axes(cell), kinds)
     starts = sample_starts(sample_lib, cell, specs) if sample_lib else {}
     corners = sorted({(s.pin, s.edge) for s in specs if s.kind == "min_pulse_width"})

@@ -9,75 +9,17 @@ import argparse
 import json
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 from . import UchargeError
 from .cell import load_cell
 from .constraints import built_kinds
-from .characterize import Setup, characterize, stage_extracted, stage_plain, write_result
+from .characterize import characterize, write_result
 from .kit import CORNERS, Kit
 from .liberty import write_library
 from .ngspice import cores
+from .project import library_cells, paths, setup_for
 from .pulsetable import write_pulses
-
-KIT_TAG = "sky130hd"
-
-
-def lib_name(netlist: str, corner: str) -> str:
-    return f"ucharge_{KIT_TAG}_{netlist}_{corner}"
-
-
-def config_cells(netlist: str) -> list[str]:
-    """The cells of signoff/sky130hd_NETLIST.toml: the one list that both the build and signoff read."""
-    p = Path(f"signoff/{KIT_TAG}_{netlist}.toml")
-    try:
-        d = tomllib.loads(p.read_text())
-    except FileNotFoundError:
-        raise UchargeError(f"{p} not found (run from the project's root)") from None
-    cells = d.get("library", {}).get("cells")
-    if not cells:
-        raise UchargeError(f"{p}: [library] cells is empty or missing")
-    return cells
-
-
-def library_cells(netlist: str) -> list[str]:
-    """The cells of the configuration that the library holds: those whose description does not leave them out of
-    this netlist kind's library. Signoff's `present` check then names each cell left out."""
-    cells = [c for c in config_cells(netlist) if netlist not in load_cell(c).raw.get("left_out", {})]
-    if not cells:
-        raise UchargeError(f"every cell of the {netlist} configuration is left out of its library")
-    return cells
-
-
-def paths(netlist: str, corner: str, release: bool = False) -> dict:
-    """Where a build goes: the CI sample under build/, the release (every constraint table) under build/release/
-    with run folders of its own, so that `make release` starts from an empty cache. `sample` is the committed
-    Liberty that the build must equal."""
-    name = lib_name(netlist, corner)
-    top, committed = (Path("build/release"), Path("liberty/release")) if release else (Path("build"), Path("liberty"))
-    return {
-        "name": name,
-        "results": top / "results" / name,
-        "liberty": top / "liberty" / f"{name}.lib",
-        "pulses": top / "pulses" / f"{name}.csv",
-        "runs": top / "runs",
-        "sample": committed / f"{name}.lib",
-    }
-
-
-def setup_for(kit: Kit, netlist: str, corner: str, cell: str) -> Setup:
-    c = CORNERS[corner]
-    header = kit.header(corner)
-    if netlist == "plain":
-        net = stage_plain(kit, cell, Path("build/netlists/plain"))
-    elif netlist == "extracted":
-        net = stage_extracted(cell)
-    else:
-        raise UchargeError(f"netlist kind {netlist!r}: plain or extracted")
-    return Setup(header=header, corner=corner, process=c["process"], vdd=c["vdd"], temp=c["temp"], netlist=net,
-                 models_lib=str(kit.models_lib))
-
 
 def write_outputs(netlist: str, corner: str, cells: list[str], command: str, release: bool = False) -> None:
     kit = Kit()

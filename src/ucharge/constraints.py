@@ -15,7 +15,8 @@ import numpy as np
 
 from . import UchargeError
 from .cell import Cell, Expr
-from .deck import GAP, GAP_LOADED_PER_F, T_FIRST, Point, _ceil_ps, event_vectors, ramp_points
+from .deck import GAP_LOADED_PER_F, Point, _ceil_ps, event_vectors, ramp_points
+from .jobs import HeaderTime, deck_job
 from .search import Probe, Search
 
 DEGRADE = 0.10  # violation_delay_degrade_pct / 100
@@ -285,10 +286,9 @@ def _edge_pwl(header, slew: float, vdd: float, rising: bool, t50: float) -> list
 def probe_point(cell: Cell, setup, plan: Plan, name: str, fast: float, load: dict) -> Point:
     """A Point for one probe: the preamble that sets plan.state, then the plan's edges. Two edges of one pin that
     overlap (a pulse narrower than its ramps) are cut where their ramps cross."""
-    from .characterize import _HeaderTime
     from .deck import stimulus
 
-    hdr = _HeaderTime(setup.header, setup.time_scale)
+    hdr = HeaderTime(setup.header, setup.time_scale)
     vdd = setup.vdd
     pwl, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0, gap=PREAMBLE_GAP)
     first = min(e[3] for e in plan.edges)
@@ -390,21 +390,13 @@ def tolerance_ends(v: float) -> tuple[float, float]:
 
 def full_swing(st, slew: float) -> float:
     """The least pulse whose input ramps reach the rail: the driver waveform's full time at this slew."""
-    return ramp_points(_HT(st), slew, st.vdd, True)[-1][0]
-
-
-class _HT:
-    def __init__(self, st):
-        self.driver_waveform = st.header.driver_waveform
-        self.time_scale = st.time_scale
+    return ramp_points(HeaderTime(st.header, st.time_scale), slew, st.vdd, True)[-1][0]
 
 
 def _jobs_of(points, cell, ports, st, root, workers, title):
-    from .characterize import _job
-
     n = max(1, min(workers, math.ceil(len(points) / MIN_PER_DECK)))
     chunks = [points[k::n] for k in range(n)]
-    return [_job("constraint.sp", f"{title} ({k + 1}/{n})", cell, ports, st, c, root) for k, c in enumerate(chunks) if c]
+    return [deck_job("constraint.sp", f"{title} ({k + 1}/{n})", cell, ports, st, c, root) for k, c in enumerate(chunks) if c]
 
 
 class Prober:

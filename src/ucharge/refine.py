@@ -114,7 +114,7 @@ def refine(cell_name: str, netlists: list[str], workers: int, corner: str = "tt_
     until none misses, for at most max_rounds rounds and max_values values an axis."""
     from .characterize import subckt_ports
     from .cell import load_cell
-    from .cli import setup_for
+    from .project import setup_for
     from .kit import Kit
 
     log = log or (lambda m: print(m, file=sys.stderr, flush=True))

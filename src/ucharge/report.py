@@ -195,7 +195,7 @@ def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> lis
 
 
 def write_report(cell: str, out: Path) -> Path:
-    from .cli import config_cells, library_cells
+    from .project import config_cells, library_cells
 
     short = cell.split("__")[-1]
     L = [f"# {short}: figures of ucharge's build and sign-off", "",

@@ -16,7 +16,8 @@ from pathlib import Path
 from ucharge import UchargeError
 from ucharge.cell import load_cell
 from ucharge.characterize import _need, arc_entry, keyed_hidden, plan_phase1, subckt_ports, write_result
-from ucharge.cli import main as ucharge_main, paths, setup_for
+from ucharge.cli import main as ucharge_main
+from ucharge.project import paths, setup_for
 from ucharge.kit import Kit
 from ucharge.ngspice import cores, run_jobs
 

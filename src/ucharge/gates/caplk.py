@@ -15,7 +15,8 @@ from pathlib import Path
 
 from .. import UchargeError
 from ..cell import when_of
-from ..characterize import _job, plan_event, plan_leakage
+from ..characterize import plan_event, plan_leakage
+from ..jobs import deck_job
 from ..kit import cut_group, find_groups, group_to_dict, read_header_file
 from ..ngspice import cores, run_jobs
 from .common import emit, gate_setup, midpoints, parser, run_main, worst
@@ -72,10 +73,10 @@ def main() -> None:
                 name = f"c_{pin}_{edge}_{k}"
                 pts.append(plan_event(cell, st, ev, s, dict(hold), name, {}))
                 meta[name] = (pin, edge, s)
-    job_c = _job("capacitance.sp", f"{cell.short} capacitance gate", cell, ports, st, pts, runs)
+    job_c = deck_job("capacitance.sp", f"{cell.short} capacitance gate", cell, ports, st, pts, runs)
     job_c.context["pulses"] = False
     lpts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
-    job_l = _job("leakage.sp", f"{cell.short} leakage gate", cell, ports, st, lpts, runs)
+    job_l = deck_job("leakage.sp", f"{cell.short} leakage gate", cell, ports, st, lpts, runs)
     rc, rl = run_jobs([job_c, job_l], args.jobs or cores())
     figures = []
     for r in rc["results"]:

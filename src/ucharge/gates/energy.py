@@ -7,7 +7,8 @@ from __future__ import annotations
 
 import sys
 
-from ..characterize import _job, plan_event
+from ..characterize import plan_event
+from ..jobs import deck_job
 from ..libread import read_cell_power
 from ..ngspice import cores, run_jobs
 from .common import e_lib, emit, gate_setup, parser, run_main, unseen_2d, worst
@@ -34,7 +35,7 @@ def main() -> None:
                 ld = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
                 ld[o] = c
                 pts.append(plan_event(cell, st, ev, s, ld, f"u{k}", {}))
-            job = _job("arc.sp", f"{cell.short} energy gate {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, runs)
+            job = deck_job("arc.sp", f"{cell.short} energy gate {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, runs)
             job.context["pulses"] = False
             jobs.append(job)
             meta.append((ev, {p.name: p for p in pts}))

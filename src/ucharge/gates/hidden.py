@@ -6,7 +6,8 @@ from __future__ import annotations
 
 import sys
 
-from ..characterize import _job, plan_event
+from ..characterize import plan_event
+from ..jobs import deck_job
 from ..libread import read_cell_power
 from ..ngspice import cores, run_jobs
 from .common import e_lib, emit, gate_setup, midpoints, parser, run_main, worst
@@ -48,7 +49,7 @@ def main() -> None:
                 name = f"{ev.key}_{k}"
                 pts.append(plan_event(cell, st, ev, s, dict(hold), name, {}))
                 evmap[name] = ev
-        job = _job("arc.sp", f"{cell.short} hidden gate {pin}", cell, ports, st, pts, runs)
+        job = deck_job("arc.sp", f"{cell.short} hidden gate {pin}", cell, ports, st, pts, runs)
         job.context["pulses"] = False
         jobs.append(job)
         meta.append((evmap, {p.name: p for p in pts}))

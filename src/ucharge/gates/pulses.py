@@ -16,7 +16,8 @@ import sys
 from collections import defaultdict
 
 from .. import UchargeError
-from ..characterize import _job, plan_event
+from ..characterize import plan_event
+from ..jobs import deck_job
 from ..libread import read_cell_power
 from ..ngspice import cores, run_jobs
 from ..pulse import charging_slope
@@ -51,7 +52,7 @@ def charge_slope(st, cell, ports, runs, jobs_n) -> float:
                 ld = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
                 ld[o] = c
                 pts.append(plan_event(cell, st, ev, s0, ld, f"c{j}", {}))
-            job = _job("arc.sp", f"{cell.short} pulses gate {rel}->{o} rise {ev.key}", cell, ports, st, pts, runs)
+            job = deck_job("arc.sp", f"{cell.short} pulses gate {rel}->{o} rise {ev.key}", cell, ports, st, pts, runs)
             job.context["pulses"] = False
             r = run_jobs([job], jobs_n)[0]
             rows = {x["name"]: x for x in r["results"] if not x.get("reference")}
