@@ -9,6 +9,7 @@ JOBS ?=
 
 .PHONY: venv lib lib-plain lib-extracted test signoff report bench release clean
 
+# venv with the project installed editable
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
 	$(PY) -m venv $(VENV)
@@ -16,6 +17,7 @@ $(VENV)/.installed: pyproject.toml
 	$(VPY) -m pip install -q -e '.[test]'
 	touch $@
 
+# CI sample libraries
 lib: lib-plain lib-extracted
 
 lib-plain: venv
@@ -24,6 +26,7 @@ lib-plain: venv
 lib-extracted: venv
 	$(VENV)/bin/ucharge lib --netlist extracted $(if $(JOBS),-j $(JOBS))
 
+# tests, sign-off and figures
 test: venv
 	$(VPY) -m pytest -q -p no:cacheprovider tests
 
@@ -37,6 +40,7 @@ report: venv
 bench: venv
 	$(VENV)/bin/ucharge bench
 
+# every constraint table, under build/release/
 release: venv
 	rm -rf build/release
 	$(VENV)/bin/ucharge lib --netlist plain --release $(if $(JOBS),-j $(JOBS))

@@ -217,3 +217,19 @@ stands on ``signoff/pending``.
      - The low pulse is searched for both stored values; storing 0 passes when GCLK holds low through the rise of
        CLK.
      - ``tests/test_constraints.py`` (dlclkp_2 pulse searches and their points); signoff ``arcs`` pulse item.
+   * - Issue 11: import circles
+     - bench.py and cli.py imported each other (through refine.py and report.py too), and constraints.py took the
+       private ``_job`` and ``_HeaderTime`` of characterize.py, which imported constraints.py. A lazy import hid
+       each circle until a call reached it.
+     - minor
+     - The shared helpers moved down, not copied: deck jobs (``HeaderTime``, ``add_refs``, ``deck_job``) into
+       ``jobs.py``, library names, cell lists, paths and setups into ``project.py``.
+     - ``tests/test_imports.py`` (no circle in the package; made-up packages with and without circles).
+   * - Issue 11: method in the code
+     - Modules opened with summaries of many paragraphs and cited sections of the architecture and the
+       specification, so the method was stated in several places and drifted from ``doc/method.rst``.
+     - minor
+     - Every file restyled to the house style (one ruled banner, label comments); the method moved to
+       ``doc/method.rst``.
+     - Same code before and after (Python syntax trees without docstrings, decks and scripts without comments);
+       ``ucharge write`` byte-equal from cached results; signoff figures of CI before and after.

@@ -43,34 +43,35 @@ REPORT    = ROOT / "reports" / "opensta_power.md"
 BUILD     = ROOT / "build" / "opensta_power"
 GENERATOR = "scripts/opensta_power.py"
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Design and stimulus
+# ------------------------------------------------------------------------------------------------------------
 
 CORNER      = "tt_025C_1v80"
 PERIOD      = 5e-9
-SLEW        = 50e-12    # Liberty transition of every primary input
+SLEW        = 50e-12      # Liberty transition of every primary input
 CYCLES      = 40
-GATED_FROM  = 30        # first cycle with GATE low
-PREAMBLE    = 5         # cycles before cycle 0, not counted
+GATED_FROM  = 30          # first cycle with GATE low
+PREAMBLE    = 5           # cycles before cycle 0, not counted
 Q_LOAD      = 5e-15
 SEED        = 9
-T_FIRST     = 2e-9      # ramp start of the first preamble rising edge
-DATA_AT     = 0.75      # D and GATE ramps start this share of the period after the rising edge
-CYCLE_START = -0.125    # a cycle starts this share of the period from its rising edge
-TMAX        = 2e-12
-ORDER_DELAY = 1e-12     # output change after its cause in the logic walk, for order only
+T_FIRST     = 2e-9        # ramp start of the first preamble rising edge
+DATA_AT     = 0.75        # D and GATE ramps start this share of the period after the rising edge
+CYCLE_START = -0.125      # a cycle starts this share of the period from its rising edge
+TMAX        = 2e-12       # maximum transient step
+ORDER_DELAY = 1e-12       # output change after its cause in the logic walk, for order only
 CAUSE_MAX   = PERIOD / 4  # latest output crossing after its cause
-EDGE_GAP    = 0.25e-9   # least distance of a crossing from a window boundary
-SLEW_SPAN   = PERIOD / 8  # the lower slew threshold is crossed at most this long before the 50 % crossing
+EDGE_GAP    = 0.25e-9     # least distance of a crossing from a window boundary
+SLEW_SPAN   = PERIOD / 8  # lower slew threshold crossed at most this long before the 50 % crossing
 
-WINDOWS = {"all": (0, CYCLES), "active": (0, GATED_FROM), "gated": (GATED_FROM, CYCLES)}
+WINDOWS     = {"all": (0, CYCLES), "active": (0, GATED_FROM), "gated": (GATED_FROM, CYCLES)}
 WINDOW_TEXT = {"all": "cycles 0-39", "active": "cycles 0-29 (GATE high)", "gated": "cycles 30-39 (GATE low)"}
 
-TOP     = "shift_register"
-SCOPE   = "tb/dut"
-INPUTS  = ["CLK", "GATE", "D"]
-OUTPUT  = "Q"
-NETS    = ["CLK", "GATE", "D", "gclk", "q0", "q1", "q2", "Q"]
+TOP       = "shift_register"
+SCOPE     = "tb/dut"
+INPUTS    = ["CLK", "GATE", "D"]
+OUTPUT    = "Q"
+NETS      = ["CLK", "GATE", "D", "gclk", "q0", "q1", "q2", "Q"]
 INSTANCES = [
     ("u_cg",  "dlclkp_2", {"CLK": "CLK",  "GATE": "GATE", "GCLK": "gclk"}),
     ("u_ff0", "dfxtp_1",  {"CLK": "gclk", "D": "D",       "Q": "q0"}),
@@ -156,15 +157,15 @@ def ramp_half_time(header, vdd: float, rising: bool, threshold_pct: float) -> fl
     return float(np.interp(level, vs, ts) if rising else np.interp(level, vs[::-1], ts[::-1]))
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Logic walk
+# ------------------------------------------------------------------------------------------------------------
 
 
 def walk(instances: list[Instance], nets0: dict[str, int], input_changes, delay: float = ORDER_DELAY):
-    """Every net change and every input edge of every instance, from the initial net values and the input changes
-    (time, net, value). Returns (changes, events): a change is {net, value, t, cause} (cause: index of the change
-    that made it, None for an input); an event is {instance, pin, edge, change, state, switching}, with the state
-    (inputs and outputs) before the edge."""
+    """Net changes and instance input edges from the initial net values and the input changes (time, net, value)."""
+    # change: {net, value, t, cause}, cause the index of the change that made it (None for an input)
+    # event: {instance, pin, edge, change, state, switching}, state of inputs and outputs before the edge
     nets = sorted({n for i in instances for n in i.pins.values()})
     missing = [n for n in nets if n not in nets0]
     if missing:
@@ -220,8 +221,9 @@ def walk(instances: list[Instance], nets0: dict[str, int], input_changes, delay:
     return changes, events
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Waveform measurements
+# ------------------------------------------------------------------------------------------------------------
 
 
 def crossings(t: np.ndarray, v: np.ndarray, level: float) -> list[tuple[float, str]]:
@@ -230,9 +232,7 @@ def crossings(t: np.ndarray, v: np.ndarray, level: float) -> list[tuple[float, s
 
 
 def timed(changes: list[dict], measured: dict[str, list[tuple[float, str]]]) -> list[float]:
-    """The time of every change: the crossing of its net that ngspice shows in the same place of that net's order.
-    A net whose crossings differ in count or direction from the walk's changes, or an output crossing that does not
-    follow its cause within CAUSE_MAX, raises."""
+    """Time of every change: the ngspice crossing of its net at the same place in that net's order."""
     used = {n: 0 for n in measured}
     times: list[float] = []
     for k, ch in enumerate(changes):
@@ -282,8 +282,9 @@ def check_boundaries(times: list[float]) -> None:
                                    f"its boundary {edge:.4g} s")
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Liberty event by event
+# ------------------------------------------------------------------------------------------------------------
 
 
 def pin_caps(lib: str, cell: Cell) -> dict[str, dict[str, float]]:
@@ -347,8 +348,7 @@ def net_loads(instances: list[Instance], caps: dict[str, dict]) -> dict[str, dic
 
 
 def group_terms(power: dict, pin: str, edge: str, state: dict, slew: float, loads: dict, switching, vdd: float):
-    """The parts of e_lib for one event: ((pin, group index, edge), joules) per internal_power group that adds to
-    it, and (('switching', output), joules) per switching output."""
+    """Parts of e_lib for one event, keyed (pin, group index, edge) or ('switching', output), in joules."""
     where = f"{power['path']}: {power['cell']}"
     out = []
     for k, g in enumerate(power["pins"][pin]["groups"]):
@@ -381,9 +381,7 @@ def event_energies(instances, events, changes, slews, powers, loads_by_net, vdd)
 
 
 def state_timeline(inst: Instance, nets0: dict, changes: list[dict], times: list[float]):
-    """(time, state) of the instance from t = 0: its pin values after each change of one of its nets. While an
-    output of the instance is still to move after one of its input changes, the instance holds the state it had
-    before that input change; the new state is entered when the last pending output has moved."""
+    """(time, state) of the instance from t = 0, its pin values after the changes of its nets."""
     values = {p: int(nets0[n]) for p, n in inst.pins.items()}
     line = [(0.0, dict(values))]
     own = {n: p for p, n in inst.pins.items()}
@@ -392,6 +390,7 @@ def state_timeline(inst: Instance, nets0: dict, changes: list[dict], times: list
     for ch in changes:
         if ch["net"] in outputs and ch["cause"] is not None:
             caused[ch["cause"]] = caused.get(ch["cause"], 0) + 1
+    # A new state is entered only when the last output pending from an input change has moved.
     pending = 0
     for k in sorted(range(len(changes)), key=lambda k: times[k]):
         ch = changes[k]
@@ -408,7 +407,7 @@ def state_timeline(inst: Instance, nets0: dict, changes: list[dict], times: list
 
 
 def leakage_energy(groups: list[tuple[str, float]], line, a: float, b: float) -> float:
-    """Leakage of every state held inside [a, b], times how long it is held. A state no group covers raises."""
+    """Leakage energy of the states held inside [a, b]."""
     e = 0.0
     for k, (t, state) in enumerate(line):
         t1 = line[k + 1][0] if k + 1 < len(line) else np.inf
@@ -422,8 +421,9 @@ def leakage_energy(groups: list[tuple[str, float]], line, a: float, b: float) ->
     return e
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # ngspice deck
+# ------------------------------------------------------------------------------------------------------------
 
 
 def deck_text(setup_text: str, netlists: dict[str, Path], ports: dict[str, list[str]], instances: list[Instance],
@@ -478,8 +478,7 @@ def vectors_of(instances: list[Instance]) -> list[str]:
 
 
 def run_deck(text: str, vectors: list[str], root: Path):
-    """Run the deck in its own folder (named by its hash) unless its raw file is there. The checked raw file, the
-    folder and the seconds the ngspice run took."""
+    """Checked raw file, folder and ngspice seconds; the deck runs in a folder named by its hash unless done."""
     folder = root / deck_hash(text)[:24]
     raw_path = folder / "shift.raw"
     done = folder / "done"
@@ -506,8 +505,9 @@ def run_deck(text: str, vectors: list[str], root: Path):
     return raw, folder, float(fields[1])
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # OpenSTA inputs
+# ------------------------------------------------------------------------------------------------------------
 
 
 def generated_line(comment: str) -> str:
@@ -659,10 +659,10 @@ _LEAK     = re.compile(rf"^power: leakage \S+ \S+ (?:\S+ )?{_NUM} \* {_NUM}$|^po
 
 
 def debug_groups(text: str) -> dict:
-    """OpenSTA's power per internal_power group from `sta::set_debug power 2`: {(instance, pin, group index):
-    {when, density, duty, energy, power}} (an output group also has related_pin and weight; density in
-    transitions per second) and {(instance, 'switching', pin): {power}}. Every line that starts with 'power:' must
-    be one of the forms OpenSTA 3.1 prints; any other raises."""
+    """OpenSTA's power per internal_power group, from the trace of `sta::set_debug power 2`."""
+    # {(instance, pin, group index): {related_pin, when, density, duty, energy, power}}, density in transitions
+    # per second and weight added on an output group, and {(instance, 'switching', pin): {power}}.
+    # A 'power:' line of a form that OpenSTA 3.1 does not print raises.
     out: dict = {}
     inst = pin = kind = None
     count: dict = {}
@@ -718,8 +718,9 @@ def same_function(a: str | None, b: str | None) -> bool:
                for c in itertools.product((0, 1), repeat=len(names)))
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # The study
+# ------------------------------------------------------------------------------------------------------------
 
 
 def simulate(netlist: str) -> dict:
@@ -829,7 +830,7 @@ def vcd_path(netlist: str, name: str) -> Path:
 
 
 def check_vcd(path: Path, instances: list[Instance]) -> int:
-    """Read a written VCD back: every top port and instance pin of the design must be in it. Its signal count."""
+    """Signal count of a written VCD, read back; every top port and instance pin must be in it."""
     vcd = read_vcd(path)
     need = [f"{SCOPE}/{p}" for p in INPUTS + [OUTPUT]]
     need += [f"{SCOPE}/{i.name}/{p}" for i in instances for p in i.cell.pins]
@@ -860,14 +861,13 @@ def opensta_figures(run: dict, lib: Path, debug: bool = True, tag: str = "lib") 
     return out
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Group by group
+# ------------------------------------------------------------------------------------------------------------
 
 
 def group_counts(run: dict, powers: dict, a: float, b: float) -> dict:
-    """Transitions inside [a, b] that each internal_power group covers, per edge: {(instance, pin, index): {"rise":
-    n, "fall": n}}. An input group counts its pin's transitions whose state satisfies its `when`; an output group
-    counts the transitions of its output made by its related pin with its `when` holding."""
+    """Transitions inside [a, b] that each internal_power group covers: {(instance, pin, index): {rise, fall}}."""
     by_name = {i.name: i for i in run["instances"]}
     out = {}
     for i in run["instances"]:
@@ -908,9 +908,7 @@ def category(cell: Cell, functions: dict[str, str], pin: str, group: dict) -> st
 
 
 def group_rows(run: dict, lf: dict, sta_window: dict, w: str) -> list[dict]:
-    """Liberty event by event against OpenSTA's debug trace, per internal_power group of every instance. Each
-    OpenSTA group must be the Liberty group of the same place (same related pin and the same `when` function),
-    and the groups of an instance must sum to its internal power in report_power."""
+    """Liberty event by event against OpenSTA's debug trace, one row per internal_power group."""
     a, b = window(w)
     span = b - a
     counts = group_counts(run, lf["powers"], a, b)
@@ -956,8 +954,7 @@ def group_rows(run: dict, lf: dict, sta_window: dict, w: str) -> list[dict]:
 
 
 def split_difference(run: dict, lf: dict, sta_window: dict, rows: list[dict], w: str) -> dict:
-    """OpenSTA less Liberty event by event over window w, in watts: the group weights (rate part), the group
-    energies (slews and the mean of rise and fall), switching and leakage. The four parts sum to the difference."""
+    """OpenSTA less Liberty event by event over window w in watts, split in four parts that sum to it."""
     a, b = window(w)
     span = b - a
     per = lf["windows"][w]
@@ -978,9 +975,9 @@ def split_difference(run: dict, lf: dict, sta_window: dict, rows: list[dict], w:
             "internal_lib_w": internal_lib, "internal_sta_w": internal_sta}
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Report
-
+# ------------------------------------------------------------------------------------------------------------
 
 SMALL_W     = 0.01e-6   # below this ngspice power an error is given in nW, not in percent
 GROUP_FLOOR = 0.1e-6    # least weights part of a group listed in the report, watts
@@ -1231,8 +1228,8 @@ def write_report(path: Path, command: str, lib: Path, baseline: tuple | None, ru
     L.append(f"The groups whose weights move OpenSTA's power by {GROUP_FLOOR * 1e6:g} uW or more in the window of "
              f"{WINDOW_TEXT['active']} are listed below, from the debug trace. A rate is in transitions per ns. "
              f"The events' rate counts the transitions in the window that the group covers, and OpenSTA's rate is "
-             f"its density times the duty (input pins) or times the weight (output pins). An energy is per transition, in fJ, and the Liberty has none "
-             f"where the group covers no transition. Note that no group moves OpenSTA's power by more than "
+             f"its density times the duty (input pins) or times the weight (output pins). An energy is per "
+             f"transition, in fJ, and the Liberty has none where the group covers no transition. Note that no group moves OpenSTA's power by more than "
              f"{max(abs(r['rate_part_w']) for r in rows['gated']) * 1e6:.3f} uW in the window of "
              f"{WINDOW_TEXT['gated']}.")
     L.append("")

@@ -4,23 +4,26 @@
 
 from pathlib import Path
 
-CELLS = {"plain": ["dfxtp_1", "dlclkp_2", "dfrtp_4", "sdfxtp_2"], "extracted": ["dfxtp_1", "dlclkp_2"]}
+CELLS        = {"plain": ["dfxtp_1", "dlclkp_2", "dfrtp_4", "sdfxtp_2"], "extracted": ["dfxtp_1", "dlclkp_2"]}
+CONFIG_NAMES = {(False, "plain"): "sky130hd_plain", (False, "extracted"): "sky130hd_extracted",
+                (True, "plain"): "sky130hd_release", (True, "extracted"): "sky130hd_release_extracted"}
+
 # A cell with more than SPLIT_HIDDEN hidden states gets one hidden-power bench per moving pin, to stay within the
 # bench time-out. A transient was measured at 0.6 to 0.9 s at one worker, model loading included.
 SPLIT_HIDDEN          = 40    # hidden states per bench
 SECONDS_PER_TRANSIENT = 2.0   # one worker, with margin
 KIT_MEDIAN_MAX        = {"plain": 40, "extracted": 20}  # kit power median bound, %
-HEAD = {
-    "plain": "signoff configuration of the plain CI sample: Liberty that ucharge builds from the kit's SPICE netlists.",
-    "extracted": "signoff configuration of the extracted CI sample: Liberty that ucharge builds from the Magic C-only\n"
-                 "# extraction of the kit layout (build/extracted/CELL.spice, written by `signoff extract` on this file).",
-}
-RELEASE_HEAD = {
-    "plain": "signoff configuration of the release on the plain netlists: every table, the constraint tables that the\n"
-             "# CI sample leaves to the release included (`make release`; not in CI).",
-    "extracted": "signoff configuration of the release on the extracted netlists (the Magic C-only extraction): every\n"
-                 "# table, the constraint tables that the CI sample leaves to the release included (`make release`).",
-}
+
+# banner descriptions, notes on the library and the netlists
+HEAD         = {"plain": "Signoff of the CI sample, kit SPICE netlists",
+                "extracted": "Signoff of the CI sample, Magic C-only extraction"}
+RELEASE_HEAD = {"plain": "Signoff of the release, kit SPICE netlists",
+                "extracted": "Signoff of the release, Magic C-only extraction"}
+RELEASE_NOTE = ("# Library of `make release`, not built in CI: every table, the constraint tables that the CI sample\n"
+                "# leaves to the release included.")
+EXTRACTION   = ("# Magic C-only extraction of the kit layout: build/extracted/CELL.spice, written by "
+                "`signoff extract` on this file")
+
 FAULTS = {
     "plain": [
         ("dq_unit_pc", "tests/faults/dq_unit_pc.patch", "spec:dq_energy_dfxtp_1"),
@@ -33,9 +36,13 @@ FAULTS = {
 }
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Benches of a cell
+# ------------------------------------------------------------------------------------------------------------
+
+
 def energy_minutes(short: str) -> int:
-    """Minutes of the energy bench at one worker: each switching event at every unseen point, one reference run a
-    point (the points' loads differ)."""
+    """Minutes of the energy bench at one worker."""
     import math
 
     from ucharge.gates.common import unseen_2d
@@ -43,6 +50,7 @@ def energy_minutes(short: str) -> int:
     cell = _cell(short)
     n_points = len(unseen_2d(cell.index["slew_ns"], cell.index["load_pf"]))
     n_events = sum(len(evs) for evs in cell.output_arcs().values())
+    # two transients an event and point, the reference runs included
     return max(3, math.ceil(n_events * n_points * 2 * SECONDS_PER_TRANSIENT / 60))
 
 
@@ -61,9 +69,7 @@ KIND_GROUPS = [("setup", ["setup_rising"], "setup"), ("hold", ["hold_rising"], "
 
 
 def constraint_benches(short: str, lib: str, kinds: list[str]) -> str:
-    """The constraint gate of a cell, one bench per group of table kinds that the library holds; minutes from the
-    transient count at one worker (every unseen point of every table: an ample probe, the two tolerance ends and
-    three halvings per variant, and a search of up to 8 transients where a point misses)."""
+    """The constraint gate of a cell, one bench per group of table kinds that the library holds."""
     import math
 
     from ucharge.constraints import constraint_axes, constraint_specs
@@ -81,6 +87,7 @@ def constraint_benches(short: str, lib: str, kinds: list[str]) -> str:
             if g.kind in chosen:
                 rel, con = axes[g.kind]
                 n += len(midpoints(rel)) + 1 if con is None else len(unseen_2d(rel, con))
+        # 14 transients a point: probe, two tolerance ends, three halvings and a search of up to 8
         minutes = max(3, math.ceil(n * 14 * SECONDS_PER_TRANSIENT / 60))
         name = f"constraints_{short}_{tag}"
         out += f"""
@@ -106,8 +113,7 @@ about = "{words}: unseen points whose tolerance ends do not fail below and pass 
 
 
 def hidden_benches(short: str, lib: str) -> str:
-    """The hidden-power bench of a cell, or one per moving pin where the cell has more than SPLIT_HIDDEN hidden
-    states; minutes from the transient count at one worker (each state at every unseen slew, one reference run)."""
+    """The hidden-power bench of a cell, or one per moving pin above SPLIT_HIDDEN hidden states."""
     import math
 
     cell = _cell(short)
@@ -120,6 +126,7 @@ def hidden_benches(short: str, lib: str) -> str:
             continue
         name = f"hidden_{short}" + (f"_{pin}" if pin else "")
         pins = f" --pins {pin}" if pin else ""
+        # each state at every unseen slew, and one reference run
         minutes = max(6, math.ceil(len(evs) * (n_slews + 1) * SECONDS_PER_TRANSIENT / 60))
         out += f"""
 [[bench]]
@@ -138,29 +145,41 @@ about = "hidden-power events{' of ' + pin if pin else ''}, every state by itself
     return out.lstrip("\n")
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Configuration text
+# ------------------------------------------------------------------------------------------------------------
+
+
 def lib_path(kind: str, release: bool) -> str:
     return f"build/{'release/' if release else ''}liberty/ucharge_sky130hd_{kind}_tt_025C_1v80.lib"
 
 
 def head(kind: str, title: str, name_line: str, release: bool = False) -> str:
-    """The part every configuration shares: include of the locked limits, corner, library and cells."""
+    """The part every configuration shares: banner, include of the locked limits, corner, library and cells."""
     lib = lib_path(kind, release)
     limits = "release" if release and kind == "plain" else kind
     cells = ", ".join(f'"sky130_fd_sc_hd__{c}"' for c in CELLS[kind])
-    left = "".join(f"\n# Left out of this library (signoff/pending): {c}, "
-                   f"{_cell(c).raw['left_out'][kind]}." for c in CELLS[kind] if kind in _cell(c).raw.get("left_out", {}))
-    s = f"""# {title}{left}
-# Generated by scripts/signoff_configs.py; edit that script, not this file.
+    left = "".join(f"# Left out of this library (signoff/pending): {c}, {_cell(c).raw['left_out'][kind]}.\n"
+                   for c in CELLS[kind] if kind in _cell(c).raw.get("left_out", {}))
+    rule = "# " + "-" * 108
+    note = RELEASE_NOTE + "\n" if release else ""
+    s = f"""# Generated by scripts/signoff_configs.py; edit that script, not this file.
+{rule}
+# {CONFIG_NAMES[(release, kind)]}.toml  {title}
+{rule}
+
 include = "signoff/sky130hd_{limits}.limits.toml"
 {name_line}
 [[corner]]
 name = "tt_025C_1v80"
-lib = ["{lib}"]
+{note}lib = ["{lib}"]
 
 [library]
-cells = [{cells}]
+{left}cells = [{cells}]
 """
     if kind == "extracted":
+        if not release:
+            s += EXTRACTION + "\n"
         s += 'parasitics = "c"\n'
     return s
 
@@ -182,7 +201,10 @@ built = "{lib}"
     for c in [c for c in CELLS[kind] if kind not in _cell(c).raw.get("left_out", {})]:
         full = f"sky130_fd_sc_hd__{c}"
         s += f"""
-# ---- {c}: the project's own gates
+# {'-' * 108}
+# {c}: ucharge gates
+# {'-' * 108}
+
 [[bench]]
 name = "energy_{c}"
 command = "scripts/py -m ucharge.gates.energy --cell {full} --lib {lib}"
@@ -258,10 +280,14 @@ about = "internal power against the kit's shipped tables, conventions converted"
         cell = _cell(c)
         s += constraint_benches(c, lib, built_kinds(cell, kind, release))
     if FAULTS[kind] and not release:
-        s += """
-# ---- planted faults of the specification, each planted by signoff in a copy of the project: a patch whose build
-# rewrites the Liberty and the pulse table from the cached results and runs no simulation, or a build step that
-# damages the copy's netlist and re-characterises only the arcs it names
+        s += f"""
+# {'-' * 108}
+# Planted faults
+# {'-' * 108}
+
+# Each fault is planted by signoff in a copy of the project. A patch's build rewrites the Liberty and the pulse
+# table from cached results without simulation, and a build step damages the netlist and re-characterises only
+# the arcs it names.
 """
         for name, patch, fails, *build in FAULTS[kind]:
             s += f'[[fault]]\nname = "{name}"\n'
@@ -279,9 +305,7 @@ if __name__ == "__main__":
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
     for kind in CELLS:
         for release in (False, True):
-            name = {(False, "plain"): "sky130hd_plain", (False, "extracted"): "sky130hd_extracted",
-                    (True, "plain"): "sky130hd_release", (True, "extracted"): "sky130hd_release_extracted"}[
-                        (release, kind)]
+            name = CONFIG_NAMES[(release, kind)]
             p = Path(f"signoff/{name}.toml")
             p.write_text(config(kind, release).rstrip() + "\n")
             print(f"wrote {p}")

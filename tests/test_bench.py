@@ -2,7 +2,6 @@
 # test_bench.py  Bench figures from made-up builds
 # ------------------------------------------------------------------------------------------------------------
 
-
 from __future__ import annotations
 
 import json
@@ -37,7 +36,8 @@ def grid(rows: int, cols: int) -> list:
 
 def cell_result(root: Path, kind: str, cell: str, decks: dict, arcs: list, groups: list, cons=None,
                 netlist_bytes: int = 100) -> dict:
-    """A results file as characterize writes it, holding only what the bench reads. decks: name -> (hash, points)."""
+    """A results file as characterize writes it, holding only what the bench reads."""
+    # decks: name -> (hash, points)
     net = root / "build" / "netlists" / kind / f"{cell}.spice"
     net.parent.mkdir(parents=True, exist_ok=True)
     net.write_text("*" * (netlist_bytes - 1) + "\n")
@@ -53,14 +53,7 @@ def cell_result(root: Path, kind: str, cell: str, decks: dict, arcs: list, group
 
 
 def made_up_build(root: Path) -> None:
-    """Two libraries, unequal counts.
-
-    plain, cell A: decks 30 + 20 transients (cpu 10 s + 5 s); arcs 3x4 and 2x5 grid points (22), groups of 3 and
-    4 slews (7): 29 entries. Constraints: 2 decks of 40 + 25 transients (cpu 8 s + 2 s), 5 entries.
-    plain, cell B: one deck of 9 transients (cpu 5 s); one arc 2x3 (6 entries); no hidden groups; no constraints.
-    extracted, cell A: one deck of 12 transients (cpu 4 s); one arc 1x2, one group of 2 slews (4 entries); no
-    constraints.
-    """
+    """Two libraries with unequal counts."""
     runs = root / "build" / "runs"
     run_folder(runs, "a1", 30, 10.0)
     run_folder(runs, "a2", 20, 5.0)
@@ -68,9 +61,15 @@ def made_up_build(root: Path) -> None:
     run_folder(runs, "c2", 25, 2.0)
     run_folder(runs, "b1", 9, 5.0)
     run_folder(runs, "x1", 12, 4.0)
+
+    # plain cellA: 22 arc and 7 hidden entries; constraints of 65 transients, 5 entries
     cell_result(root, "plain", "cellA", {"arc:q": ("a1", 30), "hidden_groups": ("a2", 20)}, [(3, 4), (2, 5)], [3, 4],
                 {"decks": ["c1", "c2"], "transients": 65, "entries": 5}, netlist_bytes=300)
+
+    # plain cellB: 6 arc entries, no hidden groups, no constraints
     cell_result(root, "plain", "cellB", {"arc:q": ("b1", 9)}, [(2, 3)], [], netlist_bytes=500)
+
+    # extracted cellA: 2 arc and 2 hidden entries, no constraints
     cell_result(root, "extracted", "cellA", {"arc:q": ("x1", 12)}, [(1, 2)], [2])
 
 
@@ -78,8 +77,9 @@ def counts(root: Path, kind: str) -> B.LibraryCounts:
     return B.library_counts(root / "build" / "results" / lib_name(kind, CORNER), root / "build" / "runs", root)
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# counts and ratios
+# ------------------------------------------------------------------------------------------------------------
+# Counts and ratios
+# ------------------------------------------------------------------------------------------------------------
 
 
 def test_library_counts_from_made_up_results(tmp_path):
@@ -188,8 +188,9 @@ def test_load_cpu_takes_the_median(tmp_path, monkeypatch):
         assert B.load_cpu("* setup", net) == 3.0
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# failures
+# ------------------------------------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------------------------------------
 
 
 def test_missing_run_folder_fails(tmp_path):
@@ -291,8 +292,9 @@ def test_failing_ngspice_fails_the_load_timing(tmp_path, monkeypatch):
         B.load_cpu("* setup", net, repeats=1)
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# one real model-load deck
+# ------------------------------------------------------------------------------------------------------------
+# One real model-load deck
+# ------------------------------------------------------------------------------------------------------------
 
 
 def test_real_model_load_deck_takes_positive_cpu(tmp_path):

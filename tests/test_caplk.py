@@ -1,4 +1,6 @@
-"""The capacitance and leakage gate's reading of a written Liberty and its error figure."""
+# ------------------------------------------------------------------------------------------------------------
+# test_caplk.py  Capacitance and leakage gate: Liberty reading, error figure
+# ------------------------------------------------------------------------------------------------------------
 
 from pathlib import Path
 
@@ -13,7 +15,7 @@ LIB = Path(__file__).parents[1] / "liberty" / "ucharge_sky130hd_plain_tt_025C_1v
 def test_read_committed_sample():
     d = read_cap_leak(str(LIB), "sky130_fd_sc_hd__dfxtp_1")
     assert set(d["caps"]) == {"CLK", "D"}
-    # capacitances in farads (about a femtofarad), leakage in watts (tens of picowatts): a unit slip fails here
+    # Capacitance in farads (about 1 fF) and leakage in watts (tens of pW), so that a unit slip fails here.
     for pin in d["caps"].values():
         for c in pin.values():
             assert 0.5e-15 < c < 5e-15

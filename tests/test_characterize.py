@@ -1,5 +1,6 @@
-"""Planning and assembly: the hidden-state merge (design review B6), time units, and one second-path check of the
-charging charge against VDD x C from a results file ucharge wrote."""
+# ------------------------------------------------------------------------------------------------------------
+# test_characterize.py  Hidden-state merge, time units, charge and power groups
+# ------------------------------------------------------------------------------------------------------------
 
 import json
 from pathlib import Path
@@ -11,8 +12,14 @@ from ucharge import UchargeError
 from ucharge.characterize import MERGE_FJ, group_mean, keyed_hidden, merge_hidden, unit_seconds
 from ucharge.liberty import _signed_sum, output_power_groups
 
-FJ = 1e-15
+FJ   = 1e-15
+# results files that ucharge wrote
 CASE = Path(__file__).parent / "cases" / "core" / "sky130_fd_sc_hd__dfxtp_1.json"
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Hidden-state merge and time units
+# ------------------------------------------------------------------------------------------------------------
 
 
 def test_merge_within_tolerance_joins():
@@ -56,10 +63,14 @@ def test_unit_seconds_garbled(text):
         unit_seconds(text)
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Results files of dfxtp_1 and dlclkp_2
+# ------------------------------------------------------------------------------------------------------------
+
+
 def test_charging_charge_at_heaviest_load_against_vdd_c():
-    """Second path (architecture section 9): between the lightest and the heaviest load of the output-rise arc, at
-    the fastest slew, the measured event charge grows by VDD x (C_max - C_min) within 1 % (a factor of 2, a unit
-    slip or a swapped edge would miss by far more). The results file is one ucharge wrote (tests/cases/core)."""
+    """Second path: from the lightest to the heaviest load the event charge grows by VDD x (C_max - C_min)."""
+    # Output-rise arc at the fastest slew, within 1 %: a factor of 2, a unit slip or a swapped edge misses by far more.
     r = json.loads(CASE.read_text())
     vdd = r["vdd"]
     loads = [c * 1e-12 for c in r["index"]["load_pf"]]
@@ -76,15 +87,13 @@ def test_charging_charge_at_heaviest_load_against_vdd_c():
 
 
 def test_dlclkp_2_merged_hidden_groups_against_each_state():
-    """Design review B6 on dlclkp_2 (plain results ucharge wrote, tests/cases/core): every hidden state is in exactly
-    one group of its pin and edge; the states of a group lie within 0.5 fJ of each other at the reference slew; the
-    group's table at the reference slew is the mean of its states' energies there; and no two groups of one pin and
-    edge could have been merged. The clock-fall groups are keyed on GATE, and each GCLK fall arc leaves out the group
-    of its GATE value."""
+    """Plain dlclkp_2 results: each merged group checked against the energies of its own states."""
     r = json.loads((CASE.parent / "sky130_fd_sc_hd__dlclkp_2.json").read_text())
     ref = r["hidden_ref"]
     slews = [s * 1e-9 for s in r["index"]["slew_ns"]]
     k_ref = min(range(len(slews)), key=lambda k: abs(slews[k] - r["ref_slew_s"]))
+
+    # within 0.5 fJ at the reference slew, the mean of its states there
     seen = []
     for g in r["hidden_groups"]:
         es = [ref[k]["energy_j"] for k in g["states"]]
@@ -94,6 +103,8 @@ def test_dlclkp_2_merged_hidden_groups_against_each_state():
         assert g["energy_j"][k_ref] == pytest.approx(sum(es) / len(es), abs=1e-6 * FJ)
         seen += g["states"]
     assert sorted(seen) == sorted(ref)  # each state once
+
+    # no two groups of one pin and edge could have merged
     by = {}
     for g in r["hidden_groups"]:
         by.setdefault((g["pin"], g["edge"]), []).append(sorted(ref[k]["energy_j"] for k in g["states"]))
@@ -101,6 +112,8 @@ def test_dlclkp_2_merged_hidden_groups_against_each_state():
         groups.sort()
         for a, b in zip(groups, groups[1:]):
             assert b[0] - a[0] > MERGE_FJ * FJ  # the greedy merge from the lowest energy up
+
+    # clock-fall groups keyed on GATE, each left out of the GCLK fall arc of its GATE value
     keyed = {g["when"]: g for g in r["hidden_groups"] if (g["pin"], g["edge"]) == ("CLK", "fall")}
     assert sorted(keyed) == ["!GATE", "GATE"]
     falls = [a for a in r["arcs"] if (a["output"], a["related_pin"], a["edge"]) == ("GCLK", "CLK", "fall")]
@@ -111,8 +124,13 @@ def test_dlclkp_2_merged_hidden_groups_against_each_state():
     assert rise["hidden_j"] is None  # no CLK rise group holds the state in which GCLK rises
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Group tables and output power groups
+# ------------------------------------------------------------------------------------------------------------
+
+
 def test_group_mean_shifts_the_representative_by_the_mean_offset():
-    # three states at the reference slew: 2.0, 2.4 and 3.1 fJ; the representative is the 2.0 fJ state
+    # states at the reference slew; state a represents the group
     ref = {"a": 2.0 * FJ, "b": 2.4 * FJ, "c": 3.1 * FJ}
     curve = [1.5 * FJ, 2.0 * FJ, 4.0 * FJ]
     pulses = [{"differential": {"dq": 0.1e-15, "ts": 0.0}}, {"differential": {"dq": -0.2e-15, "ts": 1.0}}, None]
@@ -169,10 +187,10 @@ def test_output_power_groups_pair_the_edges_by_side_state():
 
 
 def test_output_power_groups_fill_an_edge_a_group_does_not_make_with_the_mean_of_its_states():
-    """sdfxtp_2-like: the rise and fall states have disjoint side states, so every group holds one edge; the other
-    edge is the mean of that edge's states, whatever the order of the arcs."""
+    """sdfxtp_2-like disjoint side states, arcs in either order."""
     r1, r2 = ({"edge": "rise", "when": w, "related_pin": "CLK", "output": "Q"} for w in ("D&!SCE", "SCD&SCE"))
     f1, f2 = ({"edge": "fall", "when": w, "related_pin": "CLK", "output": "Q"} for w in ("!D&!SCE", "!SCD&SCE"))
+    # every group holds one edge; its other edge is the mean of that edge's states
     want = [("!D&!SCE", {"fall": [(1, f1)], "rise": [(0.5, r1), (0.5, r2)]}),
             ("!SCD&SCE", {"fall": [(1, f2)], "rise": [(0.5, r1), (0.5, r2)]}),
             ("D&!SCE", {"fall": [(0.5, f1), (0.5, f2)], "rise": [(1, r1)]}),
@@ -190,8 +208,7 @@ def _arc(edge, when, energy_fj, hidden_fj=None):
 
 
 def test_balancing_table_gives_every_group_the_steady_mean_and_leaves_each_event_alone():
-    """Made-up 2 x 2 tables, all entries different: each event's table is its own energy less the keyed hidden energy
-    less 1/2 C VDD^2; the group without a rise state gets rise + f1 - f0, so both groups' rise + fall agree."""
+    """Made-up 2 x 2 tables with every entry different."""
     loads, vdd, es = [1e-15, 4e-15], 1.8, 1e-12
     rise = _arc("rise", "GATE", [[30.0, 41.0], [33.0, 45.0]])
     f0 = _arc("fall", "!GATE", [[25.0, 27.0], [26.0, 29.0]], hidden_fj=[1.5, 1.7])
@@ -200,14 +217,19 @@ def test_balancing_table_gives_every_group_the_steady_mean_and_leaves_each_event
     half_cv2 = [0.5 * c * vdd * vdd / FJ for c in loads]
     tab = {w: {e: np.array(_signed_sum(terms, loads, vdd, es)) * es / FJ for e, terms in g.items()}
            for w, g in groups.items()}
+
+    # each event: its energy less the keyed hidden energy less 1/2 C VDD^2
     np.testing.assert_allclose(tab["GATE"]["rise"], np.array([[30.0, 41.0], [33.0, 45.0]]) - half_cv2, atol=1e-9)
     np.testing.assert_allclose(tab["GATE"]["fall"],
                                np.array([[22.0 - 20.0, 23.5 - 20.0], [24.0 - 21.0, 26.5 - 21.0]]) - half_cv2, atol=1e-9)
     np.testing.assert_allclose(tab["!GATE"]["fall"],
                                np.array([[25.0 - 1.5, 27.0 - 1.5], [26.0 - 1.7, 29.0 - 1.7]]) - half_cv2, atol=1e-9)
+
+    # both groups' rise + fall agree
     np.testing.assert_allclose(tab["!GATE"]["rise"] + tab["!GATE"]["fall"], tab["GATE"]["rise"] + tab["GATE"]["fall"],
                                atol=1e-9)
-    # by hand at slew 2, load 1: 33 + (24 - 21) - (26 - 1.7) - 1/2 C V^2 of the rise
+    # The group without a rise state gets rise + f1 - f0, at slew 2 and load 1 the sum
+    # 33 + (24 - 21) - (26 - 1.7) less 1/2 C V^2 of the rise.
     assert tab["!GATE"]["rise"][1][0] == pytest.approx(33.0 + 3.0 - 24.3 - half_cv2[0], abs=1e-9)
 
 

@@ -2,7 +2,6 @@
 # test_constraints.py  Constraint searches, probes, tables and gate without ngspice
 # ------------------------------------------------------------------------------------------------------------
 
-
 from __future__ import annotations
 
 import dataclasses
@@ -17,8 +16,8 @@ from ucharge.cell import Expr, load_cell
 from ucharge.characterize import Setup
 from ucharge.jobs import HeaderTime
 from ucharge.constraints import (
-    AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, clear_release, constraint_axes, constraint_specs, constraint_tables, probe_of,
-    probe_plan, probe_point, pulse_output, side_values,
+    AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, clear_release, constraint_axes,
+    constraint_specs, constraint_tables, probe_of, probe_plan, probe_point, pulse_output, side_values,
 )
 from ucharge.deck import _pwl_text, ramp_points, stimulus
 from ucharge.gates.constraints import ABS_S, REL, ratio, read_constraints, table_value
@@ -28,8 +27,8 @@ from ucharge.liberty import constraint_groups
 from ucharge.search import Probe, Search, run
 
 CORNER = "tt_025C_1v80"
-PS = 1e-12
-NS = 1e-9
+PS     = 1e-12
+NS     = 1e-9
 # related (clock) and constrained (data) slews of unequal lengths and values, so a swapped index shows
 SLEWS_REL = [10 * PS, 70.7107 * PS, 500 * PS]
 SLEWS_CON = [20 * PS, 866.025 * PS]
@@ -77,8 +76,9 @@ def spec_of(cell, kind, edge, variant=0, i=0, j=0):
     return s
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # 1. constraint_specs
+# ------------------------------------------------------------------------------------------------------------
 
 
 @pytest.mark.parametrize("n_rel,n_con", [(3, 2), (2, 3), (5, 5)])
@@ -121,8 +121,9 @@ def test_specs_of_a_kind_without_constraints_raise(ff):
         constraint_specs(other, 2, 2)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # 2. probe_plan
+# ------------------------------------------------------------------------------------------------------------
 
 
 def check_state(cell, plan):
@@ -200,8 +201,9 @@ def test_plan_pulse_high_on_latch_raises(icg):
         probe_plan(icg, s, 100 * PS, SLEWS_REL, SLEWS_CON)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # 3. probe_point
+# ------------------------------------------------------------------------------------------------------------
 
 
 def half_crossings(pts, vdd):
@@ -325,10 +327,12 @@ def test_point_full_swing_pulse_reaches_the_rail(ff, setup):
     assert max(v for _, v in pt.pwl["CLK"][-4:]) == pytest.approx(setup.vdd, abs=1e-12)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # 4. measure_constraint on synthetic raw objects
+# ------------------------------------------------------------------------------------------------------------
 
 VDD = 1.8
+
 # unequal thresholds, so that the clock's input threshold and the output's output threshold are told apart
 TH = {"input_threshold_pct_rise": 45.0, "input_threshold_pct_fall": 40.0,
       "output_threshold_pct_rise": 55.0, "output_threshold_pct_fall": 60.0}
@@ -355,9 +359,9 @@ def pwl(t, corners):
     return np.interp(t, ct, cv)
 
 
-T_REF = 2.0 * NS  # the scheduled clock crossing; the measured one lies 145 ps later
+T_REF    = 2.0 * NS   # the scheduled clock crossing; the measured one lies 145 ps later
 CLK_RISE = [(0.0, 0.0), (2.10 * NS, 0.0), (2.20 * NS, VDD), (6 * NS, VDD)]
-T_CLK = 2.10 * NS + 0.45 * 0.10 * NS
+T_CLK    = 2.10 * NS + 0.45 * 0.10 * NS
 
 
 def grid(*corner_lists):
@@ -443,10 +447,11 @@ def test_measure_missing_output_vector_raises():
         measure_constraint(raw, point({"Q": "rise"}, {"Q": 0}), CTX)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # 5. probe_of
+# ------------------------------------------------------------------------------------------------------------
 
-A = 2.0 ** -33  # an ample delay (~116 ps) whose 110 % is exact in floating point
+A = 2.0 ** -33   # an ample delay (~116 ps) whose 110 % is exact in floating point
 B = 2.0 ** -32
 
 
@@ -505,8 +510,9 @@ def test_probe_of_worse_output_decides(order):
         assert p.metric == pytest.approx(1.08 - 1.1, abs=1e-12)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # 6. constraint_tables
+# ------------------------------------------------------------------------------------------------------------
 
 
 def value_of(s: Spec) -> float:
@@ -586,8 +592,9 @@ def test_tables_garbled_value_raises(ff, garbled):
         constraint_tables(ff, specs, res, 2, 2)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # 7. gates/constraints: ratio, table_value, read_constraints
+# ------------------------------------------------------------------------------------------------------------
 
 EPS = 1e-9
 
@@ -615,9 +622,9 @@ def test_ratio_values():
     assert ratio(100 * PS, 100 * PS) == 0.0
 
 
-X1 = [0.01, 0.5, 1.5]  # ns
-X2 = [0.02, 0.3, 1.2]
-V33 = [[0.11, 0.23, 0.47], [0.19, 0.29, 0.61], [0.37, 0.53, 0.97]]  # every corner differs, not a plane
+X1  = [0.01, 0.5, 1.5]   # ns
+X2  = [0.02, 0.3, 1.2]
+V33 = [[0.11, 0.23, 0.47], [0.19, 0.29, 0.61], [0.37, 0.53, 0.97]]   # every corner differs, not a plane
 
 
 def bilinear(xs, ys, v, x, y):
@@ -696,9 +703,9 @@ def timing(kind, body):
 
 SETUP_R = [[0.05, 0.09, 0.21], [0.07, 0.12, 0.26], [0.13, 0.17, 0.33]]
 SETUP_F = [[0.08, 0.14, 0.31], [0.1, 0.16, 0.35], [0.19, 0.23, 0.44]]
-HOLD_R = [[-0.03, -0.06, -0.15], [-0.01, -0.04, -0.12], [0.02, -0.02, -0.09]]
-MPW_R = [0.21, 0.43, 0.92]
-MPW_F = [0.18, 0.37, 0.81]
+HOLD_R  = [[-0.03, -0.06, -0.15], [-0.01, -0.04, -0.12], [0.02, -0.02, -0.09]]
+MPW_R   = [0.21, 0.43, 0.92]
+MPW_F   = [0.18, 0.37, 0.81]
 
 
 def test_read_constraints_on_a_written_liberty(tmp_path, header):
@@ -750,8 +757,9 @@ def test_read_constraints_missing_cell_raises(tmp_path, header):
         read_constraints(str(path), "nokit_dff")
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # 8. Clear and scan cells: side values, recovery, removal and the clear's pulse width
+# ------------------------------------------------------------------------------------------------------------
 
 FIVE = [0.01, 0.0707107, 0.5, 0.866025, 1.5]
 
@@ -915,10 +923,10 @@ def test_plan_wrong_release_edge_raises(dfr):
 
 
 # made-up cells for the searches: the scheduled separations of the probe plan decide, as a cell would
-REC_BOUND = 317.3 * PS   # recovery: RESET_B must rise this far before CLK
-REM_BOUND = -212.9 * PS  # removal: RESET_B may rise this far before CLK (negative) and Q still holds
-TAU = 5 * PS
-AMPLE_Q = 2.0 ** -33
+REC_BOUND = 317.3 * PS    # recovery: RESET_B must rise this far before CLK
+REM_BOUND = -212.9 * PS   # removal: RESET_B may rise this far before CLK (negative) and Q still holds
+TAU       = 5 * PS
+AMPLE_Q   = 2.0 ** -33
 
 
 def made_up_probe(plan: Plan):

@@ -1,5 +1,6 @@
-"""Tests of ucharge.deck: input ramps from the kit header's normalized_driver_waveform, the deck hash, and the
-stimulus of every dfxtp_1 event (header of tt_025C_1v80 read from the kit's Liberty)."""
+# ------------------------------------------------------------------------------------------------------------
+# test_deck.py  Input ramps, deck hash and stimuli of dfxtp_1 events
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -15,7 +16,7 @@ from ucharge.deck import _pwl_text, deck_hash, ramp_points, stimulus
 from ucharge.kit import Kit
 
 CORNER = "tt_025C_1v80"
-VDD = 1.8
+VDD    = 1.8
 
 
 @pytest.fixture(scope="module")
@@ -50,6 +51,11 @@ def slew_20_80(pts, rising):
     return (t_at(pts, hi) - t_at(pts, lo)) if rising else (t_at(pts, lo) - t_at(pts, hi))
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Input ramps
+# ------------------------------------------------------------------------------------------------------------
+
+
 def test_header_thresholds_are_20_80_and_derate_1(header):
     # the 20 %-80 % checks below hold for this header only
     assert header.slew_derate == 1.0
@@ -71,8 +77,8 @@ def test_ramp_at_every_index_slew(header, hdr):
 
 
 def table_t(header, slew, vn):
-    """Time of normalized voltage vn at `slew` (s) from the header's table, interpolated or extrapolated linearly
-    on the two nearest index values: written here from the table, independently of ramp_points."""
+    """Time of normalized voltage vn at `slew` (s), linear on the two nearest index values."""
+    # written from the header's table, independently of ramp_points
     dw = header.driver_waveform
     idx = np.asarray(dw["index_1"], float) * 1e-9
     k = list(np.asarray(dw["index_2"], float)).index(vn)
@@ -131,8 +137,9 @@ def test_ramp_garbled_waveform_raises():
         ramp_points(BadWave([[0.0, 0.02, 0.01], [0.0, 0.2, 0.1]]), 0.05e-9, VDD, True)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # deck_hash
+# ------------------------------------------------------------------------------------------------------------
 
 
 @pytest.mark.ngspice  # deck_hash asks `ngspice -v`
@@ -170,8 +177,9 @@ def test_deck_hash_missing_include_raises(tmp_path):
         deck_hash(f".lib {missing} tt\n.end\n")
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# stimulus
+# ------------------------------------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------------------------------------
 
 
 def pwl_value(points, t):

@@ -9,6 +9,7 @@ import pytest
 
 from ucharge import UchargeError
 
+# the fault's build step, loaded from its file
 STEP = Path(__file__).parent / "faults" / "clock_inverter_length.py"
 _spec = importlib.util.spec_from_file_location("clock_inverter_length", STEP)
 fault = importlib.util.module_from_spec(_spec)
@@ -31,7 +32,10 @@ def netlist(*extra: str) -> str:
     return "\n".join(OTHERS[:2] + list(extra) + OTHERS[2:]) + "\n"
 
 
-# ---- netlist edit
+# ------------------------------------------------------------------------------------------------------------
+# Netlist edit
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_doubles_x22_and_x24_only():
     before = netlist(X22, X24).splitlines()
@@ -68,7 +72,10 @@ def test_fault_netlist_header(tmp_path):
     assert lines[1:] == fault.double_inverter_length(staged.read_text()).splitlines()
 
 
-# ---- arc swap in a result
+# ------------------------------------------------------------------------------------------------------------
+# Arc swap in a result
+# ------------------------------------------------------------------------------------------------------------
+
 
 def arc(rel, edge, state, value):
     return {"output": "Q", "related_pin": rel, "edge": edge, "state": state, "delay_s": [[value]]}

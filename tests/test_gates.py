@@ -1,10 +1,6 @@
-"""The project's own gates without ngspice: the fixed unseen points, the energy a power tool adds for one event
-(common.table_at, common.e_lib) on a small Liberty written here from the kit header and a made-up cell, the summed-dQ
-check (pulses.dq_energy) on rows cut from the built plain pulse table with the committed plain Liberty and on damaged
-copies of them, every pick of a worst figure in both orders and on a tie, states_of and emit.
-
-The expected values are computed in this file: the bilinear and linear formulas are written out here, not taken from
-ucharge.nldm."""
+# ------------------------------------------------------------------------------------------------------------
+# test_gates.py  Gate helpers without ngspice: points, energies, dQ, worst picks
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -20,16 +16,20 @@ from ucharge.gates import common, energy, hidden, pulses
 from ucharge.kit import Kit
 from ucharge.libread import read_cell_power
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "gates"
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases" / "gates"
 CORNER = "tt_025C_1v80"
-VDD = 1.8
+VDD    = 1.8
+
 # The plain library as committed (liberty/ equals build/liberty/, signoff [[rebuilt]]), and rows cut from the pulse
-# table of the same build (build/ is not in a fresh clone, where the tests run before the build).
-BUILT_LIB = ROOT / "liberty" / f"ucharge_sky130hd_plain_{CORNER}.lib"
+# table of the same build, because build/ is not in a fresh clone, where the tests run before the build.
+BUILT_LIB  = ROOT / "liberty" / f"ucharge_sky130hd_plain_{CORNER}.lib"
 CUT_PULSES = CASES / "pulses_dfxtp_1_plain_cut.csv"
 
-# ------------------------------------------------------------------------------------------------ unseen points
+
+# ------------------------------------------------------------------------------------------------------------
+# Unseen points
+# ------------------------------------------------------------------------------------------------------------
 
 SLEWS_7 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LOADS_7 = [0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058]
@@ -108,20 +108,23 @@ def test_midpoints_garbled_axis_raises(axis):
         common.unseen_2d(axis, [0.001, 0.01])
 
 
-# ------------------------------------------------------------------------------------------- a small Liberty
+# ------------------------------------------------------------------------------------------------------------
+# A small Liberty
+# ------------------------------------------------------------------------------------------------------------
 
 CELL = "gates_case_ff"
 S_NS = [0.01, 0.1, 1.0]          # index_1 of every table (ns)
 C_PF = [0.001, 0.01, 0.1]        # index_2 of the output tables (pF)
+
 # distinct values everywhere (pJ); every corner of every interval differs
-Q_RISE = [[0.011, 0.013, 0.019], [0.023, 0.029, 0.031], [0.037, 0.041, 0.047]]
-Q_FALL = [[0.053, 0.059, 0.061], [0.067, 0.071, 0.073], [0.079, 0.083, 0.089]]
-CLK_RISE = [0.002, 0.003, 0.007]
+Q_RISE      = [[0.011, 0.013, 0.019], [0.023, 0.029, 0.031], [0.037, 0.041, 0.047]]
+Q_FALL      = [[0.053, 0.059, 0.061], [0.067, 0.071, 0.073], [0.079, 0.083, 0.089]]
+CLK_RISE    = [0.002, 0.003, 0.007]
 D_RISE_CLK1 = [0.0011, 0.0017, 0.0029]     # D rise while CLK is high
 D_RISE_CLK0 = [0.0041, 0.0043, 0.0053]     # D rise while CLK is low
 D_FALL_CLK1 = [0.0061, 0.0067, 0.0071]
-WHEN_CLK1 = "CLK"
-WHEN_CLK0 = "(!CLK&!Q) | (!CLK&Q)"
+WHEN_CLK1   = "CLK"
+WHEN_CLK0   = "(!CLK&!Q) | (!CLK&Q)"
 
 
 def _row(vals):
@@ -181,6 +184,8 @@ def write_lib(tmp_path: Path, header, cell_text: str, extra: str = "", name: str
     return read_cell_power(path, CELL)
 
 
+# The expected values are computed here: the bilinear and linear formulas are written out, not taken from
+# ucharge.nldm.
 def bilinear(xs, ys, v, x, y):
     """v[i][j] at (xs[i], ys[j]); x and y strictly inside the axes."""
     i = max(k for k in range(len(xs) - 1) if xs[k] < x)
@@ -246,7 +251,9 @@ def test_table_at_unknown_template_variables_raise(kit_header, tmp_path, templat
         common.e_lib(p, "CLK", "rise", {"CLK": 0, "D": 1, "Q": 0}, 0.05e-9, {"Q": 0.004e-12}, (("Q", "rise"),), VDD)
 
 
-# ------------------------------------------------------------------------------------------------- e_lib
+# ------------------------------------------------------------------------------------------------------------
+# e_lib
+# ------------------------------------------------------------------------------------------------------------
 
 S_EV = 0.5e-9      # last slew interval
 C_EV = 0.05e-12    # last load interval
@@ -327,7 +334,10 @@ def test_e_lib_unknown_pin_or_missing_state_value_raises(kit_header, tmp_path):
         common.e_lib(p, "D", "rise", {"D": 0, "Q": 0}, S_EV, {}, (), VDD)
 
 
-# --------------------------------------------------------------------------------------- pulses.dq_energy
+# ------------------------------------------------------------------------------------------------------------
+# pulses.dq_energy
+# ------------------------------------------------------------------------------------------------------------
+
 
 @pytest.fixture(scope="module")
 def dff():
@@ -369,7 +379,7 @@ def test_dq_energy_on_the_built_plain_rows_passes(dff, built_power):
 
 
 def test_dq_written_in_pc_while_labelled_fc_fails(dff, built_power, tmp_path):
-    """The planted fault of the specification at unit level: every dQ divided by 1000, the header still in fC."""
+    """The planted pC fault at unit level: every dQ divided by 1000, the header still in fC."""
     head, rows = _cut_lines()
     bad = _write(tmp_path, head, [_edit(r, DQ, lambda x: f"{float(x) / 1000:.6f}") for r in rows])
     worst, n = pulses.dq_energy(dff, built_power, bad, VDD)
@@ -404,7 +414,8 @@ def test_dq_energy_hidden_row_with_edge_swapped_raises(dff, built_power, tmp_pat
 
 
 def test_dq_energy_worst_does_not_depend_on_row_order(dff, built_power, tmp_path):
-    """Two sets damaged unequally (+2 % and -3 % on every component): the worst is the 3 % one, rows in either order."""
+    """Two sets damaged unequally, rows in either order: the worst is the 3 % one."""
+    # +2 % and -3 % on every component
     head, rows = _cut_lines()
     up = ",Q,CLK,rise,,0.01,0.0005,"
     down = ",Q,CLK,fall,,1.5,0.162058,"
@@ -446,7 +457,10 @@ def test_dq_energy_garbled_table_raises(dff, built_power, tmp_path, case):
         pulses.dq_energy(dff, built_power, _write(tmp_path, head, rows), VDD)
 
 
-# -------------------------------------------------------------------------------------- worst figure picks
+# ------------------------------------------------------------------------------------------------------------
+# Worst figure picks
+# ------------------------------------------------------------------------------------------------------------
+
 
 def _both_orders(pick, figures):
     """The pick over every order of the figures; all must agree."""
@@ -557,7 +571,10 @@ def test_charge_slope_without_arcs_or_with_a_garbled_charge_raises():
         pulses.worst_slope_error([("a", LOADS_F[:2], _charges(VDD)[:2])], VDD)
 
 
-# --------------------------------------------------------------------------------------- states_of, emit
+# ------------------------------------------------------------------------------------------------------------
+# states_of, emit
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_states_of_an_or_of_two_product_terms():
     assert common.states_of("(CLK&!Q) | (!CLK&Q)", ["CLK", "Q"]) == [{"CLK": 0, "Q": 1}, {"CLK": 1, "Q": 0}]

@@ -1,4 +1,6 @@
-"""Kit paths, kit netlist and LEF, the shipped Liberty header of tt_025C_1v80, and OpenSTA reading it back."""
+# ------------------------------------------------------------------------------------------------------------
+# test_kit.py  Kit files, shipped Liberty header and OpenSTA read-back
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -18,7 +20,7 @@ from ucharge import kit as kitmod
 from ucharge.kit import CORNERS, Header, Kit, cut_group, parse_unit, read_header_file, require_tool
 
 CORNER = "tt_025C_1v80"
-SIX = ("dfxtp_1", "dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2")
+SIX    = ("dfxtp_1", "dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2")
 
 
 @pytest.fixture(scope="module")
@@ -35,7 +37,7 @@ def shipped_header_text(kit) -> str:
 
 
 def run_sta(folder: Path, script: str) -> str:
-    """Run OpenSTA on a Tcl script in ``folder``; the run must end with status 0 and print no warning or error."""
+    """OpenSTA on a Tcl script in folder, which must end with status 0 and print no warning or error."""
     tcl = folder / "run.tcl"
     tcl.write_text(script)
     proc = subprocess.run([require_tool("sta"), "-no_init", "-no_splash", "-exit", str(tcl)], cwd=folder,
@@ -46,7 +48,10 @@ def run_sta(folder: Path, script: str) -> str:
     return out
 
 
-# ---------------------------------------------------------------- an own reader of Liberty statements
+# ------------------------------------------------------------------------------------------------------------
+# Liberty statements, read without liberty-parser
+# ------------------------------------------------------------------------------------------------------------
+
 
 def _tokens(text: str) -> list[str]:
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
@@ -63,11 +68,9 @@ def _norm(token: str):
         return raw.strip()
 
 
+# Written independently of liberty-parser, so that the round trip of Header.text is checked against the file.
 def statements(text: str) -> Counter:
-    """Every simple attribute, complex attribute and group of a Liberty text, with the path of groups above it.
-
-    Written independently of liberty-parser so that the round trip of Header.text is checked against the file.
-    """
+    """Every simple attribute, complex attribute and group of a Liberty text, with the path of groups above it."""
     toks = _tokens(text)
     out: Counter = Counter()
     pos = 0
@@ -110,6 +113,11 @@ def statements(text: str) -> Counter:
 
     block(())
     return out
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Libraries written from the header
+# ------------------------------------------------------------------------------------------------------------
 
 
 def library_of(header: Header, cells: str = "", name: str = "uc_test") -> str:
@@ -167,7 +175,10 @@ SMALL_CELL = """  cell ("uc_inv") {
 """
 
 
-# ---------------------------------------------------------------- Kit paths
+# ------------------------------------------------------------------------------------------------------------
+# Kit paths
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_kit_paths_from_pdk_root(kit):
     assert kit.pdk_root == Path(os.environ["PDK_ROOT"])
@@ -256,7 +267,10 @@ def test_require_tool():
         require_tool("nokit_tool")
 
 
-# ---------------------------------------------------------------- netlist and LEF
+# ------------------------------------------------------------------------------------------------------------
+# Netlist and LEF
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_subckt_and_ports(kit):
     text = kit.subckt("dfxtp_1")
@@ -300,7 +314,10 @@ def test_area_from_lef(kit):
         assert kit.area(cell) == pytest.approx(kit.shipped_cell(CORNER, cell)["attributes"]["area"], rel=1e-9)
 
 
-# ---------------------------------------------------------------- units
+# ------------------------------------------------------------------------------------------------------------
+# Units
+# ------------------------------------------------------------------------------------------------------------
+
 
 @pytest.mark.parametrize("text, quantity, si", [
     ("1ns", "time", 1e-9), ("1ps", "time", 1e-12), ("1V", "voltage", 1.0), ("1mV", "voltage", 1e-3),
@@ -320,7 +337,10 @@ def test_parse_unit_garbled_raises(text, quantity):
         parse_unit(text, quantity, "x.lib")
 
 
-# ---------------------------------------------------------------- header
+# ------------------------------------------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_header_fields(kit):
     h = kit.header(CORNER)
@@ -511,7 +531,10 @@ def test_header_of_another_corner_raises(shipped_header_text, tmp_path):
         read_header_file(path, CORNER)
 
 
-# ---------------------------------------------------------------- shipped cell groups
+# ------------------------------------------------------------------------------------------------------------
+# Shipped cell groups
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_shipped_cell_dfxtp_1(kit):
     cell = kit.shipped_cell(CORNER, "dfxtp_1")

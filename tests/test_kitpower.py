@@ -123,7 +123,10 @@ def figures_of(text: str) -> dict[str, float]:
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
 
 
-# ------------------------------------------------------------------------------------------ arithmetic
+# ------------------------------------------------------------------------------------------------------------
+# Arithmetic
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_error_relative_and_floor_just_past_1fj():
     # |kit| just below 1 fJ: absolute over 1 fJ; just above: relative to |kit|
@@ -180,7 +183,10 @@ def test_index_check_just_past_the_tolerance():
         kp.check_same_index(kit[:2], kit, "index_1", "ours", "kit")
 
 
-# ------------------------------------------------------------------------------------------ conversion
+# ------------------------------------------------------------------------------------------------------------
+# Conversion
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_conversion_on_made_up_tables(pair, tmp_path, capsys):
     ours, kit = pair
@@ -249,7 +255,10 @@ def test_subtraction_without_a_match_takes_the_mean_and_says_so(pair):
     np.testing.assert_allclose(e, [7e-15])
 
 
-# ------------------------------------------------------------------------------------------ failures
+# ------------------------------------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------------------------------------
+
 
 def test_mismatched_index_fails(tmp_path):
     ours = write_lib(tmp_path / "ours.lib", "ucharge_sky130hd_plain_x",
@@ -356,7 +365,9 @@ def test_cli_exits_nonzero_when_a_library_cannot_be_read(tmp_path):
     assert "median_error_pct" not in r.stdout
 
 
-# ------------------------------------------------------------------------------------------ reset flip-flop
+# ------------------------------------------------------------------------------------------------------------
+# Reset flip-flop
+# ------------------------------------------------------------------------------------------------------------
 
 RCELL = "sky130_fd_sc_hd__dfrtp_4"
 
@@ -551,11 +562,14 @@ def test_reset_keyed_group_goes_back_into_the_clear_arc(tmp_path):
     assert "plus the keyed RESET_B group `!CLK | !Q`" in got["Q_RESET_B_fall_power"].conversion
 
 
-# ------------------------------------------------------------------------------------------ the real gate
+# ------------------------------------------------------------------------------------------------------------
+# The real gate
+# ------------------------------------------------------------------------------------------------------------
+
 
 def real_gate(cell: str, out: Path) -> subprocess.CompletedProcess:
-    """The gate as signoff runs it (working directory the project root, $SIGNOFF_CORNER set, no $SIGNOFF_NETLIST)
-    on the library ucharge built from plain netlists, against the kit's shipped tables; figures printed."""
+    """The gate as signoff runs it, on the committed plain library against the kit's tables; figures printed."""
+    # working directory the project root, $SIGNOFF_CORNER set, no $SIGNOFF_NETLIST
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
     env["SIGNOFF_CORNER"] = CORNER
     r = subprocess.run([sys.executable, "-m", "ucharge.gates.kitpower", "--cell", cell, "--lib",

@@ -1,5 +1,6 @@
-"""The latch kind (dlclkp_2, an integrated clock gate): legal states, events, side states of the output arc, and the
-preamble that reaches every state from both power-up values; and the slowest side state picked for delays."""
+# ------------------------------------------------------------------------------------------------------------
+# test_latch.py  Clock gate states, events, preamble and slowest state
+# ------------------------------------------------------------------------------------------------------------
 
 import pytest
 
@@ -16,7 +17,7 @@ def icg():
 
 
 def test_legal_states(icg):
-    # transparent while CLK is low: the latch holds GATE; six steady states, as the kit lists leakage for
+    # While CLK is low the latch is transparent and stores GATE. The kit lists leakage for the same six states.
     states = icg.leakage_states()
     assert len(states) == 6
     for s in states:
@@ -31,16 +32,16 @@ def test_events_and_arcs(icg):
     assert len(ev) == 12
     arcs = icg.output_arcs()
     assert sorted(arcs) == [("GCLK", "CLK", "fall"), ("GCLK", "CLK", "rise")]
-    # GCLK rises only with GATE latched high; it falls in two side states (GATE high or low while CLK was high)
+    # GCLK rises only with GATE latched high. It falls in two side states (GATE high or low while CLK was high).
     assert [e.key for e in arcs[("GCLK", "CLK", "rise")]] == ["CLK_rise_GATE1GCLK0"]
     assert sorted(e.key for e in arcs[("GCLK", "CLK", "fall")]) == ["CLK_fall_GATE0GCLK1", "CLK_fall_GATE1GCLK1"]
     hidden = {e.key for e in icg.hidden_events()}
-    assert "CLK_rise_GATE0GCLK0" in hidden  # a clock with GATE low latched: GCLK holds low
+    assert "CLK_rise_GATE0GCLK0" in hidden  # GATE low latched, GCLK holds low
     assert "GATE_rise_CLK1GCLK0" in hidden and "GATE_fall_CLK1GCLK1" in hidden  # GATE while the latch is closed
 
 
 def test_next_stored(icg):
-    # opening (CLK falls) takes GATE; closing (CLK rises) keeps what it followed; closed ignores GATE
+    # The latch takes GATE as CLK falls, keeps what it followed as CLK rises and ignores GATE while closed.
     assert icg.next_stored({"CLK": 1, "GATE": 1}, {"CLK": 0, "GATE": 1}, 0) == 1
     assert icg.next_stored({"CLK": 0, "GATE": 1}, {"CLK": 1, "GATE": 1}, 1) == 1
     assert icg.next_stored({"CLK": 1, "GATE": 0}, {"CLK": 1, "GATE": 1}, 0) == 0
@@ -53,7 +54,7 @@ def test_preamble_reaches_every_state(icg, start):
         init, steps = icg.preamble(target)
         cur = dict(init)
         stored = start
-        if not icg.legal(cur, stored):  # transparent at power-up: the latch holds its data
+        if not icg.legal(cur, stored):  # transparent at power-up, the latch follows its data
             stored = 1 - stored
         for p, v in steps:
             after = dict(cur)
@@ -69,6 +70,10 @@ def test_illegal_state_refused(icg):
         icg.preamble({"CLK": 0, "GATE": 0, "GCLK": 0, "__stored__": 1})
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Slowest side state
+# ------------------------------------------------------------------------------------------------------------
+
 def _arc(when, delays, slews):
     return {"when": when, "delay_s": delays, "slew_s": slews}
 
@@ -80,5 +85,6 @@ def test_slowest_side_state_both_orders(order):
     states = [a, b] if order == 0 else [b, a]
     d, s = slowest(states)
     assert d == [[3.0, 4.0], [2.0, 5.0]]
-    # the transition goes with the slower state; on a tie (2.0 = 2.0) the state first by `when` ("!GATE&GCLK")
+    # The transition is taken from the slower state. On a tie (2.0 = 2.0) the state first by `when` ("!GATE&GCLK")
+    # is kept.
     assert s == [[30.0, 40.0], [20.0, 50.0]]

@@ -24,8 +24,7 @@ SCAN     = "sky130_fd_sc_hd__sdfxtp_2"
 
 
 def made_up_result(cell) -> dict:
-    """A made-up assembled result from the description alone (one arc per switching state, every value distinct,
-    no ngspice run). Delays grow with the state's number, so one side state is the slowest."""
+    """Assembled result made up from the description alone, every value distinct (no ngspice run)."""
     slews, loads = cell.index["slew_ns"], cell.index["load_pf"]
     res = {"cell": cell.name, "vdd": 1.8, "index": dict(cell.index), "constraints": None}
     res["leakage"] = [{"when": when_of(s, cell.variables), "leakage_w": (10.0 + k) * 1e-12}
@@ -36,7 +35,7 @@ def made_up_result(cell) -> dict:
     res["ref_slew_s"] = cell.index["slew_ns"][3] * 1e-9
     res["hidden_ref"] = {e.key: {"pin": e.pin, "edge": e.edge, "when": e.when(cell.variables),
                                  "energy_j": (1.0 + 0.001 * k) * 1e-15} for k, e in enumerate(hidden)}
-    # states merged two by two within each pin and edge (an odd one out stays alone)
+    # states merged two by two per pin and edge, an odd one alone
     res["hidden_groups"] = []
     for pin, edge in sorted({(e.pin, e.edge) for e in hidden}):
         mine = [e for e in hidden if (e.pin, e.edge) == (pin, edge)]
@@ -48,6 +47,7 @@ def made_up_result(cell) -> dict:
                 "states": [e.key for e in pair],
                 "ref_energy_j": {e.key: res["hidden_ref"][e.key]["energy_j"] for e in pair},
                 "energy_j": [(1.0 + k + 0.01 * i) * 1e-15 for i in range(len(slews))]})
+    # One arc per switching state. Delays grow with the state's number, so one side state is the slowest.
     res["arcs"] = []
     for (out, rel, edge), events in sorted(cell.output_arcs().items()):
         for k, e in enumerate(events):
@@ -79,8 +79,9 @@ def child_kinds(group: dict) -> list[str]:
     return sorted(g["group"] for g in group["groups"])
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# dfrtp_4: the clear arc
+# ------------------------------------------------------------------------------------------------------------
+# dfrtp_4 clear arc
+# ------------------------------------------------------------------------------------------------------------
 
 def test_ff_group_has_the_clear(library):
     (ff,) = find_groups(cell_tree(library, RESET), "ff")
@@ -99,7 +100,7 @@ def test_clear_arc_sense_and_tables(library):
     clock = timing["CLK"]
     assert (clock["attributes"]["timing_type"], clock["attributes"]["timing_sense"]) == ("rising_edge", "non_unate")
     assert child_kinds(clock) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
-    # the clear arc's delay is that of its slowest side state (the last of the four, 0.03 ns above the first)
+    # The clear arc's delay is that of its slowest side state, the last of the four (0.03 ns above the first).
     (cell_fall,) = find_groups(clear, "cell_fall")
     assert cell_fall["attributes"]["values"][0][0] == pytest.approx(0.2 + 0.03 + 0.1 * 0.01 + 2 * 0.0005, abs=1e-9)
 
@@ -107,14 +108,15 @@ def test_clear_arc_sense_and_tables(library):
 def test_clear_arc_power_has_one_group_per_side_state_on_the_fall_only(library):
     (q,) = find_groups(cell_tree(library, RESET), "pin", "Q")
     groups = [g for g in find_groups(q, "internal_power") if g["attributes"]["related_pin"] == "RESET_B"]
-    # side inputs only: Q, the output itself, is not named
+    # side inputs only, the output Q not named
     assert sorted(g["attributes"]["when"] for g in groups) == ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]
     for g in groups:
         assert child_kinds(g) == ["fall_power"]
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# sdfxtp_2: the scan cell
+# ------------------------------------------------------------------------------------------------------------
+# sdfxtp_2 scan cell
+# ------------------------------------------------------------------------------------------------------------
 
 def test_scan_cell_ff_and_test_cell(library):
     cell = cell_tree(library, SCAN)
@@ -133,8 +135,9 @@ def test_scan_cell_ff_and_test_cell(library):
                     "SCE": {"direction": "input", "signal_type": "test_scan_enable"}}
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # OpenSTA and Yosys
+# ------------------------------------------------------------------------------------------------------------
 
 def sta_read(path: Path) -> str:
     tcl = path.with_suffix(".tcl")
@@ -173,31 +176,32 @@ def test_yosys_reads_the_library_with_no_warning(library):
 
 def test_both_tools_report_a_garbled_copy(library, tmp_path):
     text = library.read_text()
-    # a test_cell pin with a direction Liberty does not have: OpenSTA warns
+    # unknown direction on a test_cell pin
     old = '                signal_type : "test_scan_in";\n'
     assert text.count(old) == 1
     bad = tmp_path / f"{LIB_NAME}.lib"
     bad.write_text(text.replace(old, old + '                direction : "sideways";\n'))
     out = sta_read(bad)
     assert not clean(out) and re.search(r"warning.*unknown port direction", out, re.I), out
-    # the library cut inside the scan cell: Yosys stops with an error
+    # library cut inside the scan cell
     bad.write_text(text[: text.index("test_cell")])
     out = yosys_read(bad)
     assert not clean(out), out
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# the report's sections
+# ------------------------------------------------------------------------------------------------------------
+# Report sections
+# ------------------------------------------------------------------------------------------------------------
 
 def test_report_hidden_section_counts_states_and_groups():
     lines = hidden_lines(made_up_result(load_cell(SCAN)))
-    assert lines[0].startswith("Hidden power (design review B6): 120 hidden states measured at the reference slew "
+    assert lines[0].startswith("Hidden power: 120 hidden states measured at the reference slew "
                                "122.5 ps, merged within 0.5 fJ into 60 groups.")
     rows = {tuple(c.strip() for c in ln.split("|")[1:5]) for ln in lines if ln.count("|") == 7}
     assert ("CLK", "rise", "8", "4") in rows and ("CLK", "fall", "16", "8") in rows
     for pin in ("D", "SCD", "SCE"):
         assert (pin, "rise", "16", "8") in rows and (pin, "fall", "16", "8") in rows
-    # a merged `when` keeps its | escaped inside the table
+    # `|` of a merged `when` escaped in the table
     assert any(r"`(!D&SCD&!SCE&!Q) \| (" in ln for ln in lines)
     reset = hidden_lines(made_up_result(load_cell(RESET)))
     assert "| RESET_B | fall | 4 | 2 |" in "\n".join(reset)
@@ -226,8 +230,8 @@ def test_report_keeps_the_cells_own_and_the_library_figures():
 
 
 # ------------------------------------------------------------------------------------------------------------
-# report head
-
+# Report head
+# ------------------------------------------------------------------------------------------------------------
 
 def test_report_head_ignores_the_reports_being_written(tmp_path, monkeypatch):
     from ucharge.report import git_head
@@ -251,8 +255,8 @@ def test_report_head_ignores_the_reports_being_written(tmp_path, monkeypatch):
 
 
 # ------------------------------------------------------------------------------------------------------------
-# cells a library leaves out
-
+# Cells a library leaves out
+# ------------------------------------------------------------------------------------------------------------
 
 def _config(tmp_path, netlist: str, cells: list[str]) -> None:
     (tmp_path / "signoff").mkdir(exist_ok=True)

@@ -13,8 +13,8 @@ from ucharge import UchargeError
 from ucharge.characterize import LEAK_AVG, LEAK_SETTLE_FRAC
 from ucharge.deck import BASELINE
 from ucharge.measure import (
-    HOLD_FRAC, MIN_TAIL, SETTLE_FLOOR, SETTLE_FRAC, MeasureError, crossing, deck_pulses, event_pulses, integrate, mean_over,
-    measure_event, measure_leakage, measure_point, settle_time,
+    HOLD_FRAC, MIN_TAIL, SETTLE_FLOOR, SETTLE_FRAC, MeasureError, crossing, deck_pulses, event_pulses, integrate,
+    mean_over, measure_event, measure_leakage, measure_point, settle_time,
 )
 from ucharge.pulse import charging_slope
 from ucharge.raw import RawError, Raw
@@ -23,8 +23,8 @@ VDD = 1.8
 PS  = 1e-12
 REL = 1e-6
 
-# Signs as in ngspice: a supply source that delivers charge has a negative current (i(vvpwr) < 0), a ground source
-# a positive one (i(vvgnd) > 0), and the moving input's source a negative one while it charges the pin.
+# Signs are those of ngspice. A supply source that delivers charge has a negative current (i(vvpwr) < 0), a ground
+# source a positive one (i(vvgnd) > 0), and the source of the moving input a negative one while it charges the pin.
 
 
 def FakeRaw(vectors: dict, path: str = "fake.raw") -> Raw:
@@ -43,8 +43,9 @@ def ramp(t, a, b, v0, v1):
     return np.interp(t, [a * PS, b * PS], [v0, v1])
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # crossing
+# ------------------------------------------------------------------------------------------------------------
 
 T6 = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
 V6 = np.array([0.0, 1.0, 0.5, 1.5, 0.0, 2.0])
@@ -73,13 +74,13 @@ def test_crossing_t_from():
 
 @pytest.mark.parametrize("level,direction,t_from,want", [
     (0.75, "rise", 0.8, 2.25),  # t_from between samples, after a crossing in the same interval
-    (0.75, "rise", 1.0, 2.25),  # t_from on a sample: the interval that ends there is before it
+    (0.75, "rise", 1.0, 2.25),  # t_from on a sample, the interval ending there before it
     (0.75, "rise", 3.0, 4.375),
     (0.75, "fall", 2.0, 3.5),
     (0.75, "fall", 1.6, 3.5),
 ])
 def test_crossing_never_before_t_from(level, direction, t_from, want):
-    # the docstring: "the nth crossing ... at or after t_from"
+    # the nth crossing at or after t_from
     got = crossing(T6, V6, level, direction, t_from)
     assert got >= t_from
     assert got == pytest.approx(want, abs=1e-15)
@@ -99,8 +100,9 @@ def test_crossing_missing_raises():
     assert issubclass(MeasureError, UchargeError)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # integrate
+# ------------------------------------------------------------------------------------------------------------
 
 T4 = np.array([0.0, 1.0, 2.0, 3.0])
 Y4 = np.array([0.0, 2.0, 2.0, -1.0])
@@ -127,8 +129,9 @@ def test_integrate_bad_range_raises():
         mean_over(T4, Y4, 1.0, 1.0)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # settle_time
+# ------------------------------------------------------------------------------------------------------------
 
 TS = np.arange(0, 3001) * PS  # 0 .. 3 ns in 1 ps
 
@@ -202,16 +205,18 @@ def test_settle_time_no_current_or_no_samples_raises():
         settle_time(TS, flat, 1e-9, TS[-1] + PS, TS[-1])
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# measure_event on a synthetic dfxtp_1-like event: CLK rises 1.00..1.10 ns (50 % at 1.05 ns)
+# ------------------------------------------------------------------------------------------------------------
+# measure_event
+# ------------------------------------------------------------------------------------------------------------
 
-TE = np.arange(0, 3001) * PS
-T_EV = 1000 * PS
-TSTOP = TE[-1]
+# A made-up event like one of dfxtp_1, in which CLK rises from 1.00 to 1.10 ns (50 % at 1.05 ns).
+TE     = np.arange(0, 3001) * PS
+T_EV   = 1000 * PS
+TSTOP  = TE[-1]
 I_LEAK = 2e-9
-I_NW = 1e-12  # nwell / pwell leakage
-P_DIFF = 100e-6  # differential triangle 1000-1050-1150 ps: 7.5 fC
-G_DIFF = 80e-6  # ground in the input window, 1020-1060-1120 ps: 4 fC
+I_NW   = 1e-12   # nwell and pwell leakage
+P_DIFF = 100e-6  # differential triangle 1000-1050-1150 ps, 7.5 fC
+G_DIFF = 80e-6   # ground in the input window, 1020-1060-1120 ps, 4 fC
 
 THRESH = {f"{k}_{e}": v for e in ("rise", "fall") for k, v in (
     ("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
@@ -233,7 +238,7 @@ def make_pt(switching=(("Q", "rise"),), state=None, outputs=("Q",), vectors=VECT
 
 
 def make_raw(vdd_parts=(), gnd_parts=(), vq=None, extra=None, tail=None, event=True, offset=0.0, t=TE):
-    """Supply currents: leakage + the given arrays (+ tail); v(q) as given (default: held at 0)."""
+    """Supply currents of leakage, the given arrays and a tail, with v(q) held at 0 unless given."""
     drawn = np.full(t.shape, I_LEAK + offset)
     ground = np.full(t.shape, I_LEAK)
     src = np.zeros(t.shape)
@@ -260,8 +265,7 @@ def make_raw(vdd_parts=(), gnd_parts=(), vq=None, extra=None, tail=None, event=T
 
 
 def rise_event(p_out=500e-6, g_out=200e-6, out_start=1200, t=TE, **kw):
-    """Q rises 1200..1400 ps; VDD current: differential triangle + output triangle out_start-1300-1500 ps;
-    ground: input-window triangle + output triangle 1220-1280-1400 ps."""
+    """Q rising from 1200 to 1400 ps, with input- and output-window triangles on VDD and ground."""
     vdd = [tri(t, 1000, 1050, 1150, P_DIFF), tri(t, out_start, 1300, 1500, p_out)] + list(kw.pop("more_vdd", []))
     gnd = [tri(t, 1020, 1060, 1120, G_DIFF), tri(t, 1220, 1280, 1400, g_out)]
     return make_raw(vdd, gnd, vq=ramp(t, 1200, 1400, 0.0, VDD), t=t, **kw)
@@ -281,7 +285,7 @@ def test_measure_event_rise_against_closed_form_values():
     assert o["slew"] == pytest.approx(120 * PS, rel=REL, abs=0)  # 20 %-80 % of a 200 ps ramp
     assert res["t_settle"] == pytest.approx(1500 * PS, rel=REL, abs=0)
     assert res["baseline_a"] == pytest.approx(I_LEAK + I_NW, rel=1e-9, abs=0)
-    # charges: the output triangle (area 1.5e-10 p_out) starts 4 ps before the output leaves its rail
+    # The output triangle (area 1.5e-10 p_out) starts 4 ps before the output leaves its rail.
     before = 0.5 * 4 * PS * (p_out * 4 / 100)
     q_in = 0.5 * 150 * PS * P_DIFF + before
     q_out = 0.5 * 300 * PS * p_out - before
@@ -296,7 +300,7 @@ def test_measure_event_rise_against_closed_form_values():
     assert res["q_source"] == pytest.approx(0.5 * 100 * PS * 20e-6, rel=REL, abs=0)
     assert res["pin_cap"] == pytest.approx(1e-15 / VDD, rel=REL, abs=0)
     assert measure_point(rise_event(p_out, g_out), make_pt(), CTX)["charge"] == res["charge"]
-    # pulses of this one event with a given C_out: charging VDD x (C_load + C_out) on the output's crossings
+    # Pulses with a given C_out. The charging triangle holds VDD x (C_load + C_out) on the output's crossings.
     c_out = 0.5e-15
     pp = event_pulses(raw, None, pt, res, VDD, c_out)
     pul = pp["pulses"]
@@ -320,8 +324,8 @@ def test_event_pulses_rising_output_without_c_out_raises():
 
 
 def test_measure_event_fall_components_add_up():
-    # VDD current of the output window until the output arrives (short circuit, then the charge of the pull-up's
-    # drain junction), ground current of the discharge
+    # The VDD current of the output window lasts until the output arrives (short circuit, then the charge of the
+    # pull-up's drain junction). The ground current is that of the discharge.
     vdd = [tri(TE, 1000, 1050, 1150, P_DIFF), tri(TE, 1210, 1260, 1500, 150e-6)]
     gnd = [tri(TE, 1020, 1060, 1120, G_DIFF), tri(TE, 1200, 1300, 1500, 400e-6)]
     raw = make_raw(vdd, gnd, vq=ramp(TE, 1200, 1400, VDD, 0.0))
@@ -340,7 +344,7 @@ def test_measure_event_fall_components_add_up():
 
 
 def test_falling_output_arriving_after_supply_settles():
-    # the VDD current ends at 1350 ps, the output arrives (2 % of VDD) at 1396 ps: the event ends on the arrival
+    # The VDD current ends at 1350 ps and the output arrives (2 % of VDD) at 1396 ps. The event ends on the arrival.
     vdd = [tri(TE, 1000, 1050, 1150, P_DIFF), tri(TE, 1210, 1260, 1350, 150e-6)]
     gnd = [tri(TE, 1020, 1060, 1120, G_DIFF), tri(TE, 1200, 1300, 1500, 400e-6)]
     pt = make_pt(switching=(("Q", "fall"),), state={"CLK": 0, "D": 0, "Q": 1})
@@ -348,7 +352,7 @@ def test_falling_output_arriving_after_supply_settles():
     res = measure_event(raw, pt, CTX)
     assert res["t_settle"] == pytest.approx(1396 * PS, rel=REL, abs=0)
     assert res["q_out"] == pytest.approx(0.5 * 140 * PS * 150e-6, rel=REL, abs=0)
-    # the same event in an analysis that ends just inside / just short of MIN_TAIL after the arrival
+    # analysis ending just past and just short of MIN_TAIL after the arrival
     n_end = 1396 + round(MIN_TAIL / PS)
     for extra, ok in ((1, True), (-1, False)):
         t = np.arange(0, n_end + extra + 1) * PS
@@ -365,11 +369,12 @@ def test_falling_output_arriving_after_supply_settles():
 
 @pytest.mark.parametrize("first", ["Q", "QN"])
 def test_measure_event_earliest_output_opens_the_output_window(first):
-    # two switching outputs in both orders: the output window opens at the earlier one
+    # two switching outputs in both orders
     q0, qn0 = (1200, 1220) if first == "Q" else (1220, 1180)
     vq = ramp(TE, q0, q0 + 200, 0.0, VDD)
     vqn = ramp(TE, qn0, qn0 + 200, VDD, 0.0)
-    # VDD current: the output-window triangle starts at 1190 ps, before Q leaves in one order, after QN in the other
+    # The output-window triangle of the VDD current starts at 1190 ps, before Q leaves in one order and after QN
+    # leaves in the other.
     vdd = [tri(TE, 1000, 1050, 1150, P_DIFF), tri(TE, 1190, 1300, 1500, 500e-6)]
     gnd = [tri(TE, 1020, 1060, 1120, G_DIFF), tri(TE, 1260, 1280, 1400, 200e-6)]
     raw = make_raw(vdd, gnd, vq=vq, extra={"v(qn)": vqn})
@@ -379,7 +384,7 @@ def test_measure_event_earliest_output_opens_the_output_window(first):
     leave = min(q0, qn0) + 4
     assert res["outputs"]["Q"]["t_leave"] == pytest.approx((q0 + 4) * PS, rel=REL, abs=0)
     assert res["outputs"]["QN"]["t_leave"] == pytest.approx((qn0 + 4) * PS, rel=REL, abs=0)
-    # 1190-1300-1500 ps, 500 uA: the part before `leave` is input-window charge
+    # The part of the 1190-1300-1500 ps, 500 uA triangle before `leave` is input-window charge.
     before = 0.5 * (leave - 1190) * PS * 500e-6 * (leave - 1190) / 110 if leave > 1190 else 0.0
     assert (before > 0) == (first == "Q")
     assert res["q_in"] == pytest.approx(7.5e-15 + before, rel=REL, abs=0)
@@ -421,8 +426,9 @@ def test_measure_event_no_quiet_stretch_raises():
         measure_event(rise_event(), make_pt(), ctx)
 
 
-# -- hidden events: an output that holds
-
+# ------------------------------------------------------------------------------------------------------------
+# Hidden events
+# ------------------------------------------------------------------------------------------------------------
 
 def hidden_raw(vq):
     return make_raw([tri(TE, 1000, 1050, 1150, P_DIFF)], [tri(TE, 1020, 1060, 1120, G_DIFF)], vq=vq)
@@ -449,8 +455,9 @@ def test_held_output_limit(held):
                 measure_event(hidden_raw(vq), pt, CTX)
 
 
-# -- reference runs
-
+# ------------------------------------------------------------------------------------------------------------
+# Reference runs
+# ------------------------------------------------------------------------------------------------------------
 
 def slow_tail(t):
     return 3e-6 * np.exp(-t / 2e-9)
@@ -472,7 +479,7 @@ def test_reference_tail_drops_out_exactly():
     for name, p in p_plain.items():
         for k in ("dq", "ts", "tp", "te"):
             assert p_ref[name][k] == pytest.approx(p[k], rel=1e-6, abs=0), (name, k)
-    # without the reference the same run does not settle: the tail is what the reference takes out
+    # Without the reference the same run does not settle, because the tail is what the reference takes out.
     with pytest.raises(MeasureError, match="not settled"):
         measure_event(run, pt, CTX)
 
@@ -501,15 +508,18 @@ def test_reference_point_measures_nothing():
     assert measure_point(make_raw(event=False), dict(make_pt(), kind="reference"), CTX) == {"reference": True}
 
 
-# -- pulses over a deck: C_out from the fastest slew, charging dQ against the measured output-window charge
+# ------------------------------------------------------------------------------------------------------------
+# Pulses over a deck
+# ------------------------------------------------------------------------------------------------------------
 
 LOADS = [1e-15, 2e-15, 4e-15, 8e-15, 16e-15]
 Q_SC = 10e-15
 
 
 def rise_deck(net_of_load, slews=(0.01e-9,), miss_of_load=lambda c: 0.0, net_by_slew=None):
-    """Points, raws and measured results of output-rise events at every load (and slew): the output window holds
-    net(C) + Q_SC from VDD and Q_SC back to ground; miss(C) is drawn before the output leaves its rail."""
+    """Points, raws and measured results of output-rise events at every load and slew."""
+    # The output window draws net(C) + Q_SC from VDD and returns Q_SC to ground. The charge miss(C) is drawn before
+    # the output leaves its rail.
     points, raws, results = [], {}, []
     for si, s in enumerate(slews):
         for j, c in enumerate(LOADS):
@@ -555,9 +565,9 @@ def test_deck_pulses_c_out_from_the_fastest_slew(fast_first):
 
 
 def test_charging_slope_shows_charge_missed_by_the_window():
-    # The charging triangle has slope VDD by construction, so the check takes the whole event charge. Here 0.2 x VDD
-    # x C is drawn before the output leaves its rail: the whole charge still grows by VDD per farad, the charging
-    # triangle keeps VDD x (C + C_out) and the short-circuit triangle holds the rest of the output window.
+    # A charge of 0.2 x VDD x C is drawn before the output leaves its rail. The whole charge still grows by VDD per
+    # farad, the charging triangle keeps VDD x (C + C_out) and the short-circuit triangle holds the rest of the
+    # output window.
     points, raws, results = rise_deck(lambda c: 0.8 * VDD * c, miss_of_load=lambda c: 0.2 * VDD * c)
     net = [r["q_out"] - r["q_gnd_out"] for r in results]
     assert charging_slope(LOADS, net)[0] == pytest.approx(0.8 * VDD, rel=REL, abs=0)
@@ -573,8 +583,8 @@ def test_charging_slope_shows_charge_missed_by_the_window():
 @pytest.mark.parametrize("factor,fails", [(0.8, True), (0.979, True), (0.981, False), (1.0, False), (1.019, False),
                                           (1.021, True)])
 def test_whole_charge_slope_against_vdd(factor, fails):
-    # the pulses gate's figure: a whole charge that grows by only 0.8 x VDD per farad (a window ending early or a
-    # missed supply current) misses the 2 % bound; just inside and just past it on both sides
+    # The pulses gate's figure, just inside and just past its 2 % bound on both sides. A whole charge that grows by
+    # only 0.8 x VDD per farad stands for a window that ends early or a missed supply current.
     charges = [factor * VDD * c + 3e-15 for c in LOADS]
     err = slope_error_pct(LOADS, charges, VDD)
     assert err == pytest.approx(abs(factor - 1) * 100, rel=1e-9)
@@ -591,8 +601,9 @@ def test_deck_pulses_failed_point_stays_failed_and_others_fit():
             assert r["c_out_f"] == pytest.approx(0.7e-15, rel=REL, abs=0)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # measure_leakage
+# ------------------------------------------------------------------------------------------------------------
 
 TL = np.arange(0, 1101) * 1e-6  # 0 .. 1.1 ms in 1 us
 LEAK_PT = {"name": "l0", "kind": "leakage", "t_ev": 0.1e-3, "tstop": TL[-1], "state": {"CLK": 0, "D": 1, "Q": 1},
@@ -616,7 +627,7 @@ def test_leakage_settled():
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_leakage_halves_limit(sign):
-    # halves m (1 -+ s/4): they differ by m s / 2, the limit is LEAK_SETTLE_FRAC x m
+    # halves of m (1 -+ s/4) differ by m s / 2, against a limit of LEAK_SETTLE_FRAC x m
     for k, ok in ((1.001, False), (0.999, True)):
         raw = leak_raw(5e-10, drift=sign * 2 * LEAK_SETTLE_FRAC * k)
         if ok:

@@ -1,11 +1,6 @@
-"""Tests of ucharge.ngspice (runs, cache by deck hash and measurement-code hash, raw files, aborted analyses) on
-small RC decks rendered from ucharge's own deck template, and of `ucharge write` running no simulation (design
-review B4).
-
-The RC cell: VPWR -- 1k -- Q -- Rq -- VGND (Rq set per analysis with `alter`), so each analysis is a leakage point
-whose current is VDD / (1k + Rq), exactly. An analysis can be made to abort with 'Timestep too small' at 3 ns by
-turning on B1 (the construction of tests/cases/raw/abort_second.sp).
-"""
+# ------------------------------------------------------------------------------------------------------------
+# test_ngspice.py  Runs, cache and raw files on small RC decks
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -23,15 +18,19 @@ from ucharge import ngspice as ng
 from ucharge.deck import Point, ngspice_version, render
 from ucharge.ngspice import Job, SPICEINIT, run_job
 
-VDD = 1.8
-R1 = 1e3
-TSTOP = 10e-9
-TMAX = 0.1e-9
-CASES = Path(__file__).parent / "cases" / "core"
-LIB = "ucharge_sky130hd_plain_tt_025C_1v80"
-CELL = "sky130_fd_sc_hd__dfxtp_1"
+VDD     = 1.8
+R1      = 1e3
+TSTOP   = 10e-9
+TMAX    = 0.1e-9
+CASES   = Path(__file__).parent / "cases" / "core"
+LIB     = "ucharge_sky130hd_plain_tt_025C_1v80"
+CELL    = "sky130_fd_sc_hd__dfxtp_1"
 VECTORS = ["time", "v(q)", "i(vvpwr)", "i(vvgnd)"]
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Made-up ngspice and the RC deck
+# ------------------------------------------------------------------------------------------------------------
 
 def write_tool(folder: Path, name: str, body: str) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
@@ -42,8 +41,8 @@ def write_tool(folder: Path, name: str, body: str) -> Path:
 
 
 def fake_failing_ngspice(tmp_path: Path, monkeypatch, prime: bool = True) -> Path:
-    """An `ngspice` first on PATH that records its call and fails; returns the record file. deck_hash asks
-    `ngspice -v` once per process: with `prime` the real one is asked first."""
+    """An `ngspice` first on PATH that records its call and fails."""
+    # deck_hash asks `ngspice -v` once per process, so with `prime` the real one is asked first.
     if prime:
         assert ngspice_version().startswith("ngspice-")
     marker = tmp_path / "fake_ngspice_called"
@@ -66,7 +65,10 @@ def batch_calls(calls: Path) -> int:
 
 
 def rc_job(tmp_path: Path, rqs: list[float], abort: set[int] = frozenset()) -> Job:
-    """One deck from ucharge's arc.sp template: one leakage point per Rq; the analyses in `abort` abort at 3 ns."""
+    """One deck of the arc.sp template, with one leakage point per Rq."""
+    # The RC cell is VPWR, 1k, Q, Rq and VGND in series, with Rq set per analysis by `alter`, so each analysis is a
+    # leakage point that draws VDD / (1k + Rq) exactly. B1, turned on by ven in the analyses listed in `abort`, makes
+    # the analysis abort with 'Timestep too small' at 3 ns, as in tests/cases/raw/abort_second.sp.
     cell = tmp_path / "rc_cell.spice"
     if not cell.is_file():
         cell.write_text(".subckt rccell vpwr q\nR1 vpwr q 1k\nCq q 0 1p\n.ends\n")
@@ -107,6 +109,10 @@ def check_values(results, rqs, failed=()):
             assert "error" not in r, r
             assert r["leakage_w"] == pytest.approx(expect_w(rq), rel=1e-9, abs=0)
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Runs and cache
+# ------------------------------------------------------------------------------------------------------------
 
 RQS = [1e6, 2e6]
 
@@ -191,7 +197,7 @@ def test_aborted_second_of_three_analyses_fails_that_point_only(tmp_path):
 
 @pytest.mark.ngspice
 def test_aborted_last_analysis_fails_that_point_only(tmp_path):
-    # the second (and last) analysis aborts: the first point keeps its value
+    # the last analysis aborts, the first point keeps its value
     r = run_job(rc_job(tmp_path, RQS, abort={1}))
     check_values(r["results"], RQS, failed={1})
 
@@ -223,8 +229,12 @@ def test_failed_ngspice_run_gives_no_value_and_runs_again(tmp_path, monkeypatch)
     check_values(r2["results"], RQS)
 
 
+# ------------------------------------------------------------------------------------------------------------
+# ucharge write
+# ------------------------------------------------------------------------------------------------------------
+
 def test_write_runs_no_ngspice(tmp_path, monkeypatch):
-    """Design review B4: `ucharge write` rewrites the Liberty and the pulse table from results alone."""
+    """`ucharge write` rewrites the Liberty and the pulse table from results alone."""
     res_dir = tmp_path / "build" / "results" / LIB
     res_dir.mkdir(parents=True)
     shutil.copy(CASES / f"{CELL}.json", res_dir / f"{CELL}.json")
@@ -238,7 +248,7 @@ def test_write_runs_no_ngspice(tmp_path, monkeypatch):
     pulses = tmp_path / "build" / "pulses" / f"{LIB}.csv"
     assert lib.is_file() and pulses.is_file()
     assert not (tmp_path / "build" / "runs").exists()
-    # the Liberty holds the results' delays: Q's cell_rise and cell_fall against CLK, in ns
+    # results' delays in Q's cell_rise and cell_fall against CLK (ns)
     result = json.loads((res_dir / f"{CELL}.json").read_text())
     parsed = parse_liberty(lib.read_text())
     (cell,) = [c for c in parsed.get_groups("cell") if str(c.args[0]).strip('"') == CELL]
@@ -270,9 +280,9 @@ def test_write_without_results_fails(tmp_path, monkeypatch):
     assert not (tmp_path / "build" / "liberty").exists()
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# deck order
-
+# ------------------------------------------------------------------------------------------------------------
+# Deck order
+# ------------------------------------------------------------------------------------------------------------
 
 def _job_of(steps: list[tuple[float, float]]) -> ng.Job:
     return ng.Job(title="t", text="", points=[{"tstop": a, "tmax": b} for a, b in steps], context={}, root=".")
@@ -282,6 +292,6 @@ def test_longest_first_both_orders_and_ties():
     short, long_ = _job_of([(10e-9, 2e-12)]), _job_of([(10e-9, 2e-12), (30e-9, 2e-12)])
     assert ng.longest_first([short, long_]) == [1, 0]
     assert ng.longest_first([long_, short]) == [0, 1]
-    # equal cost keeps job order; a small step counts more steps than a long stop time at a large step
+    # Equal cost keeps the job order. A small step counts more steps than a long stop time at a large step.
     assert ng.longest_first([short, _job_of([(10e-9, 2e-12)])]) == [0, 1]
     assert ng.longest_first([_job_of([(1e-3, 1e-4)]), short]) == [1, 0]

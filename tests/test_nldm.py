@@ -1,4 +1,6 @@
-"""NLDM lookup: bilinear inside, linear extrapolation outside, constant on a one-point axis; and against OpenSTA."""
+# ------------------------------------------------------------------------------------------------------------
+# test_nldm.py  NLDM lookup against its formulas and OpenSTA
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -13,13 +15,18 @@ from ucharge import UchargeError
 from ucharge.kit import Kit, require_tool
 from ucharge.nldm import find_axis_index, lookup1, lookup2
 
-# A table whose four corners all differ and whose surface is not bilinear (so the interval chosen matters).
+
+# ------------------------------------------------------------------------------------------------------------
+# Lookup against the formulas
+# ------------------------------------------------------------------------------------------------------------
+
+# A table whose four corners all differ and whose surface is not bilinear, so that the interval chosen matters
 I1 = [0.01, 0.1, 0.5, 1.5]          # index_1, e.g. input transition (ns)
 I2 = [0.001, 0.01, 0.05]            # index_2, e.g. load (pF)
-V = [[0.020, 0.045, 0.160],
-     [0.031, 0.058, 0.176],
-     [0.075, 0.107, 0.233],
-     [0.190, 0.231, 0.380]]
+V  = [[0.020, 0.045, 0.160],
+      [0.031, 0.058, 0.176],
+      [0.075, 0.107, 0.233],
+      [0.190, 0.231, 0.380]]
 
 
 def bilinear(x, y, i, j):
@@ -41,8 +48,8 @@ def test_table_corners_all_differ():
     (1.0, 0.04, 2, 1),        # last interval of both axes
     (1.0, 0.004, 2, 0),       # last interval of index_1, first of index_2
     (0.2, 0.02, 1, 1),        # inner interval of both
-    (0.001, 0.0005, 0, 0),    # below both axes: extrapolation from the first intervals
-    (2.5, 0.1, 2, 1),         # above both axes: extrapolation from the last intervals
+    (0.001, 0.0005, 0, 0),    # below both axes, extrapolated from the first intervals
+    (2.5, 0.1, 2, 1),         # above both axes, extrapolated from the last intervals
     (0.001, 0.1, 0, 1),       # below index_1, above index_2
     (2.5, 0.0002, 2, 0),      # above index_1, below index_2
     (0.3, 0.2, 1, 1),         # inside on index_1, above index_2
@@ -59,7 +66,7 @@ def test_lookup2_on_every_grid_point():
 
 
 def test_extrapolation_is_linear_on_the_outer_interval():
-    # along index_1 beyond the last point, at a grid value of index_2: straight line through the last two points
+    # beyond the last point of index_1 on a value of index_2, the line through the last two points
     slope = (V[3][1] - V[2][1]) / (I1[3] - I1[2])
     assert lookup2(I1, I2, V, 2.0, I2[1]) == pytest.approx(V[3][1] + slope * 0.5, rel=1e-12)
     slope = (V[0][1] - V[0][0]) / (I2[1] - I2[0])
@@ -67,7 +74,7 @@ def test_extrapolation_is_linear_on_the_outer_interval():
 
 
 def test_lookup2_is_not_symmetric_in_its_axes():
-    # a swapped table (rows along index_2) must not give the same value: rows follow index_1
+    # Rows follow index_1. A swapped table (rows along index_2) gives the same value only at the swapped point.
     swapped = np.array(V).T
     assert lookup2(I2, I1, swapped, 0.03, 0.3) == pytest.approx(lookup2(I1, I2, V, 0.3, 0.03), rel=1e-12)
     assert abs(lookup2(I1, I2, V, 0.03, 0.3) - lookup2(I1, I2, V, 0.3, 0.03)) > 1e-3
@@ -75,7 +82,7 @@ def test_lookup2_is_not_symmetric_in_its_axes():
 
 @pytest.mark.parametrize("x, i", [(0.3, 1), (0.05, 0), (1.2, 2), (0.0, 0), (9.0, 2), (0.1, 1), (1.5, 2), (0.01, 0)])
 def test_lookup1_against_linear_formula(x, i):
-    index, values = I1, [0.5, 0.7, 1.6, 1.1]  # not monotonic: the interval matters
+    index, values = I1, [0.5, 0.7, 1.6, 1.1]  # not monotonic, so the interval matters
     x0, x1 = index[i], index[i + 1]
     expected = (values[i] * (x1 - x) + values[i + 1] * (x - x0)) / (x1 - x0)
     assert lookup1(index, values, x) == pytest.approx(expected, rel=1e-12)
@@ -92,12 +99,12 @@ def test_one_point_axes_are_constant():
     assert lookup1([0.2], [0.7], 0.0) == 0.7
     assert lookup1([0.2], [0.7], 5.0) == 0.7
     assert lookup2([0.2], [0.01], [[0.7]], 3.0, 3.0) == 0.7
-    # one point on index_1: linear along index_2 only, the same for any x
+    # one point on index_1, linear along index_2 only for any x
     row = [0.3, 0.5, 1.1]
     for x in (0.0, 0.2, 9.0):
         assert lookup2([0.2], I2, [row], x, 0.03) == pytest.approx(0.5 + 0.6 * 0.5, rel=1e-12)
         assert lookup2([0.2], I2, row, x, 0.1) == pytest.approx(1.1 + 0.6 / 0.04 * 0.05, rel=1e-12)
-    # one point on index_2: linear along index_1 only
+    # one point on index_2, linear along index_1 only
     col = [[0.2], [0.4], [1.0], [1.5]]
     for y in (0.0, 0.01, 7.0):
         assert lookup2(I1, [0.01], col, 1.0, y) == pytest.approx(1.25, rel=1e-12)
@@ -121,7 +128,9 @@ def test_bad_tables_raise(call):
         call()
 
 
-# ---------------------------------------------------------------- against OpenSTA
+# ------------------------------------------------------------------------------------------------------------
+# Against OpenSTA
+# ------------------------------------------------------------------------------------------------------------
 
 RISE = {"i1": [0.01, 0.3, 1.2], "i2": [0.002, 0.03, 0.15],
         "v": [[0.051, 0.214, 0.933], [0.098, 0.262, 0.991], [0.231, 0.416, 1.187]]}
@@ -154,7 +163,7 @@ def _buffer_cell() -> str:
             + "      }\n    }\n  }\n")
 
 
-# (input transition ns, load pF): inside off-grid, last interval of both, outside above, outside below
+# (input transition in ns, load in pF): inside off the grid, last interval of both, above and below both axes
 STA_POINTS = [(0.17, 0.011), (0.9, 0.1), (1.7, 0.22), (0.004, 0.0005)]
 
 
@@ -191,7 +200,7 @@ def test_lookup2_agrees_with_opensta_report_dcalc(tmp_path):
 
 
 def test_one_point_axis_agrees_with_opensta(tmp_path):
-    # a cell_rise table with one point on input_net_transition: constant for every transition, as lookup1 gives
+    # one point on input_net_transition, constant for every transition as in lookup1
     header = Kit().header("tt_025C_1v80")
     template = ('  lu_table_template ("uc_slew_1") {\n    variable_1 : "input_net_transition";\n'
                 '    index_1 ("1");\n  }\n')

@@ -66,10 +66,12 @@ def changed(changes, net) -> list[tuple[float, int]]:
     return [(round(c["t"] / NS, 3), c["value"]) for c in changes if c["net"] == net]
 
 
-# ---- logic walk
+# ------------------------------------------------------------------------------------------------------------
+# Logic walk
+# ------------------------------------------------------------------------------------------------------------
 
 def test_walk_of_a_short_pattern(instances):
-    # D = 1 at the first rise, 0 at the second; GATE falls before the third, which then does not reach gclk
+    # D is 1 at the first rise and 0 at the second. GATE falls before the third rise, which then does not reach gclk.
     ramps = [(1 * NS, "CLK", 1), (3 * NS, "CLK", 0), (4 * NS, "D", 0), (6 * NS, "CLK", 1), (8 * NS, "CLK", 0),
              (9 * NS, "GATE", 0), (11 * NS, "CLK", 1), (13 * NS, "CLK", 0)]
     changes, events = study.walk(instances, nets(GATE=1, D=1), ramps)
@@ -85,7 +87,7 @@ def test_walk_of_a_short_pattern(instances):
     assert by[("u_ff1", "CLK", 1)]["switching"] == []
     # the D of the next stage moves with its clock already high
     assert by[("u_ff1", "D", 2)]["state"]["CLK"] == 1
-    # clock gated off: CLK moves u_cg, and nothing else
+    # clock gated off, CLK moves u_cg alone
     late = [e for e in events if changes[e["change"]]["t"] > 10 * NS]
     assert [(e["instance"], e["pin"], e["switching"]) for e in late] == [("u_cg", "CLK", []), ("u_cg", "CLK", [])]
     assert late[0]["state"] == {"CLK": 0, "GATE": 0, "GCLK": 0}
@@ -113,7 +115,9 @@ def test_input_ramps_of_the_stimulus():
         study.input_ramps(pattern[:-1] + [2])
 
 
-# ---- windows and crossings
+# ------------------------------------------------------------------------------------------------------------
+# Windows and crossings
+# ------------------------------------------------------------------------------------------------------------
 
 def test_window_boundaries():
     t0 = study.T_FIRST + study.PREAMBLE * study.PERIOD + study.CYCLE_START * study.PERIOD
@@ -159,7 +163,9 @@ def test_timed_matches_crossings_in_order():
         study.timed(changes, {"CLK": measured["CLK"]})
 
 
-# ---- leakage and states
+# ------------------------------------------------------------------------------------------------------------
+# Leakage and states
+# ------------------------------------------------------------------------------------------------------------
 
 def test_leakage_energy_of_two_states():
     groups = [("!CLK&!D&!Q", 10e-12), ("CLK&!D&!Q", 30e-12), ("CLK&D&!Q", 50e-12)]
@@ -184,7 +190,9 @@ def test_state_timeline_holds_the_old_state_until_the_output_moves(instances):
         study.state_timeline(u_cg, nets(GATE=1), changes, [1 * NS, 0.9 * NS])
 
 
-# ---- OpenSTA debug trace and activity
+# ------------------------------------------------------------------------------------------------------------
+# OpenSTA debug trace and activity
+# ------------------------------------------------------------------------------------------------------------
 
 def test_debug_groups_of_a_trace():
     got = study.debug_groups(TRACE)
@@ -290,7 +298,9 @@ def test_error_cell_switches_to_nanowatts_below_the_floor():
     assert study.pct(0.0, study.SMALL_W * 1.01) == "-100.0 %"
 
 
-# ---- committed cases
+# ------------------------------------------------------------------------------------------------------------
+# Committed cases
+# ------------------------------------------------------------------------------------------------------------
 
 def test_committed_cases_are_what_the_script_writes(instances):
     assert (CASES / "shift_register.v").read_text() == study.verilog_text()
@@ -300,7 +310,9 @@ def test_committed_cases_are_what_the_script_writes(instances):
         assert study.check_vcd(study.vcd_path("plain", w), instances) == 4 + 15
 
 
-# ---- OpenSTA groups against the Liberty's
+# ------------------------------------------------------------------------------------------------------------
+# OpenSTA groups against the Liberty
+# ------------------------------------------------------------------------------------------------------------
 
 def group_case(instances, reported_w: float, traced: dict | None = None):
     u_ff0 = instances[1]
@@ -321,7 +333,7 @@ def group_case(instances, reported_w: float, traced: dict | None = None):
 
 
 def test_group_rows_sum_to_the_reported_internal_power_within_the_printed_digits(instances):
-    # three printed digits: the traced groups may miss report_power by 0.5 % of their sum
+    # At three printed digits the traced groups may miss report_power by 0.5 % of their sum.
     rows = study.group_rows(*group_case(instances, 1.00e-7 * 1.0049), "gated")
     assert [r["when"] for r in rows] == ["!CLK", "CLK"]
     assert rows[0]["edges"] == "rise" and rows[1]["edges"] == "rise/fall"

@@ -1,4 +1,6 @@
-"""Tests of ucharge.pulse on synthetic currents (no ngspice)."""
+# ------------------------------------------------------------------------------------------------------------
+# test_pulse.py  Triangles, fits and splits on made-up currents
+# ------------------------------------------------------------------------------------------------------------
 
 import math
 
@@ -23,8 +25,9 @@ def integral(t, i):
     return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
 
 
-# ------------------------------------------------------------------------------------------------ Triangle
-
+# ------------------------------------------------------------------------------------------------------------
+# Triangle
+# ------------------------------------------------------------------------------------------------------------
 
 def test_triangle_peak_current_and_charge():
     tri = Triangle(ts=10 * PS, tp=30 * PS, te=110 * PS, tcut=110 * PS, dq=5 * FC)
@@ -93,14 +96,15 @@ def test_triangle_order_limits():
         ok.current(np.array([np.nan]))
 
 
-# ------------------------------------------------------------------------------------------------ window charge
-
+# ------------------------------------------------------------------------------------------------------------
+# Window charge
+# ------------------------------------------------------------------------------------------------------------
 
 def test_window_charge_off_grid_and_last_interval():
     t = np.array([0.0, 1.0, 3.0, 4.0, 7.0])
     i = np.array([2.0, -1.0, 5.0, 3.0, -4.0])  # every sample differs
 
-    def exact(a, b):  # i is piecewise linear: integrate its fine resampling, exact to rounding
+    def exact(a, b):  # fine resampling of a piecewise-linear i, exact to rounding
         x = np.union1d(np.linspace(a, b, 70001), t[(t > a) & (t < b)])
         return integral(x, np.interp(x, t, i))
 
@@ -127,8 +131,9 @@ def test_window_charge_rejects_bad_input():
         window_charge(t, i[:2], 0.0, 1.0)
 
 
-# ------------------------------------------------------------------------------------------------ fit_triangle
-
+# ------------------------------------------------------------------------------------------------------------
+# fit_triangle
+# ------------------------------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_fit_recovers_triangle_on_nonuniform_grid(seed):
@@ -160,7 +165,7 @@ def test_fit_negative_charge():
 
 
 def test_fit_te_follows_the_current_not_the_input_ramp():
-    # Input ramp 0..17 ps; the cell's internal switching draws current for 200 ps (a skewed bump).
+    # The input ramp lasts 17 ps, and the internal switching of the cell draws current for 200 ps (a skewed bump).
     t = nonuniform_grid(0.0, 320 * PS, 600, 11)
     x = np.clip(t / (200 * PS), 0.0, 1.0)
     i = 4e-4 * x * (1.0 - x) ** 2 * 27 / 4  # peak 4e-4 A at 67 ps, zero from 200 ps
@@ -198,12 +203,14 @@ def test_fit_rejects_bad_input():
         fit_triangle(t, bad, 0.0, 10.0, 2.0)
 
 
-# ------------------------------------------------------------------------------------------------ split_event
+# ------------------------------------------------------------------------------------------------------------
+# split_event
+# ------------------------------------------------------------------------------------------------------------
 
 IN_START, OUT_LEAVE, SETTLE = 100 * PS, 160 * PS, 600 * PS
-DIFF = Triangle(ts=100 * PS, tp=115 * PS, te=150 * PS, tcut=150 * PS, dq=-0.6 * FC)
+DIFF   = Triangle(ts=100 * PS, tp=115 * PS, te=150 * PS, tcut=150 * PS, dq=-0.6 * FC)
 CHARGE = Triangle(ts=160 * PS, tp=210 * PS, te=330 * PS, tcut=330 * PS, dq=9.0 * FC)
-SC = Triangle(ts=160 * PS, tp=190 * PS, te=260 * PS, tcut=260 * PS, dq=2.0 * FC)
+SC     = Triangle(ts=160 * PS, tp=190 * PS, te=260 * PS, tcut=260 * PS, dq=2.0 * FC)
 
 
 def event_current(*tris, seed=5):
@@ -247,10 +254,11 @@ def test_split_rejects_bad_input():
     t, i = event_current(DIFF, CHARGE, SC)
     cross = (160 * PS, 210 * PS, 330 * PS)
     after = math.nextafter
-    # just inside: crossings on the window's ends, tiny positive charge
+    # just inside, crossings on the window's ends and a tiny positive charge
     split_event(t, i, IN_START, OUT_LEAVE, 330 * PS, dq_charge=1e-30, crossings=cross)
     with pytest.raises(UchargeError, match="t02"):
-        split_event(t, i, IN_START, OUT_LEAVE, SETTLE, dq_charge=9 * FC, crossings=(after(OUT_LEAVE, 0.0), 210 * PS, 330 * PS))
+        split_event(t, i, IN_START, OUT_LEAVE, SETTLE, dq_charge=9 * FC,
+                    crossings=(after(OUT_LEAVE, 0.0), 210 * PS, 330 * PS))
     with pytest.raises(UchargeError, match="t02"):
         split_event(t, i, IN_START, OUT_LEAVE, after(330 * PS, 0.0), dq_charge=9 * FC, crossings=cross)
     with pytest.raises(UchargeError, match="t02"):
@@ -275,11 +283,12 @@ def test_split_rejects_bad_input():
         split_event(t, i, IN_START, OUT_LEAVE, SETTLE, dq_charge=9 * FC, crossings=(160 * PS, float("nan"), 330 * PS))
 
 
-# ------------------------------------------------------------------------------------------------ charging slope
-
+# ------------------------------------------------------------------------------------------------------------
+# Charging slope
+# ------------------------------------------------------------------------------------------------------------
 
 def test_charging_slope_of_noisy_line():
-    loads = np.array([0.5, 1.7, 4.6, 10.3, 21.4, 43.2, 86.0]) * FC  # farads (fF), kit-like spacing
+    loads = np.array([0.5, 1.7, 4.6, 10.3, 21.4, 43.2, 86.0]) * FC  # farads (fF), spaced as in the kit
     rng = np.random.default_rng(3)
     charges = 1.8 * loads + 2.0 * FC * 1.8 + rng.normal(0.0, 0.2 * FC, loads.size)
     slope, intercept = charging_slope(loads, charges)
@@ -304,12 +313,13 @@ def test_charging_slope_rejects_bad_input():
         charging_slope([1.0, 2.0, 3.0], [1.8, 3.6])
 
 
-# ------------------------------------------------------------------------------------------------ peak_of, worst
-
+# ------------------------------------------------------------------------------------------------------------
+# peak_of and worst
+# ------------------------------------------------------------------------------------------------------------
 
 def test_peak_of_unequal_in_both_orders():
-    small = Triangle(ts=0.0, tp=2.0, te=4.0, tcut=4.0, dq=1.0)  # peak 0.5 at 2
-    big = Triangle(ts=10.0, tp=11.0, te=12.0, tcut=12.0, dq=-3.0)  # peak -3 at 11
+    small = Triangle(ts=0.0, tp=2.0, te=4.0, tcut=4.0, dq=1.0)      # peak 0.5 at 2
+    big   = Triangle(ts=10.0, tp=11.0, te=12.0, tcut=12.0, dq=-3.0)  # peak -3 at 11
     assert peak_of([small, big]) == (-3.0, 11.0)
     assert peak_of([big, small]) == (-3.0, 11.0)
 
@@ -322,7 +332,7 @@ def test_peak_of_tie_picks_earliest():
 
 
 def test_peak_of_overlap_at_vertex_of_second():
-    first = Triangle(ts=0.0, tp=10.0, te=100.0, tcut=100.0, dq=50.0)  # peak 1 at 10
+    first  = Triangle(ts=0.0, tp=10.0, te=100.0, tcut=100.0, dq=50.0)  # peak 1 at 10
     second = Triangle(ts=20.0, tp=30.0, te=40.0, tcut=40.0, dq=10.0)  # peak 1 at 30
     want = 1.0 * (100.0 - 30.0) / 90.0 + 1.0
     for tris in ([first, second], [second, first]):
@@ -334,7 +344,7 @@ def test_peak_of_overlap_at_vertex_of_second():
 
 
 def test_peak_of_step_at_cut():
-    # A negative pulse cut at 50 while a positive one runs on: just after the cut the sum is largest.
+    # A negative pulse is cut at 50 while a positive one runs on, so the sum is largest just after the cut.
     pos = Triangle(ts=0.0, tp=50.0, te=100.0, tcut=100.0, dq=50.0)  # peak 1 at 50
     neg = Triangle(ts=40.0, tp=45.0, te=60.0, tcut=50.0, dq=-2.0)
     assert peak_of([pos, neg]) == (1.0, 50.0)

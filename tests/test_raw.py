@@ -1,4 +1,6 @@
-"""Tests of ucharge.raw on raw files that ngspice 45 writes in tmp_path from the decks in tests/cases/raw/."""
+# ------------------------------------------------------------------------------------------------------------
+# test_raw.py  Raw reader on ngspice 45 runs and garbled copies
+# ------------------------------------------------------------------------------------------------------------
 
 import shutil
 import struct
@@ -11,6 +13,7 @@ import pytest
 from ucharge import UchargeError
 from ucharge.raw import Raw, RawError, check_raw, read_raw
 
+# decks that ngspice 45 runs in tmp_path
 CASES = Path(__file__).parent / "cases" / "raw"
 
 
@@ -44,7 +47,9 @@ def rc_closed_form(t):
     return 1.0 - (1.0 - v_end) * np.exp(-(t - t0 - tr) / tau)
 
 
-# 1. A real run: binary and ascii of one transient read equal and match the RC closed form.
+# ------------------------------------------------------------------------------------------------------------
+# Real run
+# ------------------------------------------------------------------------------------------------------------
 
 @pytest.mark.ngspice
 def test_binary_and_ascii_read_equal_and_match_closed_form(rc_dir):
@@ -64,20 +69,22 @@ def test_binary_and_ascii_read_equal_and_match_closed_form(rc_dir):
         v = rc_closed_form(t[k])
         assert b["v(out)"][k] == pytest.approx(v, rel=1e-3)
         assert b["V(IN)"][k] == pytest.approx(1.0, rel=1e-12)
-        # the branch current of V1 flows into its + terminal: minus the current through R1
+        # The branch current of V1 flows into its + terminal, so it is minus the current through R1.
         assert b["i(v1)"][k] == pytest.approx(-(1.0 - v) / 1e3, rel=1e-3)
 
 
-# 2. L1: the second transient of one .control block aborts, ngspice exits 0 and writes a short raw file.
+# ------------------------------------------------------------------------------------------------------------
+# Aborted analyses
+# ------------------------------------------------------------------------------------------------------------
 
 @pytest.mark.ngspice
 def test_aborted_second_analysis_fails_check(tmp_path):
-    proc = run_deck("abort_second.sp", tmp_path)
-    # ngspice 45 printed on stderr:
+    # The second transient of one .control block aborts. ngspice 45 printed the two lines below on stderr,
+    # 'No. of Data Rows : 347' and 'binary raw file "second.raw"' on stdout, and exited 0. The deck ends with `quit`,
+    # because without it ngspice 45 exits 1 when the last analysis of the block aborted.
     #   doAnalyses: TRAN:  Timestep too small; time = 3e-09, timestep = 1.25e-23: trouble with node "a"
     #   tran simulation(s) aborted
-    # and on stdout 'No. of Data Rows : 347' and 'binary raw file "second.raw"'; exit status 0 (the deck ends with
-    # `quit`; without it ngspice 45 exits 1 when the last analysis of the block aborted).
+    proc = run_deck("abort_second.sp", tmp_path)
     assert proc.returncode == 0
     assert "Timestep too small" in proc.stderr
     assert "tran simulation(s) aborted" in proc.stderr
@@ -92,7 +99,7 @@ def test_aborted_second_analysis_fails_check(tmp_path):
 def test_analysis_aborted_at_operating_point_leaves_no_raw_file(tmp_path):
     proc = run_deck("abort_op.sp", tmp_path)
     # ngspice 45 printed 'Error: Transient op failed, timestep too small' and "Error during 'write': no writable
-    # vector found." and exited 0; the failed point is a missing file.
+    # vector found." and exited 0. The failed point is a missing file.
     assert proc.returncode == 0
     assert "Transient op failed" in proc.stderr
     check_raw(read_raw(tmp_path / "first.raw"), 6e-9, ["v(out)"], 10e-12)
@@ -100,7 +107,9 @@ def test_analysis_aborted_at_operating_point_leaves_no_raw_file(tmp_path):
         read_raw(tmp_path / "second.raw")
 
 
-# 3. Garbled inputs.
+# ------------------------------------------------------------------------------------------------------------
+# Garbled inputs
+# ------------------------------------------------------------------------------------------------------------
 
 def test_missing_file(tmp_path):
     with pytest.raises(RawError, match=r"nothere\.raw: cannot read"):
@@ -174,7 +183,7 @@ def test_ascii_inf_in_data(rc_dir, tmp_path):
     def put_inf(b):
         lines = b.split(b"\n")
         k = next(i for i, line in enumerate(lines) if line.startswith(b" 10\t"))
-        lines[k + 2] = b"\tinf"  # point 10, v(in): the line of time, then v(out), then v(in)
+        lines[k + 2] = b"\tinf"  # point 10, v(in), after the lines of time and v(out)
         return b"\n".join(lines)
 
     p = copy_with(rc_dir, tmp_path, "rc_asc.raw", put_inf)
@@ -231,7 +240,9 @@ def test_complex_plot_raises(tmp_path):
         read_raw(tmp_path / "ac.raw")
 
 
-# Raw lookup.
+# ------------------------------------------------------------------------------------------------------------
+# Raw lookup
+# ------------------------------------------------------------------------------------------------------------
 
 @pytest.mark.ngspice
 def test_lookup_is_case_insensitive_and_missing_vector_names_file(rc_dir):
@@ -248,8 +259,11 @@ def test_time_missing_raises():
         r.time
 
 
-# 4. check_raw limits, on the real RC run (stop 6 ns, 1217 rows).
+# ------------------------------------------------------------------------------------------------------------
+# check_raw limits
+# ------------------------------------------------------------------------------------------------------------
 
+# on the real RC run (stop 6 ns, 1217 rows)
 @pytest.mark.ngspice
 def test_check_stop_limits(rc_dir):
     r = read_raw(rc_dir / "rc_bin.raw")
@@ -290,7 +304,7 @@ def synthetic(t):
 
 def test_check_time_order():
     check_raw(synthetic([0.0, 1e-9, 2e-9, 3e-9]), 3e-9, ["v(q)"], 1e-9)
-    # ngspice 45 wrote no repeated time in the runs made for this module, so equal neighbours fail as well
+    # Equal neighbours fail as well, because ngspice 45 wrote no repeated time in the runs made for this module.
     for t in ([0.0, 1e-9, 1e-9, 3e-9], [0.0, 2e-9, 1e-9, 3e-9], [0.0, 1e-9, 3e-9, 3e-9]):
         with pytest.raises(RawError, match=r"syn\.raw: expected strictly increasing time"):
             check_raw(synthetic(t), 3e-9, ["v(q)"], 1e-9)

@@ -2,7 +2,6 @@
 # test_search.py  Bracketed secant search against plain bisection
 # ------------------------------------------------------------------------------------------------------------
 
-
 from __future__ import annotations
 
 import math
@@ -12,19 +11,20 @@ import pytest
 from ucharge import UchargeError
 from ucharge.search import Probe, Search, bisect_reference, bisection_rounds, run
 
-PS = 1e-12
-TOL = 0.5e-12
-LO, HI = -100 * PS, 900 * PS          # a 1 ns bracket: bisection takes 11 rounds to 0.5 ps
+PS         = 1e-12
+TOL        = 0.5e-12
+LO, HI     = -100 * PS, 900 * PS  # a 1 ns bracket, 11 rounds of bisection to 0.5 ps
 THRESHOLDS = [37.3 * PS + k * 61.7 * PS for k in range(12)]
 
 
-# ---------------------------------------------------------------------------------------------------- curves
-def exp_curve(t, tau, g_max=None, side="hi"):
-    """Delay rising exponentially as s falls below the threshold t (mirrored for side 'lo'); g(t) = 0.
+# ------------------------------------------------------------------------------------------------------------
+# Curves
+# ------------------------------------------------------------------------------------------------------------
 
-    g = 0.1 * (exp((t - s)/tau) - 1): -0.1 far on the pass side (the ample-margin delay), steep on the fail side.
-    Where g would pass g_max the output does not switch within the analysis: a failure without a metric.
-    """
+def exp_curve(t, tau, g_max=None, side="hi"):
+    """Delay rising exponentially as s falls below the threshold t (mirrored for side 'lo')."""
+    # g = 0.1 (exp((t - s) / tau) - 1) is 0 at t, -0.1 far on the pass side (the ample-margin delay) and steep on the
+    # fail side. Where g would pass g_max, the output does not switch within the analysis (a failure without a metric).
     def f(s):
         x = (t - s) / tau if side == "hi" else (s - t) / tau
         if g_max is not None and x > math.log(g_max / 0.1 + 1.0):
@@ -52,7 +52,7 @@ def cliff_curve(t, side="hi"):
 
 
 def hyper_curve(t, d, side="hi"):
-    """Delay growing as 1/(s - s_c) towards a metastable point s_c = t - d; no switching at or past s_c."""
+    """Delay growing as 1/(s - s_c) towards a metastable point s_c = t - d, with no switching at or past s_c."""
     def f(s):
         x = (s - (t - d)) if side == "hi" else ((t + d) - s)
         if x <= 0.5 * PS:
@@ -92,7 +92,10 @@ CURVES = {
 }
 
 
-# ---------------------------------------------------------------------------------------------------- results
+# ------------------------------------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------------------------------------
+
 @pytest.mark.parametrize("side", ["hi", "lo"])
 @pytest.mark.parametrize("name", sorted(CURVES))
 def test_result_matches_bisection_and_lies_on_the_pass_side(name, side):
@@ -113,8 +116,8 @@ def test_result_matches_bisection_and_lies_on_the_pass_side(name, side):
 
 
 @pytest.mark.parametrize("tau, g_max, share", [
-    (40 * PS, 30.0, 0.95),      # output switches up to 31x the ample delay: 145 probes against 156
-    (20 * PS, 1.0, 0.80),       # output stops switching at 2x: 118 against 156
+    (40 * PS, 30.0, 0.95),      # output switches up to 31x the ample delay (145 probes against 156)
+    (20 * PS, 1.0, 0.80),       # output stops switching at 2x (118 probes against 156)
 ])
 def test_fewer_probes_than_bisection_on_a_smooth_curve(tau, g_max, share):
     for side in ("hi", "lo"):
@@ -144,7 +147,7 @@ def test_cliff_without_metric_is_plain_bisection():
 
 
 def test_steep_curve_never_needs_more_than_one_round_over_bisection():
-    # flat at -0.1 on the pass side, 1e10 at the fail end: the secant lands next to the pass end
+    # With g flat at -0.1 on the pass side and 1e10 at the fail end, the secant lands next to the pass end.
     nb = bisection_rounds(HI - LO, TOL)
     for t in THRESHOLDS:
         for tau in (5 * PS, 20 * PS):
@@ -175,7 +178,10 @@ def test_deterministic():
     assert seqs[0] == seqs[1]
 
 
-# ---------------------------------------------------------------------------------------------------- bracket
+# ------------------------------------------------------------------------------------------------------------
+# Bracket
+# ------------------------------------------------------------------------------------------------------------
+
 @pytest.mark.parametrize("side", ["hi", "lo"])
 @pytest.mark.parametrize("verdicts, reason", [
     ((True, True), "both ends pass"),
@@ -210,7 +216,10 @@ def test_bracket_ends_fed_in_either_order():
         assert srch.open and srch.rounds == 1 and len(srch.pending()) == 1
 
 
-# ---------------------------------------------------------------------------------------------------- limits
+# ------------------------------------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------------------------------------
+
 @pytest.mark.parametrize("with_metric", [True, False])
 @pytest.mark.parametrize("side", ["hi", "lo"])
 def test_bracket_of_exactly_tol_is_done_after_the_check(side, with_metric):
@@ -249,7 +258,8 @@ def test_more_than_max_rounds_fails_without_value():
 
 @pytest.mark.parametrize("max_rounds, done", [(3, True), (2, False)])
 def test_max_rounds_limit_exactly_met_and_just_past(max_rounds, done):
-    # width 8 tol with no metric: bisection needs exactly 3 rounds (tol a power of two, so the halves are exact)
+    # A width of 8 tol with no metric takes exactly 3 rounds of bisection. tol is a power of two, so the halves are
+    # exact.
     tol = 2.0 ** -40
     f = cliff_curve(2.3 * tol)
     srch = solve(f, lo=0.0, hi=8 * tol, tol=tol, max_rounds=max_rounds)
@@ -271,9 +281,12 @@ def test_tol_below_float_resolution_fails():
     assert srch.value is None and "floating point" in srch.failed
 
 
-# ---------------------------------------------------------------------------------------------------- steps
+# ------------------------------------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------------------------------------
+
 def test_secant_point_is_kept_half_tol_from_each_end():
-    # g = -0.1 at the pass end, huge at the fail end: the raw secant point lies next to the pass end
+    # With g = -0.1 at the pass end and a huge g at the fail end, the raw secant point lies next to the pass end.
     for side, ends, expect in (("hi", (0.0, 10 * TOL), 10 * TOL - 0.5 * TOL),
                                ("lo", (0.0, 10 * TOL), 0.5 * TOL)):
         srch = Search("k", *ends, side, TOL)
@@ -282,7 +295,7 @@ def test_secant_point_is_kept_half_tol_from_each_end():
         srch.feed(p_end, Probe(True, -0.1))
         srch.feed(f_end, Probe(False, 1e9))
         assert srch.pending() == [pytest.approx(expect, rel=1e-12)]
-    # and the other way round: g = -1e-12 at the pass end makes the raw point land on it
+    # The other way round, g = -1e-15 at the pass end makes the raw point land on it.
     for side, expect in (("hi", 10 * TOL - 0.5 * TOL), ("lo", 0.5 * TOL)):
         srch = Search("k", 0.0, 10 * TOL, side, TOL)
         srch.feed(10 * TOL if side == "hi" else 0.0, Probe(True, -1e-15))
@@ -292,7 +305,7 @@ def test_secant_point_is_kept_half_tol_from_each_end():
 
 @pytest.mark.parametrize("side", ["hi", "lo"])
 def test_secant_point_on_a_linear_curve_is_its_root(side):
-    # a bracket with slack for the projection: 1000 tol wide, bisection 10 rounds, n_max 11
+    # a bracket of 1000 tol with slack for the projection (bisection 10 rounds, n_max 11)
     lo, hi = 0.0, 1000 * TOL
     t = 123.25 * TOL if side == "hi" else 876.75 * TOL
     f = linear_curve(t, side=side)
@@ -304,7 +317,8 @@ def test_secant_point_on_a_linear_curve_is_its_root(side):
 
 @pytest.mark.parametrize("g_fail", [None, -0.02, 0.0])
 def test_fail_end_without_positive_metric_bisects(g_fail):
-    # the fail end failed for another reason (an output that should hold moved, or no switching): its metric carries no sign change
+    # The fail end failed for another reason (an output that should hold moved, or no switching), so its metric
+    # carries no sign change.
     for side in ("hi", "lo"):
         srch = Search("k", 0.0, 100 * TOL, side, TOL)
         srch.feed(100 * TOL if side == "hi" else 0.0, Probe(True, -0.05))
@@ -321,7 +335,7 @@ def test_pass_end_without_metric_bisects(side):
 
 
 def test_projection_keeps_the_point_near_the_midpoint_when_no_slack_is_left():
-    # width 2**10 tol with max_rounds 10: n_max = 10, no slack, so every point is the midpoint
+    # A width of 2**10 tol with max_rounds 10 leaves no slack (n_max = 10), so every point is the midpoint.
     w = 1024 * TOL
     srch = Search("k", 0.0, w, "hi", TOL, max_rounds=10)
     srch.feed(w, Probe(True, -0.1))
@@ -332,11 +346,12 @@ def test_projection_keeps_the_point_near_the_midpoint_when_no_slack_is_left():
 
 @pytest.mark.parametrize("g_second, expect_tol", [
     (-0.15, 51.2),    # Anderson-Bjoerck: m = 1 - (-0.15)/(-0.25) = 0.4, kept end 0.25 -> 0.1
-    (-0.375, 32.0),   # m = -0.5 is not in (0, 1): Illinois halving, kept end 0.25 -> 0.125
+    (-0.375, 32.0),   # m = -0.5 is not in (0, 1), Illinois halving, kept end 0.25 -> 0.125
 ])
 @pytest.mark.parametrize("side", ["hi", "lo"])
 def test_kept_end_is_scaled_after_two_secant_rounds_on_one_side(side, g_second, expect_tol):
-    # pass side hi: g(0) = 0.25, g(1024 tol) = -0.75; the secant lands at 256 tol, then 128 tol, both passing
+    # Pass side hi, with g(0) = 0.25 and g(1024 tol) = -0.75. The secant lands at 256 tol, then at 128 tol, and both
+    # pass.
     w = 1024 * TOL
 
     def at(x):                  # x in tol from the fail end
@@ -356,10 +371,10 @@ def test_no_scaling_after_a_round_on_the_other_side():
     srch = Search("k", 0.0, w, "hi", TOL)
     srch.feed(0.0, Probe(False, 0.25))
     srch.feed(w, Probe(True, -0.75))
-    srch.feed(srch.pending()[0], Probe(True, -0.25))           # 256 tol passes: hi end replaced
+    srch.feed(srch.pending()[0], Probe(True, -0.25))           # 256 tol passes, hi end replaced
     (s,) = srch.pending()                                     # 128 tol
-    srch.feed(s, Probe(False, 0.125))                         # fails: lo end replaced, no scaling of hi
-    # secant between (128 tol, 0.125) and (256 tol, -0.25): 128 + 0.125 * 128 / 0.375 tol
+    srch.feed(s, Probe(False, 0.125))                         # fails, lo end replaced, hi not scaled
+    # secant between (128 tol, 0.125) and (256 tol, -0.25), at 128 + 0.125 * 128 / 0.375 tol
     assert srch.pending() == [pytest.approx((128 + 64 / 1.5) * TOL, rel=1e-12)]
 
 
@@ -429,7 +444,10 @@ def test_bad_search_arguments_raise(kwargs, match):
         Search("k", **args)
 
 
-# ---------------------------------------------------------------------------------------------------- run
+# ------------------------------------------------------------------------------------------------------------
+# run
+# ------------------------------------------------------------------------------------------------------------
+
 def test_run_batches_every_open_search_into_one_call_a_round():
     curves = {
         "bracket_fails": lambda s: Probe(True, -0.1),                          # fails after round 0
@@ -453,16 +471,17 @@ def test_run_batches_every_open_search_into_one_call_a_round():
     assert by_key["tiny"].done and by_key["tiny"].rounds == 0
     for key in ("linear", "steep", "lo_side"):
         assert by_key[key].done, by_key[key].failed
-    # finished in different rounds, and one call per round: the bracket check plus the longest search's rounds
+    # The searches finish in different rounds, with one call per round (the bracket check and the rounds of the
+    # longest search).
     rounds = sorted(by_key[k].rounds for k in ("linear", "steep", "lo_side"))
     assert len(set(rounds)) == 3
     assert len(calls) == 1 + max(rounds)
-    # round 0 holds both ends of every search; round j >= 1 one point of each search still open in it
+    # Round 0 holds both ends of every search, and round j >= 1 one point of each search still open in it.
     assert sorted(k for k, _ in calls[0]) == sorted([srch.key for srch in searches] * 2)
     for j, batch in enumerate(calls[1:], start=1):
         open_keys = sorted(k for k in ("linear", "steep", "lo_side") if by_key[k].rounds >= j)
         assert sorted(k for k, _ in batch) == open_keys
-    # every probe was asked for exactly once
+    # each probe asked for once
     assert sum(len(b) for b in calls) == sum(srch.probes for srch in searches)
 
 
@@ -490,7 +509,10 @@ def test_run_with_a_garbled_probe_raises():
         run([srch], lambda batch: [None for _ in batch])
 
 
-# ---------------------------------------------------------------------------------------------------- reference
+# ------------------------------------------------------------------------------------------------------------
+# Reference
+# ------------------------------------------------------------------------------------------------------------
+
 @pytest.mark.parametrize("side, expect", [("hi", 40 * TOL), ("lo", 39 * TOL)])
 def test_bisect_reference_returns_the_passing_end(side, expect):
     t = 39.5 * TOL
@@ -510,7 +532,7 @@ def test_bisect_reference_bad_arguments_raise():
     with pytest.raises(UchargeError):
         bisect_reference(lambda s: True, 0.0, 1e-9, "hi", 0.0)
     with pytest.raises(UchargeError):
-        bisect_reference(lambda s: True, 0.0, 1e-9, "nokit", TOL)
+        bisect_reference(lambda s: True, 0.0, 1e-9, "sideways", TOL)
 
 
 def test_bisection_rounds_limits():

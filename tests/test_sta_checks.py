@@ -22,8 +22,8 @@ HOLD_RECORD  = ("UCHARGE_CHECK hold role hold pin u2/D clock clk clk_edge rise d
                 "clk_slew_s 8.0e-11 d_slew_s 3.0e-11")
 SETUP_TIME   = "                      -0.1000    1.9000   library setup time"
 
-# Output in the shape of OpenSTA 3.1.0's on checks.tcl, with round made-up values: setup 100 ps on a falling D of
-# 25 ps, hold -20 ps on a rising D of 30 ps, clock slew 80 ps.
+# Output in the shape that OpenSTA 3.1.0 prints for checks.tcl, with round made-up values (setup 100 ps on a falling
+# D of 25 ps, hold -20 ps on a rising D of 30 ps, clock slew 80 ps)
 GOOD = """\
 UCHARGE_REPORT setup
 Startpoint: u1 (rising edge-triggered flip-flop clocked by clk)
@@ -86,18 +86,17 @@ Path Type: min
 """.format(setup_record=SETUP_RECORD, hold_record=HOLD_RECORD)
 
 
-
 def edited(old: str, new: str) -> str:
     assert GOOD.count(old) == 1, old
     return GOOD.replace(old, new)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Committed sample library
-
+# ------------------------------------------------------------------------------------------------------------
 
 def test_sample_library_checks_meet_the_tables():
-    # Fails until the committed sample holds setup_rising and hold_rising tables on dfxtp_1.
+    # needs the setup_rising and hold_rising tables of dfxtp_1 in the committed sample
     scale = read_cell_power(SAMPLE, sc.CELL)["time_scale_s"]
     found = sc.parse_checks(sc.run_sta(SAMPLE, TCL), scale)
     assert set(found) == {"setup", "hold"}
@@ -106,9 +105,9 @@ def test_sample_library_checks_meet_the_tables():
         assert not r["differs"], (check, r["margin_s"], r["table_s"])
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Parser
-
+# ------------------------------------------------------------------------------------------------------------
 
 def test_good_output_parses():
     found = sc.parse_checks(GOOD)
@@ -205,9 +204,9 @@ def test_wrong_record_fails(old, new, message):
         sc.parse_checks(edited(SETUP_RECORD, SETUP_RECORD.replace(old, new)))
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Tolerance and table choice
-
+# ------------------------------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("table_ps, sta_ps, differ", [
     (100.0, 100.109, False), (100.0, 100.111, True), (100.0, 99.891, False), (100.0, 99.889, True),
@@ -220,7 +219,7 @@ def test_tolerance_limits(table_ps, sta_ps, differ):
 
 
 def test_table_of_the_reported_edge():
-    # 2x2 tables in ns, made up for the lookup: rise and fall differ, so the wrong one shows
+    # made-up 2x2 tables in ns, rise and fall unequal so that the wrong one shows
     rise = {"index_1": [0.01, 0.5], "index_2": [0.01, 0.5], "values": [[0.10, 0.20], [0.30, 0.40]]}
     fall = {"index_1": [0.01, 0.5], "index_2": [0.01, 0.5], "values": [[0.50, 0.60], [0.70, 0.80]]}
     tables = {("setup_rising", "D", "CLK", "rise"): rise, ("setup_rising", "D", "CLK", "fall"): fall}
@@ -246,9 +245,9 @@ def test_exit_code(monkeypatch, capsys, setup_differs, hold_differs, code):
     assert "setup_opensta_ps = 100.0000" in out and "hold_table_ps = 100.0000" in out
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # OpenSTA runs that cannot give a check
-
+# ------------------------------------------------------------------------------------------------------------
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(UchargeError, match="not found"):

@@ -22,16 +22,16 @@ ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases" / "sta_power_gate"
 SAMPLE = CASES / "report_power_dfxtp_1.txt"
 CORNER = "tt_025C_1v80"
-# The committed plain library, which signoff [[rebuilt]] holds equal to the build: a fresh clone runs the tests
-# before it builds.
+# The committed plain library is read, because a fresh clone runs the tests before it builds. The [[rebuilt]] check
+# of signoff holds it equal to the build.
 BUILT  = ROOT / "liberty" / f"ucharge_sky130hd_plain_{CORNER}.lib"
 DFF    = "sky130_fd_sc_hd__dfxtp_1"
 VDD    = 1.8
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # VCD
-
+# ------------------------------------------------------------------------------------------------------------
 
 WAVES = {
     "CLK":    (0, [(1.0e-9, 1), (3.0e-9, 0), (6.0e-9, 1), (8.0e-9, 0)]),
@@ -49,7 +49,7 @@ def test_vcd_round_trip(tmp_path):
     sig = vcd["signals"]
     assert sorted(sig) == ["top/CLK", "top/D", "top/u1/CLK"]
 
-    # values before the window set the initial value; a change on the stop edge is inside
+    # Values before the window set the initial value, and a change on the stop edge is inside.
     assert sig["top/CLK"][0] == 1
     assert [v for _, v in sig["top/CLK"][1]] == [0, 1, 0]
     assert [t for t, _ in sig["top/CLK"][1]] == pytest.approx([1.0e-9, 4.0e-9, 6.0e-9])
@@ -72,7 +72,7 @@ def test_vcd_off_tick_time_fails():
 def test_vcd_without_needed_pin_fails():
     cell = load_cell(DFF)
     text = (CASES / "dfxtp_1_d_toggle.vcd").read_text()
-    # the instance's D pin taken out: its $var line and its value lines (identifier %)
+    # instance's D pin cut out, its $var line and value lines (identifier %)
     cut = "\n".join(x for x in text.splitlines() if x not in ("$var wire 1 % D $end", "0%", "1%")) + "\n"
     assert cut != text
     a, b = sp.windows_of(sp.read_stimulus(CASES / "dfxtp_1.toml", cell))["d_toggle"]
@@ -112,9 +112,9 @@ def test_garbled_vcd_fails(garble, message):
         parse_vcd(bad)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # report_power
-
+# ------------------------------------------------------------------------------------------------------------
 
 def sample_windows() -> dict[str, str]:
     return split_windows(SAMPLE.read_text(), ["d_eq_q", "d_toggle"], sp.MARKER)
@@ -131,7 +131,7 @@ def test_parse_report_power_sample():
     assert sorted(rep["groups"]) == ["Clock", "Combinational", "Macro", "Pad", "Sequential"]
     assert rep["instances"]["u1"] == total
 
-    # hand calculation: Q changes 8 times in the 40 ns window into 5 fF, 1/2 C VDD^2 per change
+    # closed form, Q changing 8 times in the 40 ns window into 5 fF at 1/2 C VDD^2 per change
     assert total["switching_w"] == pytest.approx(0.5 * 5e-15 * VDD ** 2 * 8 / 40e-9, rel=1e-6)
 
     # the window with D held at Q switches nothing
@@ -219,9 +219,9 @@ def test_sta_error_line_fails(tmp_path):
         run_sta(tcl, BUILT, tmp_path)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Figures
-
+# ------------------------------------------------------------------------------------------------------------
 
 def test_error_just_past_and_just_inside_the_bound():
     assert sp.BOUND_PCT == 10.0
@@ -255,9 +255,9 @@ def test_window_sets_that_differ_fail():
         sp.window_errors({"a": 1e-6, "b": 1e-6}, {"a": 1e-6})
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Toggles and crossings
-
+# ------------------------------------------------------------------------------------------------------------
 
 EXPECTED = {"top/CLK": (0, [(1.0e-9, 1), (3.0e-9, 0)]), "top/Q": (1, [(1.3e-9, 0)])}
 
@@ -301,9 +301,9 @@ def test_logic_crossings_of_a_ramp():
         logic_crossings(t, v, 0.9, 0.5e-9, 5.0e-9)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Window power
-
+# ------------------------------------------------------------------------------------------------------------
 
 class FakeRaw:
     def __init__(self, data: dict):
@@ -316,13 +316,13 @@ class FakeRaw:
 
 
 def test_window_power_of_constant_current_is_i_vdd():
-    # 3 uA drawn from VPWR and 0.5 uA from VPB: ngspice gives a source's current into its positive terminal
+    # 3 uA drawn from VPWR and 0.5 uA from VPB. ngspice gives a source's current into its positive terminal.
     t = np.linspace(0.0, 20e-9, 201)
     raw = FakeRaw({"time": t, "i(vvpwr)": np.full_like(t, -3e-6), "i(vvpb)": np.full_like(t, -0.5e-6)})
     p = window_power(raw, ["i(vvpwr)", "i(vvpb)"], VDD, 2.5e-9, 17.25e-9)
     assert p == pytest.approx(3.5e-6 * VDD, rel=1e-12)
 
-    # a step of current halfway: the mean of the two levels
+    # current step halfway, mean of the two levels
     step = np.where(t < 10e-9, -2e-6, -4e-6)
     raw = FakeRaw({"time": t, "i(vvpwr)": step})
     assert window_power(raw, ["i(vvpwr)"], VDD, 5e-9, 15e-9) == pytest.approx(3e-6 * VDD, rel=2e-2)
@@ -339,9 +339,9 @@ def test_window_power_bad_window_or_vectors_fail():
         window_power(raw, [], VDD, 5e-9, 15e-9)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Committed cases
-
+# ------------------------------------------------------------------------------------------------------------
 
 def test_committed_cases_match_their_generator():
     made = sp.all_case_files()
@@ -356,7 +356,7 @@ def test_every_committed_case_starts_with_the_generator():
         assert sp.GENERATED in (CASES / name).read_text().splitlines()[0], name
 
 
-def test_cases_cover_the_issue():
+def test_cases_hold_two_windows_a_cell_and_both_gate_states():
     for name in sp.CELLS:
         stim = sp.read_stimulus(CASES / f"{load_cell(name).short}.toml", load_cell(name))
         wins = sp.windows_of(stim)
@@ -364,7 +364,7 @@ def test_cases_cover_the_issue():
     icg = sp.read_stimulus(CASES / "dlclkp_2.toml", load_cell("sky130_fd_sc_hd__dlclkp_2"))
     gate = {s["name"]: s["GATE"] for s in icg["segment"] if s["window"]}
     assert gate == {"gate_off": [0] * sp.WINDOW_CYCLES, "gate_on": [1] * sp.WINDOW_CYCLES}
-    # D held at Q: Q does not move in the first window; D moves every cycle in the second
+    # D held at Q in the first window, D moving every cycle in the second
     for short in ("dfxtp_1", "dfrtp_4", "sdfxtp_2"):
         text = (CASES / f"{short}_d_eq_q.vcd").read_text()
         vcd = parse_vcd(text)

@@ -1,25 +1,6 @@
-"""OpenSTA report_power against the sum of table entries: pins the energy unit of internal_power tables.
-
-A library is built in tmp_path from the kit header (Header.text) and the made-up flip-flop
-tests/cases/sta_power/uc_dff.cell; OpenSTA reads it with a one-flop design and reports the instance's power for
-several cases (clock period and transition, D transitions and activity, Q load). The test computes each figure
-from the tables and compares within 1 %.
-
-What OpenSTA 3.1.0 does, found from its behaviour here (the figures below agree to 1e-6 relative) and matching
-power/Power.cc (findInputInternalPower, findOutputInternalPower, findSwitchingPower, findActivity):
-
-- A table energy is in (voltage unit)^2 x (capacitive load unit): V^2 x pF = pJ for the kit header.
-- Activity "density" is transitions per time unit (set_power_activity -density is per ns here), rising and falling
-  together. A clock pin toggles 2 / period; a flop output Q takes D's density, at most 1 / period.
-- Each pin's internal power is (rise_power + fall_power) / 2 x density: every transition costs the mean of the two
-  tables, i.e. half of the transitions at the rise_power energy and half at the fall_power energy, each table at
-  its own transition (rise_power at the rising slew, fall_power at the falling slew of the pin).
-- The output pin's internal_power (related_pin CLK) is looked up at CLK's transition and Q's load and counted at
-  Q's density (not the clock's).
-- Switching power is 1/2 C_load VDD^2 x density of Q; leakage is cell_leakage_power in leakage_power_unit.
-
-So a table written in fJ, or with both edges' energy in each table, misses by a factor 1000 or 2.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# test_sta_power.py  OpenSTA report_power against the sum of table energies
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -33,6 +14,8 @@ from liberty.parser import parse_liberty
 
 from ucharge.kit import Kit, find_groups, group_to_dict, require_tool
 
+# A library of the kit header and the made-up flip-flop uc_dff.cell is built in tmp_path. OpenSTA reads it with a
+# one-flop design, and its report_power of each case must equal the figure computed from the tables within 1 %.
 CASES_DIR = Path(__file__).parent / "cases" / "sta_power"
 
 # period (ns), CLK transition (ns), D rise / fall transition (ns), Q load (pF), D density (per ns)
@@ -43,6 +26,10 @@ CASES = [
     (10.0, 0.3, 0.3, 0.3, 0.1, 0.15),       # D density above 1 / period: Q toggles at 1 / period
 ]
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Figures from the tables
+# ------------------------------------------------------------------------------------------------------------
 
 def lin(x: float, xs, ys) -> float:
     """Linear interpolation written out on the interval of ``xs`` that holds ``x`` (inside the table only)."""
@@ -80,6 +67,8 @@ def expected(cell: dict, header, case) -> dict:
     clk = power_tables(cell, "CLK")
     d = power_tables(cell, "D")
     q = power_tables(cell, "Q")
+    # OpenSTA 3.1.0 counts each transition of a pin at the mean of rise_power and fall_power, with rise_power taken
+    # at the pin's rising slew and fall_power at its falling slew.
     e_clk = (lin(clk_slew, clk["rise_power"]["index_1"], clk["rise_power"]["values"])
              + lin(clk_slew, clk["fall_power"]["index_1"], clk["fall_power"]["values"])) / 2
     e_d = (lin(d_rise, d["rise_power"]["index_1"], d["rise_power"]["values"])
@@ -87,9 +76,12 @@ def expected(cell: dict, header, case) -> dict:
     e_q_rise = bilin(clk_slew, load, q["rise_power"]["index_1"], q["rise_power"]["index_2"], q["rise_power"]["values"])
     e_q_fall = bilin(clk_slew, load, q["fall_power"]["index_1"], q["fall_power"]["index_2"], q["fall_power"]["values"])
     e_q = (e_q_rise + e_q_fall) / 2
+
+    # A clock pin toggles 2 / period. Q takes D's density, at most 1 / period, and its internal_power (related_pin
+    # CLK) is looked up at CLK's transition and Q's load and counted at Q's density.
     q_density = min(density, 1.0 / period)
     internal = (e_clk * 2.0 / period + e_d * density + e_q * q_density) * e / t
-    # the readings this test rules out: rise_power alone per transition; rise and fall energies both per transition
+    # readings ruled out, rise_power alone per transition and both edges' energies per transition
     rise_only = (lin(clk_slew, clk["rise_power"]["index_1"], clk["rise_power"]["values"]) * 2.0 / period
                  + lin(d_rise, d["rise_power"]["index_1"], d["rise_power"]["values"]) * density
                  + e_q_rise * q_density) * e / t
@@ -103,6 +95,10 @@ def expected(cell: dict, header, case) -> dict:
         "both_edges": 2.0 * internal,
     }
 
+
+# ------------------------------------------------------------------------------------------------------------
+# OpenSTA runs
+# ------------------------------------------------------------------------------------------------------------
 
 def run_power(tmp_path: Path, header) -> list[dict]:
     cell_text = (CASES_DIR / "uc_dff.cell").read_text()
@@ -149,7 +145,7 @@ def test_report_power_equals_sum_of_table_energies(tmp_path, cell):
         assert got["switching"] == pytest.approx(want["switching"], rel=0.01), case
         assert got["leakage"] == pytest.approx(want["leakage"], rel=0.01), case
         assert got["total"] == pytest.approx(got["internal"] + got["switching"] + got["leakage"], rel=1e-6)
-        # the other readings of rise_power / fall_power miss by far more than 1 %
+        # the other readings of rise_power and fall_power miss by far more than 1 %
         assert abs(want["rise_only"] / got["internal"] - 1.0) > 0.1, case
         assert abs(want["both_edges"] / got["internal"] - 1.0) > 0.9, case
         # a table energy taken as fJ, or as nJ, misses by 1000

@@ -50,9 +50,9 @@ def st():
                  netlist=Path("unused.spice"))
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Made-up cell in place of ngspice
-
+# ------------------------------------------------------------------------------------------------------------
 
 def setup_curve(edge, variant, slew_rel, slew_con):
     extra = 40 * PS + 0.15 * slew_con if edge == "fall" else 0.0
@@ -69,7 +69,7 @@ def least_width(edge, variant, s):
 
 
 class MadeUpCell:
-    """Verdicts of probe plans from their scheduled edges against made-up thresholds; counts the transients."""
+    """Verdicts of probe plans from their scheduled edges against made-up thresholds, with a transient count."""
 
     def __init__(self, st, setup=setup_curve, hold=hold_curve, width=least_width):
         self.st = st
@@ -101,7 +101,7 @@ class MadeUpCell:
         if excess < -SHAPE:
             return {"name": name, "shape_ok": False, "delays": {o: None for o in switching}}
         delay = AMPLE_Q * (1 + DEGRADE * math.exp(-excess / TAU))
-        if excess >= 0:  # at the threshold itself the degradation limit must not round to a fail
+        if excess >= 0:  # on the threshold the degradation limit must not round to a fail
             delay = min(delay, AMPLE_Q * (1 + DEGRADE) * (1 - 1e-12))
         return {"name": name, "shape_ok": True, "delays": {o: delay for o in switching}}
 
@@ -135,9 +135,9 @@ def check_values(cell, specs, sr):
         assert cell.truth(s) - GRAIN <= r["value"] <= cell.truth(s) + TOL, s.key
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 1. Search: widening a bracket that does not hold
-
+# ------------------------------------------------------------------------------------------------------------
+# Widening a bracket that does not hold
+# ------------------------------------------------------------------------------------------------------------
 
 T_PASS = 137.3 * PS
 
@@ -165,9 +165,9 @@ def test_search_widens_up_to_max_widen(side, lo, hi, needed):
             assert "bracket" in srch.failed and f"max_widen={max_widen}" in srch.failed
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 2. search_constraints on dfxtp_1: close starts, then no starts
-
+# ------------------------------------------------------------------------------------------------------------
+# search_constraints on dfxtp_1 from close starts and from none
+# ------------------------------------------------------------------------------------------------------------
 
 def test_close_starts_find_every_entry_in_few_transients(ff, st, made_up):
     cell = made_up()
@@ -192,9 +192,9 @@ def test_no_starts_full_brackets_and_parallelograms(ff, st, made_up):
     assert mean <= 3 + MAX_ROUNDS, f"{mean:.2f} transients per entry with no starts"
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 3. A start far off; a cell that never passes within the widenings
-
+# ------------------------------------------------------------------------------------------------------------
+# Far starts and a cell that never passes within the widenings
+# ------------------------------------------------------------------------------------------------------------
 
 def one_setup(ff, i=3, j=2, edge="fall"):
     axes = constraint_axes(ff)
@@ -224,9 +224,9 @@ def test_cell_that_never_passes_fails_naming_the_entry(ff, st, made_up):
             constraint_tables(ff, [s], sr["results"])
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 4. _parallelogram
-
+# ------------------------------------------------------------------------------------------------------------
+# _parallelogram
+# ------------------------------------------------------------------------------------------------------------
 
 def grid_value(i, j):
     return (10 * i + 3 * j + i * j * j) * PS
@@ -262,9 +262,9 @@ def test_parallelogram_none_without_three_corners(spec, points):
     assert _parallelogram(spec, found_at(spec, points)) is None
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 5. tolerance_ends
-
+# ------------------------------------------------------------------------------------------------------------
+# tolerance_ends
+# ------------------------------------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("v,ends", [
     (120 * PS, (120 * PS / 1.05, 120 * PS / 0.95)),   # 5 % side
@@ -281,9 +281,9 @@ def test_tolerance_ends(v, ends):
     assert ratio(v, lo + 1e-15) < 1.0 and ratio(v, hi - 1e-15) < 1.0
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 6. decide_entries
-
+# ------------------------------------------------------------------------------------------------------------
+# decide_entries
+# ------------------------------------------------------------------------------------------------------------
 
 def gate(ff, st, entries):
     return decide_entries(ff, st, None, "unused", 1, entries, log=quiet)
@@ -326,9 +326,9 @@ def test_gate_two_variants_take_the_worse(ff, st, made_up, reverse):
     assert not near_better["passed"] and worse <= near_better["direct_s"] <= worse + TOL
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 7. min_pulse_width corner
-
+# ------------------------------------------------------------------------------------------------------------
+# min_pulse_width corner
+# ------------------------------------------------------------------------------------------------------------
 
 def pulse_specs(ff):
     return specs_on_axes(ff, constraint_axes(ff), ["min_pulse_width"])
@@ -381,9 +381,9 @@ def test_no_corner_in_range(ff, st, made_up, width):
     assert t["index_1_s"] == constraint_axes(ff)["min_pulse_width"][0] and "corner_s" not in t
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 8. refine
-
+# ------------------------------------------------------------------------------------------------------------
+# refine
+# ------------------------------------------------------------------------------------------------------------
 
 KIT_AXIS = [0.01 * NS, 0.5 * NS, 1.5 * NS]
 KINK = 200 * PS
@@ -472,7 +472,8 @@ def test_description_block_round_trip(ff, tmp_path):
     head = path.read_text().split(refine_module.MARKER)[0]
     grid = [0.01 * NS, 0.0707107 * NS, 0.5 * NS, 1.5 * NS]
     axes = {"setup_rising": (grid, grid[1:]), "hold_rising": (grid[:3], grid), "min_pulse_width": (grid, None)}
-    refine_module.write_description(path, refine_module.description_block(ff, axes, ["hold_rising"], {k: "a test" for k in axes}))
+    refine_module.write_description(path, refine_module.description_block(ff, axes, ["hold_rising"],
+                                                                          {k: "a test" for k in axes}))
     assert path.read_text().startswith(head + refine_module.MARKER)
     cell = load_cell(path)
     assert sample_kinds(cell) == ["hold_rising"] == refine_module.sample_of(path)
@@ -485,9 +486,9 @@ def test_description_block_round_trip(ff, tmp_path):
         refine_module.write_description(path, "[constraints]\n")
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 9. sample_starts
-
+# ------------------------------------------------------------------------------------------------------------
+# sample_starts
+# ------------------------------------------------------------------------------------------------------------
 
 def written_sample(tmp_path, ff, st, garble=None) -> tuple[Path, list, list]:
     cell, header = MadeUpCell(st), st.header
@@ -537,9 +538,9 @@ def test_sample_starts_garbled_table_raises(ff, st, tmp_path, garble):
         sample_starts(path, ff, specs)
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 10. Interpolation in the gate
-
+# ------------------------------------------------------------------------------------------------------------
+# Interpolation in the gate
+# ------------------------------------------------------------------------------------------------------------
 
 IDX_1 = [0.01, 0.2, 0.9, 1.5]
 IDX_2 = [0.02, 0.4, 1.1, 1.3]

@@ -16,14 +16,13 @@ from . import UchargeError
 from .kit import require_tool
 from .measure import integrate
 
-# Times within this share of one timescale tick count as equal (float error of window arithmetic).
-TICK_EPS = 1e-6
-# OpenSTA sums its power in single precision.
-FLOAT32_REL = 2.0 ** -23
+TICK_EPS    = 1e-6        # times this share of a tick apart are equal (float error of window arithmetic)
+FLOAT32_REL = 2.0 ** -23  # OpenSTA sums its power in single precision
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # VCD writing
+# ------------------------------------------------------------------------------------------------------------
 
 
 def _vcd_id(k: int) -> str:
@@ -66,7 +65,7 @@ def vcd_text(waves: dict[str, tuple[int, list[tuple[float, int]]]], t_start_s: f
     eps = TICK_EPS * tick
     n_stop = _ticks(t_stop_s - t_start_s, tick, "VCD window length")
 
-    # per signal: value in effect before the window, then its changes inside
+    # initial values and changes inside the window
     names = sorted(waves)
     ids = {name: _vcd_id(k) for k, name in enumerate(names)}
     initial: dict[str, int] = {}
@@ -87,7 +86,7 @@ def vcd_text(waves: dict[str, tuple[int, list[tuple[float, int]]]], t_start_s: f
             last_t = t
             if t < t_start_s - eps:
                 cur = v
-            elif t <= t_stop_s + eps:
+            elif t <= t_stop_s + eps:  # a change on either edge belongs to the window
                 inside.append((t, v))
         initial[name] = cur
         for t, v in inside:
@@ -139,17 +138,14 @@ def vcd_text(waves: dict[str, tuple[int, list[tuple[float, int]]]], t_start_s: f
 
 def write_vcd(path, waves: dict[str, tuple[int, list[tuple[float, int]]]], t_start_s: float, t_stop_s: float,
               scope: str, timescale_ps: int = 1, comment: str | None = None) -> None:
-    """A VCD of `waves` over [t_start_s, t_stop_s]: the value each signal holds just before t_start_s at #0, every
-    change with t_start_s <= t <= t_stop_s at its time from t_start_s (a change on an edge is written on that
-    edge and counts as a transition of the window), and a last #time at t_stop_s. `scope` is a '/'-separated
-    module path; a signal name may carry further '/'-separated module scopes below it. Signals are sorted, their
-    identifier codes follow the sorted order, and no date is written. `comment` becomes a first $comment line."""
+    """VCD of `waves` over [t_start_s, t_stop_s], times from t_start_s; `scope` is a '/'-separated module path."""
     text = vcd_text(waves, t_start_s, t_stop_s, scope, timescale_ps, comment)
     Path(path).write_text(text)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # VCD reading
+# ------------------------------------------------------------------------------------------------------------
 
 
 def read_vcd(path) -> dict:
@@ -162,10 +158,7 @@ def read_vcd(path) -> dict:
 
 
 def parse_vcd(text: str, where: str = "VCD") -> dict:
-    """The subset of a VCD that write_vcd writes and OpenSTA counts: single-bit wire and reg variables under
-    nested scopes, their values at the first time and each change. Returns {"timescale_s", "duration_s",
-    "signals": {"scope/.../name": (initial value, [(time in s from the first time, value), ...])}}. A value other
-    than 0 or 1, an unknown identifier, or a time that goes back raises."""
+    """{"timescale_s", "duration_s", "signals": {"scope/.../name": (initial, [(t_s from the first time, value)])}}."""
     tokens = text.split()
     k = 0
     scope: list[str] = []
@@ -272,8 +265,9 @@ def require_signals(vcd: dict, names: list[str], where: str) -> None:
         raise UchargeError(f"{where}: no {', '.join(missing)} in the VCD; it holds {', '.join(sorted(vcd['signals']))}")
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # OpenSTA report_power
+# ------------------------------------------------------------------------------------------------------------
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _GROUP_HEAD = re.compile(r"^\s*Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$")
@@ -299,6 +293,8 @@ def _row(tokens: list[str], where: str) -> dict:
     if not all(math.isfinite(v) for v in vals):
         raise UchargeError(f"{where}: a value that is not finite")
     row = dict(zip(_KEYS, vals))
+
+    # A row adds up within half a unit of each printed last digit and four single-precision roundings.
     tol = sum(_half_ulp(x) for x in tokens) + 4 * FLOAT32_REL * max(abs(v) for v in vals)
     if abs(row["internal_w"] + row["switching_w"] + row["leakage_w"] - row["total_w"]) > tol:
         raise UchargeError(f"{where}: internal + switching + leakage differs from the total")
@@ -317,16 +313,13 @@ def _clean(row: dict) -> dict:
 
 
 def parse_report_power(text: str) -> dict:
-    """The figures of OpenSTA's `report_power` and `report_power -instances` in watts: {"total": {internal_w,
-    switching_w, leakage_w, total_w}, "groups": {name: {...}}, "instances": {name: {...}}}. Every line of a table
-    part (between the rule under a header and the table's end) must parse: the group table ends with its Total
-    line, an instance table at a blank line or the end of the text. Each row must add up to its total within the
-    printed digits, and the Total line to the sum of the groups. A missing Total line raises."""
+    """Watts of `report_power` and `report_power -instances`: {"total", "groups": {name}, "instances": {name}}."""
     lines = text.splitlines()
     total, groups, instances = None, {}, {}
     i = 0
     while i < len(lines):
         line = lines[i]
+        # group table and Total line
         if _GROUP_HEAD.match(line):
             if total is not None:
                 raise UchargeError(f"report_power line {i + 1}: a second group table")
@@ -361,6 +354,8 @@ def parse_report_power(text: str) -> dict:
             if i < len(lines) and _PCT_ROW.match(lines[i]):
                 i += 1
             continue
+
+        # instance table, to a blank line or the end
         if _INST_HEAD.match(line):
             _need(lines, i + 1, _UNITS, "the units line")
             _need(lines, i + 2, _RULE, "a rule")
@@ -382,8 +377,9 @@ def parse_report_power(text: str) -> dict:
             "instances": {k: _clean(v) for k, v in instances.items()}}
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Design and Tcl
+# ------------------------------------------------------------------------------------------------------------
 
 
 def verilog_instance(cell: str, inputs: list[str], outputs: list[str], file_name: str, module: str = "top",
@@ -409,10 +405,7 @@ def verilog_instance(cell: str, inputs: list[str], outputs: list[str], file_name
 def power_tcl(name: str, verilog: str, clock: str, period_ns: float, transition_ns: float, loads_pf: dict,
               vcds: dict[str, str], instance: str = "u1", marker: str = "UCHARGE_WINDOW",
               first_line: str | None = None) -> str:
-    """OpenSTA script: reads $UCHARGE_STA_LIB and the design, sets the clock, the input transition and the output
-    loads, and for each window reads its VCD and prints the marker, the activity annotation and both power
-    reports. File names are relative to the script's own folder. With $UCHARGE_STA_DEBUG set, the power debug
-    lines of `sta::set_debug power 2` are printed too."""
+    """OpenSTA script of both power reports per window VCD, the Liberty named by $UCHARGE_STA_LIB."""
     lines = [first_line] if first_line else []
     lines += [
         "# " + "-" * 108,
@@ -455,13 +448,13 @@ def power_tcl(name: str, verilog: str, clock: str, period_ns: float, transition_
     return "\n".join(lines) + "\n"
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Running OpenSTA
+# ------------------------------------------------------------------------------------------------------------
 
 
 def run_sta(tcl: Path, lib: Path, cwd: Path, debug: bool = False) -> str:
-    """Run `sta` on a script with $UCHARGE_STA_LIB set; its output. A missing `sta`, a non-zero exit, or any line of
-    OpenSTA's that starts with Error or Warning raises."""
+    """Output of `sta` on a script; a non-zero exit or an Error or Warning line raises."""
     exe = require_tool("sta")
     env = dict(os.environ, UCHARGE_STA_LIB=str(Path(lib).resolve()))
     if debug:
@@ -481,8 +474,7 @@ def run_sta(tcl: Path, lib: Path, cwd: Path, debug: bool = False) -> str:
 
 
 def split_windows(text: str, windows: list[str], marker: str = "UCHARGE_WINDOW") -> dict[str, str]:
-    """The output after each marker line, by window name. Text before the first marker is not a window's. A window
-    of `windows` with no marker, a marker of another window, or a window printed twice raises."""
+    """Output after each marker line, by window name; a missing, unknown or repeated window raises."""
     out: dict[str, list[str]] = {}
     cur = None
     for line in text.splitlines():
@@ -503,8 +495,7 @@ def split_windows(text: str, windows: list[str], marker: str = "UCHARGE_WINDOW")
 
 
 def check_annotation(text: str, where: str) -> int:
-    """From `report_activity_annotation -report_unannotated`: the number of pins the VCD annotated. Any
-    unannotated pin, or a report that is not there, raises."""
+    """Pins annotated from the VCD, read from `report_activity_annotation`; an unannotated pin raises."""
     m = re.search(r"^vcd\s+(\d+)\s*$", text, re.M)
     u = re.search(r"^unannotated\s+(\d+)\s*$", text, re.M)
     if not m or not u:
@@ -516,15 +507,17 @@ def check_annotation(text: str, where: str) -> int:
     return int(m.group(1))
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Window power and crossings from a raw file
+# ------------------------------------------------------------------------------------------------------------
 
 
 def supply_current(raw, power_vectors: list[str]) -> np.ndarray:
-    """Current drawn from the supply sources at VDD: minus the sum of their branch currents (ngspice's branch
-    current flows into the source's positive terminal)."""
+    """Current drawn from the supply sources at VDD."""
     if not power_vectors:
         raise UchargeError(f"{raw.path}: no supply vector named")
+
+    # ngspice's branch current flows into the source's positive terminal
     return -np.sum([raw[n] for n in power_vectors], axis=0)
 
 
@@ -553,10 +546,7 @@ def logic_crossings(t: np.ndarray, v: np.ndarray, level: float, t_start_s: float
 
 
 def check_toggles(simulated: dict, expected: dict, tolerance_s: float, where: str) -> dict[str, int]:
-    """Each signal's simulated (initial value, crossings) against the VCD's (initial value, changes), both in
-    times from the window start: the same initial value, the same number of changes, and each change within
-    `tolerance_s` of its crossing with the same new value. Returns the change count per signal; a mismatch
-    raises."""
+    """Change count per VCD signal, each change matched to its ngspice crossing; a mismatch raises."""
     counts = {}
     for name in sorted(expected):
         if name not in simulated:

@@ -2,7 +2,6 @@
 # bench.py  Build budgets measured from one build
 # ------------------------------------------------------------------------------------------------------------
 
-
 from __future__ import annotations
 
 import json
@@ -18,11 +17,16 @@ from pathlib import Path
 from . import UchargeError
 from .ngspice import SPICEINIT
 
-KINDS = ("plain", "extracted")
-TARGET_TABLE = 1.2  # transients per delay/power table entry, on average
+KINDS             = ("plain", "extracted")
+TARGET_TABLE      = 1.2   # transients per delay/power table entry, on average
 TARGET_CONSTRAINT = 8.0   # transients per constraint entry
 TARGET_LOAD_SHARE = 0.10  # model loading, of ngspice CPU time
-LOAD_REPEATS = 3
+LOAD_REPEATS      = 3
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Results files and run folders
+# ------------------------------------------------------------------------------------------------------------
 
 
 @dataclass
@@ -60,7 +64,7 @@ def _count(value, path: Path, key: str, least: int = 0) -> int:
 
 
 def run_record(runs: Path, h: str, named_in: Path) -> tuple[int, float]:
-    """(transients, cpu_s) of run folder runs/H/results.json; fails when the folder, the file or cpu_s is missing."""
+    """(transients, cpu_s) of run folder runs/H/results.json."""
     folder = runs / h
     if not folder.is_dir():
         raise UchargeError(f"{named_in} names deck {h}, but its run folder {folder} is missing")
@@ -87,8 +91,7 @@ def _grid_points(table, path: Path, what: str) -> int:
 
 
 def library_counts(results_dir: Path, runs: Path, root: Path = Path(".")) -> LibraryCounts:
-    """Counts of one library: every CELL.json in results_dir and the run folders (runs/HASH24) it names. Netlist
-    paths in the results files are taken relative to `root` unless absolute."""
+    """Counts of every CELL.json in results_dir and of the run folders (runs/HASH24) they name."""
     files = sorted(results_dir.glob("*.json")) if results_dir.is_dir() else []
     if not files:
         raise UchargeError(f"{results_dir}: no results files (CELL.json); run `make lib` first")
@@ -102,8 +105,12 @@ def library_counts(results_dir: Path, runs: Path, root: Path = Path(".")) -> Lib
         if lc.corner and d["corner"] != lc.corner:
             raise UchargeError(f"{f}: corner {d['corner']!r}, other cells of {results_dir} have {lc.corner!r}")
         lc.corner = d["corner"]
+
+        # netlist paths relative to root unless absolute
         net = Path(d["netlist"])
         lc.netlists.append(net if net.is_absolute() else root / net)
+
+        # delay, power and hidden-power decks
         decks = d["decks"]
         if not isinstance(decks, dict) or not decks:
             raise UchargeError(f"{f}: 'decks' is empty or not a mapping of deck name to {{hash, points}}")
@@ -116,6 +123,8 @@ def library_counts(results_dir: Path, runs: Path, root: Path = Path(".")) -> Lib
                                    f"{runs / v['hash'] / 'results.json'} {n} transients")
             lc.table_transients += n
             lc.table_decks[v["hash"]] = cpu
+
+        # table entries
         if not d["arcs"]:
             raise UchargeError(f"{f}: no output arcs")
         for k, a in enumerate(d["arcs"]):
@@ -125,6 +134,8 @@ def library_counts(results_dir: Path, runs: Path, root: Path = Path(".")) -> Lib
             if not isinstance(e, list) or not e:
                 raise UchargeError(f"{f}: hidden_groups[{k}].energy_j is missing or empty")
             lc.table_entries += len(e)
+
+        # constraint rounds
         c = d.get("constraints")
         if c is None:
             continue
@@ -149,12 +160,13 @@ def library_counts(results_dir: Path, runs: Path, root: Path = Path(".")) -> Lib
     return lc
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Model loading
+# ------------------------------------------------------------------------------------------------------------
 
 
 def load_deck_text(setup: str, netlist: Path) -> str:
-    """A deck that only loads the models and includes the netlist: `setup` is deck.setup_lines(...)."""
+    """Deck that only loads the models and includes the netlist; `setup` is deck.setup_lines(...)."""
     return (f"* ucharge bench: model load only\n{setup}\n.include \"{Path(netlist).resolve()}\"\n"
             ".control\nquit\n.endc\n.end\n")
 
@@ -192,7 +204,7 @@ def load_cpu(setup: str, netlist: Path, repeats: int = LOAD_REPEATS) -> float:
 
 
 def largest_netlist(netlists: list) -> Path:
-    """The largest (in bytes) of the netlists, ties by path: the load deck of a netlist kind includes it."""
+    """Largest of the netlists in bytes, ties broken by path."""
     missing = [p for p in netlists if not Path(p).is_file()]
     if missing:
         raise UchargeError(f"{missing[0]}: netlist named in a results file not found")
@@ -201,8 +213,9 @@ def largest_netlist(netlists: list) -> Path:
     return max((Path(p) for p in netlists), key=lambda p: (p.stat().st_size, str(p)))
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Figures and the table
+# ------------------------------------------------------------------------------------------------------------
 
 
 def du_mb(path: Path) -> float:
@@ -243,8 +256,7 @@ def _decks(n: int) -> str:
 
 
 def figures(libs: dict, load_s: dict) -> dict:
-    """{row: {library kind or 'total': Figure or None}} from {kind: LibraryCounts} and {kind: load CPU seconds}.
-    None where the library has no constraint tables."""
+    """{row: {kind or 'total': Figure, or None without constraint tables}} of {kind: LibraryCounts}."""
     rows: dict = {"table": {}, "constraint": {}, "load_cons": {}, "load_all": {}}
     tot = {"tt": 0, "te": 0, "ct": 0, "ce": 0, "lc": 0.0, "cc": 0.0, "la": 0.0, "ca": 0.0, "nc": 0, "na": 0}
     for kind, lc in libs.items():
@@ -340,8 +352,7 @@ def table_text(libs: dict, load_s: dict, netlists: dict, build_mb: float, runs_m
 
 def run_bench(root: Path = Path("."), corner: str = "tt_025C_1v80", kinds=KINDS, repeats: int = LOAD_REPEATS,
               load_s: dict | None = None) -> str:
-    """Measure the figures of the build under root/build, write root/build/reports/bench.md and return its text.
-    `load_s` ({kind: CPU seconds}) replaces the model-load timing (for tests)."""
+    """Figures of root/build, written to root/build/reports/bench.md; returns the text."""
     from .project import lib_name
     from .deck import setup_lines
     from .kit import CORNERS, Kit
@@ -353,12 +364,15 @@ def run_bench(root: Path = Path("."), corner: str = "tt_025C_1v80", kinds=KINDS,
         if lc.corner != corner:
             raise UchargeError(f"{build / 'results' / lc.name}: results are for corner {lc.corner!r}, not {corner!r}")
     netlists = {k: largest_netlist(lc.netlists) for k, lc in libs.items()}
+
+    # A given load_s ({kind: CPU seconds}) replaces the model-load runs, as the tests of made-up builds do.
     if load_s is None:
         if corner not in CORNERS:
             raise UchargeError(f"corner {corner!r}: expected one of {sorted(CORNERS)}")
         c = CORNERS[corner]
         setup = setup_lines(str(Kit().models_lib), c["process"], c["temp"])
         load_s = {k: load_cpu(setup, netlists[k], repeats) for k in kinds}
+
     text = table_text(libs, load_s, netlists, du_mb(build), du_mb(runs), repeats)
     out = build / "reports" / "bench.md"
     out.parent.mkdir(parents=True, exist_ok=True)

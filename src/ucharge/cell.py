@@ -13,8 +13,9 @@ from pathlib import Path
 
 from . import UchargeError
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Liberty boolean expressions
+# ------------------------------------------------------------------------------------------------------------
 
 _TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]\.]*)|(?P<const>[01])|(?P<op>[!'&*|+^()]))")
 
@@ -150,8 +151,9 @@ def when_or(terms: list[str]) -> str:
     return " | ".join(f"({t})" if "&" in t else t for t in terms)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Simplest sum of products
+# ------------------------------------------------------------------------------------------------------------
 
 def _cubes(n: int):
     """Every product term over n variables: a tuple of 0, 1 or None (absent) per variable."""
@@ -163,10 +165,7 @@ def _covers(cube, point) -> bool:
 
 
 def simplest_sop(on, off, names: list[str]) -> str | None:
-    """The sum of products with the fewest terms, then the fewest literals, that holds on every assignment of `on`
-    and on none of `off` (tuples of 0/1 over `names`); the other assignments are free. Ties go to the least text, so
-    the answer does not depend on the order of `on` and `off`. None where `off` is empty: the condition always holds.
-    An empty `on`, an assignment in both sets, or one of the wrong length raises."""
+    """Fewest terms, then fewest literals, true on `on`, false on `off`, free elsewhere (0/1 over `names`)."""
     on, off = {tuple(a) for a in on}, {tuple(a) for a in off}
     n = len(names)
     if not on:
@@ -177,10 +176,11 @@ def simplest_sop(on, off, names: list[str]) -> str | None:
     both = on & off
     if both:
         raise UchargeError(f"simplest_sop over {names}: {sorted(both)[0]} is both in and out")
+    # nothing to exclude: the condition always holds
     if not off:
         return None
     allowed = [c for c in _cubes(n) if not any(_covers(c, a) for a in off) and any(_covers(c, a) for a in on)]
-    # prime implicants: no allowed cube drops one more literal of it
+    # prime implicants
     primes = [c for c in allowed
               if not any(d != c and all(x is None or x == y for x, y in zip(d, c)) for d in allowed)]
 
@@ -192,6 +192,7 @@ def simplest_sop(on, off, names: list[str]) -> str | None:
     for size in range(1, len(primes) + 1):
         for combo in itertools.combinations(primes, size):
             if all(any(_covers(c, a) for c in combo) for a in targets):
+                # fewest literals, then the least text, so that the order of the sets does not matter
                 terms = sorted(text(c) for c in combo)
                 cost = (sum(c.count(None) for c in combo) * -1, " | ".join(terms))
                 if best is None or cost < best[0]:
@@ -201,13 +202,13 @@ def simplest_sop(on, off, names: list[str]) -> str | None:
     return when_or(best[1])
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Events and cells
-
+# ------------------------------------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Event:
-    """One input edge in one state: `state` holds every input and every output before the edge."""
+    """One input edge in one state."""
 
     pin: str
     edge: str                                # 'rise' | 'fall'
@@ -282,7 +283,7 @@ class Cell:
     def ground_pins(self) -> list[str]:
         return [p for p, k in self.supplies.items() if k in ("primary_ground", "pwell")]
 
-    # -- logic -----------------------------------------------------------------------------------------------
+    # logic
     def outputs_of(self, stored: int, inputs: dict[str, int] | None = None) -> dict[str, int]:
         names = self.storage["names"]
         vals = dict(inputs or {})
@@ -314,7 +315,7 @@ class Cell:
         raise UchargeError(f"{self.path}: kind {self.kind!r} has no logic")
 
     def legal(self, inputs: dict[str, int], stored: int) -> bool:
-        """A steady state: a transparent latch holds its data."""
+        """A steady state: a transparent latch holds its data, an active clear has cleared."""
         if self.kind == "latch" and Expr(self.storage["enable"])(inputs):
             return stored == Expr(self.storage["data_in"])(inputs)
         if self.clear is not None and self.clear(inputs):
@@ -322,8 +323,8 @@ class Cell:
         return True
 
     def stored_of(self, outputs: dict[str, int], inputs: dict[str, int] | None = None) -> int:
-        """The stored value of a state given by its outputs (and inputs, where outputs depend on them). A state whose
-        outputs do not decide it (a clock gate with its clock low) takes the value a steady state allows."""
+        """The stored value of a state given by its outputs (and inputs, where outputs depend on them)."""
+        # A clock gate with its clock low shows no stored value; the value a steady state allows is taken.
         fits = [s for s in (0, 1) if all(self.outputs_of(s, inputs)[o] == outputs[o] for o in self.outputs)
                 and (inputs is None or self.legal(inputs, s))]
         if len(fits) == 1:
@@ -360,19 +361,15 @@ class Cell:
     def hidden_events(self) -> list[Event]:
         return [e for e in self.events() if e.hidden]
 
-    # -- `when` vocabulary ----------------------------------------------------------------------------------
+    # `when` vocabulary
     def when_names(self, pin: str) -> list[str]:
-        """Pins a `when` of a group related to `pin` may name: the other inputs, and each output whose function does
-        not contain `pin` (OpenSTA drops a `when` on an output whose function contains the related pin)."""
+        """Pins that a `when` of a group related to `pin` may name."""
+        # OpenSTA drops a `when` on an output whose function contains the related pin.
         outs = [o for o in self.outputs if pin not in Expr(self.pins[o]["function"]).names()]
         return [p for p in self.inputs if p != pin] + outs
 
     def hidden_whens(self, pin: str, edge: str, groups: list[list[str]]) -> list[str | None]:
-        """`when` of each group of hidden states (event keys) of one pin and edge: the simplest sum of products over
-        :meth:`when_names` that holds in the group's states and in no other state of the edge that can be told
-        apart from them. A switching state that no nameable pin tells apart from a hidden one is held by that
-        group (a keyed group, whose energy the output arc leaves out). Two groups that no nameable pin tells apart
-        raise."""
+        """`when` of each group of hidden states (event keys) of one pin and edge, over when_names."""
         names = self.when_names(pin)
         evs = [e for e in self.events() if e.pin == pin and e.edge == edge]
         keyed = {e.key: tuple(e.values[n] for n in names) for e in evs}
@@ -387,14 +384,13 @@ class Cell:
             if clash:
                 raise UchargeError(f"{self.name}: hidden state {clash[0]} of {pin} {edge} cannot be told from group "
                                    f"{sorted(g)} by the pins {names}")
+            # A switching state that no nameable pin tells from a hidden one is held by its group (a keyed group).
             off = {keyed[e.key] for e in evs if e.key not in g} - on
             out.append(simplest_sop(on, off, names))
         return out
 
     def side_whens(self, output: str, related: str) -> dict[str, str | None]:
-        """`when` of each output arc state (event key) of `output` related to `related`: the side inputs only, the
-        simplest sum of products that holds in the state and in no other state of the arc of either edge. One state
-        per edge needs none. Two states of one edge with the same side inputs raise."""
+        """`when` over the side inputs of each state (event key) of the arc `related`->`output`, both edges."""
         arcs = self.output_arcs()
         by_edge = {e: arcs.get((output, related, e), []) for e in ("rise", "fall")}
         if all(len(v) <= 1 for v in by_edge.values()):
@@ -430,10 +426,10 @@ class Cell:
             out.append(v)
         return out
 
-    # -- stimulus --------------------------------------------------------------------------------------------
+    # stimulus
     def preamble(self, target: dict[str, int]) -> tuple[dict[str, int], list[tuple[str, int]]]:
-        """Initial inputs and the ordered input changes, one step apart, that bring the cell from any power-up state
-        into `target` (its inputs, and '__stored__' or else its outputs)."""
+        """Initial inputs and ordered input changes that bring the cell from any power-up state into `target`."""
+        # target: the inputs, and '__stored__' or else the outputs
         inputs = {p: target[p] for p in self.inputs}
         if "__stored__" in target:
             q = target["__stored__"]
@@ -493,8 +489,9 @@ class Cell:
         return init, steps
 
     def step_moves_output(self, init: dict[str, int], steps: list[tuple[str, int]]) -> list[bool]:
-        """For each preamble step, whether an output may switch at it (the power-up stored value is unknown for a
-        flip-flop until its first clock edge, known for a transparent latch)."""
+        """For each preamble step, whether an output may switch at it."""
+        # The power-up stored value of a flip-flop is unknown until its first clock edge; a transparent latch's is
+        # its data.
         cur = dict(init)
         stored = None
         if self.kind == "latch" and Expr(self.storage["enable"])(cur):
@@ -531,8 +528,7 @@ def cell_path(short: str) -> Path:
 
 
 def load_cell(name_or_path: str | Path, kit_ports: list[str] | None = None) -> Cell:
-    """Read a cell description by short name ('dfxtp_1') or path. With `kit_ports` (the kit subcircuit's port list),
-    every pin and supply of the description must be a port of the subcircuit and every port must be described."""
+    """Read a cell description by short name ('dfxtp_1') or path, checked against `kit_ports` where given."""
     p = Path(name_or_path)
     if p.suffix != ".toml":
         p = cell_path(str(name_or_path).split("__")[-1])

@@ -19,10 +19,10 @@ from .cell import Cell, Event, Expr, load_cell, when_of
 from .constraints import constraint_axes, constraint_tables, sample_starts, search_constraints, specs_on_axes
 from .deck import BASELINE, TMAX_EVENT, Point, event_vectors, setup_lines, stimulus
 from .jobs import HeaderTime, deck_job
-from .ngspice import run_jobs
+from .ngspice import Job, run_jobs
 
-MERGE_FJ         = 0.5     # hidden-state merge width, fJ
 # Leakage is held 1 ms and averaged over its last 300 us, because the preamble's tails decay over about 100 us.
+MERGE_FJ         = 0.5     # hidden-state merge width, fJ
 LEAK_HOLD        = 1e-3    # hold after the preamble
 LEAK_AVG         = 300e-6  # averaging stretch
 LEAK_SETTLE_FRAC = 0.01    # agreement of its two halves
@@ -45,6 +45,10 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
         raise UchargeError(f"{netlist}: no .subckt {cell}")
     return [p for p in m.group(1).split() if "=" not in p]
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Setup
+# ------------------------------------------------------------------------------------------------------------
 
 @dataclass
 class Setup:
@@ -76,6 +80,10 @@ class Setup:
             "leak_settle_frac": LEAK_SETTLE_FRAC,
         }
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Plans
+# ------------------------------------------------------------------------------------------------------------
 
 def plan_event(cell: Cell, st: Setup, ev: Event, slew: float, loads: dict, name: str, tags: dict) -> Point:
     hdr = HeaderTime(st.header, st.time_scale)
@@ -124,8 +132,9 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
                     pts.append(plan_event(cell, st, ev, s, ld, f"p{i}_{j}", {"i": i, "j": j}))
             jobs[f"arc:{o}:{rel}:{oedge}:{ev.key}"] = deck_job(
                 "arc.sp", f"{cell.short} {rel}->{o} {oedge} {ev.key}", cell, ports, st, pts, root)
+
     # hidden states at the reference slew
-    # Decks are cut between states, never within one: the events of one state (every pin that can move there)
+    # Decks are cut between states, not within one: the events of one state (every pin that can move there)
     # share one reference run.
     hidden = cell.hidden_events()
     by_state: dict = {}
@@ -141,14 +150,19 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
         part = f" ({k + 1}/{n_decks})" if n_decks > 1 else ""
         jobs[f"hidden_ref:{k}"] = deck_job("arc.sp", f"{cell.short} hidden states at the reference slew{part}",
                                        cell, ports, st, pts, root)
+
+    # leakage
     pts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
     jobs["leakage"] = deck_job("leakage.sp", f"{cell.short} leakage per state", cell, ports, st, pts, root)
     return jobs
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Hidden-state merge
+# ------------------------------------------------------------------------------------------------------------
+
 def merge_hidden(energies: dict[str, float], tol: float = MERGE_FJ * 1e-15) -> list[list[str]]:
-    """Groups of state keys whose energies all lie within `tol` of each other: sorted by energy (ties by key), a
-    group grows while its newest member is within tol of its first."""
+    """Groups of state keys, sorted by energy (ties by key), each within `tol` of its first."""
     if not energies:
         return []
     order = sorted(energies, key=lambda k: (energies[k], k))
@@ -164,8 +178,7 @@ def merge_hidden(energies: dict[str, float], tol: float = MERGE_FJ * 1e-15) -> l
 
 
 def group_mean(energies: list[float], pulses: list[dict], ref_energy: dict[str, float], rep: str) -> tuple:
-    """A merged group's energy over the slew index and its pulses: the representative's curve shifted by the mean
-    of the states' offsets from it at the reference slew, and each pulse's dQ scaled to the shifted energy."""
+    """A merged group's energy over the slew index and its pulses, from its representative's."""
     if rep not in ref_energy:
         raise UchargeError(f"group representative {rep} has no reference energy")
     shift = float(np.mean([e - ref_energy[rep] for e in ref_energy.values()]))
@@ -181,8 +194,7 @@ def group_mean(energies: list[float], pulses: list[dict], ref_energy: dict[str, 
 
 
 def keyed_hidden(cell: Cell, arc: dict, groups: list[dict]) -> tuple[list[float] | None, str | None]:
-    """Hidden energy over the slew index that an output arc leaves out: the groups of the moving pin and edge whose
-    `when` holds in the arc's switching state (keyed groups), with their `when`; None where no group holds there."""
+    """Energy over the slew index and `when` of the keyed group that an output arc leaves out, or None."""
     ev = next(e for e in cell.events() if e.key == arc["state"])
     held = [g for g in groups if g["pin"] == ev.pin and g["edge"] == ev.edge
             and (g["when"] is None or Expr(g["when"])(ev.values))]
@@ -192,6 +204,10 @@ def keyed_hidden(cell: Cell, arc: dict, groups: list[dict]) -> tuple[list[float]
         raise UchargeError(f"{cell.name}: {len(held)} hidden groups hold switching state {ev.key}; expected one")
     return list(held[0]["energy_j"]), held[0]["when"]
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Assembly
+# ------------------------------------------------------------------------------------------------------------
 
 def _need(results: list[dict], what: str) -> list[dict]:
     bad = [r for r in results if "error" in r]
@@ -227,13 +243,14 @@ def arc_entry(cell: Cell, key: str, rows: list[dict]) -> dict:
 
 def characterize(cell_name: str, st: Setup, root: str, workers: int | None = None, keep_raw: bool = False,
                  constraint_kinds: list[str] | None = None, sample_lib: str | None = None) -> dict:
-    """Run and assemble one cell. Raises UchargeError when any point fails (nothing is defaulted)."""
+    """Run and assemble one cell; a failed point raises, nothing is defaulted."""
     ports = subckt_ports(st.netlist, load_cell(cell_name).name)
     cell = load_cell(cell_name, kit_ports=ports)
     print(f"{cell.short} ({st.netlist}): phase 1", file=sys.stderr, flush=True)
     jobs1 = plan_phase1(cell, st, ports, root)
     keys = list(jobs1)
     res1 = dict(zip(keys, run_jobs([jobs1[k] for k in keys], workers, keep_raw)))
+
     # hidden-state merge at the reference point
     href = []
     for key in keys:
@@ -251,6 +268,8 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
                 # capacitance gate runs the same event), else the group's middle state.
                 rep = keys_pe[0] if keys_pe[0] in g else g[len(g) // 2]
                 groups.append({"pin": pin, "edge": edge, "states": g, "rep": rep, "when": when})
+
+    # hidden groups over the slew index
     slews = [s * 1e-9 for s in cell.index["slew_ns"]]
     k_ref = slews.index(ref_slew(cell))  # run in phase 1 already
     pts = []
@@ -260,7 +279,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
                 pts.append(plan_event(cell, st, hidden[g["rep"]], s, _hold_loads(cell), f"g{gi}_{i}",
                                       {"g": gi, "i": i}))
     print(f"{cell.short}: phase 2 ({len(groups)} hidden groups from {len(hidden)} states)", file=sys.stderr, flush=True)
-    # hidden groups, one deck per pin
+    # one deck per pin
     pins2 = sorted({groups[p.tags["g"]]["pin"] for p in pts})
     jobs2 = [deck_job("arc.sp", f"{cell.short} hidden groups of {pin} over the slew index", cell, ports, st,
                   [p for p in pts if groups[p.tags["g"]]["pin"] == pin], root) for pin in pins2]
@@ -276,6 +295,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         g["ref_energy_j"] = {k: ref_e[k] for k in g["states"]}
         g["energy_j"], g["pulses"] = group_mean([r["energy"] for r in rows], [r["pulses"] for r in rows],
                                                 g["ref_energy_j"], g["rep"])
+
     # pin capacitance
     caps = {}
     for pin in cell.inputs:
@@ -286,6 +306,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
             vals = [r["pin_cap"] for r in group_rows[gi]]
             caps[pin][edge] = {"per_slew_f": vals, "value_f": float(np.median(vals)), "state": first}
 
+    # output arcs and constraints
     arcs = [arc_entry(cell, key, _need(res1[key]["results"], jobs1[key].title)) for key in keys
             if key.startswith("arc:")]
     for a in arcs:
@@ -293,6 +314,8 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     cons = None
     if constraint_kinds:
         cons = build_constraints(cell, st, ports, root, workers or 1, constraint_kinds, sample_lib)
+
+    # leakage
     leak_rows = _need(res1["leakage"]["results"], f"{cell.short} leakage")
     leak = []
     for k, s in enumerate(cell.leakage_states()):
@@ -310,8 +333,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
 
 
 def build_constraints(cell, st: Setup, ports, root: str, workers: int, kinds: list[str], sample_lib) -> dict:
-    """The constraint tables of `kinds` on the description's index, each entry started from the committed sample
-    where it holds that point, with every min_pulse_width corner found and inserted."""
+    """The constraint tables of `kinds` on the description's index, with every min_pulse_width corner inserted."""
     specs = specs_on_axes(cell, constraint_axes(cell), kinds)
     starts = sample_starts(sample_lib, cell, specs) if sample_lib else {}
     corners = sorted({(s.pin, s.edge) for s in specs if s.kind == "min_pulse_width"})
@@ -329,9 +351,9 @@ def build_constraints(cell, st: Setup, ports, root: str, workers: int, kinds: li
             "corners": {f"{pin}:{edge}": c for (pin, edge), c in sorted(sr["corners"].items())}}
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Netlists
-
+# ------------------------------------------------------------------------------------------------------------
 
 def stage_plain(kit, cell_name: str, out_dir: Path) -> Path:
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -355,6 +377,10 @@ def stage_extracted(cell_name: str, config: str = "signoff/sky130hd_extracted.to
         raise UchargeError(f"signoff extract {config} {cell_name} failed: {proc.stdout[-400:]}{proc.stderr[-400:]}")
     return p
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Result file
+# ------------------------------------------------------------------------------------------------------------
 
 def write_result(result: dict, path: Path) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)

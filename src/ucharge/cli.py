@@ -2,7 +2,6 @@
 # cli.py  Command line: lib, write, refine, report, bench
 # ------------------------------------------------------------------------------------------------------------
 
-
 from __future__ import annotations
 
 import argparse
@@ -18,8 +17,14 @@ from .characterize import characterize, write_result
 from .kit import CORNERS, Kit
 from .liberty import write_library
 from .ngspice import cores
-from .project import library_cells, paths, setup_for
+from .project import config_cells, library_cells, paths, setup_for
 from .pulsetable import write_pulses
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------------------------------------
+
 
 def write_outputs(netlist: str, corner: str, cells: list[str], command: str, release: bool = False) -> None:
     kit = Kit()
@@ -67,10 +72,12 @@ def cmd_report(args) -> int:
     from .pulsetable import COLUMNS
     from .report import write_report
 
+    # cell reports
     for c in config_cells("plain"):
         short = c.split("__")[-1]
         print(f"wrote {write_report(c, Path('reports') / f'{short}.md')}", file=sys.stderr)
-    # a short sample of the pulse table: the first cell's output-rise arc at the corners and middle of its index
+
+    # pulse table sample: first cell, output rise, first, middle and last index values
     cells = config_cells("plain")
     src = paths("plain", args.corner)["pulses"]
     lines = src.read_text().splitlines()
@@ -78,12 +85,14 @@ def cmd_report(args) -> int:
     body = [ln for ln in lines if not ln.startswith("#")]
     if not body or body[0].split(",") != COLUMNS:
         raise UchargeError(f"{src}: not a pulse table")
+
     res = json.loads((paths("plain", args.corner)["results"] / f"{cells[0]}.json").read_text())
     sl, ld = res["index"]["slew_ns"], res["index"]["load_pf"]
     keep_s = {f"{sl[i]:.9g}" for i in (0, len(sl) // 2, len(sl) - 1)}
     keep_c = {f"{ld[j]:.9g}" for j in (0, len(ld) // 2, len(ld) - 1)}
     rows = [r for r in body[1:] if (f := r.split(","))[0] == cells[0] and f[2] != "" and f[3] == "rise"
             and f[5] in keep_s and f[6] in keep_c]
+
     out = Path("reports") / f"pulses_{cells[0].split('__')[-1]}_sample.csv"
     out.write_text("\n".join(head + [f"# Sample written by `ucharge report`: one arc (output rise) at three slews x three loads."]
                              + [body[0]] + rows) + "\n")
@@ -104,13 +113,16 @@ def cmd_refine(args) -> int:
     out = refine(cell.name, args.netlist, args.jobs or cores(), kinds=kinds)
     commit = git_head()
     tag = f"_{'_'.join(kinds)}" if kinds else ""
+
     report = Path("reports") / f"refine_{cell.short}{tag}.md"
     report.write_text(report_text(cell, out, command, commit))
     print(f"wrote {report}", file=sys.stderr)
+
+    # index into the cell description
     desc = cell_path(cell.short)
     result = "every unseen point passes" if out["passed"] else f"not met: {out['reason']}"
     text = f"`{command}` at commit {commit}, {len(out['history'])} rounds, {result} ({report})"
-    # the kinds refined here get this run; the others keep their index and the run that chose it
+    # Kinds not refined in this run keep their index and the run that chose it.
     axes = constraint_axes(cell)
     chosen = {k: cell.raw["constraints"][k].get("chosen_by", "") for k in axes}
     for k, a in out["axes"].items():
@@ -129,9 +141,16 @@ def cmd_bench(args) -> int:
     return 0
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Parser
+# ------------------------------------------------------------------------------------------------------------
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="ucharge", description="Characterise sky130_fd_sc_hd sequential cells in ngspice and write their Liberty and pulse table.")
     sub = ap.add_subparsers(dest="cmd", required=True)
+
+    # lib, write, report
     for name, fn in (("lib", cmd_lib), ("write", cmd_write), ("report", cmd_report)):
         s = sub.add_parser(name)
         s.add_argument("--netlist", choices=["plain", "extracted"], default="plain")
@@ -147,15 +166,18 @@ def main(argv=None) -> int:
             s.add_argument("--keep-raw", action="store_true", help="keep raw files after measuring them")
             s.add_argument("--no-sample", action="store_true",
                            help="start no constraint search from the committed sample (the empty-cache figure)")
+
     s = sub.add_parser("refine", help="choose each constraint table kind's index at unseen points (outside CI)")
     s.add_argument("cell", help="short or full cell name")
     s.add_argument("--netlist", nargs="+", choices=["plain", "extracted"], default=["plain"])
     s.add_argument("--kinds", default=None, help="comma-separated timing types (default: every one the cell has)")
     s.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores this process may use)")
     s.set_defaults(fn=cmd_refine)
+
     s = sub.add_parser("bench")
     s.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))
     s.set_defaults(fn=cmd_bench)
+
     args = ap.parse_args(argv)
     if getattr(args, "jobs", None) is None and args.cmd == "lib":
         args.jobs = cores()

@@ -19,40 +19,41 @@ from .deck import GAP_LOADED_PER_F, Point, _ceil_ps, event_vectors, ramp_points
 from .jobs import HeaderTime, deck_job
 from .search import Probe, Search
 
-DEGRADE = 0.10  # violation_delay_degrade_pct / 100
-TOL = 0.5e-12
-MAX_ROUNDS = 14  # 12 for plain bisection of a 2 ns bracket, two more for points moved onto the grid
-BRACKET = 2.0e-9  # a 2 ns bracket needs 12 bisection rounds to 0.5 ps
-AFTER = 1.5e-9         # analysis time after the last ramp ends
-PREAMBLE_GAP = 0.8e-9  # after each preamble step, at the fastest slew and the hold load
-TMAX = 5e-12  # maximum step of a constraint probe: see doc, section 2.5
+DEGRADE      = 0.10     # violation_delay_degrade_pct / 100
+TOL          = 0.5e-12  # search stop and grid step
+MAX_ROUNDS   = 14       # 12 for plain bisection of a 2 ns bracket, two more for points moved onto the grid
+BRACKET      = 2.0e-9   # full bracket, 12 bisection rounds to 0.5 ps
+AFTER        = 1.5e-9   # analysis after the last ramp
+PREAMBLE_GAP = 0.8e-9   # after each preamble step (fastest slew, hold load)
+TMAX         = 5e-12    # maximum time step of a probe
 
 
 @dataclass(frozen=True)
 class Spec:
     """One constraint search: its table, entry and constrained edge."""
 
-    kind: str  # 'setup_rising' | 'hold_rising' | 'recovery_rising' | 'removal_rising' | 'min_pulse_width'
-    pin: str  # constrained pin (data, enable or clear; the pulsed pin for min_pulse_width)
-    related: str  # clock pin; for min_pulse_width the pulsed pin itself
-    edge: str  # constrained edge ('rise'/'fall'; a clear's release); min_pulse_width: 'rise' high, 'fall' low pulse
-    i: int  # related slew index
-    j: int  # constrained slew index (0 for min_pulse_width)
-    variant: int = 0  # which side values (setup, hold), data value captured (clock pulse) or clock level (clear pulse)
-    slew_rel: float | None = None  # related slew (s); None: taken from the axis lists by index
-    slew_con: float | None = None  # constrained slew (s)
+    kind: str                       # timing_type: setup, hold, recovery, removal (_rising) or min_pulse_width
+    pin: str                        # constrained pin; for min_pulse_width the pulsed pin
+    related: str                    # clock pin; for min_pulse_width the pulsed pin itself
+    edge: str                       # constrained edge (a clear's release); min_pulse_width 'rise' high, 'fall' low
+    i: int                          # related slew index
+    j: int                          # constrained slew index (0 for min_pulse_width)
+    variant: int = 0                # side values (setup, hold), captured value or clock level (pulses)
+    slew_rel: float | None = None   # related slew (s); None: from the axis lists by index
+    slew_con: float | None = None   # constrained slew (s)
 
     @property
     def key(self) -> str:
         return f"{self.kind}:{self.pin}:{self.edge}:{self.i}:{self.j}:{self.variant}"
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Side values
+# ------------------------------------------------------------------------------------------------------------
 
 
 def _stored_function(cell: Cell) -> tuple[str, Expr]:
-    """The clock pin and the function that its edge stores (next_state; a latch's data_in)."""
+    """The clock pin and the function that its edge stores (next_state, or a latch's data_in)."""
     if cell.kind == "ff":
         return cell.storage["clocked_on"], Expr(cell.storage["next_state"])
     if cell.kind == "latch":
@@ -67,10 +68,7 @@ def _clear_on(cell: Cell, values: dict) -> bool:
 
 
 def side_values(cell: Cell, pin: str) -> list[dict]:
-    """Values of the other inputs (the clock left out) under which `pin` alone decides the stored value and no clear
-    is active whatever the pin does. One set per sense, the first of each in counting order over the sorted pin
-    names: first where the stored value follows the pin, then where it takes the pin's inverse (a scan enable
-    between D != SCD has both). Inputs that do not change the stored function of the pin stay at 0."""
+    """Side values under which `pin` alone decides the stored value, one set per sense (following first)."""
     clk, stored_of = _stored_function(cell)
     others = [p for p in sorted(cell.inputs) if p not in (clk, pin)]
     found: dict[int, dict] = {}
@@ -88,8 +86,7 @@ def side_values(cell: Cell, pin: str) -> list[dict]:
 
 
 def clear_release(cell: Cell, pin: str) -> tuple[int, dict]:
-    """A clear pin's active value, and side values of the other inputs (the clock left out) under which the pin
-    alone turns the clear on and off and the clock would store 1 once it is off: the first in counting order."""
+    """A clear pin's active value and the side values under which its release lets the clock store 1."""
     clk, stored_of = _stored_function(cell)
     others = [p for p in sorted(cell.inputs) if p not in (clk, pin)]
     for active in (0, 1):
@@ -103,8 +100,7 @@ def clear_release(cell: Cell, pin: str) -> tuple[int, dict]:
 
 
 def clock_pulse_side(cell: Cell, clk: str, v: int) -> dict:
-    """Inputs of a flip-flop's clock pulse that stores v: every pin of next_state at v, the others (a clear's pins)
-    at the first values in counting order that leave the clear off."""
+    """Side inputs of a flip-flop's clock pulse that stores v."""
     stored_of = Expr(cell.storage["next_state"])
     data = sorted(stored_of.names() - {clk})
     rest = [p for p in sorted(cell.inputs) if p != clk and p not in data]
@@ -119,8 +115,9 @@ def clock_pulse_side(cell: Cell, clk: str, v: int) -> dict:
     return side
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Searches of a cell
+# ------------------------------------------------------------------------------------------------------------
 
 
 def constraint_specs(cell: Cell, n_rel: int, n_con: int) -> list[Spec]:
@@ -145,21 +142,25 @@ def constraint_specs(cell: Cell, n_rel: int, n_con: int) -> list[Spec]:
             pulse = "fall" if active == 0 else "rise"
             out += [Spec("min_pulse_width", p, p, pulse, i, 0, level) for i in range(n_rel) for level in (0, 1)]
     else:
-        # a low pulse that must store 1 (the output follows the clock's rise) and one that must store 0 (the
-        # output, low since the clock fell, stays low when the clock rises)
+        # latch: low pulses that store 1 and 0
         out += [Spec("min_pulse_width", clk, clk, "fall", i, 0, v) for i in range(n_rel) for v in (1, 0)]
     return out
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Probe stimulus
+# ------------------------------------------------------------------------------------------------------------
+
+
 @dataclass
 class Plan:
-    """The stimulus of one probe: the state before, the edges (pin, edge, slew, 50 % time), what is expected."""
+    """The stimulus of one probe and its expected outputs."""
 
     state: dict
-    edges: list  # [(pin, 'rise'|'fall', slew_s, t50)]
-    ref_edge: int  # index of the edge the delay is measured from (the one that switches the output, or should not)
-    expect: dict  # output -> 'rise' | 'fall' | 'hold'
-    hold_from: int | None = None  # the held outputs are checked from this edge's start, at their values in `held`
+    edges: list                     # [(pin, 'rise'|'fall', slew_s, t50)]
+    ref_edge: int                   # edge the delay is measured from
+    expect: dict                    # output -> 'rise' | 'fall' | 'hold'
+    hold_from: int | None = None    # held outputs checked from this edge's start, at their values in `held`
     held: dict | None = None
 
 
@@ -172,12 +173,11 @@ def _expect(cell: Cell, stored_before: int, ins_before: dict, stored_after: int,
 
 
 def _pulse(cell: Cell, spec: Spec) -> tuple[dict, tuple[str, str], int, dict]:
-    """A pulse probe without its times: the state before, the two edges, the index of the reference edge and the
-    expected outputs."""
+    """A pulse probe without its times: state, edges, reference edge and expected outputs."""
     p, v = spec.pin, spec.variant
     first, second = ("rise", "fall") if spec.edge == "rise" else ("fall", "rise")
     if cell.kind == "ff" and p != cell.storage["clocked_on"]:
-        # a clear pulse, at clock level `variant`: the stored 1 must be cleared, and the delay counts from its onset
+        # clear pulse at clock level `variant`, delay from its onset
         active, side = clear_release(cell, p)
         if first != ("rise" if active else "fall"):
             raise UchargeError(f"{cell.name}: min_pulse_width {spec.key} is not a pulse that turns the clear on")
@@ -188,7 +188,7 @@ def _pulse(cell: Cell, spec: Spec) -> tuple[dict, tuple[str, str], int, dict]:
         side = clock_pulse_side(cell, p, v)
         state = {p: 0 if first == "rise" else 1, "__stored__": 1 - v, **side}
         stored_after, ref = v, 0 if first == "rise" else 1
-    else:  # latch: a low pulse opens the latch, which takes the data; the clock's rise then passes it out
+    else:  # latch: low pulse, output on the clock's rise
         if spec.edge != "fall":
             raise UchargeError(f"{cell.name}: min_pulse_width of a high pulse is not defined for a latch here")
         state = {p: 1, "__stored__": 1 - v}
@@ -206,7 +206,7 @@ def _pulse(cell: Cell, spec: Spec) -> tuple[dict, tuple[str, str], int, dict]:
 
 
 def pulse_output(cell: Cell, spec: Spec) -> str:
-    """The output a pulse width is checked on (Liberty related_output_pin): the first output the pulse switches."""
+    """The first output that the pulse switches (related_output_pin)."""
     _, _, _, expect = _pulse(cell, spec)
     return next(o for o in cell.outputs if expect[o] != "hold")
 
@@ -219,7 +219,7 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
     else:
         sd = spec.slew_con if spec.slew_con is not None else slews_con[spec.j]
     clk, d = spec.related, spec.pin
-    t0 = 0.0  # the clock edge's 50 % time, shifted later by the caller
+    t0 = 0.0  # clock edge at 50 %, shifted by the caller
     if spec.kind in ("setup_rising", "hold_rising"):
         _, stored_of = _stored_function(cell)
         sides = side_values(cell, d)
@@ -228,18 +228,17 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
         side = sides[spec.variant]
         new = 1 if spec.edge == "rise" else 0
         old = 1 - new
-        # setup: the new value is captured; hold: the old value is captured (the data moves after the clock)
+        # captured value: new for setup, old for hold
         captured = stored_of({**side, clk: 0, d: new if spec.kind == "setup_rising" else old})
         if cell.kind == "ff":
             stored = 1 - captured
-        else:  # latch: transparent while the clock is low, so it holds the data's old value before the edges
+        else:  # latch: transparent while the clock is low, so it holds the old data
             stored = stored_of({**side, clk: 0, d: old})
         state = {**side, clk: 0, d: old, "__stored__": stored}
         t_data = t0 - sep if spec.kind == "setup_rising" else t0 + sep
         edges = [(d, spec.edge, sd, t_data), (clk, "rise", sc, t0)]
     elif spec.kind in ("recovery_rising", "removal_rising"):
-        # recovery: the clear is released this far before the clock edge, which then stores 1; removal: this far
-        # after it, so the clock edge finds the clear on and the output stays cleared
+        # release of the clear before (recovery) or after (removal) the clock edge
         active, side = clear_release(cell, d)
         if spec.edge != ("rise" if active == 0 else "fall"):
             raise UchargeError(f"{cell.name}: {spec.key} is not the edge that releases the clear")
@@ -251,8 +250,7 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
         state, (first, second), ref, expect = _pulse(cell, spec)
         edges = [(d, first, sc, t0), (d, second, sc, t0 + sep)]
         if cell.kind == "latch" and spec.variant == 0:
-            # The output falls with the clock whatever the width; the pulse is wide enough when the latch has
-            # taken the 0, so that the output then holds low through the clock's rise.
+            # Stores 0: the output falls with the clock whatever the width, so it must hold low through the rise.
             held = {o: 0 for o, e in expect.items() if e == "fall"}
             return Plan(state, edges, 1, {o: "hold" for o in expect}, hold_from=1,
                         held={o: held.get(o, state[o]) for o in expect})
@@ -272,7 +270,7 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
 
 def _edge_pwl(header, slew: float, vdd: float, rising: bool, t50: float) -> list[tuple[float, float]]:
     pts = ramp_points(header, slew, vdd, rising)
-    # the time at which this ramp crosses 50 %, from its own points
+    # 50 % crossing of the ramp
     half = vdd / 2
     for (ta, va), (tb, vb) in zip(pts, pts[1:]):
         if (va - half) * (vb - half) <= 0 and va != vb:
@@ -284,8 +282,7 @@ def _edge_pwl(header, slew: float, vdd: float, rising: bool, t50: float) -> list
 
 
 def probe_point(cell: Cell, setup, plan: Plan, name: str, fast: float, load: dict) -> Point:
-    """A Point for one probe: the preamble that sets plan.state, then the plan's edges. Two edges of one pin that
-    overlap (a pulse narrower than its ramps) are cut where their ramps cross."""
+    """A Point for one probe: the preamble to plan.state, then the plan's edges."""
     from .deck import stimulus
 
     hdr = HeaderTime(setup.header, setup.time_scale)
@@ -301,7 +298,7 @@ def probe_point(cell: Cell, setup, plan: Plan, name: str, fast: float, load: dic
         pts = list(pwl[pin])
         for k, r in enumerate(rr):
             if k + 1 < len(rr) and rr[k + 1][0][0] < r[-1][0]:
-                # the next ramp starts before this one ends: both are straight lines; meet where they cross
+                # Overlapping ramps of one pin (a pulse narrower than its ramps) are cut where the lines cross.
                 (a0, va0), (a1, va1) = r[0], r[-1]
                 (b0, vb0), (b1, vb1) = rr[k + 1][0], rr[k + 1][-1]
                 sa, sb = (va1 - va0) / (a1 - a0), (vb1 - vb0) / (b1 - b0)
@@ -348,19 +345,24 @@ def probe_of(res: dict, ample: dict | None) -> tuple[Probe, dict]:
     return Probe(metric <= 0, metric), delays
 
 
-AMPLE = 5.0e-9  # separation of the ample-margin probe, every kind
-BRACKETS = {  # (lo, hi) in seconds; each 2 ns wide, so the 0.5 ps stop takes at most 12 rounds
+# ------------------------------------------------------------------------------------------------------------
+# Search rounds
+# ------------------------------------------------------------------------------------------------------------
+
+
+AMPLE = 5.0e-9  # separation of the ample-margin probe
+BRACKETS = {    # full brackets (s), each 2 ns wide
     "setup_rising":    (-0.7e-9, 1.3e-9),
     "hold_rising":     (-1.3e-9, 0.7e-9),
-    "recovery_rising": (-0.7e-9, 1.3e-9),  # measured as setup: the release this far before the clock edge
-    "removal_rising":  (-1.3e-9, 0.7e-9),  # measured as hold: the release this far after it
+    "recovery_rising": (-0.7e-9, 1.3e-9),  # as setup
+    "removal_rising":  (-1.3e-9, 0.7e-9),  # as hold
 }
-REL, ABS_S = 0.05, 2e-12  # the allowed error of a constraint: max(5 % of the value, 2 ps)
-MAX_WIDEN = 8             # doublings of a close start's bracket before the search fails
-MIN_PER_DECK = 60         # transients a deck at least, so model loading stays a small share
-CORNER_TOL = 0.005        # min_pulse_width corner: natural log of the slew, 0.5 %
+REL, ABS_S    = 0.05, 2e-12  # allowed error: max(5 % of the value, 2 ps)
+MAX_WIDEN     = 8            # doublings of a close start's bracket
+MIN_PER_DECK  = 60           # transients a deck at least
+CORNER_TOL    = 0.005        # min_pulse_width corner, on the natural log of the slew
 CORNER_ROUNDS = 14
-HALVINGS = 3              # a gate point's bracket halved this often for its printed ratio
+HALVINGS      = 3            # gate bracket halvings for the printed ratio
 
 
 def allowed(v: float) -> float:
@@ -374,11 +376,10 @@ def ratio(lib_s: float, direct_s: float) -> float:
 
 
 def tolerance_ends(v: float) -> tuple[float, float]:
-    """The two values e < v < e' farthest from the table value v whose ratio to it is 1 (each end's own allowed
-    error), so that a threshold found between them is within the bound."""
+    """The tolerance ends e < v < e' of a table value v."""
     def end(sign: float) -> float:
         near, far = 0.0, allowed(v) * 2.0 + 1e-12
-        for _ in range(80):  # ratio(v, v + sign * t) rises with t; bisection to the last bit
+        for _ in range(80):  # ratio rises with t: bisection to the last bit
             mid = 0.5 * (near + far)
             if ratio(v, v + sign * mid) <= 1.0:
                 near = mid
@@ -389,7 +390,7 @@ def tolerance_ends(v: float) -> tuple[float, float]:
 
 
 def full_swing(st, slew: float) -> float:
-    """The least pulse whose input ramps reach the rail: the driver waveform's full time at this slew."""
+    """The least full-swing pulse: the driver waveform's full time at this slew."""
     return ramp_points(HeaderTime(st.header, st.time_scale), slew, st.vdd, True)[-1][0]
 
 
@@ -429,8 +430,7 @@ class Prober:
 
 
 def ample_key(spec: Spec) -> str:
-    """Searches that share an ample-margin probe: the constrained edge lies 5 ns from the clock edge, so its slew
-    does not change the clock-to-output delay, and one probe per related slew serves every constrained slew."""
+    """Key of the searches that share one ample-margin probe (one per related slew)."""
     return f"{spec.kind}:{spec.pin}:{spec.edge}:{spec.variant}:{spec.slew_rel!r}"
 
 
@@ -467,8 +467,7 @@ def _corner_probe(res: dict, names: list[tuple[str, str]]) -> Probe:
 
 
 def _parallelogram(spec: Spec, found: dict) -> float | None:
-    """The start of a 2-D entry from entries of an earlier round, r(i, j') + r(i', j) - r(i', j'), on the smallest
-    such parallelogram whose three other corners are known (i' < i, j' < j); None when there is none yet."""
+    """The parallelogram start of a 2-D entry from earlier rounds, or None."""
     best = None
     for i2 in range(spec.i - 1, -1, -1):
         for j2 in range(spec.j - 1, -1, -1):
@@ -483,12 +482,7 @@ def _parallelogram(spec: Spec, found: dict) -> float | None:
 
 def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: list[Spec], starts: dict | None = None,
                        corners: list[tuple[str, str]] = (), log=None) -> dict:
-    """Run every search of `specs`, packed into one deck per worker a round. Each entry starts close where it can:
-    from `starts` (key -> seconds, the committed sample's value), else from the parallelogram rule on entries found
-    in an earlier round, else from the full bracket; a close start's bracket is the value +- the allowed error,
-    doubled while it does not hold a pass and a fail. `corners` names the min_pulse_width tables (pin, edge) whose
-    corner (the slew from which the full-swing pulse passes) is searched in the same rounds. Returns the results
-    (key -> {'value'} or {'error'}), the corners ((pin, edge) -> {'slew', 'value'} or None) and the counts."""
+    """Every search of `specs` (starts: key -> seconds) and min_pulse_width corner (pin, edge), in shared rounds."""
     starts = starts or {}
     log = log or (lambda m: print(m, file=sys.stderr, flush=True))
     prober = Prober(cell, st, ports, root, workers, "constraints")
@@ -528,6 +522,7 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
     for key, x in cbatch:
         corner_searches[key][0].feed(x, _corner_probe(res, cnames[(key, x)]))
 
+    # close starts: sample, parallelogram, full bracket
     ample, results, searches, waiting, found = {}, {}, [], [], {}
     for s in specs:
         p, delays = probe_of(res[f"a|{ample_key(s)}"], None)
@@ -578,6 +573,7 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
             elif srch.failed is not None:
                 results[srch.key] = {"error": f"{srch.failed} (start: {how})"}
 
+    # rounds
     start_waiting()
     while True:
         batch = [(srch, x) for srch, _ in searches for x in srch.pending()]
@@ -600,6 +596,8 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
         collect()
         start_waiting()
     collect()
+
+    # corners
     corner_out = {}
     for key, (srch, variants) in corner_searches.items():
         pin, edge = key.split(":")[1:]
@@ -616,13 +614,14 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
             "decks": prober.decks}
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Constraint gate
+# ------------------------------------------------------------------------------------------------------------
+
+
 def decide_entries(cell: Cell, st, ports, root: str, workers: int, entries: list[tuple[str, list[Spec], float]],
                    log=None) -> dict:
-    """The constraint gate's verdict on entries (name, variant specs at one unseen point, table value): the table
-    value's tolerance ends must fail at one end and pass at the other (every variant passes at the upper end, one at
-    least fails at the lower), which proves the bound in two probes; three more halvings give the printed estimate.
-    An entry whose ends do not split so is searched from the table value and its measured value is returned. A
-    pulse narrower than the full swing fails by the definition and is not simulated."""
+    """The gate's verdict on entries (name, variant specs at one unseen point, table value)."""
     log = log or (lambda m: print(m, file=sys.stderr, flush=True))
     prober = Prober(cell, st, ports, root, workers, "constraint gate")
     floor_of = {s.key: full_swing(st, s.slew_rel) for _, vs, _ in entries for s in vs if s.kind == "min_pulse_width"}
@@ -642,6 +641,7 @@ def decide_entries(cell: Cell, st, ports, root: str, workers: int, entries: list
             got[k] = p.passed
         return got
 
+    # tolerance ends
     ends = {name: tolerance_ends(v) for name, _, v in entries}
     pairs = [(s, e) for name, vs, _ in entries for s in vs for e in ends[name]]
     named = ample_probes(cell, [s for _, vs, _ in entries for s in vs])
@@ -664,6 +664,8 @@ def decide_entries(cell: Cell, st, ports, root: str, workers: int, entries: list
             state[name] = list(ends[name])
         else:
             misses.append(name)
+
+    # halvings for the estimate
     for _ in range(HALVINGS):
         pairs = [(s, 0.5 * (state[name][0] + state[name][1])) for name, vs, _ in entries if name in state for s in vs]
         out = prober.run(plans("h", pairs))
@@ -682,6 +684,8 @@ def decide_entries(cell: Cell, st, ports, root: str, workers: int, entries: list
     for name, vs, v in entries:
         if name in state:
             results[name] = {"passed": True, "estimate_s": state[name][1], "ratio": ratio(v, state[name][1])}
+
+    # misses: searched from the table value
     if misses:
         log(f"  {len(misses)} gate points outside their tolerance ends: searched from the table value")
         specs = [s for name, vs, v in entries if name in misses for s in vs]
@@ -701,14 +705,18 @@ def decide_entries(cell: Cell, st, ports, root: str, workers: int, entries: list
     return {"results": results, "transients": prober.transients, "rounds": prober.rounds, "decks": prober.decks}
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------------------------------------
+
+
 def table_kinds(cell: Cell) -> list[str]:
     """The constraint table kinds of a cell (timing_type names)."""
     return sorted({s.kind for s in constraint_specs(cell, 1, 1)})
 
 
 def specs_on_axes(cell: Cell, axes: dict, kinds=None) -> list[Spec]:
-    """The searches of a cell's constraint tables on their own index: axes maps a kind to (related slews,
-    constrained slews) in seconds (min_pulse_width: the related slews alone, the second None)."""
+    """Searches on each kind's own index; axes: kind -> (related, constrained or None) slews in seconds."""
     out = []
     for g in constraint_specs(cell, 1, 1):
         if kinds is not None and g.kind not in kinds:
@@ -724,16 +732,12 @@ def specs_on_axes(cell: Cell, axes: dict, kinds=None) -> list[Spec]:
     return out
 
 
-CORNER_APART = 0.01  # a corner within 1 % of an index value is not inserted: that value's entry stands for it
+CORNER_APART = 0.01  # corner within 1 % of an index value not inserted
 
 
 def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int | None = None,
                       n_con: int | None = None, corners: dict | None = None) -> list[dict]:
-    """Assemble tables: {kind, pin, related, edge, values_s (n_rel x n_con, or n_rel for min_pulse_width)}, with
-    each table's own index (index_1_s, index_2_s) where the searches carry their slews, and for a pulse width the
-    output it is checked on (related_output); a missing value raises. Of the variants of one entry (side values,
-    captured value or clock level), the greatest (the worst) is kept. A min_pulse_width corner ((pin, edge) ->
-    {slew_s, value_s}) is inserted in its table's index."""
+    """Tables of the search results, the worst variant of each entry kept, with their index and corner."""
     tables, outputs, axes, sizes = {}, {}, {}, {}
     for s in specs:
         k = (s.kind, s.pin, s.related, s.edge)
@@ -763,6 +767,7 @@ def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int |
         else:
             t = tables.setdefault(k, [[None] * n_con_k for _ in range(n_rel_k)])
             t[s.i][s.j] = v if t[s.i][s.j] is None else max(t[s.i][s.j], v)
+
     done = []
     for k, v in sorted(tables.items()):
         flat = v if k[0] == "min_pulse_width" else [x for row in v for x in row]
@@ -774,6 +779,8 @@ def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int |
             t["index_1_s"] = [rel[i] for i in range(len(rel))]
             if k[0] != "min_pulse_width":
                 t["index_2_s"] = [con[j] for j in range(len(con))]
+
+        # corner inserted in the index
         c = (corners or {}).get((k[1], k[3])) if k[0] == "min_pulse_width" else None
         if c is not None:
             if not rel:
@@ -790,13 +797,13 @@ def constraint_tables(cell: Cell, specs: list[Spec], results: dict, n_rel: int |
     return done
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Index and close starts
+# ------------------------------------------------------------------------------------------------------------
 
 
 def constraint_axes(cell: Cell) -> dict:
-    """Each constraint table kind's index from the cell description ([constraints.KIND] related_ns and
-    constrained_ns), in seconds: kind -> (related slews, constrained slews or None for min_pulse_width)."""
+    """Each kind's index from [constraints.KIND] of the cell description, in seconds."""
     desc = cell.raw.get("constraints")
     if not isinstance(desc, dict):
         raise UchargeError(f"{cell.name}: the cell description has no [constraints] index")
@@ -829,8 +836,7 @@ def sample_kinds(cell: Cell) -> list[str]:
 
 
 def built_kinds(cell: Cell, netlist: str, release: bool) -> list[str]:
-    """The kinds a build writes: the sample's or (release) every kind, less those that [constraints.left_out] leaves
-    out of this netlist kind's library while they miss the constraint gate (signoff/pending gives the figure)."""
+    """The sample's kinds, or every kind for a release, less [constraints.left_out] of this netlist kind."""
     kinds = table_kinds(cell) if release else sample_kinds(cell)
     left = cell.raw.get("constraints", {}).get("left_out", {})
     if not isinstance(left, dict) or not all(isinstance(v, dict) for v in left.values()):
@@ -847,13 +853,12 @@ def _same(a: float, b: float) -> bool:
 
 
 def sample_starts(lib_path, cell: Cell, specs: list[Spec]) -> dict:
-    """key -> the committed sample's value of the same cell, table and point (seconds), for the searches of `specs`
-    whose slews are on that table's index. A sample file that is absent, or that does not hold the cell or its
-    constraint tables, gives no starts; a garbled one raises."""
+    """key -> the committed sample's value at each point of `specs` on its index (seconds)."""
     from pathlib import Path
 
     from .libread import read_constraints
 
+    # no starts from an absent sample or one without the cell's tables; a garbled sample raises
     p = Path(lib_path)
     if not p.is_file():
         return {}

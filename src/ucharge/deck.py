@@ -2,7 +2,6 @@
 # deck.py  Deck templates, stimuli and analyses
 # ------------------------------------------------------------------------------------------------------------
 
-
 from __future__ import annotations
 
 import functools
@@ -19,16 +18,20 @@ import numpy as np
 
 from . import UchargeError
 
-# Preamble timing (seconds). Each preamble change is a ramp of the fastest index slew; the event follows the last
-# change after GAP, the first change (the clock edge that may switch a loaded output) is followed by a longer gap.
-T_FIRST = 0.2e-9
-GAP = 1.2e-9
-GAP_LOADED_PER_F = 30e-9 / 1e-12  # extra seconds per farad after a change that may switch a loaded output
-SETTLE_AFTER = 6.0e-9  # hidden events on the extracted netlist settled up to 3.2 ns after the input crossed; 4 ns left one unseen point unsettled
-SETTLE_PER_F = 40e-9 / 1e-12
-TMAX_EVENT = 2e-12
-BASELINE = 0.5e-9  # the quiet stretch before the event whose mean current is the leakage baseline
+# Preamble and event timing, seconds. SETTLE_AFTER: hidden events on the extracted netlist settled up to 3.2 ns
+# after the input crossed, and 4 ns left one unseen point unsettled.
+T_FIRST          = 0.2e-9
+GAP              = 1.2e-9
+GAP_LOADED_PER_F = 30e-9 / 1e-12   # extra gap per farad of the largest load, after a change that may switch an output
+SETTLE_AFTER     = 6.0e-9
+SETTLE_PER_F     = 40e-9 / 1e-12
+TMAX_EVENT       = 2e-12
+BASELINE         = 0.5e-9          # quiet stretch before the event, whose mean current is the leakage baseline
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Templates
+# ------------------------------------------------------------------------------------------------------------
 
 def template(name: str) -> str:
     path = resources.files("ucharge") / "decks" / name
@@ -44,6 +47,10 @@ def render(name: str, **fields) -> str:
     except KeyError as e:
         raise UchargeError(f"deck template {name}: no value for field {e}") from None
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Deck hash
+# ------------------------------------------------------------------------------------------------------------
 
 @functools.lru_cache(maxsize=1)
 def ngspice_version() -> str:
@@ -78,14 +85,12 @@ def deck_hash(text: str) -> str:
     return hashlib.sha256((ngspice_version() + "\n" + body).encode()).hexdigest()
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Stimulus
-
+# ------------------------------------------------------------------------------------------------------------
 
 def ramp_points(header, slew: float, vdd: float, rising: bool) -> list[tuple[float, float]]:
-    """(time from ramp start, voltage) of one input edge at index slew `slew` (seconds), from the header's
-    normalized_driver_waveform: for each normalized voltage, its time interpolated (linearly, extrapolated past the
-    table's ends) on the waveform's input_net_transition axis. Times in the header are in its time unit (ns)."""
+    """(time from ramp start, voltage) of one input edge at index slew `slew` (s), from the driver waveform."""
     dw = header.driver_waveform
     scale = header.time_scale if hasattr(header, "time_scale") else header.scale("time")
     idx = np.asarray(dw["index_1"], float) * scale
@@ -94,6 +99,7 @@ def ramp_points(header, slew: float, vdd: float, rising: bool) -> list[tuple[flo
     if vals.shape != (len(idx), len(vn)):
         raise UchargeError("normalized_driver_waveform: values do not match index_1 x index_2")
     pts = []
+    # each normalized voltage's time at this slew, linear on the slew axis and extrapolated past its ends
     for k, v in enumerate(vn):
         col = vals[:, k]
         if slew <= idx[0]:
@@ -115,21 +121,21 @@ class Point:
     """One transient: the stimulus of every input, the loads, the stop time and what is measured."""
 
     name: str
-    kind: str  # 'event' | 'leakage'
+    kind: str                    # event, leakage, reference, constraint or activity
     pin: str | None
     edge: str | None
     state: dict
-    slew: float  # seconds (index value)
-    loads: dict  # output -> farads
-    pwl: dict  # input -> [(t, v)]
+    slew: float                  # seconds (index value)
+    loads: dict                  # output -> farads
+    pwl: dict                    # input -> [(t, v)]
     t_ev: float
-    ramp: float  # 0-100 % time of the event edge
+    ramp: float                  # 0-100 % time of the event edge
     tstop: float
     tmax: float
-    switching: list  # [(output, edge)]
+    switching: list              # [(output, edge)]
     vectors: list = field(default_factory=list)
     tags: dict = field(default_factory=dict)
-    ref: str | None = None  # the point with the same preamble and no event, whose currents are subtracted
+    ref: str | None = None       # the point with the same preamble and no event, whose currents are subtracted
 
     def as_dict(self) -> dict:
         d = dict(self.__dict__)
@@ -139,8 +145,7 @@ class Point:
 
 def stimulus(cell, header, vdd: float, target: dict, event: tuple[str, str] | None, slew: float, loads: dict,
              fast_slew: float, hold_after: float | None = None, gap: float = GAP):
-    """PWL of every input: the preamble that sets `target`, then (for an event) the edge of `event` = (pin, edge)
-    at `slew`. Returns (pwl, t_ev, ramp, tstop)."""
+    """(pwl, t_ev, ramp, tstop) of the preamble that sets `target`, then of the edge `event` (pin, edge) if any."""
     init, steps = cell.preamble(target)
     fast = ramp_points(header, fast_slew, vdd, True)
     fast_full = fast[-1][0]
@@ -172,13 +177,17 @@ def stimulus(cell, header, vdd: float, target: dict, event: tuple[str, str] | No
 
 
 def _ceil_ps(t: float) -> float:
-    """A stop time on a whole picosecond (the deck prints it to 13 digits; check_raw's tolerance covers the last
-    bit)."""
+    """A stop time rounded up to a whole picosecond."""
+    # The deck prints it to 13 digits; check_raw's tolerance covers the last bit.
     return float(np.ceil(t / 1e-12 - 1e-6)) * 1e-12
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Deck text
+# ------------------------------------------------------------------------------------------------------------
+
 def _pwl_text(points) -> str:
-    # repeated times are not allowed in a PWL: keep strictly increasing times
+    # a PWL takes no repeated time
     out, last = [], -1.0
     for t, v in points:
         if t <= last:

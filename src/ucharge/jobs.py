@@ -19,8 +19,7 @@ class HeaderTime:
 
 
 def add_refs(cell: Cell, st, points: list[Point]) -> list[Point]:
-    """Reference runs: one per (state, loads) with the events' preamble and no event, as long as the longest
-    event run it serves; each event point names its reference. References come first in the deck."""
+    """Reference runs, one per state, loads and event time, placed before the event points that name them."""
     hdr = HeaderTime(st.header, st.time_scale)
     fast = cell.index["slew_ns"][0] * 1e-9
     groups: dict = {}

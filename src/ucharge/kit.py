@@ -1,21 +1,6 @@
-"""Process kit: $PDK_ROOT paths, the corner table, kit netlists and LEF areas, and the shipped Liberty header.
-
-The header of a corner is read with liberty-parser after cutting the Liberty text at its first ``cell (`` group.
-Measured on this machine (liberty-parser 0.0.29, sky130_fd_sc_hd__tt_025C_1v80.lib, 12.8 MB): parsing the whole
-file takes 5.0 s and 133 MB; reading the file and parsing the cut header takes 0.03 s. The parsed header is cached
-per file in the process, so a build reads it once.
-
-``Header.text`` is the library group's header as liberty-parser writes it back (its own serialiser), without the
-``library (...) {`` line and without the closing brace, so that a writer emits::
-
-    library ("NAME") {
-    <Header.text>
-    <cell groups>
-    }
-
-liberty-parser rewrites numbers outside quoted strings in Python's shortest form (``1.8000000000`` becomes
-``1.8``) and drops comments; quoted tables (``index_1``, ``values``) are kept verbatim. No value changes.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# kit.py  Kit paths, corners, netlists, LEF areas and Liberty header
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -34,10 +19,10 @@ from liberty.types import ArithExpression, EscapedString, Group, NameBitSelectio
 
 from . import UchargeError
 
-# Only corners the kit ships Liberty for and that this release characterises.
+# Only corners that the kit ships Liberty for and that this release characterises.
 CORNERS = {"tt_025C_1v80": dict(process="tt", vdd=1.8, temp=25.0)}
 
-# The eight measurement thresholds every header must carry.
+# thresholds every header carries
 THRESHOLD_NAMES = (
     "input_threshold_pct_fall",
     "input_threshold_pct_rise",
@@ -51,14 +36,14 @@ THRESHOLD_NAMES = (
 
 UNIT_ATTRIBUTES = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
 
-# Base unit of each quantity as Liberty spells it (matched without case) and the SI prefixes Liberty uses.
+# base units (matched without case) and SI prefixes
 _UNIT_BASE = {
-    "time": "s",
-    "voltage": "v",
-    "current": "a",
-    "leakage_power": "w",
+    "time":               "s",
+    "voltage":            "v",
+    "current":            "a",
+    "leakage_power":      "w",
     "pulling_resistance": "ohm",
-    "capacitance": "f",
+    "capacitance":        "f",
 }
 _PREFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6}
 
@@ -66,7 +51,6 @@ _CELL_START = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
 
 
 def require_tool(name: str) -> str:
-    """Path of the executable ``name`` on PATH; UchargeError naming the tool when it is not there."""
     path = shutil.which(name)
     if path is None:
         raise UchargeError(f"tool '{name}': not found on PATH ({os.environ.get('PATH', '')}); expected an executable")
@@ -74,10 +58,7 @@ def require_tool(name: str) -> str:
 
 
 def parse_unit(text: str, quantity: str, where: str = "") -> float:
-    """SI factor of a Liberty unit string: ``parse_unit('1ns', 'time') == 1e-9``, ``('pf', 'capacitance') == 1e-12``.
-
-    A unit that is not a number followed by a known prefix and the quantity's base unit raises UchargeError.
-    """
+    """SI factor of a Liberty unit string ('1ns' as time is 1e-9, 'pf' as capacitance 1e-12)."""
     if quantity not in _UNIT_BASE:
         raise UchargeError(f"{where}: unknown quantity '{quantity}'; expected one of {sorted(_UNIT_BASE)}")
     base = _UNIT_BASE[quantity]
@@ -97,10 +78,12 @@ def parse_unit(text: str, quantity: str, where: str = "") -> float:
     return number * _PREFIX[prefix]
 
 
-# ---------------------------------------------------------------- Liberty values
+# ------------------------------------------------------------------------------------------------------------
+# Liberty values
+# ------------------------------------------------------------------------------------------------------------
 
 def _plain(value: Any) -> Any:
-    """liberty-parser value -> plain Python (str, float, list); quoted strings lose their quotes."""
+    """liberty-parser value as plain Python (str, float, list), quotes removed."""
     if isinstance(value, EscapedString):
         return str(value.value)
     if isinstance(value, (ArithExpression, WithUnit, NameBitSelection)):
@@ -111,7 +94,7 @@ def _plain(value: Any) -> Any:
 
 
 def _numbers(text: str, where: str) -> np.ndarray:
-    """A quoted Liberty number list ('0.01, 0.02') -> 1-D float array; anything else raises."""
+    """Quoted Liberty number list ('0.01, 0.02') as a 1-D float array."""
     try:
         arr = np.array([float(t) for t in str(text).replace("\\", " ").split(",")], dtype=float)
     except ValueError as exc:
@@ -122,7 +105,7 @@ def _numbers(text: str, where: str) -> np.ndarray:
 
 
 def _table_array(group: Group, name: str, where: str) -> np.ndarray:
-    """index_N (1-D) or values (1-D or 2-D, rows as written) of a table group, as a read-only float array."""
+    """index_N or values of a table group as a read-only float array (2-D where written as rows)."""
     raw = group.get_attributes(name)
     if len(raw) != 1 or not isinstance(raw[0], list) or not raw[0]:
         raise UchargeError(f"{where}: expected one '{name}' list, found {len(raw)}")
@@ -138,13 +121,7 @@ def _table_array(group: Group, name: str, where: str) -> np.ndarray:
 
 
 def group_to_dict(group: Group, source: str = "") -> dict:
-    """A parsed Liberty group as plain data.
-
-    ``{"group": kind, "args": [...], "attributes": {name: value}, "groups": [child dicts]}``; quoted strings lose
-    their quotes, ``index_1``/``index_2``/``index_3``/``values`` become read-only float arrays (``values`` 2-D when
-    written as rows). An attribute name written twice in one group is kept as the list of its values. ``source``
-    (the file) starts every error message.
-    """
+    """A parsed Liberty group as plain data; `source` (the file) starts every error message."""
     where = f"{source}: {group.group_name} ({', '.join(str(_plain(a)) for a in group.args)})"
     collected: dict[str, list] = {}
     for attr in group.attributes:
@@ -153,6 +130,7 @@ def group_to_dict(group: Group, source: str = "") -> dict:
         else:
             value = _plain(attr.value)
         collected.setdefault(attr.name, []).append(value)
+    # an attribute written twice in one group keeps the list of its values
     return {
         "group": group.group_name,
         "args": [_plain(a) for a in group.args],
@@ -162,17 +140,19 @@ def group_to_dict(group: Group, source: str = "") -> dict:
 
 
 def find_groups(tree: dict, kind: str, arg: str | None = None) -> list[dict]:
-    """Child groups of ``tree`` (a ``group_to_dict`` result) of one kind, optionally with first argument ``arg``."""
+    """Child groups of a group_to_dict tree of one kind, optionally with first argument `arg`."""
     return [g for g in tree["groups"] if g["group"] == kind and (arg is None or (g["args"] and g["args"][0] == arg))]
 
 
-# ---------------------------------------------------------------- header
+# ------------------------------------------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------------------------------------------
 
 @dataclass(frozen=True, eq=False)
 class Header:
     """The library header of one shipped Liberty file (one corner)."""
 
-    text: str
+    text: str   # library group as liberty-parser writes it, without its `library (...) {` line and last brace
     vdd: float
     temp: float
     time_unit: str
@@ -190,8 +170,7 @@ class Header:
     corner: str = ""
 
     def scale(self, quantity: str) -> float:
-        """SI factor of the header's unit of ``quantity``: time, voltage, current, leakage_power,
-        pulling_resistance or capacitance (``scale('time') == 1e-9`` for ``time_unit : "1ns"``)."""
+        """SI factor of the header's unit of a quantity of _UNIT_BASE (1e-9 for time_unit "1ns")."""
         if quantity == "capacitance":
             number, unit = self.cap_unit
             return number * parse_unit(unit, "capacitance", self.path)
@@ -199,12 +178,14 @@ class Header:
 
     @property
     def energy_scale(self) -> float:
-        """SI factor (J) of a table energy: (voltage unit)^2 x (capacitive load unit); 1e-12 (pJ) for the kit."""
+        """SI factor (J) of a table energy, voltage unit squared times load unit (pJ for the kit)."""
         return self.scale("voltage") ** 2 * self.scale("capacitance")
 
 
+# Cut before parsing: liberty-parser 0.0.29 took 5.0 s and 133 MB on the whole 12.8 MB tt Liberty of the kit,
+# 0.03 s on the cut header.
 def _cut_header(text: str) -> str:
-    """The library group up to its first cell group, closed with a brace; the whole text if it has no cell."""
+    """The library group up to its first cell group, closed with a brace (the whole text if it has no cell)."""
     m = _CELL_START.search(text)
     if m is None:
         return text
@@ -270,6 +251,7 @@ def _build_header(text: str, path: str, corner: str) -> Header:
     if lib.get_groups("cell"):
         raise UchargeError(f"{path}: header cut at the first cell group still holds a cell group")
 
+    # units
     units = {name: _string(lib, name, path) for name in UNIT_ATTRIBUTES}
     quantity = {"time_unit": "time", "voltage_unit": "voltage", "current_unit": "current",
                 "leakage_power_unit": "leakage_power", "pulling_resistance_unit": "pulling_resistance"}
@@ -283,6 +265,7 @@ def _build_header(text: str, path: str, corner: str) -> Header:
     cap_unit = (float(cap[0]), cap[1])
     parse_unit(cap_unit[1], "capacitance", f"{path}: capacitive_load_unit")
 
+    # nominal and operating conditions
     vdd = _float(lib, "nom_voltage", path)
     temp = _float(lib, "nom_temperature", path)
     _float(lib, "nom_process", path)
@@ -301,6 +284,7 @@ def _build_header(text: str, path: str, corner: str) -> Header:
         raise UchargeError(f"{path}: nom_voltage {vdd} / nom_temperature {temp}; expected corner {corner} "
                            f"({want['vdd']} V, {want['temp']} C)")
 
+    # thresholds and derating
     thresholds = {a.name: None for a in lib.attributes if "_threshold_pct_" in a.name}
     for name in THRESHOLD_NAMES:
         if name not in thresholds:
@@ -315,6 +299,7 @@ def _build_header(text: str, path: str, corner: str) -> Header:
     if not 0.0 < slew_derate <= 1.0:
         raise UchargeError(f"{path}: slew_derate_from_library is {slew_derate}; expected a value in (0, 1]")
 
+    # driver waveform
     waves = lib.get_groups("normalized_driver_waveform")
     if len(waves) != 1:
         raise UchargeError(f"{path}: expected one normalized_driver_waveform group, found {len(waves)}")
@@ -332,6 +317,7 @@ def _build_header(text: str, path: str, corner: str) -> Header:
     if driver_waveform["values"].ndim != 2 or driver_waveform["values"].shape != shape:
         raise UchargeError(f"{where}: values have shape {driver_waveform['values'].shape}; expected {shape}")
 
+    # table templates
     templates: dict[str, dict] = {}
     for kind in ("lu_table_template", "power_lut_template"):
         groups = lib.get_groups(kind)
@@ -346,6 +332,8 @@ def _build_header(text: str, path: str, corner: str) -> Header:
     if driver_waveform["template"] not in templates:
         raise UchargeError(f"{where}: template '{driver_waveform['template']}' is not defined in the header")
 
+    # liberty-parser writes numbers outside quotes in shortest form (1.8000000000 as 1.8) and drops comments;
+    # quoted tables are kept verbatim, so no value changes.
     lines = str(lib).split("\n")
     if not lines[0].startswith("library") or lines[-1] != "}":
         raise UchargeError(f"{path}: liberty-parser wrote the header in an unexpected form")
@@ -383,7 +371,7 @@ def _header_cached(key: tuple[str, int, int], corner: str) -> Header:
 
 
 def read_header_file(path: str | os.PathLike, corner: str) -> Header:
-    """The header of the Liberty file ``path`` for ``corner``; cached per file (path, mtime, size)."""
+    """Header of a Liberty file at a corner, cached per path, mtime and size."""
     return _header_cached(_file_key(path), corner)
 
 
@@ -392,13 +380,12 @@ def _text_cached(key: tuple[str, int, int]) -> str:
     return _read_text(Path(key[0]))
 
 
-# ---------------------------------------------------------------- cell groups
+# ------------------------------------------------------------------------------------------------------------
+# Cell groups
+# ------------------------------------------------------------------------------------------------------------
 
 def cut_group(text: str, kind: str, name: str, where: str) -> str:
-    """Text of the group ``kind ("name") { ... }`` (first one), from its keyword to its closing brace.
-
-    Braces inside quoted strings and comments are skipped. A missing or unclosed group raises UchargeError.
-    """
+    """Text of the first group `kind ("name") { ... }`; braces in quoted strings and comments are skipped."""
     pattern = re.compile(r"^[ \t]*" + re.escape(kind) + r"[ \t]*\([ \t]*\"?" + re.escape(name)
                          + r"\"?[ \t]*\)[ \t]*\{", re.M)
     m = pattern.search(text)
@@ -431,7 +418,9 @@ def cut_group(text: str, kind: str, name: str, where: str) -> str:
     raise UchargeError(f"{where}: {kind} group '{name}' is not closed")
 
 
-# ---------------------------------------------------------------- kit
+# ------------------------------------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------------------------------------
 
 def _dirs(folder: Path) -> list[str]:
     try:
@@ -484,7 +473,7 @@ class Kit:
         return path
 
     def cell_name(self, short: str) -> str:
-        """'dfxtp_1' -> 'sky130_fd_sc_hd__dfxtp_1'; a full name of this library is returned unchanged."""
+        """'dfxtp_1' -> 'sky130_fd_sc_hd__dfxtp_1'; a full name of this library stays unchanged."""
         if not isinstance(short, str) or not re.fullmatch(r"[A-Za-z0-9_]+", short):
             raise UchargeError(f"{self.lib_dir}: cell name '{short}' is not a plain name like 'dfxtp_1'")
         prefix = f"{self.library}__"
@@ -542,8 +531,8 @@ class Kit:
         return read_header_file(self.liberty_path(corner), corner)
 
     def shipped_cell(self, corner: str, cell: str) -> dict:
-        """The shipped cell group of ``cell`` at ``corner``, cut out by text and parsed alone (``group_to_dict``
-        form). For comparisons only: no table of it is ever written into ucharge's Liberty."""
+        """The kit's cell group at a corner, cut out by text and parsed alone (group_to_dict form)."""
+        # Read for comparisons only; no table of it goes into ucharge's Liberty.
         path = self.liberty_path(corner)
         name = self.cell_name(cell)
         group_text = cut_group(_text_cached(_file_key(path)), "cell", name, str(path))

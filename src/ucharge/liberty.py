@@ -13,6 +13,11 @@ from .cell import Expr
 FMT = "{:.10f}"
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------------------------------------
+
+
 def _num(x: float) -> str:
     s = FMT.format(x)
     return "0.0000000000" if s == "-0.0000000000" else s
@@ -34,9 +39,13 @@ def _table(name: str, template: str, index_1, values, index_2=None, ind: str = "
     return out
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Power and delay of the outputs
+# ------------------------------------------------------------------------------------------------------------
+
+
 def _out_power(a: dict, loads, vdd: float, es: float) -> list[list[float]]:
-    """Output arc power: the whole switching event less 1/2 C_load VDD^2 (the kit's symmetric split), and less the
-    keyed hidden group of the moving pin that holds the same state."""
+    """Output arc power: the switching event less 1/2 C_load VDD^2 and less its keyed hidden group."""
     hidden = a.get("hidden_j") or [0.0] * len(a["energy_j"])
     return [[(a["energy_j"][i][j] - hidden[i] - 0.5 * loads[j] * vdd * vdd) / es for j in range(len(loads))]
             for i in range(len(a["energy_j"]))]
@@ -49,14 +58,7 @@ def _signed_sum(terms: list[tuple[int, dict]], loads, vdd: float, es: float) -> 
 
 
 def output_power_groups(arcs: list[dict], equal_weights: bool = False) -> list[tuple[str | None, dict]]:
-    """The internal_power groups of one output and related pin: (when, {edge: [(sign, arc), ...]}), each edge's
-    table being the signed sum of the arcs' tables. One state per edge gives one group without `when`. Otherwise one
-    group per side-state `when`, holding each edge's state of that `when`. OpenSTA spreads an output's toggles over
-    its groups and adds the mean of each group's rise and fall tables, so a group that holds no state of an edge
-    gets a fill table there, which no event adds: the mean of that edge's states. With ``equal_weights`` (an output
-    whose function contains the related pin, whose groups OpenSTA 3.1 weights equally without their `when`) an edge
-    of one state fills instead with the balancing table: that state plus the other edge of the group that holds it,
-    less the group's own other edge, so that every group has the same sum of rise and fall."""
+    """internal_power groups of one output and related pin: (when, {edge: [(sign, arc), ...]})."""
     by_edge = {e: [a for a in arcs if a["edge"] == e] for e in ("fall", "rise")}
     if all(len(v) <= 1 for v in by_edge.values()):
         return [(None, {e: [(1, v[0])] for e, v in by_edge.items() if v})]
@@ -71,6 +73,8 @@ def output_power_groups(arcs: list[dict], equal_weights: bool = False) -> list[t
             g[edge] = [(1, a)]
     own = {w: dict(g) for w, g in groups.items()}
     out = sorted(groups.items())
+
+    # fill tables of the edges that a group does not hold
     for edge, other in (("fall", "rise"), ("rise", "fall")):
         states = sorted(by_edge[edge], key=lambda a: a["when"])
         if not states:
@@ -80,9 +84,9 @@ def output_power_groups(arcs: list[dict], equal_weights: bool = False) -> list[t
             if other not in ref:
                 raise UchargeError(f"{states[0]['related_pin']}->{states[0]['output']}: no group holds both the one "
                                    f"{edge} state ({states[0]['when']}) and a {other} state; no balancing table")
-            fill = lambda w: [(1, states[0])] + ref[other] + [(-s, a) for s, a in own[w][other]]
+            fill = lambda w: [(1, states[0])] + ref[other] + [(-s, a) for s, a in own[w][other]]  # balancing
         else:
-            fill = lambda w: [(1 / len(states), a) for a in states]
+            fill = lambda w: [(1 / len(states), a) for a in states]  # mean of the edge's states
         for w, g in out:
             if edge not in own[w]:
                 g[edge] = fill(w)
@@ -90,8 +94,7 @@ def output_power_groups(arcs: list[dict], equal_weights: bool = False) -> list[t
 
 
 def slowest(states: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
-    """Delay and transition of the slowest side state at each grid point; ties keep the state that comes first by
-    `when`."""
+    """Delay and transition of the slowest side state at each grid point, ties to the first by `when`."""
     states = sorted(states, key=lambda a: (a.get("when") or "", a.get("state", "")))
     n_s, n_c = len(states[0]["delay_s"]), len(states[0]["delay_s"][0])
     d = [[0.0] * n_c for _ in range(n_s)]
@@ -103,11 +106,13 @@ def slowest(states: list[dict]) -> tuple[list[list[float]], list[list[float]]]:
     return d, sl
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Constraints
+# ------------------------------------------------------------------------------------------------------------
+
+
 def constraint_groups(res: dict, pin: str, ts: float, header) -> list[str]:
-    """timing groups of one input pin's constraints: setup_rising, hold_rising, recovery_rising and removal_rising
-    (vio_3_3_1: related and constrained pin transitions), min_pulse_width (constraint_3_0_1: related pin transition,
-    with related_output_pin). Each group holds the edges that have a table (a clear's recovery and removal only the
-    release edge, its pulse width only the pulse that turns it on)."""
+    """timing groups of one input pin's constraint tables, each with the edges that have a table."""
     cons = res.get("constraints")
     if not cons:
         return []
@@ -146,6 +151,11 @@ def check_templates(header, need: dict[str, int]) -> None:
             raise UchargeError(f"{header.path}: the header has no template {name!r}")
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Cells and library
+# ------------------------------------------------------------------------------------------------------------
+
+
 def cell_group(res: dict, header, area: float, cell) -> list[str]:
     """Liberty lines of one cell from its assembled result."""
     ts, cs = header.scale("time"), header.scale("capacitance")
@@ -156,16 +166,21 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
     loads = [c * 1e-12 for c in res["index"]["load_pf"]]
     loads_u = [c / cs for c in loads]
     check_templates(header, {"del_1_7_7": 2, "power_outputs_1": 2, "power_inputs_1": 1})
+
     L = [f'    cell ("{res["cell"]}") {{']
     L.append(f"        area : {_num(area)};")
     if cell.footprint:
         L.append(f'        cell_footprint : "{cell.footprint}";')
+
+    # leakage
     leak = sorted(res["leakage"], key=lambda r: r["when"])
     mean_leak = sum(r["leakage_w"] for r in leak) / len(leak)
     L.append(f"        cell_leakage_power : {_num(mean_leak / ls)};")
     for r in leak:
         L += ["        leakage_power () {", '            related_pg_pin : "VPWR";',
               f"            value : {_num(r['leakage_w'] / ls)};", f'            when : "{r["when"]}";', "        }"]
+
+    # storage group
     st = cell.storage
     if cell.kind == "ff":
         L += [f'        ff ("{st["names"][0]}","{st["names"][1]}") {{']
@@ -179,6 +194,8 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
         raise UchargeError(f"{cell.name}: no Liberty storage group for kind {cell.kind!r}")
     if cell.raw.get("clock_gating_integrated_cell"):
         L.append(f'        clock_gating_integrated_cell : "{cell.raw["clock_gating_integrated_cell"]}";')
+
+    # supply pins
     for pg in sorted(cell.supplies):
         kind = cell.supplies[pg]
         L += [f'        pg_pin ("{pg}") {{', f'            pg_type : "{kind}";', f'            voltage_name : "{pg}";']
@@ -189,6 +206,8 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
         elif kind == "primary_ground":
             L.append('            related_bias_pin : "VNB";')
         L.append("        }")
+
+    # signal pins
     power = next(p for p, k in cell.supplies.items() if k == "primary_power")
     ground = next(p for p, k in cell.supplies.items() if k == "primary_ground")
     for pin in sorted(cell.pins):
@@ -207,6 +226,8 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             L.append(f"            fall_capacitance : {_num(fc)};")
             if pd.get("nextstate_type"):
                 L.append(f'            nextstate_type : "{pd["nextstate_type"]}";')
+
+            # hidden power
             groups = sorted((g for g in res["hidden_groups"] if g["pin"] == pin),
                             key=lambda g: (g["edge"] != "rise", g["when"] or ""))
             for g in groups:
@@ -224,6 +245,8 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
         else:
             L.append('            direction : "output";')
             L.append(f'            function : "{pd["function"]}";')
+
+            # output power
             arcs = [a for a in res["arcs"] if a["output"] == pin]
             for rel in sorted({a["related_pin"] for a in arcs}):
                 equal = rel in Expr(pd["function"]).names()
@@ -240,6 +263,8 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             L.append(f"            max_transition : {_num(slews_ns[-1])};")
             L.append(f'            related_ground_pin : "{ground}";')
             L.append(f'            related_power_pin : "{power}";')
+
+            # delay and transition
             for rel in sorted({a["related_pin"] for a in arcs}):
                 # an arc of its own related pin (a flip-flop's clear) names its type in the description
                 arc_desc = pd.get("timing", {}).get(rel, {})
@@ -266,8 +291,7 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
 
 
 def test_cell_group(cell) -> list[str]:
-    """A scan cell's non-scan view for test tools (Liberty `test_cell`): its pins with their signal_type and the
-    storage group of the description's [test_cell]."""
+    """A scan cell's non-scan view for test tools (test_cell) from the description's [test_cell]."""
     tc = cell.raw.get("test_cell")
     if not tc:
         return []

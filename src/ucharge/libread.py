@@ -2,7 +2,6 @@
 # libread.py  Power and constraint tables read from Liberty
 # ------------------------------------------------------------------------------------------------------------
 
-
 from __future__ import annotations
 
 import os
@@ -17,9 +16,14 @@ from . import UchargeError
 from .kit import _parse, cut_group, find_groups, group_to_dict, parse_unit
 from .nldm import lookup1, lookup2
 
-POWER_TABLES = ("rise_power", "fall_power")
+POWER_TABLES     = ("rise_power", "fall_power")
 CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "min_pulse_width", "recovery_rising", "removal_rising")
-_CELL_START = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
+_CELL_START      = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Header and tables
+# ------------------------------------------------------------------------------------------------------------
 
 
 def _header(text: str, path: str) -> dict:
@@ -60,6 +64,8 @@ def _header(text: str, path: str) -> dict:
     }
 
 
+# A table is read in the file's units: index_1 and index_2 as 1-D arrays (index_2 None for a 1-D table), values
+# 1-D or 2-D with rows along index_1.
 def _table(g: dict, where: str) -> dict:
     template = str(g["args"][0]) if g["args"] else ""
     attrs = g["attributes"]
@@ -90,9 +96,13 @@ def _table(g: dict, where: str) -> dict:
     return {"template": template, "index_1": i1, "index_2": i2, "values": values}
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Power tables
+# ------------------------------------------------------------------------------------------------------------
+
+
 def cell_power(tree: dict, source: str, header: dict) -> dict:
-    """The power structure of :func:`read_cell_power` from a cell group already in ``kit.group_to_dict`` form;
-    ``header`` is the dict of units and templates that :func:`read_cell_power` returns beside it."""
+    """The power of read_cell_power from a cell group in group_to_dict form and its file's header figures."""
     if tree.get("group") != "cell" or not tree.get("args"):
         raise UchargeError(f"{source}: expected a cell group")
     name = str(tree["args"][0])
@@ -138,39 +148,7 @@ def cell_power(tree: dict, source: str, header: dict) -> dict:
 
 
 def read_cell_power(lib_path: str | os.PathLike, cell: str) -> dict:
-    """The internal power of ``cell`` (full Liberty name) in the Liberty file ``lib_path``.
-
-    Returns::
-
-        {
-          "path": str,                 # the file read
-          "library": str,              # library group name
-          "cell": str,                 # cell name
-          "energy_scale_j": float,     # joules per table value: voltage_unit^2 x capacitive_load_unit (1e-12: pJ)
-          "time_scale_s": float,       # seconds per time_unit (index values of input_transition_time)
-          "cap_scale_f": float,        # farads per capacitive_load_unit (index values of output capacitance)
-          "templates": {name: [variable_1, variable_2, ...]},   # lu_table_template and power_lut_template
-          "inputs": [pin, ...], "outputs": [pin, ...],           # pin names by direction, in file order
-          "pins": {
-            pin: {
-              "direction": "input" | "output" | "inout" | "internal",
-              "groups": [                                       # internal_power groups, in file order
-                {
-                  "when": str | None,
-                  "related_pin": str | None,                   # required on output pins
-                  "related_pg_pin": str | None,
-                  "rise_power": table | None,                  # at least one of the two is present
-                  "fall_power": table | None,
-                }, ...
-              ],
-            }, ...
-          },
-        }
-
-    where a table is ``{"template": str, "index_1": 1-D float array, "index_2": 1-D float array or None,
-    "values": float array, 1-D (len index_1) or 2-D (rows along index_1, columns along index_2)}`` in the file's
-    units. A missing file or cell, or a garbled group, raises UchargeError naming the file.
-    """
+    """The internal power of `cell` (full Liberty name) in a Liberty file, with its units and templates."""
     tree, header = cell_tree(lib_path, cell)
     return cell_power(tree, str(lib_path), header)
 
@@ -194,12 +172,11 @@ def cell_tree(lib_path: str | os.PathLike, cell: str) -> tuple[dict, dict]:
     return tree, header
 
 
-SCALAR = "scalar"
+SCALAR = "scalar"  # template of a table of one value
 
 
 def take_scalars(tree: dict, where: str) -> list[dict]:
-    """Take the scalar power tables out of a cell group in place, with any internal_power group left empty, and
-    return each as ``{"pin", "related_pin", "when", "edge", "value"}``. An index or other than one value raises."""
+    """Take the scalar power tables out of a cell group in place and return them."""
     out = []
     for p in tree["groups"]:
         if p["group"] != "pin" or not p["args"]:
@@ -230,8 +207,9 @@ def take_scalars(tree: dict, where: str) -> list[dict]:
     return out
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Constraint tables
+# ------------------------------------------------------------------------------------------------------------
 
 
 def read_constraints(lib_path: str, cell: str) -> dict:
@@ -271,6 +249,7 @@ def read_constraints(lib_path: str, cell: str) -> dict:
 
 
 def table_value(t: dict, scale: float, x: float, y: float | None) -> float:
+    """The table's value at x (and y); `scale` converts the table's units to those of x, y and the result."""
     vals = np.asarray(t["values"], dtype=float)
     if t["index_2"] is None:
         return float(lookup1(t["index_1"], vals.ravel(), x / scale)) * scale

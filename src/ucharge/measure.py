@@ -37,7 +37,7 @@ def crossing(t: np.ndarray, v: np.ndarray, level: float, direction: str, t_from:
     for j in idx + k0:
         t0, t1, v0, v1 = t[j - 1], t[j], v[j - 1], v[j]
         tc = float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-        if tc >= t_from:  # the first interval may straddle t_from; a crossing before it does not count
+        if tc >= t_from:  # the first interval can straddle t_from
             times.append(tc)
             if len(times) == nth:
                 return tc
@@ -63,8 +63,7 @@ def mean_over(t, y, a, b) -> float:
 
 
 def settle_time(t: np.ndarray, i: np.ndarray, base: float, t_from: float, tstop: float) -> tuple[float, float]:
-    """(settling time, peak |i - base| after t_from). Fails if the current is outside the band within the last
-    MIN_TAIL of the analysis."""
+    """(settling time, peak |i - base| after t_from); a tail shorter than MIN_TAIL fails."""
     sel = t >= t_from
     dev = np.abs(i[sel] - base)
     ts = t[sel]
@@ -132,8 +131,7 @@ def measure_leakage(raw, pt: dict, ctx: dict) -> dict:
 
 
 def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
-    """Delays, slews, charges and pin capacitance of one event. With `ref`, the reference run's currents are
-    subtracted sample by sample, and the difference must be quiet before the event."""
+    """Delays, slews, charges and pin capacitance of one event, less the reference run `ref` where given."""
     t = raw.time
     vdd = ctx["vdd"]
     th = ctx["thresholds"]
@@ -142,6 +140,8 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
     t_ev, tstop = pt["t_ev"], pt["tstop"]
     pin, edge = pt["pin"], pt["edge"]
     isrc = -raw[f"i(v{pin.lower()})"]
+
+    # reference subtraction
     if ref is not None:
         tr = ref.time
         if tr[-1] < tstop * (1 - 1e-9):
@@ -150,6 +150,8 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
         i_vdd = i_vdd - np.interp(t, tr, r_vdd)
         i_gnd = i_gnd - np.interp(t, tr, r_gnd)
         isrc = isrc + np.interp(t, tr, ref[f"i(v{pin.lower()})"])
+
+    # baseline, input crossing and settling
     if t_ev - ctx["baseline"] < t[0]:
         raise MeasureError("no quiet stretch before the event")
     base = mean_over(t, i_vdd, t_ev - ctx["baseline"], t_ev)
@@ -191,13 +193,15 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
         }
         t_leave = t_lv if t_leave is None else min(t_leave, t_lv)
 
-    # The event also waits for the last arrival: a falling output discharges to ground after the supply has settled.
+    # The event lasts until the last arrival, because a falling output discharges to ground after the supply settles.
     arrivals = [d["t_arrive"] for d in res["outputs"].values() if "t_arrive" in d]
     if arrivals and max(arrivals) > t_settle:
         t_settle = max(arrivals)
         if tstop - t_settle < MIN_TAIL:
             raise MeasureError(f"an output arrives at {t_settle:.4g} s, too near the end of the analysis")
         res["t_settle"] = t_settle
+
+    # window charges and peak
     y = i_vdd - base
     yg = i_gnd - base_g
     if t_leave is not None:
@@ -216,6 +220,7 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
     )
     k = int(np.argmax(np.abs(np.where(t >= t_ev, y, 0.0))))
     res["t_peak"] = float(t[k]) - t_in
+
     # pin capacitance
     q_src = integrate(t, isrc, t_ev, t_settle)
     swing = vdd if edge == "rise" else -vdd
@@ -227,8 +232,7 @@ def measure_event(raw, pt: dict, ctx: dict, ref=None) -> dict:
 
 
 def fit_c_out(loads, net_charges, vdd: float) -> float:
-    """C_out of one arc and state: intercept / VDD of the least-squares line of net output-window charge against
-    load, as fitted (not clipped: a negative value is reported as it is). Needs at least three distinct loads."""
+    """C_out of one arc and state, from net output-window charge against load; a negative fit is kept."""
     from .pulse import charging_slope
 
     _, b = charging_slope(loads, net_charges)
@@ -276,8 +280,7 @@ def event_pulses(raw, ref, pt: dict, res: dict, vdd: float, c_out: float | None)
 
 
 def deck_pulses(points: list[dict], results: list[dict], raws: dict, vdd: float) -> None:
-    """C_out per (pin, edge, state, output) at the fastest slew, then each event's triangles, added in place.
-    A rising output with fewer than three loads there (a gate's scattered points) gets no pulses."""
+    """C_out per (pin, edge, state, output) at the fastest slew, then each event's triangles, added in place."""
     by = {r["name"]: r for r in results}
     groups: dict = {}
     for pt in points:
@@ -297,7 +300,7 @@ def deck_pulses(points: list[dict], results: list[dict], raws: dict, vdd: float)
                 loads = [p["loads"][o] for p in fast]
                 net = [by[p["name"]]["q_out"] - by[p["name"]]["q_gnd_out"] for p in fast]
                 c_out = fit_c_out(loads, net, vdd)
-            else:
+            else:  # fewer than three loads: no pulses
                 for p in pts:
                     by[p["name"]]["pulses"] = None
                 continue
@@ -313,8 +316,7 @@ def deck_pulses(points: list[dict], results: list[dict], raws: dict, vdd: float)
 
 
 def measure_constraint(raw, pt: dict, ctx: dict) -> dict:
-    """Shape of one probe: each output's delay from the reference clock edge where it should switch (None where it
-    did not arrive), and whether every output behaved (switched to its value, or stayed within 10 % of VDD)."""
+    """Output delays of one probe from its clock edge (None where not arrived), and whether every output behaved."""
     t = raw.time
     vdd = ctx["vdd"]
     th = ctx["thresholds"]

@@ -1,9 +1,6 @@
-"""Running decks: one folder per deck under build/runs/HASH/, a pool of workers, results cached by deck hash and
-measurement-code hash (design review B4), every raw file checked before it is measured (design review L1).
-
-A folder holds deck.sp, .spiceinit (set num_threads=1), ngspice.log, `done` (the raw files ngspice wrote) and
-results.json. Raw files are deleted once measured unless keep_raw is set.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# ngspice.py  Deck runs, worker pool and result cache
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -23,8 +20,8 @@ from pathlib import Path
 from . import UchargeError
 from .deck import deck_hash
 
-SPICEINIT = "set num_threads=1\n"
-MEASURE_FILES = ("measure.py", "pulse.py", "raw.py")
+SPICEINIT     = "set num_threads=1\n"
+MEASURE_FILES = ("measure.py", "pulse.py", "raw.py")  # hashed with each cached result
 
 
 def measure_code_hash() -> str:
@@ -37,8 +34,7 @@ def measure_code_hash() -> str:
 
 
 def cores() -> int:
-    """Cores this process may use: its CPU affinity, further bounded by OMP_NUM_THREADS when a caller (signoff's
-    grant to a bench) sets it."""
+    """Cores this process may use: CPU affinity, bounded by OMP_NUM_THREADS (signoff's grant to a bench)."""
     n = len(os.sched_getaffinity(0))
     omp = os.environ.get("OMP_NUM_THREADS", "")
     if omp.isdigit() and int(omp) > 0:
@@ -52,9 +48,14 @@ class Job:
 
     title: str
     text: str
-    points: list  # list[dict] of Point.as_dict()
+    points: list   # list[dict] of Point.as_dict()
     context: dict  # vdd, thresholds, ... passed to measure
-    root: str  # build/runs
+    root: str      # build/runs
+
+
+# ------------------------------------------------------------------------------------------------------------
+# One deck
+# ------------------------------------------------------------------------------------------------------------
 
 
 def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]:
@@ -70,6 +71,7 @@ def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]
             check_raw(raws[name], p["tstop"], p["vectors"], p["tmax"])
         return raws[name]
 
+    # raw files are read and checked once, a reference shared by its events
     by_name = {p["name"]: p for p in job_points}
     for pt in job_points:
         try:
@@ -80,6 +82,8 @@ def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]
         except (UchargeError, RawError) as e:
             res = {"name": pt["name"], "error": str(e)}
         out.append(res)
+
+    # pulses per deck, once every point is measured
     if context.get("pulses", True):
         deck_pulses(job_points, out, raws, context["vdd"])
     else:
@@ -93,6 +97,8 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
     h = deck_hash(job.text)
     mh = measure_code_hash()
     folder = Path(job.root) / h[:24]
+
+    # cached results, only without failures and for the same deck and measurement code
     res_file = folder / "results.json"
     if res_file.is_file():
         try:
@@ -102,15 +108,19 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
         ok = cached and not any("error" in r for r in cached.get("results", []))
         if ok and cached.get("measure_hash") == mh and cached.get("deck_hash") == h:
             return {"hash": h, "folder": str(folder), "results": cached["results"], "cached": True, "seconds": 0.0}
+
+    # A failed run is run again, and a finished run (its `done` and raw files kept) is measured again, because no
+    # failure is kept as a result.
     t0 = time.time()
     done = folder / "done"
-    # a folder whose run failed is run again (nothing failed is kept as a result)
     raws_kept = done.is_file() and all((folder / f"{p['name']}.raw").is_file() for p in job.points)
     log = ""
     if not raws_kept:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
+
+        # ngspice run
         (folder / "deck.sp").write_text(job.text)
         (folder / ".spiceinit").write_text(SPICEINIT)
         exe = shutil.which("ngspice")
@@ -131,6 +141,8 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
             _write_results(folder, h, mh, job, results)
             return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0}
         done.write_text("\n".join(sorted(p.name for p in folder.glob("*.raw"))) + "\n")
+
+    # measurement; raw files are deleted unless kept
     results = _measure_folder(folder, job.points, job.context)
     _write_results(folder, h, mh, job, results)
     if not keep_raw:
@@ -146,6 +158,11 @@ def _write_results(folder: Path, h: str, mh: str, job: Job, results: list) -> No
            "transients": len(job.points), "cpu_s": float(cpu.read_text()) if cpu.is_file() else None}
     tmp.write_text(json.dumps(rec))
     tmp.replace(folder / "results.json")
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Worker pool
+# ------------------------------------------------------------------------------------------------------------
 
 
 def deck_steps(job: Job) -> float:

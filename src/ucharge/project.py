@@ -20,7 +20,7 @@ def lib_name(netlist: str, corner: str) -> str:
 
 
 def config_cells(netlist: str) -> list[str]:
-    """The cells of signoff/sky130hd_NETLIST.toml: the one list that both the build and signoff read."""
+    """The cells of signoff/sky130hd_NETLIST.toml, the one list that the build and signoff read."""
     p = Path(f"signoff/{KIT_TAG}_{netlist}.toml")
     try:
         d = tomllib.loads(p.read_text())
@@ -33,8 +33,8 @@ def config_cells(netlist: str) -> list[str]:
 
 
 def library_cells(netlist: str) -> list[str]:
-    """The cells of the configuration that the library holds: those whose description does not leave them out of
-    this netlist kind's library. Signoff's `present` check then names each cell left out."""
+    """The cells of the configuration whose descriptions do not leave them out of this netlist kind's library."""
+    # A cell left out stays in the configuration, so that signoff's `present` check names it.
     cells = [c for c in config_cells(netlist) if netlist not in load_cell(c).raw.get("left_out", {})]
     if not cells:
         raise UchargeError(f"every cell of the {netlist} configuration is left out of its library")
@@ -42,10 +42,10 @@ def library_cells(netlist: str) -> list[str]:
 
 
 def paths(netlist: str, corner: str, release: bool = False) -> dict:
-    """Where a build goes: the CI sample under build/, the release (every constraint table) under build/release/
-    with run folders of its own, so that `make release` starts from an empty cache. `sample` is the committed
-    Liberty that the build must equal."""
+    """Where a build goes; `sample` is the committed Liberty that the build must equal."""
     name = lib_name(netlist, corner)
+    # The release (every constraint table) has run folders of its own, so that `make release` starts from an
+    # empty cache.
     top, committed = (Path("build/release"), Path("liberty/release")) if release else (Path("build"), Path("liberty"))
     return {
         "name": name,

@@ -1,20 +1,6 @@
-"""Charge-based supply-current pulses per event.
-
-The model is that of *Time-Domain Current Waveform Simulation for CMOS VLSI Circuits Using Charge-Based Model*:
-each component of an event's supply current is an asymmetric triangle (Ts, Tp, Te, dQ) whose area is the charge
-dQ (section 3.1), with a fifth time Tcut at which an overlapped pulse is cut (section 4; Tcut = Te normally).
-The components are the gate-capacitor differential current (section 3.2), the load charging current, VDD x Cload
-of charge on a rising output (section 3.3), and the short-circuit current (section 3.4).
-
-Conventions: times in seconds, charges in coulombs, currents in amperes, all SI. A positive current is drawn
-from VDD; a negative dQ is charge flowing back into VDD. The sampled supply current is read as piecewise linear
-between its samples, which is also how its charge is integrated (trapezoids).
-
-Reading of the paper written down here: section 3.2 sets the differential pulse's Te at the end of the input
-ramp. ucharge fits Te inside the input-event window instead, because a flip-flop's input-event window holds
-internal switching far longer than a fast clock ramp (about 200 ps against 17 ps in the design review's case),
-and a triangle squeezed into the ramp puts its peak about ten times too high.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# pulse.py  Charge-based supply-current pulses per event
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -29,12 +15,13 @@ from ucharge import UchargeError
 
 _WHERE = "ucharge/pulse.py"
 
-# Shape limits of a fitted triangle, as fractions of the fit window: the shortest triangle, and how close Tp may
-# come to Ts or Te (a vertical edge would make the least-squares objective discontinuous in the parameters).
-_MIN_LENGTH = 1e-6
-_EDGE = 1e-6
-# Relative tolerance of the charge balance of split_event (floating-point rounding only).
-_BALANCE_RTOL = 1e-12
+# SI units throughout. A positive current is drawn from VDD, and a negative dQ flows back into VDD.
+
+# Shape limits as shares of the fit window. Tp is kept off Ts and Te because a vertical edge would make the
+# least-squares objective discontinuous in the parameters.
+_MIN_LENGTH   = 1e-6   # shortest triangle
+_EDGE         = 1e-6   # least distance of Tp from Ts or Te
+_BALANCE_RTOL = 1e-12  # charge balance of split_event, rounding only
 
 T = TypeVar("T")
 
@@ -55,11 +42,7 @@ def _finite(name: str, value: Any) -> float:
 
 @dataclass(frozen=True)
 class Triangle:
-    """An asymmetric triangular current pulse: 0 at ts, peak at tp, 0 at te, area dq, cut at tcut.
-
-    Requires ts <= tp <= te and tcut <= te. A triangle with ts == te is allowed only to carry dq == 0: asking
-    for the peak, current or charge of a zero-length triangle with dq != 0 raises.
-    """
+    """Asymmetric triangular current pulse: 0 at ts, peak at tp, 0 at te, area dq, cut at tcut."""
 
     ts: float
     tp: float
@@ -79,7 +62,7 @@ class Triangle:
     def peak(self) -> float:
         """Signed peak current 2 dq / (te - ts)."""
         length = self.te - self.ts
-        if length <= 0.0:
+        if length <= 0.0:  # a zero-length triangle carries dq = 0 only
             if self.dq != 0.0:
                 raise _err(f"Triangle of zero length (ts = te = {self.ts!r}) with dq = {self.dq!r}: "
                            "expected te > ts for a nonzero charge")
@@ -133,8 +116,9 @@ class Components(NamedTuple):
     dq: float
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Sampled waveforms
+# ------------------------------------------------------------------------------------------------------------
 
 
 def _waveform(t: Any, i: Any, what: str) -> tuple[np.ndarray, np.ndarray]:
@@ -178,16 +162,14 @@ def window_charge(t: Any, i: Any, start: float, end: float) -> float:
     return _trapz(*_clip(t, i, start, end))
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Fit
+# ------------------------------------------------------------------------------------------------------------
 
 
 def _sq_error(x: np.ndarray, y: np.ndarray, s: float, p: float, e: float, h: float) -> float:
-    """Exact integral of (triangle - y)^2 over x[0]..x[-1], y piecewise linear on x, triangle (s, p, e, peak h).
-
-    The triangle's vertices are merged into the grid so that both functions are linear on every segment.
-    Requires s < p < e (a continuous triangle).
-    """
+    """Exact integral of (triangle - y)^2 over x, y piecewise linear on x, triangle (s, p, e, peak h), s < p < e."""
+    # vertices merged into the grid
     v = np.array([s, p, e])
     v = v[(v > x[0]) & (v < x[-1])]
     xm = np.concatenate((x, v))
@@ -196,20 +178,13 @@ def _sq_error(x: np.ndarray, y: np.ndarray, s: float, p: float, e: float, h: flo
     ym = np.concatenate((y, np.interp(v, x, y)))[order]
     tri = np.interp(xm, [s, p, e], [0.0, h, 0.0], left=0.0, right=0.0)
     d = tri - ym
+
+    # integral of d^2, d linear on each segment
     return float(np.sum(np.diff(xm) * (d[:-1] ** 2 + d[:-1] * d[1:] + d[1:] ** 2)) / 3.0)
 
 
 def fit_triangle(t: Any, i: Any, ts: float, te: float, dq: float, fix_ts: bool = True) -> Triangle:
-    """Fit a triangle of area dq to the sampled current i(t) over the window [ts, te].
-
-    dq is taken as given (the window's integrated charge; negative for current flowing back into VDD). Ts is the
-    window start, or fitted inside the window when fix_ts is False; Tp and Te are fitted inside the window by
-    least squares: the exact integral of the squared difference between the triangle and the piecewise-linear
-    current over the window, minimised by bounded Powell from one deterministic start (Tp at the current's peak
-    in the sign of dq, Te from the centroid of the current of that sign, a triangle's centroid being
-    (Ts + Tp + Te) / 3). Returns tcut = te. Raises when the window holds fewer than 3 samples, when no current
-    of dq's sign flows in it, or when the minimiser reports failure.
-    """
+    """Triangle of the given area dq fitted to i(t) over [ts, te]; Ts fitted too where fix_ts is False."""
     t, i = _waveform(t, i, "fit_triangle")
     t0 = _finite("fit_triangle ts", ts)
     t1 = _finite("fit_triangle te", te)
@@ -235,6 +210,7 @@ def fit_triangle(t: Any, i: Any, ts: float, te: float, dq: float, fix_ts: bool =
                             / 6.0) / area_pos)
     p0 = float(x[int(np.argmax(y))])
 
+    # parameters as shares of the window: start unless fixed, length, peak position
     def shape(q: np.ndarray) -> tuple[float, float, float]:
         if fix_ts:
             s, u, v = 0.0, q[0], q[1]
@@ -247,6 +223,7 @@ def fit_triangle(t: Any, i: Any, ts: float, te: float, dq: float, fix_ts: bool =
         s, p, e = shape(q)
         return _sq_error(x, y, s, p, e, 2.0 / (e - s))
 
+    # deterministic start and bounded Powell
     lo, hi = _EDGE, 1.0 - _EDGE
     e0 = min(max(3.0 * centroid - p0, p0), 1.0)  # from the centroid with s = 0
     u0 = min(max(e0, _MIN_LENGTH), 1.0)
@@ -257,6 +234,7 @@ def fit_triangle(t: Any, i: Any, ts: float, te: float, dq: float, fix_ts: bool =
     else:
         start = np.array([0.0, u0, v0])
         bounds = [(0.0, 1.0 - _MIN_LENGTH), (_MIN_LENGTH, 1.0), (lo, hi)]
+
     res = minimize(objective, start, method="Powell", bounds=bounds,
                    options={"xtol": 1e-7, "ftol": 1e-12, "maxiter": 20000})
     if not res.success:
@@ -268,33 +246,22 @@ def fit_triangle(t: Any, i: Any, ts: float, te: float, dq: float, fix_ts: bool =
     return Triangle(ts=ts_f, tp=tp_f, te=te_f, tcut=te_f, dq=dq)
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Components of one event
+# ------------------------------------------------------------------------------------------------------------
 
 
 def split_event(t: Any, i: Any, t_in_start: float, t_out_leave: float | None, t_settle: float,
                 dq_charge: float | None = None,
                 crossings: tuple[float, float, float] | None = None) -> Components:
-    """Split one event's supply current (less its leakage baseline) into the model's three triangles.
-
-    Windows: input event [t_in_start, t_out_leave], output event [t_out_leave, t_settle]; t_out_leave None when
-    the output holds, and then the input window alone runs to t_settle. For a rising output give dq_charge
-    (VDD x (C_load + C_out), > 0) and crossings, the output's 2 %, 50 % and 98 % crossing times inside the
-    output window; for a falling or holding output give neither.
-
-    - differential: the input window's charge, fitted to i(t) over the input window;
-    - charging (rising output only): Ts, Tp, Te at the 2 %, 50 %, 98 % crossings, dq = dq_charge;
-    - short-circuit (switching output only): the output window's charge less dq_charge, fitted to i(t) less the
-      charging triangle over the output window.
-
-    The components' dq add up to the integrated charge over both windows to rounding; a larger difference raises.
-    """
+    """One event's supply current, less its leakage baseline, split into the model's three triangles."""
     t, i = _waveform(t, i, "split_event")
     a = _finite("split_event t_in_start", t_in_start)
     c = _finite("split_event t_settle", t_settle)
     if (dq_charge is None) != (crossings is None):
         raise _err("split_event expects dq_charge and crossings together (rising output) or neither")
 
+    # output holds: the input window runs to t_settle
     if t_out_leave is None:
         if dq_charge is not None:
             raise _err("split_event: an output that holds (t_out_leave None) has no charging component; "
@@ -308,6 +275,8 @@ def split_event(t: Any, i: Any, t_in_start: float, t_out_leave: float | None, t_
     b = _finite("split_event t_out_leave", t_out_leave)
     if not (a < b < c):
         raise _err(f"split_event expects t_in_start < t_out_leave < t_settle, got {a!r}, {b!r}, {c!r}")
+
+    # input window [a, b], output window [b, c]
     _inside(t, a, c, "split_event")
     q_in = window_charge(t, i, a, b)
     q_out = window_charge(t, i, b, c)
@@ -319,6 +288,7 @@ def split_event(t: Any, i: Any, t_in_start: float, t_out_leave: float | None, t_
         _check_balance((diff.dq, sc.dq), total, t, i, a, c)
         return Components(diff, None, sc, total)
 
+    # rising output: VDD x (C_load + C_out) on the 2 %, 50 % and 98 % crossings
     dqc = _finite("split_event dq_charge", dq_charge)
     if dqc <= 0.0:
         raise _err(f"split_event expects dq_charge > 0 (VDD x (C_load + C_out)), got {dqc!r}")
@@ -330,8 +300,8 @@ def split_event(t: Any, i: Any, t_in_start: float, t_out_leave: float | None, t_
         raise _err(f"split_event expects t_out_leave <= t02 < t50 < t98 <= t_settle, got "
                    f"{b!r} <= {t02!r} < {t50!r} < {t98!r} <= {c!r}")
     charging = Triangle(ts=t02, tp=t50, te=t98, tcut=t98, dq=dqc)
-    # Residual on the samples and the charging triangle's vertices, so that it stays exact between samples:
-    # its trapezoid integral over the output window is q_out - dq_charge.
+    # The residual is taken on the samples and the charging triangle's vertices, so that its trapezoid integral
+    # over the output window is exactly q_out - dq_charge.
     tr = np.union1d(t, np.array([t02, t50, t98]))
     ir = np.interp(tr, t, i) - charging.current(tr)
     sc = fit_triangle(tr, ir, b, c, q_out - dqc)
@@ -346,15 +316,13 @@ def _check_balance(parts: Sequence[float], total: float, t: np.ndarray, i: np.nd
                    f"integrated charge {total!r} within {_BALANCE_RTOL} relative")
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Charging check, peak and worst
+# ------------------------------------------------------------------------------------------------------------
 
 
 def charging_slope(loads: Any, charges: Any) -> tuple[float, float]:
-    """Least-squares slope and intercept of charge against load (C); the slope of charging charge is VDD.
-
-    Raises on fewer than 3 points, a load axis that is not strictly increasing, or non-finite values.
-    """
+    """Least-squares slope and intercept of charge (C) against load (F); a charging charge has slope VDD."""
     x = np.asarray(loads, dtype=float)
     y = np.asarray(charges, dtype=float)
     if x.ndim != 1 or y.ndim != 1 or x.shape != y.shape:
@@ -390,12 +358,7 @@ def _side_value(tri: Triangle, t: float, side: int) -> float:
 
 
 def peak_of(triangles: Iterable[Triangle]) -> tuple[float, float]:
-    """The summed triangles' current of largest magnitude (signed) and its time.
-
-    The sum of piecewise-linear pulses is linear between the triangles' vertices, so its extremes lie at a vertex;
-    each vertex is evaluated at the point and on both sides (a cut or a vertical edge is a step). Sums are exactly
-    rounded (math.fsum), so the answer does not depend on the triangles' order; ties pick the earliest time.
-    """
+    """Signed current of largest magnitude of the summed triangles, and its time; ties pick the earliest."""
     tris = list(triangles)
     if not tris:
         raise _err("peak_of expects at least one triangle")
@@ -403,6 +366,9 @@ def peak_of(triangles: Iterable[Triangle]) -> tuple[float, float]:
         if not isinstance(tri, Triangle):
             raise _err(f"peak_of expects Triangles, got {type(tri).__name__} at position {k}")
         tri.peak  # raises for a zero-length triangle with dq != 0
+
+    # Each vertex is taken on both sides, because a cut or a vertical edge is a step. math.fsum makes the answer
+    # independent of the triangles' order.
     times = sorted({v for tri in tris for v in tri.vertices()})
     best_val, best_t = 0.0, None
     for v in times:

@@ -1,7 +1,6 @@
-"""The pulse table build/pulses/LIB.csv (architecture section 7): for every event at every grid point, the
-triangles of the charge-based model (the paper's section 3: differential, charging, short-circuit), with times
-relative to the moving pin's 50 % crossing. Reads only assembled results; writes deterministically.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# pulsetable.py  Writer and reader of the pulse table
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -17,6 +16,11 @@ COLUMNS = [
 COMPONENTS = ("differential", "charging", "short_circuit")
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Writing
+# ------------------------------------------------------------------------------------------------------------
+
+
 def _f(x: float) -> str:
     s = f"{x:.6f}"
     return "0.000000" if s == "-0.000000" else s
@@ -28,6 +32,7 @@ def _ix(x: float) -> str:
 
 
 def rows_of(res: dict) -> list[list[str]]:
+    # output arcs
     rows = []
     slews = res["index"]["slew_ns"]
     loads = res["index"]["load_pf"]
@@ -43,6 +48,8 @@ def rows_of(res: dict) -> list[list[str]]:
                         _f(p["ts"] * 1e9), _f(p["tp"] * 1e9), _f(p["te"] * 1e9), _f(p["tcut"] * 1e9),
                         _f(p["dq"] * 1e15), _f(a["delay_s"][i][j] * 1e9), _f(a["slew_s"][i][j] * 1e9),
                     ])
+
+    # hidden-power groups, at the load held on the outputs
     hold = res["index"]["hold_load_pf"]
     for g in sorted(res["hidden_groups"], key=lambda g: (g["pin"], g["edge"], g["when"] or "")):
         for i, s in enumerate(slews):
@@ -68,6 +75,8 @@ def write_pulses(results: list[dict], path: Path, command: str) -> Path:
     w.writerow(COLUMNS)
     for res in sorted(results, key=lambda r: r["cell"]):
         w.writerows(rows_of(res))
+
+    # temporary file, then renamed
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".tmp")
@@ -76,9 +85,13 @@ def write_pulses(results: list[dict], path: Path, command: str) -> Path:
     return path
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------------------------------------
+
+
 def read_pulses(path: Path) -> list[dict]:
-    """Rows of a pulse table as dicts, numbers as floats in the table's units (ns, pF, fC); a missing file, a garbled
-    header or row, or a value that is not a finite number raises. Row numbers in messages are the file's lines."""
+    """Rows of a pulse table as dicts, numbers as floats in the table's units (ns, pF, fC)."""
     import math
 
     from . import UchargeError
@@ -87,6 +100,7 @@ def read_pulses(path: Path) -> list[dict]:
         text = Path(path).read_text()
     except OSError as e:
         raise UchargeError(f"{path}: cannot read the pulse table ({e})") from None
+    # messages give the file's line numbers
     numbered = [(n, ln) for n, ln in enumerate(text.splitlines(), 1) if not ln.startswith("#")]
     lines = [ln for _, ln in numbered]
     lineno = [n for n, _ in numbered]

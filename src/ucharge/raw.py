@@ -1,13 +1,6 @@
-"""Reader and checker for the raw files that ngspice 45 writes with `write` inside a `.control` block.
-
-Both of ngspice's raw formats are read: binary (`set filetype=binary`, float64 in the byte order of an x86 machine,
-little-endian) and ascii (`set filetype=ascii`). Only real plots are read; ucharge writes one transient plot per
-file, so a file holding a second plot is refused, as is any other departure from the header's counts.
-
-`check_raw` is the check of design review L1 (architecture.md section 4): an analysis that aborts inside `.control`
-still leaves a raw file of the points it reached, so a raw file is measured only after its time axis, vectors and
-row count have been checked against the analysis that was asked for.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# raw.py  Reader and checker of ngspice raw files
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -24,7 +17,12 @@ STOP_RTOL = 1e-9
 
 
 class RawError(UchargeError):
-    """A raw file that cannot be read, or that does not hold the analysis that was asked for."""
+    """A raw file that cannot be read or does not hold the analysis asked for."""
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------------------------------------
 
 
 @dataclass
@@ -48,10 +46,7 @@ class Raw:
 
 
 def _header(buf: bytes, path: str) -> tuple[dict[str, str], list[str], str, int]:
-    """Parse the header up to its 'Binary:' or 'Values:' line.
-
-    Returns the 'Key: value' fields, the variable lines, the format ('binary' or 'ascii') and the offset of the data.
-    """
+    """Header fields, variable lines, format ('binary' or 'ascii') and offset of the data."""
     fields: dict[str, str] = {}
     var_lines: list[str] = []
     pos = 0
@@ -90,11 +85,7 @@ def _count(fields: dict[str, str], key: str, path: str) -> int:
 
 
 def read_raw(path) -> Raw:
-    """Read one real plot from an ngspice binary or ascii raw file.
-
-    A file with more than one plot raises RawError: ucharge writes one plot per file, and reading only the first
-    would hide a `write` that grouped vectors from two analyses.
-    """
+    """Read the one real plot of an ngspice binary or ascii raw file."""
     path = str(path)
     try:
         with open(path, "rb") as f:
@@ -104,6 +95,7 @@ def read_raw(path) -> Raw:
     if not buf:
         raise RawError(f"{path}: empty file, expected an ngspice raw header starting with 'Title:'")
 
+    # header
     fields, var_lines, fmt, start = _header(buf, path)
     for key in ("Title", "Plotname", "Flags"):
         if key not in fields:
@@ -119,6 +111,8 @@ def read_raw(path) -> Raw:
         raise RawError(f"{path}: header has no 'Variables:' line")
     if len(var_lines) != nvars:
         raise RawError(f"{path}: header states {nvars} variables, its 'Variables:' list has {len(var_lines)}")
+
+    # variable lines
     names: list[str] = []
     for i, line in enumerate(var_lines):
         parts = line.split()
@@ -128,6 +122,7 @@ def read_raw(path) -> Raw:
             raise RawError(f"{path}: variable '{parts[1]}' is listed twice")
         names.append(parts[1])
 
+    # Data of one plot only: reading the first of two would hide a `write` that grouped vectors of two analyses.
     if fmt == "binary":
         values = _binary(buf[start:], nvars, npoints, path)
     else:
@@ -183,8 +178,13 @@ def _ascii(body: bytes, nvars: int, npoints: int, path: str) -> np.ndarray:
     return rows
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Check against the analysis
+# ------------------------------------------------------------------------------------------------------------
+
+
 def _need_rows(stop: float, max_step: float) -> int:
-    """Smallest row count that meets rows >= stop / max_step; a ratio within 1e-9 of an integer counts as it."""
+    """Least rows >= stop / max_step; a ratio within 1e-9 of a whole number counts as that number."""
     ratio = stop / max_step
     near = round(ratio)
     if abs(ratio - near) <= 1e-9 * ratio:
@@ -193,17 +193,14 @@ def _need_rows(stop: float, max_step: float) -> int:
 
 
 def check_raw(raw: Raw, stop: float, vectors: list[str], max_step: float) -> None:
-    """Check a transient raw file against the analysis that wrote it (design review L1).
-
-    The time axis must be strictly increasing (ngspice 45 wrote no repeated time in any run made for this module:
-    PWL and PULSE sources with steps of zero width, `option method=gear`, `uic`, a start time, and a transient that
-    aborted with 'Timestep too small'), its last point must equal `stop` within a relative 1e-9, every name in
-    `vectors` must be present, and the row count must be at least `stop / max_step`.
-    """
+    """Check a transient raw file against the analysis that wrote it."""
     p = raw.path
     for label, v in (("stop", stop), ("max_step", max_step)):
         if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
             raise RawError(f"{p}: check_raw expects a positive finite {label}, found {v!r}")
+
+    # A repeated time point is refused: ngspice 45 wrote none in the runs made for this module, steps of zero width
+    # and aborted transients included.
     t = raw.time
     if t.size >= 2:
         dt = np.diff(t)
@@ -212,10 +209,14 @@ def check_raw(raw: Raw, stop: float, vectors: list[str], max_step: float) -> Non
             i = int(bad[0])
             raise RawError(f"{p}: expected strictly increasing time, found time[{i}]={t[i]!r} "
                            f"then time[{i + 1}]={t[i + 1]!r} ({bad.size} such steps)")
+
+    # An analysis that aborts inside .control still writes the points it reached.
     last = float(t[-1])
     if abs(last - stop) > STOP_RTOL * stop:
         raise RawError(f"{p}: expected the last time point at stop={stop!r} (relative tolerance {STOP_RTOL}), "
                        f"found {last!r}; the analysis ended early or is not the one asked for")
+
+    # vectors and row count
     have = {n.lower() for n in raw.names}
     missing = [v for v in vectors if v.lower() not in have]
     if missing:

@@ -18,13 +18,17 @@ from .constraints import (
 from .libread import read_constraints, table_value
 
 MAX_ROUNDS = 4
-MAX_VALUES = 10
-MARKER = "# ---- constraint index (ucharge refine writes this part)"
+MAX_VALUES = 10   # an axis
+MARKER     = "# ---- constraint index (ucharge refine writes this part)"
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Index rounds
+# ------------------------------------------------------------------------------------------------------------
 
 
 def kit_axes(kit_lib: str, cell: Cell, kinds: list[str]) -> dict:
-    """The kit's own index of each constraint table kind of the cell (seconds). A kind the kit's cell has no table
-    of takes the index of the kit's setup_rising table."""
+    """The kit's index of each constraint table kind of the cell (seconds)."""
     lib = read_constraints(kit_lib, cell.name)
     ts = lib["time_scale_s"]
     found = {}
@@ -36,7 +40,7 @@ def kit_axes(kit_lib: str, cell: Cell, kinds: list[str]) -> dict:
         raise UchargeError(f"{kit_lib}: {cell.name} has no setup_rising table to take an index from")
     out = {}
     for kind in kinds:
-        rel, con = found.get(kind, found["setup_rising"])
+        rel, con = found.get(kind, found["setup_rising"])  # a kind without a kit table takes setup_rising's
         out[kind] = (rel, None) if kind == "min_pulse_width" else (rel, con if con is not None else rel)
     return out
 
@@ -52,8 +56,7 @@ def insert_midpoints(axis: list[float], xs: list[float]) -> list[float]:
 
 
 def misses_to_axes(axes: dict, misses: list[tuple[str, float, float | None]]) -> dict:
-    """New axes from the missed points (kind, related slew, constrained slew or None): a value is inserted in each
-    interval of each axis that a missed point lies inside (a point on an index value inserts on the other axis)."""
+    """New axes from the missed points (kind, related slew, constrained slew or None)."""
     out = {}
     for kind, (rel, con) in axes.items():
         xs = [x for k, x, _ in misses if k == kind]
@@ -80,8 +83,7 @@ def _interp_starts(specs, tables: list[dict]) -> dict:
 
 
 def one_round(cell, st, ports, root, workers, axes, known: dict, corners: dict | None, previous: list | None, log):
-    """Tables on `axes` (known entries reused, new ones searched) and the gate's verdict at their unseen points.
-    Returns (tables, corners, gate results, entries, transients)."""
+    """Tables on `axes`, known entries reused, and the gate's verdict at their unseen points."""
     from .gates.constraints import gate_entries
 
     specs = specs_on_axes(cell, axes, list(axes))
@@ -110,8 +112,7 @@ def one_round(cell, st, ports, root, workers, axes, known: dict, corners: dict |
 
 def refine(cell_name: str, netlists: list[str], workers: int, corner: str = "tt_025C_1v80",
            max_rounds: int = MAX_ROUNDS, max_values: int = MAX_VALUES, log=None, kinds: list[str] | None = None) -> dict:
-    """Start from the kit's index and insert a value in each interval whose unseen points miss, on every netlist,
-    until none misses, for at most max_rounds rounds and max_values values an axis."""
+    """Grow each kind's index from the kit's until no unseen point misses on any netlist."""
     from .characterize import subckt_ports
     from .cell import load_cell
     from .project import setup_for
@@ -167,13 +168,17 @@ def refine(cell_name: str, netlists: list[str], workers: int, corner: str = "tt_
             "reason": f"points still miss after {max_rounds} rounds"}
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Description and report
+# ------------------------------------------------------------------------------------------------------------
+
+
 def _fmt(axis: list[float]) -> str:
     return "[" + ", ".join(f"{x * 1e9:.6g}" for x in axis) + "]"
 
 
 def description_block(cell: Cell, axes: dict, sample: list[str], chosen_by: dict) -> str:
-    """The part of a cell description that refine writes: [constraints] and one table per kind, each with the run
-    that chose its index (chosen_by: kind -> text)."""
+    """The part of a cell description that refine writes (chosen_by: kind -> text)."""
     lines = [MARKER, "# Each table kind on its own index in ns; the build inserts each netlist's min_pulse_width corner.",
              "[constraints]", "sample = [" + ", ".join(f'"{k}"' for k in sample) + "]"]
     for kind in sorted(axes):

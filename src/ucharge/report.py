@@ -15,13 +15,18 @@ import numpy as np
 from . import UchargeError
 
 NETLISTS = ("plain", "extracted")
-CORNER = "tt_025C_1v80"
+CORNER   = "tt_025C_1v80"
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Commit and signoff figures
+# ------------------------------------------------------------------------------------------------------------
 
 
 def git_head() -> str:
     try:
         out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        # the reports being written are not changes to the build
+        # reports/ left out: the reports being written are no change to the build
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
                                 ":(exclude)reports"], capture_output=True, text=True).stdout.strip()
         return out.stdout.strip() + (" with uncommitted changes" if dirty else "")
@@ -37,7 +42,7 @@ def _signoff(netlist: str) -> dict | None:
 
 
 def _arc_worst(rep: dict, cell: str) -> tuple[float, str]:
-    """Worst delay/slew error of signoff's arcs items of the cell, as % of the table value, and its item."""
+    """Worst delay or slew error of the cell's signoff arcs items, in % of the ngspice value, and its item."""
     worst, name = 0.0, ""
     for it in rep.get("checks", {}).get("arcs", {}).get("items", []):
         if not it["name"].startswith(cell + "/") or "table_ps" not in it:
@@ -50,7 +55,7 @@ def _arc_worst(rep: dict, cell: str) -> tuple[float, str]:
 
 
 def cell_figures(figures: dict, cell: str, cells: list[str]) -> list[tuple[str, float]]:
-    """signoff's figures of this cell (named with its short name) and those of no cell (the whole library)."""
+    """signoff figures that name this cell, or no other cell of `cells` (figures of the whole library)."""
     short = cell.split("__")[-1]
     others = [c.split("__")[-1] for c in cells if c != cell]
     out = []
@@ -62,9 +67,13 @@ def cell_figures(figures: dict, cell: str, cells: list[str]) -> list[tuple[str, 
     return out
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Sections
+# ------------------------------------------------------------------------------------------------------------
+
+
 def hidden_lines(r: dict) -> list[str]:
-    """Hidden states before and after the merge, per pin and edge, then each group's reference energies. A state in
-    no group or in two, or a group naming a state that was not measured, raises."""
+    """Hidden states and merged groups per pin and edge, then each group; an inconsistent grouping raises."""
     states, groups = r["hidden_ref"], r["hidden_groups"]
     where = f"results of {r['cell']}"
     seen: dict[str, str] = {}
@@ -78,7 +87,9 @@ def hidden_lines(r: dict) -> list[str]:
     missing = sorted(set(states) - set(seen))
     if missing:
         raise UchargeError(f"{where}: hidden states {missing} are in no group")
-    L = [f"Hidden power (design review B6): {len(states)} hidden states measured at the reference slew "
+
+    # per pin and edge
+    L = [f"Hidden power: {len(states)} hidden states measured at the reference slew "
          f"{r['ref_slew_s'] * 1e12:.1f} ps, merged within 0.5 fJ into {len(groups)} groups. Per moving pin and edge:",
          "", "| pin | edge | states before the merge | groups after it | state energies (fJ) | widest group (fJ) |",
          "|---|---|---|---|---|---|"]
@@ -87,6 +98,8 @@ def hidden_lines(r: dict) -> list[str]:
         e = [states[k]["energy_j"] * 1e15 for g in mine for k in g["states"]]
         spread = max(max(g["ref_energy_j"].values()) - min(g["ref_energy_j"].values()) for g in mine) * 1e15
         L.append(f"| {pin} | {edge} | {len(e)} | {len(mine)} | {min(e):.3f} to {max(e):.3f} | {spread:.3f} |")
+
+    # groups as written
     L += ["", "The groups as written (`when` is the simplest sum of products that holds in its states; a merged group's table is the mean of its states):", "",
           "| pin | edge | `when` | states | reference energies (fJ) |", "|---|---|---|---|---|"]
     for g in sorted(groups, key=lambda g: (g["pin"], g["edge"], g["when"] or "")):
@@ -97,8 +110,7 @@ def hidden_lines(r: dict) -> list[str]:
 
 
 def constraint_lines(r: dict) -> list[str]:
-    """The constraint tables of the build: index, value range and min_pulse_width corner of each, with the search
-    counts."""
+    """Constraint tables of the build: index, value range and min_pulse_width corner, with the search counts."""
     c = r.get("constraints")
     if not c:
         return ["No constraint tables in this library: the cell description lists no kind in `[constraints] sample`, "
@@ -119,8 +131,7 @@ def constraint_lines(r: dict) -> list[str]:
 
 
 def kit_power_lines(cell: str, netlist: str) -> list[str]:
-    """The kit power comparison of the built Liberty (the gate's own run function, no simulation), written to
-    build/reports as the gate writes it; the figure stays in build/ and is named, not linked."""
+    """Kit power gate section of the built Liberty, run by the gate's own function; it simulates nothing."""
     from .gates import kitpower
     from .kit import Kit
 
@@ -130,6 +141,8 @@ def kit_power_lines(cell: str, netlist: str) -> list[str]:
     out = Path("build/reports")
     with contextlib.redirect_stdout(io.StringIO()):
         kitpower.run(cell, lib, Kit().liberty_path(CORNER), netlist, CORNER, out, "ucharge report")
+
+    # the histogram PNG stays in build/ and is named, not linked
     stem = f"kitpower_{cell}_{netlist}"
     L = []
     for line in (out / f"{stem}.md").read_text().strip().splitlines():
@@ -147,6 +160,8 @@ def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> lis
     r = json.loads(p.read_text())
     L = [f"## {netlist} netlist", "", f"Made by `ucharge lib --netlist {netlist}` (results {p}; decks "
          + ", ".join(f"{k} {v['hash'][:10]} ({v['points']} points)" for k, v in sorted(r["decks"].items())) + ").", ""]
+
+    # arcs
     vdd = r["vdd"]
     loads = np.array(r["index"]["load_pf"]) * 1e-12
     L.append("| arc | delay range (ns) | transition range (ns) | C_out (fF) | slope of event charge vs load, fastest slew (V) | model peak error, median / worst | time-of-peak error, median / worst (ps) |")
@@ -166,6 +181,8 @@ def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> lis
     L.append("Model peak error: peak of the summed triangles against the peak of the simulated supply current, over "
              "the 49 grid points; the triangles keep each component's charge exactly, not its shape.")
     L.append("")
+
+    # pin capacitance and leakage
     caps = r["capacitance"]
     L.append("Pin capacitance (fF, median over the seven slews): " + "; ".join(
         f"{pin} rise {c['rise']['value_f'] * 1e15:.3f}, fall {c['fall']['value_f'] * 1e15:.3f}" for pin, c in sorted(caps.items())))
@@ -177,6 +194,8 @@ def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> lis
     L.append("")
     L += hidden_lines(r)
     L.append("")
+
+    # signoff figures
     rep = _signoff(netlist)
     if rep is None:
         L.append(f"No signoff report: `signoff run signoff/sky130hd_{netlist}.toml` has not run in this build.")
@@ -194,6 +213,11 @@ def cell_section(cell: str, netlist: str, cells: list[str] | None = None) -> lis
     return L
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------------------------------------
+
+
 def write_report(cell: str, out: Path) -> Path:
     from .project import config_cells, library_cells
 
@@ -201,11 +225,14 @@ def write_report(cell: str, out: Path) -> Path:
     L = [f"# {short}: figures of ucharge's build and sign-off", "",
          f"Generated by `ucharge report` from the build of commit {git_head()}; do not edit. Each section names "
          "the run that made its figures.", ""]
+
     kinds = [n for n in NETLISTS if cell in library_cells(n)]
     if not kinds:
         raise UchargeError(f"{cell} is in no library of {list(NETLISTS)}")
     for n in kinds:
         L += cell_section(cell, n, library_cells(n))
+
+    # netlist kinds without a section
     left = [n for n in NETLISTS if n not in kinds and cell in config_cells(n)]
     if left:
         L.append(f"No {' or '.join(left)} section: the cell is left out of that library while its model misses a "
@@ -213,6 +240,7 @@ def write_report(cell: str, out: Path) -> Path:
     absent = [n for n in NETLISTS if n not in kinds and n not in left]
     if absent:
         L.append(f"No {' or '.join(absent)} section: the cell is not in that signoff configuration.")
+
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(L).rstrip() + "\n")
     return out

@@ -12,8 +12,8 @@ from . import UchargeError
 
 __all__ = ["Probe", "Search", "run", "bisect_reference", "bisection_rounds"]
 
-_SIDES = ("hi", "lo")
-_G_FLOOR = -1.10          # g = delay/delay_ample - 1.10 > -1.10 for any positive delay
+_SIDES          = ("hi", "lo")
+_G_FLOOR        = -1.10   # g = delay/delay_ample - 1.10 > -1.10 for any positive delay
 _PROJECT_MARGIN = 1e-9    # relative: keeps the projected bracket under tol * 2**k against rounding of s
 
 
@@ -63,11 +63,7 @@ def bisection_rounds(width: float, tol: float) -> int:
 
 
 class Search:
-    """One constraint point's search on the bracket [lo, hi]; `pass_side` 'hi' when larger s passes, else 'lo'.
-
-    Attributes: done, failed (the reason, or None), value (the passing end of the final bracket, or None),
-    rounds (rounds after the bracket check), probes (transients fed, the two bracket ends included), lo, hi.
-    """
+    """Search of one constraint point on [lo, hi]; `pass_side` is 'hi' where larger s passes, else 'lo'."""
 
     def __init__(self, key, lo: float, hi: float, pass_side: str, tol: float = 0.5e-12, max_rounds: int = 12,
                  max_widen: int = 0, grid: float | None = None, origin: float = 0.0):
@@ -85,8 +81,8 @@ class Search:
         if isinstance(max_widen, bool) or not isinstance(max_widen, int) or max_widen < 0:
             raise UchargeError(f"search {key!r}: expected max_widen an int >= 0, got {max_widen!r}")
         if grid is not None:
-            # On a grid every probe lies on origin + k * grid and the stop is one step, so that the value is the
-            # least passing grid point whatever the start: two builds from different starts write the same table.
+            # Every probe lies on origin + k * grid and the stop is one step, so that the value is the least
+            # passing grid point whatever the start.
             grid = _number(grid, f"grid of search {key!r}")
             origin = _number(origin, f"origin of search {key!r}")
             if not grid > 0.0 or abs(tol - grid) > 1e-9 * grid:
@@ -106,10 +102,10 @@ class Search:
         self.max_widen = max_widen
         self.widened = 0
         self.done = False
-        self.failed: str | None = None
-        self.value: float | None = None
-        self.rounds = 0
-        self.probes = 0
+        self.failed: str | None = None           # the reason
+        self.value: float | None = None          # passing end of the final bracket
+        self.rounds = 0                          # after the bracket check
+        self.probes = 0                          # transients fed, the bracket ends included
         self._pending: list[float] = [lo, hi]
         self._check: dict[float, Probe] = {}
         self._checking = True                    # round 0: the two bracket ends
@@ -195,6 +191,8 @@ class Search:
         else:
             self.lo = s
         self._g[side] = probe.metric
+
+        # Anderson-Bjoerck scaling of the kept end
         if self._secant and side == self._last_side and self._g[kept] is not None:
             m = 0.5
             if probe.metric is not None and g_replaced is not None and g_replaced != 0.0:
@@ -237,6 +235,8 @@ class Search:
         g_pass, g_fail = self._g[self.pass_side], self._g[self.fail_side]
         if g_pass is None or g_fail is None or not g_pass <= 0.0 < g_fail:
             return mid, False
+
+        # secant root, kept within the ITP radius of the midpoint
         g_lo, g_hi = self._g["lo"], self._g["hi"]
         s = lo - g_lo * (hi - lo) / (g_hi - g_lo)
         if not (math.isfinite(s) and lo <= s <= hi):
@@ -250,11 +250,7 @@ class Search:
 
 
 def run(searches: list[Search], evaluate: Callable[[list[tuple[object, float]]], list[Probe]]) -> None:
-    """Drive searches in rounds: every pending (key, s) of every open search goes to ONE call of evaluate a round.
-
-    evaluate gets the list of (key, s) and returns one Probe per item, in the same order. Runs until every search is
-    done or failed. Keys must differ (the caller packs points into decks by key).
-    """
+    """Drive searches in rounds, with one call of evaluate a round on every pending (key, s), one Probe each."""
     searches = list(searches)
     for i, srch in enumerate(searches):
         if not isinstance(srch, Search):

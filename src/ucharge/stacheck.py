@@ -45,8 +45,9 @@ OTHER_ROWS   = re.compile(r"clock \S+ \((rise|fall) edge\)|clock network delay \
                           r"|slack \((MET|VIOLATED)\)|(input|output) external delay")
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # OpenSTA run
+# ------------------------------------------------------------------------------------------------------------
 
 
 def run_sta(lib: str | os.PathLike, tcl: str | os.PathLike = TCL) -> str:
@@ -67,8 +68,9 @@ def run_sta(lib: str | os.PathLike, tcl: str | os.PathLike = TCL) -> str:
     return proc.stdout
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Output parsing
+# ------------------------------------------------------------------------------------------------------------
 
 
 def _number(text: str, what: str) -> float:
@@ -168,13 +170,12 @@ def parse_report(lines: list[tuple[int, str]], check: str, where: str) -> dict:
 
 
 def parse_checks(text: str, time_scale_s: float = 1e-9) -> dict[str, dict]:
-    """Setup and hold at u2/D from the script's output. Report values are in the library's time unit
-    (`time_scale_s` seconds). A Warning or Error line, a line not parsed, a missing section, record or report
-    line, or a report that disagrees with its record beyond its rounding raises."""
+    """Setup and hold at u2/D from the script's output, its report values in units of `time_scale_s` seconds."""
+    # sections of records and report lines
     sections: dict[str, dict] = {}
     current = None
     for n, line in enumerate(text.splitlines(), 1):
-        if re.search(r"\b(warning|error)\b", line, re.I):
+        if re.search(r"\b(warning|error)\b", line, re.I):  # any warning or error fails
             raise UchargeError(f"sta output line {n}: {line.strip()}")
         if not line.strip():
             continue
@@ -191,6 +192,7 @@ def parse_checks(text: str, time_scale_s: float = 1e-9) -> dict[str, dict]:
         else:
             sections[current]["lines"].append((n, line))
 
+    # each report against its record, within the report's rounding
     out = {}
     for check in CHECKS:
         if check not in sections:
@@ -215,15 +217,15 @@ def parse_checks(text: str, time_scale_s: float = 1e-9) -> dict[str, dict]:
     return out
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Table comparison
+# ------------------------------------------------------------------------------------------------------------
 
 
 def table_at(tables: dict, time_scale_s: float, record: dict) -> float:
-    """The table value of a check at its slews: the rise_constraint table when D rises, fall_constraint when it
-    falls; index_1 is the clock's transition, index_2 that of D."""
+    """The table value of a check at its slews (index_1 the clock's transition, index_2 that of D)."""
     kind = CHECKS[record["check"]][1]
-    key = (kind, "D", "CLK", record["d_edge"])
+    key = (kind, "D", "CLK", record["d_edge"])  # rise_constraint where D rises
     if key not in tables:
         raise UchargeError(f"{CELL}: no {kind} {record['d_edge']}_constraint table on pin D (related_pin CLK)")
     return table_value(tables[key], time_scale_s, record["clk_slew_s"], record["d_slew_s"])
@@ -244,8 +246,9 @@ def compare(lib: str | os.PathLike, tcl: str | os.PathLike = TCL) -> dict[str, d
     return found
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Command line
+# ------------------------------------------------------------------------------------------------------------
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -1,17 +1,17 @@
-"""Generator of the test cases that are cut from a build of ucharge (run from the project's root after
-`make lib`): tests/cases/core/sky130_fd_sc_hd__dfxtp_1.json and sky130_fd_sc_hd__dlclkp_2.json (the plain results,
-copied) and
-tests/cases/gates/pulses_dfxtp_1_plain_cut.csv (rows of the plain pulse table at three slews and, on output arcs,
-three loads, unchanged). The committed Liberty samples in liberty/ must come from the same build."""
+# ------------------------------------------------------------------------------------------------------------
+# refresh.py  Test cases cut from a plain build of ucharge
+# ------------------------------------------------------------------------------------------------------------
 
 import json
 import shutil
 from pathlib import Path
 
-LIB = "ucharge_sky130hd_plain_tt_025C_1v80"
+LIB  = "ucharge_sky130hd_plain_tt_025C_1v80"
 HERE = Path(__file__).parent
 
 
+# Run from the project's root after `make lib`. The committed Liberty samples in liberty/ must come from the
+# same build, because the tests read both together.
 def main() -> None:
     res = Path("build/results") / LIB / "sky130_fd_sc_hd__dfxtp_1.json"
     shutil.copyfile(res, HERE / "core" / res.name)

@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------------------------------------
 # clock_inverter_length.py  Deliberate test bug: dfrtp_4 clock inverter at double length
 # ------------------------------------------------------------------------------------------------------------
-# Planted fault of the specification, run by signoff as a [[fault]] build in its copy of the project (through
-# scripts/py, from the copy's root). The Liberty that results must fail the energy gate of dfrtp_4 at its CLK->Q
-# events.
 
 from __future__ import annotations
 
@@ -26,7 +23,7 @@ CORNER = "tt_025C_1v80"
 CLOCK  = "CLK"
 OUT    = Path("build/netlists/fault") / f"{CELL}_clock_inverter_length.spice"
 
-# the kit's first clock inverter (CLK -> a_27_47#) and its length at twice the kit's
+# first clock inverter of the kit netlist (CLK -> a_27_47#), as the kit writes it
 INVERTER = {
     "X22": "X22 a_27_47# CLK VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
     "X24": "X24 a_27_47# CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u",
@@ -37,9 +34,11 @@ DOUBLE_LENGTH = "l=300000u"
 
 # ------------------------------------------------------------------------------------------------------------
 # Netlist edit
+# ------------------------------------------------------------------------------------------------------------
+
 
 def double_inverter_length(text: str) -> str:
-    """The netlist with X22 and X24 at l=300000u; each must stand exactly once, as the kit writes it."""
+    """The netlist with X22 and X24 at DOUBLE_LENGTH; each must stand once, as the kit writes it."""
     lines = text.splitlines()
     for name, kit_line in INVERTER.items():
         named = [k for k, ln in enumerate(lines) if ln.split()[:1] == [name]]
@@ -60,10 +59,11 @@ def write_fault_netlist(staged: Path, out: Path) -> Path:
 
 # ------------------------------------------------------------------------------------------------------------
 # Arc replacement
+# ------------------------------------------------------------------------------------------------------------
+
 
 def replace_arcs(result: dict, new: list[dict]) -> dict:
-    """The result with the arcs of `new` in place of those of the same output, pin, edge and state. Every new arc
-    must replace one of the same fields, and nothing else changes."""
+    """The result with each arc of `new` in place of the one of the same output, pin, edge and state."""
     def ident(a):
         return a["output"], a["related_pin"], a["edge"], a["state"]
 
@@ -80,7 +80,10 @@ def replace_arcs(result: dict, new: list[dict]) -> dict:
 
 # ------------------------------------------------------------------------------------------------------------
 # Build step
+# ------------------------------------------------------------------------------------------------------------
 
+# Run by signoff as a [[fault]] build in its copy of the project, through scripts/py from the copy's root. The
+# Liberty that results must fail the energy gate of dfrtp_4 at its CLK->Q events.
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="deliberate test bug: dfrtp_4 CLK->Q from a netlist whose clock "
                                              "inverter has twice the kit's length")

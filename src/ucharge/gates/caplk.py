@@ -1,12 +1,6 @@
-"""Capacitance and leakage gate (architecture section 9; specification: pin capacitance and leakage per state at
-points the tables never saw within 5 %).
-
-Pin capacitance: for each input pin and edge, the event the characteriser measures it on (the pin's first hidden
-state of that edge, the outputs holding) at the unseen slews (the geometric midpoints of the slew index), simulated
-directly in ngspice on signoff's netlist and models; charge delivered by the pin's source over the swing against
-the written rise_capacitance / fall_capacitance. Leakage: every state simulated directly as the characteriser does
-(gmin 1e-15, DC reached by gear steps) against the written leakage_power of that state's `when`.
-Figure: the worst |error| in % of the direct value, bounded by 5."""
+# ------------------------------------------------------------------------------------------------------------
+# caplk.py  Capacitance and leakage gate against ngspice
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -23,14 +17,16 @@ from .common import emit, gate_setup, midpoints, parser, run_main, worst
 
 
 def read_cap_leak(lib_path: str, cell: str, corner: str = "tt_025C_1v80") -> dict:
-    """rise/fall capacitance per input pin (farads) and leakage per `when` (watts) of `cell` in a Liberty file."""
+    """Rise and fall capacitance per input pin (F) and leakage per `when` (W) of `cell`."""
     from liberty.parser import parse_liberty
 
     text = Path(lib_path).read_text()
-    hdr = read_header_file(lib_path, corner)  # the header ucharge wrote back, read as the kit's is
+    hdr = read_header_file(lib_path, corner)  # ucharge's header, read as the kit's
     cap_scale = hdr.scale("capacitance")
     leak_scale = hdr.scale("leakage_power")
     g = group_to_dict(parse_liberty(cut_group(text, "cell", cell, lib_path)), lib_path)
+
+    # input pin capacitance
     caps = {}
     for pin in find_groups(g, "pin"):
         a = pin["attributes"]
@@ -41,6 +37,8 @@ def read_cap_leak(lib_path: str, cell: str, corner: str = "tt_025C_1v80") -> dic
                                     "fall": float(a["fall_capacitance"]) * cap_scale}
         except KeyError as e:
             raise UchargeError(f"{lib_path}: {cell} pin {pin['args'][0]} has no {e.args[0]}") from None
+
+    # leakage per state
     leak = {}
     for lg in find_groups(g, "leakage_power"):
         a = lg["attributes"]
@@ -59,9 +57,11 @@ def error_pct(lib: float, direct: float) -> float:
 
 
 def main() -> None:
-    args = parser(__doc__).parse_args()
+    args = parser("Capacitance and leakage gate: pin capacitance and leakage per state against ngspice").parse_args()
     st, cell, ports, runs = gate_setup(args.cell)
     lib = read_cap_leak(args.lib, cell.name, st.corner)
+
+    # capacitance on each pin's first hidden event, outputs holding
     slews = midpoints([s * 1e-9 for s in cell.index["slew_ns"]])
     hold = {o: cell.index["hold_load_pf"] * 1e-12 for o in cell.outputs}
     hidden = cell.hidden_events()
@@ -75,9 +75,13 @@ def main() -> None:
                 meta[name] = (pin, edge, s)
     job_c = deck_job("capacitance.sp", f"{cell.short} capacitance gate", cell, ports, st, pts, runs)
     job_c.context["pulses"] = False
+
+    # leakage of every state
     lpts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
     job_l = deck_job("leakage.sp", f"{cell.short} leakage gate", cell, ports, st, lpts, runs)
     rc, rl = run_jobs([job_c, job_l], args.jobs or cores())
+
+    # figures
     figures = []
     for r in rc["results"]:
         if r.get("reference"):
@@ -100,6 +104,7 @@ def main() -> None:
         figures.append((f"leakage {when}", e))
         print(f"  leakage {when}: Liberty {lib['leakage'][when] * 1e12:.3f} pW, ngspice {r['leakage_w'] * 1e12:.3f} pW,"
               f" {e:.2f} %", file=sys.stderr)
+
     label, w = worst(figures, "capacitance and leakage error")
     print(f"  worst: {label}", file=sys.stderr)
     emit("points", len(figures))

@@ -1,5 +1,6 @@
-"""What the gates share: signoff's environment, the fixed unseen points, and the energy a power tool adds for one
-event from the written Liberty (architecture section 6)."""
+# ------------------------------------------------------------------------------------------------------------
+# common.py  Signoff environment, unseen points and Liberty event energy
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -17,6 +18,10 @@ from ..kit import CORNERS, Kit
 from ..nldm import lookup1, lookup2
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Signoff environment
+# ------------------------------------------------------------------------------------------------------------
+
 def parser(doc: str) -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(description=doc)
     ap.add_argument("--cell", required=True, help="full cell name")
@@ -33,7 +38,7 @@ def env(name: str) -> str:
 
 
 def gate_setup(cell_name: str) -> tuple[Setup, Cell, list[str], str]:
-    """Setup from signoff's header and netlist; the runs go under $SIGNOFF_DIR/runs."""
+    """Setup from signoff's header and netlist, runs under $SIGNOFF_DIR/runs."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     if corner not in CORNERS:
         raise UchargeError(f"corner {corner!r} from $SIGNOFF_CORNER is not one ucharge characterises")
@@ -52,9 +57,12 @@ def gate_setup(cell_name: str) -> tuple[Setup, Cell, list[str], str]:
     return st, cell, ports, runs
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Unseen points
+# ------------------------------------------------------------------------------------------------------------
+
 def midpoints(axis: list[float]) -> list[float]:
-    """Geometric midpoint of each interval of an index axis; an axis of fewer than two values, or one that is not
-    positive, finite and strictly increasing, raises."""
+    """Geometric midpoint of each interval of an index axis."""
     a = [float(x) for x in axis]
     if (len(a) < 2 or not all(math.isfinite(x) and x > 0 for x in a)
             or any(y <= x for x, y in zip(a, a[1:]))):
@@ -63,31 +71,37 @@ def midpoints(axis: list[float]) -> list[float]:
 
 
 def middle_value(axis: list[float]) -> float:
-    """The index value nearest the axis's geometric centre; of two equally near, the lesser."""
-    midpoints(axis)  # the same checks of the axis
+    """Index value nearest the axis's geometric centre, the lesser of two equally near."""
+    midpoints(axis)  # axis checks only
     centre = math.log(axis[0]) + math.log(axis[-1])
     return min(axis, key=lambda x: (abs(2 * math.log(x) - centre), x))
 
 
 def unseen_2d(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
-    """The fixed unseen points of a 2-D table (architecture section 9), each once and in this order: the midpoints
-    of interval i on both axes for i over the shorter axis (the diagonal); (last slew interval, first load interval)
-    and (first slew interval, last load interval); then the midpoint of every interval of each axis on the first,
-    middle and last index value of the other axis (grid lines), slew intervals first. A 7 x 7 table has 44."""
+    """Fixed unseen points of a 2-D table, each once: diagonal, two corners, grid lines."""
     ms, mc = midpoints(slews), midpoints(loads)
+
+    # diagonal and corners
     n = min(len(ms), len(mc))
     pts = [(ms[i], mc[i]) for i in range(n)]
     pts += [(ms[-1], mc[0]), (ms[0], mc[-1])]
+
+    # grid lines, slew intervals first
     lines_c = sorted({loads[0], middle_value(loads), loads[-1]})
     lines_s = sorted({slews[0], middle_value(slews), slews[-1]})
     pts += [(s, c) for c in lines_c for s in ms]
     pts += [(s, c) for s in lines_s for c in mc]
+
     out = []
     for p in pts:
         if p not in out:
             out.append(p)
     return out
 
+
+# ------------------------------------------------------------------------------------------------------------
+# Energy from the written Liberty
+# ------------------------------------------------------------------------------------------------------------
 
 def _index_order(tmpl_vars: list[str], table: dict, where: str) -> tuple[str, str]:
     v = list(tmpl_vars)
@@ -120,16 +134,18 @@ def holds(when: str | None, state: dict) -> bool:
 
 
 def e_lib(power: dict, pin: str, edge: str, state: dict, slew_s: float, loads: dict, switching, vdd: float) -> float:
-    """What a power tool adds for one event (architecture section 6): the moving pin's internal_power groups whose
-    `when` holds in the state before the event, the output arc of each switching output (related_pin = the moving
-    pin, its `when` holding) and 1/2 C_load VDD^2 per switching output. Joules."""
+    """Energy (J) that a power tool adds for one event, from the state before it."""
     where = f"{power['path']}: {power['cell']}"
     if pin not in power["pins"]:
         raise UchargeError(f"{where}: no pin {pin}")
+
+    # input pin groups
     e = 0.0
     for g in power["pins"][pin]["groups"]:
         if g["related_pin"] is None and holds(g["when"], state) and g.get(f"{edge}_power") is not None:
             e += table_at(power, g[f"{edge}_power"], slew_s, None, where)
+
+    # output arcs and 1/2 C VDD^2
     for o, oedge in switching:
         found = 0
         for g in power["pins"][o]["groups"]:
@@ -154,10 +170,14 @@ def states_of(when: str, variables: list[str]) -> list[dict]:
     return out
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------------------------------------
+
 def worst(figures, what: str) -> tuple[str, float]:
-    """The greatest of (key, value) figures, with its key. Among equal values the least key wins, so the answer does
-    not depend on the order the figures come in. No figure, or a value that is not finite, raises: with Python's
-    max a NaN is dropped or kept depending on where it stands (max(0.0, nan) is 0.0, max(nan, 0.0) is nan)."""
+    """Greatest (key, value) figure, ties to the least key whatever the order."""
+    # A value that is not finite raises, because Python's max keeps or drops a NaN by where it stands
+    # (max(0.0, nan) is 0.0, max(nan, 0.0) is nan).
     best = None
     for key, value in figures:
         v = float(value)

@@ -18,16 +18,18 @@ __all__ = ["ABS_S", "REL", "ratio", "read_constraints", "table_value", "gate_ent
 
 
 def gate_entries(cell, lib: dict, kinds: list[str] | None) -> list[tuple[str, list, float]]:
-    """(label, variant searches, table value) at every unseen point of every constraint table of `kinds` that the
-    cell has. The points come from each table's own index in the written Liberty (corner included). A table that
-    the cell has and the Liberty lacks raises."""
+    """(label, variant searches, table value) at each unseen point of the cell's tables of `kinds`."""
     ts = lib["time_scale_s"]
+
+    # variants of each table
     groups = defaultdict(list)
     for g in constraint_specs(cell, 1, 1):
         if kinds is None or g.kind in kinds:
             groups[(g.kind, g.pin, g.related, g.edge)].append(g)
     if not groups:
         raise UchargeError(f"{cell.name}: no constraint table of the kinds {kinds}")
+
+    # points from the written index, corner included
     entries = []
     for key, variants in sorted(groups.items()):
         kind, pin, related, edge = key

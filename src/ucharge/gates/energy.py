@@ -1,7 +1,6 @@
-"""Energy gate (architecture section 9; specification use case 1): every switching event at the fixed unseen points
-of each output table, simulated directly in ngspice on signoff's netlist and models, against what a power tool adds
-from the written Liberty (section 6). Figure: the worst ratio of |error| to max(5 % of the simulated energy, 1 fJ),
-bounded by 1 in the signoff configuration."""
+# ------------------------------------------------------------------------------------------------------------
+# energy.py  Energy gate: switching events against ngspice
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -13,18 +12,21 @@ from ..libread import read_cell_power
 from ..ngspice import cores, run_jobs
 from .common import e_lib, emit, gate_setup, parser, run_main, unseen_2d, worst
 
+# error bound, max(5 %, 1 fJ)
 REL, ABS_J = 0.05, 1e-15
 
 
 def energy_ratio(e_lib_j: float, e_sim_j: float) -> float:
-    """|E_lib - E_sim| / max(5 % of |E_sim|, 1 fJ): at most 1 when the error is within the gate's bound."""
+    """|E_lib - E_sim| / max(5 % of |E_sim|, 1 fJ), at most 1 within the bound."""
     return abs(e_lib_j - e_sim_j) / max(REL * abs(e_sim_j), ABS_J)
 
 
 def main() -> None:
-    args = parser(__doc__).parse_args()
+    args = parser("Energy gate: switching events at unseen points against ngspice").parse_args()
     st, cell, ports, runs = gate_setup(args.cell)
     power = read_cell_power(args.lib, cell.name)
+
+    # one deck per output arc event
     slews = [s * 1e-9 for s in cell.index["slew_ns"]]
     loads = [c * 1e-12 for c in cell.index["load_pf"]]
     jobs, meta = [], []
@@ -40,6 +42,8 @@ def main() -> None:
             jobs.append(job)
             meta.append((ev, {p.name: p for p in pts}))
     out = run_jobs(jobs, args.jobs or cores())
+
+    # ratios against the Liberty
     ratios = []
     for (ev, pts), r in zip(meta, out):
         for res in r["results"]:
@@ -54,6 +58,7 @@ def main() -> None:
             print(f"  {ev.key} slew {p.slew * 1e12:.1f} ps loads {p.loads}: ngspice {e_sim * 1e15:.3f} fJ, "
                   f"Liberty {e_l * 1e15:.3f} fJ, ratio {ratio:.3f}", file=sys.stderr)
             ratios.append((f"{ev.key} {res['name']}", ratio))
+
     if not ratios:
         raise SystemExit("gate failed: no switching event was checked")
     emit("points", len(ratios))

@@ -14,8 +14,7 @@ from .common import e_lib, emit, gate_setup, midpoints, parser, run_main, worst
 
 
 def hidden_worst(errors) -> tuple[dict[str, float], tuple[str, float]]:
-    """From (state key, point name, |error| in J) triples: the worst error of each state over its points, and the
-    worst point over all states with its error. Ties go to the least key or name, whatever the order of the triples."""
+    """Worst |error| (J) of each state and worst point overall, from (state key, point name, error) triples."""
     errors = list(errors)
     by_state: dict[str, list] = {}
     for key, name, err in errors:
@@ -36,6 +35,8 @@ def main() -> None:
     if unknown:
         raise SystemExit(f"gate failed: {cell.name} has no input pins {unknown}")
     power = read_cell_power(args.lib, cell.name)
+
+    # one deck per moving pin, hidden states at unseen slews
     slews = midpoints([s * 1e-9 for s in cell.index["slew_ns"]])
     hold = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
     jobs, meta = [], []
@@ -54,6 +55,8 @@ def main() -> None:
         jobs.append(job)
         meta.append((evmap, {p.name: p for p in pts}))
     out = run_jobs(jobs, args.jobs or cores())
+
+    # errors against the Liberty
     errors = []
     for (evmap, pts), r in zip(meta, out):
         for res in r["results"]:
@@ -64,6 +67,7 @@ def main() -> None:
             ev, p = evmap[res["name"]], pts[res["name"]]
             e_l = e_lib(power, ev.pin, ev.edge, ev.values, p.slew, p.loads, ev.switching, st.vdd)
             errors.append((ev.key, res["name"], abs(e_l - res["energy"])))
+
     if not errors:
         raise SystemExit("gate failed: no hidden event was checked")
     per_state, (_, worst_err) = hidden_worst(errors)

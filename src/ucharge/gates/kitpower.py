@@ -21,18 +21,20 @@ from ..nldm import lookup1, lookup2
 from .common import emit, run_main
 
 FLOOR_J    = 1e-15  # absolute error below this |kit|
-# Same index within 1e-5 relative: the kit writes its output power index to 7 digits (0.1224745 ns) and every
-# other index, as ucharge does, to 6 (0.122474).
+# Index values agree within 1e-5 relative, because the kit writes its output power index to 7 digits
+# (0.1224745 ns) and every other index to 6 (0.122474), as ucharge does.
 INDEX_RTOL = 1e-5
 NETLISTS   = ("plain", "extracted")
 # |error| bins in percent, (low, high], 0 in the first
-BINS = ((0.0, 5.0, "0-5"), (5.0, 10.0, "5-10"), (10.0, 20.0, "10-20"), (20.0, 40.0, "20-40"),
-        (40.0, 80.0, "40-80"), (80.0, 160.0, "80-160"), (160.0, math.inf, ">160"))
-AXIS_KIND = {"input_transition_time": "time", "input_net_transition": "time",
-             "total_output_net_capacitance": "cap"}
+BINS       = ((0.0, 5.0, "0-5"), (5.0, 10.0, "5-10"), (10.0, 20.0, "10-20"), (20.0, 40.0, "20-40"),
+              (40.0, 80.0, "40-80"), (80.0, 160.0, "80-160"), (160.0, math.inf, ">160"))
+AXIS_KIND  = {"input_transition_time": "time", "input_net_transition": "time",
+              "total_output_net_capacitance": "cap"}
 
 
-# ---------------------------------------------------------------------------------------------- arithmetic
+# ------------------------------------------------------------------------------------------------------------
+# Arithmetic
+# ------------------------------------------------------------------------------------------------------------
 
 def error_pct(ours_j, kit_j) -> np.ndarray:
     """Error of each entry in percent: (ours - kit) / |kit|, or (ours - kit) / 1 fJ where |kit| < 1 fJ."""
@@ -47,8 +49,7 @@ def error_pct(ours_j, kit_j) -> np.ndarray:
 
 
 def summarise(errors) -> dict:
-    """Median and worst of |error| (percent) and the signed error of the worst entry (the first such entry where
-    two are equally far). An empty list raises."""
+    """Median and worst |error| (%) and the signed error of the first worst entry."""
     e = np.asarray(errors, dtype=float).ravel()
     if e.size == 0:
         raise UchargeError("kitpower: no entries to summarise; expected at least one")
@@ -74,7 +75,9 @@ def histogram(errors) -> list[tuple[str, int]]:
     return out
 
 
-# ---------------------------------------------------------------------------------------------- tables
+# ------------------------------------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------------------------------------
 
 def _axis_si(power: dict, table: dict, k: int, where: str) -> np.ndarray:
     variables = power["templates"].get(table["template"])
@@ -131,18 +134,21 @@ class TableResult:
         return int(np.count_nonzero(np.abs(self.kit_j) < FLOOR_J))
 
 
-# ---------------------------------------------------------------------------------------------- the kit's cell
+# ------------------------------------------------------------------------------------------------------------
+# The kit's cell
+# ------------------------------------------------------------------------------------------------------------
 
 def read_kit_power(lib_path: str | os.PathLike, cell: str) -> tuple[dict, list[dict]]:
-    """The kit's cell as ``libread.read_cell_power`` reads it, and its scalar tables taken out beside it. A missing
-    file or cell, or a garbled group, raises naming the file."""
+    """The kit's cell as ``libread.read_cell_power`` reads it, and its scalar tables taken out."""
     tree, header = cell_tree(lib_path, cell)
     path = Path(lib_path)
     scalars = take_scalars(tree, f"{path}: cell {cell}")
     return cell_power(tree, str(path), header), scalars
 
 
-# ---------------------------------------------------------------------------------------------- states
+# ------------------------------------------------------------------------------------------------------------
+# States
+# ------------------------------------------------------------------------------------------------------------
 
 def _holds(when: str | None, state: dict, where: str) -> bool:
     if when is None:
@@ -168,8 +174,7 @@ def _input_groups(power: dict, pin: str, edge: str) -> list[tuple[str | None, di
 
 
 def hidden_states(power: dict, cell: Cell, pin: str, edge: str) -> list[dict]:
-    """Each hidden state of ``pin``'s ``edge`` with the groups of our Liberty that hold it. A state in no group, a
-    group with no hidden state, and a group that also holds a switching state fail."""
+    """Each hidden state of ``pin``'s ``edge`` with the groups of our Liberty that hold it."""
     where = f"{power['path']}: {power['cell']} {pin} {edge}_power"
     groups = _input_groups(power, pin, edge)
     if not groups:
@@ -190,7 +195,9 @@ def hidden_states(power: dict, cell: Cell, pin: str, edge: str) -> list[dict]:
         if not held:
             raise UchargeError(f"{where}: no group holds hidden state {when_of(ev.values, others)}")
         out.append({"state": when_of(ev.values, others), "values": ev.values, "tables": held})
-    # A group may also hold a switching state (a keyed group): the output arc of that state leaves it out.
+
+    # Only a group that holds no hidden state fails. A group may also hold a switching state (a keyed group), which
+    # the output arc of that state leaves out.
     for k, (when, _) in enumerate(groups):
         if not used[k]:
             raise UchargeError(f"{where}: group when '{when}' holds in no hidden state")
@@ -198,8 +205,7 @@ def hidden_states(power: dict, cell: Cell, pin: str, edge: str) -> list[dict]:
 
 
 def keyed_energy(power: dict, cell: Cell, ev, slews_s) -> tuple[np.ndarray, list[str]]:
-    """Energy (J) at each slew of the moving pin's groups whose `when` holds in switching event ``ev`` (keyed
-    groups, which the output arc of that state leaves out), and their `when`s."""
+    """Energy (J) at each slew of the keyed groups holding switching event ``ev``, and their `when`s."""
     where = f"{power['path']}: {power['cell']} {ev.pin} {ev.edge}_power"
     total, whens = np.zeros(len(slews_s)), []
     for when, table in _input_groups(power, ev.pin, ev.edge):
@@ -212,8 +218,7 @@ def keyed_energy(power: dict, cell: Cell, ev, slews_s) -> tuple[np.ndarray, list
 
 
 def state_energy(power: dict, state: dict, slews_s) -> np.ndarray:
-    """Energy (J) that the tool adds in one hidden state at each slew (s): the sum of the groups holding it, each
-    interpolated as OpenSTA does."""
+    """Energy (J) that the tool adds in one hidden state at each slew (s)."""
     total = np.zeros(len(slews_s))
     for when, table in state["tables"]:
         axis, _ = _axes(power, table, f"{power['cell']} group when '{when}'")
@@ -223,8 +228,7 @@ def state_energy(power: dict, state: dict, slews_s) -> np.ndarray:
 
 
 def matched_states(arc_states: list[dict], hidden: list[dict], inputs: list[str]) -> list[dict]:
-    """Hidden states with the same value of every input as one of the switching states ``arc_states``; each
-    hidden state once, in the order of ``hidden``."""
+    """Hidden states with the inputs of one of ``arc_states``, each once, in the order of ``hidden``."""
     keys = {tuple(s[p] for p in inputs) for s in arc_states}
     return [h for h in hidden if tuple(h["values"][p] for p in inputs) in keys]
 
@@ -244,7 +248,9 @@ def subtraction(power: dict, arc_states: list[dict], hidden: list[dict], inputs:
     return energy, how
 
 
-# ---------------------------------------------------------------------------------------------- comparison
+# ------------------------------------------------------------------------------------------------------------
+# Comparison
+# ------------------------------------------------------------------------------------------------------------
 
 def _kit_input_tables(kit: dict, pin: str) -> dict:
     groups = kit["pins"][pin]["groups"]
@@ -264,8 +270,7 @@ def _kit_input_tables(kit: dict, pin: str) -> dict:
 
 
 def _output_groups(power: dict, pin: str, side_states: bool = False) -> dict:
-    """related_pin -> {edge: [(when, table), ...]} of an output pin: one table per edge, or with ``side_states``
-    one per side state with its `when`. A doubled table fails."""
+    """related_pin -> {edge: [(when, table), ...]} of an output pin, one per side state with ``side_states``."""
     out: dict[str, dict] = {}
     seen: set = set()
     for g in power["pins"][pin]["groups"]:
@@ -287,9 +292,7 @@ def _output_groups(power: dict, pin: str, side_states: bool = False) -> dict:
 
 def state_tables(tables: list[tuple], states: list[dict], order: list[str], title: str, where: str,
                  other_states: list[dict] | None = None) -> list[tuple]:
-    """The one (when, table) of ucharge's arc that holds each switching state, in order. A state that no table or
-    two tables hold fails. A table that holds none is a fill table (no event adds it) where its `when` holds a
-    switching state of the arc's other edge (``other_states``), and fails otherwise."""
+    """The one (when, table) of ucharge's arc that holds each switching state, in order."""
     out, used = [], [False] * len(tables)
     for st in states:
         held = [k for k, (when, _) in enumerate(tables) if _holds(when, st, where)]
@@ -298,6 +301,8 @@ def state_tables(tables: list[tuple], states: list[dict], order: list[str], titl
                                f"{when_of(st, order)}; expected one")
         used[held[0]] = True
         out.append(tables[held[0]])
+
+    # A table that holds no state is a fill table if it holds a state of the other edge.
     for k, (when, _) in enumerate(tables):
         if not used[k] and not any(_holds(when, st, where) for st in other_states or []):
             raise UchargeError(f"{where}: {title}: ucharge's table when '{when}' holds no switching state of the "
@@ -331,8 +336,8 @@ def kit_scalar_notes(scalars: list[dict], kit: dict, ours: dict, cell: Cell) -> 
 
 def compare(ours: dict, kit: dict, cell: Cell,
             scalars: list[dict] | None = None) -> tuple[list[TableResult], list[str], list[str]]:
-    """Every table of the kit's cell against ucharge's, conventions converted. Returns the results in the kit's pin
-    order, ucharge's tables with no counterpart in the kit, and the words on each kit table not compared."""
+    """Every table of the kit's cell against ucharge's, conventions converted."""
+    # Returns the results in the kit's pin order, ucharge's tables with no counterpart and notes on the rest.
     want_in, want_out = sorted(cell.inputs), sorted(cell.outputs)
     for side in (ours, kit):
         if sorted(side["inputs"]) != want_in or sorted(side["outputs"]) != want_out:
@@ -344,6 +349,7 @@ def compare(ours: dict, kit: dict, cell: Cell,
     notes = kit_scalar_notes(scalars or [], kit, ours, cell)
     for pin, pk in kit["pins"].items():
         if pk["direction"] == "input":
+            # mean over hidden states
             for edge, kt in _kit_input_tables(kit, pin).items():
                 title = f"{pin} {edge}_power"
                 k1, _ = _axes(kit, kt, title)
@@ -372,6 +378,7 @@ def compare(ours: dict, kit: dict, cell: Cell,
                                f"{names}, each once{left}"))
                 compared.add((pin, None, edge))
         elif pk["direction"] == "output":
+            # arc less the related pin's hidden energy
             kit_arcs = _output_groups(kit, pin)
             our_arcs = _output_groups(ours, pin, side_states=True)
             for rel, by_edge in kit_arcs.items():
@@ -441,6 +448,8 @@ def compare(ours: dict, kit: dict, cell: Cell,
                     compared.add((pin, rel, edge))
     if not results:
         raise UchargeError(f"{kit['path']}: cell {kit['cell']} has no internal_power table to compare")
+
+    # ucharge tables with no kit counterpart
     extra = []
     for pin, po in ours["pins"].items():
         for g in po["groups"]:
@@ -451,7 +460,9 @@ def compare(ours: dict, kit: dict, cell: Cell,
     return results, extra, notes
 
 
-# ---------------------------------------------------------------------------------------------- report
+# ------------------------------------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------------------------------------
 
 def _shown(path: Path) -> str:
     p = Path(path).resolve()
@@ -491,7 +502,7 @@ def markdown(results, extra, hist, cell: str, netlist: str, corner: str, lib: Pa
     L = [f"## Internal power against the kit's shipped tables: {cell}, {netlist} netlist, {corner}", "",
          f"Run: `{command}`. Read: ucharge's Liberty `{_shown(lib)}`; the kit's `{_shown(kit_lib)}` (read for this "
          f"comparison only). No simulation.", "",
-         "Conventions converted (architecture section 6): the kit has no `when` on its input pins and is taken to "
+         "Conventions converted: the kit has no `when` on its input pins and is taken to "
          "hold the related pin's hidden energy out of its output arcs, so ucharge's side is taken the same way:", ""]
     for r in results:
         L.append(f"- {r.title}: {r.conversion}.")
@@ -538,7 +549,9 @@ def _write(path: Path, text: str) -> None:
     os.replace(tmp, path)
 
 
-# ---------------------------------------------------------------------------------------------- run
+# ------------------------------------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------------------------------------
 
 def check_names(library: str, path: Path, netlist: str, corner: str) -> None:
     """A library named for another netlist kind or corner (cli.lib_name: ucharge_KIT_NETLIST_CORNER) fails."""
@@ -552,8 +565,7 @@ def check_names(library: str, path: Path, netlist: str, corner: str) -> None:
 
 def run(cell_name: str, lib: Path, kit_lib: Path, netlist: str, corner: str, out_dir: Path | None,
         command: str, cell: Cell | None = None) -> tuple[list[TableResult], list[tuple[str, float]]]:
-    """Read both libraries, compare, print the figures and histogram, and write the report and PNG to ``out_dir``
-    (none when it is None). ``cell`` defaults to the cell description of ``cell_name``."""
+    """Compare, print the figures and histogram, and write the report and PNG unless ``out_dir`` is None."""
     if netlist not in NETLISTS:
         raise UchargeError(f"netlist kind '{netlist}': expected one of {list(NETLISTS)}")
     if corner not in CORNERS:

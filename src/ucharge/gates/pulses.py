@@ -1,14 +1,6 @@
-"""Pulses gate (architecture section 9; the paper's section 3.3).
-
-1. Charging: in the gate's own ngspice runs on signoff's netlist and models, every output-rise event at the fastest
-   index slew over the whole load index; the slope of the integrated supply charge of the event (before any split
-   into components) against load is compared with VDD. Figure `charge_slope_error_pct`, bounded by 2 %. (A review
-   case of the plan: a charging component written as VDD x (C_load + C_out) has slope VDD by construction, so the
-   check takes the measured charge.)
-2. Summed dQ: for every event row set of the written pulse table, VDD x the sum of its components' dQ against the
-   energy that a power tool adds from the written Liberty for that event (section 6). Figure
-   `dq_energy_error_pct`, the worst relative error, bounded by 1 %. A unit written wrong in the table fails here.
-"""
+# ------------------------------------------------------------------------------------------------------------
+# pulses.py  Pulses gate: charge slope and summed dQ
+# ------------------------------------------------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -25,6 +17,10 @@ from ..pulsetable import read_pulses
 from .common import e_lib, emit, gate_setup, holds, parser, run_main, worst
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Charge slope
+# ------------------------------------------------------------------------------------------------------------
+
 def slope_error_pct(loads, charges, vdd: float) -> float:
     """|slope of charge against load - VDD| / VDD in %."""
     slope, _ = charging_slope(loads, charges)
@@ -32,14 +28,17 @@ def slope_error_pct(loads, charges, vdd: float) -> float:
 
 
 def worst_slope_error(arcs, vdd: float) -> tuple[str, float]:
-    """From (arc label, loads in F, measured charges in C) of each output-rise arc: the arc whose slope of charge
-    against load is farthest from VDD, and that distance in %. Ties go to the least label; no arc raises."""
+    """Arc whose charge slope against load is farthest from VDD, and that distance in %."""
+    # arcs: (label, loads in F, measured charges in C) of each output-rise arc
     if not arcs:
         raise UchargeError("charge slope: no output-rise arc to check")
     return worst([(label, slope_error_pct(loads, q, vdd)) for label, loads, q in arcs], "charge slope error")
 
 
 def charge_slope(st, cell, ports, runs, jobs_n) -> float:
+    """Worst slope error in % over the output-rise arcs, fastest slew, whole load index."""
+    # The integrated charge is fitted, not the charging triangle, whose dQ of VDD x (C_load + C_out) has slope VDD
+    # by construction.
     s0 = cell.index["slew_ns"][0] * 1e-9
     loads = [c * 1e-12 for c in cell.index["load_pf"]]
     arcs = []
@@ -69,16 +68,21 @@ def charge_slope(st, cell, ports, runs, jobs_n) -> float:
     return worst_slope_error(arcs, st.vdd)[1]
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Summed dQ against the Liberty
+# ------------------------------------------------------------------------------------------------------------
+
 def _label(pin, rel, edge, when, s_ns, c_pf) -> str:
     return f"{pin} {rel or '-'} {edge}{' when ' + when if when else ''} at {s_ns} ns {c_pf} pF"
 
 
 def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
-    """For every event row set of the pulse table (one event at one grid point): a label and the relative error in %
-    of VDD x the sum of its components' dQ against what a power tool adds from the Liberty `power` for that event."""
+    """Label and % error of VDD x summed dQ against the Liberty energy, per event row set of the pulse table."""
     rows = [r for r in read_pulses(pulses_path) if r["cell"] == cell.name]
     if not rows:
         raise UchargeError(f"{pulses_path}: no rows of {cell.name}")
+
+    # dQ summed per event and grid point
     sets = defaultdict(float)
     seen = set()
     for r in rows:
@@ -87,20 +91,23 @@ def dq_errors(cell, power, pulses_path, vdd) -> list[tuple[str, float]]:
             raise UchargeError(f"{pulses_path}: two {r['component']} rows for {_label(*key)}")
         seen.add(key + (r["component"],))
         sets[key] += r["dq_fc"] * 1e-15
+
+    # event and error of each row set
     errors = []
     events = cell.events()
     hidden = [e for e in events if e.hidden]
     for (pin, rel, edge, when, s_ns, c_pf), dq in sorted(sets.items()):
-        if rel:  # output arc: pin is the output, edge its edge, when the side state of the arc
+        if rel:  # output arc: pin and edge of the output, when its side state
             ev = [e for e in events if e.pin == rel and (pin, edge) in e.switching and holds(when or None, e.values)]
             if len(ev) != 1:
                 raise UchargeError(f"{pulses_path}: no single event of {rel} makes {pin} {edge} when {when}")
             ev = ev[0]
-        else:  # hidden group: pin moves; any state of the group gives the group's energy
+        else:  # hidden group: any state of the group gives its energy
             ev = [e for e in hidden if e.pin == pin and e.edge == edge and holds(when or None, e.values)]
             if not ev:
                 raise UchargeError(f"{pulses_path}: no hidden event of {pin} {edge} when {when}")
             ev = ev[0]
+
         loads = {x: cell.index["hold_load_pf"] * 1e-12 for x in cell.outputs}
         for o, _ in ev.switching:
             loads[o] = c_pf * 1e-12
@@ -118,8 +125,12 @@ def dq_energy(cell, power, pulses_path, vdd) -> tuple[float, int]:
     return worst(errors, f"{pulses_path}: dq against energy")[1], len(errors)
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------------------------------------
+
 def main() -> None:
-    ap = parser(__doc__)
+    ap = parser("Pulses gate: charge slope against VDD and summed dQ against the Liberty")
     ap.add_argument("--pulses", required=True, help="the pulse table ucharge wrote")
     args = ap.parse_args()
     st, cell, ports, runs = gate_setup(args.cell)

@@ -47,7 +47,7 @@ OUTPUT_DELAY_NS  = 0.3      # VCD output change after its input's 50 % time
 WINDOW_CYCLES    = 8
 PREAMBLE_CYCLES  = 2
 LEAD_CYCLES      = 2
-# A VCD change and its ngspice crossing: the events of a cycle are 1.25 ns apart or more.
+# VCD change to its ngspice crossing, under half the least spacing (1.25 ns) of a cycle's events
 MATCH_NS         = 0.5
 BOUND_PCT        = 10.0
 INSTANCE         = "u1"
@@ -62,13 +62,12 @@ CELLS = {
 }
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Stimulus
-
+# ------------------------------------------------------------------------------------------------------------
 
 def segments(kind: str, data: str, held: dict[str, int]) -> list[dict]:
-    """The cycles of one case: a preamble that sets a known state, the first window, a lead-in with the second
-    window's pattern, and the second window. Values are those each pin holds at the cycle's clock rise."""
+    """Preamble, first window, lead-in and second window of one case, values at each clock rise."""
     n = WINDOW_CYCLES
     if kind == "clock_gate":
         parts = [("preamble", False, [0] * PREAMBLE_CYCLES), ("gate_off", True, [0] * n),
@@ -216,8 +215,7 @@ def windows_of(stim: dict) -> dict[str, tuple[float, float]]:
 
 
 def logic_waves(stim: dict, cell: Cell, header, stored0: int) -> dict[str, tuple[int, list[tuple[float, int]]]]:
-    """Every pin's logic waveform from the cell's function with stored value `stored0` at power-up: inputs at
-    their ramps' threshold times, outputs OUTPUT_DELAY later."""
+    """Every pin's logic waveform from the cell's function, stored value `stored0` at power-up."""
     init, moves, _ = input_changes(stim, cell)
     slew = stim["transition_ns"] * 1e-9
     delay = stim["output_delay_ns"] * 1e-9
@@ -226,6 +224,8 @@ def logic_waves(stim: dict, cell: Cell, header, stored0: int) -> dict[str, tuple
     if not cell.legal(cur, stored):
         stored = cell.next_stored(cur, cur, stored) if cell.kind == "latch" else stored
     outs = cell.outputs_of(stored, cur)
+
+    # inputs at their threshold times, outputs OUTPUT_DELAY later
     waves = {x: (init[x], []) for x in cell.inputs}
     waves.update({o: (outs[o], []) for o in cell.outputs})
     for t, pin, v in moves:
@@ -291,9 +291,9 @@ def write_cases(folder: Path) -> None:
     print(f"wrote {len(files)} files to {folder}")
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # ngspice
-
+# ------------------------------------------------------------------------------------------------------------
 
 def pwl_of(stim: dict, cell: Cell, header, vdd: float) -> tuple[dict, float]:
     """Input sources from the stimulus, each ramp the header's driver waveform at the stimulus transition."""
@@ -310,13 +310,13 @@ def pwl_of(stim: dict, cell: Cell, header, vdd: float) -> tuple[dict, float]:
 
 
 def run_ngspice(text: str, folder: Path, raw_name: str, tstop: float, vectors: list[str], tmax: float):
-    """One deck in its own folder with one thread; the raw file checked against the analysis. A non-zero exit,
-    an error line in the log or a short raw file raises."""
+    """One deck in its own folder with one thread, its raw file checked against the analysis."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
+
     exe = require_tool("ngspice")
     proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
@@ -328,14 +328,15 @@ def run_ngspice(text: str, folder: Path, raw_name: str, tstop: float, vectors: l
     bad = [x for x in log.splitlines() if re.search(r"\berror\b", x, re.I)]
     if bad:
         raise UchargeError(f"ngspice in {folder}: {bad[0].strip()}")
+
     raw = read_raw(folder / raw_name)
     check_raw(raw, tstop, vectors, tmax)
     return raw
 
 
-# ---------------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------------------
 # Figures
-
+# ------------------------------------------------------------------------------------------------------------
 
 def error_pct(sta_w: float, ngspice_w: float) -> float:
     """Signed error of OpenSTA's power against ngspice's, percent of ngspice's."""
@@ -403,6 +404,8 @@ def run(cell_name: str, lib: Path, cases: Path, keep_raw: bool = False, sta_debu
     st, cell, ports, runs = gate_setup(cell_name)
     short = cell.short
     stim = read_stimulus(cases / f"{short}.toml", cell)
+
+    # committed case files
     tcl = cases / f"{short}.tcl"
     if not tcl.is_file():
         raise UchargeError(f"{tcl} not found")
@@ -426,8 +429,9 @@ def run(cell_name: str, lib: Path, cases: Path, keep_raw: bool = False, sta_debu
     t0 = time.time()
     raw = run_ngspice(text, folder, "activity.raw", tstop, pt.vectors, pt.tmax)
     t_spice = time.time() - t0
-    # Counted: the current drawn from every source at VDD (VPWR and the n-well tie VPB), as the tables count it;
-    # the input sources' currents are not supply power in ngspice or in OpenSTA.
+
+    # The current drawn from every source at VDD (VPWR and the n-well tie VPB) is counted, as the tables count it.
+    # The input sources' currents are not supply power in ngspice or in OpenSTA.
     power_vectors = [f"i(v{p.lower()})" for p in cell.power_pins]
     spice_w, counts = {}, {}
     for w, (a, b) in wins.items():
@@ -444,6 +448,7 @@ def run(cell_name: str, lib: Path, cases: Path, keep_raw: bool = False, sta_debu
     (folder / "sta.log").write_text(out)
     figs = sta_figures(out, list(wins), 2 * len(cell.inputs + cell.outputs), f"sta {tcl}")
 
+    # figures per window
     sta_w = {}
     for w in wins:
         sta_w[w] = figs[w]["instance"]["total_w"]
@@ -470,12 +475,15 @@ def run(cell_name: str, lib: Path, cases: Path, keep_raw: bool = False, sta_debu
 
 
 def main(argv: list[str] | None = None) -> None:
+    # case writer
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["--write-cases"]:
         ap = argparse.ArgumentParser(description="write the committed stimuli, VCDs, Verilog and Tcl")
         ap.add_argument("--write-cases", type=Path, required=True, metavar="DIR")
         write_cases(ap.parse_args(argv).write_cases)
         return
+
+    # gate
     ap = parser(DESCRIPTION)
     ap.add_argument("--cases", type=Path, default=CASES_DIR, help="folder of the committed case files")
     ap.add_argument("--keep-raw", action="store_true", help="keep the ngspice raw file")

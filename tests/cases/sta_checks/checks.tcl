@@ -18,9 +18,9 @@ set_input_delay  0.3 -clock clk [get_ports d]
 set_output_delay 0.3 -clock clk [get_ports q]
 set_load 0.005 [get_ports q]
 
-# One report and one record per check. The reports end at u2/D because the worst setup path of the design
-# ends at q. The record carries OpenSTA's own values in seconds at full precision: the margin (the library
-# setup or hold time), the edges, the clock slew the check used and the slew of D.
+# one report and one record per check
+# The reports end at u2/D because the worst setup path of the design ends at q. Each record holds OpenSTA's values
+# in seconds at full precision, the margin being the library setup or hold time.
 foreach {check min_max} {setup max hold min} {
   puts "UCHARGE_REPORT $check"
   report_checks -path_delay $min_max -to [get_pins u2/D] -format full_clock_expanded -fields {slew cap} -digits 4

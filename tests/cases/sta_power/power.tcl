@@ -1,6 +1,7 @@
-# OpenSTA: internal, switching and leakage power of one uc_dff instance for each case.
-# tests/test_sta_power.py puts one "uc_power_case PERIOD CLK_SLEW D_RISE D_FALL LOAD DENSITY" line per case
-# in place of the marker line at the end of this file.
+# ------------------------------------------------------------------------------------------------------------
+# power.tcl  OpenSTA power of one uc_dff instance per case
+# ------------------------------------------------------------------------------------------------------------
+
 read_liberty uc_power.lib
 read_verilog top.v
 link_design top
@@ -16,4 +17,5 @@ proc uc_power_case { period clk_slew d_rise d_fall load density } {
   report_power -instances u1 -digits 8
 }
 
+# tests/test_sta_power.py puts one "uc_power_case PERIOD CLK_SLEW D_RISE D_FALL LOAD DENSITY" line per case here
 @CASES@

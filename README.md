@@ -1,76 +1,109 @@
 # ucharge
 
-ucharge characterises sky130_fd_sc_hd sequential cells in ngspice and writes, from its own runs only:
+## 1. Overview
 
-- Liberty timing and power: clock-to-output delay and transition tables, pin capacitance, leakage per state with
-  `when`, and `internal_power` with hidden power (events where the output holds) in groups with `when` and
-  `related_pg_pin`, so that for every event what a power tool adds equals what ngspice drew;
-- for every event, the supply-current pulses of the charge-based model of *Time-Domain Current Waveform Simulation
-  for CMOS VLSI Circuits Using Charge-Based Model* (sections 3.2 to 3.4): differential, charging and short-circuit
-  triangles (Ts, Tp, Te, Tcut, dQ), placed by the delays that produce them.
+ucharge characterises sky130_fd_sc_hd sequential cells in ngspice. Every figure it writes comes from its own
+ngspice runs. It writes two outputs per library.
 
-Requirements: the project's specification; design: its architecture and design review (kept beside the project,
-not in this repository). What is built and what is not: `signoff/pending`; ucharge's own review table:
-`doc/design_review.rst`.
+1. Liberty timing and power. This holds clock-to-output delay and transition tables, constraint tables, pin
+   capacitance, leakage per state with `when`, and `internal_power` groups with `when` and `related_pg_pin`. Hidden
+   power (events in which the output holds) is included, so that for every event the energy a power tool adds equals
+   the energy ngspice drew.
+2. A pulse table. For every event it holds the supply-current pulses of the charge-based model of *Time-Domain
+   Current Waveform Simulation for CMOS VLSI Circuits Using Charge-Based Model* (sections 3.2 to 3.4), that is the
+   differential, charging and short-circuit triangles (Ts, Tp, Te, Tcut, dQ), placed by the delays that produce them.
 
-## Set up and run on a fresh machine
+The requirements are given in the project's specification, and the design in its architecture and design review,
+which are kept beside the project and not in this repository. The parts not built yet and every unmet figure are
+listed in `signoff/pending`. The findings of the reviews and their fixes are listed in `doc/design_review.rst`, and
+the method is described in `doc/method.rst`.
 
-The machine needs Python 3.11 (`python3`), ngspice 45, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT`, and
-`signoff`, the project's sign-off tool (below). From the repository's root:
+## 2. Requirements
 
-    make lib JOBS=8      # builds the CI sample into build/: dfxtp_1, dlclkp_2, dfrtp_4 and sdfxtp_2 on the plain
-                         # netlists, dlclkp_2 on the extracted netlists (dfxtp_1 is left out of the extracted
-                         # library while it misses the OpenSTA power gate: signoff/pending)
+The following tools must be on the machine.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 (`python3`) | ucharge and its tests, in the venv `.venv` (numpy, scipy, liberty-parser, matplotlib, pytest) |
+| ngspice 45 | every simulation |
+| OpenSTA (`sta`) | power and timing checks of the written Liberty |
+| Yosys | read by signoff |
+| sky130A kit under `$PDK_ROOT` | netlists, models and the shipped Liberty header |
+| `signoff` | the project's sign-off tool (section 5), which also writes the extracted netlists |
+
+## 3. Build and test
+
+The following commands are run from the repository's root.
+
+    make lib JOBS=8      # the CI sample, into build/
     make test            # the test command: pytest over tests/
 
-`make lib` creates the venv `.venv` (pip: numpy, scipy, liberty-parser, matplotlib, pytest), stages the kit's
-netlist, asks `signoff extract` for the Magic C-only extraction, runs the decks (progress is printed per deck) and
-writes:
+`make lib` creates the venv, stages the kit netlist, asks `signoff extract` for the Magic C-only extraction, runs the
+decks and writes the outputs of section 4. The CI sample holds dfxtp_1, dlclkp_2, dfrtp_4 and sdfxtp_2 on the plain
+netlists and dlclkp_2 on the extracted netlists. dfxtp_1 is left out of the extracted library while it misses the
+OpenSTA power gate (`signoff/pending`). Progress is printed per deck.
 
-- `build/liberty/ucharge_sky130hd_{plain,extracted}_tt_025C_1v80.lib`
-- `build/pulses/ucharge_sky130hd_{plain,extracted}_tt_025C_1v80.csv` (units in its header)
-- `build/results/LIB/CELL.json`, the measured results every writer reads; `build/runs/HASH/`, one folder per deck,
-  cached by deck hash and measurement-code hash (raw files are deleted once measured; `--keep-raw` keeps them).
+Constraint tables (setup_rising, hold_rising and min_pulse_width, with recovery_rising and removal_rising on dfrtp_4)
+are built for the kinds that a cell description lists in `[constraints] sample`. Each kind uses the index that
+`ucharge refine CELL --netlist plain extracted` chose. That command is run outside CI and writes the index into the
+cell description and a report into `reports/refine_CELL.md`. Each search starts from the value of the committed
+sample, so a build from an empty cache still starts close to the result.
 
-`ucharge write --netlist plain` rewrites the Liberty and pulse table from the results alone, with no simulation.
-`make bench` prints the budgets of architecture section 13 measured from the build (reports/bench.md holds the last).
-Constraint tables (setup_rising, hold_rising, min_pulse_width; recovery_rising and removal_rising on dfrtp_4) are
-built for the kinds that a cell description lists in `[constraints] sample`, on the index of each kind that
-`ucharge refine CELL --netlist plain extracted` chose (run outside CI; it writes the index into the description and
-`reports/refine_CELL.md`). Each search starts from the committed sample's value, so a build from an empty cache
-still starts close. `make release` builds every table of every cell into `build/release/` from an empty cache and
-signs it off with `signoff/sky130hd_release.toml` and `signoff/sky130hd_release_extracted.toml`.
+The other commands are listed in the following table.
 
-## Sign-off
+| Command | Effect |
+|---|---|
+| `ucharge write --netlist plain` | rewrites the Liberty and the pulse table from the results alone, with no simulation |
+| `make bench` | prints the build budgets measured from the last build (`reports/bench.md` holds the last) |
+| `make report` | writes the cell reports `reports/CELL.md` |
+| `make release` | builds every table of every cell into `build/release/` from an empty cache and signs it off |
 
-`signoff` is a tool this project needs: it re-simulates the written Liberty against ngspice, reads it with OpenSTA
+## 4. Outputs
+
+A build writes the files listed in the following table.
+
+| File | Contents |
+|---|---|
+| `build/liberty/ucharge_sky130hd_{plain,extracted}_tt_025C_1v80.lib` | the Liberty of each netlist kind |
+| `build/pulses/ucharge_sky130hd_{plain,extracted}_tt_025C_1v80.csv` | the pulse table, with units in its header |
+| `build/results/LIB/CELL.json` | the measured results, which every writer reads |
+| `build/runs/HASH/` | one folder per deck, cached by deck hash and measurement-code hash |
+
+Raw files are deleted once they are measured, unless `--keep-raw` is given.
+
+## 5. Sign-off
+
+`signoff` is a tool this project needs. It re-simulates the written Liberty against ngspice, reads it with OpenSTA
 and Yosys, compares it with the kit's tables, and runs ucharge's own gates as benches. Only a last line of
 `SIGNOFF PASS` is signed off.
 
     signoff run signoff/sky130hd_plain.toml
     signoff run signoff/sky130hd_extracted.toml
-    make release        # the release configurations (not in CI)
+    make release        # the release configurations, not run in CI
 
 `.ci/run` installs what it uses, runs `make test`, builds the sample from an empty cache, runs both sign-offs and
-prints `signoff/pending`.
+prints `signoff/pending`. No release is cut while `signoff/pending` holds a row.
 
-## Committed samples and reports
+## 6. Committed samples and reports
 
-- `liberty/`: the Liberty of the CI sample, generated by `ucharge lib` (each file's first line names the command);
-  signoff's `[[rebuilt]]` check ties each to the one just built.
-- `reports/dfxtp_1.md`, `reports/dlclkp_2.md`, `reports/dfrtp_4.md`, `reports/sdfxtp_2.md`: figures of each cell
-  with the run that made each;
-  `reports/pulses_dfxtp_1_sample.csv`: a short sample of the pulse table (one arc); `reports/bench.md`;
-  `reports/refine_CELL.md`: the rounds of `ucharge refine`; `reports/opensta_power.md`: the gated shift register of dfxtp_1 and dlclkp_2 in
-  ngspice, the Liberty added event by event and OpenSTA's `report_power`, per window and instance, written by
-  `scripts/opensta_power.py` (its inputs in `tests/cases/opensta_power/`).
-- `tests/cases/sta_checks/`: a two-flop path of dfxtp_1 whose setup and hold checks OpenSTA reports from the committed
-  plain sample; `python -m ucharge.stacheck --lib LIB` compares the values OpenSTA used with ucharge's own lookup of
-  the tables at the same slews (a test of the README's test command).
-- `tests/cases/sta_power_gate/`: stimuli, VCDs, Verilog and Tcl of the OpenSTA power gate
-  (`python -m ucharge.gates.sta_power`), written by its `--write-cases` command.
-- `signoff/*.toml` are written by `scripts/signoff_configs.py`; `signoff/*.limits.toml` are copies of the locked
-  limits; `tests/faults/` holds the planted faults that `signoff run` applies to a copy of the project: three
-  patches (dQ in pC, an inverted hidden-power `when`, rise and fall power swapped on the sdfxtp_2 clock pin) and
-  one build step (`clock_inverter_length.py`: the clock inverter of a copied dfrtp_4 netlist at twice its channel
-  length, and only dfrtp_4's CLK->Q arc characterised again from it).
+The repository holds the generated files listed in the following table, each with its generator.
+
+| Path | Contents | Written by |
+|---|---|---|
+| `liberty/` | the Liberty of the CI sample, tied to the one just built by signoff's `[[rebuilt]]` check | `ucharge lib` (its first line names the command) |
+| `reports/dfxtp_1.md`, `dlclkp_2.md`, `dfrtp_4.md`, `sdfxtp_2.md` | the figures of each cell with the run that made each | `ucharge report` |
+| `reports/pulses_dfxtp_1_sample.csv` | a short sample of the pulse table (one arc) | `ucharge report` |
+| `reports/bench.md` | the build budgets | `ucharge bench` |
+| `reports/refine_CELL.md` | the rounds of the constraint index refinement | `ucharge refine` |
+| `reports/opensta_power.md` | the gated shift register of dfxtp_1 and dlclkp_2 in ngspice, the Liberty added event by event and OpenSTA's `report_power`, per window and instance (inputs in `tests/cases/opensta_power/`) | `scripts/opensta_power.py` |
+| `tests/cases/sta_power_gate/` | stimuli, VCDs, Verilog and Tcl of the OpenSTA power gate | `python -m ucharge.gates.sta_power --write-cases` |
+| `signoff/*.toml` | the sign-off configurations (the `*.limits.toml` files are copies of the locked limits) | `scripts/signoff_configs.py` |
+
+`tests/cases/sta_checks/` holds a two-flop path of dfxtp_1 whose setup and hold checks OpenSTA reports from the
+committed plain sample. `python -m ucharge.stacheck --lib LIB` compares the values OpenSTA used with ucharge's own
+lookup of the tables at the same slews, and a test of the test command runs it.
+
+`tests/faults/` holds the planted faults that `signoff run` applies to a copy of the project. Three are patches (dQ
+written in pC, an inverted hidden-power `when`, and rise and fall power swapped on the sdfxtp_2 clock pin). One is a
+build step (`clock_inverter_length.py`), which doubles the channel length of the clock inverter in a copied dfrtp_4
+netlist and characterises only the CLK to Q arc of dfrtp_4 again.
