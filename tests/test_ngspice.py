@@ -295,3 +295,33 @@ def test_longest_first_both_orders_and_ties():
     # Equal cost keeps the job order. A small step counts more steps than a long stop time at a large step.
     assert ng.longest_first([short, _job_of([(10e-9, 2e-12)])]) == [0, 1]
     assert ng.longest_first([_job_of([(1e-3, 1e-4)]), short]) == [1, 0]
+
+
+# ------------------------------------------------------------------------------------------------------------
+# ucharge report
+# ------------------------------------------------------------------------------------------------------------
+
+def test_report_runs_no_ngspice(tmp_path, monkeypatch):
+    """`ucharge report` writes the cell report and the pulse sample from a written build."""
+    res_dir = tmp_path / "build" / "results" / LIB
+    res_dir.mkdir(parents=True)
+    shutil.copy(CASES / f"{CELL}.json", res_dir / f"{CELL}.json")
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(CASES / "signoff" / "sky130hd_plain.toml", tmp_path / "signoff" / "sky130hd_plain.toml")
+    # an extracted configuration without this cell: the report then has a plain section only
+    (tmp_path / "signoff" / "sky130hd_extracted.toml").write_text(
+        '[library]\ncells = ["sky130_fd_sc_hd__dlclkp_2"]\n')
+    (tmp_path / "reports").mkdir()
+    marker = fake_failing_ngspice(tmp_path, monkeypatch, prime=False)
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["write", "--netlist", "plain"]) == 0
+    assert cli.main(["report"]) == 0
+    assert not marker.exists()
+    short = CELL.split("__")[-1]
+    report = (tmp_path / "reports" / f"{short}.md").read_text()
+    assert "Hidden power: " in report
+    sample = (tmp_path / "reports" / f"pulses_{short}_sample.csv").read_text().splitlines()
+    rows = [r for r in sample if not r.startswith("#")]
+    # header, then three slews x three loads of each rising output arc's components
+    assert rows[0].startswith("cell,") and len(rows) > 9
+    assert all(r.split(",")[0] == CELL and r.split(",")[3] == "rise" for r in rows[1:])
