@@ -519,6 +519,72 @@ def test_dfrtp_4_refuses_reset_low_with_q_high():
         c.stored_of({"Q": 1}, low)
 
 
+def test_edfxtp_1_logic_against_a_truth_table():
+    c = load_cell("edfxtp_1")
+    assert c.inputs == ["CLK", "D", "DE"] and c.outputs == ["Q"]
+    # CLK rise: (DE, D, Q before) -> Q after; DE low keeps Q, DE high takes D
+    table = {(0, 0, 0): 0, (0, 0, 1): 1, (0, 1, 0): 0, (0, 1, 1): 1,
+             (1, 0, 0): 0, (1, 0, 1): 0, (1, 1, 0): 1, (1, 1, 1): 1}
+    for (de, d, q), want in table.items():
+        before, after = {"CLK": 0, "D": d, "DE": de}, {"CLK": 1, "D": d, "DE": de}
+        assert c.next_stored(before, after, q) == want, (de, d, q)
+        # no other edge stores anything
+        for pin in ("D", "DE"):
+            moved = {**after, pin: 1 - after[pin]}
+            assert c.next_stored(after, moved, q) == q
+        assert c.next_stored(after, before, q) == q
+    arcs = c.output_arcs()
+    assert {k: [e.key for e in v] for k, v in arcs.items()} == {
+        ("Q", "CLK", "rise"): ["CLK_rise_D1DE1Q0"], ("Q", "CLK", "fall"): ["CLK_rise_D0DE1Q1"]}
+    # hidden: every D and DE edge, every CLK fall, CLK rise where DE is low or D equals Q
+    assert edge_counts(c.hidden_events()) == {("CLK", "rise"): 6, ("CLK", "fall"): 8, ("D", "rise"): 8,
+                                              ("D", "fall"): 8, ("DE", "rise"): 8, ("DE", "fall"): 8}
+
+
+def test_dlxtp_1_logic_against_a_truth_table():
+    c = load_cell("dlxtp_1")
+    assert c.kind == "latch" and c.inputs == ["GATE", "D"] and c.outputs == ["Q"]
+    # (GATE before, GATE after, D, Q before) -> Q after: open follows D, closed holds
+    table = {(0, 0, 0, 0): 0, (0, 0, 0, 1): 1, (0, 0, 1, 0): 0, (0, 0, 1, 1): 1,
+             (0, 1, 0, 0): 0, (0, 1, 0, 1): 0, (0, 1, 1, 0): 1, (0, 1, 1, 1): 1,
+             (1, 0, 0, 0): 0, (1, 0, 1, 1): 1, (1, 1, 0, 0): 0, (1, 1, 1, 1): 1}
+    for (g0, g1, d, q), want in table.items():
+        assert c.next_stored({"GATE": g0, "D": d}, {"GATE": g1, "D": d}, q) == want, (g0, g1, d, q)
+    # D moving: followed while open, ignored while closed
+    assert c.next_stored({"GATE": 1, "D": 0}, {"GATE": 1, "D": 1}, 0) == 1
+    assert c.next_stored({"GATE": 0, "D": 0}, {"GATE": 0, "D": 1}, 0) == 0
+    # an open latch holds its data only
+    assert c.legal({"GATE": 1, "D": 1}, 1) and not c.legal({"GATE": 1, "D": 1}, 0)
+    arcs = c.output_arcs()
+    assert {k: [e.key for e in v] for k, v in arcs.items()} == {
+        ("Q", "GATE", "rise"): ["GATE_rise_D1Q0"], ("Q", "GATE", "fall"): ["GATE_rise_D0Q1"],
+        ("Q", "D", "rise"): ["D_rise_GATE1Q0"], ("Q", "D", "fall"): ["D_fall_GATE1Q1"]}
+    # hidden: D with the latch closed, GATE with D equal to Q; a `when` of GATE may name Q
+    assert edge_counts(c.hidden_events()) == {("GATE", "rise"): 2, ("GATE", "fall"): 2, ("D", "rise"): 2,
+                                              ("D", "fall"): 2}
+    assert c.when_names("GATE") == ["D", "Q"]
+
+
+def test_latch_hidden_group_holding_a_switching_state_is_refused():
+    c = load_cell("dlxtp_1")
+    # D rising with GATE high moves Q: it is an arc, never a hidden state
+    with pytest.raises(UchargeError, match="D_rise_GATE1Q0 is not a hidden state of D rise"):
+        c.hidden_whens("D", "rise", [["D_rise_GATE0Q0", "D_rise_GATE1Q0"]])
+    assert c.hidden_whens("D", "rise", [["D_rise_GATE0Q0", "D_rise_GATE0Q1"]]) == ["!GATE"]
+
+
+def test_preamble_of_an_enable_flop_stores_whatever_the_power_up_value():
+    c = load_cell("edfxtp_1")
+    for target in [e.values for e in c.events()] + c.leakage_states():
+        init, steps = c.preamble(target)
+        # the clock pulse of the preamble stores with DE high, so the start value does not matter
+        assert init["DE"] == 1
+        for start in (0, 1):
+            inputs, stored = simulate(c, init, steps, start)
+            assert inputs == {p: target[p] for p in c.inputs}, (target, start)
+            assert c.outputs_of(stored) == {o: target[o] for o in c.outputs}, (target, start)
+
+
 @pytest.mark.parametrize("short", ["dfrtp_4", "sdfxtp_2"])
 def test_preamble_reaches_every_state_of_the_new_cells(short):
     c = load_cell(short)

@@ -16,8 +16,9 @@ from ucharge.cell import Expr, load_cell
 from ucharge.characterize import Setup
 from ucharge.jobs import HeaderTime
 from ucharge.constraints import (
-    AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, clear_release, constraint_axes,
-    constraint_specs, constraint_tables, probe_of, probe_plan, probe_point, pulse_output, side_values,
+    AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, clear_release, clock_pulse_side,
+    constraint_axes, constraint_specs, constraint_tables, probe_of, probe_plan, probe_point, pulse_output,
+    side_values,
 )
 from ucharge.deck import _pwl_text, ramp_points, stimulus
 from ucharge.gates.constraints import ABS_S, REL, ratio, read_constraints, table_value
@@ -195,10 +196,16 @@ def test_plan_pulse(ff, icg, which, pulse, v, first, second, ref, expect):
     check_state(cell, plan)
 
 
-def test_plan_pulse_high_on_latch_raises(icg):
+def test_plan_pulse_that_closes_a_latch_raises(icg):
+    # the clock gate is open while CLK is low: a high pulse of CLK is not its pulse
     s = Spec("min_pulse_width", "CLK", "CLK", "rise", 0, 0, 1)
-    with pytest.raises(UchargeError, match="high pulse"):
+    with pytest.raises(UchargeError, match="not a pulse that opens the latch"):
         probe_plan(icg, s, 100 * PS, SLEWS_REL, SLEWS_CON)
+    # the transparent latch is open while GATE is high: a low pulse of GATE is not its pulse
+    dlx = load_cell("dlxtp_1")
+    s = Spec("min_pulse_width", "GATE", "GATE", "fall", 0, 0, 1)
+    with pytest.raises(UchargeError, match="not a pulse that opens the latch"):
+        probe_plan(dlx, s, 100 * PS, SLEWS_REL, SLEWS_CON)
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -831,6 +838,66 @@ def test_side_values_of_the_scan_flip_flop(sdf):
             lo, hi = f({**side, "CLK": 0, pin: 0}), f({**side, "CLK": 0, pin: 1})
             assert lo != hi  # the Boolean difference of next_state by the pin is true
             assert hi == (1 if k == 0 else 0)
+
+
+def test_side_values_of_an_enable_hold_the_stored_value():
+    edf = load_cell("edfxtp_1")
+    f = stored_function(edf)
+    # D decides wherever DE is high, whatever is stored; DE only where D differs from the stored value
+    assert side_values(edf, "D") == [{"DE": 1}]
+    assert side_values(edf, "DE") == [{"D": 1, "IQ": 0}, {"D": 0, "IQ": 1}]
+    for k, side in enumerate(side_values(edf, "DE")):
+        state = {"IQ": side["IQ"], "IQ_N": 1 - side["IQ"]}
+        lo = f({**side, **state, "CLK": 0, "DE": 0})
+        hi = f({**side, **state, "CLK": 0, "DE": 1})
+        assert lo == side["IQ"] and hi == side["D"] and hi == (1 if k == 0 else 0)
+
+
+@pytest.mark.parametrize("kind, edge, variant, stored, expect", [
+    # the capture that changes Q switches it; the capture that keeps the stored value holds it
+    ("setup_rising", "rise", 0, 0, "rise"), ("setup_rising", "rise", 1, 1, "fall"),
+    ("setup_rising", "fall", 0, 0, "hold"), ("setup_rising", "fall", 1, 1, "hold"),
+    ("hold_rising",  "rise", 0, 0, "hold"), ("hold_rising",  "rise", 1, 1, "hold"),
+    ("hold_rising",  "fall", 0, 0, "rise"), ("hold_rising",  "fall", 1, 1, "fall"),
+])
+def test_enable_probes_start_from_the_side_stored_value(kind, edge, variant, stored, expect):
+    edf = load_cell("edfxtp_1")
+    plan = probe_plan(edf, Spec(kind, "DE", "CLK", edge, 0, 0, variant), 0.1e-9, [0.1e-9], [0.1e-9])
+    assert plan.state["__stored__"] == stored and plan.state["Q"] == stored
+    assert "IQ" not in plan.state
+    assert plan.state["DE"] == (0 if edge == "rise" else 1)
+    assert plan.expect == {"Q": expect}
+
+
+def test_enable_flop_clock_pulses_store_both_values():
+    edf = load_cell("edfxtp_1")
+    assert clock_pulse_side(edf, "CLK", 1) == {"D": 1, "DE": 1}
+    # D = DE = 0 would keep the old value; one data pin away from 0 stores it
+    assert clock_pulse_side(edf, "CLK", 0) == {"D": 0, "DE": 1}
+
+
+def test_transparent_latch_checks_are_on_the_closing_fall():
+    dlx = load_cell("dlxtp_1")
+    specs = constraint_specs(dlx, 1, 1)
+    assert sorted({(s.kind, s.pin, s.related, s.edge) for s in specs}) == [
+        ("hold_falling", "D", "GATE", "fall"), ("hold_falling", "D", "GATE", "rise"),
+        ("min_pulse_width", "GATE", "GATE", "rise"),
+        ("setup_falling", "D", "GATE", "fall"), ("setup_falling", "D", "GATE", "rise")]
+    # setup: D moves while the latch is open, Q follows it and the delay is taken from D
+    plan = probe_plan(dlx, Spec("setup_falling", "D", "GATE", "rise", 0, 0), 0.2e-9, [0.1e-9], [0.1e-9])
+    assert plan.state["GATE"] == 1 and plan.state["Q"] == 0
+    assert [e[:2] for e in plan.edges] == [("D", "rise"), ("GATE", "fall")]
+    assert plan.edges[plan.ref_edge][0] == "D" and plan.expect == {"Q": "rise"}
+    # hold: D moves after the close, Q keeps its value
+    plan = probe_plan(dlx, Spec("hold_falling", "D", "GATE", "fall", 0, 0), 0.2e-9, [0.1e-9], [0.1e-9])
+    assert plan.state["Q"] == 1 and [e[:2] for e in plan.edges] == [("GATE", "fall"), ("D", "fall")]
+    assert plan.expect == {"Q": "hold"}
+    # a high pulse of GATE opens the latch: Q follows D from the rise
+    for v in (0, 1):
+        plan = probe_plan(dlx, Spec("min_pulse_width", "GATE", "GATE", "rise", 0, 0, v), 0.3e-9, [0.1e-9], [])
+        assert plan.state["GATE"] == 0 and plan.state["D"] == v and plan.state["Q"] == 1 - v
+        assert plan.ref_edge == 0 and plan.expect == {"Q": "rise" if v else "fall"}
+        assert plan.hold_from is None
 
 
 def test_side_values_hold_the_clear_off(dfr):

@@ -279,3 +279,19 @@ def test_library_cells_leave_out_what_the_description_leaves_out(tmp_path, monke
     (tmp_path / "signoff" / "sky130hd_plain.toml").unlink()
     with pytest.raises(UchargeError, match="not found"):
         library_cells("plain")
+
+
+def test_release_build_reads_the_release_configuration(tmp_path, monkeypatch):
+    from ucharge.project import config_path, library_cells
+
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "sky130hd_plain.toml").write_text('[library]\ncells = ["sky130_fd_sc_hd__dfxtp_1"]\n')
+    (tmp_path / "signoff" / "sky130hd_release.toml").write_text(
+        '[library]\ncells = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__edfxtp_1"]\n')
+    monkeypatch.chdir(tmp_path)
+    assert library_cells("plain") == ["sky130_fd_sc_hd__dfxtp_1"]
+    assert library_cells("plain", release=True) == ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__edfxtp_1"]
+    assert config_path("extracted", release=True) == Path("signoff/sky130hd_release_extracted.toml")
+    # the extracted release configuration is missing here: the build fails, it never falls back
+    with pytest.raises(UchargeError, match="sky130hd_release_extracted.toml not found"):
+        library_cells("extracted", release=True)

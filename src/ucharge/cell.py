@@ -304,7 +304,8 @@ class Cell:
                 return 0
             clk = Expr(self.storage["clocked_on"])
             if clk(before) == 0 and clk(after) == 1:
-                return Expr(self.storage["next_state"])(before)
+                names = self.storage["names"]
+                return Expr(self.storage["next_state"])({**before, names[0]: stored, names[1]: 1 - stored})
             return stored
         if self.kind == "latch":
             if Expr(self.storage["enable"])(after):
@@ -448,8 +449,11 @@ class Cell:
             for combo in itertools.product((0, 1), repeat=len(data)):
                 v = dict(zip(data, combo))
                 v[clk_pin] = 0
-                # an active clear stores 0 whatever the clock does
-                if (0 if clear is not None and clear(v) else nxt(v)) == q:
+                # an active clear stores 0 whatever the clock does; the power-up value must not matter
+                names = self.storage["names"]
+                stores = {0 if clear is not None and clear(v) else nxt({**v, names[0]: s, names[1]: 1 - s})
+                          for s in (0, 1)}
+                if stores == {q}:
                     cands.append((sum(v[p] != target[p] for p in data), combo, v))
             if not cands:
                 raise UchargeError(f"{self.name}: no data inputs store {q}")

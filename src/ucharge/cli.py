@@ -43,7 +43,7 @@ def write_outputs(netlist: str, corner: str, cells: list[str], command: str, rel
 
 def cmd_lib(args) -> int:
     kit = Kit()
-    cells = args.cells or library_cells(args.netlist)
+    cells = args.cells or library_cells(args.netlist, args.release)
     p = paths(args.netlist, args.corner, args.release)
     t0 = time.time()
     for c in cells:
@@ -63,7 +63,7 @@ def _command(verb: str, args) -> str:
 
 
 def cmd_write(args) -> int:
-    cells = args.cells or library_cells(args.netlist)
+    cells = args.cells or library_cells(args.netlist, args.release)
     write_outputs(args.netlist, args.corner, cells, _command("lib", args), args.release)
     return 0
 

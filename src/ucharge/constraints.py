@@ -62,6 +62,45 @@ def _stored_function(cell: Cell) -> tuple[str, Expr]:
     raise UchargeError(f"{cell.name}: no constraints for kind {cell.kind!r}")
 
 
+def _state_of(cell: Cell, stored: int) -> dict:
+    """Values of the storage names (IQ, IQ_N) for a stored value, which a next_state may read."""
+    names = cell.storage["names"]
+    return {names[0]: stored, names[1]: 1 - stored}
+
+
+def _data_pins(cell: Cell, stored_of: Expr, clk: str) -> list[str]:
+    """Input pins that the stored function reads, the clock aside."""
+    return sorted(stored_of.names() - {clk} - set(cell.storage["names"]))
+
+
+def closing_value(cell: Cell) -> int:
+    """The clock level at which a latch is closed (a flip-flop stores on the rise to 1)."""
+    if cell.kind == "ff":
+        return 1
+    clk, _ = _stored_function(cell)
+    closed = [v for v in (0, 1) if not Expr(cell.storage["enable"])({clk: v})]
+    if len(closed) != 1:
+        raise UchargeError(f"{cell.name}: enable {cell.storage['enable']} must close the latch at one level of {clk}")
+    return closed[0]
+
+
+def check_kinds(cell: Cell) -> tuple[str, str]:
+    """Setup and hold timing types: against the storing edge (rising) or a latch's closing edge."""
+    edge = "rising" if closing_value(cell) == 1 else "falling"
+    return f"setup_{edge}", f"hold_{edge}"
+
+
+def _clock_in_outputs(cell: Cell, clk: str) -> bool:
+    """Whether an output's function reads the clock (a clock gate), so that it switches on the clock's edges."""
+    return any(clk in Expr(cell.pins[o]["function"]).names() for o in cell.outputs)
+
+
+def follows_data(cell: Cell) -> bool:
+    """A transparent latch's output follows the data edge, so its setup delay is taken from that edge."""
+    clk, _ = _stored_function(cell)
+    return cell.kind == "latch" and not _clock_in_outputs(cell, clk)
+
+
 def _clear_on(cell: Cell, values: dict) -> bool:
     clear = cell.clear
     return clear is not None and bool(clear(values))
@@ -71,14 +110,25 @@ def side_values(cell: Cell, pin: str) -> list[dict]:
     """Side values under which `pin` alone decides the stored value, one set per sense (following first)."""
     clk, stored_of = _stored_function(cell)
     others = [p for p in sorted(cell.inputs) if p not in (clk, pin)]
-    found: dict[int, dict] = {}
+    state_name = cell.storage["names"][0]
+    free: dict[int, dict] = {}
+    keyed: dict[int, dict] = {}
     for combo in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, combo))
         low, high = {**side, clk: 0, pin: 0}, {**side, clk: 0, pin: 1}
         if _clear_on(cell, low) or _clear_on(cell, high):
             continue
-        if stored_of(low) != stored_of(high):
-            found.setdefault(stored_of(high), side)
+        decided = {}
+        for s in (0, 1):
+            lo, hi = stored_of({**low, **_state_of(cell, s)}), stored_of({**high, **_state_of(cell, s)})
+            if lo != hi:
+                decided[s] = hi
+        if len(decided) == 2 and decided[0] == decided[1]:
+            free.setdefault(decided[0], side)
+        for s, sense in decided.items():
+            keyed.setdefault(sense, {**side, state_name: s})
+    # A next_state that reads the stored value (an enable) needs it among the side values.
+    found = free or keyed
     if not found:
         raise UchargeError(f"{cell.name}: no values of the other inputs {others} make {pin} decide the stored value "
                            f"({stored_of.text}) with no clear active; expected at least one")
@@ -93,7 +143,7 @@ def clear_release(cell: Cell, pin: str) -> tuple[int, dict]:
         for combo in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, combo))
             on, off = {**side, clk: 0, pin: active}, {**side, clk: 0, pin: 1 - active}
-            if _clear_on(cell, on) and not _clear_on(cell, off) and stored_of(off) == 1:
+            if _clear_on(cell, on) and not _clear_on(cell, off) and stored_of({**off, **_state_of(cell, 0)}) == 1:
                 return active, side
     raise UchargeError(f"{cell.name}: no values of the other inputs {others} let {pin} alone turn the clear "
                        f"({cell.storage.get('clear')}) on and off with 1 to store; expected at least one")
@@ -102,17 +152,18 @@ def clear_release(cell: Cell, pin: str) -> tuple[int, dict]:
 def clock_pulse_side(cell: Cell, clk: str, v: int) -> dict:
     """Side inputs of a flip-flop's clock pulse that stores v."""
     stored_of = Expr(cell.storage["next_state"])
-    data = sorted(stored_of.names() - {clk})
-    rest = [p for p in sorted(cell.inputs) if p != clk and p not in data]
-    for combo in itertools.product((0, 1), repeat=len(rest)):
-        side = {**{p: v for p in data}, **dict(zip(rest, combo))}
-        if not _clear_on(cell, {**side, clk: 0}):
-            break
-    else:
-        raise UchargeError(f"{cell.name}: no values of {rest} leave the clear off for a pulse of {clk}")
-    if stored_of({**side, clk: 0}) != v:
-        raise UchargeError(f"{cell.name}: min_pulse_width stimulus does not store {v}")
-    return side
+    data = _data_pins(cell, stored_of, clk)
+    pins = [p for p in sorted(cell.inputs) if p != clk]
+    # data pins at v first, then the fewest data pins away from v
+    combos = sorted(itertools.product((0, 1), repeat=len(pins)),
+                    key=lambda c: sum(x != v for p, x in zip(pins, c) if p in data))
+    for combo in combos:
+        side = dict(zip(pins, combo))
+        if _clear_on(cell, {**side, clk: 0}):
+            continue
+        if stored_of({**side, clk: 0, **_state_of(cell, 1 - v)}) == v:
+            return side
+    raise UchargeError(f"{cell.name}: no values of {pins} leave the clear off and store {v} with a pulse of {clk}")
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -125,9 +176,9 @@ def constraint_specs(cell: Cell, n_rel: int, n_con: int) -> list[Spec]:
     out = []
     grid = [(i, j) for i in range(n_rel) for j in range(n_con)]
     clk, stored_of = _stored_function(cell)
-    for d in sorted(stored_of.names() - {clk}):
+    for d in _data_pins(cell, stored_of, clk):
         n_side = len(side_values(cell, d))
-        for kind in ("setup_rising", "hold_rising"):
+        for kind in check_kinds(cell):
             for edge in ("rise", "fall"):
                 out += [Spec(kind, d, clk, edge, i, j, v) for i, j in grid for v in range(n_side)]
     if cell.kind == "ff":
@@ -142,8 +193,9 @@ def constraint_specs(cell: Cell, n_rel: int, n_con: int) -> list[Spec]:
             pulse = "fall" if active == 0 else "rise"
             out += [Spec("min_pulse_width", p, p, pulse, i, 0, level) for i in range(n_rel) for level in (0, 1)]
     else:
-        # latch: low pulses that store 1 and 0
-        out += [Spec("min_pulse_width", clk, clk, "fall", i, 0, v) for i in range(n_rel) for v in (1, 0)]
+        # latch: open pulses (low while enable is !CLK) that store 1 and 0
+        opening = "rise" if closing_value(cell) == 0 else "fall"
+        out += [Spec("min_pulse_width", clk, clk, opening, i, 0, v) for i in range(n_rel) for v in (1, 0)]
     return out
 
 
@@ -188,13 +240,15 @@ def _pulse(cell: Cell, spec: Spec) -> tuple[dict, tuple[str, str], int, dict]:
         side = clock_pulse_side(cell, p, v)
         state = {p: 0 if first == "rise" else 1, "__stored__": 1 - v, **side}
         stored_after, ref = v, 0 if first == "rise" else 1
-    else:  # latch: low pulse, output on the clock's rise
-        if spec.edge != "fall":
-            raise UchargeError(f"{cell.name}: min_pulse_width of a high pulse is not defined for a latch here")
-        state = {p: 1, "__stored__": 1 - v}
+    else:
+        # latch: the open pulse; a clock gate's output switches on the closing edge, a latch output on the opening
+        closed = closing_value(cell)
+        if spec.edge != ("rise" if closed == 0 else "fall"):
+            raise UchargeError(f"{cell.name}: min_pulse_width {spec.key} is not a pulse that opens the latch")
+        state = {p: closed, "__stored__": 1 - v}
         for d in sorted(Expr(cell.storage["data_in"]).names()):
             state[d] = v
-        stored_after, ref = v, 1
+        stored_after, ref = v, 1 if _clock_in_outputs(cell, p) else 0
     for q in cell.inputs:
         state.setdefault(q, 0)
     ins = {q: state[q] for q in cell.inputs}
@@ -220,23 +274,32 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
         sd = spec.slew_con if spec.slew_con is not None else slews_con[spec.j]
     clk, d = spec.related, spec.pin
     t0 = 0.0  # clock edge at 50 %, shifted by the caller
-    if spec.kind in ("setup_rising", "hold_rising"):
+    if spec.kind in check_kinds(cell):
         _, stored_of = _stored_function(cell)
         sides = side_values(cell, d)
         if not 0 <= spec.variant < len(sides):
             raise UchargeError(f"{cell.name}: {spec.key} names side values {spec.variant} of {len(sides)}")
-        side = sides[spec.variant]
+        side = dict(sides[spec.variant])
+        keyed = side.pop(cell.storage["names"][0], None)
         new = 1 if spec.edge == "rise" else 0
         old = 1 - new
         # captured value: new for setup, old for hold
-        captured = stored_of({**side, clk: 0, d: new if spec.kind == "setup_rising" else old})
-        if cell.kind == "ff":
+        setup = spec.kind.startswith("setup")
+        open_level = 1 - closing_value(cell)
+        at_clock = {**side, clk: 0, d: new if setup else old}
+        if keyed is not None:
+            # The stored value is a side value; where the right capture keeps it, every output holds.
+            stored = keyed
+            captured = stored_of({**at_clock, **_state_of(cell, stored)})
+        elif cell.kind == "ff":
+            captured = stored_of({**at_clock, **_state_of(cell, 0)})
             stored = 1 - captured
         else:  # latch: transparent while the clock is low, so it holds the old data
+            captured = stored_of(at_clock)
             stored = stored_of({**side, clk: 0, d: old})
-        state = {**side, clk: 0, d: old, "__stored__": stored}
-        t_data = t0 - sep if spec.kind == "setup_rising" else t0 + sep
-        edges = [(d, spec.edge, sd, t_data), (clk, "rise", sc, t0)]
+        state = {**side, clk: open_level, d: old, "__stored__": stored}
+        t_data = t0 - sep if setup else t0 + sep
+        edges = [(d, spec.edge, sd, t_data), (clk, "rise" if open_level == 0 else "fall", sc, t0)]
     elif spec.kind in ("recovery_rising", "removal_rising"):
         # release of the clear before (recovery) or after (removal) the clock edge
         active, side = clear_release(cell, d)
@@ -249,7 +312,7 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
     elif spec.kind == "min_pulse_width":
         state, (first, second), ref, expect = _pulse(cell, spec)
         edges = [(d, first, sc, t0), (d, second, sc, t0 + sep)]
-        if cell.kind == "latch" and spec.variant == 0:
+        if cell.kind == "latch" and spec.variant == 0 and _clock_in_outputs(cell, d):
             # Stores 0: the output falls with the clock whatever the width, so it must hold low through the rise.
             held = {o: 0 for o, e in expect.items() if e == "fall"}
             return Plan(state, edges, 1, {o: "hold" for o in expect}, hold_from=1,
@@ -260,11 +323,11 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
     for p in cell.inputs:
         state.setdefault(p, 0)
     edges.sort(key=lambda e: e[3])
-    ref = next(k for k, e in enumerate(edges) if e[0] == clk)
     ins = {p: state[p] for p in cell.inputs}
-    after = {**ins, d: 1 - ins[d], clk: 1}
+    after = {**ins, d: 1 - ins[d], clk: closing_value(cell)}
     out_before, expect = _expect(cell, state["__stored__"], ins, captured, after)
     state.update(out_before)
+    ref = next(k for k, e in enumerate(edges) if e[0] == (d if follows_data(cell) else clk))
     return Plan(state, edges, ref, expect)
 
 
@@ -354,6 +417,8 @@ AMPLE = 5.0e-9  # separation of the ample-margin probe
 BRACKETS = {    # full brackets (s), each 2 ns wide
     "setup_rising":    (-0.7e-9, 1.3e-9),
     "hold_rising":     (-1.3e-9, 0.7e-9),
+    "setup_falling":   (-0.7e-9, 1.3e-9),  # a latch's closing edge, as rising
+    "hold_falling":    (-1.3e-9, 0.7e-9),
     "recovery_rising": (-0.7e-9, 1.3e-9),  # as setup
     "removal_rising":  (-1.3e-9, 0.7e-9),  # as hold
 }
@@ -429,16 +494,18 @@ class Prober:
         return out
 
 
-def ample_key(spec: Spec) -> str:
+def ample_key(cell: Cell, spec: Spec) -> str:
     """Key of the searches that share one ample-margin probe (one per related slew)."""
-    return f"{spec.kind}:{spec.pin}:{spec.edge}:{spec.variant}:{spec.slew_rel!r}"
+    key = f"{spec.kind}:{spec.pin}:{spec.edge}:{spec.variant}:{spec.slew_rel!r}"
+    # A delay taken from the data edge depends on the data slew too.
+    return key + f":{spec.slew_con!r}" if follows_data(cell) and spec.kind != "min_pulse_width" else key
 
 
 def ample_probes(cell: Cell, specs: list[Spec]) -> list:
     """Named plans of the ample-margin probes of `specs`, one per ample_key, at the first such search's slews."""
     seen, named = set(), []
     for s in specs:
-        k = ample_key(s)
+        k = ample_key(cell, s)
         if k not in seen:
             seen.add(k)
             named.append((f"a|{k}", probe_plan(cell, s, AMPLE, [], [])))
@@ -525,7 +592,7 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
     # close starts: sample, parallelogram, full bracket
     ample, results, searches, waiting, found = {}, {}, [], [], {}
     for s in specs:
-        p, delays = probe_of(res[f"a|{ample_key(s)}"], None)
+        p, delays = probe_of(res[f"a|{ample_key(cell, s)}"], None)
         if not p.passed:
             results[s.key] = {"error": f"fails with ample margin ({AMPLE * 1e9:.1f} ns)"}
             continue
@@ -581,8 +648,9 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
         if not batch and not cbatch:
             if waiting:
                 missing = ", ".join(s.key for s in waiting[:3])
+                errors = "; ".join(f"{k}: {r['error']}" for k, r in sorted(results.items()) if "error" in r)
                 raise UchargeError(f"{cell.name}: constraint entries {missing} have no parallelogram of found entries "
-                                   "(an entry of their first row or column gave no value)")
+                                   f"(an entry of their first row or column gave no value: {errors[:600]})")
             break
         named = [(f"s{k}|{srch.key}", probe_plan(cell, by_key[srch.key], x, [], []))
                  for k, (srch, x) in enumerate(batch)]
@@ -650,7 +718,7 @@ def decide_entries(cell: Cell, st, ports, root: str, workers: int, entries: list
     ample = {}
     for _, vs, _ in entries:
         for s in vs:
-            p, delays = probe_of(out[f"a|{ample_key(s)}"], None)
+            p, delays = probe_of(out[f"a|{ample_key(cell, s)}"], None)
             if not p.passed:
                 raise UchargeError(f"{cell.name}: gate point {s.key} fails with ample margin ({AMPLE * 1e9:.1f} ns)")
             ample[s.key] = delays

@@ -17,7 +17,8 @@ from .kit import _parse, cut_group, find_groups, group_to_dict, parse_unit
 from .nldm import lookup1, lookup2
 
 POWER_TABLES     = ("rise_power", "fall_power")
-CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "min_pulse_width", "recovery_rising", "removal_rising")
+CONSTRAINT_KINDS = ("setup_rising", "hold_rising", "setup_falling", "hold_falling", "min_pulse_width", "recovery_rising",
+                    "removal_rising")
 _CELL_START      = re.compile(r"^[ \t]*cell[ \t]*\(", re.M)
 
 

@@ -19,9 +19,16 @@ def lib_name(netlist: str, corner: str) -> str:
     return f"ucharge_{KIT_TAG}_{netlist}_{corner}"
 
 
-def config_cells(netlist: str) -> list[str]:
-    """The cells of signoff/sky130hd_NETLIST.toml, the one list that the build and signoff read."""
-    p = Path(f"signoff/{KIT_TAG}_{netlist}.toml")
+def config_path(netlist: str, release: bool = False) -> Path:
+    """The signoff configuration of a netlist kind, the CI sample's or the release's."""
+    if not release:
+        return Path(f"signoff/{KIT_TAG}_{netlist}.toml")
+    return Path(f"signoff/{KIT_TAG}_release" + ("" if netlist == "plain" else f"_{netlist}") + ".toml")
+
+
+def config_cells(netlist: str, release: bool = False) -> list[str]:
+    """The cells of a signoff configuration, the one list that the build and signoff read."""
+    p = config_path(netlist, release)
     try:
         d = tomllib.loads(p.read_text())
     except FileNotFoundError:
@@ -32,10 +39,10 @@ def config_cells(netlist: str) -> list[str]:
     return cells
 
 
-def library_cells(netlist: str) -> list[str]:
+def library_cells(netlist: str, release: bool = False) -> list[str]:
     """The cells of the configuration whose descriptions do not leave them out of this netlist kind's library."""
     # A cell left out stays in the configuration, so that signoff's `present` check names it.
-    cells = [c for c in config_cells(netlist) if netlist not in load_cell(c).raw.get("left_out", {})]
+    cells = [c for c in config_cells(netlist, release) if netlist not in load_cell(c).raw.get("left_out", {})]
     if not cells:
         raise UchargeError(f"every cell of the {netlist} configuration is left out of its library")
     return cells

@@ -36,11 +36,12 @@ def kit_axes(kit_lib: str, cell: Cell, kinds: list[str]) -> dict:
         rel = [x * ts for x in t["index_1"]]
         con = [y * ts for y in t["index_2"]] if t["index_2"] is not None else None
         found.setdefault(kind, (rel, con))
-    if "setup_rising" not in found:
-        raise UchargeError(f"{kit_lib}: {cell.name} has no setup_rising table to take an index from")
+    setup = next((k for k in ("setup_rising", "setup_falling") if k in found), None)
+    if setup is None:
+        raise UchargeError(f"{kit_lib}: {cell.name} has no setup table to take an index from")
     out = {}
     for kind in kinds:
-        rel, con = found.get(kind, found["setup_rising"])  # a kind without a kit table takes setup_rising's
+        rel, con = found.get(kind, found[setup])  # a kind without a kit table takes the setup table's
         out[kind] = (rel, None) if kind == "min_pulse_width" else (rel, con if con is not None else rel)
     return out
 

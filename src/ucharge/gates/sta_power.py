@@ -53,12 +53,14 @@ BOUND_PCT        = 10.0
 INSTANCE         = "u1"
 MARKER           = "UCHARGE_WINDOW"
 
-# The CI sample: a clock gate case, and a flip-flop case with the other pins held.
+# Cases: a clock gate case, and a flip-flop or latch case with the other pins held.
 CELLS = {
     "sky130_fd_sc_hd__dlclkp_2": ("clock_gate", {}),
     "sky130_fd_sc_hd__dfxtp_1":  ("flop", {}),
     "sky130_fd_sc_hd__dfrtp_4":  ("flop", {"RESET_B": 1}),
     "sky130_fd_sc_hd__sdfxtp_2": ("flop", {"SCE": 0, "SCD": 0}),
+    "sky130_fd_sc_hd__edfxtp_1": ("flop", {"DE": 1}),
+    "sky130_fd_sc_hd__dlxtp_1":  ("flop", {}),
 }
 
 
