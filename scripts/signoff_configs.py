@@ -6,7 +6,7 @@ from pathlib import Path
 
 CELLS        = {"plain": ["dfxtp_1", "dlclkp_2", "dfrtp_4", "sdfxtp_2"], "extracted": ["dfxtp_1", "dlclkp_2"]}
 # cells of the release that the CI sample leaves out, for the CI's time on 2 cores
-RELEASE_ONLY = {"plain": ["edfxtp_1"], "extracted": []}
+RELEASE_ONLY = {"plain": ["edfxtp_1", "dlxtp_1"], "extracted": []}
 CONFIG_NAMES = {(False, "plain"): "sky130hd_plain", (False, "extracted"): "sky130hd_extracted",
                 (True, "plain"): "sky130hd_release", (True, "extracted"): "sky130hd_release_extracted"}
 

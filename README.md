@@ -41,10 +41,13 @@ The following commands are run from the repository's root.
 `make lib` creates the venv, stages the kit netlist, asks `signoff extract` for the Magic C-only extraction, runs the
 decks and writes the outputs of section 4. The CI sample holds dfxtp_1, dlclkp_2, dfrtp_4 and sdfxtp_2 on the plain
 netlists and dlclkp_2 on the extracted netlists. dfxtp_1 is left out of the extracted library while it misses the
-OpenSTA power gate (`signoff/pending`). Progress is printed per deck.
+OpenSTA power gate (`signoff/pending`). The enable flip-flop edfxtp_1 and the transparent latch dlxtp_1 are described
+and belong to the release configuration only, because the CI sample is limited by the time of CI on 2 cores.
+Progress is printed per deck.
 
-Constraint tables (setup_rising, hold_rising and min_pulse_width, with recovery_rising and removal_rising on dfrtp_4)
-are built for the kinds that a cell description lists in `[constraints] sample`. Each kind uses the index that
+Constraint tables (setup_rising, hold_rising and min_pulse_width, with recovery_rising and removal_rising on dfrtp_4,
+and setup_falling and hold_falling against the closing edge of dlxtp_1) are built for the kinds that a cell
+description lists in `[constraints] sample`. Each kind uses the index that
 `ucharge refine CELL --netlist plain extracted` chose. That command is run outside CI and writes the index into the
 cell description and a report into `reports/refine_CELL.md`. Each search starts from the value of the committed
 sample, so a build from an empty cache still starts close to the result.
@@ -56,7 +59,7 @@ The other commands are listed in the following table.
 | `ucharge write --netlist plain` | rewrites the Liberty and the pulse table from the results alone, with no simulation |
 | `make bench` | prints the build budgets measured from the last build (`reports/bench.md` holds the last) |
 | `make report` | writes the cell reports `reports/CELL.md` |
-| `make release` | builds every table of every cell into `build/release/` from an empty cache and signs it off |
+| `make release` | builds every table of every cell of `signoff/sky130hd_release.toml` into `build/release/` from an empty cache and signs it off |
 
 ## 4. Outputs
 
