@@ -160,8 +160,11 @@ stands on ``signoff/pending``.
    * - R5
      - The latch had no closing-edge check.
      - serious
-     - Not built: dlxtp_1 (issue 12).
-     - Pending: dlxtp_1.
+     - setup_falling by the D to Q delay, taken from D, at most 110 % of its ample-margin value; hold_falling by Q
+       holding within 10 % of VDD; the open pulse of GATE for min_pulse_width.
+     - ``tests/test_constraints.py`` (``test_transparent_latch_checks_are_on_the_closing_fall``); constraint gate on
+       dlxtp_1 in the two-cell signoff run of its release build (setup 1.000, hold 1.000, min_pulse_width 0.050, no
+       miss). dlxtp_1 is not in the CI sample (pending: ``ucharge:cell:dlxtp_1``).
    * - R6
      - Unseen points undefined on axes of unequal or even length.
      - minor
@@ -177,7 +180,8 @@ stands on ``signoff/pending``.
      - The ``when`` rule named the stored output on flip-flops only.
      - minor
      - The function test applies to every storage cell (``cell.when_names``).
-     - ``tests/test_cell.py`` (``when_names``).
+     - ``tests/test_cell.py`` (``when_names``; dlxtp_1 GATE groups may name Q); hidden gate of dlxtp_1 0.15 fJ and
+       OpenSTA power gate 0.34 % in the two-cell signoff run.
    * - R9
      - The min_pulse_width corner was found in the build.
      - minor
@@ -233,3 +237,19 @@ stands on ``signoff/pending``.
        ``doc/method.rst``.
      - Same code before and after (Python syntax trees without docstrings, decks and scripts without comments);
        ``ucharge write`` byte-equal from cached results; signoff figures of CI before and after.
+   * - Issue 12: enable in next_state
+     - edfxtp_1's ``next_state`` reads the stored value, so the planner failed with "no value for IQ", and DE
+       decides the stored value only where D differs from it.
+     - serious
+     - The stored value is bound where ``next_state`` is read; the preamble stores with DE high; DE takes the
+       stored value as a side value, and a probe whose right capture keeps it passes when Q holds.
+     - ``tests/test_cell.py`` (edfxtp_1 truth table, preamble from both power-up values),
+       ``tests/test_constraints.py`` (side values and expected outputs of DE); constraint gate on edfxtp_1 in the
+       two-cell signoff run (setup 0.771, hold 1.000, min_pulse_width 0.462, no miss).
+   * - Issue 12: latch ample probe per data slew
+     - The ample-margin probe was shared by the searches of one clock slew; a D to Q delay grows with the slew of
+       D, so every search of dlxtp_1 at a slow D failed at both bracket ends.
+     - serious
+     - For a latch whose delay is taken from the data edge, one ample-margin probe per pair of slews.
+     - ``tests/test_constraints.py`` (``test_ample_probe_is_per_data_slew_only_where_the_delay_follows_the_data``);
+       the dlxtp_1 setup_falling searches (first run failed, second found every entry); constraint gate on dlxtp_1.

@@ -16,9 +16,9 @@ from ucharge.cell import Expr, load_cell
 from ucharge.characterize import Setup
 from ucharge.jobs import HeaderTime
 from ucharge.constraints import (
-    AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, clear_release, clock_pulse_side,
-    constraint_axes, constraint_specs, constraint_tables, probe_of, probe_plan, probe_point, pulse_output,
-    side_values,
+    AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, ample_key, ample_probes, clear_release,
+    clock_pulse_side, constraint_axes, constraint_specs, constraint_tables, probe_of, probe_plan, probe_point,
+    pulse_output, side_values,
 )
 from ucharge.deck import _pwl_text, ramp_points, stimulus
 from ucharge.gates.constraints import ABS_S, REL, ratio, read_constraints, table_value
@@ -898,6 +898,19 @@ def test_transparent_latch_checks_are_on_the_closing_fall():
         assert plan.state["GATE"] == 0 and plan.state["D"] == v and plan.state["Q"] == 1 - v
         assert plan.ref_edge == 0 and plan.expect == {"Q": "rise" if v else "fall"}
         assert plan.hold_from is None
+
+
+def test_ample_probe_is_per_data_slew_only_where_the_delay_follows_the_data(dfr):
+    dlx = load_cell("dlxtp_1")
+    a = Spec("setup_falling", "D", "GATE", "rise", 0, 0, slew_rel=0.01e-9, slew_con=0.01e-9)
+    b = dataclasses.replace(a, slew_con=1.5e-9)
+    assert ample_key(dlx, a) != ample_key(dlx, b)
+    assert len(ample_probes(dlx, [a, b])) == 2
+    # a flip-flop's delay is taken from the clock: one ample probe serves every data slew
+    c = Spec("setup_rising", "D", "CLK", "rise", 0, 0, slew_rel=0.01e-9, slew_con=0.01e-9)
+    d = dataclasses.replace(c, slew_con=1.5e-9)
+    assert ample_key(dfr, c) == ample_key(dfr, d)
+    assert len(ample_probes(dfr, [c, d])) == 1
 
 
 def test_side_values_hold_the_clear_off(dfr):
