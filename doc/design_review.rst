@@ -1,12 +1,12 @@
 ucharge review table
 ====================
 
-The table below lists each finding of the design review of the plan (B1 to B6, O1, O2, L1), of the review of the
-turn-2 plan changes (R1 to R9), of the second review of the plan (cases 1 to 4) and of later issues, with the case
-that fails without the fix, its severity, the fix or the reason for none, and the test or run that covers it.
-Severity is the review's where it gives one (R1 to R9). The other findings are graded by ucharge: serious where a
-requirement, a budget or a use case fails without the fix, minor otherwise. A finding whose part is not built
-stands on ``signoff/pending``.
+The following table lists the findings of the design review of the plan (B1 to B6, O1, O2 and L1), of the review of
+the turn-2 plan changes (R1 to R9), of the second review of the plan (cases 1 to 4) and of the later issues of the
+project (rows named by issue). Each row gives the case that fails without the fix, the severity, the fix or the
+reason for none, and the test or run in which the fix is exercised. The severity of R1 to R9 is the one that their
+review gives. The other findings are graded by ucharge as serious where a requirement, a budget or a use case fails
+without the fix, and as minor otherwise. A finding whose part is not built is listed on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,8 @@ stands on ``signoff/pending``.
      - serious
      - Each gate point decided by its tolerance ends (2 probes, 3 halvings for the printed ratio); 5 ps maximum step;
        CI builds dfxtp_1 and dlclkp_2, ``make release`` the rest.
-     - ``tests/test_warm_start.py`` (``decide_entries``); CI stage times on 2 cores in the closing note of issue 10.
+     - ``tests/test_warm_start.py`` (``decide_entries``); CI stage times on 2 cores (``signoff/pending``,
+       ``ucharge:bench:ci_stages``).
    * - R4
      - dlclkp_2 clock fall with GATE changed while CLK was high: about 20 fJ counted twice or not at all.
      - serious
@@ -231,10 +232,11 @@ stands on ``signoff/pending``.
      - ``tests/test_imports.py`` (no circle in the package; made-up packages with and without circles).
    * - Issue 11: method in the code
      - Modules opened with summaries of many paragraphs and cited sections of the architecture and the
-       specification, so the method was stated in several places and drifted from ``doc/method.rst``.
+       specification, so the method was stated in several places and drifted from the characterisation method
+       document.
      - minor
-     - Every file restyled to the house style (one ruled banner, label comments); the method moved to
-       ``doc/method.rst``.
+     - Every file restyled to the house style (one ruled banner, label comments); the method moved to the
+       characterisation method document.
      - Same code before and after (Python syntax trees without docstrings, decks and scripts without comments);
        ``ucharge write`` byte-equal from cached results; signoff figures of CI before and after.
    * - Issue 12: enable in next_state

@@ -124,8 +124,8 @@ arc of that output. The leakage states are the steady combinations of the inputs
 Each state is reached from any power-up state by a preamble of input changes, which are applied one at a time:
 
 * For a flip-flop, the data inputs start, with the clock low, at the values nearest the target that store the
-  target value (an active clear counts as storing 0). The clock then rises and falls, and it rises once more where
-  the target has the clock high. The data inputs then move to their target values.
+  target value whatever the power-up value (an active clear counts as storing 0). The clock then rises and falls,
+  and it rises once more where the target has the clock high. The data inputs then move to their target values.
 * For a latch, the latch starts transparent with data that store the target value. It is closed and opened again,
   and it is closed once more where the target has it closed. The data inputs then move to their target values.
 
@@ -177,7 +177,7 @@ and its 0 to 100 % time is slew / 0.6.
 
 Each deck loads the device models and the netlist once and runs many transients. Between two transients, the
 piecewise-linear sources of the inputs and the output loads are changed with ``alter``. The deck ends with
-``quit``. ngspice exits with status 0 even when the last analysis aborts, so each point is decided by its own raw
+``quit``. ngspice exits with status 0 even when the last analysis aborts, so each point is decided by its raw
 file and not by the exit status. The characteriser loads the kit models with ``.lib`` at the process corner, with
 ``.temp`` and ``.option seed=1``. The gates include the model header of signoff instead.
 
@@ -395,8 +395,9 @@ must add up to the integrated charge of the event within 1e-12 relative.
 
 The charging check does not use these triangles, because their charging dQ has a slope of VDD by construction. The
 pulses gate takes the slope of the whole integrated charge of output-rise events against load at the fastest slew,
-in its own runs, and compares it with VDD (section 9.6). The cell reports compare the peak of the summed triangles,
-taken on the samples of the run, with the peak of the simulated supply current, and the times of the two peaks.
+in runs of its own, and compares it with VDD (section 9.7). The cell reports compare the peak of the summed
+triangles, taken on the samples of the run, with the peak of the simulated supply current, and the times of the two
+peaks.
 
 5.4 Pulse table
 ~~~~~~~~~~~~~~~
@@ -585,22 +586,22 @@ tables, ``constrained_ns``). The build reads these values and does not refine th
 build derives itself is the corner of each min_pulse_width table (section 8.4), because it differs between the plain
 and extracted netlists.
 
-``[constraints] sample`` lists the kinds that the CI sample builds. ``ucharge lib --release`` builds each kind of each
-cell into ``build/release/``, with run folders of its own, so that ``make release`` starts from an empty cache. Both
-start each search from the committed sample of the same library (``liberty/`` and ``liberty/release/``), as described
-in section 8.3. A table that misses the constraint gate is left out of its library by ``[constraints.left_out]`` of
-the description, keyed by netlist kind, and it is listed on ``signoff/pending`` with its measured ratio until it
-passes.
+``[constraints] sample`` lists the kinds that the CI sample builds. ``ucharge lib --release`` builds each kind of
+each cell into ``build/release/``, with run folders of its own, so that ``make release`` starts from an empty cache.
+Both start each search from the committed sample of the same library (``liberty/`` and ``liberty/release/``), as
+described in section 8.3. A table that misses the constraint gate is left out of its library by
+``[constraints.left_out]`` of the description, keyed by netlist kind, and it is listed on ``signoff/pending`` with
+its measured ratio until it passes.
 
 8.2 Constraint definition
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 One probe is one transient at a given separation. Each output of a probe is loaded with ``hold_load_pf``. A probe
 passes when each output takes its expected value. Where an output switches, its delay from the edge that makes it
-switch (the clock edge, or the onset of a clear pulse) must be at most 110 % of the delay with ample margin, which
-is the kit's ``violation_delay_degrade_pct`` of 10. The ample-margin probe has a separation of 5 ns. Where an output
-should stay still, it must not move by more than 10 % of VDD at any time in the run, so that a runt pulse on the
-output of a clock gate fails the probe even though its final value is right.
+switch (the clock edge, the onset of a clear pulse, or the data edge of a transparent latch) must be at most 110 %
+of the delay with ample margin, which is the kit's ``violation_delay_degrade_pct`` of 10. The ample-margin probe has
+a separation of 5 ns. Where an output should stay still, it must not move by more than 10 % of VDD at any time in
+the run, so that a runt pulse on the output of a clock gate fails the probe even though its final value is right.
 
 Separations are taken between the scheduled 50 % crossings of the straight input ramps, as listed in the following
 table.
@@ -623,6 +624,12 @@ table.
    * - removal_rising
      - the release of the clear this far after the clock edge
      - the output stays cleared
+   * - setup_falling
+     - the data edge this far before the closing edge of a transparent latch
+     - the new data value passed to the output
+   * - hold_falling
+     - the data edge this far after the closing edge of a transparent latch
+     - the output holds the old data value
    * - min_pulse_width
      - from the first 50 % crossing of the pulse to its second
      - the output switches
@@ -679,8 +686,8 @@ following order:
 * the committed sample's value of the same cell, table and point, where the sample holds that point,
 * the parallelogram rule r(i, j') + r(i', j) - r(i', j') on entries found in an earlier round, on the smallest
   parallelogram whose three other corners are known (i' < i, j' < j),
-* the full bracket of 2 ns (setup and recovery from -0.7 to 1.3 ns, hold and removal from -1.3 to 0.7 ns, and a
-  pulse width from the least full-swing pulse to 2 ns above it).
+* the full bracket of 2 ns (setup and recovery from -0.7 to 1.3 ns, hold and removal from -1.3 to 0.7 ns, the
+  same for the falling types of a latch, and a pulse width from the least full-swing pulse to 2 ns above it).
 
 A value of the committed sample is taken as a start only at a point whose slews equal index values of the sample's
 table within 1e-6 relative. A sample that is absent, or that does not hold the cell or its constraint tables, gives
@@ -720,19 +727,21 @@ full-swing pulse for a pulse width), at least one grid step inside each end of t
 least passing grid point whatever the start. Two builds from different starts therefore write the same table, which
 the ``rebuilt`` check of signoff needs.
 
-The preamble that sets the state before the probed edges leaves 0.8 ns after each step, and the transient ends
-1.5 ns (plus 15 ns per pF of the output load) after the last ramp, so a probe takes 4.5 to 10 ns (the ample-margin
-probe included). The maximum time step is 5 ps. Against a 2 ps step, it moved 74 of the 112 entries of the dfxtp_1
-tables (plain netlist, 5-value index) by nothing, 36 by one grid step of 0.5 ps and 2 by 1 ps, at half the CPU time.
-The ample-margin probe of a setup, hold, recovery or removal entry is shared by all constrained slews of one related
-slew, because the constrained edge lies 5 ns from the clock edge and its slew does not change the delay.
+The preamble that sets the state before the probed edges leaves 0.8 ns after each step, and the transient ends 1.5
+ns (plus 15 ns per pF of the output load) after the last ramp, so a probe takes 4.5 to 10 ns (the ample-margin probe
+included). The maximum time step is 5 ps. Against a 2 ps step, it moved 74 of the 112 entries of the dfxtp_1 tables
+(plain netlist, 5-value index) by nothing, 36 by one grid step of 0.5 ps and 2 by 1 ps, at half the CPU time. The
+ample-margin probe of a setup, hold, recovery or removal entry is shared by all constrained slews of one related
+slew, because the constrained edge lies 5 ns from the clock edge and its slew does not change the delay. A
+transparent latch whose delay is taken from the data edge is the exception, and it has one ample-margin probe per
+pair of slews (section 8.2).
 
 8.4 Minimum pulse width and its corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The minimum pulse width is the larger of the cell's least width and the full-swing floor, which is the pulse whose
 input ramps reach the rail (the 0 to 100 % time of the driver waveform at that slew, slew / 0.6 for the straight
-ramps of the kit header). The kit's own tables equal that floor at 0.5 and 1.5 ns. The curve has a corner at the
+ramps of the kit header). The kit's tables equal that floor at 0.5 and 1.5 ns. The curve has a corner at the
 slew from which the floor takes over, and no spread of index values interpolates across it. The build therefore
 searches the corner of each table in the same rounds as the other entries, by the bracketed secant search on the
 natural log of the slew (0.5 % stop, 14 rounds at most) over the index range. A probe of the corner search passes
@@ -748,24 +757,25 @@ fails the build.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``ucharge refine CELL --netlist plain extracted`` chooses the index of each constraint table kind and is run outside
-CI. It starts from the kit's index of the cell (0.01, 0.5 and 1.5 ns on both axes), and a kind of which the kit has no
-table takes the index of the cell's setup table (setup_rising, or setup_falling of a latch). It builds the tables on each netlist, runs the constraint gate (section 9.9)
-at their unseen points and inserts the geometric midpoint of each interval that a missed point lies in. A point on an
-index value of one axis inserts a value on the other axis only. Entries already found are kept, and new entries
-start from the previous round's table. The min_pulse_width corner of each netlist is found in the first round and
-kept in the later rounds. The rounds stop when no point misses, after at most four rounds and at most 10 values an
-axis.
+CI. It starts from the kit's index of the cell (0.01, 0.5 and 1.5 ns on both axes), and a kind of which the kit has
+no table takes the index of the cell's setup table (setup_rising, or setup_falling of a latch). It builds the tables
+on each netlist, runs the constraint gate (section 9.10) at their unseen points and inserts the geometric midpoint
+of each interval that a missed point lies in. A point on an index value of one axis inserts a value on the other
+axis only. Entries already found are kept, and new entries start from the previous round's table. The
+min_pulse_width corner of each netlist is found in the first round and kept in the later rounds. The rounds stop
+when no point misses, after at most four rounds and at most 10 values an axis.
 
 The command writes the index into the cell description, with the run that chose it (``chosen_by``), and a report of
 each round into ``reports/refine_CELL.md``. With ``--kinds``, only the named kinds are refined, the report is written
 to ``reports/refine_CELL_KINDS.md``, and the other kinds keep their index and the run that chose it. The command
 exits with status 1 where points still miss.
 
-The runs of this rule are listed in the following table (``ucharge refine`` on 2026-12-23, on the code of commit
-0512d9c with uncommitted changes, whose search and gate are those committed with these indices). The minimum pulse
-width of dfxtp_1 passed on the kit's three values with the corner inserted. That of dlclkp_2 was refined alone
-(``--kinds min_pulse_width``) after its low pulse that stores 0 was added (section 8.2), which moved the corner to
-253 ps (plain) and 340 ps (extracted) of slew.
+The runs of this rule are listed in the following table. The first five were made with ``ucharge refine`` on
+2026-12-23 on the code of commit 0512d9c with uncommitted changes, whose search and gate are those committed with
+these indices. edfxtp_1 and dlxtp_1 were refined on the code of commit 81e2cff with uncommitted changes, as their
+reports state. The minimum pulse width of dfxtp_1 passed on the kit's three values with the corner inserted. That of
+dlclkp_2 was refined alone (``--kinds min_pulse_width``) after its low pulse that stores 0 was added (section 8.2),
+which moved the corner to 253 ps (plain) and 340 ps (extracted) of slew.
 
 .. list-table::
    :header-rows: 1
@@ -820,7 +830,8 @@ width of dfxtp_1 passed on the kit's three values with the corner inserted. That
      - 1.000 (hold_falling and setup_falling)
 
 dfxtp_1 was refined on the plain netlist alone, because it is left out of the extracted library. The tables of
-dfrtp_4 and sdfxtp_2 are built only by ``make release``, which has not been run to its end.
+dfrtp_4 and sdfxtp_2, and the cells edfxtp_1 and dlxtp_1, are built only by ``make release``, which has not been run
+to its end.
 
 9. Gates
 --------
@@ -949,9 +960,9 @@ The figure is the worst absolute error in fJ. A cell with many hidden states is 
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The capacitance and leakage gate simulates, for each input pin and edge, the event on which the characteriser
-measures the pin capacitance. This is the first hidden state of the pin and edge, in which the outputs hold. It is run
-at the unseen slews, in ngspice on the netlist and models of signoff. The charge delivered by the source of the pin
-over the swing is compared with the written ``rise_capacitance`` or ``fall_capacitance``. Each leakage state is
+measures the pin capacitance. This is the first hidden state of the pin and edge, in which the outputs hold. It is
+run at the unseen slews, in ngspice on the netlist and models of signoff. The charge delivered by the source of the
+pin over the swing is compared with the written ``rise_capacitance`` or ``fall_capacitance``. Each leakage state is
 simulated as the characteriser simulates it (section 4.4), and the result is compared with the written
 ``leakage_power`` whose ``when`` names that state. The error is taken in percent of the simulated value. The gate
 prints ``points`` and ``worst_error_pct``, the worst absolute error.
@@ -961,7 +972,7 @@ prints ``points`` and ``worst_error_pct``, the worst absolute error.
 
 The pulses gate checks the pulse table in two ways:
 
-* Charging slope. Each output-rise event is simulated in the gate's own ngspice runs, on the netlist and models of
+* Charging slope. Each output-rise event is simulated in ngspice runs of the gate, on the netlist and models of
   signoff, at the fastest slew of the index over the whole load index. The slope of the integrated supply charge
   against load is compared with VDD (section 3.3 of the paper named in section 5.1). The charge is taken before any
   split into triangles, because a charging triangle with a dQ of VDD x (C_load + C_out) has a slope of VDD by
@@ -1103,12 +1114,12 @@ section and a PNG are written under ``build/reports/``. The gate exits non-zero 
 9.9 OpenSTA power gate
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The OpenSTA power gate checks what OpenSTA makes of the written power tables. Each cell of the sample is simulated
+The OpenSTA power gate checks what OpenSTA makes of the written power tables. Each cell that has a case is simulated
 alone in ngspice on the netlist and models of signoff, with a 5 ns clock, 50 ps transitions (20 % to 80 %) and 5 fF
 on each output. The same activity is written as a VCD, and OpenSTA reads the Liberty, a one-instance Verilog netlist
 and the VCD (``read_liberty``, ``read_verilog``, ``read_vcd``, ``report_power``). The cases are listed in the
 following table. Each window is 8 clock cycles long, and the other inputs are held inactive (RESET_B high on
-dfrtp_4, SCE and SCD low on sdfxtp_2).
+dfrtp_4, SCE and SCD low on sdfxtp_2, DE high on edfxtp_1).
 
 .. list-table::
    :header-rows: 1
@@ -1119,8 +1130,8 @@ dfrtp_4, SCE and SCD low on sdfxtp_2).
    * - dlclkp_2
      - ``gate_off``: CLK toggles, GATE low
      - ``gate_on``: CLK toggles, GATE high
-   * - dfxtp_1, dfrtp_4, sdfxtp_2
-     - ``d_eq_q``: CLK toggles, D held equal to Q
+   * - dfxtp_1, dfrtp_4, sdfxtp_2, edfxtp_1, dlxtp_1
+     - ``d_eq_q``: the clock (GATE on dlxtp_1) toggles, D held equal to Q
      - ``d_toggle``: D toggles every cycle, a quarter period after the clock fall
 
 Each case starts with a preamble of 2 clock cycles that sets a known state. It is followed by the first window, a
@@ -1134,9 +1145,9 @@ stimuli, VCDs, Verilog and Tcl are committed in ``tests/cases/sta_power_gate/`` 
 ``python -m ucharge.gates.sta_power --write-cases tests/cases/sta_power_gate``.
 
 The ngspice figure is the supply charge of the window (VPWR and VPB) times VDD over the window's length. The deck is
-run in its own folder with one thread. A non-zero exit of ngspice, an error line in its log or a raw file that fails
-the checks of section 3.3 fails the gate. Each signal of the VCD is compared with the threshold crossings of its
-ngspice waveform, and the following conditions must hold:
+run in a separate folder with one thread. A non-zero exit of ngspice, an error line in its log or a raw file that
+fails the checks of section 3.3 fails the gate. Each signal of the VCD is compared with the threshold crossings of
+its ngspice waveform, and the following conditions must hold:
 
 * the initial values are equal,
 * the VCD has as many changes as the waveform has crossings,
@@ -1165,7 +1176,7 @@ power code:
   2 transitions per period, and the output Q of a flip-flop takes the density of D, at most 1 per period.
 * The internal power of a pin is the mean of its ``rise_power`` and ``fall_power`` times its density. Half of the
   transitions are therefore counted at the ``rise_power`` energy and half at the ``fall_power`` energy. Each table
-  is looked up at the pin's own transition time of that edge.
+  is looked up at the pin's transition time of that edge.
 * The internal power of the output pin (related_pin CLK) is looked up at the transition time of CLK and the load of
   Q, and it is counted at the density of Q, not of the clock.
 * The switching power is 1/2 C_load VDD^2 times the density of Q, and the leakage is ``cell_leakage_power`` in
@@ -1185,11 +1196,12 @@ dfxtp_1 tables of commit 2e002ea). The cell is left out of the extracted library
 9.10 Constraint gate
 ~~~~~~~~~~~~~~~~~~~~
 
-The constraint gate reads each constraint table of a cell from the written Liberty, with its own index, and takes its
-unseen points by the rule of section 9.2 (two-dimensional tables) or the geometric midpoint of each interval
-(min_pulse_width). A table that the cell description calls for and the written Liberty lacks fails the gate. At each
-point the table value v is checked by a tolerance bracket. Its ends are the values below and above v whose error
-against v is max(5 %, 2 ps) of the end itself, so that a threshold found between them is within the bound.
+The constraint gate reads each constraint table of a cell from the written Liberty, with the index written there,
+and takes its unseen points by the rule of section 9.2 (two-dimensional tables) or the geometric midpoint of each
+interval (min_pulse_width). A table that the cell description calls for and the written Liberty lacks fails the
+gate. At each point the table value v is checked by a tolerance bracket. Its ends are the values below and above v
+whose error against v is max(5 %, 2 ps) of the end itself, so that a threshold found between them is within the
+bound.
 
 A point passes when each variant of the entry passes at the upper end and one at least fails at the lower end, which
 proves the bound in two probes. Three more halvings of the bracket give the printed estimate and ratio. A pulse
@@ -1329,10 +1341,12 @@ sample, ``signoff/sky130hd_release.toml`` and ``signoff/sky130hd_release_extract
 generated by ``scripts/signoff_configs.py``, which must be run from the root of the project. The cell lists and the
 benches of each cell are written from the lists in that script, with one constraint bench per table group, and each
 configuration includes its locked limits. The release configurations read ``build/release/`` and hold the constraint
-gates of each table kind. The extracted release configuration includes the locked extracted limits.
+gates of each table kind. The plain release configuration also holds edfxtp_1 and dlxtp_1, which the CI sample
+leaves out for its time on 2 cores, and ``ucharge lib --release`` builds the cells of the release configuration. The
+extracted release configuration includes the locked extracted limits.
 
 The commands of the configurations run through ``scripts/py``. This wrapper runs the Python of the venv with the
-``src/`` folder of its own copy first on the path. A fault copy therefore runs its own sources, patched where the
+``src/`` folder of its copy first on the path. A fault copy therefore runs the sources of the copy, patched where the
 fault requires, and not those from which the venv was installed.
 
 12.2 Cells left out
