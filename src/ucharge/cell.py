@@ -290,6 +290,11 @@ class Cell:
         vals.update({names[0]: stored, names[1]: 1 - stored})
         return {o: Expr(self.pins[o]["function"])(vals) for o in self.outputs}
 
+    def storage_values(self, stored: int) -> dict[str, int]:
+        """Values of the storage names (IQ, IQ_N) for a stored value, which a next_state may read."""
+        names = self.storage["names"]
+        return {names[0]: stored, names[1]: 1 - stored}
+
     @property
     def clear(self) -> Expr | None:
         """The flip-flop's asynchronous clear (Liberty `clear`), or None."""
@@ -304,8 +309,7 @@ class Cell:
                 return 0
             clk = Expr(self.storage["clocked_on"])
             if clk(before) == 0 and clk(after) == 1:
-                names = self.storage["names"]
-                return Expr(self.storage["next_state"])({**before, names[0]: stored, names[1]: 1 - stored})
+                return Expr(self.storage["next_state"])({**before, **self.storage_values(stored)})
             return stored
         if self.kind == "latch":
             if Expr(self.storage["enable"])(after):
@@ -450,8 +454,7 @@ class Cell:
                 v = dict(zip(data, combo))
                 v[clk_pin] = 0
                 # an active clear stores 0 whatever the clock does; the power-up value must not matter
-                names = self.storage["names"]
-                stores = {0 if clear is not None and clear(v) else nxt({**v, names[0]: s, names[1]: 1 - s})
+                stores = {0 if clear is not None and clear(v) else nxt({**v, **self.storage_values(s)})
                           for s in (0, 1)}
                 if stores == {q}:
                     cands.append((sum(v[p] != target[p] for p in data), combo, v))

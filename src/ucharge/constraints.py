@@ -62,12 +62,6 @@ def _stored_function(cell: Cell) -> tuple[str, Expr]:
     raise UchargeError(f"{cell.name}: no constraints for kind {cell.kind!r}")
 
 
-def _state_of(cell: Cell, stored: int) -> dict:
-    """Values of the storage names (IQ, IQ_N) for a stored value, which a next_state may read."""
-    names = cell.storage["names"]
-    return {names[0]: stored, names[1]: 1 - stored}
-
-
 def _data_pins(cell: Cell, stored_of: Expr, clk: str) -> list[str]:
     """Input pins that the stored function reads, the clock aside."""
     return sorted(stored_of.names() - {clk} - set(cell.storage["names"]))
@@ -120,7 +114,7 @@ def side_values(cell: Cell, pin: str) -> list[dict]:
             continue
         decided = {}
         for s in (0, 1):
-            lo, hi = stored_of({**low, **_state_of(cell, s)}), stored_of({**high, **_state_of(cell, s)})
+            lo, hi = stored_of({**low, **cell.storage_values(s)}), stored_of({**high, **cell.storage_values(s)})
             if lo != hi:
                 decided[s] = hi
         if len(decided) == 2 and decided[0] == decided[1]:
@@ -143,7 +137,7 @@ def clear_release(cell: Cell, pin: str) -> tuple[int, dict]:
         for combo in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, combo))
             on, off = {**side, clk: 0, pin: active}, {**side, clk: 0, pin: 1 - active}
-            if _clear_on(cell, on) and not _clear_on(cell, off) and stored_of({**off, **_state_of(cell, 0)}) == 1:
+            if _clear_on(cell, on) and not _clear_on(cell, off) and stored_of({**off, **cell.storage_values(0)}) == 1:
                 return active, side
     raise UchargeError(f"{cell.name}: no values of the other inputs {others} let {pin} alone turn the clear "
                        f"({cell.storage.get('clear')}) on and off with 1 to store; expected at least one")
@@ -161,7 +155,7 @@ def clock_pulse_side(cell: Cell, clk: str, v: int) -> dict:
         side = dict(zip(pins, combo))
         if _clear_on(cell, {**side, clk: 0}):
             continue
-        if stored_of({**side, clk: 0, **_state_of(cell, 1 - v)}) == v:
+        if stored_of({**side, clk: 0, **cell.storage_values(1 - v)}) == v:
             return side
     raise UchargeError(f"{cell.name}: no values of {pins} leave the clear off and store {v} with a pulse of {clk}")
 
@@ -290,9 +284,9 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
         if keyed is not None:
             # The stored value is a side value; where the right capture keeps it, every output holds.
             stored = keyed
-            captured = stored_of({**at_clock, **_state_of(cell, stored)})
+            captured = stored_of({**at_clock, **cell.storage_values(stored)})
         elif cell.kind == "ff":
-            captured = stored_of({**at_clock, **_state_of(cell, 0)})
+            captured = stored_of({**at_clock, **cell.storage_values(0)})
             stored = 1 - captured
         else:  # latch: transparent while the clock is low, so it holds the old data
             captured = stored_of(at_clock)
