@@ -32,7 +32,7 @@ FAULTS = {
         ("when_inverted", "tests/faults/when_inverted.patch", "spec:hidden_dfxtp_1"),
         ("swapped_clock_power", "tests/faults/swapped_clock_power.patch", "spec:hidden_sdfxtp_2_CLK"),
         # build step, no patch: dfrtp_4 CLK->Q from an edited netlist
-        ("clock_inverter_length", None, "spec:energy_dfrtp_4", "scripts/py tests/faults/clock_inverter_length.py"),
+        ("clock_inverter_length", None, "spec:energy_dfrtp_4_CLK", "scripts/py tests/faults/clock_inverter_length.py"),
     ],
     "extracted": [],
 }
@@ -43,17 +43,40 @@ FAULTS = {
 # ------------------------------------------------------------------------------------------------------------
 
 
-def energy_minutes(short: str) -> int:
-    """Minutes of the energy bench at one worker."""
+def energy_benches(short: str, lib: str) -> str:
+    """The energy bench of a cell, or one per related pin where its output arcs have several."""
     import math
 
     from ucharge.gates.common import unseen_2d
 
+    # A bench per related pin lets a fault that damages one pin's arcs run only that pin's bench in its copy.
     cell = _cell(short)
     n_points = len(unseen_2d(cell.index["slew_ns"], cell.index["load_pf"]))
-    n_events = sum(len(evs) for evs in cell.output_arcs().values())
-    # two transients an event and point, the reference runs included
-    return max(3, math.ceil(n_events * n_points * 2 * SECONDS_PER_TRANSIENT / 60))
+    arcs = cell.output_arcs()
+    related = sorted({rel for (_, rel, _) in arcs})
+    parts = [(None, related)] if len(related) == 1 else [(r, [r]) for r in related]
+    out = ""
+    for tag, pins in parts:
+        name = f"energy_{short}" + (f"_{tag}" if tag else "")
+        n_events = sum(len(evs) for (_, rel, _), evs in arcs.items() if rel in pins)
+        # two transients an event and point, the reference runs included
+        minutes = max(3, math.ceil(n_events * n_points * 2 * SECONDS_PER_TRANSIENT / 60))
+        option = f" --pins {tag}" if tag else ""
+        of = f" of the arcs related to {tag}" if tag else ""
+        out += f"""
+[[bench]]
+name = "{name}"
+command = "scripts/py -m ucharge.gates.energy --cell {cell.name} --lib {lib}{option}"
+cell = "{cell.name}"
+minutes = {minutes}
+
+[[spec]]
+name = "{name}"
+figure = "{name}.worst_ratio"
+max = 1
+about = "switching energy{of} at unseen points against direct ngspice: worst |error| / max(5 %, 1 fJ)"
+"""
+    return out.lstrip("\n")
 
 
 def _cell(short: str):
@@ -211,18 +234,7 @@ built = "{lib}"
 # {c}: ucharge gates
 # {'-' * 108}
 
-[[bench]]
-name = "energy_{c}"
-command = "scripts/py -m ucharge.gates.energy --cell {full} --lib {lib}"
-cell = "{full}"
-minutes = {energy_minutes(c)}
-
-[[spec]]
-name = "energy_{c}"
-figure = "energy_{c}.worst_ratio"
-max = 1
-about = "switching energy at unseen points against direct ngspice: worst |error| / max(5 %, 1 fJ)"
-
+{energy_benches(c, lib)}
 {hidden_benches(c, lib)}
 [[bench]]
 name = "pulses_{c}"

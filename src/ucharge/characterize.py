@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -149,7 +150,7 @@ def plan_phase1(cell: Cell, st: Setup, ports, root: str) -> dict[str, Job]:
         pts = [plan_event(cell, st, ev, ref_slew(cell), _hold_loads(cell), f"h_{ev.key}", {"key": ev.key}) for ev in evs]
         part = f" ({k + 1}/{n_decks})" if n_decks > 1 else ""
         jobs[f"hidden_ref:{k}"] = deck_job("arc.sp", f"{cell.short} hidden states at the reference slew{part}",
-                                       cell, ports, st, pts, root)
+                                           cell, ports, st, pts, root, kind="hidden")
 
     # leakage
     pts = [plan_leakage(cell, st, s, f"l{k}") for k, s in enumerate(cell.leakage_states())]
@@ -242,7 +243,7 @@ def arc_entry(cell: Cell, key: str, rows: list[dict]) -> dict:
 
 
 def characterize(cell_name: str, st: Setup, root: str, workers: int | None = None, keep_raw: bool = False,
-                 constraint_kinds: list[str] | None = None, sample_lib: str | None = None) -> dict:
+                 constraint_kinds: list[str] | None = None, samples: list[str] | None = None) -> dict:
     """Run and assemble one cell; a failed point raises, nothing is defaulted."""
     ports = subckt_ports(st.netlist, load_cell(cell_name).name)
     cell = load_cell(cell_name, kit_ports=ports)
@@ -282,7 +283,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     # one deck per pin
     pins2 = sorted({groups[p.tags["g"]]["pin"] for p in pts})
     jobs2 = [deck_job("arc.sp", f"{cell.short} hidden groups of {pin} over the slew index", cell, ports, st,
-                  [p for p in pts if groups[p.tags["g"]]["pin"] == pin], root) for pin in pins2]
+                      [p for p in pts if groups[p.tags["g"]]["pin"] == pin], root, kind="hidden") for pin in pins2]
     res2s = run_jobs(jobs2, workers, keep_raw)
     gres = []
     for pin, r in zip(pins2, res2s):
@@ -313,7 +314,7 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
         a["hidden_j"], a["hidden_when"] = keyed_hidden(cell, a, groups)
     cons = None
     if constraint_kinds:
-        cons = build_constraints(cell, st, ports, root, workers or 1, constraint_kinds, sample_lib)
+        cons = build_constraints(cell, st, ports, root, workers or 1, constraint_kinds, samples or [])
 
     # leakage
     leak_rows = _need(res1["leakage"]["results"], f"{cell.short} leakage")
@@ -332,14 +333,21 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     }
 
 
-def build_constraints(cell, st: Setup, ports, root: str, workers: int, kinds: list[str], sample_lib) -> dict:
+def build_constraints(cell, st: Setup, ports, root: str, workers: int, kinds: list[str], samples: list) -> dict:
     """The constraint tables of `kinds` on the description's index, with every min_pulse_width corner inserted."""
     specs = specs_on_axes(cell, constraint_axes(cell), kinds)
-    starts = sample_starts(sample_lib, cell, specs) if sample_lib else {}
+
+    # starts from the committed samples, the first that holds a point giving its value
+    starts: dict = {}
+    for lib in samples:
+        starts = sample_starts(lib, cell, specs) | starts
     corners = sorted({(s.pin, s.edge) for s in specs if s.kind == "min_pulse_width"})
     print(f"{cell.short}: constraints ({len(specs)} searches, {len(starts)} started from the sample, "
           f"{len(corners)} pulse-width corners)", file=sys.stderr, flush=True)
+    t0 = time.time()
     sr = search_constraints(cell, st, ports, root, workers, specs, starts, corners)
+    print(f"{cell.short}: constraints in {time.time() - t0:.0f} s ({sr['rounds']} rounds, {sr['transients']} "
+          f"transients, {len(sr['decks'])} decks)", file=sys.stderr, flush=True)
     tables = constraint_tables(cell, specs, sr["results"], corners=sr["corners"])
     entries = sum(len(t["values_s"]) * (len(t["values_s"][0]) if isinstance(t["values_s"][0], list) else 1)
                   for t in tables)

@@ -50,8 +50,8 @@ def cmd_lib(args) -> int:
         st = setup_for(kit, args.netlist, args.corner, c)
         cell = load_cell(c)
         kinds = built_kinds(cell, args.netlist, args.release)
-        sample = None if args.no_sample else str(p["sample"])
-        res = characterize(c, st, str(p["runs"]), args.jobs, args.keep_raw, kinds, sample)
+        samples = [] if args.no_sample else [str(x) for x in p["samples"]]
+        res = characterize(c, st, str(p["runs"]), args.jobs, args.keep_raw, kinds, samples)
         write_result(res, p["results"] / f"{c}.json")
     print(f"characterised {len(cells)} cells ({args.netlist}) in {time.time() - t0:.0f} s", file=sys.stderr)
     write_outputs(args.netlist, args.corner, cells, _command("lib", args), args.release)
@@ -135,9 +135,10 @@ def cmd_refine(args) -> int:
 def cmd_bench(args) -> int:
     from .bench import run_bench
 
-    text = run_bench(Path("."), args.corner)
+    out = Path(args.out) if args.out else None
+    text = run_bench(Path(args.root), args.corner, ci=args.ci, before=args.before, out=out)
     print(text, end="")
-    print("wrote build/reports/bench.md", file=sys.stderr)
+    print(f"wrote {out or Path(args.root) / 'build/reports/bench.md'}", file=sys.stderr)
     return 0
 
 
@@ -174,8 +175,14 @@ def main(argv=None) -> int:
     s.add_argument("-j", "--jobs", type=int, default=None, help="workers (default: the cores this process may use)")
     s.set_defaults(fn=cmd_refine)
 
-    s = sub.add_parser("bench")
+    s = sub.add_parser("bench", help="build budgets, and the profile of CI runs from their logs")
     s.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))
+    s.add_argument("--root", default=".", help="the clone whose build/ holds the results and run folders")
+    s.add_argument("--ci", nargs=2, action="append", metavar=("BUILD", "LABEL"),
+                   help="a CI run's build folder (its ci/ and signoff/ logs) and a label; the first is profiled")
+    s.add_argument("--before", nargs=3, metavar=("BUILD", "OUTPUT", "LABEL"),
+                   help="an earlier CI run: its build folder, its printed output and a label")
+    s.add_argument("--out", default=None, help="the report (default: ROOT/build/reports/bench.md)")
     s.set_defaults(fn=cmd_bench)
 
     args = ap.parse_args(argv)

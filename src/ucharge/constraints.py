@@ -19,13 +19,14 @@ from .deck import GAP_LOADED_PER_F, Point, _ceil_ps, event_vectors, ramp_points
 from .jobs import HeaderTime, deck_job
 from .search import Probe, Search
 
-DEGRADE      = 0.10     # violation_delay_degrade_pct / 100
-TOL          = 0.5e-12  # search stop and grid step
-MAX_ROUNDS   = 14       # 12 for plain bisection of a 2 ns bracket, two more for points moved onto the grid
-BRACKET      = 2.0e-9   # full bracket, 12 bisection rounds to 0.5 ps
-AFTER        = 1.5e-9   # analysis after the last ramp
-PREAMBLE_GAP = 0.8e-9   # after each preamble step (fastest slew, hold load)
-TMAX         = 5e-12    # maximum time step of a probe
+DEGRADE        = 0.10       # violation_delay_degrade_pct / 100
+TOL            = 0.5e-12    # search stop and grid step
+MAX_ROUNDS     = 14         # 12 for plain bisection of a 2 ns bracket, two more for points moved onto the grid
+BRACKET        = 2.0e-9     # full bracket, 12 bisection rounds to 0.5 ps
+AFTER          = 1.5e-9     # analysis after the last ramp
+PREAMBLE_GAP   = 0.8e-9     # after each preamble step (fastest slew, hold load)
+TMAX           = 5e-12      # maximum time step of a probe
+SAMPLE_NETLIST = "plain"    # netlist kind whose CI library holds the sample's constraint tables
 
 
 @dataclass(frozen=True)
@@ -480,7 +481,7 @@ class Prober:
         for j in jobs:
             j.context["pulses"] = False
         out = {}
-        for r in run_jobs(jobs, self.workers, progress=False):
+        for r in run_jobs(jobs, self.workers):
             self.decks.append(r["hash"][:24])
             for x in r["results"]:
                 out[x["name"]] = x
@@ -889,7 +890,7 @@ def constraint_axes(cell: Cell) -> dict:
 
 
 def sample_kinds(cell: Cell) -> list[str]:
-    """The constraint table kinds that the CI sample builds ([constraints] sample)."""
+    """The constraint table kinds that the CI sample builds on SAMPLE_NETLIST ([constraints] sample)."""
     kinds = cell.raw.get("constraints", {}).get("sample", [])
     unknown = sorted(set(kinds) - set(table_kinds(cell)))
     if unknown:
@@ -899,7 +900,11 @@ def sample_kinds(cell: Cell) -> list[str]:
 
 def built_kinds(cell: Cell, netlist: str, release: bool) -> list[str]:
     """The sample's kinds, or every kind for a release, less [constraints.left_out] of this netlist kind."""
-    kinds = table_kinds(cell) if release else sample_kinds(cell)
+    # The CI sample builds constraint tables on the plain netlists only; the extracted ones are the release's.
+    if release:
+        kinds = table_kinds(cell)
+    else:
+        kinds = sample_kinds(cell) if netlist == SAMPLE_NETLIST else []
     left = cell.raw.get("constraints", {}).get("left_out", {})
     if not isinstance(left, dict) or not all(isinstance(v, dict) for v in left.values()):
         raise UchargeError(f"{cell.name}: [constraints.left_out] must map a netlist kind to {{kind = reason}}")

@@ -43,7 +43,8 @@ def add_refs(cell: Cell, st, points: list[Point]) -> list[Point]:
     return refs + points
 
 
-def deck_job(template, title, cell, ports, st, points, root) -> Job:
+def deck_job(template, title, cell, ports, st, points, root, kind: str | None = None) -> Job:
+    """A deck of `points` with their reference runs; its kind defaults to the template's name."""
     if any(p.kind == "event" for p in points):
         points = add_refs(cell, st, points)
     text = deck_text(template, title, cell, ports, st.setup_text(), str(st.netlist), st.vdd, points)
@@ -54,4 +55,5 @@ def deck_job(template, title, cell, ports, st, points, root) -> Job:
         d["power_pins"] = cell.power_pins
         d["ground_pins"] = cell.ground_pins
         pts.append(d)
-    return Job(title=title, text=text, points=pts, context=st.context(cell), root=root)
+    return Job(title=title, text=text, points=pts, context=st.context(cell), root=root,
+               kind=kind or template.removesuffix(".sp"))

@@ -48,9 +48,10 @@ class Job:
 
     title: str
     text: str
-    points: list   # list[dict] of Point.as_dict()
-    context: dict  # vdd, thresholds, ... passed to measure
-    root: str      # build/runs
+    points: list       # list[dict] of Point.as_dict()
+    context: dict      # vdd, thresholds, ... passed to measure
+    root: str          # build/runs
+    kind: str = "deck"  # arc, hidden, leakage, constraint, capacitance: the profile's deck kind
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -107,7 +108,8 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
             cached = None
         ok = cached and not any("error" in r for r in cached.get("results", []))
         if ok and cached.get("measure_hash") == mh and cached.get("deck_hash") == h:
-            return {"hash": h, "folder": str(folder), "results": cached["results"], "cached": True, "seconds": 0.0}
+            return {"hash": h, "folder": str(folder), "results": cached["results"], "cached": True, "seconds": 0.0,
+                    "cpu_s": 0.0}
 
     # A failed run is run again, and a finished run (its `done` and raw files kept) is measured again, because no
     # failure is kept as a result.
@@ -139,7 +141,8 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
             tail = "\n".join(log.strip().splitlines()[-8:])
             results = [{"name": p["name"], "error": f"ngspice exited {proc.returncode}: {tail}"} for p in job.points]
             _write_results(folder, h, mh, job, results)
-            return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0}
+            return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0,
+                    "cpu_s": cpu}
         done.write_text("\n".join(sorted(p.name for p in folder.glob("*.raw"))) + "\n")
 
     # measurement; raw files are deleted unless kept
@@ -148,7 +151,10 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
     if not keep_raw:
         for p in folder.glob("*.raw"):
             p.unlink()
-    return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0}
+    # CPU of this run only; a deck measured again from kept raw files ran no ngspice
+    cpu_run = float((folder / "cpu_s").read_text()) if not raws_kept else 0.0
+    return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0,
+            "cpu_s": cpu_run}
 
 
 def _write_results(folder: Path, h: str, mh: str, job: Job, results: list) -> None:
@@ -189,11 +195,12 @@ def run_jobs(jobs: list[Job], workers: int | None = None, keep_raw: bool = False
             r = fut.result()
             out[k] = r
             if progress:
-                bad = sum(1 for x in r["results"] if "error" in x)
-                how = "cached" if r["cached"] else f"{r['seconds']:.1f} s"
-                print(
-                    f"  deck {n}/{len(jobs)}: {jobs[k].title}: {len(r['results'])} points, {bad} failed, {how}",
-                    file=sys.stderr,
-                    flush=True,
-                )
+                print(deck_line(n, len(jobs), jobs[k], r), file=sys.stderr, flush=True)
     return out
+
+
+def deck_line(n: int, total: int, job: Job, r: dict) -> str:
+    """The progress line of one deck, which `ucharge bench` reads back from the logs."""
+    bad = sum(1 for x in r["results"] if "error" in x)
+    how = "cached" if r["cached"] else f"wall {r['seconds']:.1f} s, cpu {r['cpu_s']:.1f} s"
+    return f"  deck {n}/{total} [{job.kind}] {job.title}: {len(r['results'])} transients, {bad} failed, {how}"

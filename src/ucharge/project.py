@@ -54,13 +54,16 @@ def paths(netlist: str, corner: str, release: bool = False) -> dict:
     # The release (every constraint table) has run folders of its own, so that `make release` starts from an
     # empty cache.
     top, committed = (Path("build/release"), Path("liberty/release")) if release else (Path("build"), Path("liberty"))
+    sample = committed / f"{name}.lib"
     return {
         "name": name,
         "results": top / "results" / name,
         "liberty": top / "liberty" / f"{name}.lib",
         "pulses": top / "pulses" / f"{name}.csv",
         "runs": top / "runs",
-        "sample": committed / f"{name}.lib",
+        "sample": sample,
+        # constraint search starts: the release's own sample first, then the CI sample
+        "samples": [sample] + ([Path("liberty") / f"{name}.lib"] if release else []),
     }
 
 

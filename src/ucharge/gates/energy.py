@@ -22,15 +22,27 @@ def energy_ratio(e_lib_j: float, e_sim_j: float) -> float:
 
 
 def main() -> None:
-    args = parser("Energy gate: switching events at unseen points against ngspice").parse_args()
+    ap = parser("Energy gate: switching events at unseen points against ngspice")
+    ap.add_argument("--pins", nargs="+", default=None,
+                    help="related pins of the output arcs to check (default: every one; a cell whose arcs have "
+                         "several related pins gets one bench per pin)")
+    args = ap.parse_args()
     st, cell, ports, runs = gate_setup(args.cell)
+    arcs = sorted(cell.output_arcs().items())
+    related = sorted({rel for (_, rel, _), _ in arcs})
+    pins = args.pins or related
+    unknown = [p for p in pins if p not in related]
+    if unknown:
+        raise SystemExit(f"gate failed: {cell.name} has no output arc related to {unknown}")
     power = read_cell_power(args.lib, cell.name)
 
     # one deck per output arc event
     slews = [s * 1e-9 for s in cell.index["slew_ns"]]
     loads = [c * 1e-12 for c in cell.index["load_pf"]]
     jobs, meta = [], []
-    for (o, rel, oedge), evs in sorted(cell.output_arcs().items()):
+    for (o, rel, oedge), evs in arcs:
+        if rel not in pins:
+            continue
         for ev in evs:
             pts = []
             for k, (s, c) in enumerate(unseen_2d(slews, loads)):
