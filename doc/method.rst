@@ -586,10 +586,13 @@ tables, ``constrained_ns``). The build reads these values and does not refine th
 build derives itself is the corner of each min_pulse_width table (section 8.4), because it differs between the plain
 and extracted netlists.
 
-``[constraints] sample`` lists the kinds that the CI sample builds. ``ucharge lib --release`` builds each kind of
-each cell into ``build/release/``, with run folders of its own, so that ``make release`` starts from an empty cache.
-Both start each search from the committed sample of the same library (``liberty/`` and ``liberty/release/``), as
-described in section 8.3. A table that misses the constraint gate is left out of its library by
+``[constraints] sample`` lists the kinds that the CI sample builds, and the CI sample builds them on the plain
+netlists only. Only dfxtp_1 lists kinds (setup_rising, hold_rising and min_pulse_width), so that the constraint
+searches of CI stay within the time of a 2-core machine. ``ucharge lib --release`` builds each kind of each cell on
+both netlist kinds into ``build/release/``, with run folders of its own, so that ``make release`` starts from an
+empty cache. The CI build starts each search from the committed CI sample (``liberty/``). The release build starts
+from the committed release sample (``liberty/release/``) and, at a point that sample does not hold, from the CI
+sample, as described in section 8.3. A table that misses the constraint gate is left out of its library by
 ``[constraints.left_out]`` of the description, keyed by netlist kind, and it is listed on ``signoff/pending`` with
 its measured ratio until it passes.
 
@@ -1330,6 +1333,28 @@ dfxtp_1 in the plain pulse table at the first, fourth and seventh slew and, on o
 seventh load are copied unchanged into ``tests/cases/gates/pulses_dfxtp_1_plain_cut.csv``. The committed Liberty
 samples in ``liberty/`` must come from the same build, because the tests read both together.
 
+11.3 CI logs and profile
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` runs six stages (install, tests, build_plain, build_extracted, signoff_plain and signoff_extracted). It
+copies the output of each stage to ``build/ci/STAGE.log`` and writes the wall time, the CPU time and the exit code of
+each stage to ``build/ci/stages.tsv``, together with the commit and the number of cores in ``build/ci/run.txt``. The
+CPU time of a stage is that of every process the stage waited for, read from the shell's own child times in
+``/proc``.
+
+Each deck prints one line when it ends, which gives its kind (``arc``, ``hidden``, ``leakage``, ``constraint``,
+``capacitance``), its title, its transients, its failed points and its wall and ngspice CPU seconds, or ``cached``.
+A constraint search prints its wall time, rounds, transients and decks for each cell.
+
+``ucharge bench --ci BUILD LABEL`` adds the profile of a CI run to the bench report. It reads the logs above and
+signoff's folders of the same run (``build/signoff/NAME``): the seconds of each check from ``report.json``, and for
+each bench and each fault step the wall time from the start of the command (its ``.cmd`` file) to the last write of
+its log, and the decks printed in that log. The report gives the stage times against the stage budgets of a 2-core
+machine, the decks of the build by kind, the benches longest first and the faults. A second ``--ci`` adds another
+run's stage times, and ``--before BUILD OUTPUT LABEL`` compares the stages, benches and faults with a run made before
+these logs existed, whose stage times are read from its printed output. A line that starts as a deck line, a stage
+line or a constraint time line and does not parse fails the report, and so does a missing log or report.
+
 12. Sign-off configurations
 ---------------------------
 
@@ -1365,7 +1390,9 @@ was measured at 0.6 to 0.9 s at one worker, model loading included. The transien
 follows:
 
 * The energy bench counts two transients for each switching event at each unseen point, which covers the event runs
-  and the reference runs (one reference run per point is needed, because the loads of the points differ).
+  and the reference runs (one reference run per state and load). A cell whose output arcs have several related pins
+  (dfrtp_4: CLK and RESET_B) gets one energy bench per related pin (``--pins``), so that a fault that damages the
+  arcs of one pin runs only that pin's bench in its copy.
 * The constraint bench counts 14 transients for each unseen point of each search variant (an ample probe, the two
   ends of the tolerance bracket, three halvings and a search of up to 8 transients where a point misses). A
   min_pulse_width table counts one point more for its corner.
@@ -1401,9 +1428,10 @@ configuration are listed in the following table.
    * - ``clock_inverter_length``
      - Build step: the channel length of the first clock inverter of dfrtp_4 (X22 and X24) doubled from 0.15 um to
        0.3 um in a copy of the staged plain netlist.
-     - ``energy_dfrtp_4``
+     - ``energy_dfrtp_4_CLK``
 
 The build step of ``clock_inverter_length`` runs the two CLK->Q decks of the build again on the edited netlist. The
 new arcs replace those of the cached result, each with its keyed hidden energy taken from the hidden groups of that
 result, and the Liberty and the pulse table are written from the results. The Liberty that results must fail the
-energy gate of dfrtp_4 at its CLK->Q events.
+energy gate of dfrtp_4 at its CLK->Q events. Signoff runs in the fault copy only the bench of the figure
+that must fail, which is the energy bench of the CLK arcs (two decks), not the four RESET_B decks as well.

@@ -72,30 +72,36 @@ def cmd_report(args) -> int:
     from .pulsetable import COLUMNS
     from .report import write_report
 
-    # cell reports
-    for c in config_cells("plain"):
+    # cell reports: the CI sample's from the CI build; with --release, the release-only cells' from the release build
+    ci = config_cells("plain")
+    cells = [c for c in config_cells("plain", True) if c not in ci] if args.release else ci
+    for c in cells:
         short = c.split("__")[-1]
-        print(f"wrote {write_report(c, Path('reports') / f'{short}.md')}", file=sys.stderr)
+        print(f"wrote {write_report(c, Path('reports') / f'{short}.md', args.release)}", file=sys.stderr)
 
     # pulse table sample: first cell, output rise, first, middle and last index values
-    cells = config_cells("plain")
-    src = paths("plain", args.corner)["pulses"]
+    p = paths("plain", args.corner, args.release)
+    src = p["pulses"]
     lines = src.read_text().splitlines()
     head = [ln for ln in lines if ln.startswith("#")]
     body = [ln for ln in lines if not ln.startswith("#")]
     if not body or body[0].split(",") != COLUMNS:
         raise UchargeError(f"{src}: not a pulse table")
 
-    res = json.loads((paths("plain", args.corner)["results"] / f"{cells[0]}.json").read_text())
+    res = json.loads((p["results"] / f"{cells[0]}.json").read_text())
     sl, ld = res["index"]["slew_ns"], res["index"]["load_pf"]
     keep_s = {f"{sl[i]:.9g}" for i in (0, len(sl) // 2, len(sl) - 1)}
     keep_c = {f"{ld[j]:.9g}" for j in (0, len(ld) // 2, len(ld) - 1)}
     rows = [r for r in body[1:] if (f := r.split(","))[0] == cells[0] and f[2] != "" and f[3] == "rise"
             and f[5] in keep_s and f[6] in keep_c]
+    if not rows:
+        raise UchargeError(f"{src}: no output-rise row of {cells[0]} at the sample's index values")
 
-    out = Path("reports") / f"pulses_{cells[0].split('__')[-1]}_sample.csv"
-    out.write_text("\n".join(head + [f"# Sample written by `ucharge report`: one arc (output rise) at three slews x three loads."]
-                             + [body[0]] + rows) + "\n")
+    tag = "release_" if args.release else ""
+    out = Path("reports") / f"pulses_{tag}{cells[0].split('__')[-1]}_sample.csv"
+    note = (f"# Sample written by `ucharge report{' --release' if args.release else ''}`: one arc (output rise) at "
+            "three slews x three loads.")
+    out.write_text("\n".join(head + [note] + [body[0]] + rows) + "\n")
     print(f"wrote {out}", file=sys.stderr)
     return 0
 
@@ -158,7 +164,7 @@ def main(argv=None) -> int:
         s.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))
         s.add_argument("--cells", nargs="*", help="short or full cell names (default: the signoff configuration's)")
         s.set_defaults(fn=fn)
-        if name in ("lib", "write"):
+        if name in ("lib", "write", "report"):
             s.add_argument("--release", action="store_true",
                            help="every constraint table, under build/release/ (the CI sample builds those that "
                                 "each cell description lists in [constraints] sample)")

@@ -41,23 +41,26 @@ The following commands are run from the repository's root.
 `make lib` creates the venv, stages the kit netlist, asks `signoff extract` for the Magic C-only extraction, runs the
 decks and writes the outputs of section 4. The CI sample holds dfxtp_1, dlclkp_2, dfrtp_4 and sdfxtp_2 on the plain
 netlists and dlclkp_2 on the extracted netlists. dfxtp_1 is left out of the extracted library while it misses the
-OpenSTA power gate (`signoff/pending`). The enable flip-flop edfxtp_1 and the transparent latch dlxtp_1 are described
-and belong to the release configuration only, because the CI sample is limited by the time of CI on 2 cores.
-Progress is printed per deck.
+OpenSTA power gate (`signoff/pending`). The enable flip-flop edfxtp_1 and the transparent latch dlxtp_1 belong to the
+release configuration only, because the CI sample is limited by the time of CI on 2 cores. Each deck prints one
+line with its kind, transients, wall and CPU seconds.
 
-Constraint tables (setup_rising, hold_rising and min_pulse_width, with recovery_rising and removal_rising on dfrtp_4,
-and setup_falling and hold_falling against the closing edge of dlxtp_1) are built for the kinds that a cell
-description lists in `[constraints] sample`. Each kind uses the index that
-`ucharge refine CELL --netlist plain extracted` chose. That command is run outside CI and writes the index into the
-cell description and a report into `reports/refine_CELL.md`. Each search starts from the value of the committed
-sample, so a build from an empty cache still starts close to the result.
+The CI sample holds the constraint tables of dfxtp_1 on the plain netlist (setup_rising, hold_rising and
+min_pulse_width), the kinds that its description lists in `[constraints] sample`. Every other constraint table is
+built and signed off by `make release`: those of dlclkp_2 on both netlists, dfrtp_4 (with recovery_rising and
+removal_rising), sdfxtp_2, edfxtp_1 and dlxtp_1 (setup_falling and hold_falling against the closing edge). Each kind
+uses the index that `ucharge refine CELL --netlist plain extracted` chose. That command is run outside CI and writes
+the index into the cell description and a report into `reports/refine_CELL.md`. Each search starts from the value
+of the committed sample (the release build from `liberty/release/`, then from `liberty/`), so a build from an empty
+cache still starts close to the result.
 
 The other commands are listed in the following table.
 
 | Command | Effect |
 |---|---|
 | `ucharge write --netlist plain` | rewrites the Liberty and the pulse table from the results alone, with no simulation |
-| `make bench` | prints the build budgets measured from the last build (`reports/bench.md` holds the last) |
+| `make bench` | prints the build budgets measured from the last build |
+| `ucharge bench --ci build LABEL` | adds the profile of a CI run from its logs (`build/ci/`, `build/signoff/`); `reports/bench.md` holds the last |
 | `make report` | writes the cell reports `reports/CELL.md` |
 | `make release` | builds every table of every cell of `signoff/sky130hd_release.toml` into `build/release/` from an empty cache and signs it off |
 
