@@ -2,11 +2,12 @@ ucharge review table
 ====================
 
 The following table lists the findings of the design review of the plan (B1 to B6, O1, O2 and L1), of the review of
-the turn-2 plan changes (R1 to R9), of the second review of the plan (cases 1 to 4) and of the later issues of the
-project (rows named by issue). Each row gives the case that fails without the fix, the severity, the fix or the
-reason for none, and the test or run in which the fix is exercised. The severity of R1 to R9 is the one that their
-review gives. The other findings are graded by ucharge as serious where a requirement, a budget or a use case fails
-without the fix, and as minor otherwise. A finding whose part is not built is listed on ``signoff/pending``.
+the turn-2 plan changes (R1 to R9), of the second review of the plan (cases 1 to 4), of review S (S1 to S9) and of
+the later issues of the project (rows named by issue). Each row gives the case that fails without the fix, the
+severity, the fix or the reason for none, and the test or run in which the fix is exercised. The severity of R1 to
+R9 and S1 to S9 is the one that their review gives. The other findings are graded by ucharge as serious where a
+requirement, a budget or a use case fails without the fix, and as minor otherwise. A finding whose part is not
+built is listed on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +21,9 @@ without the fix, and as minor otherwise. A finding whose part is not built is li
    * - B1
      - CI rebuilds the whole library from an empty cache: about 196 min on 2 cores against 60.
      - serious
-     - CI builds a fixed sample (dfxtp_1, dlclkp_2, dfrtp_4, sdfxtp_2; constraint tables of dfxtp_1 and dlclkp_2)
+     - CI builds a fixed sample (dfxtp_1, dlclkp_2, dfrtp_4, sdfxtp_2; the constraint tables of dfxtp_1 plain)
        with a budget per stage. ``make release`` builds every table from an empty cache into ``build/release/`` and
-       signs it off; it has not been run to its end.
+       signs it off (S5).
      - ``.ci/run`` stage times on 2 cores; ``make bench``. Pending: ``ucharge:release``,
        ``ucharge:constraints:release``.
    * - B2
@@ -149,7 +150,7 @@ without the fix, and as minor otherwise. A finding whose part is not built is li
      - Constraint gates in CI overran the budget (about 48 min on 2 cores).
      - serious
      - Each gate point decided by its tolerance ends (2 probes, 3 halvings for the printed ratio); 5 ps maximum step;
-       CI builds dfxtp_1 and dlclkp_2, ``make release`` the rest.
+       CI builds those of dfxtp_1 plain, ``make release`` the rest (S5).
      - ``tests/test_warm_start.py`` (``decide_entries``); CI stage times on 2 cores (``signoff/pending``,
        ``ucharge:bench:ci_stages``).
    * - R4
@@ -255,3 +256,54 @@ without the fix, and as minor otherwise. A finding whose part is not built is li
      - For a latch whose delay is taken from the data edge, one ample-margin probe per pair of slews.
      - ``tests/test_constraints.py`` (``test_ample_probe_is_per_data_slew_only_where_the_delay_follows_the_data``);
        the dlxtp_1 setup_falling searches (first run failed, second found every entry); constraint gate on dlxtp_1.
+   * - S1
+     - A base group without ``when`` pairs the pulses gate with the first hidden D-rise event of dfxtp_1 (Liberty
+       7.39 fJ against VDD x sum of dQ of -0.63 fJ).
+     - serious
+     - Not built: the base-and-delta split (issue 19). The pulse table stays keyed by the full state.
+     - Pending: ``ucharge:basedelta``.
+   * - S2
+     - Splitting every edge gives deltas of 7 to 17 fJ on edges that never switch an output.
+     - serious
+     - Not built: issue 19 splits switching edges only.
+     - Pending: ``ucharge:basedelta``.
+   * - S3
+     - After the split the inverted-``when`` patch meets a base group without ``when``.
+     - serious
+     - Not built: issue 19 names the patched group by pin, edge and ``when``.
+     - Pending: ``ucharge:basedelta``.
+   * - S4
+     - OpenSTA mixes state groups by independent pin duties; a quiet-data window is +15 to +20 %.
+     - serious
+     - Not built: issue 19 reports the quiet-data window.
+     - Pending: ``ucharge:basedelta``.
+   * - S5
+     - The four-cell sample with the constraint tables of dfxtp_1 and dlclkp_2 took 57.7 min on 2 cores (idle) and
+       83.8 min beside other runs.
+     - serious
+     - CI builds the constraint tables of dfxtp_1 plain only; those of dlclkp_2 (both netlists) and the other cells
+       are built and gated by ``make release``. The dfrtp_4 energy bench is split by related pin, so the
+       clock-inverter fault runs only the CLK decks. Each stage logs its times and each deck its transients, wall
+       and CPU; ``ucharge bench --ci`` profiles the run.
+     - ``tests/test_ci_sample.py``, ``tests/test_cilogs.py``; CI stage times on 2 and 8 cores in
+       ``reports/bench.md``.
+   * - S6
+     - The dlclkp_2 hold moves by -2.0 to +1.5 ps with the latch's history; one history per cell is not the worst.
+     - serious
+     - Not built: two-history probes (issue 20).
+     - Pending: ``ucharge:history``.
+   * - S7
+     - A mean table has no margin at a 4 fJ spread between histories.
+     - serious
+     - Not built: the spread bound of issue 20.
+     - Pending: ``ucharge:history``.
+   * - S8
+     - "Two histories" is undefined for some states and too few for others (dfrtp_4 ``D&!RESET_B``).
+     - serious
+     - Not built: entry sequences per state (issue 20).
+     - Pending: ``ucharge:history``.
+   * - S9
+     - sdfxtp_2 D written at 1.331 fF is 43 to 51 % above its SCE = 1 states, so a per-state gate fails.
+     - serious
+     - Not built: the greatest state checked, every state's value reported (issue 20).
+     - Pending: ``ucharge:history``.

@@ -128,3 +128,131 @@ def test_run_record(tmp_path):
     p.write_text("commit 1ed99bd\n")
     with pytest.raises(UchargeError, match="no"):
         L.read_run(p)
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Signoff folders and the profile
+# ------------------------------------------------------------------------------------------------------------
+
+def command(folder, name: str, start: float, end: float, lines=()) -> None:
+    import os
+
+    folder.mkdir(parents=True, exist_ok=True)
+    cmd, log = folder / f"{name}.cmd", folder / name
+    cmd.write_text("cd . && true\n")
+    log.write_text("".join(f"{ln}\n" for ln in lines))
+    os.utime(cmd, (start, start))
+    os.utime(log, (end, end))
+
+
+def signoff_folder(root, name: str, faults: bool) -> None:
+    import json
+
+    top = root / "signoff" / name
+    top.mkdir(parents=True)
+    (top / "report.json").write_text(json.dumps({"checks": {"logic": {"seconds": 14.2}, "spec": {"seconds": 593.0}}}))
+    command(top / "spec" / "energy_x" / "tt", "command.log", 1000.0, 1500.0,
+            [deck_line(1, 2, job("arc", "x energy gate"), ran(53, 240.0, 238.0)),
+             deck_line(2, 2, job("arc", "x energy gate"), ran(53, 250.0, 247.5))])
+    command(top / "spec" / "caplk_x" / "tt", "command.log", 1000.0, 1030.0,
+            [deck_line(1, 1, job("capacitance", "x capacitance gate"), ran(27, 17.0, 16.0))])
+    if faults:
+        f = top / "faults" / "clock"
+        command(f, "build.log", 2000.0, 2165.0, [deck_line(1, 1, job(), ran(56, 80.0, 79.0))])
+        command(f, "run.log", 2165.0, 2318.0)
+        command(f / "run" / "spec" / "energy_x" / "tt", "command.log", 2166.0, 2317.0,
+                [deck_line(1, 1, job(), ran(53, 150.0, 149.0))])
+
+
+def ci_build(root, stages: str) -> None:
+    ci = root / "ci"
+    ci.mkdir(parents=True)
+    (ci / "stages.tsv").write_text(HEADER + stages)
+    (ci / "run.txt").write_text("commit abc\ncores 2\nstarted 2026-12-23T21:00:00Z\n")
+    for line in stages.splitlines():
+        name = line.split("\t")[0]
+        text = "dfxtp_1: constraints in 212 s (9 rounds, 1667 transients, 30 decks)\n" if name == "build_plain" else ""
+        (ci / f"{name}.log").write_text(text)
+    signoff_folder(root, "sky130hd_plain", True)
+    signoff_folder(root, "sky130hd_extracted", False)
+
+
+STAGES = ("install\t30\t29\t0\ntests\t20\t28\t0\nbuild_plain\t1000\t1900\t0\nbuild_extracted\t130\t250\t0\n"
+          "signoff_plain\t1500\t2900\t0\nsignoff_extracted\t150\t280\t0\n")
+
+
+def test_signoff_folder_walls_and_decks(tmp_path):
+    ci_build(tmp_path, STAGES)
+    so = L.read_signoff(tmp_path / "signoff" / "sky130hd_plain")
+    assert so["checks"] == {"logic": 14.2, "spec": 593.0}
+    walls = {b.name: (b.wall_s, b.decks.total.transients, b.decks.total.cpu_s) for b in so["benches"]}
+    assert walls == {"energy_x": (500.0, 106, pytest.approx(485.5)), "caplk_x": (30.0, 27, 16.0)}
+    (fault,) = so["faults"]
+    assert fault["parts"]["build"].wall_s == 165.0 and fault["parts"]["run"].wall_s == 153.0
+    assert [b.name for b in fault["benches"]] == ["energy_x"]
+
+
+def test_signoff_folder_without_report_or_with_a_log_written_before_its_start_fails(tmp_path):
+    ci_build(tmp_path, STAGES)
+    top = tmp_path / "signoff" / "sky130hd_plain"
+    command(top / "spec" / "late" / "tt", "command.log", 3000.0, 2990.0)
+    with pytest.raises(UchargeError, match="written before its command started"):
+        L.read_signoff(top)
+    (top / "report.json").unlink()
+    with pytest.raises(UchargeError, match="report.json not found"):
+        L.read_signoff(top)
+
+
+def test_budget_rows_take_the_constraint_searches_out_of_the_plain_sample(tmp_path):
+    from ucharge import bench as B
+
+    ci_build(tmp_path, STAGES)
+    rows = {r[0]: (r[1], r[2]) for r in B.stage_budget_rows(B.read_ci(tmp_path, "2 cores"))}
+    assert rows["plain sample"] == (1000 - 212, 960)
+    assert rows["dfxtp_1 constraint tables"] == (212, 240)
+    assert rows["install and tests"] == (50, 180)
+    assert rows["signoff runs with faults"] == (1650, 1200)
+    assert rows["whole"][0] == 30 + 20 + 1000 + 130 + 1500 + 150
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_stage_in_both_orders(tmp_path, order):
+    from ucharge import bench as B
+
+    lines = ["install\t30\t29\t0", "build_plain\t1000\t1900\t0", "build_extracted\t130\t250\t0",
+             "signoff_plain\t1500\t2900\t0", "tests\t20\t28\t0", "signoff_extracted\t150\t280\t0"]
+    ci_build(tmp_path, "\n".join(lines[::order]) + "\n")
+    text = B.profile_text([B.read_ci(tmp_path, "2 cores")])
+    assert "Largest stage: signoff_plain (1500 s)." in text
+    assert "| signoff runs with faults | 1650 s (27.5 min), missed |" in text
+    assert "| whole | 2830 s (47.2 min), target 45 min missed, limit met |" in text
+
+
+def test_earlier_output_stage_lines(tmp_path):
+    p = tmp_path / "ci.out"
+    p.write_text("=== stage: build\n=== stage build: 1095 s, exit 0\n=== stage times\n  build 1095 s (exit 0)\n")
+    (st,) = L.stages_of_output(p)
+    assert (st.name, st.wall_s, st.exit) == ("build", 1095.0, 0)
+    p.write_text("=== stage build: long, exit 0\n")
+    with pytest.raises(UchargeError, match="ci.out:1"):
+        L.stages_of_output(p)
+
+
+def test_ci_stage_cpu_against_a_known_burn(tmp_path):
+    import re
+    import subprocess
+    import sys
+
+    # the stage CPU of .ci/run, its own child_cpu function, around a child that burns a measured CPU time
+    text = (L.Path(__file__).resolve().parent.parent / ".ci" / "run").read_text()
+    fn = re.search(r"^child_cpu\(\) \{\n.*?^\}\n", text, re.M | re.S).group(0)
+    burn = ("import resource, time\nt = time.process_time()\nwhile time.process_time() - t < 0.8: pass\n"
+            "print(resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_stime)")
+    script = tmp_path / "cpu.sh"
+    script.write_text(fn + f'c0=$(child_cpu)\nown=$({sys.executable} -c "$BURN")\nc1=$(child_cpu)\n'
+                      'echo "$own $(( c1 - c0 )) $(getconf CLK_TCK)"\n')
+    out = subprocess.run(["bash", str(script)], capture_output=True, text=True, env={"BURN": burn, "PATH": "/usr/bin:/bin"},
+                         check=True).stdout.split()
+    own, ticks, tck = float(out[0]), int(out[1]), int(out[2])
+    assert own >= 0.8
+    assert ticks / tck == pytest.approx(own, abs=0.05)
