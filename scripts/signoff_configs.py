@@ -43,6 +43,29 @@ FAULTS = {
 # ------------------------------------------------------------------------------------------------------------
 
 
+def bench_text(name: str, command: str, cell: str, minutes: int) -> str:
+    """One [[bench]] of a cell-level gate."""
+    return f'''
+[[bench]]
+name = "{name}"
+command = "{command}"
+cell = "{cell}"
+minutes = {minutes}
+'''
+
+
+def spec_text(name: str, figure: str, bound: int, about: str, unit: str | None = None) -> str:
+    """One [[spec]] row bounding a bench figure from above."""
+    unit_line = f'unit = "{unit}"\n' if unit else ""
+    return f'''
+[[spec]]
+name = "{name}"
+figure = "{figure}"
+max = {bound}
+{unit_line}about = "{about}"
+'''
+
+
 def energy_benches(short: str, lib: str) -> str:
     """The energy bench of a cell, or one per related pin where its output arcs have several."""
     import math
@@ -63,19 +86,10 @@ def energy_benches(short: str, lib: str) -> str:
         minutes = max(3, math.ceil(n_events * n_points * 2 * SECONDS_PER_TRANSIENT / 60))
         option = f" --pins {tag}" if tag else ""
         of = f" of the arcs related to {tag}" if tag else ""
-        out += f"""
-[[bench]]
-name = "{name}"
-command = "scripts/py -m ucharge.gates.energy --cell {cell.name} --lib {lib}{option}"
-cell = "{cell.name}"
-minutes = {minutes}
-
-[[spec]]
-name = "{name}"
-figure = "{name}.worst_ratio"
-max = 1
-about = "switching energy{of} at unseen points against direct ngspice: worst |error| / max(5 %, 1 fJ)"
-"""
+        out += bench_text(name, f"scripts/py -m ucharge.gates.energy --cell {cell.name} --lib {lib}{option}", cell.name,
+                          minutes)
+        out += spec_text(name, f"{name}.worst_ratio", 1, f"switching energy{of} at unseen points against direct "
+                         "ngspice: worst |error| / max(5 %, 1 fJ)")
     return out.lstrip("\n")
 
 
@@ -115,25 +129,12 @@ def constraint_benches(short: str, lib: str, kinds: list[str]) -> str:
         # 14 transients a point: probe, two tolerance ends, three halvings and a search of up to 8
         minutes = max(3, math.ceil(n * 14 * SECONDS_PER_TRANSIENT / 60))
         name = f"constraints_{short}_{tag}"
-        out += f"""
-[[bench]]
-name = "{name}"
-command = "scripts/py -m ucharge.gates.constraints --cell {cell.name} --lib {lib} --kinds {','.join(chosen)}"
-cell = "{cell.name}"
-minutes = {minutes}
-
-[[spec]]
-name = "{name}"
-figure = "{name}.worst_ratio"
-max = 1
-about = "{words} at unseen points against ngspice by the same definition: worst |error| / max(5 %, 2 ps)"
-
-[[spec]]
-name = "{name}_misses"
-figure = "{name}.misses"
-max = 0
-about = "{words}: unseen points whose tolerance ends do not fail below and pass above the table value"
-"""
+        command = f"scripts/py -m ucharge.gates.constraints --cell {cell.name} --lib {lib} --kinds {','.join(chosen)}"
+        out += bench_text(name, command, cell.name, minutes)
+        out += spec_text(name, f"{name}.worst_ratio", 1, f"{words} at unseen points against ngspice by the same "
+                         "definition: worst |error| / max(5 %, 2 ps)")
+        out += spec_text(f"{name}_misses", f"{name}.misses", 0, f"{words}: unseen points whose tolerance ends do not "
+                         "fail below and pass above the table value")
     return out
 
 
@@ -153,20 +154,11 @@ def hidden_benches(short: str, lib: str) -> str:
         pins = f" --pins {pin}" if pin else ""
         # each state at every unseen slew, and one reference run
         minutes = max(6, math.ceil(len(evs) * (n_slews + 1) * SECONDS_PER_TRANSIENT / 60))
-        out += f"""
-[[bench]]
-name = "{name}"
-command = "scripts/py -m ucharge.gates.hidden --cell {cell.name} --lib {lib}{pins}"
-cell = "{cell.name}"
-minutes = {minutes}
-
-[[spec]]
-name = "{name}"
-figure = "{name}.worst_error_fj"
-max = 2
-unit = "fJ"
-about = "hidden-power events{' of ' + pin if pin else ''}, every state by itself, at unseen slews against direct ngspice"
-"""
+        out += bench_text(name, f"scripts/py -m ucharge.gates.hidden --cell {cell.name} --lib {lib}{pins}", cell.name,
+                          minutes)
+        of = f" of {pin}" if pin else ""
+        out += spec_text(name, f"{name}.worst_error_fj", 2, f"hidden-power events{of}, every state by itself, at "
+                         "unseen slews against direct ngspice", "fJ")
     return out.lstrip("\n")
 
 
