@@ -1336,11 +1336,13 @@ samples in ``liberty/`` must come from the same build, because the tests read bo
 11.3 CI logs and profile
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``.ci/run`` runs six stages (install, tests, build_plain, build_extracted, signoff_plain and signoff_extracted). It
-copies the output of each stage to ``build/ci/STAGE.log`` and writes the wall time, the CPU time and the exit code of
-each stage to ``build/ci/stages.tsv``, together with the commit and the number of cores in ``build/ci/run.txt``. The
-CPU time of a stage is that of every process the stage waited for, read from the shell's own child times in
-``/proc``.
+``.ci/run`` runs five stages (install, tests, build_plain, build_extracted and signoff). The signoff stage runs the
+plain and the extracted configuration at the same time, because the short extracted run fills the cores that the
+tails of the plain run leave idle, and each run writes its own log (``build/ci/signoff_plain.log`` and
+``build/ci/signoff_extracted.log``). ``.ci/run`` copies the output of each stage to ``build/ci/STAGE.log`` and writes
+the wall time, the CPU time and the exit code of each stage to ``build/ci/stages.tsv``, together with the commit and
+the number of cores in ``build/ci/run.txt``. The CPU time of a stage is that of every process the stage waited for,
+read from the shell's own child times in ``/proc``.
 
 Each deck prints one line when it ends, which gives its kind (``arc``, ``hidden``, ``leakage``, ``constraint``,
 ``capacitance``), its title, its transients, its failed points and its wall and ngspice CPU seconds, or ``cached``.

@@ -178,7 +178,7 @@ def ci_build(root, stages: str) -> None:
 
 
 STAGES = ("install\t30\t29\t0\ntests\t20\t28\t0\nbuild_plain\t1000\t1900\t0\nbuild_extracted\t130\t250\t0\n"
-          "signoff_plain\t1500\t2900\t0\nsignoff_extracted\t150\t280\t0\n")
+          "signoff\t1650\t3180\t0\n")
 
 
 def test_signoff_folder_walls_and_decks(tmp_path):
@@ -212,7 +212,7 @@ def test_budget_rows_take_the_constraint_searches_out_of_the_plain_sample(tmp_pa
     assert rows["dfxtp_1 constraint tables"] == (212, 240)
     assert rows["install and tests"] == (50, 180)
     assert rows["signoff runs with faults"] == (1650, 1200)
-    assert rows["whole"][0] == 30 + 20 + 1000 + 130 + 1500 + 150
+    assert rows["whole"][0] == 30 + 20 + 1000 + 130 + 1650
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -220,10 +220,10 @@ def test_largest_stage_in_both_orders(tmp_path, order):
     from ucharge import bench as B
 
     lines = ["install\t30\t29\t0", "build_plain\t1000\t1900\t0", "build_extracted\t130\t250\t0",
-             "signoff_plain\t1500\t2900\t0", "tests\t20\t28\t0", "signoff_extracted\t150\t280\t0"]
+             "signoff\t1650\t3180\t0", "tests\t20\t28\t0"]
     ci_build(tmp_path, "\n".join(lines[::order]) + "\n")
     text = B.profile_text([B.read_ci(tmp_path, "2 cores")])
-    assert "Largest stage: signoff_plain (1500 s)." in text
+    assert "Largest stage: signoff (1650 s)." in text
     assert "| signoff runs with faults | 1650 s (27.5 min), missed |" in text
     assert "| whole | 2830 s (47.2 min), target 45 min missed, limit met |" in text
 

@@ -397,7 +397,7 @@ BUDGETS = (
     ("plain sample", ("build_plain",), 960),
     ("dfxtp_1 constraint tables", (), 240),
     ("extracted sample", ("build_extracted",), 360),
-    ("signoff runs with faults", ("signoff_plain", "signoff_extracted"), 1200),
+    ("signoff runs with faults", ("signoff",), 1200),
 )
 WHOLE_LIMIT  = 3600                  # the specification's 60 minutes
 WHOLE_TARGET = {2: 2700, 8: 900}     # cores -> target seconds

@@ -87,8 +87,10 @@ and Yosys, compares it with the kit's tables, and runs ucharge's own gates as be
     signoff run signoff/sky130hd_extracted.toml
     make release        # the release configurations, not run in CI
 
-`.ci/run` installs what it uses, runs `make test`, builds the sample from an empty cache, runs both sign-offs and
-prints `signoff/pending`. No release is cut while `signoff/pending` holds a row.
+`.ci/run` installs what it uses, runs `make test`, builds the sample from an empty cache, runs both sign-offs at the
+same time and prints `signoff/pending`. It keeps the output and the wall and CPU seconds of each stage in `build/ci/`,
+from which `ucharge bench --ci build LABEL` writes the profile of the run. No release is cut while `signoff/pending`
+holds a row.
 
 ## 6. Committed samples and reports
 
