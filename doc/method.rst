@@ -242,6 +242,13 @@ The decks are run on a pool of worker processes, one per core that the process m
 by ``OMP_NUM_THREADS`` where that is set). The longest deck is started first. The length of a deck is estimated as
 the sum over its transients of the stop time divided by the maximum time step.
 
+``ucharge lib`` characterises the cells of a library side by side, one thread per cell, on one shared pool. A deck
+is handed to the pool only when a worker is free, and the threads that wait for a worker are served in turn. No core
+therefore idles while one cell waits between its phases, and the rounds of a constraint search wait for at most one
+running deck each, not for a whole phase of another cell. The results do not depend on the order in which the decks
+run: the results of dfxtp_1 and dlclkp_2 built this way on 2 cores were equal, but for their deck hashes, to those
+of the 8-core CI build of commit 168ec90, which built the cells one after another.
+
 3.3 Raw files
 ~~~~~~~~~~~~~
 

@@ -325,3 +325,51 @@ def test_report_runs_no_ngspice(tmp_path, monkeypatch):
     # header, then three slews x three loads of each rising output arc's components
     assert rows[0].startswith("cell,") and len(rows) > 9
     assert all(r.split(",")[0] == CELL and r.split(",")[3] == "rise" for r in rows[1:])
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Shared pool
+# ------------------------------------------------------------------------------------------------------------
+
+def _timed_job(job, keep_raw=False):
+    """Stands in for run_job: records its start and end in the job's root folder."""
+    import time
+
+    start = time.time()
+    time.sleep(0.3)
+    Path(job.root, f"{job.title}.span").write_text(f"{start} {time.time()}\n")
+    return {"hash": job.title, "results": [{"name": job.title}], "cached": False, "seconds": 0.3, "cpu_s": 0.0}
+
+
+def test_shared_pool_runs_threads_on_its_slots_only(tmp_path, monkeypatch):
+    import concurrent.futures as cf
+
+    monkeypatch.setattr(ng, "run_job", _timed_job)  # set before the pool forks its workers
+    jobs = {t: [Job(title=f"{t}{k}", text="", points=[], context={}, root=str(tmp_path)) for k in range(3)]
+            for t in ("a", "b", "c")}
+    with ng.shared_pool(2), cf.ThreadPoolExecutor(3) as threads:
+        outs = {t: threads.submit(ng.run_jobs, js, 8, False, False) for t, js in jobs.items()}
+        got = {t: [r["hash"] for r in f.result()] for t, f in outs.items()}
+    assert got == {t: [j.title for j in js] for t, js in jobs.items()}  # each call's results in its job order
+
+    # at most two decks at once, whatever the callers ask for
+    spans = [tuple(map(float, p.read_text().split())) for p in tmp_path.glob("*.span")]
+    assert len(spans) == 9
+    edges = sorted([(s, 1) for s, _ in spans] + [(e, -1) for _, e in spans], key=lambda x: (x[0], x[1]))
+    running = most = 0
+    for _, step in edges:
+        running += step
+        most = max(most, running)
+    assert most == 2
+
+
+def _broken_job(job, keep_raw=False):
+    raise ng.UchargeError(f"deck {job.title} broke")
+
+
+def test_shared_pool_passes_a_deck_error_to_its_caller(tmp_path, monkeypatch):
+    monkeypatch.setattr(ng, "run_job", _broken_job)
+    with ng.shared_pool(2):
+        with pytest.raises(ng.UchargeError, match="deck x broke"):
+            ng.run_jobs([Job(title="x", text="", points=[], context={}, root=str(tmp_path))], 2, False, False)
+    assert "pool" not in ng._SHARED

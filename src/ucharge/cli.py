@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import argparse
+import concurrent.futures as cf
 import json
 import sys
 import time
@@ -16,7 +17,7 @@ from .constraints import built_kinds
 from .characterize import characterize, write_result
 from .kit import CORNERS, Kit
 from .liberty import write_library
-from .ngspice import cores
+from .ngspice import cores, shared_pool
 from .project import config_cells, library_cells, paths, setup_for
 from .pulsetable import write_pulses
 
@@ -45,14 +46,22 @@ def cmd_lib(args) -> int:
     kit = Kit()
     cells = args.cells or library_cells(args.netlist, args.release)
     p = paths(args.netlist, args.corner, args.release)
+    samples = [] if args.no_sample else [str(x) for x in p["samples"]]
     t0 = time.time()
-    for c in cells:
-        st = setup_for(kit, args.netlist, args.corner, c)
-        cell = load_cell(c)
-        kinds = built_kinds(cell, args.netlist, args.release)
-        samples = [] if args.no_sample else [str(x) for x in p["samples"]]
-        res = characterize(c, st, str(p["runs"]), args.jobs, args.keep_raw, kinds, samples)
+
+    # netlists staged one cell at a time, before any deck runs
+    setups = {c: setup_for(kit, args.netlist, args.corner, c) for c in cells}
+
+    def one(c: str) -> None:
+        kinds = built_kinds(load_cell(c), args.netlist, args.release)
+        res = characterize(c, setups[c], str(p["runs"]), args.jobs, args.keep_raw, kinds, samples)
         write_result(res, p["results"] / f"{c}.json")
+
+    # The cells run side by side on one pool, so that no core idles while one cell waits between its phases.
+    with shared_pool(args.jobs), cf.ThreadPoolExecutor(max_workers=len(cells)) as threads:
+        futures = [threads.submit(one, c) for c in cells]
+        for f in futures:
+            f.result()
     print(f"characterised {len(cells)} cells ({args.netlist}) in {time.time() - t0:.0f} s", file=sys.stderr)
     write_outputs(args.netlist, args.corner, cells, _command("lib", args), args.release)
     return 0

@@ -12,7 +12,9 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
@@ -181,15 +183,52 @@ def longest_first(jobs: list[Job]) -> list[int]:
     return sorted(range(len(jobs)), key=lambda k: (-deck_steps(jobs[k]), k))
 
 
+_SHARED: dict = {}  # "pool" -> SharedPool while shared_pool() is open
+
+
+@dataclass
+class SharedPool:
+    """One process pool for the decks of several threads, a deck a free slot, threads served in turn."""
+
+    pool: cf.ProcessPoolExecutor
+    slots: threading.Semaphore
+
+
+@contextmanager
+def shared_pool(workers: int):
+    """Every run_jobs call inside, from any thread, runs its decks on one pool of `workers` processes."""
+    # A deck is submitted only when a slot is free, so the pool never queues: a thread that waits for its next deck
+    # gets the next free slot in turn, and a short chain of decks (a constraint search's rounds) is not held behind
+    # the whole phase of another cell.
+    with cf.ProcessPoolExecutor(max_workers=workers) as pool:
+        # With the fork start method the first task forks every worker: done here, before the callers' threads start.
+        pool.submit(int).result()
+        _SHARED["pool"] = SharedPool(pool, threading.Semaphore(workers))
+        try:
+            yield _SHARED["pool"]
+        finally:
+            _SHARED.pop("pool", None)
+
+
 def run_jobs(jobs: list[Job], workers: int | None = None, keep_raw: bool = False, progress=True) -> list[dict]:
-    """Run decks on a pool of `workers` processes (default: the cores this process may use); results in job order."""
+    """Run decks on a pool of `workers` processes (default: the cores this process may use), or on the shared pool
+    where one is open; results in job order."""
     workers = workers or cores()
     out: list = [None] * len(jobs)
     if not jobs:
         return out
     order = longest_first(jobs)
-    with cf.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        futs = {pool.submit(run_job, jobs[k], keep_raw): k for k in order}
+    shared = _SHARED.get("pool")
+    with (cf.ProcessPoolExecutor(max_workers=min(workers, len(jobs))) if shared is None else _no_pool()) as own:
+        futs = {}
+        for k in order:
+            if shared is None:
+                futs[own.submit(run_job, jobs[k], keep_raw)] = k
+                continue
+            shared.slots.acquire()
+            fut = shared.pool.submit(run_job, jobs[k], keep_raw)
+            fut.add_done_callback(lambda _f: shared.slots.release())
+            futs[fut] = k
         for n, fut in enumerate(cf.as_completed(futs), 1):
             k = futs[fut]
             r = fut.result()
@@ -197,6 +236,11 @@ def run_jobs(jobs: list[Job], workers: int | None = None, keep_raw: bool = False
             if progress:
                 print(deck_line(n, len(jobs), jobs[k], r), file=sys.stderr, flush=True)
     return out
+
+
+@contextmanager
+def _no_pool():
+    yield None
 
 
 def deck_line(n: int, total: int, job: Job, r: dict) -> str:
