@@ -110,3 +110,25 @@ def test_energy_bench_split_by_related_pin_and_the_fault_names_its_part():
     assert "--pins" not in benches["energy_dfxtp_1"]["command"]
     faults = {f["name"]: f for f in tomllib.loads(text)["fault"]}
     assert faults["clock_inverter_length"]["fails"] == "spec:energy_dfrtp_4_CLK"
+
+
+# ------------------------------------------------------------------------------------------------------------
+# Tables left out after their build
+# ------------------------------------------------------------------------------------------------------------
+
+def test_writer_leaves_out_the_kinds_a_description_leaves_out():
+    from ucharge.cli import without_left_out
+
+    cell = load_cell("dfrtp_4")
+    cell.raw.setdefault("constraints", {})["left_out"] = {"plain": {"removal_rising": "misses"}}
+    result = {"cell": cell.name, "constraints": {"tables": [{"kind": "removal_rising"}, {"kind": "setup_rising"},
+                                                            {"kind": "recovery_rising"}], "transients": 7}}
+    plain = without_left_out(result, cell, "plain")
+    assert [t["kind"] for t in plain["constraints"]["tables"]] == ["setup_rising", "recovery_rising"]
+    assert plain["constraints"]["transients"] == 7
+    assert [t["kind"] for t in without_left_out(result, cell, "extracted")["constraints"]["tables"]] == [
+        "removal_rising", "setup_rising", "recovery_rising"]
+    assert len(result["constraints"]["tables"]) == 3  # the result itself is not changed
+    only = {"cell": cell.name, "constraints": {"tables": [{"kind": "removal_rising"}]}}
+    assert without_left_out(only, cell, "plain")["constraints"] is None
+    assert without_left_out({"cell": cell.name, "constraints": None}, cell, "plain")["constraints"] is None

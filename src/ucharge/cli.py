@@ -27,6 +27,17 @@ from .pulsetable import write_pulses
 # ------------------------------------------------------------------------------------------------------------
 
 
+def without_left_out(result: dict, cell, netlist: str) -> dict:
+    """The result without the constraint tables that the description leaves out of this netlist kind's library."""
+    # A table found to miss after its build is left out by the writer, so that no simulation runs again.
+    cons = result.get("constraints")
+    if not cons:
+        return result
+    kept = set(built_kinds(cell, netlist, True))
+    tables = [t for t in cons["tables"] if t["kind"] in kept]
+    return {**result, "constraints": {**cons, "tables": tables}} if tables else {**result, "constraints": None}
+
+
 def write_outputs(netlist: str, corner: str, cells: list[str], command: str, release: bool = False) -> None:
     kit = Kit()
     p = paths(netlist, corner, release)
@@ -37,6 +48,7 @@ def write_outputs(netlist: str, corner: str, cells: list[str], command: str, rel
             raise UchargeError(f"{f} not found: run `ucharge lib --netlist {netlist}` first")
         results.append(json.loads(f.read_text()))
     descs = {r["cell"]: load_cell(r["cell"]) for r in results}
+    results = [without_left_out(r, descs[r["cell"]], netlist) for r in results]
     write_library(results, kit.header(corner), kit, descs, p["name"], p["liberty"], command)
     write_pulses(results, p["pulses"], command)
     print(f"wrote {p['liberty']} and {p['pulses']}", file=sys.stderr)
