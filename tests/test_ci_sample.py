@@ -35,9 +35,11 @@ def test_ci_builds_constraint_tables_of_dfxtp_1_plain_only():
         plain, extracted = built_kinds(cell, "plain", False), built_kinds(cell, "extracted", False)
         assert extracted == []
         assert plain == (["setup_rising", "hold_rising", "min_pulse_width"] if short == "dfxtp_1" else [])
-        # the release builds every kind on both netlists
-        assert built_kinds(cell, "plain", True) == table_kinds(cell)
-        assert built_kinds(cell, "extracted", True) == table_kinds(cell)
+        # the release builds every kind on both netlists, less those its description leaves out
+        for netlist in ("plain", "extracted"):
+            left = cell.raw["constraints"].get("left_out", {}).get(netlist, {})
+            assert built_kinds(cell, netlist, True) == [k for k in table_kinds(cell) if k not in left]
+    assert built_kinds(load_cell("dfrtp_4"), "plain", True) == ["hold_rising", "min_pulse_width", "setup_rising"]
 
 
 def test_release_starts_from_its_own_sample_then_the_ci_sample():
