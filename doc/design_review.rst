@@ -35,9 +35,10 @@ built is listed on ``signoff/pending``.
    * - B3
      - The doubled clock-inverter fault rebuilt all of dfrtp_4 (about 42 CPU-min).
      - serious
-     - The fault's build runs only the two CLK->Q decks of the edited netlist and keeps the other tables.
-     - ``tests/test_fault_clock_inverter.py``; the fault takes 167 s at one worker and is caught by
-       ``spec:energy_dfrtp_4`` at 1.436 against 1 (CI of commit a040495, 2 cores).
+     - The fault's build runs only the two CLK->Q decks of the edited netlist and keeps the other tables; the
+       energy bench of dfrtp_4 is split by related pin, so the fault copy runs only the two CLK decks (S5).
+     - ``tests/test_fault_clock_inverter.py``; caught by ``spec:energy_dfrtp_4_CLK`` at 1.436 against 1, build 165 s
+       and run 153 s at one worker (CI of commit 168ec90, 8 cores; before the split the run took 427 s).
    * - B4
      - Kept raw files pass signoff's 3 GB copy threshold.
      - serious
@@ -307,3 +308,17 @@ built is listed on ``signoff/pending``.
      - serious
      - Not built: the greatest state checked, every state's value reported (issue 20).
      - Pending: ``ucharge:history``.
+   * - Issue 18: release misses of dfrtp_4
+     - The first release run (commit 726f5e6) found recovery_rising 2.43 times its bound at one unseen point and
+       removal_rising failing signoff's arcs check at 321.3 ps where the table gives 306 ps.
+     - serious
+     - Both tables left out of the release library by ``[constraints.left_out]``; the writer drops left-out kinds
+       without a new simulation. The removal definitions of ucharge and signoff were not traced.
+     - ``tests/test_ci_sample.py`` (writer); signoff of the release; pending rows of both tables.
+   * - Issue 18: idle cores between phases
+     - Cells characterised one after another leave cores idle at the end of each phase and while a constraint
+       search runs one small round at a time.
+     - minor
+     - The cells of a library run side by side on one shared pool, a deck handed over only to a free worker.
+     - ``tests/test_ngspice.py`` (slots, deck error); results of dfxtp_1 and dlclkp_2 equal to the sequential
+       build's; CI stage times in ``reports/bench.md``.

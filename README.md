@@ -47,8 +47,9 @@ line with its kind, transients, wall and CPU seconds.
 
 The CI sample holds the constraint tables of dfxtp_1 on the plain netlist (setup_rising, hold_rising and
 min_pulse_width), the kinds that its description lists in `[constraints] sample`. Every other constraint table is
-built and signed off by `make release`: those of dlclkp_2 on both netlists, dfrtp_4 (with recovery_rising and
-removal_rising), sdfxtp_2, edfxtp_1 and dlxtp_1 (setup_falling and hold_falling against the closing edge). Each kind
+built and signed off by `make release`: those of dlclkp_2 on both netlists, dfrtp_4, sdfxtp_2, edfxtp_1 and dlxtp_1
+(setup_falling and hold_falling against the closing edge). The recovery_rising and removal_rising tables of dfrtp_4
+are built but left out of the written library while they miss (`[constraints.left_out]`, `signoff/pending`). Each kind
 uses the index that `ucharge refine CELL --netlist plain extracted` chose. That command is run outside CI and writes
 the index into the cell description and a report into `reports/refine_CELL.md`. Each search starts from the value
 of the committed sample (the release build from `liberty/release/`, then from `liberty/`), so a build from an empty
