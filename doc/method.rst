@@ -245,7 +245,9 @@ the sum over its transients of the stop time divided by the maximum time step.
 ``ucharge lib`` characterises the cells of a library side by side, one thread per cell, on one shared pool. A deck
 is handed to the pool only when a worker is free, and the threads that wait for a worker are served in turn. No core
 therefore idles while one cell waits between its phases, and the rounds of a constraint search wait for at most one
-running deck each, not for a whole phase of another cell. The results do not depend on the order in which the decks
+running deck each, not for a whole phase of another cell. The progress output of the threads passes through a writer
+that hands on whole lines only, because two threads printing at once merged lines in the first 2-core CI run of the
+shared pool. The results do not depend on the order in which the decks
 run: the results of dfxtp_1 and dlclkp_2 built this way on 2 cores were equal, but for their deck hashes, to those
 of the 8-core CI build of commit 168ec90, which built the cells one after another.
 
@@ -1361,8 +1363,9 @@ each bench and each fault step the wall time from the start of the command (its 
 its log, and the decks printed in that log. The report gives the stage times against the stage budgets of a 2-core
 machine, the decks of the build by kind, the benches longest first and the faults. A second ``--ci`` adds another
 run's stage times, and ``--before BUILD OUTPUT LABEL`` compares the stages, benches and faults with a run made before
-these logs existed, whose stage times are read from its printed output. A line that starts as a deck line, a stage
-line or a constraint time line and does not parse fails the report, and so does a missing log or report.
+these logs existed, whose stage times are read from its printed output. The runs after the first give their stage
+times only. A line that starts as a deck line, a stage line or a constraint time line and does not parse fails the
+report, and so does a deck line merged with other output, a missing log or a missing report.
 
 12. Sign-off configurations
 ---------------------------

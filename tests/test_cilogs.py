@@ -203,13 +203,12 @@ def test_signoff_folder_without_report_or_with_a_log_written_before_its_start_fa
         L.read_signoff(top)
 
 
-def test_budget_rows_take_the_constraint_searches_out_of_the_plain_sample(tmp_path):
+def test_budget_rows_sum_their_stages(tmp_path):
     from ucharge import bench as B
 
     ci_build(tmp_path, STAGES)
     rows = {r[0]: (r[1], r[2]) for r in B.stage_budget_rows(B.read_ci(tmp_path, "2 cores"))}
-    assert rows["plain sample"] == (1000 - 212, 960)
-    assert rows["dfxtp_1 constraint tables"] == (212, 240)
+    assert rows["plain sample with the dfxtp_1 constraint tables"] == (1000, 1200)
     assert rows["install and tests"] == (50, 180)
     assert rows["signoff runs with faults"] == (1650, 1200)
     assert rows["whole"][0] == 30 + 20 + 1000 + 130 + 1650
@@ -256,3 +255,49 @@ def test_ci_stage_cpu_against_a_known_burn(tmp_path):
     own, ticks, tck = float(out[0]), int(out[1]), int(out[2])
     assert own >= 0.8
     assert ticks / tck == pytest.approx(own, abs=0.05)
+
+
+def test_merged_deck_lines_fail(tmp_path):
+    a = deck_line(2, 2, job("hidden"), ran(21, 22.3, 15.3))
+    b = deck_line(1, 8, job("arc"), ran(56, 83.9, 81.6))
+    for text in (a + b, "dlclkp_2: phase 2 (7 hidden groups from 9 states)" + b):
+        p = tmp_path / "build_plain.log"
+        p.write_text(text + "\n")
+        with pytest.raises(UchargeError, match="merged"):
+            L.read_log(p)
+
+
+def test_line_writer_keeps_threads_lines_whole():
+    import io
+    import threading
+
+    from ucharge.ngspice import LineWriter
+
+    out = io.StringIO()
+    w = LineWriter(out)
+
+    def talk(tag):
+        for k in range(200):
+            w.write(f"  deck {k} ")
+            w.write(f"[{tag}] part")
+            w.write(" end\n")
+
+    threads = [threading.Thread(target=talk, args=(t,)) for t in ("a", "b", "c")]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    lines = out.getvalue().splitlines()
+    assert len(lines) == 600
+    assert all(ln.count("  deck ") == 1 and ln.endswith(" part end") for ln in lines)
+
+
+def test_secondary_run_reads_stage_times_only(tmp_path):
+    from ucharge import bench as B
+
+    ci_build(tmp_path, STAGES)
+    (tmp_path / "ci" / "build_plain.log").write_text(deck_line(1, 1, job(), ran(5, 1.0, 1.0)) * 2 + "\n")
+    with pytest.raises(UchargeError, match="merged"):
+        B.read_ci(tmp_path, "2 cores")
+    run = B.read_ci(tmp_path, "2 cores", profile=False)
+    assert [s.name for s in run.stages][:3] == ["install", "tests", "build_plain"] and run.builds == {}

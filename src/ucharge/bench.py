@@ -378,7 +378,7 @@ def run_bench(root: Path = Path("."), corner: str = "tt_025C_1v80", kinds=KINDS,
 
     # CI runs ([(build folder, label)], the first profiled), and an earlier run (build folder, output, label)
     if ci:
-        runs_ci = [read_ci(Path(d), label) for d, label in ci]
+        runs_ci = [read_ci(Path(d), label, profile=(k == 0)) for k, (d, label) in enumerate(ci)]
         old = read_before(Path(before[0]), Path(before[1]), before[2]) if before else None
         text += "\n" + profile_text(runs_ci, old)
     out = out or build / "reports" / "bench.md"
@@ -391,11 +391,11 @@ def run_bench(root: Path = Path("."), corner: str = "tt_025C_1v80", kinds=KINDS,
 # CI profile from a run's logs
 # ------------------------------------------------------------------------------------------------------------
 
-# Stage budgets on 2 cores, seconds: (row, stages summed, budget); the plain sample excludes its constraint searches.
+# Stage budgets on 2 cores, seconds: (row, stages summed, budget). The plain sample (16 min) and the dfxtp_1
+# constraint tables (4 min) are built side by side on one pool, so their budgets are compared together.
 BUDGETS = (
     ("install and tests", ("install", "tests"), 180),
-    ("plain sample", ("build_plain",), 960),
-    ("dfxtp_1 constraint tables", (), 240),
+    ("plain sample with the dfxtp_1 constraint tables", ("build_plain",), 1200),
     ("extracted sample", ("build_extracted",), 360),
     ("signoff runs with faults", ("signoff",), 1200),
 )
@@ -415,28 +415,30 @@ class CiRun:
     signoff: dict  # configuration -> cilogs.read_signoff
 
 
-def read_ci(build: Path, label: str) -> CiRun:
-    """The logs .ci/run leaves in BUILD/ci and signoff's folders in BUILD/signoff."""
+def read_ci(build: Path, label: str, profile: bool = True) -> CiRun:
+    """The logs .ci/run leaves in BUILD/ci and signoff's folders in BUILD/signoff; without `profile`, the stage
+    times and run record only."""
     from . import cilogs
 
     ci = Path(build) / "ci"
     stages = cilogs.read_stages(ci / cilogs.STAGES_FILE)
+    run = cilogs.read_run(ci / cilogs.RUN_FILE)
+    if not profile:
+        return CiRun(label, run, stages, {}, {})
     builds = {s.name: cilogs.read_log(ci / f"{s.name}.log") for s in stages if s.name.startswith("build_")}
     signoff = {n: cilogs.read_signoff(Path(build) / "signoff" / n) for n in SIGNOFF_RUNS}
-    return CiRun(label, cilogs.read_run(ci / cilogs.RUN_FILE), stages, builds, signoff)
+    return CiRun(label, run, stages, builds, signoff)
 
 
 def stage_budget_rows(run: CiRun) -> list[tuple[str, float, float | None]]:
     """(row, seconds, budget on 2 cores) of the architecture's stage budgets, and the whole run."""
     walls = {s.name: s.wall_s for s in run.stages}
-    cons = sum(p.constraints.get("dfxtp_1", 0.0) for p in run.builds.values())
     rows = []
     for label, names, budget in BUDGETS:
         missing = [n for n in names if n not in walls]
         if missing:
             raise UchargeError(f"{run.label}: no stage {missing} in its stages.tsv")
-        value = cons if not names else sum(walls[n] for n in names) - (cons if names == ("build_plain",) else 0.0)
-        rows.append((label, value, budget))
+        rows.append((label, sum(walls[n] for n in names), budget))
     rows.append(("whole", sum(walls.values()), None))
     return rows
 
@@ -455,9 +457,9 @@ def profile_text(runs: list[CiRun], before: tuple | None = None) -> str:
     from .gates.common import worst
 
     out = ["## CI runs, stage by stage", "",
-           "Wall seconds per stage from each run's build/ci/stages.tsv (written by .ci/run); the plain sample excludes "
-           "the wall time of the dfxtp_1 constraint searches, which the build log prints. Budgets are those of the "
-           "2-core machine.", ""]
+           "Wall seconds per stage from each run's build/ci/stages.tsv (written by .ci/run). Budgets are those of the "
+           "2-core machine; the plain sample (16 min) and the dfxtp_1 constraint tables (4 min) are built side by "
+           "side on one pool and are compared with their sum.", ""]
     head = ["stage"] + [f"{r.label}" for r in runs] + ["budget on 2 cores"]
     out += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     rows = [stage_budget_rows(r) for r in runs]

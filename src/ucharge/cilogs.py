@@ -148,6 +148,8 @@ def read_log(path: Path, earlier: bool = False) -> LogProfile:
     prof = LogProfile()
     for k, line in enumerate(text.splitlines(), 1):
         where = f"{path}:{k}"
+        if DECK_START in line and (not line.startswith(DECK_START) or line.count(DECK_START) > 1):
+            raise UchargeError(f"{where}: a deck line merged with other output: {line.strip()[:160]!r}")
         if line.startswith(DECK_START):
             d = parse_deck(line, where, earlier)
             prof.kinds.setdefault(d["kind"], Tally()).add(d)

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import argparse
 import concurrent.futures as cf
+import contextlib
 import json
 import sys
 import time
@@ -17,7 +18,7 @@ from .constraints import built_kinds
 from .characterize import characterize, write_result
 from .kit import CORNERS, Kit
 from .liberty import write_library
-from .ngspice import cores, shared_pool
+from .ngspice import LineWriter, cores, shared_pool
 from .project import config_cells, library_cells, paths, setup_for
 from .pulsetable import write_pulses
 
@@ -69,8 +70,10 @@ def cmd_lib(args) -> int:
         res = characterize(c, setups[c], str(p["runs"]), args.jobs, args.keep_raw, kinds, samples)
         write_result(res, p["results"] / f"{c}.json")
 
-    # The cells run side by side on one pool, so that no core idles while one cell waits between its phases.
-    with shared_pool(args.jobs), cf.ThreadPoolExecutor(max_workers=len(cells)) as threads:
+    # The cells run side by side on one pool, so that no core idles while one cell waits between its phases; their
+    # progress lines pass whole, because `ucharge bench` reads them back.
+    with (contextlib.redirect_stderr(LineWriter(sys.stderr)), shared_pool(args.jobs),
+          cf.ThreadPoolExecutor(max_workers=len(cells)) as threads):
         futures = [threads.submit(one, c) for c in cells]
         for f in futures:
             f.result()

@@ -238,6 +238,27 @@ def run_jobs(jobs: list[Job], workers: int | None = None, keep_raw: bool = False
     return out
 
 
+class LineWriter:
+    """A text stream that passes whole lines only, one thread's at a time, so threads' lines never merge."""
+
+    def __init__(self, stream):
+        self.stream = stream
+        self.lock = threading.Lock()
+        self.local = threading.local()
+
+    def write(self, text: str) -> int:
+        buf = getattr(self.local, "buf", "") + text
+        *lines, self.local.buf = buf.split("\n")
+        if lines:
+            with self.lock:
+                self.stream.write("".join(line + "\n" for line in lines))
+                self.stream.flush()
+        return len(text)
+
+    def flush(self) -> None:
+        pass
+
+
 @contextmanager
 def _no_pool():
     yield None
