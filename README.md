@@ -88,6 +88,23 @@ and Yosys, compares it with the kit's tables, and runs ucharge's own gates as be
     signoff run signoff/sky130hd_extracted.toml
     make release        # the release configurations, not run in CI
 
+The last release run is described in the following table. It ran the steps of `make release` from an empty cache at
+commit 726f5e6 on 8 cores, with the release sample copied from the build before the signoff runs (the target itself
+signs off against the committed `liberty/release/`). Its constraint searches started from the CI sample of commit
+1ed99bd, which still held the tables of dlclkp_2.
+
+| Part | Result |
+|---|---|
+| build, plain (six cells, every table) | 2775 s |
+| build, extracted (dlclkp_2, every table) | 244 s |
+| `signoff run signoff/sky130hd_release.toml` | SIGNOFF FAIL in 988 s: the recovery_rising table of dfrtp_4 missed its constraint gate (ratio 2.430 at one point) and its removal_rising table missed signoff's arcs check |
+| the same after both tables were left out (`ucharge write --release` at commit 9f8ae01) | SIGNOFF PARTIAL with `--only lock,rebuilt,liberty,reference,logic,arcs`: only the `tool:` row open; the spec benches were not run again, and in the full run every one passed but the dfrtp_4 recovery and removal bench, which the configuration no longer holds |
+| `signoff run signoff/sky130hd_release_extracted.toml` | SIGNOFF OPEN in 149 s: only the left-out extracted dfxtp_1 and the `tool:` row open |
+| whole run | 4167 s (69.5 min) against the 60-minute budget on 8 cores, with the cells built one after another (the shared pool came later) |
+
+No release is signed off: `signoff/pending` holds rows, and the plain release has not passed a whole signoff run
+with the two tables left out.
+
 `.ci/run` installs what it uses, runs `make test`, builds the sample from an empty cache, runs both sign-offs at the
 same time and prints `signoff/pending`. It keeps the output and the wall and CPU seconds of each stage in `build/ci/`,
 from which `ucharge bench --ci build LABEL` writes the profile of the run. No release is cut while `signoff/pending`
@@ -100,9 +117,11 @@ The repository holds the generated files listed in the following table, each wit
 | Path | Contents | Written by |
 |---|---|---|
 | `liberty/` | the Liberty of the CI sample, tied to the one just built by signoff's `[[rebuilt]]` check | `ucharge lib` (its first line names the command) |
+| `liberty/release/` | the Liberty of the release (six cells plain, dlclkp_2 extracted), tied to `build/release/` by the release configurations | `ucharge lib --release`, rewritten by `ucharge write --release` |
 | `reports/dfxtp_1.md`, `dlclkp_2.md`, `dfrtp_4.md`, `sdfxtp_2.md` | the figures of each cell with the run that made each | `ucharge report` |
-| `reports/pulses_dfxtp_1_sample.csv` | a short sample of the pulse table (one arc) | `ucharge report` |
-| `reports/bench.md` | the build budgets | `ucharge bench` |
+| `reports/edfxtp_1.md`, `dlxtp_1.md` | the same for the cells of the release only, with their hidden states and groups | `ucharge report --release` |
+| `reports/pulses_dfxtp_1_sample.csv`, `pulses_release_edfxtp_1_sample.csv` | a short sample of the pulse table (one arc) of the CI sample and of the release | `ucharge report`, `ucharge report --release` |
+| `reports/bench.md` | the build budgets, the CI stage times on 2 and 8 cores and the profile of one CI run | `ucharge bench --ci` |
 | `reports/refine_CELL.md` | the rounds of the constraint index refinement | `ucharge refine` |
 | `reports/opensta_power.md` | the gated shift register of dfxtp_1 and dlclkp_2 in ngspice, the Liberty added event by event and OpenSTA's `report_power`, per window and instance (inputs in `tests/cases/opensta_power/`) | `scripts/opensta_power.py` |
 | `tests/cases/sta_power_gate/` | stimuli, VCDs, Verilog and Tcl of the OpenSTA power gate | `python -m ucharge.gates.sta_power --write-cases` |
