@@ -301,3 +301,12 @@ def test_secondary_run_reads_stage_times_only(tmp_path):
         B.read_ci(tmp_path, "2 cores")
     run = B.read_ci(tmp_path, "2 cores", profile=False)
     assert [s.name for s in run.stages][:3] == ["install", "tests", "build_plain"] and run.builds == {}
+
+
+def test_budget_row_of_a_run_with_one_signoff_stage_each(tmp_path):
+    from ucharge import bench as B
+
+    ci_build(tmp_path, STAGES.replace("signoff\t1650\t3180\t0\n", "signoff_plain\t900\t3000\t0\n"
+                                      "signoff_extracted\t170\t260\t0\n"))
+    rows = {r[0]: r[1] for r in B.stage_budget_rows(B.read_ci(tmp_path, "8 cores", profile=False))}
+    assert rows["signoff runs with faults"] == 1070

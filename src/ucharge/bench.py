@@ -435,6 +435,9 @@ def stage_budget_rows(run: CiRun) -> list[tuple[str, float, float | None]]:
     walls = {s.name: s.wall_s for s in run.stages}
     rows = []
     for label, names, budget in BUDGETS:
+        # runs before the signoff runs shared one stage had one stage each
+        if names == ("signoff",) and "signoff" not in walls:
+            names = tuple(n for n in walls if n.startswith("signoff_")) or names
         missing = [n for n in names if n not in walls]
         if missing:
             raise UchargeError(f"{run.label}: no stage {missing} in its stages.tsv")
