@@ -315,9 +315,10 @@ Notes:
 - Transients per constraint entry: constraints.transients / constraints.entries of each results file, summed; every
   round's transients count, the ample-margin probes included.
 - Model loading share: decks x the load CPU of the library's netlist kind / the sum of those decks' cpu_s (each run
-  folder once). The load CPU is the median of {n} runs of a deck that loads the models with the characteriser's
-  `.lib` and `.temp` lines and includes the kind's largest netlist, with a `.control` block of nothing but `quit`;
-  it holds ngspice's start-up as well as the model and netlist parsing.
+  folder once). The load CPU is the median of {n} runs of a deck that loads the models as the characteriser's decks
+  do (the staged model section, with the model subcircuits of the netlist's devices only, and the `.temp` line) and
+  includes the kind's largest netlist, with a `.control` block of nothing but `quit`; it holds ngspice's start-up as
+  well as the model and netlist parsing.
 - Sizes: `du -sk`, in MB of 1024 KiB."""
 
 
@@ -357,6 +358,7 @@ def run_bench(root: Path = Path("."), corner: str = "tt_025C_1v80", kinds=KINDS,
     from .project import lib_name
     from .deck import setup_lines
     from .kit import CORNERS, Kit
+    from .models import stage_models
 
     build = root / "build"
     runs = build / "runs"
@@ -371,8 +373,11 @@ def run_bench(root: Path = Path("."), corner: str = "tt_025C_1v80", kinds=KINDS,
         if corner not in CORNERS:
             raise UchargeError(f"corner {corner!r}: expected one of {sorted(CORNERS)}")
         c = CORNERS[corner]
-        setup = setup_lines(str(Kit().models_lib), c["process"], c["temp"])
-        load_s = {k: load_cpu(setup, netlists[k], repeats) for k in kinds}
+        load_s = {}
+        for k in kinds:
+            models = stage_models(Kit().models_lib, c["process"], [netlists[k]], build / "models")
+            setup = setup_lines(None, c["process"], c["temp"], models_file=str(models.resolve()))
+            load_s[k] = load_cpu(setup, netlists[k], repeats)
 
     text = table_text(libs, load_s, netlists, du_mb(build), du_mb(runs), repeats)
 

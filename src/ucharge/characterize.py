@@ -62,6 +62,7 @@ class Setup:
     temp: float
     netlist: Path
     models_lib: str | None = None
+    models_file: str | None = None
     signoff_header: str | None = None
 
     @property
@@ -69,7 +70,7 @@ class Setup:
         return unit_seconds(self.header.time_unit)
 
     def setup_text(self) -> str:
-        return setup_lines(self.models_lib, self.process, self.temp, self.signoff_header)
+        return setup_lines(self.models_lib, self.process, self.temp, self.signoff_header, self.models_file)
 
     def context(self, cell: Cell) -> dict:
         return {

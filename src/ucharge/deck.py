@@ -240,8 +240,12 @@ def deck_text(template_name: str, title: str, cell, kit_ports: list[str], setup:
     )
 
 
-def setup_lines(models_lib: str | None, process: str, temp: float, signoff_header: str | None = None) -> str:
-    """The model section of a deck: the characteriser's `.lib` load, or a gate's include of signoff's header."""
+def setup_lines(models_lib: str | None, process: str, temp: float, signoff_header: str | None = None,
+                models_file: str | None = None) -> str:
+    """The model section of a deck: a gate's include of signoff's header, the characteriser's staged model section
+    (models.stage_models), or the kit's `.lib` load."""
     if signoff_header:
         return f'.include "{signoff_header}"'
+    if models_file:
+        return f'.include "{models_file}"\n.temp {temp:g}\n.option seed=1'
     return f'.lib "{models_lib}" {process}\n.temp {temp:g}\n.option seed=1'

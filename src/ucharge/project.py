@@ -11,6 +11,7 @@ from . import UchargeError
 from .cell import load_cell
 from .characterize import Setup, stage_extracted, stage_plain
 from .kit import CORNERS, Kit
+from .models import stage_models
 
 KIT_TAG = "sky130hd"
 
@@ -76,5 +77,6 @@ def setup_for(kit: Kit, netlist: str, corner: str, cell: str) -> Setup:
         net = stage_extracted(cell)
     else:
         raise UchargeError(f"netlist kind {netlist!r}: plain or extracted")
+    models = stage_models(kit.models_lib, c["process"], [net], Path("build/models"))
     return Setup(header=header, corner=corner, process=c["process"], vdd=c["vdd"], temp=c["temp"], netlist=net,
-                 models_lib=str(kit.models_lib))
+                 models_lib=str(kit.models_lib), models_file=str(models.resolve()))

@@ -15,6 +15,7 @@ from .. import UchargeError
 from ..cell import Cell, Expr, load_cell
 from ..characterize import Setup, subckt_ports
 from ..kit import CORNERS, Kit
+from ..models import stage_models
 from ..nldm import lookup1, lookup2
 
 
@@ -54,6 +55,7 @@ def gate_setup(cell_name: str) -> tuple[Setup, Cell, list[str], str]:
     ports = subckt_ports(netlist, cell_name)
     cell = load_cell(cell_name, kit_ports=ports)
     runs = str(Path(env("SIGNOFF_DIR")).resolve() / "runs")
+    st.signoff_header = str(stage_models(header_sp, None, [netlist], Path(env("SIGNOFF_DIR")) / "models").resolve())
     return st, cell, ports, runs
 
 
