@@ -178,8 +178,20 @@ and its 0 to 100 % time is slew / 0.6.
 Each deck loads the device models and the netlist once and runs many transients. Between two transients, the
 piecewise-linear sources of the inputs and the output loads are changed with ``alter``. The deck ends with
 ``quit``. ngspice exits with status 0 even when the last analysis aborts, so each point is decided by its raw
-file and not by the exit status. The characteriser loads the kit models with ``.lib`` at the process corner, with
-``.temp`` and ``.option seed=1``. The gates include the model header of signoff instead.
+file and not by the exit status. The characteriser loads the kit's model section of the process corner
+(``sky130.lib.spice``, section ``tt``), with ``.temp`` and ``.option seed=1``. The gates include the model header
+of signoff instead.
+
+Each deck includes a staged copy of its model section (``build/models/``, and the models folder of a gate) instead
+of the kit's file. The copy holds every line of the section with each include made absolute, except that each
+included file of at least 100 kB that contains nothing but subcircuit definitions and comments is replaced by the
+subcircuits that the netlist instantiates, with those that they instantiate in turn, in the order of the file. In
+sky130A this applies to ``continuous/models_fet.spice`` (2.0 MB, 22 transistor subcircuits), of which the hd cells
+use ``nfet_01v8`` and ``pfet_01v8_hvt``. A file with any other line at top level (a parameter or a model card) is
+included whole. The subcircuits are copied verbatim, so the device equations and parameters do not change. The raw
+data of a dfxtp_1 transient with the staged copy equals that with the whole section byte for byte (test
+``test_staged_models_give_the_same_transient_as_the_kit_section``). Loading the models takes 0.2 s of CPU instead of
+about 4.7 s (a deck of sdfxtp_2 with a ``.control`` block of only ``op``, measured on this machine).
 
 The transients are integrated with the gear method. With the trapezoidal rule, the source currents of the extracted
 dfxtp_1 rang after an edge, alternating between about +100 nA and -100 nA from one time step to the next for tens
@@ -237,6 +249,14 @@ The hash of the measurement code covers ``measure.py``, ``pulse.py`` and ``raw.p
 when both hashes match and no point of the deck failed, because no failure is kept as a result. A deck with a
 failed point is run again. A deck whose run finished and whose raw files were kept is measured again without a new
 simulation. The raw files are deleted once they are measured, unless ``--keep-raw`` is given.
+
+The gates run their decks in the same way under ``build/gates/runs/`` of the project that signoff runs them from.
+Their deck hashes do not depend on the signoff folder, because the included header, netlist and staged model
+section are replaced by the hashes of their contents. A fault copy of the project whose patch leaves the gate's deck
+unchanged (a fault of the Liberty writer) can therefore measure the gate's decks from the runs of the main signoff
+run, where signoff's copy of the project holds them.
+Two processes that ask for the same deck at once take turns through a lock file beside the run folder, so that the
+deck is run once.
 
 The decks are run on a pool of worker processes, one per core that the process may use (its CPU affinity, bounded
 by ``OMP_NUM_THREADS`` where that is set). The longest deck is started first. The length of a deck is estimated as

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import concurrent.futures as cf
 import json
 import os
 import shutil
@@ -139,6 +140,19 @@ def test_run_job_measures_then_serves_from_cache(tmp_path, monkeypatch):
     assert r2["cached"] is True
     assert r2["results"] == r1["results"]
     assert not marker.exists()
+
+
+@pytest.mark.ngspice
+def test_two_processes_on_one_deck_run_ngspice_once(tmp_path, monkeypatch):
+    # Two gates of signoff runs that share the gate cache may ask for the same deck at once.
+    job = rc_job(tmp_path, RQS)
+    calls = counting_ngspice(tmp_path, monkeypatch)
+    with cf.ThreadPoolExecutor(2) as ex:
+        out = list(ex.map(lambda _: run_job(job), range(2)))
+    assert batch_calls(calls) == 1
+    assert sorted(r["cached"] for r in out) == [False, True]
+    assert out[0]["results"] == out[1]["results"]
+    check_values(out[0]["results"], RQS)
 
 
 @pytest.mark.ngspice

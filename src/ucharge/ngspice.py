@@ -5,6 +5,7 @@
 from __future__ import annotations
 
 import concurrent.futures as cf
+import fcntl
 import hashlib
 import json
 import os
@@ -98,8 +99,17 @@ def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]
 def run_job(job: Job, keep_raw: bool = False) -> dict:
     """Run one deck (or take its cached results) and return {'hash', 'folder', 'results', 'cached', 'seconds'}."""
     h = deck_hash(job.text)
+    root = Path(job.root)
+    root.mkdir(parents=True, exist_ok=True)
+
+    # Processes that share a run root (the gates of two signoff runs) take turns on one folder.
+    with open(root / f"{h[:24]}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run_locked(job, h, root / h[:24], keep_raw)
+
+
+def _run_locked(job: Job, h: str, folder: Path, keep_raw: bool) -> dict:
     mh = measure_code_hash()
-    folder = Path(job.root) / h[:24]
 
     # cached results, only without failures and for the same deck and measurement code
     res_file = folder / "results.json"

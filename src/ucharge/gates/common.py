@@ -18,6 +18,10 @@ from ..kit import CORNERS, Kit
 from ..models import stage_models
 from ..nldm import lookup1, lookup2
 
+# Gate runs share one cache in the project's build folder, keyed by deck hash (the deck with each included file's
+# content), so that a fault copy or a second signoff run measures an identical deck from its earlier run.
+GATE_RUNS = Path("build/gates/runs")
+
 
 # ------------------------------------------------------------------------------------------------------------
 # Signoff environment
@@ -39,7 +43,7 @@ def env(name: str) -> str:
 
 
 def gate_setup(cell_name: str) -> tuple[Setup, Cell, list[str], str]:
-    """Setup from signoff's header and netlist, runs under $SIGNOFF_DIR/runs."""
+    """Setup from signoff's header and netlist; runs in the project's gate cache (GATE_RUNS)."""
     corner = os.environ.get("SIGNOFF_CORNER", "tt_025C_1v80")
     if corner not in CORNERS:
         raise UchargeError(f"corner {corner!r} from $SIGNOFF_CORNER is not one ucharge characterises")
@@ -54,7 +58,7 @@ def gate_setup(cell_name: str) -> tuple[Setup, Cell, list[str], str]:
                netlist=netlist.resolve(), signoff_header=str(header_sp.resolve()))
     ports = subckt_ports(netlist, cell_name)
     cell = load_cell(cell_name, kit_ports=ports)
-    runs = str(Path(env("SIGNOFF_DIR")).resolve() / "runs")
+    runs = str(GATE_RUNS.resolve())
     st.signoff_header = str(stage_models(header_sp, None, [netlist], Path(env("SIGNOFF_DIR")) / "models").resolve())
     return st, cell, ports, runs
 
