@@ -17,6 +17,7 @@ from ucharge.characterize import stage_plain
 from ucharge.cli import main
 from ucharge.project import lib_name
 from ucharge.deck import setup_lines
+from ucharge.models import stage_models
 from ucharge.kit import CORNERS, Kit
 
 CORNER = "tt_025C_1v80"
@@ -301,9 +302,10 @@ def test_real_model_load_deck_takes_positive_cpu(tmp_path):
     kit = Kit()
     net = stage_plain(kit, "sky130_fd_sc_hd__dfxtp_1", tmp_path)
     c = CORNERS[CORNER]
-    setup = setup_lines(str(kit.models_lib), c["process"], c["temp"])
+    models = stage_models(kit.models_lib, c["process"], [net], tmp_path / "models")
+    setup = setup_lines(None, c["process"], c["temp"], models_file=str(models))
     text = B.load_deck_text(setup, net)
-    assert text.count(".lib ") == 1 and f'.include "{net.resolve()}"' in text
+    assert f'.include "{models}"' in text and f'.include "{net.resolve()}"' in text
     assert "\n.control\nquit\n.endc\n" in text and "tran" not in text
     cpu = B.load_cpu(setup, net, repeats=1)
     assert cpu > 0.0
