@@ -730,8 +730,12 @@ value) fails the build. A minimum pulse width starts from the sample only where 
 lies above the full-swing floor.
 
 A start value v gives the bracket v +- max(5 % of v, 2 ps). When both ends pass or both fail, the end nearer the
-threshold is kept and a new end is placed beyond it at twice the bracket width, at most 8 times. A search that still
-has no pass and no fail fails with its entry named, and the table is not written. The search then narrows the
+threshold is kept and a new end is placed beyond it at twice the bracket width, at most 8 times. The lower end of
+a minimum pulse width is placed no lower than the full-swing floor, whose probe has failed. This case arises
+because the table keeps the greater of the two stored values, so that the sample start of the lesser can lie far
+above its value. Without the limit, the release build of commit ae15a88 widened the edfxtp_1 clock pulse below the
+floor to a negative width and stopped. A search that still has no pass and no fail fails with its entry named, and
+the table is not written. The search then narrows the
 bracket to 0.5 ps. Each round probes one point: the secant root of the degradation g(s) = delay(s) / delay_ample -
 1.10 between the two ends, kept within the radius of the midpoint that the ITP method of Oliveira and Takahashi
 allows, or the midpoint where no secant step is possible. The value is the passing end of the final bracket, which is

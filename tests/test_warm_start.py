@@ -165,6 +165,73 @@ def test_search_widens_up_to_max_widen(side, lo, hi, needed):
             assert "bracket" in srch.failed and f"max_widen={max_widen}" in srch.failed
 
 
+@pytest.mark.parametrize("lo, ok", [(100 * PS, True), (100 * PS - TOL, False)])
+def test_search_lo_at_least_and_just_below(lo, ok):
+    if ok:
+        assert Search("min_pulse_width:CLK:rise:0:0:1", lo, lo + 10 * PS, "hi", TOL, MAX_ROUNDS, 8, TOL, 100 * PS,
+                      least=100 * PS).pending() == [lo, lo + 10 * PS]
+    else:
+        with pytest.raises(UchargeError, match="lo >= least"):
+            Search("min_pulse_width:CLK:rise:0:0:1", lo, lo + 10 * PS, "hi", TOL, MAX_ROUNDS, 8, TOL, 100 * PS,
+                   least=100 * PS)
+
+
+@pytest.mark.parametrize("least", [None, 100 * PS])
+def test_search_widens_down_to_least_and_no_lower(least):
+    # A pulse width passes from 103.3 ps; a start at 200 ps widens downwards.
+    fed = []
+
+    def verdicts(batch):
+        fed.extend(s for _, s in batch)
+        return [Probe(s >= 103.3 * PS, None) for _, s in batch]
+
+    srch = Search("min_pulse_width:CLK:rise:0:0:1", 190 * PS, 210 * PS, "hi", TOL, MAX_ROUNDS, 8, TOL, 100 * PS,
+                  least=least)
+    run([srch], verdicts)
+    assert srch.done and abs(srch.value - 103.5 * PS) < 1e-6 * PS
+    if least is None:
+        assert min(fed) < 100 * PS    # probes below the floor, as in the release build of commit ae15a88
+    else:
+        assert min(fed) == 100 * PS
+
+
+def test_search_at_least_with_both_ends_passing_fails_without_going_lower():
+    fed = []
+
+    def verdicts(batch):
+        fed.extend(s for _, s in batch)
+        return [Probe(True, None) for _ in batch]
+
+    srch = Search("min_pulse_width:CLK:rise:0:0:1", 110 * PS, 120 * PS, "hi", TOL, MAX_ROUNDS, 8, TOL, 100 * PS,
+                  least=100 * PS)
+    run([srch], verdicts)
+    assert srch.failed is not None and "both ends pass" in srch.failed and min(fed) == 100 * PS
+
+
+def test_pulse_width_start_of_the_greater_variant_finds_the_lesser_above_the_floor(ff, st, made_up):
+    # A table keeps the greater of the two stored values, so the sample start of the lesser lies far above it.
+    def width(edge, variant, slew):
+        return full_swing(st, slew) + (3 * PS if variant == 0 else 400 * PS)
+
+    cell = made_up(width=width)
+    seps, result = [], cell.result
+
+    def recorded(name, plan):
+        if name.split("|", 1)[1].startswith("min_pulse_width"):
+            (_, _, _, t_first), (_, _, _, t_second) = plan.edges
+            seps.append((plan.edges[0][2], t_second - t_first))
+        return result(name, plan)
+
+    cell.result = recorded
+    specs = [s for s in specs_on_axes(ff, constraint_axes(ff), ["min_pulse_width"]) if s.i == 2]
+    assert sorted({s.variant for s in specs}) == [0, 1]
+    starts = {s.key: cell.threshold(s.kind, s.edge, 1, s.slew_rel, s.slew_con) for s in specs}
+    sr = searched(ff, st, specs, starts)
+    check_values(cell, specs, sr)
+    assert all(sr["results"][s.key]["widened"] >= 1 for s in specs if s.variant == 0)
+    assert all(sep >= full_swing(st, slew) - 1e-18 for slew, sep in seps)
+
+
 # ------------------------------------------------------------------------------------------------------------
 # search_constraints on dfxtp_1 from close starts and from none
 # ------------------------------------------------------------------------------------------------------------

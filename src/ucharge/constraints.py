@@ -603,7 +603,7 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
             if s.key in starts and starts[s.key] - allowed(starts[s.key]) > floor:
                 v = starts[s.key]
                 searches.append((Search(s.key, v - allowed(v), v + allowed(v), "hi", TOL, MAX_ROUNDS, MAX_WIDEN,
-                                        TOL, floor), "sample"))
+                                        TOL, floor, least=floor), "sample"))
             else:
                 searches.append((Search(s.key, lo, hi, "hi", TOL, MAX_ROUNDS, 0, TOL, floor), "full"))
         elif s.key in starts:

@@ -63,10 +63,11 @@ def bisection_rounds(width: float, tol: float) -> int:
 
 
 class Search:
-    """Search of one constraint point on [lo, hi]; `pass_side` is 'hi' where larger s passes, else 'lo'."""
+    """Search of one constraint point on [lo, hi]; `pass_side` is 'hi' where larger s passes, else 'lo'. A bracket
+    widens no lower than `least` (a pulse width's full-swing floor, whose probe has failed)."""
 
     def __init__(self, key, lo: float, hi: float, pass_side: str, tol: float = 0.5e-12, max_rounds: int = 12,
-                 max_widen: int = 0, grid: float | None = None, origin: float = 0.0):
+                 max_widen: int = 0, grid: float | None = None, origin: float = 0.0, least: float | None = None):
         lo = _number(lo, f"lo of search {key!r}")
         hi = _number(hi, f"hi of search {key!r}")
         if not lo < hi:
@@ -91,7 +92,11 @@ class Search:
             hi = origin + math.ceil((hi - origin) / grid - 1e-9) * grid
             if not lo < hi:
                 hi = lo + grid
-        self.grid, self.origin = grid, origin
+        if least is not None:
+            least = _number(least, f"least of search {key!r}")
+            if lo < least:
+                raise UchargeError(f"search {key!r}: expected lo >= least, got lo={lo!r} least={least!r}")
+        self.grid, self.origin, self.least = grid, origin, least
         self.key = key
         self.lo = lo
         self.hi = hi
@@ -175,7 +180,15 @@ class Search:
         width = self.hi - self.lo
         toward = self.fail_side if both_pass else self.pass_side
         if toward == "lo":
-            self.hi, self.lo = self.lo, self._snap(self.lo - 2.0 * width)
+            lo = self._snap(self.lo - 2.0 * width)
+            if self.least is not None:
+                lo = max(lo, self.least)
+                if lo >= self.lo:
+                    # no room below the least separation: the check ends with both ends passing
+                    self.widened = self.max_widen
+                    self._finish_check()
+                    return
+            self.hi, self.lo = self.lo, lo
             self._pending = [self.lo]
         else:
             self.lo, self.hi = self.hi, self._snap(self.hi + 2.0 * width)
