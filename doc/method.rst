@@ -726,11 +726,15 @@ table within 1e-6 relative. A sample that is absent, or that does not hold the c
 no starts. A sample that cannot be read fails the build. The full bracket is used only for entries on the first row
 or column of a table. Other entries without a sample start wait until the three other corners of a parallelogram
 are found, and an entry whose parallelogram is not completed (because an entry of the first row or column gave no
-value) fails the build. A minimum pulse width starts from the sample only where the lower end of its start bracket
-lies above the full-swing floor.
+value) fails the build. A minimum pulse width starts from the sample only where the sample value lies above the
+full-swing floor, and its start bracket begins no lower than the floor.
 
-A start value v gives the bracket v +- max(5 % of v, 2 ps). When both ends pass or both fail, the end nearer the
-threshold is kept and a new end is placed beyond it at twice the bracket width, at most 8 times. The lower end of
+A sample start v gives the bracket from v - 0.5 ps to v, one grid step. The sample was written by a search of the
+same definition, so that where the cell and the method are unchanged, v passes and v - 0.5 ps fails, and the entry
+is confirmed by these two probes. A parallelogram start v gives the bracket v +- max(5 % of v, 2 ps). When both ends
+pass or both fail, the end nearer the threshold is kept and a new end is placed beyond it at twice the bracket
+width, at most 8 times. The first new end of a sample start lies 2 max(5 % of v, 2 ps) beyond the kept end, so that
+its bracket then has the width of a parallelogram start's, and such a search may widen 9 times. The lower end of
 a minimum pulse width is placed no lower than the full-swing floor, whose probe has failed. This case arises
 because the table keeps the greater of the two stored values, so that the sample start of the lesser can lie far
 above its value. Without the limit, the release build of commit ae15a88 widened the edfxtp_1 clock pulse below the

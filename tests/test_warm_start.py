@@ -232,6 +232,48 @@ def test_pulse_width_start_of_the_greater_variant_finds_the_lesser_above_the_flo
     assert all(sep >= full_swing(st, slew) - 1e-18 for slew, sep in seps)
 
 
+@pytest.mark.parametrize("side", ["hi", "lo"])
+@pytest.mark.parametrize("min_widen, first", [(0.0, 1.0 * PS), (10 * PS, 10 * PS), (0.9 * PS, 1.0 * PS)])
+def test_first_widening_moves_at_least_min_widen(side, min_widen, first):
+    # bracket [100, 100.5] ps, both ends on the same side of the threshold
+    srch = Search("setup_rising:D:rise:1:2:0", 100 * PS, 100.5 * PS, side, TOL, MAX_ROUNDS, 8, TOL,
+                  min_widen=min_widen)
+    srch.feed(100 * PS, Probe(True, None))
+    srch.feed(100.5 * PS, Probe(True, None))
+    both_pass_moves = "lo" if side == "hi" else "hi"
+    kept = 100 * PS if both_pass_moves == "lo" else 100.5 * PS
+    (new,) = srch.pending()
+    assert abs(abs(new - kept) - first) < 1e-6 * PS
+
+
+def test_negative_min_widen_fails():
+    with pytest.raises(UchargeError, match="min_widen >= 0"):
+        Search("setup_rising:D:rise:1:2:0", 100 * PS, 101 * PS, "hi", TOL, MAX_ROUNDS, 8, TOL, min_widen=-1e-15)
+
+
+@pytest.mark.parametrize("offset, probes", [(0.0, 2), (0.2 * PS, 3), (-0.2 * PS, 3)])
+def test_sample_start_at_the_value_confirms_it_in_two_probes(ff, st, made_up, offset, probes):
+    # A sample printed with rounding lies off the grid by a fraction of a step and costs one probe more.
+    cell = made_up()
+    s = one_setup(ff)
+    truth = cell.truth(s)
+    on_grid = math.ceil(truth / TOL - 1e-9) * TOL
+    sr = searched(ff, st, [s], {s.key: on_grid + offset})
+    r = sr["results"][s.key]
+    assert r["value"] == pytest.approx(on_grid, abs=1e-18) and r["start"] == "sample"
+    assert r["widened"] == 0 and r["probes"] == probes
+
+
+@pytest.mark.parametrize("off", [3 * PS, -3 * PS])
+def test_sample_start_off_by_more_than_a_step_widens_by_the_allowed_error(ff, st, made_up, off):
+    cell = made_up()
+    s = one_setup(ff)
+    truth = cell.truth(s)
+    sr = searched(ff, st, [s], {s.key: truth + off})
+    check_values(cell, [s], sr)
+    assert sr["results"][s.key]["widened"] == 1
+
+
 # ------------------------------------------------------------------------------------------------------------
 # search_constraints on dfxtp_1 from close starts and from none
 # ------------------------------------------------------------------------------------------------------------
@@ -284,7 +326,7 @@ def test_cell_that_never_passes_fails_naming_the_entry(ff, st, made_up):
     sr = searched(ff, st, [s_start, s_full], {s_start.key: 50 * PS})
     for s in (s_start, s_full):
         assert "value" not in sr["results"][s.key] and "error" in sr["results"][s.key]
-    assert "max_widen=8" in sr["results"][s_start.key]["error"]
+    assert "max_widen=9" in sr["results"][s_start.key]["error"]  # the sample's one-step bracket and 8 widenings
     assert "both ends fail" in sr["results"][s_full.key]["error"]
     for s in (s_start, s_full):
         with pytest.raises(UchargeError, match=re.escape(s.key)):

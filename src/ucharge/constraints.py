@@ -600,16 +600,16 @@ def search_constraints(cell: Cell, st, ports, root: str, workers: int, specs: li
                 found[s.key] = floor
                 continue
             lo, hi = floor, floor + BRACKET
-            if s.key in starts and starts[s.key] - allowed(starts[s.key]) > floor:
+            if s.key in starts and starts[s.key] > floor:
                 v = starts[s.key]
-                searches.append((Search(s.key, v - allowed(v), v + allowed(v), "hi", TOL, MAX_ROUNDS, MAX_WIDEN,
-                                        TOL, floor, least=floor), "sample"))
+                searches.append((Search(s.key, max(v - TOL, floor), v, "hi", TOL, MAX_ROUNDS, MAX_WIDEN + 1, TOL,
+                                        floor, least=floor, min_widen=2 * allowed(v)), "sample"))
             else:
                 searches.append((Search(s.key, lo, hi, "hi", TOL, MAX_ROUNDS, 0, TOL, floor), "full"))
         elif s.key in starts:
             v = starts[s.key]
-            searches.append((Search(s.key, v - allowed(v), v + allowed(v), "hi", TOL, MAX_ROUNDS, MAX_WIDEN, TOL),
-                             "sample"))
+            searches.append((Search(s.key, v - TOL, v, "hi", TOL, MAX_ROUNDS, MAX_WIDEN + 1, TOL,
+                                    min_widen=2 * allowed(v)), "sample"))
         elif s.i == 0 or s.j == 0:
             lo, hi = BRACKETS[s.kind]
             searches.append((Search(s.key, lo, hi, "hi", TOL, MAX_ROUNDS, 0, TOL), "full"))

@@ -64,10 +64,12 @@ def bisection_rounds(width: float, tol: float) -> int:
 
 class Search:
     """Search of one constraint point on [lo, hi]; `pass_side` is 'hi' where larger s passes, else 'lo'. A bracket
-    widens no lower than `least` (a pulse width's full-swing floor, whose probe has failed)."""
+    widens no lower than `least` (a pulse width's full-swing floor, whose probe has failed), and its new end lies
+    at least `min_widen` beyond the kept end."""
 
     def __init__(self, key, lo: float, hi: float, pass_side: str, tol: float = 0.5e-12, max_rounds: int = 12,
-                 max_widen: int = 0, grid: float | None = None, origin: float = 0.0, least: float | None = None):
+                 max_widen: int = 0, grid: float | None = None, origin: float = 0.0, least: float | None = None,
+                 min_widen: float = 0.0):
         lo = _number(lo, f"lo of search {key!r}")
         hi = _number(hi, f"hi of search {key!r}")
         if not lo < hi:
@@ -96,7 +98,10 @@ class Search:
             least = _number(least, f"least of search {key!r}")
             if lo < least:
                 raise UchargeError(f"search {key!r}: expected lo >= least, got lo={lo!r} least={least!r}")
-        self.grid, self.origin, self.least = grid, origin, least
+        min_widen = _number(min_widen, f"min_widen of search {key!r}")
+        if min_widen < 0.0:
+            raise UchargeError(f"search {key!r}: expected min_widen >= 0, got {min_widen!r}")
+        self.grid, self.origin, self.least, self.min_widen = grid, origin, least, min_widen
         self.key = key
         self.lo = lo
         self.hi = hi
@@ -176,8 +181,9 @@ class Search:
         self._advance()
 
     def _widen(self, both_pass: bool) -> None:
-        """Both ends gave one verdict: the known end stays and the other moves out by twice the width."""
-        width = self.hi - self.lo
+        """Both ends gave one verdict: the known end stays and the other moves out by twice the width (at least
+        min_widen)."""
+        width = max(self.hi - self.lo, 0.5 * self.min_widen)
         toward = self.fail_side if both_pass else self.pass_side
         if toward == "lo":
             lo = self._snap(self.lo - 2.0 * width)
