@@ -136,6 +136,19 @@ def test_stage_models_names_file_by_content(tmp_path):
     assert M.stage_models(lib, "tt", [net], tmp_path / "out") != p1
 
 
+def test_one_header_in_two_folders_stages_the_same_text(tmp_path):
+    # signoff writes each bench's header into the bench's own folder, a fault copy's into another
+    net = tmp_path / "n.spice"
+    net.write_text(".subckt c a b\nX1 a b a b dev_a\n.ends c\n")
+    staged = []
+    for folder in ("bench_a", "fault/run/bench_a"):
+        header = tmp_path / folder / "header.spice"
+        header.parent.mkdir(parents=True)
+        header.write_text(".param x=1\n.temp 25\n")
+        staged.append(M.stage_models(header, None, [net], tmp_path / folder / "models"))
+    assert staged[0] != staged[1] and staged[0].read_text() == staged[1].read_text()
+
+
 # ------------------------------------------------------------------------------------------------------------
 # Second simulation: the staged section against the kit's whole section
 # ------------------------------------------------------------------------------------------------------------

@@ -153,7 +153,8 @@ def stage_models(source: Path, section: str | None, netlists: list[Path], folder
     for n in netlists:
         wanted |= instantiated(Path(n).read_text())
     lines = lib_section(source, section) if section else source.read_text().splitlines()
-    text = (f"* Device models of {source}" + (f", section {section}" if section else "") +
+    # The source is named without its folder, so that a header staged by signoff in any folder gives the same text.
+    text = (f"* Device models of {source.name}" + (f", section {section}" if section else "") +
             f", subcircuits of {', '.join(sorted(wanted))}\n" + models_text(lines, source.parent, wanted))
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"models_{hashlib.sha256(text.encode()).hexdigest()[:16]}.spice"
