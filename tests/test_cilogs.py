@@ -102,6 +102,16 @@ def test_log_sums_decks_by_kind(tmp_path):
     assert prof.constraints == {"dfxtp_1": 212.0}
 
 
+@pytest.mark.parametrize("first_cached", [True, False])
+def test_cached_decks_count_their_transients_apart(tmp_path, first_cached):
+    cached = deck_line(1, 2, job("arc"), {"results": [{}] * 53, "cached": True, "seconds": 0.0, "cpu_s": 0.0})
+    run = deck_line(2, 2, job("arc"), ran(56, 60.0, 58.0))
+    p = tmp_path / "command.log"
+    p.write_text("\n".join([cached, run] if first_cached else [run, cached]) + "\n")
+    t = L.read_log(p).total
+    assert (t.decks, t.cached, t.transients, t.cached_transients, t.cpu_s) == (2, 1, 109, 53, 58.0)
+
+
 def test_garbled_constraint_time_line_fails(tmp_path):
     p = tmp_path / "build_plain.log"
     p.write_text("dfxtp_1: constraints in a while\n")

@@ -514,20 +514,22 @@ def profile_text(runs: list[CiRun], before: tuple | None = None) -> str:
         if so["benches"]:
             out += ["", f"Signoff {conf}: benches, longest first (wall from the start of the command to the last "
                     "write of its log; ngspice CPU from its deck lines; one core each).", "",
-                    "| bench | wall s | decks | transients | ngspice CPU s |", "|---|---|---|---|---|"]
+                    "| bench | wall s | decks | cached decks | transients | ngspice CPU s |", "|---|---|---|---|---|---|"]
             for b in sorted(so["benches"], key=lambda b: (-b.wall_s, b.name)):
                 t = b.decks.total
-                out.append(f"| {b.name} | {b.wall_s:.0f} | {t.decks} | {t.transients} | {t.cpu_s:.0f} |")
+                out.append(f"| {b.name} | {b.wall_s:.0f} | {t.decks} | {t.cached} | {t.transients} | {t.cpu_s:.0f} |")
         if so["faults"]:
             out += ["", f"Signoff {conf}: faults (each in its own copy; run is signoff on the item it must fail).", "",
-                    "| fault | patch and build s | build transients | run s | benches run | bench transients |",
-                    "|---|---|---|---|---|---|"]
+                    "| fault | patch and build s | build transients | run s | benches run | bench transients "
+                    "| bench transients cached |", "|---|---|---|---|---|---|---|"]
             for f in so["faults"]:
                 pb = sum(f["parts"][p].wall_s for p in ("patch", "build") if p in f["parts"])
                 bt = f["parts"]["build"].decks.total.transients if "build" in f["parts"] else 0
                 names = ", ".join(b.name for b in f["benches"]) or "none"
                 rt = sum(b.decks.total.transients for b in f["benches"])
-                out.append(f"| {f['name']} | {pb:.0f} | {bt} | {f['parts']['run'].wall_s:.0f} | {names} | {rt} |")
+                rc = sum(b.decks.total.cached_transients for b in f["benches"])
+                out.append(f"| {f['name']} | {pb:.0f} | {bt} | {f['parts']['run'].wall_s:.0f} | {names} | {rt} "
+                           f"| {rc} |")
 
     # before and after
     if before is not None:

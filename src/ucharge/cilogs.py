@@ -48,6 +48,7 @@ class Tally:
     decks: int = 0
     cached: int = 0
     transients: int = 0
+    cached_transients: int = 0
     wall_s: float = 0.0
     cpu_s: float = 0.0
 
@@ -56,6 +57,7 @@ class Tally:
         self.transients += deck["transients"]
         if deck["cached"]:
             self.cached += 1
+            self.cached_transients += deck["transients"]
         else:
             self.wall_s += deck["wall_s"]
             self.cpu_s += deck["cpu_s"]
@@ -74,6 +76,7 @@ class LogProfile:
         for k in self.kinds.values():
             t.decks += k.decks
             t.cached += k.cached
+            t.cached_transients += k.cached_transients
             t.transients += k.transients
             t.wall_s += k.wall_s
             t.cpu_s += k.cpu_s
