@@ -16,9 +16,9 @@ from ucharge.cell import Expr, load_cell
 from ucharge.characterize import Setup
 from ucharge.jobs import HeaderTime
 from ucharge.constraints import (
-    AFTER, BRACKETS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, ample_key, ample_probes, clear_release,
-    clock_pulse_side, constraint_axes, constraint_specs, constraint_tables, probe_of, probe_plan, probe_point,
-    pulse_output, side_values,
+    AFTER, BRACKETS, CLEAR_HISTORY, CLEAR_KINDS, DEGRADE, MAX_ROUNDS, PREAMBLE_GAP, TOL, Plan, Spec, ample_key,
+    ample_probes, clear_preamble, clear_release, clock_pulse_side, constraint_axes, constraint_specs,
+    constraint_tables, probe_of, probe_plan, probe_point, pulse_output, side_values,
 )
 from ucharge.deck import _pwl_text, ramp_points, stimulus
 from ucharge.gates.constraints import ABS_S, REL, ratio, read_constraints, table_value
@@ -253,7 +253,8 @@ def test_point_pwl_and_scheduled_crossings(ff, icg, dfr, sdf, setup, which):
             _pwl_text(pt.pwl[p])
         shift = pt.tags["t_ref"] - plan.edges[plan.ref_edge][3]
         # the first ramp starts PREAMBLE_GAP after the preamble
-        _, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0, gap=PREAMBLE_GAP)
+        _, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0, gap=PREAMBLE_GAP,
+                                  preamble=plan.preamble)
         starts = []
         for pin, edge, slew, t50 in plan.edges:
             r = ramp_points(hdr, slew, vdd, edge == "rise")
@@ -796,11 +797,13 @@ def test_specs_dfrtp_4_on_its_index(dfr):
         ("setup_rising", "D", "CLK", "fall", 25), ("setup_rising", "D", "CLK", "rise", 25),
     ]
     assert sum(entries(t) for t in tabs) == 6 * 25 + 3 * 5
-    # searches: one per 2-D entry, two per pulse entry (captured value, or clock level for RESET_B)
-    assert len(specs) == 6 * 25 + 3 * 5 * 2
+    # searches: one per setup or hold entry, two per recovery or removal entry (preambles), two per pulse entry
+    # (captured value, or clock level for RESET_B)
+    assert len(specs) == 4 * 25 + 2 * 25 * 2 + 3 * 5 * 2
     assert len({s.key for s in specs}) == len(specs)
     assert sorted({s.variant for s in specs if s.kind == "min_pulse_width"}) == [0, 1]
-    assert {s.variant for s in specs if s.kind != "min_pulse_width"} == {0}
+    assert sorted({s.variant for s in specs if s.kind in CLEAR_KINDS}) == [0, 1]
+    assert {s.variant for s in specs if s.kind in ("setup_rising", "hold_rising")} == {0}
     assert {t["related_output"] for t in tabs if t["kind"] == "min_pulse_width"} == {"Q"}
     assert all("related_output" not in t for t in tabs if t["kind"] != "min_pulse_width")
 
@@ -1002,6 +1005,71 @@ def test_plan_wrong_release_edge_raises(dfr):
         probe_plan(dfr, s, 100 * PS, SLEWS_REL, SLEWS_CON)
 
 
+# recovery and removal preambles
+@pytest.mark.parametrize("kind", CLEAR_KINDS)
+def test_clear_preambles_of_recovery_and_removal(dfr, setup, kind):
+    assert len(CLEAR_HISTORY) == 2
+    # variant 0: the cell's own preamble, a clock pulse under the active clear
+    p0 = probe_plan(dfr, spec_of(dfr, kind, "rise", 0), 100 * PS, SLEWS_REL, SLEWS_CON)
+    assert p0.preamble is None
+    assert dfr.preamble(p0.state) == ({"CLK": 0, "D": 1, "RESET_B": 0}, [("CLK", 1), ("CLK", 0)])
+    # variant 1: 1 stored with the clear off, the clear asserted last with the clock low
+    p1 = probe_plan(dfr, spec_of(dfr, kind, "rise", 1), 100 * PS, SLEWS_REL, SLEWS_CON)
+    assert p1.preamble == ({"D": 1, "CLK": 0, "RESET_B": 1}, [("CLK", 1), ("CLK", 0), ("RESET_B", 0)])
+    assert (p1.state, p1.edges, p1.ref_edge, p1.expect) == (p0.state, p0.edges, p0.ref_edge, p0.expect)
+    # the stimulus: RESET_B falls once, after the clock pulse, and the probe's edges follow
+    pt, _, _ = point_of(dfr, setup, p1)
+    vdd = setup.vdd
+    clk, rb = half_crossings(pt.pwl["CLK"], vdd), half_crossings(pt.pwl["RESET_B"], vdd)
+    assert [e for _, e in clk] == ["rise", "fall", "rise"] and [e for _, e in rb] == ["fall", "rise"]
+    assert clk[1][0] < rb[0][0] < min(clk[2][0], rb[1][0])
+    assert [v for _, v in pt.pwl["D"]] == [vdd]
+
+
+@pytest.mark.parametrize("variant", [-1, 2])
+def test_clear_preamble_just_past_its_variants_raises(dfr, variant):
+    with pytest.raises(UchargeError, match=f"preamble {variant} of 2"):
+        clear_preamble(dfr, "RESET_B", variant)
+    s = dataclasses.replace(spec_of(dfr, "removal_rising", "rise"), variant=variant)
+    with pytest.raises(UchargeError, match=f"preamble {variant} of 2"):
+        probe_plan(dfr, s, 100 * PS, SLEWS_REL, SLEWS_CON)
+
+
+def test_clear_preamble_that_cannot_store_1_raises(dfr):
+    # D = 1 stores 1 only where 0 is stored, so no clock pulse can set 1 before the clear whatever the power-up
+    odd = dataclasses.replace(dfr, storage={**dfr.storage, "next_state": "D&!IQ"})
+    assert clear_release(odd, "RESET_B") == (0, {"D": 1})
+    assert clear_preamble(odd, "RESET_B", 0) is None
+    with pytest.raises(UchargeError, match="do not store 1 whatever is stored"):
+        clear_preamble(odd, "RESET_B", 1)
+
+
+def test_ample_probe_of_recovery_and_removal_is_per_pair_of_slews(dfr):
+    for kind in CLEAR_KINDS:
+        a = Spec(kind, "RESET_B", "CLK", "rise", 0, 0, 0, slew_rel=0.01e-9, slew_con=0.01e-9)
+        b = dataclasses.replace(a, slew_con=1.5e-9)
+        c = dataclasses.replace(a, variant=1)
+        assert len({ample_key(dfr, x) for x in (a, b, c)}) == 3
+        assert len(ample_probes(dfr, [a, b, c, a])) == 3
+        # the ample probe runs at its own pair of slews, whichever search named it first
+        for x in (a, b):
+            (name, plan), = ample_probes(dfr, [x])
+            assert sorted(e[2] for e in plan.edges) == sorted([x.slew_rel, x.slew_con])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("greater", [0, 1])
+def test_tables_recovery_and_removal_keep_the_worse_preamble(dfr, reverse, greater):
+    specs = [s for s in constraint_specs(dfr, 2, 2) if s.kind in CLEAR_KINDS]
+    if reverse:
+        specs = specs[::-1]
+    res = {s.key: {"value": (385 if s.variant == greater else 306) * PS + (10 * s.i + s.j) * PS} for s in specs}
+    tabs = constraint_tables(dfr, specs, res, 2, 2)
+    assert sorted(t["kind"] for t in tabs) == sorted(CLEAR_KINDS)
+    for t in tabs:
+        assert t["values_s"] == [[pytest.approx((385 + 10 * i + j) * PS) for j in range(2)] for i in range(2)]
+
+
 # made-up cells for the searches: the scheduled separations of the probe plan decide, as a cell would
 REC_BOUND = 317.3 * PS    # recovery: RESET_B must rise this far before CLK
 REM_BOUND = -212.9 * PS   # removal: RESET_B may rise this far before CLK (negative) and Q still holds
@@ -1119,7 +1187,8 @@ def test_liberty_groups_read_back_by_the_gate(dfr, header, tmp_path):
         ("recovery_rising", "RESET_B", "CLK", "rise"), ("removal_rising", "RESET_B", "CLK", "rise")]
     for kind in ("recovery_rising", "removal_rising"):
         t = tabs[(kind, "RESET_B", "CLK", "rise")]
-        want = [[value_of(Spec(kind, "RESET_B", "CLK", "rise", i, j)) / NS for j in range(3)] for i in range(3)]
+        # the worse of the two preambles (value_of gives variant 1 the greater value)
+        want = [[value_of(Spec(kind, "RESET_B", "CLK", "rise", i, j, 1)) / NS for j in range(3)] for i in range(3)]
         got = np.asarray(t["values"], float)
         assert got.shape == (3, 3)
         assert got.ravel().tolist() == pytest.approx([x for r in want for x in r], abs=1e-10)

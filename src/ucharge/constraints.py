@@ -27,6 +27,8 @@ AFTER          = 1.5e-9     # analysis after the last ramp
 PREAMBLE_GAP   = 0.8e-9     # after each preamble step (fastest slew, hold load)
 TMAX           = 5e-12      # maximum time step of a probe
 SAMPLE_NETLIST = "plain"    # netlist kind whose CI library holds the sample's constraint tables
+CLEAR_KINDS    = ("recovery_rising", "removal_rising")
+CLEAR_HISTORY  = ("clocked under the clear", "cleared last")   # preambles of a recovery or removal probe
 
 
 @dataclass(frozen=True)
@@ -39,7 +41,8 @@ class Spec:
     edge: str                       # constrained edge (a clear's release); min_pulse_width 'rise' high, 'fall' low
     i: int                          # related slew index
     j: int                          # constrained slew index (0 for min_pulse_width)
-    variant: int = 0                # side values (setup, hold), captured value or clock level (pulses)
+    variant: int = 0                # side values (setup, hold), preamble (recovery, removal), captured value or
+                                    # clock level (pulses)
     slew_rel: float | None = None   # related slew (s); None: from the axis lists by index
     slew_con: float | None = None   # constrained slew (s)
 
@@ -144,6 +147,22 @@ def clear_release(cell: Cell, pin: str) -> tuple[int, dict]:
                        f"({cell.storage.get('clear')}) on and off with 1 to store; expected at least one")
 
 
+def clear_preamble(cell: Cell, pin: str, variant: int) -> tuple[dict, list] | None:
+    """The preamble of a recovery or removal probe of a clear pin: None for the cell's own (a clock pulse under the
+    active clear), else (init, steps) that store 1 under the side values and assert the clear last."""
+    if not 0 <= variant < len(CLEAR_HISTORY):
+        raise UchargeError(f"{cell.name}: recovery or removal preamble {variant} of {len(CLEAR_HISTORY)}")
+    if variant == 0:
+        return None
+    clk, stored_of = _stored_function(cell)
+    active, side = clear_release(cell, pin)
+    init = {**side, clk: 0, pin: 1 - active}
+    if {stored_of({**init, **cell.storage_values(s)}) for s in (0, 1)} != {1}:
+        raise UchargeError(f"{cell.name}: the side values {side} of {pin} do not store 1 whatever is stored; "
+                           "expected a clock pulse to store 1 before the clear")
+    return init, [(clk, 1), (clk, 0), (pin, active)]
+
+
 def clock_pulse_side(cell: Cell, clk: str, v: int) -> dict:
     """Side inputs of a flip-flop's clock pulse that stores v."""
     stored_of = Expr(cell.storage["next_state"])
@@ -183,8 +202,8 @@ def constraint_specs(cell: Cell, n_rel: int, n_con: int) -> list[Spec]:
         for p in sorted(clear.names()) if clear is not None else []:
             active, _ = clear_release(cell, p)
             release = "rise" if active == 0 else "fall"
-            for kind in ("recovery_rising", "removal_rising"):
-                out += [Spec(kind, p, clk, release, i, j) for i, j in grid]
+            for kind in CLEAR_KINDS:
+                out += [Spec(kind, p, clk, release, i, j, v) for i, j in grid for v in range(len(CLEAR_HISTORY))]
             pulse = "fall" if active == 0 else "rise"
             out += [Spec("min_pulse_width", p, p, pulse, i, 0, level) for i in range(n_rel) for level in (0, 1)]
     else:
@@ -209,6 +228,7 @@ class Plan:
     expect: dict                    # output -> 'rise' | 'fall' | 'hold'
     hold_from: int | None = None    # held outputs checked from this edge's start, at their values in `held`
     held: dict | None = None
+    preamble: tuple | None = None   # (init, steps) in place of the cell's preamble
 
 
 def _expect(cell: Cell, stored_before: int, ins_before: dict, stored_after: int, ins_after: dict) -> tuple[dict, dict]:
@@ -269,6 +289,7 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
         sd = spec.slew_con if spec.slew_con is not None else slews_con[spec.j]
     clk, d = spec.related, spec.pin
     t0 = 0.0  # clock edge at 50 %, shifted by the caller
+    preamble = None
     if spec.kind in check_kinds(cell):
         _, stored_of = _stored_function(cell)
         sides = side_values(cell, d)
@@ -295,11 +316,12 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
         state = {**side, clk: open_level, d: old, "__stored__": stored}
         t_data = t0 - sep if setup else t0 + sep
         edges = [(d, spec.edge, sd, t_data), (clk, "rise" if open_level == 0 else "fall", sc, t0)]
-    elif spec.kind in ("recovery_rising", "removal_rising"):
+    elif spec.kind in CLEAR_KINDS:
         # release of the clear before (recovery) or after (removal) the clock edge
         active, side = clear_release(cell, d)
         if spec.edge != ("rise" if active == 0 else "fall"):
             raise UchargeError(f"{cell.name}: {spec.key} is not the edge that releases the clear")
+        preamble = clear_preamble(cell, d, spec.variant)
         state = {**side, clk: 0, d: active, "__stored__": 0}
         captured = 1 if spec.kind == "recovery_rising" else 0
         t_data = t0 - sep if spec.kind == "recovery_rising" else t0 + sep
@@ -323,7 +345,7 @@ def probe_plan(cell: Cell, spec: Spec, sep: float, slews_rel: list[float], slews
     out_before, expect = _expect(cell, state["__stored__"], ins, captured, after)
     state.update(out_before)
     ref = next(k for k, e in enumerate(edges) if e[0] == (d if follows_data(cell) else clk))
-    return Plan(state, edges, ref, expect)
+    return Plan(state, edges, ref, expect, preamble=preamble)
 
 
 def _edge_pwl(header, slew: float, vdd: float, rising: bool, t50: float) -> list[tuple[float, float]]:
@@ -345,7 +367,8 @@ def probe_point(cell: Cell, setup, plan: Plan, name: str, fast: float, load: dic
 
     hdr = HeaderTime(setup.header, setup.time_scale)
     vdd = setup.vdd
-    pwl, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0, gap=PREAMBLE_GAP)
+    pwl, t_end, _, _ = stimulus(cell, hdr, vdd, plan.state, None, 0.0, load, fast, hold_after=0.0, gap=PREAMBLE_GAP,
+                                preamble=plan.preamble)
     first = min(e[3] for e in plan.edges)
     ramps = {e: _edge_pwl(hdr, e[2], vdd, e[1] == "rise", e[3]) for e in plan.edges}
     shift = t_end + PREAMBLE_GAP - min(r[0][0] for r in ramps.values())
@@ -492,8 +515,10 @@ class Prober:
 def ample_key(cell: Cell, spec: Spec) -> str:
     """Key of the searches that share one ample-margin probe (one per related slew)."""
     key = f"{spec.kind}:{spec.pin}:{spec.edge}:{spec.variant}:{spec.slew_rel!r}"
-    # A delay taken from the data edge depends on the data slew too.
-    return key + f":{spec.slew_con!r}" if follows_data(cell) and spec.kind != "min_pulse_width" else key
+    # A delay taken from the data edge depends on the data slew too. The slew of a clear's release 5 ns before the
+    # clock edge moved the delay of dfrtp_4 by 0.4 ps, which moves a recovery entry by up to 2 ps.
+    per_pair = (follows_data(cell) and spec.kind != "min_pulse_width") or spec.kind in CLEAR_KINDS
+    return key + f":{spec.slew_con!r}" if per_pair else key
 
 
 def ample_probes(cell: Cell, specs: list[Spec]) -> list:

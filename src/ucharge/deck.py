@@ -144,9 +144,10 @@ class Point:
 
 
 def stimulus(cell, header, vdd: float, target: dict, event: tuple[str, str] | None, slew: float, loads: dict,
-             fast_slew: float, hold_after: float | None = None, gap: float = GAP):
-    """(pwl, t_ev, ramp, tstop) of the preamble that sets `target`, then of the edge `event` (pin, edge) if any."""
-    init, steps = cell.preamble(target)
+             fast_slew: float, hold_after: float | None = None, gap: float = GAP, preamble: tuple | None = None):
+    """(pwl, t_ev, ramp, tstop) of the preamble that sets `target` (the cell's, or `preamble` = (init, steps)), then
+    of the edge `event` (pin, edge) if any."""
+    init, steps = preamble if preamble is not None else cell.preamble(target)
     fast = ramp_points(header, fast_slew, vdd, True)
     fast_full = fast[-1][0]
     cur = {p: init.get(p, target[p]) for p in cell.inputs}
