@@ -312,9 +312,17 @@ built is listed on ``signoff/pending``.
      - The first release run (commit 726f5e6) found recovery_rising 2.43 times its bound at one unseen point and
        removal_rising failing signoff's arcs check at 321.3 ps where the table gives 306 ps.
      - serious
-     - Both tables left out of the release library by ``[constraints.left_out]``; the writer drops left-out kinds
-       without a new simulation. The removal definitions of ucharge and signoff were not traced.
-     - ``tests/test_ci_sample.py`` (writer); signoff of the release; pending rows of both tables.
+     - Both tables were left out of the release library by ``[constraints.left_out]``. Removal: the probe's only
+       preamble pulsed the clock under the active clear, which leaves the master's clear-stack node at 1.0 V and
+       speeds the clearing (306 ps against 385 ps after the clear asserted last). Each recovery and removal entry is
+       now searched after both preambles and the table keeps the worse (method, section 8.2). Recovery: the index
+       was too coarse along the clock slew, and the shared ample-margin probe moved entries by up to 2 ps. The
+       probe is now one per pair of slews (section 8.3) and the related value 1.13975 ns is inserted (section 8.5).
+       Both tables are built again by ``make release``. Histories of hidden states and of the other constraint
+       probes are not built (S6 to S8).
+     - ``tests/test_constraints.py`` (preambles, variants just past the limit, a clear that cannot store 1, ample
+       probe per pair, the worse preamble kept in both orders); build and gate of both tables alone on the plain
+       netlist, 81 points, no miss; ``make release`` not run since. Pending rows of both tables.
    * - Issue 18: idle cores between phases
      - Cells characterised one after another leave cores idle at the end of each phase and while a constraint
        search runs one small round at a time.

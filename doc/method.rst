@@ -670,6 +670,56 @@ searched at both clock levels. For the clock pulse of a flip-flop that must stor
 ``next_state`` is held at v, and the other inputs take the first values in counting order that leave the clear off.
 A clock pulse is searched for both stored values. The tables keep the worse of the two in both cases.
 
+A recovery or removal probe starts with the clear active, the clock low and the side values set. This state is
+reached by the two preambles listed in the following table, and each entry is searched after both. The table keeps
+the greater value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Variant
+     - Preamble
+     - Internal state of dfrtp_4 that it leaves
+   * - 0
+     - The preamble of section 2.2: the clock rises and falls while the clear is active.
+     - The node between the clocked transistors of the master's clear stack (``a_639_47#``) at about 1.0 V
+   * - 1
+     - The clock stores 1 under the side values with the clear off, and the clear is then asserted with the clock
+       low, as an asynchronous clear is used.
+     - The same node at 0 V
+
+No input drives that node in this state. It shares its charge with the master node when the clock rises, so that it
+speeds the clearing of the master after variant 0 and slows it after variant 1. The search values of dfrtp_4 (plain
+netlist) after each preamble are given in the following table. Neither preamble is the worse for both kinds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Slews (CLK, RESET_B)
+     - Variant 0
+     - Variant 1
+   * - removal_rising
+     - 188 ps, 500 ps
+     - 306.0 ps
+     - 385.0 ps
+   * - removal_rising
+     - 10 ps, 10 ps
+     - 119.5 ps
+     - 182.5 ps
+   * - recovery_rising
+     - 10 ps, 10 ps
+     - -79.5 ps
+     - -101.0 ps
+   * - recovery_rising
+     - 1139.8 ps, 754.9 ps
+     - 33.5 ps
+     - 33.5 ps
+
+With the preamble of section 2.2 alone, the first release build wrote 306 ps at CLK 188 ps and RESET_B 500 ps,
+where the arcs check of signoff found the cell still storing D at a separation of 321.3 ps.
+
 A flip-flop whose ``next_state`` reads the stored value (the enable flip-flop edfxtp_1, ``(D&DE) | (IQ&!DE)``) is
 handled as follows. The power-up value must not matter to the preamble, so the clock pulse of the preamble uses data
 values that store the wanted value at either stored value (DE high). A pin that decides the stored value whatever is
@@ -743,10 +793,14 @@ The preamble that sets the state before the probed edges leaves 0.8 ns after eac
 ns (plus 15 ns per pF of the output load) after the last ramp, so a probe takes 4.5 to 10 ns (the ample-margin probe
 included). The maximum time step is 5 ps. Against a 2 ps step, it moved 74 of the 112 entries of the dfxtp_1 tables
 (plain netlist, 5-value index) by nothing, 36 by one grid step of 0.5 ps and 2 by 1 ps, at half the CPU time. The
-ample-margin probe of a setup, hold, recovery or removal entry is shared by all constrained slews of one related
-slew, because the constrained edge lies 5 ns from the clock edge and its slew does not change the delay. A
-transparent latch whose delay is taken from the data edge is the exception, and it has one ample-margin probe per
-pair of slews (section 8.2).
+ample-margin probe of a setup or hold entry is shared by all constrained slews of one related slew, because the
+constrained edge lies 5 ns from the clock edge. A recovery or removal entry has one ample-margin probe per pair of
+slews, because the slew of the clear's release 5 ns before the clock edge moves the delay. In dfrtp_4 (CLK 1.5 ns)
+the delay with ample margin is 340.9 ps at a RESET_B slew of 10 ps and 341.3 ps at 866 ps, with a 5 ps or a 1 ps
+time step. Near the recovery threshold at slow slews the degradation changes by only 0.1 % of the delay a
+picosecond, so that the shared probe moved entries by up to 2 ps (73.5 ps against 71.5 ps at CLK 1.5 ns and RESET_B
+866 ps). A transparent latch whose delay is taken from the data edge has one ample-margin probe per pair of slews
+too (section 8.2).
 
 8.4 Minimum pulse width and its corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -840,10 +894,44 @@ which moved the corner to 253 ps (plain) and 340 ps (extracted) of slew.
      - 197
      - 34, 19, 9, 0
      - 1.000 (hold_falling and setup_falling)
+   * - dfrtp_4, recovery_rising and removal_rising
+     - plain
+     - 4
+     - 74
+     - 11, 8, 4, 1
+     - 1.116 (recovery_rising), not met (the index after round 4 is written but untested)
 
 dfxtp_1 was refined on the plain netlist alone, because it is left out of the extracted library. The tables of
-dfrtp_4 and sdfxtp_2, and the cells edfxtp_1 and dlxtp_1, are built only by ``make release``, which has not been run
-to its end.
+dfrtp_4 and sdfxtp_2, and the cells edfxtp_1 and dlxtp_1, are built only by ``make release``.
+
+The recovery_rising and removal_rising tables of dfrtp_4 were refined again alone (``--kinds
+recovery_rising,removal_rising``) on the code of commit 7c3b26f, which searches them after both preambles of section
+8.2 with one ample-margin probe per pair of slews. The removal table passed on the kit's index in every round. The
+constraint gate on the recovery index written after round 4 missed at CLK 1139.8 ps and RESET_B 754.9 ps (table
+37.31 ps, direct search 33.50 ps, ratio 1.905). The direct searches at that RESET_B slew give 44.5, 33.5 and 27.5 ps
+at CLK 866, 1139.8 and 1500 ps, so the table is too coarse along the clock slew. Along the RESET_B slew it is not
+(44.6 ps interpolated against 44.5 ps searched at CLK 866 ps). The rule of this section would insert a value on both
+axes, and the constrained axis would then hold 11 values. The related value 1.13975 ns was therefore inserted alone.
+The build and gate of both tables on that index are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Index (related by constrained)
+     - Points
+     - Misses
+     - Worst ratio
+   * - recovery_rising
+     - 10 by 10
+     - 65
+     - 0
+     - 0.537
+   * - removal_rising
+     - 3 by 3
+     - 16
+     - 0
+     - 1.000
 
 9. Gates
 --------

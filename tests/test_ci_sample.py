@@ -39,7 +39,9 @@ def test_ci_builds_constraint_tables_of_dfxtp_1_plain_only():
         for netlist in ("plain", "extracted"):
             left = cell.raw["constraints"].get("left_out", {}).get(netlist, {})
             assert built_kinds(cell, netlist, True) == [k for k in table_kinds(cell) if k not in left]
-    assert built_kinds(load_cell("dfrtp_4"), "plain", True) == ["hold_rising", "min_pulse_width", "setup_rising"]
+    # the release builds the recovery and removal tables of dfrtp_4 again since their probe and index were corrected
+    assert built_kinds(load_cell("dfrtp_4"), "plain", True) == [
+        "hold_rising", "min_pulse_width", "recovery_rising", "removal_rising", "setup_rising"]
 
 
 def test_release_starts_from_its_own_sample_then_the_ci_sample():

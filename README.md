@@ -48,12 +48,13 @@ line with its kind, transients, wall and CPU seconds.
 The CI sample holds the constraint tables of dfxtp_1 on the plain netlist (setup_rising, hold_rising and
 min_pulse_width), the kinds that its description lists in `[constraints] sample`. Every other constraint table is
 built and signed off by `make release`: those of dlclkp_2 on both netlists, dfrtp_4, sdfxtp_2, edfxtp_1 and dlxtp_1
-(setup_falling and hold_falling against the closing edge). The recovery_rising and removal_rising tables of dfrtp_4
-are built but left out of the written library while they miss (`[constraints.left_out]`, `signoff/pending`). Each kind
-uses the index that `ucharge refine CELL --netlist plain extracted` chose. That command is run outside CI and writes
-the index into the cell description and a report into `reports/refine_CELL.md`. Each search starts from the value
-of the committed sample (the release build from `liberty/release/`, then from `liberty/`), so a build from an empty
-cache still starts close to the result.
+(setup_falling and hold_falling against the closing edge). The committed release library lacks the recovery_rising
+and removal_rising tables of dfrtp_4, which missed in the last release run. Their probe and index were corrected
+since (method, sections 8.2, 8.3 and 8.5), and `make release` builds them again (`signoff/pending`). Each kind uses
+the index that `ucharge refine CELL --netlist plain extracted` chose. That command is run outside CI and writes the
+index into the cell description and a report into `reports/refine_CELL.md`. Each search starts from the value of the
+committed sample (the release build from `liberty/release/`, then from `liberty/`), so a build from an empty cache
+still starts close to the result.
 
 The other commands are listed in the following table.
 
@@ -102,8 +103,8 @@ signs off against the committed `liberty/release/`). Its constraint searches sta
 | `signoff run signoff/sky130hd_release_extracted.toml` | SIGNOFF OPEN in 149 s: only the left-out extracted dfxtp_1 and the `tool:` row open |
 | whole run | 4167 s (69.5 min) against the 60-minute budget on 8 cores, with the cells built one after another (the shared pool came later) |
 
-No release is signed off: `signoff/pending` holds rows, and the plain release has not passed a whole signoff run
-with the two tables left out.
+No release is signed off: `signoff/pending` holds rows, and the plain release has not passed a whole signoff run,
+neither with the two tables left out nor with the corrected tables.
 
 `.ci/run` installs what it uses, runs `make test`, builds the sample from an empty cache, runs both sign-offs at the
 same time and prints `signoff/pending`. It keeps the output and the wall and CPU seconds of each stage in `build/ci/`,
