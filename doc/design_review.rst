@@ -330,3 +330,37 @@ built is listed on ``signoff/pending``.
      - The cells of a library run side by side on one shared pool, a deck handed over only to a free worker.
      - ``tests/test_ngspice.py`` (slots, deck error); results of dfxtp_1 and dlclkp_2 equal to the sequential
        build's; CI stage times in ``reports/bench.md``.
+   * - Issue 18: model load in every deck
+     - Each deck loaded the kit's whole ``tt`` section, 4.7 s of CPU before its first transient, of which the two
+       transistor subcircuits the hd cells use are a small part; the 2-core CI of commit ea9fddc ran 127 decks
+       (about 10 CPU-min of loading at the old cost).
+     - serious
+     - Each deck includes a staged copy of its model section with only the subcircuits of the netlist's devices,
+       copied verbatim from the kit (method, section 3.1); a gate stages signoff's header the same way.
+     - ``tests/test_models.py`` (raw data of a dfxtp_1 transient byte-equal to the kit section's; file-size limit
+       just past; garbled files fail); CI of commit ea9fddc on 2 cores: libraries and pulse tables byte-equal to
+       commit ad50cb4's, all 48 signoff figures equal; model load 0.14 s (``reports/bench.md``).
+   * - Issue 18: constraint searches repeat the sample's search
+     - A search started from the committed sample bracketed it by +-5 %, which cost 6.36 transients an entry in
+       CI (1667 for 262 entries) for values the sample already held.
+     - serious
+     - A sample start is confirmed in one grid step [v - 0.5 ps, v]; where it does not hold, the first widening
+       restores the +-5 % width (method, section 8.3).
+     - ``tests/test_warm_start.py`` (two probes at the value, three with rounding, widening by the allowed error,
+       max_widen just past); CI of commit ea9fddc: 676 transients, 2.58 an entry, tables byte-equal.
+   * - Issue 18: fault copies simulate unchanged gate decks again
+     - A fault of the Liberty writer, or of the netlist the build reads, leaves the gate's decks unchanged, yet each
+       fault copy ran its bench from nothing (386 transients in all).
+     - minor
+     - Gate runs share one cache, ``build/gates/runs/``, keyed by the deck hash, with a lock per deck; the staged
+       header names its source by file name so that a copy's decks hash as the main run's.
+     - ``tests/test_ngspice.py`` (two processes on one deck run ngspice once), ``tests/test_models.py`` (one header
+       in two folders); CI of commit ea9fddc on 2 cores: every fault bench deck taken from the cache, faults 4 of 4
+       caught with the same figures, the faults check 160 s against 362 s.
+   * - Issue 18: pulse-width widening below the floor
+     - The release build of commit ae15a88 widened the lesser stored value of an edfxtp_1 clock pulse, started from
+       the greater value in the sample, below the full-swing floor to a negative width and stopped.
+     - serious
+     - A pulse-width bracket widens no lower than the floor, whose probe has failed (method, section 8.3).
+     - ``tests/test_warm_start.py`` (widening down to the floor and no lower, at the floor with both ends passing,
+       lo just below the floor fails, the lesser variant of a made-up cell); release run of commit 2ceb0c6.

@@ -190,8 +190,9 @@ sky130A this applies to ``continuous/models_fet.spice`` (2.0 MB, 22 transistor s
 use ``nfet_01v8`` and ``pfet_01v8_hvt``. A file with any other line at top level (a parameter or a model card) is
 included whole. The subcircuits are copied verbatim, so the device equations and parameters do not change. The raw
 data of a dfxtp_1 transient with the staged copy equals that with the whole section byte for byte (test
-``test_staged_models_give_the_same_transient_as_the_kit_section``). Loading the models takes 0.2 s of CPU instead of
-about 4.7 s (a deck of sdfxtp_2 with a ``.control`` block of only ``op``, measured on this machine).
+``test_staged_models_give_the_same_transient_as_the_kit_section``). The models and the sdfxtp_2 netlist load in
+0.14 s of CPU with the staged copy, against 3.83 s with the whole section (``ucharge bench`` on the builds of the CI
+runs of commits ea9fddc and 9f8ae01, ``reports/bench.md`` and its earlier version).
 
 The transients are integrated with the gear method. With the trapezoidal rule, the source currents of the extracted
 dfxtp_1 rang after an edge, alternating between about +100 nA and -100 nA from one time step to the next for tens
