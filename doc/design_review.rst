@@ -322,7 +322,8 @@ built is listed on ``signoff/pending``.
        probes are not built (S6 to S8).
      - ``tests/test_constraints.py`` (preambles, variants just past the limit, a clear that cannot store 1, ample
        probe per pair, the worse preamble kept in both orders); build and gate of both tables alone on the plain
-       netlist, 81 points, no miss; ``make release`` not run since. Pending rows of both tables.
+       netlist, 81 points, no miss; ``make release`` of commit 2ceb0c6: both tables written, signoff's arcs check
+       and the constraint gate (worst ratio 1.000, no miss) passed.
    * - Issue 18: idle cores between phases
      - Cells characterised one after another leave cores idle at the end of each phase and while a constraint
        search runs one small round at a time.

@@ -48,13 +48,14 @@ line with its kind, transients, wall and CPU seconds.
 The CI sample holds the constraint tables of dfxtp_1 on the plain netlist (setup_rising, hold_rising and
 min_pulse_width), the kinds that its description lists in `[constraints] sample`. Every other constraint table is
 built and signed off by `make release`: those of dlclkp_2 on both netlists, dfrtp_4, sdfxtp_2, edfxtp_1 and dlxtp_1
-(setup_falling and hold_falling against the closing edge). The committed release library lacks the recovery_rising
-and removal_rising tables of dfrtp_4, which missed in the last release run. Their probe and index were corrected
-since (method, sections 8.2, 8.3 and 8.5), and `make release` builds them again (`signoff/pending`). Each kind uses
+(setup_falling and hold_falling against the closing edge). The recovery_rising and removal_rising tables of
+dfrtp_4 missed in the release run of commit 726f5e6. Their probe and index were corrected (method, sections 8.2,
+8.3 and 8.5), and the release run of commit 2ceb0c6 wrote and passed both. Each kind uses
 the index that `ucharge refine CELL --netlist plain extracted` chose. That command is run outside CI and writes the
 index into the cell description and a report into `reports/refine_CELL.md`. Each search starts from the value of the
 committed sample (the release build from `liberty/release/`, then from `liberty/`), so a build from an empty cache
-still starts close to the result.
+still starts close to the result. A sample value is confirmed in two probes where the cell and the method are
+unchanged (method, section 8.3).
 
 The other commands are listed in the following table.
 
@@ -90,21 +91,21 @@ and Yosys, compares it with the kit's tables, and runs ucharge's own gates as be
     make release        # the release configurations, not run in CI
 
 The last release run is described in the following table. It ran the steps of `make release` from an empty cache at
-commit 726f5e6 on 8 cores, with the release sample copied from the build before the signoff runs (the target itself
-signs off against the committed `liberty/release/`). Its constraint searches started from the CI sample of commit
-1ed99bd, which still held the tables of dlclkp_2.
+commit 2ceb0c6 on 8 cores (nothing else running), with the release sample copied from the build before the signoff
+runs (the target itself signs off against the committed `liberty/release/`). Its constraint searches started from
+the committed release sample, which then lacked the recovery and removal tables of dfrtp_4. The build wrote every
+other table of the committed release sample again byte for byte and added those two tables.
 
 | Part | Result |
 |---|---|
-| build, plain (six cells, every table) | 2775 s |
-| build, extracted (dlclkp_2, every table) | 244 s |
-| `signoff run signoff/sky130hd_release.toml` | SIGNOFF FAIL in 988 s: the recovery_rising table of dfrtp_4 missed its constraint gate (ratio 2.430 at one point) and its removal_rising table missed signoff's arcs check |
-| the same after both tables were left out (`ucharge write --release` at commit 9f8ae01) | SIGNOFF PARTIAL with `--only lock,rebuilt,liberty,reference,logic,arcs`: only the `tool:` row open; the spec benches were not run again, and in the full run every one passed but the dfrtp_4 recovery and removal bench, which the configuration no longer holds |
-| `signoff run signoff/sky130hd_release_extracted.toml` | SIGNOFF OPEN in 149 s: only the left-out extracted dfxtp_1 and the `tool:` row open |
-| whole run | 4167 s (69.5 min) against the 60-minute budget on 8 cores, with the cells built one after another (the shared pool came later) |
+| build, plain (six cells, every table) | 747 s |
+| build, extracted (dlclkp_2, every table) | 164 s |
+| `signoff run signoff/sky130hd_release.toml` | SIGNOFF OPEN in 1002 s: every check passed (spec 87 of 87, the dfrtp_4 recovery and removal gate at a worst ratio of 1.000 with no miss) but the `tool:` row of dlclkp_2's GCLK energy |
+| `signoff run signoff/sky130hd_release_extracted.toml` | SIGNOFF OPEN in 173 s: only the left-out extracted dfxtp_1 and the `tool:` row open |
+| whole run | 2086 s (34.8 min) against the 60-minute budget on 8 cores |
 
-No release is signed off: `signoff/pending` holds rows, and the plain release has not passed a whole signoff run,
-neither with the two tables left out nor with the corrected tables.
+No release is signed off: `signoff/pending` holds rows, and neither configuration ends in `SIGNOFF PASS` while the
+`tool:` row and the left-out extracted dfxtp_1 stand.
 
 `.ci/run` installs what it uses, runs `make test`, builds the sample from an empty cache, runs both sign-offs at the
 same time and prints `signoff/pending`. It keeps the output and the wall and CPU seconds of each stage in `build/ci/`,
