@@ -191,8 +191,8 @@ use ``nfet_01v8`` and ``pfet_01v8_hvt``. A file with any other line at top level
 included whole. The subcircuits are copied verbatim, so the device equations and parameters do not change. The raw
 data of a dfxtp_1 transient with the staged copy equals that with the whole section byte for byte (test
 ``test_staged_models_give_the_same_transient_as_the_kit_section``). The models and the sdfxtp_2 netlist load in
-0.14 s of CPU with the staged copy, against 3.83 s with the whole section (``ucharge bench`` on the builds of the CI
-runs of commits ea9fddc and 9f8ae01, ``reports/bench.md`` and its earlier version).
+0.14 to 0.19 s of CPU with the staged copy, against 3.83 s with the whole section (``ucharge bench`` on the builds of
+the CI runs of commits ea9fddc and e234717, and of commit 9f8ae01 before the change).
 
 The transients are integrated with the gear method. With the trapezoidal rule, the source currents of the extracted
 dfxtp_1 rang after an edge, alternating between about +100 nA and -100 nA from one time step to the next for tens
