@@ -17,9 +17,9 @@ def job(kind: str = "arc", title: str = "dfxtp_1 CLK->Q rise CLK_rise_D1Q0") -> 
     return Job(title=title, text="", points=[], context={}, root="", kind=kind)
 
 
-def ran(n: int, wall: float, cpu: float, failed: int = 0) -> dict:
+def ran(n: int, wall: float, cpu: float, failed: int = 0, second: int = 0) -> dict:
     return {"results": [{"name": f"p{k}", **({"error": "x"} if k < failed else {})} for k in range(n)],
-            "cached": False, "seconds": wall, "cpu_s": cpu}
+            "cached": False, "seconds": wall, "cpu_s": cpu, "transients": n + second}
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -67,8 +67,13 @@ def test_deck_line_round_trip():
     d = L.parse_deck(line, "log:1")
     assert d == {"kind": "hidden", "title": "dfxtp_1 hidden groups of D over the slew index", "transients": 28,
                  "failed": 1, "cached": False, "wall_s": 18.9, "cpu_s": 17.3}
-    cached = deck_line(1, 1, job(), {"results": [{}] * 5, "cached": True, "seconds": 0.0, "cpu_s": 0.0})
+    cached = deck_line(1, 1, job(), {"results": [{}] * 5, "cached": True, "seconds": 0.0, "cpu_s": 0.0,
+                                        "transients": 5})
     assert L.parse_deck(cached, "log:2")["cached"] is True
+
+    # a deck with a second run counts its transients too
+    second = deck_line(2, 2, job(), ran(28, 20.0, 19.0, second=5))
+    assert L.parse_deck(second, "log:3")["transients"] == 33
 
 
 @pytest.mark.parametrize("line", [
@@ -104,7 +109,8 @@ def test_log_sums_decks_by_kind(tmp_path):
 
 @pytest.mark.parametrize("first_cached", [True, False])
 def test_cached_decks_count_their_transients_apart(tmp_path, first_cached):
-    cached = deck_line(1, 2, job("arc"), {"results": [{}] * 53, "cached": True, "seconds": 0.0, "cpu_s": 0.0})
+    cached = deck_line(1, 2, job("arc"), {"results": [{}] * 53, "cached": True, "seconds": 0.0, "cpu_s": 0.0,
+                                             "transients": 53})
     run = deck_line(2, 2, job("arc"), ran(56, 60.0, 58.0))
     p = tmp_path / "command.log"
     p.write_text("\n".join([cached, run] if first_cached else [run, cached]) + "\n")

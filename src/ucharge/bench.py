@@ -43,6 +43,7 @@ class LibraryCounts:
     cons_entries: int = 0
     table_decks: dict = field(default_factory=dict)  # hash24 -> cpu_s, each run folder once
     cons_decks: dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)        # hash24 -> ngspice runs (model loads) of the folder
 
 
 def _read_json(path: Path, what: str) -> dict:
@@ -63,8 +64,18 @@ def _count(value, path: Path, key: str, least: int = 0) -> int:
     return value
 
 
-def run_record(runs: Path, h: str, named_in: Path) -> tuple[int, float]:
-    """(transients, cpu_s) of run folder runs/H/results.json."""
+@dataclass
+class RunRecord:
+    """What one run folder's results.json records."""
+
+    points: int        # points of the deck
+    transients: int    # transients run: the points, and the second run's where it ran
+    cpu_s: float
+    runs: int          # ngspice runs, each a model load
+
+
+def run_record(runs: Path, h: str, named_in: Path) -> RunRecord:
+    """The record of run folder runs/H/results.json."""
     folder = runs / h
     if not folder.is_dir():
         raise UchargeError(f"{named_in} names deck {h}, but its run folder {folder} is missing")
@@ -78,7 +89,11 @@ def run_record(runs: Path, h: str, named_in: Path) -> tuple[int, float]:
         raise UchargeError(f"{f}: no 'cpu_s' (ngspice CPU seconds); rerun the deck (ucharge lib) to record it")
     if isinstance(cpu, bool) or not isinstance(cpu, (int, float)) or not math.isfinite(cpu) or cpu <= 0:
         raise UchargeError(f"{f}: cpu_s is {cpu!r}; expected positive CPU seconds")
-    return n, float(cpu)
+    points = _count(d.get("points", n), f, "points", 1)
+    second = _count(d.get("second_run", 0), f, "second_run", 0)
+    if points + second != n:
+        raise UchargeError(f"{f}: {points} points and {second} transients of a second run, but {n} transients")
+    return RunRecord(points, n, float(cpu), 1 + (second > 0))
 
 
 def _grid_points(table, path: Path, what: str) -> int:
@@ -117,12 +132,13 @@ def library_counts(results_dir: Path, runs: Path, root: Path = Path(".")) -> Lib
         for name, v in decks.items():
             if not isinstance(v, dict) or not isinstance(v.get("hash"), str) or not v["hash"]:
                 raise UchargeError(f"{f}: deck {name!r} has no hash")
-            n, cpu = run_record(runs, v["hash"], f)
-            if "points" in v and _count(v["points"], f, f"decks.{name}.points", 1) != n:
+            rec = run_record(runs, v["hash"], f)
+            if "points" in v and _count(v["points"], f, f"decks.{name}.points", 1) != rec.points:
                 raise UchargeError(f"{f}: deck {name!r} records {v['points']} points, its "
-                                   f"{runs / v['hash'] / 'results.json'} {n} transients")
-            lc.table_transients += n
-            lc.table_decks[v["hash"]] = cpu
+                                   f"{runs / v['hash'] / 'results.json'} {rec.points}")
+            lc.table_transients += rec.transients
+            lc.table_decks[v["hash"]] = rec.cpu_s
+            lc.loads[v["hash"]] = rec.runs
 
         # table entries
         if not d["arcs"]:
@@ -150,9 +166,10 @@ def library_counts(results_dir: Path, runs: Path, root: Path = Path(".")) -> Lib
         for h in c["decks"]:
             if not isinstance(h, str) or not h:
                 raise UchargeError(f"{f}: constraints.decks holds {h!r}; expected deck hashes")
-            n, cpu = run_record(runs, h, f)
-            summed += n
-            lc.cons_decks[h] = cpu
+            rec = run_record(runs, h, f)
+            summed += rec.transients
+            lc.cons_decks[h] = rec.cpu_s
+            lc.loads[h] = rec.runs
         if summed != nt:
             raise UchargeError(f"{f}: constraints.transients is {nt}, its decks' results.json hold {summed}")
         lc.cons_transients += nt
@@ -252,7 +269,7 @@ class Figure:
 
 
 def _decks(n: int) -> str:
-    return f"{n} deck" if n == 1 else f"{n} decks"
+    return f"{n} run" if n == 1 else f"{n} runs"
 
 
 def figures(libs: dict, load_s: dict) -> dict:
@@ -269,11 +286,11 @@ def figures(libs: dict, load_s: dict) -> dict:
                                      f"{lc.table_transients}/{lc.table_entries}")
         rows["constraint"][kind] = (Figure(lc.cons_transients, lc.cons_entries,
                                            f"{lc.cons_transients}/{lc.cons_entries}") if lc.cons_entries else None)
-        nc, cc = len(lc.cons_decks), sum(lc.cons_decks.values())
+        nc, cc = sum(lc.loads[h] for h in lc.cons_decks), sum(lc.cons_decks.values())
         rows["load_cons"][kind] = (Figure(nc * ld, cc, f"{_decks(nc)} x {ld:.2f} s / {cc:.1f} s", True)
                                    if nc else None)
         decks = {**lc.table_decks, **lc.cons_decks}
-        na, ca = len(decks), sum(decks.values())
+        na, ca = sum(lc.loads[h] for h in decks), sum(decks.values())
         rows["load_all"][kind] = Figure(na * ld, ca, f"{_decks(na)} x {ld:.2f} s / {ca:.1f} s", True)
         tot["tt"] += lc.table_transients
         tot["te"] += lc.table_entries
@@ -314,7 +331,7 @@ Notes:
   represent no group, and leakage runs add transients and no entries.
 - Transients per constraint entry: constraints.transients / constraints.entries of each results file, summed; every
   round's transients count, the ample-margin probes included.
-- Model loading share: decks x the load CPU of the library's netlist kind / the sum of those decks' cpu_s (each run
+- Model loading share: ngspice runs x the load CPU of the library's netlist kind / the sum of those decks' cpu_s (each run
   folder once). The load CPU is the median of {n} runs of a deck that loads the models as the characteriser's decks
   do (the staged model section, with the model subcircuits of the netlist's devices only, and the `.temp` line) and
   includes the kind's largest netlist, with a `.control` block of nothing but `quit`; it holds ngspice's start-up as

@@ -18,7 +18,7 @@ import numpy as np
 from . import UchargeError
 from .cell import Cell, Event, Expr, load_cell, when_of
 from .constraints import constraint_axes, constraint_tables, sample_starts, search_constraints, specs_on_axes
-from .deck import BASELINE, TMAX_EVENT, Point, event_vectors, setup_lines, stimulus
+from .deck import BASELINE, SETTLE_AFTER, TMAX_EVENT, Point, event_stop, event_vectors, setup_lines, stimulus
 from .jobs import HeaderTime, deck_job
 from .ngspice import Job, run_jobs
 
@@ -91,10 +91,11 @@ def plan_event(cell: Cell, st: Setup, ev: Event, slew: float, loads: dict, name:
     hdr = HeaderTime(st.header, st.time_scale)
     fast = cell.index["slew_ns"][0] * 1e-9
     pwl, t_ev, ramp, tstop = stimulus(cell, hdr, st.vdd, ev.full_state, (ev.pin, ev.edge), slew, loads, fast)
+    tstop_long = event_stop(t_ev, ramp, max(loads.values()) if loads else 0.0, SETTLE_AFTER)
     return Point(
         name=name, kind="event", pin=ev.pin, edge=ev.edge, state=ev.values, slew=slew, loads=loads, pwl=pwl,
         t_ev=t_ev, ramp=ramp, tstop=tstop, tmax=TMAX_EVENT, switching=[list(s) for s in ev.switching],
-        vectors=event_vectors(cell), tags={**tags, "full_state": ev.full_state},
+        vectors=event_vectors(cell), tags={**tags, "full_state": ev.full_state}, tstop_long=tstop_long,
     )
 
 

@@ -19,11 +19,14 @@ import numpy as np
 from . import UchargeError
 
 # Preamble and event timing, seconds. SETTLE_AFTER: hidden events on the extracted netlist settled up to 3.2 ns
-# after the input crossed, and 4 ns left one unseen point unsettled.
+# after the input crossed, and 4 ns left one unseen point unsettled. An event runs first to SETTLE_FIRST, and again
+# to SETTLE_AFTER unless its supply current settled SETTLED_TAIL before the end of the first run.
 T_FIRST          = 0.2e-9
 GAP              = 1.2e-9
 GAP_LOADED_PER_F = 30e-9 / 1e-12   # extra gap per farad of the largest load, after a change that may switch an output
+SETTLE_FIRST     = 2.5e-9
 SETTLE_AFTER     = 6.0e-9
+SETTLED_TAIL     = 1.0e-9
 SETTLE_PER_F     = 40e-9 / 1e-12
 TMAX_EVENT       = 2e-12
 BASELINE         = 0.5e-9          # quiet stretch before the event, whose mean current is the leakage baseline
@@ -136,6 +139,7 @@ class Point:
     vectors: list = field(default_factory=list)
     tags: dict = field(default_factory=dict)
     ref: str | None = None       # the point with the same preamble and no event, whose currents are subtracted
+    tstop_long: float | None = None  # stop time of the second run, for an event not settled in the first
 
     def as_dict(self) -> dict:
         d = dict(self.__dict__)
@@ -173,8 +177,12 @@ def stimulus(cell, header, vdd: float, target: dict, event: tuple[str, str] | No
     pwl[pin].append((t_ev, cur[pin] * vdd))
     pwl[pin].extend((t_ev + dt, vv) for dt, vv in pts[1:])
     ramp = pts[-1][0]
-    tstop = _ceil_ps(t_ev + ramp + SETTLE_AFTER + SETTLE_PER_F * cmax)
-    return pwl, t_ev, ramp, tstop
+    return pwl, t_ev, ramp, event_stop(t_ev, ramp, cmax, SETTLE_FIRST)
+
+
+def event_stop(t_ev: float, ramp: float, cmax: float, after: float) -> float:
+    """Stop time of an event run: `after` past the event ramp, plus the time per farad of the largest load."""
+    return _ceil_ps(t_ev + ramp + after + SETTLE_PER_F * cmax)
 
 
 def _ceil_ps(t: float) -> float:

@@ -4,9 +4,11 @@
 
 from __future__ import annotations
 
+from dataclasses import replace
+
 from . import UchargeError
 from .cell import Cell
-from .deck import Point, deck_text, stimulus
+from .deck import Point, analyses, deck_text, stimulus
 from .ngspice import Job
 
 
@@ -35,9 +37,10 @@ def add_refs(cell: Cell, st, points: list[Point]) -> list[Point]:
         if abs(t_end - p0.t_ev) > 1e-15 or tst < tstop:
             raise UchargeError(f"{cell.name}: reference preamble does not match its events")
         name = f"r{k}"
+        longs = [p.tstop_long for p in pts if p.tstop_long is not None]
         refs.append(Point(name=name, kind="reference", pin=None, edge=None, state=p0.state, slew=0.0, loads=p0.loads,
                           pwl=pwl, t_ev=t_end, ramp=0.0, tstop=tst, tmax=p0.tmax, switching=[],
-                          vectors=p0.vectors, tags={}))
+                          vectors=p0.vectors, tags={}, tstop_long=max(longs) if longs else None))
         for p in pts:
             p.ref = name
     return refs + points
@@ -48,6 +51,12 @@ def deck_job(template, title, cell, ports, st, points, root, kind: str | None = 
     if any(p.kind == "event" for p in points):
         points = add_refs(cell, st, points)
     text = deck_text(template, title, cell, ports, st.setup_text(), str(st.netlist), st.vdd, points)
+
+    # second-run analyses, one block a point, put in place of the first run's by ngspice.run_job
+    second = None
+    if any(p.tstop_long is not None for p in points):
+        blocks = {p.name: analyses([replace(p, tstop=p.tstop_long)], cell) for p in points if p.tstop_long is not None}
+        second = {"first": analyses(points, cell), "blocks": blocks}
     pts = []
     for p in points:
         d = p.as_dict()
@@ -56,4 +65,4 @@ def deck_job(template, title, cell, ports, st, points, root, kind: str | None = 
         d["ground_pins"] = cell.ground_pins
         pts.append(d)
     return Job(title=title, text=text, points=pts, context=st.context(cell), root=root,
-               kind=kind or template.removesuffix(".sp"))
+               kind=kind or template.removesuffix(".sp"), second=second)

@@ -21,9 +21,10 @@ from importlib import resources
 from pathlib import Path
 
 from . import UchargeError
-from .deck import deck_hash
+from .deck import SETTLED_TAIL, deck_hash
 
 SPICEINIT     = "set num_threads=1\n"
+SECOND        = "@second"  # key suffix of a raw file of the second run
 MEASURE_FILES = ("measure.py", "pulse.py", "raw.py")  # hashed with each cached result
 
 
@@ -55,6 +56,7 @@ class Job:
     context: dict      # vdd, thresholds, ... passed to measure
     root: str          # build/runs
     kind: str = "deck"  # arc, hidden, leakage, constraint, capacitance: the profile's deck kind
+    second: dict | None = None  # {"first": the deck's analyses, "blocks": {point: its analysis to the long stop}}
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -62,25 +64,38 @@ class Job:
 # ------------------------------------------------------------------------------------------------------------
 
 
-def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]:
+def _measure_folder(folder: Path, job_points: list, context: dict, again: frozenset = frozenset()) -> list[dict]:
+    """Measure every point from its raw file, those named in `again` (with their references) from the second run's
+    folder; then the pulses per deck."""
     from .measure import deck_pulses, measure_point
     from .raw import RawError, check_raw, read_raw
 
     out = []
     raws: dict = {}
 
-    def load(name, p):
-        if name not in raws:
-            raws[name] = read_raw(str(folder / f"{name}.raw"))
-            check_raw(raws[name], p["tstop"], p["vectors"], p["tmax"])
-        return raws[name]
+    # A point of the second run and its reference are read from folder/second under the key NAME@second, so that a
+    # reference shared with a point of the first run keeps both of its runs apart.
+    by_key = {p["name"]: p for p in job_points}
+    points = []
+    for p in job_points:
+        if p["name"] in again:
+            p = dict(p, tstop=p["tstop_long"], key=p["name"] + SECOND, ref=p["ref"] + SECOND if p.get("ref") else None)
+            by_key[p["key"]] = p
+        points.append(p)
+
+    def load(key):
+        if key not in raws:
+            p = by_key[key]
+            where = folder / "second" if key.endswith(SECOND) else folder
+            raws[key] = read_raw(str(where / f"{p['name']}.raw"))
+            check_raw(raws[key], p["tstop"], p["vectors"], p["tmax"])
+        return raws[key]
 
     # raw files are read and checked once, a reference shared by its events
-    by_name = {p["name"]: p for p in job_points}
-    for pt in job_points:
+    for pt in points:
         try:
-            raw = load(pt["name"], pt)
-            ref = load(pt["ref"], by_name[pt["ref"]]) if pt.get("ref") else None
+            raw = load(pt.get("key", pt["name"]))
+            ref = load(pt["ref"]) if pt.get("ref") else None
             res = measure_point(raw, pt, context, ref)
             res["name"] = pt["name"]
         except (UchargeError, RawError) as e:
@@ -89,16 +104,42 @@ def _measure_folder(folder: Path, job_points: list, context: dict) -> list[dict]
 
     # pulses per deck, once every point is measured
     if context.get("pulses", True):
-        deck_pulses(job_points, out, raws, context["vdd"])
+        named = dict(raws)
+        named.update({p["name"]: raws[p["key"]] for p in points if "key" in p and p["key"] in raws
+                      and p["kind"] != "reference"})
+        deck_pulses(points, out, named, context["vdd"])
     else:
         for r in out:
             r.pop("_pulse_inputs", None)
     return out
 
 
+def second_run(job_points: list, results: list[dict]) -> frozenset:
+    """Names of the events that run again to their long stop, with their references: those that failed in the first
+    run or settled less than SETTLED_TAIL before its end."""
+    again = set()
+    for p, r in zip(job_points, results):
+        if p["kind"] != "event" or p.get("tstop_long") is None or p["tstop_long"] <= p["tstop"]:
+            continue
+        if "error" in r or p["tstop"] - r["t_settle"] < SETTLED_TAIL:
+            again.add(p["name"])
+            if p.get("ref"):
+                again.add(p["ref"])
+    return frozenset(again)
+
+
+def job_hash(job: Job) -> str:
+    """The deck's hash, with the second run's analyses and the rule that picks its points."""
+    if not job.second:
+        return deck_hash(job.text)
+    blocks = "\n".join(job.second["blocks"][k] for k in sorted(job.second["blocks"]))
+    return deck_hash(f"{job.text}\n* second run, settled tail {SETTLED_TAIL:.6e}\n{blocks}")
+
+
 def run_job(job: Job, keep_raw: bool = False) -> dict:
-    """Run one deck (or take its cached results) and return {'hash', 'folder', 'results', 'cached', 'seconds'}."""
-    h = deck_hash(job.text)
+    """Run one deck (or take its cached results) and return {'hash', 'folder', 'results', 'cached', 'seconds',
+    'cpu_s', 'transients'}."""
+    h = job_hash(job)
     root = Path(job.root)
     root.mkdir(parents=True, exist_ok=True)
 
@@ -106,6 +147,32 @@ def run_job(job: Job, keep_raw: bool = False) -> dict:
     with open(root / f"{h[:24]}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         return _run_locked(job, h, root / h[:24], keep_raw)
+
+
+def _ngspice(folder: Path, text: str, names: list[str]) -> tuple[int, str, float, bool]:
+    """(exit code, log, CPU seconds, ran) of one deck in `folder`; a finished run whose raw files are all kept is not
+    run again (ran False)."""
+    done = folder / "done"
+    if done.is_file() and all((folder / f"{n}.raw").is_file() for n in names):
+        return 0, "", 0.0, False
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise UchargeError("ngspice not found on PATH")
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    proc = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
+    (folder / "cpu_s").write_text(f"{cpu:.3f}\n")
+    log = proc.stdout + proc.stderr
+    (folder / "ngspice.log").write_text(log)
+    if proc.returncode == 0:
+        done.write_text("\n".join(sorted(p.name for p in folder.glob("*.raw"))) + "\n")
+    return proc.returncode, log, cpu, True
 
 
 def _run_locked(job: Job, h: str, folder: Path, keep_raw: bool) -> dict:
@@ -121,59 +188,53 @@ def _run_locked(job: Job, h: str, folder: Path, keep_raw: bool) -> dict:
         ok = cached and not any("error" in r for r in cached.get("results", []))
         if ok and cached.get("measure_hash") == mh and cached.get("deck_hash") == h:
             return {"hash": h, "folder": str(folder), "results": cached["results"], "cached": True, "seconds": 0.0,
-                    "cpu_s": 0.0}
+                    "cpu_s": 0.0, "transients": cached.get("transients", len(cached["results"]))}
 
     # A failed run is run again, and a finished run (its `done` and raw files kept) is measured again, because no
     # failure is kept as a result.
     t0 = time.time()
-    done = folder / "done"
-    raws_kept = done.is_file() and all((folder / f"{p['name']}.raw").is_file() for p in job.points)
-    log = ""
-    if not raws_kept:
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+    names = [p["name"] for p in job.points]
+    rc, log, cpu, _ = _ngspice(folder, job.text, names)
+    if rc != 0:
+        tail = "\n".join(log.strip().splitlines()[-8:])
+        results = [{"name": n, "error": f"ngspice exited {rc}: {tail}"} for n in names]
+        _write_results(folder, h, mh, job, results, len(names))
+        return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0,
+                "cpu_s": cpu, "transients": len(names)}
 
-        # ngspice run
-        (folder / "deck.sp").write_text(job.text)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        exe = shutil.which("ngspice")
-        if not exe:
-            raise UchargeError("ngspice not found on PATH")
-        ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        proc = subprocess.run(
-            [exe, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL
-        )
-        ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
-        (folder / "cpu_s").write_text(f"{cpu:.3f}\n")
-        log = proc.stdout + proc.stderr
-        (folder / "ngspice.log").write_text(log)
-        if proc.returncode != 0:
-            tail = "\n".join(log.strip().splitlines()[-8:])
-            results = [{"name": p["name"], "error": f"ngspice exited {proc.returncode}: {tail}"} for p in job.points]
-            _write_results(folder, h, mh, job, results)
-            return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0,
-                    "cpu_s": cpu}
-        done.write_text("\n".join(sorted(p.name for p in folder.glob("*.raw"))) + "\n")
+    # first run, then the second run of the events that did not settle in it
+    results = _measure_folder(folder, job.points, dict(job.context, pulses=False))
+    again = second_run(job.points, results)
+    transients = len(names)
+    if again:
+        pts = [p for p in job.points if p["name"] in again]
+        text = job.text.replace(job.second["first"], "\n".join(job.second["blocks"][p["name"]] for p in pts))
+        rc2, log2, cpu2, _ = _ngspice(folder / "second", text, [p["name"] for p in pts])
+        cpu += cpu2
+        transients += len(pts)
+        if rc2 != 0:
+            tail = "\n".join(log2.strip().splitlines()[-8:])
+            results = [{"name": n, "error": f"ngspice exited {rc2} in the second run: {tail}"} for n in names]
+            _write_results(folder, h, mh, job, results, transients)
+            return {"hash": h, "folder": str(folder), "results": results, "cached": False,
+                    "seconds": time.time() - t0, "cpu_s": cpu, "transients": transients}
+    results = _measure_folder(folder, job.points, job.context, again)
+    _write_results(folder, h, mh, job, results, transients)
 
-    # measurement; raw files are deleted unless kept
-    results = _measure_folder(folder, job.points, job.context)
-    _write_results(folder, h, mh, job, results)
+    # raw files are deleted unless kept
     if not keep_raw:
-        for p in folder.glob("*.raw"):
+        for p in list(folder.glob("*.raw")) + list(folder.glob("second/*.raw")):
             p.unlink()
-    # CPU of this run only; a deck measured again from kept raw files ran no ngspice
-    cpu_run = float((folder / "cpu_s").read_text()) if not raws_kept else 0.0
     return {"hash": h, "folder": str(folder), "results": results, "cached": False, "seconds": time.time() - t0,
-            "cpu_s": cpu_run}
+            "cpu_s": cpu, "transients": transients}
 
 
-def _write_results(folder: Path, h: str, mh: str, job: Job, results: list) -> None:
+def _write_results(folder: Path, h: str, mh: str, job: Job, results: list, transients: int) -> None:
     tmp = folder / "results.json.tmp"
-    cpu = folder / "cpu_s"
-    rec = {"deck_hash": h, "measure_hash": mh, "title": job.title, "results": results,
-           "transients": len(job.points), "cpu_s": float(cpu.read_text()) if cpu.is_file() else None}
+    cpus = [f for f in (folder / "cpu_s", folder / "second" / "cpu_s") if f.is_file()]
+    rec = {"deck_hash": h, "measure_hash": mh, "title": job.title, "results": results, "points": len(job.points),
+           "second_run": transients - len(job.points), "transients": transients,
+           "cpu_s": sum(float(f.read_text()) for f in cpus) if cpus else None}
     tmp.write_text(json.dumps(rec))
     tmp.replace(folder / "results.json")
 
@@ -278,4 +339,4 @@ def deck_line(n: int, total: int, job: Job, r: dict) -> str:
     """The progress line of one deck, which `ucharge bench` reads back from the logs."""
     bad = sum(1 for x in r["results"] if "error" in x)
     how = "cached" if r["cached"] else f"wall {r['seconds']:.1f} s, cpu {r['cpu_s']:.1f} s"
-    return f"  deck {n}/{total} [{job.kind}] {job.title}: {len(r['results'])} transients, {bad} failed, {how}"
+    return f"  deck {n}/{total} [{job.kind}] {job.title}: {r['transients']} transients, {bad} failed, {how}"
