@@ -24,7 +24,7 @@ The following tools must be on the machine.
 
 | Tool | Use |
 |---|---|
-| Python 3.11 (`python3`) | ucharge and its tests, in the venv `.venv` (numpy, scipy, liberty-parser, matplotlib, pytest) |
+| Python 3.11 (`python3`) and 3.13 (`/usr/bin/python3`, with venv) | ucharge and its tests, in the venv `.venv` (numpy, scipy, liberty-parser, matplotlib, pytest), and the tests again on 3.13 in `.venv313` |
 | ngspice 45 | every simulation |
 | OpenSTA (`sta`) | power and timing checks of the written Liberty |
 | Yosys | read by signoff |
@@ -36,7 +36,7 @@ The following tools must be on the machine.
 The following commands are run from the repository's root.
 
     make lib JOBS=8      # the CI sample, into build/
-    make test            # the test command: pytest over tests/
+    make test test-313   # the test command: pytest over tests/ on Python 3.11, then on 3.13
 
 `make lib` creates the venv, stages the kit netlist, asks `signoff extract` for the Magic C-only extraction, runs the
 decks and writes the outputs of section 4. The CI sample holds dfxtp_1, dlclkp_2, dfrtp_4 and sdfxtp_2 on the plain
