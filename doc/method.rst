@@ -145,16 +145,27 @@ The timing of the preamble and of the event is given in the following table.
      - 1.2 ns, plus 30 ns per pF of the largest load of the run where the change may switch an output
    * - Slew of the event ramp
      - The index slew of the point
-   * - End of the transient
+   * - End of the first run of an event
+     - 2.5 ns plus 40 ns per pF of the largest load after the end of the event ramp, rounded up to a whole picosecond
+   * - End of the second run of an event
      - 6 ns plus 40 ns per pF of the largest load after the end of the event ramp, rounded up to a whole picosecond
+   * - Settled tail that ends an event in its first run
+     - 1 ns
    * - Maximum time step of an event run
      - 2 ps
 
 Until the stored value is known, each change is taken as one that may switch an output, the change that sets the
 value included. The stored value of a flip-flop is unknown from power-up until its first clock edge or an active
-clear. That of a latch that is transparent at power-up is its data. The run lasts 6 ns after the event ramp because
-hidden events on the extracted netlist were seen to settle up to 3.2 ns after the input crossed, and a time of 4 ns
-left one unseen point unsettled.
+clear. That of a latch that is transparent at power-up is its data.
+
+Each event is run first to the shorter stop of the table above. An event whose supply current has not settled
+(section 4.3) at least 1 ns before that stop, or whose measurement fails, is run again with its reference run to the
+longer stop, in a second deck of the same folder, and is measured from that run. The longer stop is 6 ns after the
+event ramp because hidden events on the extracted netlist were seen to settle up to 3.2 ns after the input crossed,
+and a time of 4 ns left one unseen point unsettled. The samples of an ngspice transient before its stop do not
+depend on the stop (a dfxtp_1 energy gate deck run to two stops 3.5 ns apart gave the same samples bit for bit), so
+an event that settles in its first run is measured from the same samples as in a run to the longer stop. A unit test
+measures three loads of dfxtp_1 in two runs and in one long run and finds the same results and pulses.
 
 2.3 Input ramps
 ~~~~~~~~~~~~~~~
@@ -452,7 +463,8 @@ following table.
    * - ``edge``
      - The output edge of an output arc, or the input edge of a hidden group.
    * - ``when``
-     - The ``when`` of the group. It is empty where the group has none.
+     - The side state of an output arc, or the states of a hidden group, as the ``when`` of the group before the
+       split of section 6 (a base group keeps it here). It is empty where the group has none.
    * - ``index_1_ns``
      - Input slew (ns).
    * - ``index_2_pf``
@@ -465,6 +477,10 @@ following table.
      - Charge of the triangle (fC).
    * - ``delay_ns``, ``slew_ns``
      - Delay and output slew of an output arc (ns). They are empty for a hidden group.
+
+Each row set holds a whole physical event. The split of a switching edge into a base and deltas (section 6) is made
+in the Liberty only, so a reader takes one row set per event: the output arc's rows for a switching event, and the
+rows of the hidden group whose ``when`` holds in the state before the event for a hidden one.
 
 The writer reads only the result files. It writes deterministically, with cells, arcs and groups sorted and a fixed
 number format of six decimals, to a temporary file that is then renamed. The first lines of the file give the
@@ -511,6 +527,24 @@ event in the states with latched 1. All four states of GATE and the latched valu
 the hidden and energy gates run all four. At a clock rise GATE is the latched value, so ``!GATE`` names the hidden
 rise directly.
 
+A switching edge is an edge of an input pin that switches an output in some states and not in others (the
+flip-flops' CLK rise, dlclkp_2 CLK rise and fall, dfrtp_4 RESET_B fall). The groups of a switching edge are split
+into a base and deltas, as in the kit's own libraries, whose clock pin carries one group without ``when``:
+
+* The base group is the group that holds the edge's least hidden state at the reference slew (with the states merged
+  with it). It is written without ``when``, so that a tool adds it on every event of the edge.
+* Each other group of the edge is a delta group. It keeps its ``when`` and holds its energy less the base at each
+  slew, which may be negative.
+* An output arc of the edge holds the switching event less the base, less the delta group whose ``when`` holds in
+  its switching state (a keyed group), and less 1/2 C_load VDD^2.
+
+Without the split, OpenSTA 3.1 weighted the extracted dfxtp_1 CLK rise group ``(!D&!Q) | (D&Q)`` by the probability
+of its condition from the pins' duties and added it on half of the clock rises of a window in which none was hidden,
+on top of output arcs that already held those events (+10.34 % in that window, ucharge review table, row "Review S:
+base and delta"). An edge that never switches an output keeps one group per merged set of states, because OpenSTA
+then reads the same sum either way. The split exists only in the Liberty. The result files keep each group's
+``when`` and whole energy, and the pulse table keys each row set by that ``when`` (section 5.4).
+
 7. Liberty output
 -----------------
 
@@ -541,10 +575,10 @@ is the sum of the following terms:
 * the output arc (``related_pin`` being the moving pin) of each switching output,
 * 1/2 C_load VDD^2 for each switching output.
 
-The output arcs therefore hold the whole switching event less 1/2 C_load VDD^2. The input pins hold the hidden
-events, with one group per merged set of states, its ``when``, and only the edge that the group holds. An output arc
-leaves out the energy of a keyed group (section 6) whose ``when`` holds in its switching state. Output edges with one
-switching state need no ``when``.
+The input pins hold the hidden events, with one group per merged set of states, its ``when``, and only the edge
+that the group holds. On a switching edge the groups are a base without ``when`` and deltas (section 6). The output
+arcs hold the whole switching event less 1/2 C_load VDD^2, less the base of the edge and less a keyed delta group
+whose ``when`` holds in the switching state. Output edges with one switching state need no ``when``.
 
 7.3 Output groups with several side states
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from ucharge import UchargeError
-from ucharge.characterize import MERGE_FJ, group_mean, keyed_hidden, merge_hidden, unit_seconds
+from ucharge.cell import load_cell
+from ucharge.characterize import MERGE_FJ, group_mean, held_hidden, merge_hidden, split_edges, unit_seconds
 from ucharge.liberty import _signed_sum, output_power_groups
 
 FJ   = 1e-15
@@ -147,89 +148,95 @@ def test_group_mean_shifts_the_representative_by_the_mean_offset():
         group_mean(curve, pulses, ref, "d")
 
 
-def test_keyed_hidden_of_the_clock_gate_fall():
-    from ucharge.cell import load_cell
-
+def test_keyed_groups_of_the_clock_gate_fall_after_the_split():
     gate = load_cell("dlclkp_2")
-    groups = [{"pin": "CLK", "edge": "fall", "when": "!GATE", "energy_j": [1.0, 2.0]},
-              {"pin": "CLK", "edge": "fall", "when": "GATE", "energy_j": [20.0, 21.0]},
-              {"pin": "CLK", "edge": "rise", "when": "!GATE", "energy_j": [5.0, 6.0]}]
-    assert keyed_hidden(gate, {"state": "CLK_fall_GATE1GCLK1"}, groups) == ([20.0, 21.0], "GATE")
-    assert keyed_hidden(gate, {"state": "CLK_fall_GATE0GCLK1"}, groups) == ([1.0, 2.0], "!GATE")
-    assert keyed_hidden(gate, {"state": "CLK_rise_GATE1GCLK0"}, groups) == (None, None)
-    with pytest.raises(UchargeError, match="2 hidden groups hold"):
-        keyed_hidden(gate, {"state": "CLK_fall_GATE1GCLK1"}, groups + [dict(groups[1], when=None)])
+    groups = [{"pin": "CLK", "edge": "fall", "when": "!GATE", "states": ["CLK_fall_GATE0GCLK0"],
+               "ref_energy_j": {"CLK_fall_GATE0GCLK0": 1.5}, "energy_j": [1.0, 2.0]},
+              {"pin": "CLK", "edge": "fall", "when": "GATE", "states": ["CLK_fall_GATE1GCLK0"],
+               "ref_energy_j": {"CLK_fall_GATE1GCLK0": 20.5}, "energy_j": [20.0, 21.0]},
+              {"pin": "CLK", "edge": "rise", "when": "!GATE", "states": ["CLK_rise_GATE0GCLK0"],
+               "ref_energy_j": {"CLK_rise_GATE0GCLK0": 5.5}, "energy_j": [5.0, 6.0]}]
+    split_edges(gate, groups)
+    assert [g["base"] for g in groups] == [True, False, True]
+    assert groups[1]["liberty_j"] == [19.0, 19.0]
+
+    # each GCLK fall holds the base, and the delta of its GATE value; GCLK rise the CLK rise base
+    assert held_hidden(gate, {"state": "CLK_fall_GATE1GCLK1"}, groups) == ([20.0, 21.0], ["GATE"])
+    assert held_hidden(gate, {"state": "CLK_fall_GATE0GCLK1"}, groups) == ([1.0, 2.0], [])
+    assert held_hidden(gate, {"state": "CLK_rise_GATE1GCLK0"}, groups) == ([5.0, 6.0], [])
+    with pytest.raises(UchargeError, match="2 delta groups hold"):
+        held_hidden(gate, {"state": "CLK_fall_GATE1GCLK1"}, groups + [dict(groups[1], when="GATE|!GATE")])
+    with pytest.raises(UchargeError, match="2 base groups"):
+        held_hidden(gate, {"state": "CLK_fall_GATE1GCLK1"}, groups + [dict(groups[0])])
 
 
-def test_output_power_groups_pair_the_edges_by_side_state():
-    rise = {"edge": "rise", "when": "GATE", "related_pin": "CLK", "output": "GCLK"}
-    f0 = {"edge": "fall", "when": "!GATE", "related_pin": "CLK", "output": "GCLK"}
-    f1 = {"edge": "fall", "when": "GATE", "related_pin": "CLK", "output": "GCLK"}
-    for order in ([rise, f0, f1], [f1, f0, rise]):
-        got = output_power_groups(order)
-        # the one rise state is written in both groups
-        assert got == [("!GATE", {"fall": [(1, f0)], "rise": [(1, rise)]}),
-                       ("GATE", {"fall": [(1, f1)], "rise": [(1, rise)]})]
-        # equal weights: the group without a rise state gets the balancing table rise + f1 - f0
-        assert output_power_groups(order, equal_weights=True) == [
-            ("!GATE", {"fall": [(1, f0)], "rise": [(1, rise), (1, f1), (-1, f0)]}),
-            ("GATE", {"fall": [(1, f1)], "rise": [(1, rise)]})]
-    single = [dict(rise, when=None), dict(f1, when=None)]
-    assert output_power_groups(single) == [(None, {"rise": [(1, single[0])], "fall": [(1, single[1])]})]
-    assert output_power_groups(single, equal_weights=True) == output_power_groups(single)
-    with pytest.raises(UchargeError, match="two states when GATE"):
-        output_power_groups([rise, f1, dict(f1), f0])
-    with pytest.raises(UchargeError, match="without `when`"):
-        output_power_groups([rise, f0, dict(f1, when=None)])
-    # the one rise state's `when` names no group with a fall state: nothing to balance against
-    with pytest.raises(UchargeError, match="no group holds both the one rise state"):
-        output_power_groups([rise, f0, dict(f1, when="SCE")], equal_weights=True)
+def dfxtp_groups(energies_fj: dict[str, float], cell: str = "dfxtp_1") -> list[dict]:
+    """Hidden groups of a cell from made-up energies at the reference slew (3 fJ where not given), merged and keyed as
+    the build does; the curve over two slews is the mean energy less 1 fJ, then the mean energy."""
+    dff = load_cell(cell)
+    keys = {(e.pin, e.edge): [] for e in dff.hidden_events()}
+    for e in dff.hidden_events():
+        keys[(e.pin, e.edge)].append(e.key)
+    groups = []
+    for (pin, edge), ks in keys.items():
+        merged = merge_hidden({k: energies_fj.get(k, 3.0) * FJ for k in ks})
+        for g, when in zip(merged, dff.hidden_whens(pin, edge, merged)):
+            ref = {k: energies_fj.get(k, 3.0) * FJ for k in g}
+            mean = sum(ref.values()) / len(ref)
+            groups.append({"pin": pin, "edge": edge, "states": g, "when": when, "ref_energy_j": ref,
+                           "energy_j": [mean - FJ, mean]})
+    return groups
 
 
-def test_output_power_groups_fill_an_edge_a_group_does_not_make_with_the_mean_of_its_states():
-    """sdfxtp_2-like disjoint side states, arcs in either order."""
-    r1, r2 = ({"edge": "rise", "when": w, "related_pin": "CLK", "output": "Q"} for w in ("D&!SCE", "SCD&SCE"))
-    f1, f2 = ({"edge": "fall", "when": w, "related_pin": "CLK", "output": "Q"} for w in ("!D&!SCE", "!SCD&SCE"))
-    # every group holds one edge; its other edge is the mean of that edge's states
-    want = [("!D&!SCE", {"fall": [(1, f1)], "rise": [(0.5, r1), (0.5, r2)]}),
-            ("!SCD&SCE", {"fall": [(1, f2)], "rise": [(0.5, r1), (0.5, r2)]}),
-            ("D&!SCE", {"fall": [(0.5, f1), (0.5, f2)], "rise": [(1, r1)]}),
-            ("SCD&SCE", {"fall": [(0.5, f1), (0.5, f2)], "rise": [(1, r2)]})]
-    assert output_power_groups([r1, r2, f1, f2]) == want
-    assert output_power_groups([f2, r2, f1, r1]) == want
+def test_split_of_the_switching_clock_rise_and_not_of_the_holding_edges():
+    dff = load_cell("dfxtp_1")
+    # the least CLK rise state is not the first in key order
+    groups = dfxtp_groups({"CLK_rise_D0Q0": 9.0, "CLK_rise_D1Q1": 4.0, "CLK_fall_D0Q1": 12.0})
+    split_edges(dff, groups)
+    rise = {g["when"]: g for g in groups if (g["pin"], g["edge"]) == ("CLK", "rise")}
+    assert sorted(rise) == ["!D&!Q", "D&Q"]
+    assert rise["D&Q"]["base"] and not rise["!D&!Q"]["base"]
+    assert rise["!D&!Q"]["liberty_j"] == pytest.approx([5.0 * FJ, 5.0 * FJ])
+    assert rise["D&Q"]["liberty_j"] == rise["D&Q"]["energy_j"]
+
+    # CLK fall and D never switch Q: one group per state, no base, tables as measured
+    held = [g for g in groups if (g["pin"], g["edge"]) != ("CLK", "rise")]
+    assert held and not any(g["base"] for g in held)
+    assert all(g["liberty_j"] == g["energy_j"] for g in held)
+
+    # both Q arcs add the base only
+    for state in ("CLK_rise_D0Q1", "CLK_rise_D1Q0"):
+        assert held_hidden(dff, {"state": state}, groups) == (rise["D&Q"]["energy_j"], [])
 
 
-def _arc(edge, when, energy_fj, hidden_fj=None):
-    a = {"edge": edge, "when": when, "related_pin": "CLK", "output": "GCLK",
-         "energy_j": [[e * FJ for e in row] for row in energy_fj]}
-    if hidden_fj is not None:
-        a["hidden_j"] = [h * FJ for h in hidden_fj]
-    return a
+@pytest.mark.parametrize("apart_fj, merged", [(MERGE_FJ * 0.99, True), (MERGE_FJ * 1.01, False)])
+def test_base_merged_with_a_state_just_inside_the_merge_limit(apart_fj, merged):
+    dff = load_cell("dfxtp_1")
+    groups = dfxtp_groups({"CLK_rise_D0Q0": 4.0 + apart_fj, "CLK_rise_D1Q1": 4.0})
+    split_edges(dff, groups)
+    rise = [g for g in groups if (g["pin"], g["edge"]) == ("CLK", "rise")]
+    if merged:
+        (base,) = rise
+        assert base["base"] and base["energy_j"][1] == pytest.approx((4.0 + apart_fj / 2) * FJ)
+    else:
+        base, delta = sorted(rise, key=lambda g: not g["base"])
+        assert base["states"] == ["CLK_rise_D1Q1"] and delta["liberty_j"][1] == pytest.approx(apart_fj * FJ)
 
 
-def test_balancing_table_gives_every_group_the_steady_mean_and_leaves_each_event_alone():
-    """Made-up 2 x 2 tables with every entry different."""
-    loads, vdd, es = [1e-15, 4e-15], 1.8, 1e-12
-    rise = _arc("rise", "GATE", [[30.0, 41.0], [33.0, 45.0]])
-    f0 = _arc("fall", "!GATE", [[25.0, 27.0], [26.0, 29.0]], hidden_fj=[1.5, 1.7])
-    f1 = _arc("fall", "GATE", [[22.0, 23.5], [24.0, 26.5]], hidden_fj=[20.0, 21.0])
-    groups = dict(output_power_groups([f0, rise, f1], equal_weights=True))
-    half_cv2 = [0.5 * c * vdd * vdd / FJ for c in loads]
-    tab = {w: {e: np.array(_signed_sum(terms, loads, vdd, es)) * es / FJ for e, terms in g.items()}
-           for w, g in groups.items()}
+def test_merged_delta_group_holds_the_mean_of_its_unequal_states_less_the_base():
+    sdff = load_cell("sdfxtp_2")
+    # sdfxtp_2 CLK rise: two unequal states merge into one delta group above the base
+    groups = dfxtp_groups({"CLK_rise_D0SCD0SCE0Q0": 2.0, "CLK_rise_D1SCD0SCE0Q1": 7.0,
+                           "CLK_rise_D1SCD1SCE0Q1": 7.4}, "sdfxtp_2")
+    split_edges(sdff, groups)
+    rise = [g for g in groups if (g["pin"], g["edge"]) == ("CLK", "rise")]
+    (base,) = [g for g in rise if g["base"]]
+    assert base["states"] == ["CLK_rise_D0SCD0SCE0Q0"]
+    (delta,) = [g for g in rise if "CLK_rise_D1SCD1SCE0Q1" in g["states"]]
+    assert sorted(delta["states"]) == ["CLK_rise_D1SCD0SCE0Q1", "CLK_rise_D1SCD1SCE0Q1"]
+    assert delta["liberty_j"] == pytest.approx([5.2 * FJ, 5.2 * FJ])
 
-    # each event: its energy less the keyed hidden energy less 1/2 C VDD^2
-    np.testing.assert_allclose(tab["GATE"]["rise"], np.array([[30.0, 41.0], [33.0, 45.0]]) - half_cv2, atol=1e-9)
-    np.testing.assert_allclose(tab["GATE"]["fall"],
-                               np.array([[22.0 - 20.0, 23.5 - 20.0], [24.0 - 21.0, 26.5 - 21.0]]) - half_cv2, atol=1e-9)
-    np.testing.assert_allclose(tab["!GATE"]["fall"],
-                               np.array([[25.0 - 1.5, 27.0 - 1.5], [26.0 - 1.7, 29.0 - 1.7]]) - half_cv2, atol=1e-9)
-
-    # both groups' rise + fall agree
-    np.testing.assert_allclose(tab["!GATE"]["rise"] + tab["!GATE"]["fall"], tab["GATE"]["rise"] + tab["GATE"]["fall"],
-                               atol=1e-9)
-    # The group without a rise state gets rise + f1 - f0, at slew 2 and load 1 the sum
-    # 33 + (24 - 21) - (26 - 1.7) less 1/2 C V^2 of the rise.
-    assert tab["!GATE"]["rise"][1][0] == pytest.approx(33.0 + 3.0 - 24.3 - half_cv2[0], abs=1e-9)
-
-
+    # a delta group without `when` cannot be told apart in the Liberty
+    delta["when"] = None
+    with pytest.raises(UchargeError, match="has no `when`"):
+        split_edges(sdff, groups)

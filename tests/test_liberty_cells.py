@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 
 from ucharge import UchargeError
 from ucharge.cell import load_cell, when_of, when_or
+from ucharge.characterize import held_hidden, split_edges
 from ucharge.kit import Kit, find_groups, group_to_dict, require_tool
 from ucharge.liberty import write_library
 from ucharge.report import cell_figures, hidden_lines
@@ -57,6 +58,11 @@ def made_up_result(cell) -> dict:
                 "energy_j": [[(20.0 + k + i + 1000 * c) * 1e-15 for c in loads] for i in range(len(slews))],
                 "delay_s": [[(0.2 + 0.01 * k + 0.1 * s + 2 * c) * 1e-9 for c in loads] for s in slews],
                 "slew_s": [[(0.02 + 0.001 * k + 0.1 * s + 3 * c) * 1e-9 for c in loads] for s in slews]})
+
+    # base-and-delta split of the switching edges, as the build assembles it
+    split_edges(cell, res["hidden_groups"])
+    for a in res["arcs"]:
+        a["hidden_j"], a["hidden_when"] = held_hidden(cell, a, res["hidden_groups"])
     return res
 
 

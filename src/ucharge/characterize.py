@@ -196,16 +196,44 @@ def group_mean(energies: list[float], pulses: list[dict], ref_energy: dict[str, 
     return out_e, out_p
 
 
-def keyed_hidden(cell: Cell, arc: dict, groups: list[dict]) -> tuple[list[float] | None, str | None]:
-    """Energy over the slew index and `when` of the keyed group that an output arc leaves out, or None."""
+def split_edges(cell: Cell, groups: list[dict]) -> None:
+    """Base-and-delta split of the hidden groups of every switching edge, in place: `base` marks the group of the
+    edge's least hidden state, and `liberty_j` is the table the Liberty writes (a delta group's energy less the base)."""
+    switching = {(ev.pin, ev.edge) for evs in cell.output_arcs().values() for ev in evs}
+    for g in groups:
+        g["base"] = False
+        g["liberty_j"] = list(g["energy_j"])
+    for pin, edge in sorted(switching):
+        gs = [g for g in groups if (g["pin"], g["edge"]) == (pin, edge)]
+        if not gs:
+            continue
+        least = min((e, k) for g in gs for k, e in g["ref_energy_j"].items())[1]
+        (base,) = [g for g in gs if least in g["states"]]
+        base["base"] = True
+        for g in gs:
+            if g is base:
+                continue
+            if g["when"] is None:
+                raise UchargeError(f"{cell.name}: delta group {sorted(g['states'])} of {pin} {edge} has no `when`")
+            g["liberty_j"] = [e - b for e, b in zip(g["energy_j"], base["energy_j"])]
+
+
+def held_hidden(cell: Cell, arc: dict, groups: list[dict]) -> tuple[list[float] | None, list[str]]:
+    """Energy over the slew index that the input groups add to an output arc's event (the base of its edge and the
+    delta whose `when` holds in the state before it), and that delta's `when`; (None, []) where the edge has none."""
     ev = next(e for e in cell.events() if e.key == arc["state"])
-    held = [g for g in groups if g["pin"] == ev.pin and g["edge"] == ev.edge
-            and (g["when"] is None or Expr(g["when"])(ev.values))]
-    if not held:
-        return None, None
-    if len(held) > 1:
-        raise UchargeError(f"{cell.name}: {len(held)} hidden groups hold switching state {ev.key}; expected one")
-    return list(held[0]["energy_j"]), held[0]["when"]
+    gs = [g for g in groups if g["pin"] == ev.pin and g["edge"] == ev.edge]
+    if not gs:
+        return None, []
+    bases = [g for g in gs if g["base"]]
+    if len(bases) != 1:
+        raise UchargeError(f"{cell.name}: {len(bases)} base groups of {ev.pin} {ev.edge}; expected one")
+    deltas = [g for g in gs if not g["base"] and Expr(g["when"])(ev.values)]
+    if len(deltas) > 1:
+        raise UchargeError(f"{cell.name}: {len(deltas)} delta groups hold switching state {ev.key}; expected one at "
+                           f"most")
+    energy = [sum(v) for v in zip(*(g["liberty_j"] for g in bases + deltas))]
+    return energy, [g["when"] for g in deltas]
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -312,8 +340,9 @@ def characterize(cell_name: str, st: Setup, root: str, workers: int | None = Non
     # output arcs and constraints
     arcs = [arc_entry(cell, key, _need(res1[key]["results"], jobs1[key].title)) for key in keys
             if key.startswith("arc:")]
+    split_edges(cell, groups)
     for a in arcs:
-        a["hidden_j"], a["hidden_when"] = keyed_hidden(cell, a, groups)
+        a["hidden_j"], a["hidden_when"] = held_hidden(cell, a, groups)
     cons = None
     if constraint_kinds:
         cons = build_constraints(cell, st, ports, root, workers or 1, constraint_kinds, samples or [])

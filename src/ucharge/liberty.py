@@ -45,7 +45,7 @@ def _table(name: str, template: str, index_1, values, index_2=None, ind: str = "
 
 
 def _out_power(a: dict, loads, vdd: float, es: float) -> list[list[float]]:
-    """Output arc power: the switching event less 1/2 C_load VDD^2 and less its keyed hidden group."""
+    """Output arc power: the switching event less 1/2 C_load VDD^2 and less the input groups that hold in its state."""
     hidden = a.get("hidden_j") or [0.0] * len(a["energy_j"])
     return [[(a["energy_j"][i][j] - hidden[i] - 0.5 * loads[j] * vdd * vdd) / es for j in range(len(loads))]
             for i in range(len(a["energy_j"]))]
@@ -231,10 +231,11 @@ def cell_group(res: dict, header, area: float, cell) -> list[str]:
             groups = sorted((g for g in res["hidden_groups"] if g["pin"] == pin),
                             key=lambda g: (g["edge"] != "rise", g["when"] or ""))
             for g in groups:
-                vals = [e / es for e in g["energy_j"]]
+                vals = [e / es for e in g["liberty_j"]]
                 L += ["            internal_power () {", f'                related_pg_pin : "{power}";']
                 L += _table(f'{g["edge"]}_power', "power_inputs_1", slews_ns, vals, ind="                ")
-                if g["when"] is not None:
+                # a base group is added on every event of its edge
+                if g["when"] is not None and not g["base"]:
                     L.append(f'                when : "{g["when"]}";')
                 L.append("            }")
             L.append(f"            max_transition : {_num(slews_ns[-1])};")

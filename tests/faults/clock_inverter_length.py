@@ -12,7 +12,7 @@ from pathlib import Path
 
 from ucharge import UchargeError
 from ucharge.cell import load_cell
-from ucharge.characterize import _need, arc_entry, keyed_hidden, plan_phase1, subckt_ports, write_result
+from ucharge.characterize import _need, arc_entry, held_hidden, plan_phase1, subckt_ports, write_result
 from ucharge.cli import main as ucharge_main
 from ucharge.project import paths, setup_for
 from ucharge.kit import Kit
@@ -112,7 +112,7 @@ def main(argv=None) -> int:
     arcs = [arc_entry(cell, k, _need(r["results"], jobs[k].title)) for k, r in zip(keys, runs)]
     old = json.loads(res_file.read_text())
     for a in arcs:
-        a["hidden_j"], a["hidden_when"] = keyed_hidden(cell, a, old["hidden_groups"])
+        a["hidden_j"], a["hidden_when"] = held_hidden(cell, a, old["hidden_groups"])
 
     # CLK->Q arcs replaced in the result
     result = replace_arcs(old, arcs)

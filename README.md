@@ -107,7 +107,7 @@ other table of the committed release sample again byte for byte and added those 
 No release is signed off: `signoff/pending` holds rows, and neither configuration ends in `SIGNOFF PASS` while the
 `tool:` row and the left-out extracted dfxtp_1 stand.
 
-`.ci/run` installs what it uses, runs `make test`, builds the sample from an empty cache, runs both sign-offs at the
+`.ci/run` installs what it uses, runs `make test test-313`, builds the sample from an empty cache, runs both sign-offs at the
 same time and prints `signoff/pending`. It keeps the output and the wall and CPU seconds of each stage in `build/ci/`,
 from which `ucharge bench --ci build LABEL` writes the profile of the run. No release is cut while `signoff/pending`
 holds a row. On clean clones pinned to 2 cores (`taskset -c 0,1`) on an otherwise idle machine with an empty HOME,
