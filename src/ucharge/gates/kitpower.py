@@ -123,7 +123,8 @@ class TableResult:
     loads_f: np.ndarray | None
     ours_j: np.ndarray
     kit_j: np.ndarray
-    conversion: str
+    comparison: str          # "base", "arc", "arc, mean of N side states" or "mean of N states"
+    conversion: str          # what of ucharge's tables went into the comparison
 
     @property
     def errors(self) -> np.ndarray:
@@ -147,7 +148,7 @@ def read_kit_power(lib_path: str | os.PathLike, cell: str) -> tuple[dict, list[d
 
 
 # ------------------------------------------------------------------------------------------------------------
-# States
+# Groups of an input pin
 # ------------------------------------------------------------------------------------------------------------
 
 def _holds(when: str | None, state: dict, where: str) -> bool:
@@ -157,6 +158,14 @@ def _holds(when: str | None, state: dict, where: str) -> bool:
         return bool(Expr(when)(state))
     except UchargeError as exc:
         raise UchargeError(f"{where}: when '{when}': {exc}") from exc
+
+
+def _quoted(items) -> str:
+    return ", ".join(f"`{x}`" for x in items)
+
+
+def _count(n: int, word: str) -> str:
+    return f"{n} {word}" + ("" if n == 1 else "s")
 
 
 def _input_groups(power: dict, pin: str, edge: str) -> list[tuple[str | None, dict]]:
@@ -173,79 +182,85 @@ def _input_groups(power: dict, pin: str, edge: str) -> list[tuple[str | None, di
     return out
 
 
-def hidden_states(power: dict, cell: Cell, pin: str, edge: str) -> list[dict]:
-    """Each hidden state of ``pin``'s ``edge`` with the groups of our Liberty that hold it."""
+def _hidden(cell: Cell, pin: str, edge: str) -> list[tuple[str, dict]]:
+    """(state, values) of each hidden event of one pin and edge, in the cell's event order."""
+    others = [v for v in cell.variables if v != pin]
+    return [(when_of(e.values, others), e.values) for e in cell.hidden_events() if e.pin == pin and e.edge == edge]
+
+
+def switching_edges(cell: Cell) -> set[tuple[str, str]]:
+    """(pin, edge) of every input edge that switches an output in some states and not in others."""
+    moving = {(e.pin, e.edge) for events in cell.output_arcs().values() for e in events}
+    return moving & {(e.pin, e.edge) for e in cell.hidden_events()}
+
+
+def split_groups(power: dict, cell: Cell, pin: str, edge: str) -> tuple[dict, list[str]]:
+    """The base table of a switching edge and the `when` of each of its delta groups."""
+    where = f"{power['path']}: {power['cell']} {pin} {edge}_power"
+    groups = _input_groups(power, pin, edge)
+    hidden = _hidden(cell, pin, edge)
+    states = _quoted(s for s, _ in hidden)
+
+    # A group with `when` that holds in every hidden state is the base written with a `when`: a power tool would
+    # weight it by its condition's probability.
+    for when, _ in groups:
+        if when is not None and all(_holds(when, values, where) for _, values in hidden):
+            raise UchargeError(f"{where}: switching edge {pin} {edge}: group when '{when}' holds in every hidden "
+                               f"state ({states}), as the base group does; expected the base group without `when`")
+    bases = [table for when, table in groups if when is None]
+    deltas = [when for when, _ in groups if when is not None]
+    if len(bases) != 1:
+        raise UchargeError(f"{where}: switching edge {pin} {edge} has {len(bases)} base groups (groups without "
+                           f"`when`)" + (f" beside the groups when {_quoted(deltas)}" if deltas else "")
+                           + "; expected one")
+    for when in deltas:
+        if not any(_holds(when, values, where) for _, values in hidden):
+            raise UchargeError(f"{where}: switching edge {pin} {edge}: delta group when '{when}' holds in no hidden "
+                               f"state ({states}); expected each delta group to hold at least one")
+    return bases[0], deltas
+
+
+def state_groups(power: dict, cell: Cell, pin: str, edge: str) -> list[tuple[str, str | None, dict]]:
+    """(state, when, table) of each hidden state of an edge that switches no output, with the group holding it."""
     where = f"{power['path']}: {power['cell']} {pin} {edge}_power"
     groups = _input_groups(power, pin, edge)
     if not groups:
         raise UchargeError(f"{where}: no internal_power group holds {edge}_power; expected the hidden states")
-    others = [v for v in cell.variables if v != pin]
-    events = [e for e in cell.events() if e.pin == pin and e.edge == edge]
-    hidden = [e for e in events if e.hidden]
-    if not hidden:
-        raise UchargeError(f"{cell.path}: {pin} {edge} has no hidden state; the conversion needs at least one")
     used = [False] * len(groups)
     out = []
-    for ev in hidden:
-        held = []
-        for k, (when, table) in enumerate(groups):
-            if _holds(when, ev.values, where):
-                held.append((when, table))
-                used[k] = True
-        if not held:
-            raise UchargeError(f"{where}: no group holds hidden state {when_of(ev.values, others)}")
-        out.append({"state": when_of(ev.values, others), "values": ev.values, "tables": held})
-
-    # Only a group that holds no hidden state fails. A group may also hold a switching state (a keyed group), which
-    # the output arc of that state leaves out.
+    for state, values in _hidden(cell, pin, edge):
+        held = [k for k, (when, _) in enumerate(groups) if _holds(when, values, where)]
+        if len(held) != 1:
+            named = ["without `when`" if groups[k][0] is None else f"when '{groups[k][0]}'" for k in held]
+            which = f"{len(held)} groups ({', '.join(named)}) hold" if held else "no group holds"
+            raise UchargeError(f"{where}: {which} hidden state {state}; expected one group, because {pin} {edge} "
+                               f"switches no output")
+        used[held[0]] = True
+        out.append((state, *groups[held[0]]))
     for k, (when, _) in enumerate(groups):
         if not used[k]:
             raise UchargeError(f"{where}: group when '{when}' holds in no hidden state")
     return out
 
 
-def keyed_energy(power: dict, cell: Cell, ev, slews_s) -> tuple[np.ndarray, list[str]]:
-    """Energy (J) at each slew of the keyed groups holding switching event ``ev``, and their `when`s."""
-    where = f"{power['path']}: {power['cell']} {ev.pin} {ev.edge}_power"
-    total, whens = np.zeros(len(slews_s)), []
-    for when, table in _input_groups(power, ev.pin, ev.edge):
-        if _holds(when, ev.values, where):
-            axis, _ = _axes(power, table, f"{where} when '{when}'")
-            vals = np.asarray(table["values"], dtype=float)
-            total += np.array([lookup1(axis, vals, x) for x in slews_s]) * power["energy_scale_j"]
-            whens.append(str(when))
-    return total, whens
+def _slew_energy(power: dict, table: dict, slews_s, where: str) -> np.ndarray:
+    """Energy (J) of a 1-D input table at each slew (s), interpolated."""
+    axis, _ = _axes(power, table, where)
+    values = np.asarray(table["values"], dtype=float)
+    return np.array([lookup1(axis, values, s) for s in slews_s]) * power["energy_scale_j"]
 
 
-def state_energy(power: dict, state: dict, slews_s) -> np.ndarray:
-    """Energy (J) that the tool adds in one hidden state at each slew (s)."""
-    total = np.zeros(len(slews_s))
-    for when, table in state["tables"]:
-        axis, _ = _axes(power, table, f"{power['cell']} group when '{when}'")
-        vals = np.asarray(table["values"], dtype=float)
-        total += np.array([lookup1(axis, vals, s) for s in slews_s]) * power["energy_scale_j"]
-    return total
-
-
-def matched_states(arc_states: list[dict], hidden: list[dict], inputs: list[str]) -> list[dict]:
-    """Hidden states with the inputs of one of ``arc_states``, each once, in the order of ``hidden``."""
-    keys = {tuple(s[p] for p in inputs) for s in arc_states}
-    return [h for h in hidden if tuple(h["values"][p] for p in inputs) in keys]
-
-
-def subtraction(power: dict, arc_states: list[dict], hidden: list[dict], inputs: list[str], slews_s) -> tuple:
-    """Hidden energy (J) at each slew to take out of an output arc, and the words saying how it was chosen."""
-    chosen = matched_states(arc_states, hidden, inputs)
-    if chosen:
-        how = "the matched hidden state" + ("s " if len(chosen) > 1 else " ")
-    else:
-        chosen = hidden
-        how = "no hidden state matches; the mean over the hidden states "
-    how += ", ".join(f"`{h['state']}`" for h in chosen)
-    groups = sorted({str(w) for h in chosen for w, _ in h["tables"]})
-    how += " (group" + ("s " if len(groups) > 1 else " ") + ", ".join(f"`{g}`" for g in groups) + ")"
-    energy = np.mean([state_energy(power, h, slews_s) for h in chosen], axis=0)
-    return energy, how
+def read_input_groups(power: dict, cell: Cell) -> tuple[dict, dict]:
+    """Every input edge of our Liberty that has a hidden state: the switching edges split, the others by state."""
+    splits, means = {}, {}
+    split = switching_edges(cell)
+    for pin in cell.inputs:
+        for edge in ("rise", "fall"):
+            if (pin, edge) in split:
+                splits[(pin, edge)] = split_groups(power, cell, pin, edge)
+            elif _hidden(cell, pin, edge):
+                means[(pin, edge)] = state_groups(power, cell, pin, edge)
+    return splits, means
 
 
 # ------------------------------------------------------------------------------------------------------------
@@ -334,117 +349,124 @@ def kit_scalar_notes(scalars: list[dict], kit: dict, ours: dict, cell: Cell) -> 
     return notes
 
 
+def _compare_input(ours: dict, kit: dict, pin: str, edge: str, kt: dict, splits: dict, means: dict,
+                   cell: Cell) -> TableResult:
+    """One input table of the kit against ucharge's base group, or against the mean over hidden states."""
+    title = f"{pin} {edge}_power"
+    k1, _ = _axes(kit, kt, title)
+    kit_j = np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"]
+    if (pin, edge) in splits:
+        base, deltas = splits[(pin, edge)]
+        where = f"{title} base"
+        o1, _ = _axes(ours, base, where)
+        check_same_index(o1, k1, "index_1", f"{ours['path']}: {where}", f"{kit['path']}: {title}")
+        words = f"ucharge's base group (no `when`, added on every {pin} {edge}) against the kit's group, directly"
+        if deltas:
+            words += (f"; the {_count(len(deltas), 'delta group')} when {_quoted(deltas)} (the energy of other "
+                      "hidden states less the base) not compared")
+        else:
+            words += "; no delta group"
+        return TableResult(key=f"{pin}_{edge}_power", title=title, slews_s=k1, loads_f=None,
+                           ours_j=_slew_energy(ours, base, k1, where), kit_j=kit_j, comparison="base",
+                           conversion=words)
+    states = means.get((pin, edge))
+    if states is None:
+        raise UchargeError(f"{cell.path}: {pin} {edge} has no hidden state; the comparison needs at least one")
+    for _, when, table in states:
+        where = f"{title} when '{when}'"
+        o1, _ = _axes(ours, table, where)
+        check_same_index(o1, k1, "index_1", f"{ours['path']}: {where}", f"{kit['path']}: {title}")
+
+    # mean over hidden states, each once
+    mine = np.mean([_slew_energy(ours, table, k1, f"{title} when '{when}'") for _, when, table in states], axis=0)
+    n_groups = len({id(table) for _, _, table in states})
+    return TableResult(
+        key=f"{pin}_{edge}_power", title=title, slews_s=k1, loads_f=None, ours_j=mine, kit_j=kit_j,
+        comparison=f"mean of {_count(len(states), 'state')}",
+        conversion=f"ucharge's hidden states {_quoted(s for s, _, _ in states)}, each from the one group whose "
+                   f"`when` holds in it ({_count(n_groups, 'group')}), against the kit's group; no {pin} {edge} "
+                   f"switches an output")
+
+
+def _compare_arc(ours: dict, kit: dict, pin: str, rel: str, edge: str, kt: dict, our_arcs: dict,
+                 cell: Cell) -> TableResult:
+    """One output arc of the kit against ucharge's arc, or the mean of its side-state tables, directly."""
+    title = f"{pin} {edge}_power, related_pin {rel}"
+    ots = our_arcs.get(rel, {}).get(edge)
+    if not ots:
+        raise UchargeError(f"{ours['path']}: {ours['cell']} pin {pin} has no {edge}_power related to {rel}; the "
+                           f"kit's {kit['path']} has one")
+    k1, k2 = _axes(kit, kt, title)
+    if k2 is None:
+        raise UchargeError(f"{kit['path']}: {title}: expected a table over slew and load")
+    for _, ot in ots:
+        o1, o2 = _axes(ours, ot, title)
+        if o2 is None:
+            raise UchargeError(f"{ours['path']}: {title}: expected a table over slew and load")
+        check_same_index(o1, k1, "index_1", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
+        check_same_index(o2, k2, "index_2", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
+    arcs = cell.output_arcs()
+    events = arcs.get((pin, rel, edge))
+    if not events:
+        raise UchargeError(f"{cell.path}: no event of {rel} makes {pin} {edge}; the Liberty has the arc")
+    if rel not in cell.inputs:
+        raise UchargeError(f"{cell.path}: related pin {rel} of {pin} is not an input")
+    order = [v for v in cell.variables if v != rel]
+    other = arcs.get((pin, rel, "fall" if edge == "rise" else "rise"), [])
+    held = state_tables(ots, [e.values for e in events], order, title, f"{ours['path']}: {ours['cell']}",
+                        [e.values for e in other])
+
+    # mean over switching states, each once
+    mine = np.mean([np.array([[lookup2(*_axes(ours, ot, title), np.asarray(ot["values"], dtype=float), x, y)
+                               for y in k2] for x in k1]) * ours["energy_scale_j"] for _, ot in held], axis=0)
+    tables = []
+    for when, ot in held:
+        if all(ot is not t for _, t in tables):
+            tables.append((when, ot))
+    unused = [w for w, ot in ots if all(ot is not t for _, t in tables)]
+    switching = _quoted(when_of(e.values, order) for e in events)
+    whens = _quoted(w for w, _ in tables if w is not None)
+    if len(tables) > 1:
+        comparison = f"arc, mean of {len(tables)} side states"
+        words = (f"the mean over ucharge's {len(tables)} side-state tables of the arc (when {whens}; switching "
+                 f"states {switching}), each switching state once,")
+    else:
+        comparison = "arc"
+        words = ("ucharge's arc" + (f" when {whens}" if whens else "")
+                 + f" (switching state{'s' if len(events) > 1 else ''} {switching})")
+    words += " against the kit's arc, directly: no hidden energy added or taken out"
+    if unused:
+        words += (f"; the fill table{'s' if len(unused) > 1 else ''} when {_quoted(unused)}, which no switching "
+                  f"state adds, not compared")
+    return TableResult(key=f"{pin}_{rel}_{edge}_power", title=title, slews_s=k1, loads_f=k2, ours_j=mine,
+                       kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"], comparison=comparison,
+                       conversion=words)
+
+
 def compare(ours: dict, kit: dict, cell: Cell,
             scalars: list[dict] | None = None) -> tuple[list[TableResult], list[str], list[str]]:
-    """Every table of the kit's cell against ucharge's, conventions converted."""
-    # Returns the results in the kit's pin order, ucharge's tables with no counterpart and notes on the rest.
+    """Every table of the kit's cell against ucharge's, in the kit's pin order, with the rest listed and noted."""
     want_in, want_out = sorted(cell.inputs), sorted(cell.outputs)
     for side in (ours, kit):
         if sorted(side["inputs"]) != want_in or sorted(side["outputs"]) != want_out:
             raise UchargeError(f"{side['path']}: cell {side['cell']} has inputs {side['inputs']} and outputs "
                                f"{side['outputs']}; expected {want_in} and {want_out} from {cell.path}")
+    notes = kit_scalar_notes(scalars or [], kit, ours, cell)
+
+    # Every edge of ucharge's input pins is read before any comparison, whether the kit has its table or not.
+    splits, means = read_input_groups(ours, cell)
     results: list[TableResult] = []
     compared: set[tuple] = set()
-    arcs = cell.output_arcs()
-    notes = kit_scalar_notes(scalars or [], kit, ours, cell)
     for pin, pk in kit["pins"].items():
         if pk["direction"] == "input":
-            # mean over hidden states
             for edge, kt in _kit_input_tables(kit, pin).items():
-                title = f"{pin} {edge}_power"
-                k1, _ = _axes(kit, kt, title)
-                states = hidden_states(ours, cell, pin, edge)
-                for st in states:
-                    for when, t in st["tables"]:
-                        o1, _ = _axes(ours, t, f"{title} when '{when}'")
-                        check_same_index(o1, k1, "index_1", f"{ours['path']}: {title} when '{when}'",
-                                         f"{kit['path']}: {title}")
-                mine = np.mean([state_energy(ours, st, k1) for st in states], axis=0)
-                names = ", ".join(f"`{st['state']}`" for st in states)
-                others = [v for v in cell.variables if v != pin]
-                switching = [e for e in cell.events() if e.pin == pin and e.edge == edge and not e.hidden]
-                if switching:
-                    outs = sorted({o for e in switching for o, _ in e.switching})
-                    left = (f"; the {len(switching)} state{'s' if len(switching) > 1 else ''} in which {pin} {edge} "
-                            f"switches {', '.join(outs)} ("
-                            + ", ".join(f"`{when_of(e.values, others)}`" for e in switching)
-                            + f") {'are' if len(switching) > 1 else 'is'} in the output arc, not in this mean")
-                else:
-                    left = f"; no {pin} {edge} switches an output, so every state of the edge is in the mean"
-                results.append(TableResult(
-                    key=f"{pin}_{edge}_power", title=title, slews_s=k1, loads_f=None, ours_j=mine,
-                    kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"],
-                    conversion=f"mean over ucharge's {len(states)} hidden state{'s' if len(states) > 1 else ''} "
-                               f"{names}, each once{left}"))
+                results.append(_compare_input(ours, kit, pin, edge, kt, splits, means, cell))
                 compared.add((pin, None, edge))
         elif pk["direction"] == "output":
-            # arc less the related pin's hidden energy
-            kit_arcs = _output_groups(kit, pin)
             our_arcs = _output_groups(ours, pin, side_states=True)
-            for rel, by_edge in kit_arcs.items():
+            for rel, by_edge in _output_groups(kit, pin).items():
                 for edge, ((_, kt),) in by_edge.items():
-                    title = f"{pin} {edge}_power, related_pin {rel}"
-                    ots = our_arcs.get(rel, {}).get(edge)
-                    if not ots:
-                        raise UchargeError(f"{ours['path']}: {ours['cell']} pin {pin} has no {edge}_power related "
-                                           f"to {rel}; the kit's {kit['path']} has one")
-                    k1, k2 = _axes(kit, kt, title)
-                    if k2 is None:
-                        raise UchargeError(f"{kit['path']}: {title}: expected a table over slew and load")
-                    for _, ot in ots:
-                        o1, o2 = _axes(ours, ot, title)
-                        if o2 is None:
-                            raise UchargeError(f"{ours['path']}: {title}: expected a table over slew and load")
-                        check_same_index(o1, k1, "index_1", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
-                        check_same_index(o2, k2, "index_2", f"{ours['path']}: {title}", f"{kit['path']}: {title}")
-                    events = arcs.get((pin, rel, edge))
-                    if not events:
-                        raise UchargeError(f"{cell.path}: no event of {rel} makes {pin} {edge}; the Liberty has "
-                                           f"the arc")
-                    if rel not in cell.inputs:
-                        raise UchargeError(f"{cell.path}: related pin {rel} of {pin} is not an input")
-                    hidden = []
-                    for rel_edge in sorted({e.edge for e in events}):
-                        hidden += hidden_states(ours, cell, rel, rel_edge)
-                    sub, how = subtraction(ours, [e.values for e in events], hidden,
-                                           [p for p in cell.inputs if p != rel], k1)
-                    arc_states = ", ".join(f"`{when_of(e.values, [v for v in cell.variables if v != rel])}`"
-                                           for e in events)
-                    # mean over switching states, each once
-                    other = arcs.get((pin, rel, "fall" if edge == "rise" else "rise"), [])
-                    held = state_tables(ots, [e.values for e in events], [v for v in cell.variables if v != rel],
-                                        title, f"{ours['path']}: {ours['cell']}", [e.values for e in other])
-                    unused = [w for w, _ in ots if all(w != hw for hw, _ in held)]
-                    keyed = [keyed_energy(ours, cell, e, k1) for e in events]
-                    arc = np.mean([np.array([[lookup2(*_axes(ours, ot, title), np.asarray(ot["values"], dtype=float),
-                                                      x, y) for y in k2] for x in k1]) * ours["energy_scale_j"]
-                                   + kj[:, None] for (_, ot), (kj, _) in zip(held, keyed)], axis=0)
-                    keyed_whens = sorted({w for _, ws in keyed for w in ws})
-                    mine = arc - sub[:, None]
-                    if any(when is not None for when, _ in ots):
-                        whens = ", ".join(f"`{when}`" for when, _ in held)
-                        named = (f"one per switching state, when {whens}" if whens == arc_states else
-                                 f"when {whens}; switching states {arc_states}")
-                        n_held = len(ots) - len(unused)
-                        arc_words = (f"the mean over ucharge's {n_held} side-state tables of the arc ({named}), each "
-                                     f"switching state once," if n_held > 1 else
-                                     f"ucharge's side-state table of the arc ({named})")
-                    else:
-                        arc_words = f"ucharge's arc (switching state {arc_states})"
-                    if unused:
-                        arc_words += (" (the fill table" + ("s " if len(unused) > 1 else " ")
-                                      + ", ".join(f"when `{w}`" for w in unused)
-                                      + ", which no switching state adds, not compared)")
-                    if keyed_whens:
-                        arc_words += (f" plus the keyed {rel} group" + ("s " if len(keyed_whens) > 1 else " ")
-                                      + ", ".join(f"`{w}`" for w in keyed_whens)
-                                      + " that ucharge's arc of the same state leaves out,")
-                    results.append(TableResult(
-                        key=f"{pin}_{rel}_{edge}_power", title=title, slews_s=k1, loads_f=k2, ours_j=mine,
-                        kit_j=np.asarray(kt["values"], dtype=float) * kit["energy_scale_j"],
-                        conversion=f"{arc_words} less {rel} "
-                                   f"{'/'.join(sorted({e.edge for e in events}))} hidden energy of {how}, "
-                                   f"interpolated at the entry's slew"))
+                    results.append(_compare_arc(ours, kit, pin, rel, edge, kt, our_arcs, cell))
                     compared.add((pin, rel, edge))
     if not results:
         raise UchargeError(f"{kit['path']}: cell {kit['cell']} has no internal_power table to compare")
@@ -502,21 +524,25 @@ def markdown(results, extra, hist, cell: str, netlist: str, corner: str, lib: Pa
     L = [f"## Internal power against the kit's shipped tables: {cell}, {netlist} netlist, {corner}", "",
          f"Run: `{command}`. Read: ucharge's Liberty `{_shown(lib)}`; the kit's `{_shown(kit_lib)}` (read for this "
          f"comparison only). No simulation.", "",
-         "Conventions converted: the kit has no `when` on its input pins and is taken to "
-         "hold the related pin's hidden energy out of its output arcs, so ucharge's side is taken the same way:", ""]
+         "Comparisons: the kit writes one group without `when` on each input pin and one output arc per related pin. "
+         "The base group of each switching edge of ucharge's Liberty and ucharge's output arcs are written the same "
+         "way and are compared directly (`base`, `arc`). The delta groups of a switching edge are not compared. On an "
+         "edge that switches no output, the mean over the edge's hidden states is compared (`mean of N states`). "
+         "Each table's comparison:", ""]
     for r in results:
-        L.append(f"- {r.title}: {r.conversion}.")
+        L.append(f"- {r.title} ({r.comparison}): {r.conversion}.")
     for n in notes or []:
         L.append(f"- {n}.")
     L += ["", f"Error per entry: (ours - kit) / abs(kit), at the kit's own index values (ucharge's are the same: "
               f"checked). {floor} entr{'y' if floor == 1 else 'ies'} whose abs(kit) is below 1 fJ "
               f"{'is' if floor == 1 else 'are'} compared as (ours - kit) / 1 fJ instead.", "",
-          "| table | entries | below 1 fJ | median abs(error) % | worst error % |", "|---|---|---|---|---|"]
+          "| table | comparison | entries | below 1 fJ | median abs(error) % | worst error % |",
+          "|---|---|---|---|---|---|"]
     for r in results:
         t = summarise(r.errors)
-        L.append(f"| {r.title} | {t['entries']} | {r.below_floor} | {t['median_abs']:.1f} | "
+        L.append(f"| {r.title} | {r.comparison} | {t['entries']} | {r.below_floor} | {t['median_abs']:.1f} | "
                  f"{t['worst_signed']:+.1f} |")
-    L.append(f"| all | {s['entries']} | {floor} | {s['median_abs']:.1f} | {s['worst_signed']:+.1f} |")
+    L.append(f"| all | | {s['entries']} | {floor} | {s['median_abs']:.1f} | {s['worst_signed']:+.1f} |")
     L += ["", "Histogram of abs(error):", ""] + histogram_lines(hist)
     if extra:
         L += ["", "ucharge's tables with no counterpart in the kit (not compared): " + "; ".join(extra) + "."]
@@ -586,7 +612,7 @@ def run(cell_name: str, lib: Path, kit_lib: Path, netlist: str, corner: str, out
     for line in histogram_lines(hist):
         print(line, flush=True)
     for r in results:
-        print(f"conversion: {r.title}: {r.conversion}", flush=True)
+        print(f"conversion: {r.title}: {r.comparison}; {r.conversion}", flush=True)
     for n in notes:
         print(f"note: {n}", flush=True)
     if out_dir is not None:
