@@ -15,6 +15,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
@@ -64,8 +65,14 @@ CAUSE_MAX   = PERIOD / 4  # latest output crossing after its cause
 EDGE_GAP    = 0.25e-9     # least distance of a crossing from a window boundary
 SLEW_SPAN   = PERIOD / 8  # lower slew threshold crossed at most this long before the 50 % crossing
 
-WINDOWS     = {"all": (0, CYCLES), "active": (0, GATED_FROM), "gated": (GATED_FROM, CYCLES)}
-WINDOW_TEXT = {"all": "cycles 0-39", "active": "cycles 0-29 (GATE high)", "gated": "cycles 30-39 (GATE low)"}
+QUIET_EVERY = 8           # cycles between changes of D in the quiet-data run
+QUIET_FIRST = 4           # a cycle of the quiet-data run whose rising edge samples a changed D
+EVERY_SLACK = PERIOD / 10 # least distance of two D changes from QUIET_EVERY periods that fails
+
+WINDOWS       = {"all": (0, CYCLES), "active": (0, GATED_FROM), "gated": (GATED_FROM, CYCLES)}
+QUIET_WINDOWS = {"quiet": (0, CYCLES)}
+WINDOW_TEXT   = {"all": "cycles 0-39", "active": "cycles 0-29 (GATE high)", "gated": "cycles 30-39 (GATE low)",
+                 "quiet": "cycles 0-39 (quiet data)"}
 
 TOP       = "shift_register"
 SCOPE     = "tb/dut"
@@ -102,10 +109,46 @@ def design(cells: dict[str, Cell]) -> list[Instance]:
     return out
 
 
+@dataclass(frozen=True)
+class Stimulus:
+    file: str                   # stimulus file under CASES
+    gate_low_from: int | None   # first cycle with GATE low; None holds GATE high
+    windows: tuple[str, ...]
+    text: str                   # for the deck title
+
+
+RANDOM = Stimulus("stimulus.toml", GATED_FROM, tuple(WINDOWS), f"random data, GATE low from cycle {GATED_FROM}")
+QUIET  = Stimulus("stimulus_quiet.toml", None, tuple(QUIET_WINDOWS), f"D changing every {QUIET_EVERY} cycles, "
+                  f"GATE high")
+
+
 def d_pattern(seed: int = SEED) -> list[int]:
     """D at the rising edge of cycles -PREAMBLE to CYCLES."""
     rng = random.Random(seed)
     return [rng.randint(0, 1) for _ in range(PREAMBLE + CYCLES + 1)]
+
+
+def quiet_pattern(every: int = QUIET_EVERY, first: int = QUIET_FIRST) -> list[int]:
+    """D at the rising edge of cycles -PREAMBLE to CYCLES, changed before cycle `first` and every `every` cycles."""
+    return [((c - first) // every + 1) % 2 for c in range(-PREAMBLE, CYCLES + 1)]
+
+
+def stimulus_pattern(stimulus: Stimulus) -> list[int]:
+    return quiet_pattern() if stimulus == QUIET else d_pattern()
+
+
+def check_every(times: list[float], every: int, where: str) -> None:
+    """Consecutive changes of D must lie `every` periods apart, within EVERY_SLACK."""
+    if len(times) < 2:
+        raise UchargeError(f"{where}: D changes {len(times)} times; expected two or more, {every} cycles apart")
+    for a, b in zip(times, times[1:]):
+        if abs(b - a - every * PERIOD) >= EVERY_SLACK:
+            raise UchargeError(f"{where}: D changes at {a:.6g} s and {b:.6g} s, {(b - a) / PERIOD:.3f} periods "
+                               f"apart; expected {every}")
+
+
+def d_ramp_times(ramps: list[tuple[float, str, int]]) -> list[float]:
+    return [t for t, p, _ in ramps if p == "D"]
 
 
 def rise_time(k: int) -> float:
@@ -114,7 +157,7 @@ def rise_time(k: int) -> float:
 
 
 def window(name: str) -> tuple[float, float]:
-    c0, c1 = WINDOWS[name]
+    c0, c1 = {**WINDOWS, **QUIET_WINDOWS}[name]
     return rise_time(c0) + CYCLE_START * PERIOD, rise_time(c1) + CYCLE_START * PERIOD
 
 
@@ -122,7 +165,8 @@ def t_stop() -> float:
     return rise_time(CYCLES)
 
 
-def input_ramps(pattern: list[int]) -> tuple[dict[str, int], list[tuple[float, str, int]]]:
+def input_ramps(pattern: list[int], gate_low_from: int | None = GATED_FROM) \
+        -> tuple[dict[str, int], list[tuple[float, str, int]]]:
     """Initial input values and every input ramp (start time, input, new value), in time order."""
     if len(pattern) != PREAMBLE + CYCLES + 1 or any(v not in (0, 1) for v in pattern):
         raise UchargeError(f"D pattern {pattern}: expected {PREAMBLE + CYCLES + 1} values of 0 or 1")
@@ -134,7 +178,7 @@ def input_ramps(pattern: list[int]) -> tuple[dict[str, int], list[tuple[float, s
         now, nxt = pattern[k + PREAMBLE], pattern[k + PREAMBLE + 1]
         if nxt != now:
             ramps.append((t + DATA_AT * PERIOD, "D", nxt))
-        if k == GATED_FROM - 1:
+        if gate_low_from is not None and k == gate_low_from - 1:
             ramps.append((t + DATA_AT * PERIOD, "GATE", 0))
     return initial, sorted(ramps)
 
@@ -273,8 +317,8 @@ def window_energy(raw, source: str, vdd: float, a: float, b: float) -> float:
     return window_power(raw, [f"i({source})"], vdd, a, b) * (b - a)
 
 
-def check_boundaries(times: list[float]) -> None:
-    for name in WINDOWS:
+def check_boundaries(times: list[float], windows=tuple(WINDOWS)) -> None:
+    for name in windows:
         for edge in window(name):
             near = [t for t in times if abs(t - edge) < EDGE_GAP]
             if near:
@@ -427,10 +471,10 @@ def leakage_energy(groups: list[tuple[str, float]], line, a: float, b: float) ->
 
 
 def deck_text(setup_text: str, netlists: dict[str, Path], ports: dict[str, list[str]], instances: list[Instance],
-              pwls: dict[str, list], vdd: float, vectors: list[str]) -> str:
+              pwls: dict[str, list], vdd: float, vectors: list[str], stimulus: Stimulus = RANDOM) -> str:
     lines = [
         f"* gated shift register: 4 dfxtp_1 clocked through one dlclkp_2, {PREAMBLE} + {CYCLES} cycles of "
-        f"{PERIOD * 1e9:g} ns",
+        f"{PERIOD * 1e9:g} ns, {stimulus.text}",
         f"* Generated by {GENERATOR}",
         setup_text,
     ]
@@ -561,26 +605,65 @@ def tcl_text() -> str:
     ]) + "\n"
 
 
-def stimulus_text(pattern: list[int]) -> str:
+def stimulus_text(pattern: list[int], stimulus: Stimulus = RANDOM) -> str:
+    if stimulus == QUIET:
+        title = f"# {stimulus.file}  Clock, gate and quiet data of the shift register"
+        own = ['gate               = "high"', f"d_change_every     = {QUIET_EVERY}"]
+    else:
+        title = f"# {stimulus.file}  Clock, gate and data of the shift register"
+        own = [f"gate_low_from      = {stimulus.gate_low_from}"]
     return "\n".join([
         generated_line("#"),
         "# " + "-" * 108,
-        "# stimulus.toml  Clock, gate and data of the shift register",
+        title,
         "# " + "-" * 108,
         "",
         f"period_ns          = {PERIOD * 1e9:g}",
         f"transition_ns      = {SLEW * 1e9:g}",
         f"preamble_cycles    = {PREAMBLE}",
         f"cycles             = {CYCLES}",
-        f"gate_low_from      = {GATED_FROM}",
+        own[0],
         f"q_load_ff          = {Q_LOAD * 1e15:g}",
         f"first_edge_ns      = {T_FIRST * 1e9:g}",
         f"data_change_share  = {DATA_AT:g}",
         f"cycle_start_share  = {CYCLE_START:g}",
-        f"seed               = {SEED}",
+    ] + (own[1:] if stimulus == QUIET else [f"seed               = {SEED}"]) + [
         "# D at the rising edge of cycles -preamble_cycles to cycles",
         f"d = {pattern}",
     ]) + "\n"
+
+
+def read_stimulus(path: Path) -> dict:
+    """A stimulus file read back; a missing file, a line that is not TOML or a D list of other form fails."""
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise UchargeError(f"{path}: cannot read the stimulus ({e.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise UchargeError(f"{path}: not a TOML stimulus ({e})") from None
+    d = data.get("d")
+    if not isinstance(d, list) or len(d) != PREAMBLE + CYCLES + 1 or any(type(v) is not int or v not in (0, 1)
+                                                                         for v in d):
+        raise UchargeError(f"{path}: d is {d!r}; expected {PREAMBLE + CYCLES + 1} values of 0 or 1")
+    for key in ("period_ns", "cycles", "preamble_cycles"):
+        if key not in data:
+            raise UchargeError(f"{path}: no {key}")
+    return data
+
+
+def check_stimulus_file(path: Path, pattern: list[int], stimulus: Stimulus) -> None:
+    """The written stimulus must hold the simulated D, and the quiet one D changing every QUIET_EVERY cycles."""
+    data = read_stimulus(path)
+    if data["d"] != pattern:
+        raise UchargeError(f"{path}: d differs from the simulated pattern")
+    if stimulus == QUIET:
+        every = data.get("d_change_every")
+        if every != QUIET_EVERY:
+            raise UchargeError(f"{path}: d_change_every is {every!r}; expected {QUIET_EVERY}")
+        changes = [k * PERIOD for k in range(1, len(pattern)) if pattern[k] != pattern[k - 1]]
+        check_every(changes, every, str(path))
 
 
 def pin_waves(instances, nets0, changes, times, a: float, b: float) -> dict[str, tuple[int, list]]:
@@ -723,7 +806,7 @@ def same_function(a: str | None, b: str | None) -> bool:
 # ------------------------------------------------------------------------------------------------------------
 
 
-def simulate(netlist: str) -> dict:
+def simulate(netlist: str, stimulus: Stimulus = RANDOM) -> dict:
     """Deck, ngspice run, logic walk and the measured times and slews of every net change."""
     kit = Kit()
     header = kit.header(CORNER)
@@ -741,11 +824,14 @@ def simulate(netlist: str) -> dict:
         if th[f"{kind}_threshold_pct_rise"] != th[f"{kind}_threshold_pct_fall"]:
             raise UchargeError(f"{header.path}: {kind} thresholds differ for rise and fall; this study takes one")
 
-    pattern = d_pattern()
-    initial, ramps = input_ramps(pattern)
+    pattern = stimulus_pattern(stimulus)
+    initial, ramps = input_ramps(pattern, stimulus.gate_low_from)
+    if stimulus == QUIET:
+        check_every(d_ramp_times(ramps), QUIET_EVERY, "quiet-data stimulus")
     pwls = pwl_points(initial, ramps, header, vdd)
     vectors = vectors_of(instances)
-    text = deck_text(st.setup_text(), {s: setups[s].netlist for s in setups}, ports, instances, pwls, vdd, vectors)
+    text = deck_text(st.setup_text(), {s: setups[s].netlist for s in setups}, ports, instances, pwls, vdd, vectors,
+                     stimulus)
     raw, folder, seconds = run_deck(text, vectors, BUILD / netlist)
 
     # initial state from the operating point
@@ -768,12 +854,13 @@ def simulate(netlist: str) -> dict:
         level = th[f"{'input' if n in INPUTS else 'output'}_threshold_pct_rise"] / 100 * vdd
         measured[n] = crossings(t, raw[f"v({n.lower()})"], level)
     times = timed(changes, measured)
-    check_boundaries(times)
+    check_boundaries(times, stimulus.windows)
     derate = float(header.slew_derate)
     measured_slews = [slew_of(t, raw[f"v({ch['net'].lower()})"], times[k], "rise" if ch["value"] else "fall", th,
                               derate, vdd) for k, ch in enumerate(changes)]
     slews = [SLEW if ch["net"] in INPUTS else measured_slews[k] for k, ch in enumerate(changes)]
-    return {"netlist": netlist, "raw": raw, "folder": folder, "instances": instances, "cells": cells, "vdd": vdd,
+    return {"netlist": netlist, "stimulus": stimulus, "windows": stimulus.windows, "raw": raw, "folder": folder,
+            "instances": instances, "cells": cells, "vdd": vdd,
             "nets0": nets0, "changes": changes, "events": events, "times": times, "slews": slews,
             "measured_slews": measured_slews, "pattern": pattern, "deck": folder / "deck.sp",
             "netlists": {s: setups[s].netlist for s in setups}, "ngspice_s": seconds}
@@ -788,7 +875,7 @@ def liberty_figures(run: dict, lib: str) -> dict:
     loads = net_loads(instances, caps)
     energies = event_energies(instances, run["events"], run["changes"], run["slews"], powers, loads, run["vdd"])
     out = {}
-    for w in WINDOWS:
+    for w in run["windows"]:
         a, b = window(w)
         per = {i.name: {"events_j": 0.0, "leakage_j": 0.0, "count": 0, "parts": {}} for i in instances}
         for ev, (e, parts) in zip(run["events"], energies):
@@ -810,19 +897,22 @@ def liberty_figures(run: dict, lib: str) -> dict:
 
 def ngspice_figures(run: dict) -> dict:
     out = {}
-    for w in WINDOWS:
+    for w in run["windows"]:
         a, b = window(w)
         out[w] = {i.name: window_energy(run["raw"], i.source, run["vdd"], a, b) for i in run["instances"]}
     return out
 
 
-def write_cases(pattern: list[int]) -> None:
+def write_cases(runs: list[dict]) -> None:
     CASES.mkdir(parents=True, exist_ok=True)
-    for name, text in (("shift_register.v", verilog_text()), ("power.tcl", tcl_text()),
-                       ("stimulus.toml", stimulus_text(pattern))):
+    files = [("shift_register.v", verilog_text()), ("power.tcl", tcl_text())]
+    files += [(r["stimulus"].file, stimulus_text(r["pattern"], r["stimulus"])) for r in runs]
+    for name, text in files:
         p = CASES / name
         if not p.is_file() or p.read_text() != text:
             p.write_text(text)
+    for r in runs:
+        check_stimulus_file(CASES / r["stimulus"].file, r["pattern"], r["stimulus"])
 
 
 def vcd_path(netlist: str, name: str) -> Path:
@@ -838,10 +928,19 @@ def check_vcd(path: Path, instances: list[Instance]) -> int:
     return len(vcd["signals"])
 
 
+def check_quiet_vcd(path: Path) -> int:
+    """Changes of D in a quiet-data VCD, which must lie QUIET_EVERY periods apart."""
+    vcd = read_vcd(path)
+    require_signals(vcd, [f"{SCOPE}/D"], str(path))
+    times = [t for t, _ in vcd["signals"][f"{SCOPE}/D"][1]]
+    check_every(times, QUIET_EVERY, str(path))
+    return len(times)
+
+
 def opensta_figures(run: dict, lib: Path, debug: bool = True, tag: str = "lib") -> dict:
     """OpenSTA's report_power per window from the VCD of that window, and with `debug` its power per group."""
     out = {}
-    for w in WINDOWS:
+    for w in run["windows"]:
         a, b = window(w)
         waves = pin_waves(run["instances"], run["nets0"], run["changes"], run["times"], a, b)
         check_pins(waves, run["instances"])
@@ -849,6 +948,8 @@ def opensta_figures(run: dict, lib: Path, debug: bool = True, tag: str = "lib") 
         write_vcd(vcd, waves, a, b, SCOPE, comment=f"Generated by {GENERATOR} from the {run['netlist']} ngspice run "
                   f"({WINDOW_TEXT[w]}); do not edit.")
         n_signals = check_vcd(vcd, run["instances"])
+        if run["stimulus"] == QUIET:
+            check_quiet_vcd(vcd)
         text = run_sta(lib, vcd, False, run["folder"], tag)
         annotated(text, n_signals)
         report = parse_report_power(text)
@@ -1005,10 +1106,14 @@ def library_line(lib: Path) -> str:
     sample = f"liberty/{lib.name}"
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     shown = subprocess.run(["git", "show", f"HEAD:{sample}"], capture_output=True)
-    same = ""
-    if head and shown.returncode == 0 and shown.stdout == lib.read_bytes():
-        same = f", the same bytes as {sample} at commit {head}"
-    return f"{_relative(lib)} (SHA-256 {digest}, written {stamp}{by}{same})"
+    same = head and shown.returncode == 0 and shown.stdout == lib.read_bytes()
+    # The committed sample's file time is that of the checkout, so its commit is named instead.
+    if same and _relative(lib) == sample:
+        last = subprocess.run(["git", "log", "-1", "--format=%h", "--", sample], capture_output=True,
+                              text=True).stdout.strip()
+        return f"{sample} (SHA-256 {digest}{by}, as committed at commit {last or head})"
+    also = f", the same bytes as {sample} at commit {head}" if same else ""
+    return f"{_relative(lib)} (SHA-256 {digest}, written {stamp}{by}{also})"
 
 
 def _relative(path: Path) -> str:
@@ -1042,7 +1147,7 @@ def totals(run: dict, ng: dict, lf: dict, sta: dict, w: str) -> dict:
 
 
 def write_report(path: Path, command: str, lib: Path, baseline: tuple | None, run: dict, ng: dict, lf: dict,
-                 sta: dict, base: dict | None) -> dict:
+                 sta: dict, base: dict | None, quiet: dict) -> dict:
     tot = {w: totals(run, ng, lf, sta, w) for w in WINDOWS}
     rows = {w: group_rows(run, lf, sta[w], w) for w in WINDOWS}
     split = {w: split_difference(run, lf, sta[w], rows[w], w) for w in WINDOWS}
@@ -1058,7 +1163,8 @@ def write_report(path: Path, command: str, lib: Path, baseline: tuple | None, ru
     L.append("")
     L.append("The design is a 4-bit shift register of dfxtp_1 whose clock is gated by one dlclkp_2. It is simulated "
              "at transistor level in ngspice with the kit's plain SPICE netlists and given to OpenSTA with a VCD of "
-             "the same activity. The stimulus is listed below.")
+             "the same activity. The stimulus is listed below, and a second run with quiet data is described in "
+             "section 6.")
     L.append("")
     L.append("| item | value |")
     L.append("|---|---|")
@@ -1084,16 +1190,17 @@ def write_report(path: Path, command: str, lib: Path, baseline: tuple | None, ru
     L.append("| run | what |")
     L.append("|---|---|")
     L.append(f"| command | `{command}` |")
-    L.append(f"| ngspice | one transient of {t_stop() * 1e9:g} ns (maximum step {TMAX * 1e12:g} ps, Gear "
-             f"integration, one supply per instance) that took {run['ngspice_s']:.0f} s, deck "
-             f"{_relative(run['deck'])} |")
+    for r, what in ((run, "random data"), (quiet["run"], "quiet data (section 6)")):
+        L.append(f"| ngspice, {what} | one transient of {t_stop() * 1e9:g} ns (maximum step {TMAX * 1e12:g} ps, "
+                 f"Gear integration, one supply per instance) that took {r['ngspice_s']:.0f} s, deck "
+                 f"{_relative(r['deck'])} |")
     L.append(f"| Liberty | {library_line(lib)} |")
     L.append(f"| OpenSTA | version {sta_version()} (`sta -version`) with `read_liberty`, `read_verilog`, `read_vcd "
              f"-scope {SCOPE}` and `report_power`, a propagated clock, and the debug trace of "
              f"`sta::set_debug power 2` |")
-    L.append(f"| inputs | stimulus.toml, shift_register.v, power.tcl and one VCD per window "
-             f"({run['netlist']}_all.vcd, {run['netlist']}_active.vcd, {run['netlist']}_gated.vcd) in "
-             f"tests/cases/opensta_power |")
+    vcds = [vcd_path(run["netlist"], w).name for w in list(WINDOWS) + list(QUIET_WINDOWS)]
+    L.append(f"| inputs | {RANDOM.file} and {QUIET.file}, shift_register.v, power.tcl and one VCD per window "
+             f"({', '.join(vcds)}) in tests/cases/opensta_power |")
     if baseline is not None:
         L.append(f"| earlier Liberty | {baseline[1]} at commit {baseline[2]}, read with `git show` |")
     L.append("")
@@ -1229,8 +1336,9 @@ def write_report(path: Path, command: str, lib: Path, baseline: tuple | None, ru
              f"{WINDOW_TEXT['active']} are listed below, from the debug trace. A rate is in transitions per ns. "
              f"The events' rate counts the transitions in the window that the group covers, and OpenSTA's rate is "
              f"its density times the duty (input pins) or times the weight (output pins). An energy is per "
-             f"transition, in fJ, and the Liberty has none where the group covers no transition. Note that no group moves OpenSTA's power by more than "
-             f"{max(abs(r['rate_part_w']) for r in rows['gated']) * 1e6:.3f} uW in the window of "
+             f"transition, in fJ, and the Liberty has none where the group covers no transition. Note that no group "
+             f"moves OpenSTA's power by more than {max(abs(r['rate_part_w']) for r in rows['gated']) * 1e6:.3f} uW in "
+             f"the window of "
              f"{WINDOW_TEXT['gated']}.")
     L.append("")
     L.append("| group | Liberty tables | rate, events | rate, OpenSTA | energy, Liberty | energy, OpenSTA | "
@@ -1243,9 +1351,11 @@ def write_report(path: Path, command: str, lib: Path, baseline: tuple | None, ru
         L.append(f"| {group_name(r)} | {r['edges']} | {r['rate_event'] * 1e-9:.4f} | {r['rate_sta'] * 1e-9:.4f} | "
                  f"{e_lib} | {r['energy_sta'] * 1e15:.2f} | {uw(r['rate_part_w'])} |")
     L.append("")
+    figures = quiet_figures(quiet)
+    L += quiet_text(quiet, figures, baseline is not None)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(L).rstrip("\n") + "\n")
-    return {"totals": tot, "rows": rows, "split": split, "gated_error_pct": gated_err}
+    return {"totals": tot, "rows": rows, "split": split, "gated_error_pct": gated_err, "quiet": figures}
 
 
 def group_name(r: dict) -> str:
@@ -1331,6 +1441,195 @@ def duty_text(run: dict, functions: dict, rows: dict, tot: dict) -> list[str]:
     return out
 
 
+# ------------------------------------------------------------------------------------------------------------
+# Quiet-data window
+# ------------------------------------------------------------------------------------------------------------
+
+
+def d_q_kind(when: str | None) -> str:
+    """'equal' for a `when` that holds only with D = Q, 'differ' for one that holds only with D != Q."""
+    if when is not None:
+        expr = Expr(when)
+        names = sorted(expr.names() | {"D", "Q"})
+        held = [v for v in (dict(zip(names, c)) for c in itertools.product((0, 1), repeat=len(names))) if expr(v)]
+        if held and all(v["D"] == v["Q"] for v in held):
+            return "equal"
+        if held and all(v["D"] != v["Q"] for v in held):
+            return "differ"
+    raise UchargeError(f"CLK-fall group when {when!r}: expected a `when` that holds only with D = Q or only with "
+                       f"D != Q")
+
+
+def d_change_cycles(pattern: list[int]) -> list[int]:
+    """Cycles whose D ramp changes D, from D at the rising edge of cycles -PREAMBLE to CYCLES."""
+    return [k for k in range(-PREAMBLE, CYCLES) if pattern[k + PREAMBLE + 1] != pattern[k + PREAMBLE]]
+
+
+def clock_falls(run: dict, name: str, a: float, b: float) -> tuple[int, int]:
+    """CLK falls of a flip-flop inside [a, b], and those of them with D = Q."""
+    states = [ev["state"] for ev in run["events"] if (ev["instance"], ev["pin"], ev["edge"]) == (name, "CLK", "fall")
+              and a <= run["times"][ev["change"]] < b]
+    return len(states), sum(st["D"] == st["Q"] for st in states)
+
+
+def fall_rows(run: dict, rows: list[dict], tot: dict, w: str) -> list[dict]:
+    """Per dfxtp_1 instance, its CLK falls and its CLK-fall groups of D = Q and of D != Q over window w."""
+    a, b = window(w)
+    out = []
+    for i in run["instances"]:
+        if i.cell.short != "dfxtp_1":
+            continue
+        groups: dict[str, list[dict]] = {"equal": [], "differ": []}
+        for r in rows:
+            if (r["instance"], r["pin"], r["related_pin"], r["edges"]) == (i.name, "CLK", None, "fall"):
+                groups[d_q_kind(r["when"])].append(r)
+        if not groups["equal"] or not groups["differ"]:
+            raise UchargeError(f"{w}: {i.name} has {len(groups['equal'])} CLK-fall groups of D = Q and "
+                               f"{len(groups['differ'])} of D != Q; expected one or more of each")
+        falls, equal = clock_falls(run, i.name, a, b)
+        fall_diff = sum(r["sta_w"] - r["lib_w"] for r in groups["equal"] + groups["differ"])
+        out.append({"instance": i.name, "falls": falls, "equal": equal,
+                    "whens": [r["when"] for r in groups["differ"]], "duties": [r["duty"] for r in groups["differ"]],
+                    "differ_lib_w": sum(r["lib_w"] for r in groups["differ"]),
+                    "differ_sta_w": sum(r["sta_w"] for r in groups["differ"]),
+                    "fall_diff_w": fall_diff, "ngspice_w": tot["ngspice"][i.name],
+                    "rest_w": tot["sta"][i.name] - tot["liberty"][i.name] - fall_diff})
+    if not out:
+        raise UchargeError(f"{w}: no dfxtp_1 instance")
+    return out
+
+
+def largest_other(run: dict, rows: list[dict], w: str) -> dict:
+    """The input group of dfxtp_1, other than the CLK-fall groups, whose OpenSTA less Liberty sums largest over
+    the instances, with the transitions of its pin and edge and those on which its `when` holds."""
+    a, b = window(w)
+    flops = {i.name for i in run["instances"] if i.cell.short == "dfxtp_1"}
+    by: dict[tuple, dict] = {}
+    for r in rows:
+        if r["instance"] not in flops or r["related_pin"] is not None or r["edges"] not in ("rise", "fall"):
+            continue
+        if (r["pin"], r["edges"]) == ("CLK", "fall"):
+            continue
+        key = (r["pin"], r["edges"], r["when"])
+        d = by.setdefault(key, {"pin": r["pin"], "edge": r["edges"], "when": r["when"], "diff_w": 0.0, "duties": [],
+                                "held": 0, "edges": 0})
+        d["diff_w"] += r["sta_w"] - r["lib_w"]
+        d["duties"].append(r["duty"])
+        for ev in run["events"]:
+            if ((ev["instance"], ev["pin"], ev["edge"]) == (r["instance"], r["pin"], r["edges"])
+                    and a <= run["times"][ev["change"]] < b):
+                d["edges"] += 1
+                d["held"] += bool(holds(r["when"], ev["state"]))
+    if not by:
+        raise UchargeError(f"{w}: no input group of dfxtp_1 besides the CLK-fall groups")
+    return max(by.values(), key=lambda d: abs(d["diff_w"]))
+
+
+def quiet_figures(quiet: dict) -> dict:
+    run, w = quiet["run"], "quiet"
+    tot = totals(run, quiet["ng"], quiet["lf"], quiet["sta"], w)
+    rows = group_rows(run, quiet["lf"], quiet["sta"][w], w)
+    return {"totals": tot, "falls": fall_rows(run, rows, tot, w), "other": largest_other(run, rows, w),
+            "base_w": quiet["base"][w]["report"]["total"]["total_w"] if quiet["base"] else None}
+
+
+def quiet_text(quiet: dict, figures: dict, baseline: bool) -> list[str]:
+    run, w = quiet["run"], "quiet"
+    t, falls = figures["totals"], figures["falls"]
+    L = ["## 6. Quiet-data window", ""]
+    L.append(f"The quiet-data window repeats the design of section 1 with the data of u_ff0 changing every "
+             f"{QUIET_EVERY} cycles. It comes from the second ngspice run of section 2, and its own VCD is given to "
+             f"OpenSTA as for the other windows. The clock, the loads and the corner are those of section 1, and the "
+             f"stimulus differs as listed below.")
+    L.append("")
+    cycles = d_change_cycles(run["pattern"])
+    L.append("| item | value |")
+    L.append("|---|---|")
+    L.append(f"| GATE | high throughout, from the first settling cycle to cycle {CYCLES - 1} |")
+    L.append(f"| D | changed every {QUIET_EVERY} cycles, {DATA_AT * 100:g} % of a period after the clock rise of "
+             f"cycles {and_list([str(c) for c in cycles])}, with no random choice |")
+    L.append(f"| window | {WINDOW_TEXT[w]}, spanning the cycles as in section 1 |")
+    L.append(f"| inputs | {QUIET.file} and {vcd_path(run['netlist'], w).name} in tests/cases/opensta_power |")
+    L.append("")
+    L.append("The table gives the average supply power of each instance and of the whole design in this window. "
+             "Errors are against ngspice.")
+    L.append("")
+    L.append("| instance | ngspice (uW) | Liberty event by event (uW) | error | OpenSTA report_power (uW) | error |")
+    L.append("|---|---|---|---|---|---|")
+    for i in run["instances"]:
+        n = i.name
+        L.append(f"| {n} ({i.cell.short}) | {uw(t['ngspice'][n])} | {uw(t['liberty'][n])} | "
+                 f"{pct(t['liberty'][n], t['ngspice'][n])} | {uw(t['sta'][n])} | {pct(t['sta'][n], t['ngspice'][n])} |")
+    L.append(f"| whole design | {uw(t['ngspice']['total'])} | {uw(t['liberty']['total'])} | "
+             f"{pct(t['liberty']['total'], t['ngspice']['total'])} | {uw(t['sta']['total'])} | "
+             f"{pct(t['sta']['total'], t['ngspice']['total'])} |")
+    L.append("")
+    if baseline:
+        L.append(f"The earlier Liberty of section 2, read by OpenSTA with the same VCD, gives "
+                 f"{uw(figures['base_w'])} uW for the whole design ({pct(figures['base_w'], t['ngspice']['total'])}).")
+        L.append("")
+    difference = t["sta"]["total"] - t["liberty"]["total"]
+    fall_total = sum(f["fall_diff_w"] for f in falls)
+    rest_total = sum(f["rest_w"] for f in falls)
+    whens = " and ".join(f"`{x}`" for x in falls[0]["whens"])
+    others = and_list([f"{i.name} ({i.cell.short})" for i in run["instances"] if i.cell.short != "dfxtp_1"])
+    L.append(f"OpenSTA's power differs from the Liberty event by event by {difference * 1e6:+.3f} uW in this window. "
+             f"The CLK-fall groups of the dfxtp_1 instances make {fall_total * 1e6:+.3f} uW of it, their other "
+             f"groups, switching and leakage {rest_total * 1e6:+.3f} uW, and {others} "
+             f"{(difference - fall_total - rest_total) * 1e6:+.3f} uW. The CLK-fall groups are compared below. The "
+             f"falls are counted in the logic walk of the ngspice run, the duties and OpenSTA's powers are read from "
+             f"the debug trace of `sta::set_debug power 2`, and the Liberty powers are those of the Liberty event by "
+             f"event. The D != Q groups are those of {whens}.")
+    L.append("")
+    L.append("| instance | CLK falls | falls with D = Q | OpenSTA duty of the D != Q groups | D != Q groups, "
+             "Liberty event by event (uW) | D != Q groups, OpenSTA (uW) | CLK-fall groups, OpenSTA less Liberty "
+             "(uW) | share of the instance's ngspice power |")
+    L.append("|---|---|---|---|---|---|---|---|")
+    for f in falls:
+        L.append(f"| {f['instance']} | {f['falls']} | {f['equal']} | "
+                 f"{' and '.join(f'{d:.3f}' for d in f['duties'])} | {uw(f['differ_lib_w'])} | "
+                 f"{uw(f['differ_sta_w'])} | {uw(f['fall_diff_w'])} | "
+                 f"{f['fall_diff_w'] / f['ngspice_w'] * 100:+.1f} % |")
+    L.append("")
+    held = [f["instance"] for f in falls if f["equal"] == f["falls"]]
+    mixed = [f for f in falls if f["equal"] != f["falls"]]
+    facts = []
+    if held:
+        facts.append(f"every CLK fall of {and_list(held)} has D = Q")
+    if len({(f["equal"], f["falls"]) for f in mixed}) == 1:
+        several = len(mixed) > 1
+        facts.append(f"{and_list([f['instance'] for f in mixed])} {'have' if several else 'has'} D = Q on "
+                     f"{mixed[0]['equal']} of {'their' if several else 'its'} {mixed[0]['falls']} falls"
+                     f"{' each' if several else ''}")
+    elif mixed:
+        facts.append(and_list([f"{f['instance']} has D = Q on {f['equal']} of its {f['falls']} falls"
+                               for f in mixed]))
+    if mixed:
+        facts[-1] += " (the fall after a change of the stage before has D != Q)"
+    other = figures["other"]
+    share = "mostly" if abs(other["diff_w"]) > 0.5 * abs(rest_total) else "in part"
+    when = f" when `{other['when']}`" if other["when"] else ""
+    L.append(f"The other groups of each flip-flop make "
+             + and_list([f"{f['rest_w'] * 1e6:+.3f}" for f in falls]) + f" uW (with switching and leakage), "
+             f"{share} from the group of {other['pin']}{when} with a {other['edge']} table "
+             f"({other['diff_w'] * 1e6:+.3f} uW in the {len(falls)} instances). OpenSTA gives it the duty "
+             + " and ".join(sorted({f"{d:.2f}" for d in other["duties"]})) + f" by the same weighting, while its "
+             f"`when` holds on {other['held']} of the {other['edges']} {other['pin']} {other['edge']}s of the "
+             f"events.")
+    L.append("")
+    worst = max(abs(t["liberty"][i.name] / t["ngspice"][i.name] - 1) for i in run["instances"]) * 100
+    L.append("No Liberty table can correct this figure. OpenSTA 3.1 weights the table of every `when` by the "
+             "probability of its condition, computed from the time-averaged duties of the pins it names as if "
+             "they were independent. The duty of a D != Q group is thus the share of time one of D and Q is high "
+             f"times the share of time the other is low. In this window {', and '.join(facts)}. The weights are "
+             "OpenSTA's and not the library's, and an energy written in the D != Q groups to cancel them here "
+             "would be wrong in any activity where D and Q are related otherwise. The energy gate, which evaluates "
+             "each event's state, is therefore the accuracy gate of the tables. The Liberty event by event, which "
+             f"also takes the state before each transition, is within {worst:.1f} % of ngspice for each instance "
+             "in this window. The figure of this window is reported and is not gated.")
+    return L
+
+
 def committed_liberty(spec: str) -> tuple[Path, str, str]:
     """A Liberty file as committed, from COMMIT:PATH: (the copy under build/, its path, the commit)."""
     rev, sep, path = spec.partition(":")
@@ -1362,16 +1661,22 @@ def main(argv=None) -> int:
                                       (argv if argv is not None else sys.argv[1:])])
     os.chdir(ROOT)
     baseline = committed_liberty(args.baseline) if args.baseline else None
-    run = simulate(args.netlist)
-    write_cases(run["pattern"])
+    run = simulate(args.netlist, RANDOM)
+    quiet_run = simulate(args.netlist, QUIET)
+    write_cases([run, quiet_run])
     ng = ngspice_figures(run)
     lf = liberty_figures(run, str(lib))
     sta = opensta_figures(run, lib)
     base = opensta_figures(run, baseline[0], debug=False, tag="baseline") if baseline else None
+    quiet = {"run": quiet_run, "ng": ngspice_figures(quiet_run), "lf": liberty_figures(quiet_run, str(lib)),
+             "sta": opensta_figures(quiet_run, lib),
+             "base": opensta_figures(quiet_run, baseline[0], debug=False, tag="baseline") if baseline else None}
     out = Path(args.out)
-    figures = write_report(out, command, lib, baseline, run, ng, lf, sta, base)
-    print(f"wrote {_relative(out)}; gated-window OpenSTA error {figures['gated_error_pct']:+.1f} %; "
-          f"{time.monotonic() - started:.0f} s", file=sys.stderr)
+    figures = write_report(out, command, lib, baseline, run, ng, lf, sta, base, quiet)
+    q = figures["quiet"]["totals"]
+    print(f"wrote {_relative(out)}; gated-window OpenSTA error {figures['gated_error_pct']:+.1f} %; quiet-data "
+          f"window OpenSTA error {pct(q['sta']['total'], q['ngspice']['total'])}; {time.monotonic() - started:.0f} s",
+          file=sys.stderr)
     return 0
 
 
