@@ -1227,35 +1227,25 @@ The input tables of the kit match the states in which no storage node moves, not
 hidden states used below is therefore not the kit's definition for CLK fall and D. It is kept, and the figures per
 table show its effect.
 
-ucharge writes the other way round. The output arc holds the whole switching event less 1/2 C VDD^2, and the input
-pins hold only hidden events, with one group per state set and its ``when``. Each hidden state of an input pin and
-edge must be held by at least one group of the ucharge Liberty, and each group must hold at least one hidden state,
-or the gate fails. The ucharge side is converted before the comparison as follows:
+ucharge writes the same structure on a switching edge (section 6): the base group without ``when`` and the output
+arcs less the base. Each table of ucharge is compared with the kit's table of the same pin and edge as follows, and
+the report names the comparison of each table:
 
-* Output arc. The related pin's hidden energy on the same edge is taken out of the ucharge arc, in the state that
-  matches the switching event. That state has the same value of each other input, and its stored value is the one
-  that the event leaves. The energy is interpolated at the entry's slew. Where several switching states make the arc,
-  the matched states are averaged. Where no hidden state matches, the mean over all hidden states of that pin and
-  edge is taken. The report says which rule was applied. A keyed group (section 6) also holds a switching state,
-  which the output arc of that state leaves out. Its energy is therefore added to the ucharge arc of that state
-  before the related pin's hidden energy is taken out.
-* Input pin ``rise_power`` and ``fall_power``. The mean is taken over the pin's hidden states of that edge of the
-  energy that the tool adds in each state (the sum of the ucharge groups whose ``when`` holds there). Each state is
-  weighted once, so that a merged group counts once per state that it holds. States of the edge that switch an
-  output belong to the output arc and are not in the mean, and the report names them (dfrtp_4 RESET_B fall with Q
-  high). Where no state of the edge switches an output (sdfxtp_2 D, SCD and SCE with 16 states per edge, and dfrtp_4
-  RESET_B rise), all states are in the mean.
-* Output arc with several side states. ucharge writes one table per switching state with its ``when`` (dlclkp_2
-  GCLK fall, sdfxtp_2 Q on CLK with 4 states per edge, and dfrtp_4 Q fall on RESET_B with 4 states). The kit has one
-  table with no ``when``. The ucharge value is the mean over the switching states, each taken once, of the one table
-  whose ``when`` holds in that state, less the mean of the matched hidden states as above. A switching state that no
-  table or two tables hold fails. A table that holds no switching state of the edge fails as well, unless it holds a
-  switching state of the other edge. Such a table is a fill table (section 7.3), which no event adds. It is not
-  compared, and the report names it.
-* Clear arc (dfrtp_4 Q fall, related_pin RESET_B, timing type ``clear``). It is treated as a clock arc. The RESET_B
-  pin of the kit has one group with no ``when``, which a tool adds on each RESET_B fall, including the one that
-  clears Q. The ucharge arc is therefore taken less the RESET_B fall hidden energy in the matched states (the same
-  CLK and D, with Q low).
+* ``base``. On a switching edge, the base group is compared with the kit's input group directly. The edge must have
+  exactly one group that holds every hidden state (the base, without ``when``), or the gate fails. Delta groups are
+  not compared, and the report lists their ``when``. A delta whose ``when`` holds in no hidden state fails.
+* ``arc``. An output arc is compared with the kit's output arc directly, with no hidden energy added or taken out.
+* ``mean of N states``. On an edge that never switches an output (the flip-flops' CLK fall, D, SCD, SCE and DE,
+  dfrtp_4 RESET_B rise, dlclkp_2 GATE), the mean over the N hidden states of the edge is taken of the energy of the
+  one group whose ``when`` holds in each state. A state that no group or two groups hold fails.
+* ``arc, mean of N side states``. Where ucharge writes one output table per switching state with its ``when``
+  (dlclkp_2 GCLK fall, sdfxtp_2 Q on CLK with 4 states per edge, and dfrtp_4 Q fall on RESET_B with 4 states), the
+  kit has one table with no ``when``. The ucharge value is the mean over the switching states, each taken once, of
+  the one table whose ``when`` holds in that state. A switching state that no table or two tables hold fails. A table
+  that holds no switching state of the edge fails as well, unless it holds a switching state of the other edge. Such
+  a table is a fill table (section 7.3), which no event adds. It is not compared, and the report names it.
+* Clear arc (dfrtp_4 Q fall, related_pin RESET_B, timing type ``clear``). RESET_B fall is a switching edge, so its
+  base is compared with the kit's RESET_B group and the clear arc with the kit's arc, as for a clock.
 * Scalar tables of the kit. A scalar table (template ``scalar``) holds one value and no index, as the dfrtp_4 Q
   ``rise_power`` related to RESET_B (0 pJ) does. Scalar tables are taken out of the kit's cell before it is read. One
   on an output edge that no event of the cell makes (no RESET_B edge makes Q rise) is added by a tool to no event,

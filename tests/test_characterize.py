@@ -119,10 +119,14 @@ def test_dlclkp_2_merged_hidden_groups_against_each_state():
     assert sorted(keyed) == ["!GATE", "GATE"]
     falls = [a for a in r["arcs"] if (a["output"], a["related_pin"], a["edge"]) == ("GCLK", "CLK", "fall")]
     assert sorted(a["when"] for a in falls) == ["!GATE", "GATE"]
+    # after the split: the base of the clock fall, and the delta of the other GATE value where it holds
+    (base,) = [g for g in keyed.values() if g["base"]]
     for a in falls:
-        assert a["hidden_when"] == a["when"] and a["hidden_j"] == keyed[a["when"]]["energy_j"]
+        assert a["hidden_when"] == ([] if keyed[a["when"]] is base else [a["when"]])
+        assert a["hidden_j"] == pytest.approx(keyed[a["when"]]["energy_j"], abs=1e-9 * FJ)
     (rise,) = [a for a in r["arcs"] if (a["output"], a["related_pin"], a["edge"]) == ("GCLK", "CLK", "rise")]
-    assert rise["hidden_j"] is None  # no CLK rise group holds the state in which GCLK rises
+    (rise_base,) = [g for g in r["hidden_groups"] if (g["pin"], g["edge"]) == ("CLK", "rise") and g["base"]]
+    assert rise["hidden_j"] == rise_base["energy_j"]  # the CLK rise base, added on every clock rise
 
 
 # ------------------------------------------------------------------------------------------------------------

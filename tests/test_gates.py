@@ -432,6 +432,41 @@ def test_dq_energy_worst_does_not_depend_on_row_order(dff, built_power, tmp_path
     assert dict(errs)["Q CLK rise at 0.01 ns 0.0005 pF"] == pytest.approx(2.0, abs=0.01)
 
 
+def test_pulse_reader_takes_each_row_set_of_a_split_edge_by_its_state(dff, built_power, tmp_path):
+    """dfxtp_1 CLK rise is a switching edge: the plain Liberty writes its one group as a base without `when`, and the
+    pulse rows keep the states' `when`. Made up on top: a delta of 4 fJ for D = Q = 1, and the row set split in two."""
+    import copy
+
+    import numpy as np
+
+    power = copy.deepcopy(built_power)
+    groups = power["pins"]["CLK"]["groups"]
+    (base,) = [g for g in groups if g["related_pin"] is None and g.get("rise_power") is not None]
+    assert base["when"] is None
+    delta = copy.deepcopy(base)
+    delta["when"] = "D&Q"
+    delta["rise_power"]["values"] = np.full_like(np.asarray(base["rise_power"]["values"], float),
+                                                 4e-15 / power["energy_scale_j"])
+    groups.append(delta)
+
+    head, rows = _cut_lines()
+    both = ",CLK,,rise,(!D&!Q) | (D&Q),"
+    split = [r.replace(both, ",CLK,,rise,!D&!Q,") for r in rows] + [r.replace(both, ",CLK,,rise,D&Q,")
+                                                                     for r in rows if both in r]
+    errs = dict(pulses.dq_errors(dff, power, _write(tmp_path, head, split), VDD))
+    low = {k: v for k, v in errs.items() if k.startswith("CLK - rise when !D&!Q ")}
+    high = {k: v for k, v in errs.items() if k.startswith("CLK - rise when D&Q ")}
+    assert len(low) == len(high) == 3
+    # the base state reads the base alone; the delta state reads base + 4 fJ against the same charge
+    assert max(low.values()) < 1.0
+    assert all(25.0 < v < 60.0 for v in high.values())
+
+    # a row set keyed by a switching state of the edge names no hidden event
+    bad = [r.replace(both, ",CLK,,rise,D&!Q,") for r in rows]
+    with pytest.raises(UchargeError, match="no hidden event of CLK rise when D&!Q"):
+        pulses.dq_errors(dff, power, _write(tmp_path, head, bad, "bad.csv"), VDD)
+
+
 GARBLED = {  # case: (damage to (header lines, rows), what the message says)
     "header in pC": (lambda h, r: ([x.replace("dq_fc", "dq_pc") for x in h], r), "columns"),
     "row short of a field": (lambda h, r: (h, [r[0].rsplit(",", 1)[0]] + r[1:]), "has 14 fields"),

@@ -273,10 +273,19 @@ def _config(tmp_path, netlist: str, cells: list[str]) -> None:
 def test_library_cells_leave_out_what_the_description_leaves_out(tmp_path, monkeypatch):
     from ucharge.project import library_cells
 
+    import ucharge.project as project
+
+    # dfxtp_1's description made up to leave it out of the extracted library only
+    def described(name):
+        cell = load_cell(name)
+        if cell.name == "sky130_fd_sc_hd__dfxtp_1":
+            cell.raw = {**cell.raw, "left_out": {"extracted": "a gate missed (made up)"}}
+        return cell
+
+    monkeypatch.setattr(project, "load_cell", described)
     monkeypatch.chdir(tmp_path)
     _config(tmp_path, "extracted", ["dfxtp_1", "dlclkp_2"])
     _config(tmp_path, "plain", ["dfxtp_1", "dlclkp_2"])
-    # dfxtp_1's description leaves it out of the extracted library only
     assert library_cells("extracted") == ["sky130_fd_sc_hd__dlclkp_2"]
     assert library_cells("plain") == ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlclkp_2"]
     _config(tmp_path, "extracted", ["dfxtp_1"])
