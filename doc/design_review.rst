@@ -261,23 +261,35 @@ built is listed on ``signoff/pending``.
      - A base group without ``when`` pairs the pulses gate with the first hidden D-rise event of dfxtp_1 (Liberty
        7.39 fJ against VDD x sum of dQ of -0.63 fJ).
      - serious
-     - Not built: the base-and-delta split (issue 19). The pulse table stays keyed by the full state.
-     - Pending: ``ucharge:basedelta``.
+     - The split is made in the Liberty only (method, section 6). The result files keep each group's ``when`` and
+       whole energy, and the pulse table keys each hidden row set by that ``when``, so a reader takes one row set
+       per event by its state (section 5.4); the pulse table of the plain sample is byte-equal to the one before
+       the split.
+     - ``tests/test_gates.py`` (a split edge with a made-up delta: the base state reads the base alone, the delta
+       state base + delta, a row set keyed by a switching state fails); pulses gates of both configurations on
+       the split build of commit d5f2f2d.
    * - S2
      - Splitting every edge gives deltas of 7 to 17 fJ on edges that never switch an output.
      - serious
-     - Not built: issue 19 splits switching edges only.
-     - Pending: ``ucharge:basedelta``.
+     - Only switching edges (an output arc has an event of that pin and edge) are split; the others keep one group
+       per merged set of states.
+     - ``tests/test_characterize.py`` (dfxtp_1 CLK rise split, CLK fall and D not; base not the first state in
+       order; a merged delta of unequal sdfxtp_2 states; merge limit just inside and past);
+       ``tests/test_kitpower.py``; OpenSTA power gates of both configurations on the split build.
    * - S3
      - After the split the inverted-``when`` patch meets a base group without ``when``.
      - serious
-     - Not built: issue 19 names the patched group by pin, edge and ``when``.
-     - Pending: ``ucharge:basedelta``.
+     - The patch names its group by cell, pin, edge and ``when`` (dfxtp_1 CLK fall ``D&!Q``) and stops unless the
+       group exists, is not a base and holds more than 2 fJ at every slew.
+     - Plain signoff of the split build: fault ``when_inverted`` caught by the hidden gate of dfxtp_1.
    * - S4
      - OpenSTA mixes state groups by independent pin duties; a quiet-data window is +15 to +20 %.
      - serious
-     - Not built: issue 19 reports the quiet-data window.
-     - Pending: ``ucharge:basedelta``.
+     - No table can correct it; the reason is stated for switching edges only, and ``reports/opensta_power.md``
+       gives a quiet-data window (D of the first stage changing every 8 cycles) with its figure. The energy gate,
+       which evaluates each event's state, is the accuracy gate of the tables.
+     - ``reports/opensta_power.md`` of commit d5f2f2d: quiet-data window +10.4 % for the whole design, +15.5 to
+       +17.6 % per flip-flop; ``tests/test_opensta_power_study.py``.
    * - S5
      - The four-cell sample with the constraint tables of dfxtp_1 and dlclkp_2 took 57.7 min on 2 cores (idle) and
        83.8 min beside other runs.
@@ -365,3 +377,15 @@ built is listed on ``signoff/pending``.
      - A pulse-width bracket widens no lower than the floor, whose probe has failed (method, section 8.3).
      - ``tests/test_warm_start.py`` (widening down to the floor and no lower, at the floor with both ends passing,
        lo just below the floor fails, the lesser variant of a made-up cell); release run of commit 2ceb0c6.
+   * - Issue 18: event runs simulate a settled tail
+     - Every event ran 6 ns past its ramp (plus 40 ns per pF), while the median event settled 0.6 ns after its
+       input crossed; the quiet tail at the 2 ps maximum step cost about a fifth of the CPU of an arc deck.
+     - minor
+     - An event runs first to 2.5 ns past its ramp; one that failed or settled less than 1 ns before that stop is
+       run again with its reference to 6 ns, in a second deck of the same folder (method, section 2.2). The samples
+       before the stop do not depend on it, so the results are those of the long run.
+     - ``tests/test_second_run.py`` (tail just short of and past 1 ns, a failed point, three loads of dfxtp_1 in
+       two runs and in one long run, equal results and pulses); CI of commit e80fc19 on 4 cores: libraries and
+       pulse tables byte-equal, all 48 signoff figures equal, 24 second-run transients of 2711, build CPU 1557 s
+       against 1835 to 1919 s; release build of commit e80fc19: every release table byte-equal.
+

@@ -40,8 +40,7 @@ The following commands are run from the repository's root.
 
 `make lib` creates the venv, stages the kit netlist, asks `signoff extract` for the Magic C-only extraction, runs the
 decks and writes the outputs of section 4. The CI sample holds dfxtp_1, dlclkp_2, dfrtp_4 and sdfxtp_2 on the plain
-netlists and dlclkp_2 on the extracted netlists. dfxtp_1 is left out of the extracted library while it misses the
-OpenSTA power gate (`signoff/pending`). The enable flip-flop edfxtp_1 and the transparent latch dlxtp_1 belong to the
+netlists and dfxtp_1 and dlclkp_2 on the extracted netlists. The enable flip-flop edfxtp_1 and the transparent latch dlxtp_1 belong to the
 release configuration only, because the CI sample is limited by the time of CI on 2 cores. Each deck prints one
 line with its kind, transients, wall and CPU seconds.
 
