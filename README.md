@@ -106,12 +106,12 @@ other table of the committed release sample again byte for byte and added those 
 No release is signed off: `signoff/pending` holds rows, and neither configuration ends in `SIGNOFF PASS` while the
 `tool:` row and the left-out extracted dfxtp_1 stand.
 
-`.ci/run` installs what it uses, runs `make test test-313`, builds the sample from an empty cache, runs both sign-offs at the
-same time and prints `signoff/pending`. It keeps the output and the wall and CPU seconds of each stage in `build/ci/`,
-from which `ucharge bench --ci build LABEL` writes the profile of the run. No release is cut while `signoff/pending`
-holds a row. On clean clones pinned to 2 cores (`taskset -c 0,1`) on an otherwise idle machine with an empty HOME,
-`.ci/run` ended green in 2600 s (43.3 min, commit ea9fddc) and in 2709 s (45.1 min, commit e234717, whose CI work is
-the same); their stages against the budgets are in `reports/bench.md`.
+`.ci/run` installs what it uses, runs `make test test-313`, builds the sample from an empty cache, runs both
+sign-offs at the same time and prints `signoff/pending`. It keeps the output and the wall and CPU seconds of each
+stage in `build/ci/`, from which `ucharge bench --ci build LABEL` writes the profile of the run. No release is cut
+while `signoff/pending` holds a row. On a clean clone of commit 5165f77 pinned to 2 cores (`taskset -c 0,1`) on an
+otherwise idle machine with an empty HOME, `.ci/run` ended green in 2221 s (37.0 min); its stages against the
+budgets are in `reports/bench.md`.
 
 ## 6. Committed samples and reports
 
