@@ -964,7 +964,7 @@ which moved the corner to 253 ps (plain) and 340 ps (extracted) of slew.
      - 11, 8, 4, 1
      - 1.116 (recovery_rising), not met (the index after round 4 is written but untested)
 
-dfxtp_1 was refined on the plain netlist alone, because it is left out of the extracted library. The tables of
+dfxtp_1 was refined on the plain netlist alone, while it was left out of the extracted library. The tables of
 dfrtp_4 and sdfxtp_2, and the cells edfxtp_1 and dlxtp_1, are built only by ``make release``.
 
 The recovery_rising and removal_rising tables of dfrtp_4 were refined again alone (``--kinds
@@ -1341,10 +1341,12 @@ a factor of 2. The test of this reading compares within 1 %, which rules out bot
 
 OpenSTA 3.1 weights each ``when`` by the probability of its condition from the duties of its pins, taken as
 independent. Where the state at each edge differs from that average, OpenSTA's figure differs from the tables added
-event by event. On dfxtp_1 with D toggling, half of the clock rises are weighted as hidden although none is. The
-``d_toggle`` window of dfxtp_1 on the extracted netlist is 10.34 % over ngspice for this reason, while the tables
-added event by event are 1.22 % under it (gate run on the extracted build of the code of commit 5d9c2b7, with the
-dfxtp_1 tables of commit 2e002ea). The cell is left out of the extracted library (``signoff/pending``).
+event by event. With one group per hidden state on the dfxtp_1 CLK rise, half of the clock rises of the ``d_toggle``
+window were weighted as hidden although none is, and the window of dfxtp_1 on the extracted netlist was 10.34 % over
+ngspice (gate run on the extracted build of the code of commit 5d9c2b7). With the base-and-delta split of section 6
+the window is +0.17 % and the ``d_eq_q`` window +0.05 % (CI of commit 5165f77 on 2 cores). Correlated data and
+outputs still move OpenSTA's figure on edges that never switch an output, and ``reports/opensta_power.md`` gives a
+quiet-data window for that.
 
 9.10 Constraint gate
 ~~~~~~~~~~~~~~~~~~~~

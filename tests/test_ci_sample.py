@@ -100,8 +100,8 @@ def test_ci_configurations_gate_only_the_constraint_tables_they_hold():
     for short in CIS:
         assert any(b.startswith(f"constraints_{short}_") for b in release), short
     assert [b for b in bench_names(m.config("extracted", True)) if b.startswith("constraints_")] == [
-        "constraints_dfxtp_1_setup", "constraints_dfxtp_1_hold", "constraints_dfxtp_1_mpw",
-        "constraints_dlclkp_2_setup", "constraints_dlclkp_2_hold", "constraints_dlclkp_2_mpw"]
+        "constraints_dfxtp_1_mpw", "constraints_dlclkp_2_setup", "constraints_dlclkp_2_hold",
+        "constraints_dlclkp_2_mpw"]  # dfxtp_1 setup and hold left out of the extracted library
 
 
 def test_energy_bench_split_by_related_pin_and_the_fault_names_its_part():
