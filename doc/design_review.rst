@@ -389,3 +389,13 @@ built is listed on ``signoff/pending``.
        pulse tables byte-equal, all 48 signoff figures equal, 24 second-run transients of 2711, build CPU 1557 s
        against 1835 to 1919 s; release build of commit e80fc19: every release table byte-equal.
 
+   * - Issue 19: extracted dfxtp_1 constraint tables
+     - With dfxtp_1 back in the extracted library, the release build of commit 5165f77 wrote its extracted
+       setup_rising and hold_rising tables on the index refined on the plain netlist; the constraint gate missed
+       at 3 and 1 unseen points (worst ratio 1.198).
+     - serious
+     - Both tables are left out of the extracted library by ``[constraints.left_out]`` of dfxtp_1 and listed on
+       ``signoff/pending`` with their figures. ``ucharge refine`` on the extracted netlist is not run yet (issue 20
+       reruns the refinement on both netlists).
+     - Release run of commit 5165f77: extracted signoff FAIL on the two tables, then SIGNOFF OPEN with them left
+       out (only ``tool:`` rows open).
