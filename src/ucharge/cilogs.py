@@ -62,6 +62,11 @@ class Tally:
             self.wall_s += deck["wall_s"]
             self.cpu_s += deck["cpu_s"]
 
+    def merge(self, other: "Tally") -> None:
+        """Add another group's counts and seconds to this one."""
+        for name in ("decks", "cached", "transients", "cached_transients", "wall_s", "cpu_s"):
+            setattr(self, name, getattr(self, name) + getattr(other, name))
+
 
 @dataclass
 class LogProfile:
@@ -74,12 +79,7 @@ class LogProfile:
     def total(self) -> Tally:
         t = Tally()
         for k in self.kinds.values():
-            t.decks += k.decks
-            t.cached += k.cached
-            t.cached_transients += k.cached_transients
-            t.transients += k.transients
-            t.wall_s += k.wall_s
-            t.cpu_s += k.cpu_s
+            t.merge(k)
         return t
 
 

@@ -4,6 +4,7 @@
 
 from __future__ import annotations
 
+import functools
 import hashlib
 import re
 from pathlib import Path
@@ -136,7 +137,7 @@ def models_text(lines: list[str], base: Path, wanted: set[str]) -> str:
             raise UchargeError(f"model section includes {path}, which does not exist")
         path = path.resolve()
         if path.stat().st_size >= SUBSET_MIN_BYTES:
-            cut = subset(path.read_text(), wanted)
+            cut = _subset_file(str(path), path.stat().st_mtime_ns, frozenset(wanted))
             if cut is not None:
                 body, kept = cut
                 out.append(f"* {path}: subcircuits {', '.join(kept) or 'none'}")
@@ -144,6 +145,12 @@ def models_text(lines: list[str], base: Path, wanted: set[str]) -> str:
                 continue
         out.append(f'.include "{path}"')
     return "\n".join(out) + "\n"
+
+
+# A build stages one section per cell and gate from the same kit files, so each file's cut is made once per process.
+@functools.lru_cache(maxsize=32)
+def _subset_file(path: str, mtime_ns: int, wanted: frozenset):
+    return subset(Path(path).read_text(), set(wanted))
 
 
 def stage_models(source: Path, section: str | None, netlists: list[Path], folder: Path) -> Path:
