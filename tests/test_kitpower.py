@@ -200,7 +200,7 @@ def test_index_check_just_past_the_tolerance():
     ("dlclkp_2", {("CLK", "rise"), ("CLK", "fall")}),
 ])
 def test_switching_edges_of_the_cell_descriptions(short, split):
-    assert kp.switching_edges(load_cell(short)) == split
+    assert load_cell(short).switching_edges() == split
 
 
 def test_comparison_on_made_up_tables(pair, tmp_path, capsys):

@@ -366,6 +366,11 @@ class Cell:
     def hidden_events(self) -> list[Event]:
         return [e for e in self.events() if e.hidden]
 
+    def switching_edges(self) -> set[tuple[str, str]]:
+        """(pin, edge) of every input edge that switches an output in some states and not in others."""
+        moving = {(e.pin, e.edge) for events in self.output_arcs().values() for e in events}
+        return moving & {(e.pin, e.edge) for e in self.hidden_events()}
+
     # `when` vocabulary
     def when_names(self, pin: str) -> list[str]:
         """Pins that a `when` of a group related to `pin` may name."""

@@ -199,14 +199,13 @@ def group_mean(energies: list[float], pulses: list[dict], ref_energy: dict[str, 
 def split_edges(cell: Cell, groups: list[dict]) -> None:
     """Base-and-delta split of the hidden groups of every switching edge, in place: `base` marks the group of the
     edge's least hidden state, and `liberty_j` is the table the Liberty writes (a delta group's energy less the base)."""
-    switching = {(ev.pin, ev.edge) for evs in cell.output_arcs().values() for ev in evs}
     for g in groups:
         g["base"] = False
         g["liberty_j"] = list(g["energy_j"])
-    for pin, edge in sorted(switching):
+    for pin, edge in sorted(cell.switching_edges()):
         gs = [g for g in groups if (g["pin"], g["edge"]) == (pin, edge)]
         if not gs:
-            continue
+            raise UchargeError(f"{cell.name}: switching edge {pin} {edge} has hidden states but no group")
         least = min((e, k) for g in gs for k, e in g["ref_energy_j"].items())[1]
         (base,) = [g for g in gs if least in g["states"]]
         base["base"] = True

@@ -83,7 +83,10 @@ def subckt_blocks(text: str) -> list[tuple[str, str]] | None:
 def subset(text: str, wanted: set[str]) -> tuple[str, list[str]] | None:
     """The blocks of `text` that `wanted` needs, with the blocks they instantiate in turn, and their names; None
     when the file holds more than subcircuits."""
-    parsed = subckt_blocks(text)
+    return _subset_of(subckt_blocks(text), wanted)
+
+
+def _subset_of(parsed: list | None, wanted: set[str]) -> tuple[str, list[str]] | None:
     if parsed is None:
         return None
     blocks = dict(parsed)
@@ -137,7 +140,7 @@ def models_text(lines: list[str], base: Path, wanted: set[str]) -> str:
             raise UchargeError(f"model section includes {path}, which does not exist")
         path = path.resolve()
         if path.stat().st_size >= SUBSET_MIN_BYTES:
-            cut = _subset_file(str(path), path.stat().st_mtime_ns, frozenset(wanted))
+            cut = _subset_of(_file_blocks(str(path), path.stat().st_mtime_ns), wanted)
             if cut is not None:
                 body, kept = cut
                 out.append(f"* {path}: subcircuits {', '.join(kept) or 'none'}")
@@ -147,10 +150,10 @@ def models_text(lines: list[str], base: Path, wanted: set[str]) -> str:
     return "\n".join(out) + "\n"
 
 
-# A build stages one section per cell and gate from the same kit files, so each file's cut is made once per process.
+# A build stages one section per cell from the same kit files, so each file is read and parsed once per process.
 @functools.lru_cache(maxsize=32)
-def _subset_file(path: str, mtime_ns: int, wanted: frozenset):
-    return subset(Path(path).read_text(), set(wanted))
+def _file_blocks(path: str, mtime_ns: int) -> list | None:
+    return subckt_blocks(Path(path).read_text())
 
 
 def stage_models(source: Path, section: str | None, netlists: list[Path], folder: Path) -> Path:

@@ -188,12 +188,6 @@ def _hidden(cell: Cell, pin: str, edge: str) -> list[tuple[str, dict]]:
     return [(when_of(e.values, others), e.values) for e in cell.hidden_events() if e.pin == pin and e.edge == edge]
 
 
-def switching_edges(cell: Cell) -> set[tuple[str, str]]:
-    """(pin, edge) of every input edge that switches an output in some states and not in others."""
-    moving = {(e.pin, e.edge) for events in cell.output_arcs().values() for e in events}
-    return moving & {(e.pin, e.edge) for e in cell.hidden_events()}
-
-
 def split_groups(power: dict, cell: Cell, pin: str, edge: str) -> tuple[dict, list[str]]:
     """The base table of a switching edge and the `when` of each of its delta groups."""
     where = f"{power['path']}: {power['cell']} {pin} {edge}_power"
@@ -250,10 +244,17 @@ def _slew_energy(power: dict, table: dict, slews_s, where: str) -> np.ndarray:
     return np.array([lookup1(axis, values, s) for s in slews_s]) * power["energy_scale_j"]
 
 
+def _grid_energy(power: dict, table: dict, slews_s, loads_f, where: str) -> np.ndarray:
+    """Energy (J) of a 2-D output table at each (slew, load) of the given axes, interpolated; axes read once."""
+    o1, o2 = _axes(power, table, where)
+    values = np.asarray(table["values"], dtype=float)
+    return np.array([[lookup2(o1, o2, values, x, y) for y in loads_f] for x in slews_s]) * power["energy_scale_j"]
+
+
 def read_input_groups(power: dict, cell: Cell) -> tuple[dict, dict]:
     """Every input edge of our Liberty that has a hidden state: the switching edges split, the others by state."""
     splits, means = {}, {}
-    split = switching_edges(cell)
+    split = cell.switching_edges()
     for pin in cell.inputs:
         for edge in ("rise", "fall"):
             if (pin, edge) in split:
@@ -417,8 +418,7 @@ def _compare_arc(ours: dict, kit: dict, pin: str, rel: str, edge: str, kt: dict,
                         [e.values for e in other])
 
     # mean over switching states, each once
-    mine = np.mean([np.array([[lookup2(*_axes(ours, ot, title), np.asarray(ot["values"], dtype=float), x, y)
-                               for y in k2] for x in k1]) * ours["energy_scale_j"] for _, ot in held], axis=0)
+    mine = np.mean([_grid_energy(ours, ot, k1, k2, title) for _, ot in held], axis=0)
     tables = []
     for when, ot in held:
         if all(ot is not t for _, t in tables):
