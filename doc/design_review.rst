@@ -399,3 +399,9 @@ built is listed on ``signoff/pending``.
        reruns the refinement on both netlists).
      - Release run of commit 5165f77: extracted signoff FAIL on the two tables, then SIGNOFF OPEN with them left
        out (only ``tool:`` rows open).
+   * - Issue 30: written-table misses
+     - Hold tables of dlclkp_2, dlxtp_1 optimistic after a latch open since power-up; dfrtp_4 CLK rise over 2 fJ
+       after a clear; edfxtp_1 D below DE-high states.
+     - serious
+     - Not fixed; stated in method 6, 8.2.
+     - Pending: ``ucharge:history``.

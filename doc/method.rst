@@ -497,12 +497,12 @@ by energy (ties by key), and a group grows while its newest member lies within 0
 Each group is run over the whole slew index with one representative state, in one deck per moving pin. The first
 hidden state of the pin and edge represents its group, so that it gives the pin capacitance (the capacitance gate
 runs the same event). Other groups are represented by their middle state. The pin capacitance written is the median
-over the slew index. The reference-slew point of each group is taken from the first phase and is not run again. The
-table of a merged group is the mean of its states. The representative's energy over the slew index is shifted by the
-mean offset of the group's states from the representative at the reference slew, and the dQ of each pulse is scaled
-to the shifted energy. When a group followed its representative alone, the dfxtp_1 CLK rise group of D = Q = 0 and
-D = Q = 1 was 0.3 fJ from the state D = Q = 1 (plain library of commit 4b858ce, ucharge review table, row "Issue 9:
-merged mean").
+over the slew index, and it can lie below the pin's other states (pending ``ucharge:history``). The reference-slew
+point of each group is taken from the first phase and is not run again. The table of a merged group is the mean of
+its states. The representative's energy over the slew index is shifted by the mean offset of the group's states from
+the representative at the reference slew, and the dQ of each pulse is scaled to the shifted energy. When a group
+followed its representative alone, the dfxtp_1 CLK rise group of D = Q = 0 and D = Q = 1 was 0.3 fJ from the state
+D = Q = 1 (plain library of commit 4b858ce, ucharge review table, row "Issue 9: merged mean").
 
 A ``when`` names only pins whose values OpenSTA 3.1 evaluates in a group related to the moving pin:
 
@@ -774,6 +774,9 @@ netlist) after each preamble are given in the following table. Neither preamble 
 
 With the preamble of section 2.2 alone, the first release build wrote 306 ps at CLK 188 ps and RESET_B 500 ps,
 where the arcs check of signoff found the cell still storing D at a separation of 321.3 ps.
+
+The setup and hold tables hold the probe after the preamble of section 2.2; after a latch held open since power-up,
+the hold tables of dlclkp_2 and dlxtp_1 are optimistic (pending ``ucharge:history``).
 
 A flip-flop whose ``next_state`` reads the stored value (the enable flip-flop edfxtp_1, ``(D&DE) | (IQ&!DE)``) is
 handled as follows. The power-up value must not matter to the preamble, so the clock pulse of the preamble uses data
