@@ -352,7 +352,7 @@ built is listed on ``signoff/pending``.
        copied verbatim from the kit (method, section 3.1); a gate stages signoff's header the same way.
      - ``tests/test_models.py`` (raw data of a dfxtp_1 transient byte-equal to the kit section's; file-size limit
        just past; garbled files fail); CI of commit ea9fddc on 2 cores: libraries and pulse tables byte-equal to
-       commit ad50cb4's, all 48 signoff figures equal; model load 0.14 s (``reports/bench.md``).
+       commit ad50cb4's, all 48 signoff figures equal; model load 0.14 s (``ucharge bench`` on that run).
    * - Issue 18: constraint searches repeat the sample's search
      - A search started from the committed sample bracketed it by +-5 %, which cost 6.36 transients an entry in
        CI (1667 for 262 entries) for values the sample already held.

@@ -111,9 +111,9 @@ No release is signed off: `signoff/pending` holds rows, and neither configuratio
 `.ci/run` installs what it uses, runs `make test test-313`, builds the sample from an empty cache, runs both
 sign-offs at the same time and prints `signoff/pending`. It keeps the output and the wall and CPU seconds of each
 stage in `build/ci/`, from which `ucharge bench --ci build LABEL` writes the profile of the run. No release is cut
-while `signoff/pending` holds a row. On a clean clone of commit 9de96d0 pinned to 2 cores (`taskset -c 0,1`) on an
-otherwise idle machine with an empty HOME, `.ci/run` ended green in 2242 s (37.4 min), and on 8 cores in 968 s
-(commit 3fd448d); the stages against the budgets are in `reports/bench.md`.
+while `signoff/pending` holds a row. On a clean clone of commit 3794c29 pinned to 2 cores (`taskset -c 0,1`) on an
+otherwise idle machine with an empty HOME, `.ci/run` ended green in 2596 s (43.3 min), and on 8 cores in 1171 s
+(commit 2671a25); the stages against the budgets are in `reports/bench.md`.
 
 ## 6. Committed samples and reports
 
